@@ -1,0 +1,117 @@
+"""Running ngspice from the command benches."""
+
+import os
+import re
+import subprocess
+import time
+
+DONE_MARK = "deck_finished"
+
+SPICEINIT = """set num_threads=1
+osdi {pdk}/asap7/models/osdi/bsimcmg.osdi
+"""
+
+ERROR_PATTERNS = [
+    re.compile(pattern, re.IGNORECASE)
+    for pattern in (
+        r"^\s*error",
+        r"timestep too small",
+        r"simulation\(s\) aborted",
+        r"singular matrix",
+        r"could not find",
+        r"unknown subckt",
+        r"no such vector",
+    )
+]
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+TYPICAL_HEADER = """* tt
+.include {pdk}/asap7/models/ngspice/7nm_TT.pm
+.temp 25
+.param vdd=0.7
+.param rfac=1.0
+.param cfac=1.0
+.param cwire=0.15f
+"""
+
+
+def typical_environment(folder, netlist):
+    """The variables signoff would set at tt, for runs outside it."""
+    os.makedirs(folder, exist_ok=True)
+    header = os.path.abspath(os.path.join(folder, "header.spice"))
+    with open(header, "w") as handle:
+        handle.write(TYPICAL_HEADER.format(pdk=os.environ.get("PDK_ROOT", "/opt/pdk")))
+    environ = dict(os.environ)
+    environ.update(SIGNOFF_DIR=os.path.abspath(folder), SIGNOFF_HEADER=header,
+                   SIGNOFF_NETLIST=os.path.abspath(netlist), SIGNOFF_VDD="0.7",
+                   SIGNOFF_CORNER="tt", SIGNOFF_TEMP="25")
+    return environ
+
+
+class Corner:
+    """What signoff passes to a command bench."""
+
+    def __init__(self, environ=None):
+        environ = os.environ if environ is None else environ
+        missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST",
+                                     "SIGNOFF_VDD", "SIGNOFF_CORNER") if not environ.get(name)]
+        if missing:
+            raise SimulationError("not run by signoff: missing " + ", ".join(missing))
+        self.folder = environ["SIGNOFF_DIR"]
+        self.header = environ["SIGNOFF_HEADER"]
+        self.netlist = environ["SIGNOFF_NETLIST"]
+        self.vdd = float(environ["SIGNOFF_VDD"])
+        self.name = environ["SIGNOFF_CORNER"]
+        self.temp = float(environ.get("SIGNOFF_TEMP", "25"))
+        self.root = os.getcwd()
+        self.pdk = environ.get("PDK_ROOT", "/opt/pdk")
+        with open(os.path.join(self.folder, ".spiceinit"), "w") as handle:
+            handle.write(SPICEINIT.format(pdk=self.pdk))
+
+    def preamble(self, title, parents=()):
+        lines = [title, f".include {self.header}", f".include {self.netlist}"]
+        lines += [f".include {os.path.join(self.root, 'cells', parent + '.sp')}" for parent in parents]
+        return "\n".join(lines) + "\n"
+
+    def path(self, name):
+        return os.path.join(self.folder, name)
+
+
+def run(corner, name, deck):
+    """Run one deck; return the log text and the wall time in seconds."""
+    deck_path = corner.path(name + ".sp")
+    log_path = corner.path(name + ".log")
+    with open(deck_path, "w") as handle:
+        handle.write(deck)
+    start = time.monotonic()
+    with open(log_path, "w") as log:
+        result = subprocess.run(["ngspice", "-b", deck_path], cwd=corner.folder,
+                                stdout=log, stderr=subprocess.STDOUT)
+    seconds = time.monotonic() - start
+    with open(log_path) as handle:
+        text = handle.read()
+    check_log(text, result.returncode, log_path)
+    return text, seconds
+
+
+def check_log(text, returncode, where="log"):
+    if returncode != 0:
+        raise SimulationError(f"{where}: ngspice exit code {returncode}")
+    for line in text.splitlines():
+        for pattern in ERROR_PATTERNS:
+            if pattern.search(line):
+                raise SimulationError(f"{where}: {line.strip()}")
+    if DONE_MARK not in text:
+        raise SimulationError(f"{where}: the run did not reach its end")
+
+
+def value(text, name):
+    """Last 'name = number' that ngspice printed."""
+    found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)\s*$", text, re.MULTILINE)
+    if not found:
+        raise SimulationError(f"no value for {name}")
+    return float(found[-1])

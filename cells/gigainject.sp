@@ -1,0 +1,71 @@
+* gigainject macro
+.subckt gigainject vdd vss ref band4 band3 band2 band1 band0 inj_en preset ring_en
++ ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 div_out state3 state2 state1 state0 phase_ok vc_low vc_high vctrl
+
+* bias and control
+xbias vdd vss ring_en nbias pbias vmid bias
+xpresetb vdd vss preset presetb ctl_inv
+
+* tracking loop
+xcp vdd vss up dn presetb vctrl nbias pbias cp
+xlpf vss vctrl vmid preset presetb lpf
+xpfd vdd vss refg fbg up dn pfd
+
+* ring and injection
+xring vdd vss ring_en vctrl nbias band0 band1 band2 band3 band4 pulse
++ rph0 rph1 rph2 rph3 rph4 rph5 rph6 rph7 ring
+xinj vdd vss ref inj_en vctrl nbias band0 band1 band2 band3 band4 pulse refc refd injector
+
+* lane buffers
+xlane0 vdd vss rph0 ph0 phase_buf
+xlane1 vdd vss rph1 ph1 phase_buf
+xlane2 vdd vss rph2 ph2 phase_buf
+xlane3 vdd vss rph3 ph3 phase_buf
+xlane4 vdd vss rph4 ph4 phase_buf
+xlane5 vdd vss rph5 ph5 phase_buf
+xlane6 vdd vss rph6 ph6 phase_buf
+xlane7 vdd vss rph7 ph7 phase_buf
+
+* tap buffers, reference side
+xtapc vdd vss refc tapc phase_buf
+xtapd vdd vss refd tapd phase_buf
+
+* tap buffers, ring side
+xtap0 vdd vss rph0 tap0 phase_buf
+xtap1 vdd vss rph1 tap1 phase_buf
+xtap2 vdd vss rph2 tap2 phase_buf
+xtap3 vdd vss rph3 tap3 phase_buf
+xtap4 vdd vss rph4 tap4 phase_buf
+xtap5 vdd vss rph5 tap5 phase_buf
+xtap6 vdd vss rph6 tap6 phase_buf
+xtap7 vdd vss rph7 tap7 phase_buf
+
+* divider and edge gates
+* Every tap buffer drives one flop clock and one edge gate, so the two PFD paths match.
+xdiv vdd vss tap0 ring_en win div_out state0 state1 state2 state3 div16
+xgate_ref vdd vss tapc vdd refg edge_gate
+xgate_fb vdd vss tap0 win fbg edge_gate
+xgate_refd vdd vss tapd vdd refdg edge_gate
+xgate_fbd vdd vss tap1 win fbdg edge_gate
+
+* lock detector and window monitor
+xlockdet vdd vss refg fbg refdg fbdg phase_ok lockdet
+xvmon vdd vss ref vctrl vc_low vc_high vmon
+
+* dummy loads
+xdummy_ff_c vdd vss tapc vss dummy_qc dummy_qbc tspc_dff
+xdummy_ff_d vdd vss tapd vss dummy_qd dummy_qbd tspc_dff
+xdummy_ff_1 vdd vss tap1 vss dummy_q1 dummy_qb1 tspc_dff
+xdummy_ff_2 vdd vss tap2 vss dummy_q2 dummy_qb2 tspc_dff
+xdummy_ff_3 vdd vss tap3 vss dummy_q3 dummy_qb3 tspc_dff
+xdummy_ff_4 vdd vss tap4 vss dummy_q4 dummy_qb4 tspc_dff
+xdummy_ff_5 vdd vss tap5 vss dummy_q5 dummy_qb5 tspc_dff
+xdummy_ff_6 vdd vss tap6 vss dummy_q6 dummy_qb6 tspc_dff
+xdummy_ff_7 vdd vss tap7 vss dummy_q7 dummy_qb7 tspc_dff
+xdummy_gate_2 vdd vss tap2 vss dummy_g2 edge_gate
+xdummy_gate_3 vdd vss tap3 vss dummy_g3 edge_gate
+xdummy_gate_4 vdd vss tap4 vss dummy_g4 edge_gate
+xdummy_gate_5 vdd vss tap5 vss dummy_g5 edge_gate
+xdummy_gate_6 vdd vss tap6 vss dummy_g6 edge_gate
+xdummy_gate_7 vdd vss tap7 vss dummy_g7 edge_gate
+.ends gigainject

@@ -5,7 +5,7 @@ CORNER ?= tt
 
 .PHONY: all deps loop plots test pytest signoff pending clean
 
-all: deps loop plots
+all: deps loop osc plots
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt

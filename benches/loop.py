@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Transistor loop: band pick, injection-on equilibrium, closed-loop lock."""
 
+import argparse
 import os
 import sys
 import time
@@ -29,10 +30,11 @@ FREE_CYCLES = 25
 WINDOW = 8
 FREE_RUN_NS = 3.0
 
-# accuracy
+# accuracy; ASAP7 runs stall on longer steps once a tap buffer's edges are a few ps
 STEPS_ALIGN = 50
 STEPS_PROBE = 100
 STEPS_LOCK = 200
+MAX_STEP = 2e-12
 SECANT_TOLERANCE = 0.1e-3
 SECANT_LIMIT = 6
 SETTLED_PS = 1.0
@@ -56,16 +58,16 @@ def ref_pwl(vdd, first_edge, cycles, step_cycle=None, step=0.0):
     return "pwl(" + " ".join(f"{t:.6e} {v:g}" for t, v in points) + ")"
 
 
-def loop_deck(corner, code, vhold, first_edge, cycles, steps, inject=True,
+def loop_deck(corner, name, code, vhold, first_edge, cycles, steps, inject=True,
               release_cycle=None, step_cycle=None, step=0.0, signals=()):
     """The macro with its bench; vctrl is held through a bench switch until release."""
     vdd = corner.vdd
     period = 1 / REF_HZ
     stop = first_edge + cycles * period
-    tmax = 1 / (DIVIDE * REF_HZ) / steps
+    tmax = min(1 / (DIVIDE * REF_HZ) / steps, MAX_STEP)
     bits = band_bits(code)
     lines = [corner.preamble(f"* gigainject loop at {corner.name}", PARENTS)]
-    lines.append(".options method=trap")
+    lines.append(".options method=trap noopiter rshunt=1e10")
     lines.append(f"vsup vdd 0 {vdd}")
     lines.append(f"vref ref_source 0 {ref_pwl(vdd, first_edge, cycles + 1, step_cycle, step)}")
     lines.append(f"rref ref_source ref {SOURCE_OHMS}")
@@ -95,18 +97,18 @@ def loop_deck(corner, code, vhold, first_edge, cycles, steps, inject=True,
     lines.append("run")
     lines.append("let steps = length(time)")
     lines.append("echo \"steps = $&steps\"")
-    lines.append(f"wrdata waves.txt {vectors}")
+    lines.append(f"wrdata {name}.txt {vectors}")
     lines.append(f"echo {spice.DONE_MARK}")
     lines.append(".endc")
     lines.append(".end")
     return "\n".join(lines) + "\n"
 
 
-def free_run_deck(corner, code, vctrl):
+def free_run_deck(corner, name, code, vctrl):
     vdd = corner.vdd
-    tmax = 1 / 4e9 / 50
+    tmax = MAX_STEP
     lines = [corner.preamble(f"* gigainject free run at {corner.name}", PARENTS)]
-    lines.append(".options method=trap")
+    lines.append(".options method=trap noopiter rshunt=1e10")
     lines.append(f"vsup vdd 0 {vdd}")
     lines.append("vref ref 0 0")
     bits = band_bits(code)
@@ -125,7 +127,7 @@ def free_run_deck(corner, code, vctrl):
     lines.append(f".tran {tmax:.4e} {FREE_RUN_NS * 1e-9:.4e} 0 {tmax:.4e}")
     lines.append(".control")
     lines.append("run")
-    lines.append("wrdata waves.txt v(ph0)")
+    lines.append(f"wrdata {name}.txt v(ph0)")
     lines.append(f"echo {spice.DONE_MARK}")
     lines.append(".endc")
     lines.append(".end")
@@ -226,8 +228,9 @@ def band_search(corner, log):
 
     def frequency(code):
         if code not in seen:
-            text, seconds = spice.run(corner, f"band{code:02d}", free_run_deck(corner, code, vmid))
-            t, (ph0,) = measure.read_wrdata(corner.path("waves.txt"))
+            name = f"band{code:02d}"
+            text, seconds = spice.run(corner, name, free_run_deck(corner, name, code, vmid))
+            t, (ph0,) = measure.read_wrdata(corner.path(name + ".txt"))
             seen[code] = measure.frequency(t, ph0, corner.vdd / 2, skip=3)
             log(f"band {code:2d} at vmid: {seen[code] / 1e9:.4f} GHz ({seconds:.0f} s)")
         return seen[code]
@@ -246,9 +249,9 @@ def band_search(corner, log):
 
 def probe(corner, name, code, vhold, first_edge, cycles, steps):
     signals = ("v(xgi.refg)", "v(xgi.fbg)", "i(vhold)")
-    deck = loop_deck(corner, code, vhold, first_edge, cycles, steps, signals=signals)
+    deck = loop_deck(corner, name, code, vhold, first_edge, cycles, steps, signals=signals)
     text, seconds = spice.run(corner, name, deck)
-    t, (ref_gated, fb_gated, hold_current) = measure.read_wrdata(corner.path("waves.txt"))
+    t, (ref_gated, fb_gated, hold_current) = measure.read_wrdata(corner.path(name + ".txt"))
     half = corner.vdd / 2
     ref_edges = measure.crossings(t, ref_gated, half, "rise")
     fb_edges = measure.crossings(t, fb_gated, half, "rise")
@@ -273,10 +276,16 @@ def pump_charge_per_cycle(t, hold_current, ref_edges, count):
 
 def main():
     global PARENTS
-    if "--behavioural" in sys.argv:
-        # phase-domain blocks from model/ in place of the transistor cells, at tt
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--behavioural", action="store_true",
+                        help="phase-domain blocks from model/ in place of the cells, at tt")
+    parser.add_argument("--netlist", help="every block but gigainject from this file, at tt")
+    args = parser.parse_args()
+    if args.behavioural or args.netlist:
         PARENTS = ("gigainject",)
-        corner = spice.Corner(spice.typical_environment("build/loop_behavioural", "model/behavioural.sp"))
+        netlist = args.netlist or "model/behavioural.sp"
+        folder = "build/loop_" + os.path.splitext(os.path.basename(netlist))[0]
+        corner = spice.Corner(spice.typical_environment(folder, netlist))
     else:
         corner = spice.Corner()
     started = time.monotonic()
@@ -334,11 +343,11 @@ def main():
     # closed loop
     cycles = HOLD_CYCLES + FREE_CYCLES
     signals = ["v(xgi.refg)", "v(xgi.fbg)", "v(vctrl)", "i(vsup)"] + [f"v(ph{k})" for k in range(8)]
-    deck = loop_deck(corner, code, vhold, first_edge, cycles, STEPS_LOCK,
+    deck = loop_deck(corner, "lock", code, vhold, first_edge, cycles, STEPS_LOCK,
                      release_cycle=HOLD_CYCLES, step_cycle=HOLD_CYCLES, step=PHASE_ERROR, signals=signals)
     text, seconds = spice.run(corner, "lock", deck)
     steps = int(spice.value(text, "steps"))
-    t, columns = measure.read_wrdata(corner.path("waves.txt"))
+    t, columns = measure.read_wrdata(corner.path("lock.txt"))
     ref_gated, fb_gated, vctrl, supply = columns[:4]
     phases = columns[4:]
     window_start = first_edge + (cycles - WINDOW - 1) * (1 / REF_HZ)

@@ -8,6 +8,8 @@ import time
 DONE_MARK = "deck_finished"
 
 SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
 osdi {pdk}/asap7/models/osdi/bsimcmg.osdi
 """
 

@@ -1,0 +1,22 @@
+* Four-stage ring with start-up hold
+.subckt ring vdd vss en vctrl nbias b0 b1 b2 b3 b4 pulse ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
+
+* stages, crossed at stage 0
+Xs0 vdd vss ph7 ph3 ph0 ph4 vctrl nbias b0 b1 b2 b3 b4 pulse ring_stage
+Xs1 vdd vss ph0 ph4 ph1 ph5 vctrl nbias b0 b1 b2 b3 b4 vss ring_stage
+Xs2 vdd vss ph1 ph5 ph2 ph6 vctrl nbias b0 b1 b2 b3 b4 vss ring_stage
+Xs3 vdd vss ph2 ph6 ph3 ph7 vctrl nbias b0 b1 b2 b3 b4 vss ring_stage
+
+* Holding ph3 and ph4 high leaves two edges pending three nodes apart, which is the
+* oscillating mode. A differential hold on stage 0 would fight a main pull-up, and a
+* single hold settles in the common-mode latch. The other six holds are idle copies
+* for equal node loading.
+Xh0 vdd vdd ph0 ring_start
+Xh1 vdd vdd ph1 ring_start
+Xh2 vdd vdd ph2 ring_start
+Xh3 vdd en ph3 ring_start
+Xh4 vdd en ph4 ring_start
+Xh5 vdd vdd ph5 ring_start
+Xh6 vdd vdd ph6 ring_start
+Xh7 vdd vdd ph7 ring_start
+.ends ring

@@ -1,0 +1,147 @@
+Design review
+=============
+
+The plan was reviewed before design work by readers who had only the
+specification and the plan, each working concrete failing cases through it.
+A second reading of the plan added L1 to L3. The table keeps each finding,
+what we changed, and the test or run that covers it today. "Not built yet"
+means the covering run does not exist, and the item stands in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - high
+     - In steady lock with injection on, every static offset at the PFD is
+       corrected by a fraction beta at every pulse, so it shows as
+       deterministic jitter. At 20 uA a pump charge of 0.3 fC was a 15 ps
+       offset.
+     - One static-offset budget of 3.5 ps. Icp 100 uA with R 4.2 kOhm,
+       C1 30 pF, C2 2.5 pF (same zero, pole and bandwidth), net pump charge
+       at most 0.05 fC, beta at most 0.45.
+     - ``pump`` bench prints net charge per reset overlap. ``loop`` bench
+       prints ``dj_pp_ps`` (row det_jitter). The static offset and its parts
+       in the ``pfd`` bench are partly built (injector parts only).
+   * - R2
+     - high
+     - A loop run started near lock with injection on and read after 150 ns
+       still carries most of its preset error, because the injection-on
+       tracking loop is first order with tau 0.4 to 1.2 us.
+     - Find the injection-on equilibrium by short probes (vctrl held, net
+       pump charge per cycle to zero within 0.1 mV), start the closed loop
+       there, and give deterministic jitter only if vctrl drifts less than
+       0.15 mV over the window.
+     - ``loop`` bench: equilibrium search, drift and the refusal to print
+       ``dj_pp_ps`` past 0.15 mV. tau in the model is not built yet.
+   * - R3
+     - high
+     - A logic tap for refc misses the switch timing by the pulse gate and
+       driver delay, with unequal slews in the two tap buffers, so the path
+       mismatch is 10 to 30 ps.
+     - Injector built from replica ring stages on vctrl and band, refc from
+       a dummy stage 0, equal tap-buffer loads and slews.
+     - ``pfd`` bench prints ``dtau_ps`` at bands 0, 16 and 31.
+   * - R4
+     - high
+     - The switch shifts the crossing by delta even when centred, so the loop
+       settles at x_null and every pulse still corrects it.
+     - Pulse about T/8 with a wide switch, beta at most 0.45, and a jitter
+       line for the injection disturbance.
+     - ``pfd`` bench prints delta, beta and x_null. ``loop`` bench prints
+       ``dj_pp_ps``.
+   * - R5
+     - high
+     - A five-step search on divider output counts resolves only 1.6 to 6%
+       per window and is one-sided.
+     - Count whole VCO cycles over 32 to 64 reference cycles, compare with
+       the neighbour band, then a vctrl window check.
+     - Not built yet (controller and model).
+   * - R6
+     - high
+     - Calibrated cold at high supply, then warmed or dropped in supply while
+       locked, the band runs out of reach.
+     - Each band reaches S/2 plus one count plus the drift on each side of
+       vmid. vmon flags the window edge.
+     - Not built yet (crossing runs of the ``osc`` bench and the model case).
+   * - R7
+     - medium
+     - The unpolarised switch has two lock points per period. Injection
+       enabled more than T/4 from refc locks in the wrong one.
+     - phase_ok must hold 16 cycles before inj_en, inj_en drops before
+       preset, the model's pulling term has period T/2.
+     - ``lockdet`` bench (see L1). The behavioural ring in ``model/`` pulls
+       with period T/2. The controller and model cases are not built yet.
+   * - R8
+     - medium
+     - Counts read M or M+1 at random when the Gray update falls in the
+       synchroniser's aperture.
+     - Running difference of counts, loss of lock at plus or minus 2.
+     - Not built yet (controller).
+   * - R9
+     - high
+     - Pump sources in weak inversion mismatch by 2.4 to 3.1% per pair.
+     - Sources at gm/ID 12 to 15 per volt as series-parallel stacks.
+     - ``pump`` bench prints the gm/ID of the sources. The mismatch run is
+       not built yet.
+   * - R10
+     - high
+     - The replica node leaves vctrl at the window edges when an amplifier
+       input pair runs out of range.
+     - Complementary or SLVT inputs with a pbias port, at least 40 dB over
+       the window at ss and ff.
+     - ``pump`` bench prints Vrep minus vctrl and net charge per overlap at
+       0.25, 0.35 and 0.45 V.
+   * - R11
+     - medium
+     - A footer gated by vctrl near threshold gives a local Kvco varying 10
+       to 100 times across the window.
+     - Fixed footer plus a vctrl tuning branch, local Kvco within 2:1.
+     - ``osc`` bench prints local Kvco at 0.25, 0.35 and 0.45 V for bands
+       0, 16 and 31 and their largest ratio.
+   * - R12
+     - medium
+     - Model agreement read cycle by cycle after injection has removed the
+       step compares sub-picosecond residue.
+     - Sample once per reference cycle at the PFD, compare the cycles above
+       10% of a 20 ps step, add an injection-off step.
+     - Not built yet (row model_agreement).
+   * - R13
+     - medium
+     - A settled transistor loop run would take hours.
+     - Equilibrium start with about 25 reference cycles at 200 steps a VCO
+       cycle.
+     - ``loop`` bench records its step count and wall time.
+   * - L1
+     - high
+     - The lock detector sampled UP and DN at refc + T/8. UP rises only after
+       the tap buffer, edge gate and PFD, and stays high for the reset delay,
+       so in perfect lock both outputs can read high and phase_ok never
+       holds, while feedback late by T/2 can read as good.
+     - lockdet samples each gated edge with the other one delayed by T/8
+       (fb at refd, ref at the gated ph1 edge), with two flops and no PFD
+       outputs.
+     - ``lockdet`` bench on transistors at offsets 0, plus and minus T/4
+       and T/2.
+   * - L2
+     - medium
+     - The reference clock captures the rippling divider state, so a count
+       can be wrong by 7 or 8 on the 0111 to 1000 transition.
+     - Retime the window-end request into the VCO domain, latch the settled
+       divider state with the upper count there, and hand the held word to
+       the controller.
+     - Not built yet (controller), listed in ``signoff/pending``.
+   * - L3
+     - medium
+     - During band search the PFD keeps running and the pump can fight the
+       preset through vmid's resistance, pulling several bands to the same
+       count.
+     - With preset asserted the pump's enable is low and both currents are
+       steered to the replica node while the amplifiers stay on.
+     - ``pump`` bench prints ``preset_offset_mv`` with the PFD saturated.

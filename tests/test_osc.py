@@ -1,0 +1,122 @@
+import numpy as np
+import pytest
+
+import osc
+
+
+def square(frequency, cycles=8, points=50, vdd=0.7, start=0.3):
+    t = np.arange(int(cycles * points)) / (frequency * points)
+    v = vdd / 2 * (1 + np.sin(2 * np.pi * (frequency * t - start)))
+    return t, v
+
+
+def test_run_frequency_known_sine():
+    t, v = square(4e9)
+    assert osc.run_frequency(t, v, 0.7) == pytest.approx(4e9, rel=1e-3)
+
+
+def test_run_frequency_uses_rising_edges_after_skip():
+    # first cycle at half speed, as a slow start would be
+    t1, v1 = square(2e9, cycles=1)
+    t2, v2 = square(4e9, cycles=6)
+    t = np.concatenate((t1, t1[-1] + t1[1] + t2))
+    v = np.concatenate((v1, v2))
+    assert osc.run_frequency(t, v, 0.7, skip=1) == pytest.approx(4e9, rel=1e-2)
+
+
+def test_run_frequency_too_few_edges():
+    t, v = square(4e9, cycles=2)
+    with pytest.raises(ValueError):
+        osc.run_frequency(t, v, 0.7)
+
+
+def test_run_frequency_flat_or_bad_supply():
+    t = np.linspace(0, 1e-9, 200)
+    with pytest.raises(ValueError):
+        osc.run_frequency(t, np.zeros_like(t), 0.7)
+    t, v = square(4e9)
+    with pytest.raises(ValueError):
+        osc.run_frequency(t, v, 0.0)
+
+
+def test_tuning_limits():
+    low = [5.0, 4.0, 3.0]
+    high = [6.0, 4.8, 3.5]
+    assert osc.tuning_limits(low, high) == (3.0, 6.0)
+
+
+def test_overlap_known_value():
+    # band 1 spans 4.0..5.0, band 0 spans 4.5..5.5, shared 0.5 of a width of 1.0
+    assert osc.overlap_pct([4.5, 4.0], [5.5, 5.0]) == pytest.approx(50.0)
+
+
+def test_overlap_uses_narrower_band():
+    # shared 0.2, widths 1.0 and 0.4
+    assert osc.overlap_pct([4.8, 4.6], [5.8, 5.0]) == pytest.approx(50.0)
+    assert osc.overlap_pct([4.6, 4.8], [5.0, 5.8]) == pytest.approx(50.0)
+
+
+def test_overlap_worst_pair_in_either_order():
+    # pairs share 60% and 25%, first one way round and then the other
+    poor_last = osc.overlap_pct([5.0, 4.6, 4.0], [6.0, 5.6, 4.8])
+    poor_first = osc.overlap_pct([5.2, 4.4, 4.0], [6.0, 5.4, 5.0])
+    assert poor_last == pytest.approx(25.0)
+    assert poor_first == pytest.approx(25.0)
+
+
+def test_overlap_gap_is_negative():
+    assert osc.overlap_pct([5.0, 4.0], [5.5, 4.5]) == pytest.approx(-100.0)
+
+
+def test_overlap_ends_in_either_order():
+    # a falling tuning slope must give the same spans
+    assert osc.overlap_pct([5.5, 5.0], [4.5, 4.0]) == pytest.approx(50.0)
+
+
+def test_overlap_rejects_garbled_input():
+    with pytest.raises(ValueError):
+        osc.overlap_pct([5.0], [5.5])
+    with pytest.raises(ValueError):
+        osc.overlap_pct([5.0, 4.0], [5.5])
+    with pytest.raises(ValueError):
+        osc.overlap_pct([5.0, float("nan")], [5.5, 4.5])
+    with pytest.raises(ValueError):
+        osc.overlap_pct([5.0, 4.0], [5.0, 4.5])
+
+
+def test_local_kvco_sign_and_scale():
+    assert osc.local_kvco(3.99e9, 4.01e9) == pytest.approx(1e9)
+    assert osc.local_kvco(4.01e9, 3.99e9) == pytest.approx(-1e9)
+    with pytest.raises(ValueError):
+        osc.local_kvco(3.99e9, 4.01e9, step=0)
+
+
+def test_kvco_ratio_worst_band_in_either_order():
+    assert osc.kvco_ratio_max({0: [1.0, 1.2, 1.5], 16: [1.0, 3.0, 2.0]}) == pytest.approx(3.0)
+    assert osc.kvco_ratio_max({0: [2.0, 3.0, 1.0], 16: [1.0, 1.2, 1.5]}) == pytest.approx(3.0)
+
+
+def test_kvco_ratio_rejects_bad_values():
+    with pytest.raises(ValueError):
+        osc.kvco_ratio_max({})
+    with pytest.raises(ValueError):
+        osc.kvco_ratio_max({0: [1.0, -1.0, 2.0]})
+    with pytest.raises(ValueError):
+        osc.kvco_ratio_max({0: [1.0]})
+
+
+def test_window_power_sign_and_value():
+    t = np.linspace(0, 1e-9, 101)
+    current = np.full_like(t, -1e-3)
+    assert osc.window_power(t, current, 0.7, 0.2e-9, 0.8e-9) == pytest.approx(0.7e-3)
+
+
+def test_sweep_plan_covers_every_band_and_kvco_point():
+    plan = osc.sweep_plan()
+    points = {(band, vctrl) for _, band, vctrl, _, _ in plan}
+    for band in range(32):
+        assert (band, 0.25) in points and (band, 0.45) in points
+    for band in (0, 16, 31):
+        for vctrl in (0.24, 0.26, 0.34, 0.36, 0.44, 0.46):
+            assert (band, vctrl) in points
+    assert len({name for name, *_ in plan}) == len(plan)

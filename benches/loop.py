@@ -28,7 +28,7 @@ PROBE_AVERAGE = 4
 HOLD_CYCLES = 8
 FREE_CYCLES = 25
 WINDOW = 8
-FREE_RUN_NS = 3.0
+FREE_RUN_NS = 2.0
 
 # accuracy; ASAP7 runs stall on longer steps once a tap buffer's edges are a few ps
 STEPS_ALIGN = 50
@@ -73,9 +73,9 @@ def loop_deck(corner, name, code, vhold, first_edge, cycles, steps, inject=True,
     lines.append(f"rref ref_source ref {SOURCE_OHMS}")
     controls = {f"band{bit}": vdd * bits[bit] for bit in range(BAND_BITS)}
     controls.update(inj_en=vdd if inject else 0.0, preset=0.0)
-    for name, level in controls.items():
-        lines.append(f"v{name} {name}_source 0 {level}")
-        lines.append(f"r{name} {name}_source {name} {CONTROL_OHMS}")
+    for control, level in controls.items():
+        lines.append(f"v{control} {control}_source 0 {level}")
+        lines.append(f"r{control} {control}_source {control} {CONTROL_OHMS}")
     lines.append(f"vring_en ring_en_source 0 pwl(0 0 20p 0 40p {vdd})")
     lines.append(f"rring_en ring_en_source ring_en {CONTROL_OHMS}")
     for phase in range(8):
@@ -105,26 +105,27 @@ def loop_deck(corner, name, code, vhold, first_edge, cycles, steps, inject=True,
 
 
 def free_run_deck(corner, name, code, vctrl):
+    """The ring with its lane and tap buffers and their loads, injection off."""
     vdd = corner.vdd
-    tmax = MAX_STEP
-    lines = [corner.preamble(f"* gigainject free run at {corner.name}", PARENTS)]
+    lines = [corner.preamble(f"* gigainject ring free run at {corner.name}", [p for p in PARENTS if p == "ring"])]
     lines.append(".options method=trap noopiter rshunt=1e10")
     lines.append(f"vsup vdd 0 {vdd}")
-    lines.append("vref ref 0 0")
     bits = band_bits(code)
     for bit in range(BAND_BITS):
         lines.append(f"vband{bit} band{bit}_source 0 {vdd * bits[bit]}")
         lines.append(f"rband{bit} band{bit}_source band{bit} {CONTROL_OHMS}")
-    lines.append("vinj inj_en 0 0")
-    lines.append("vpreset preset 0 0")
-    lines.append(f"vring_en ring_en 0 pwl(0 0 20p 0 40p {vdd})")
-    for phase in range(8):
-        lines.append(f"clane{phase} ph{phase} 0 {LANE_LOAD}")
-    lines.append("xgi vdd 0 ref band4 band3 band2 band1 band0 inj_en preset ring_en"
-                 " ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 div_out state3 state2 state1 state0"
-                 " phase_ok vc_low vc_high vctrl gigainject")
+    lines.append(f"vring_en ring_en_source 0 pwl(0 0 20p 0 40p {vdd})")
+    lines.append(f"rring_en ring_en_source ring_en {CONTROL_OHMS}")
+    lines.append("xbias vdd 0 ring_en nbias pbias vmid bias")
     lines.append(f"vhold vctrl 0 {vctrl:.7f}")
-    lines.append(f".tran {tmax:.4e} {FREE_RUN_NS * 1e-9:.4e} 0 {tmax:.4e}")
+    lines.append("xring vdd 0 ring_en vctrl nbias band0 band1 band2 band3 band4 0"
+                 " rph0 rph1 rph2 rph3 rph4 rph5 rph6 rph7 ring")
+    for phase in range(8):
+        lines.append(f"xlane{phase} vdd 0 rph{phase} ph{phase} phase_buf")
+        lines.append(f"clane{phase} ph{phase} 0 {LANE_LOAD}")
+        lines.append(f"xtap{phase} vdd 0 rph{phase} tap{phase} phase_buf")
+        lines.append(f"xload{phase} vdd 0 tap{phase} tap_load")
+    lines.append(f".tran {MAX_STEP:.4e} {FREE_RUN_NS * 1e-9:.4e} 0 {MAX_STEP:.4e}")
     lines.append(".control")
     lines.append("run")
     lines.append(f"wrdata {name}.txt v(ph0)")

@@ -1,0 +1,182 @@
+#!/usr/bin/env python3
+"""Lock detector on transistors: phase_ok against the feedback phase offset."""
+
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import measure  # noqa: E402
+import spice  # noqa: E402
+
+VCO_PERIOD = 250e-12
+REF_PERIOD = 4e-9
+DELAY = VCO_PERIOD / 8
+EDGE = 10e-12
+SOURCE_OHMS = 200.0
+FIRST_EDGE = 0.5e-9
+SETTLE = 0.15e-9
+LEAD_CYCLES = 1
+CASE_CYCLES = 2
+STEP = 2e-12
+BURST = 3
+
+# case name and feedback offset in VCO periods
+CASES = [
+    ("phase_ok_0", 0.0),
+    ("phase_ok_p_t4", 0.25),
+    ("phase_ok_m_t4", -0.25),
+    ("phase_ok_p_t2", 0.5),
+    ("phase_ok_m_t2", -0.5),
+]
+
+# Hold window inside a reference cycle, clear of every sampling edge.
+HOLD_START = 0.3e-9
+HOLD_END = 0.4e-9
+
+
+def expected(offset, period=VCO_PERIOD):
+    """phase_ok is due only while the feedback edge is within T/8 of the reference."""
+    if not period > 0:
+        raise ValueError("period must be positive")
+    return int(abs(offset) < period / 8)
+
+
+def held_level(t, v, start, stop, vdd):
+    """Logic level held from start to stop; a level that moves or sits mid-rail raises."""
+    t = measure.check_time(t)
+    v = np.asarray(v, dtype=float)
+    if v.shape != t.shape or not np.all(np.isfinite(v)):
+        raise ValueError("waveform is garbled")
+    if not vdd > 0 or not start < stop:
+        raise ValueError("bad window or supply")
+    inside = (t >= start) & (t <= stop)
+    if t[0] > start or t[-1] < stop or np.count_nonzero(inside) < 2:
+        raise ValueError("window is outside the record")
+    low, high = v[inside].min(), v[inside].max()
+    if high < 0.2 * vdd:
+        return 0
+    if low > 0.8 * vdd:
+        return 1
+    raise ValueError(f"no steady level: {low:.3f} to {high:.3f} V")
+
+
+def wrong_count(decisions, expectations):
+    if len(decisions) != len(expectations) or not decisions:
+        raise ValueError("decisions and expectations do not pair up")
+    for value in list(decisions) + list(expectations):
+        if value not in (0, 1):
+            raise ValueError(f"not a logic value: {value!r}")
+    return sum(int(d != e) for d, e in zip(decisions, expectations))
+
+
+def pulse_points(rises, width, vdd):
+    points = [(0.0, 0.0)]
+    for rise in rises:
+        points += [(rise, 0.0), (rise + EDGE, vdd), (rise + width, vdd), (rise + width + EDGE, 0.0)]
+    return "pwl(" + " ".join(f"{t:.6e} {v:g}" for t, v in points) + ")"
+
+
+def clock_rises(offsets, stop):
+    """Bursts of VCO-like clock around each selected edge, at that cycle's offset.
+
+    Only a few cycles each side of the selected edge are driven, which keeps
+    the run short and still shows the gate cutting one edge out of a clock.
+    """
+    rises = []
+    for cycle, offset in enumerate(offsets):
+        start = FIRST_EDGE + cycle * REF_PERIOD + offset * VCO_PERIOD
+        rises += [start + k * VCO_PERIOD for k in range(-BURST, BURST + 1)]
+
+    # where the phase jumps, drop an edge that would overlap the pulse before it
+    kept = []
+    for rise in rises:
+        if 0 < rise < stop and (not kept or rise - kept[-1] > 0.9 * VCO_PERIOD):
+            kept.append(rise)
+    return kept
+
+
+def window_rises(offsets):
+    """Window around the selected edge, moving while ph0 and ph1 are both low."""
+    return [FIRST_EDGE + cycle * REF_PERIOD + (offset - 3 / 16) * VCO_PERIOD
+            for cycle, offset in enumerate(offsets)]
+
+
+def case_deck(corner, name, offsets):
+    vdd = corner.vdd
+    cycles = len(offsets)
+    stop = FIRST_EDGE + cycles * REF_PERIOD
+    ref_rises = [FIRST_EDGE + k * REF_PERIOD for k in range(cycles)]
+    sources = {
+        "ref": pulse_points(ref_rises, VCO_PERIOD / 2, vdd),
+        "refd": pulse_points([r + DELAY for r in ref_rises], VCO_PERIOD / 2, vdd),
+        "fb": pulse_points(clock_rises(offsets, stop), VCO_PERIOD / 2, vdd),
+        "fbd": pulse_points([r + DELAY for r in clock_rises(offsets, stop)], VCO_PERIOD / 2, vdd),
+        "win": pulse_points(window_rises(offsets), VCO_PERIOD, vdd),
+    }
+    enables = {"ref": "vdd", "refd": "vdd", "fb": "win_drive", "fbd": "win_drive"}
+
+    lines = [corner.preamble(f"* lockdet {name} at {corner.name}")]
+    lines.append(".options method=trap")
+    lines.append(f"vsup vdd 0 {vdd}")
+    for net, wave in sources.items():
+        lines.append(f"v{net} {net}_source 0 {wave}")
+        lines.append(f"r{net} {net}_source {net}_drive {SOURCE_OHMS}")
+
+    # tap buffer, flop-clock dummy and edge gate on each path, as in the macro
+    for net, enable in enables.items():
+        lines.append(f"xtap_{net} vdd 0 {net}_drive {net}_tap phase_buf")
+        lines.append(f"xdummy_{net} vdd 0 {net}_tap 0 dummy_q_{net} dummy_qb_{net} tspc_dff")
+        lines.append(f"xgate_{net} vdd 0 {net}_tap {enable} {net}_gated edge_gate")
+    lines.append("xdut vdd 0 ref_gated fb_gated refd_gated fbd_gated phase_ok lockdet")
+    lines.append(f"cload phase_ok 0 {1e-15:g}")
+
+    # The operating point of the cross-coupled latches does not converge at ff
+    # (-40 C), so we start from zero and let the lead cycle settle them.
+    lines.append(f".tran {STEP:g} {stop:.6e} 0 {STEP:g} uic")
+    lines.append(".control")
+    lines.append("run")
+    lines.append(f"wrdata {name}.txt v(phase_ok) v(fb_gated) v(ref_gated)")
+    lines.append(f"echo {spice.DONE_MARK}")
+    lines.append(".endc")
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+def run_case(corner, name, offset):
+    # Start from the opposite answer, so the flops must change state.
+    lead = 0.5 if expected(offset * VCO_PERIOD) else 0.0
+    offsets = [lead] * LEAD_CYCLES + [offset] * CASE_CYCLES
+    spice.run(corner, name, case_deck(corner, name, offsets))
+    t, (phase_ok, fb_gated, ref_gated) = measure.read_wrdata(corner.path(name + ".txt"))
+
+    # the gated edges must be one a reference cycle, after the start from zero
+    for label, wave in (("ref", ref_gated), ("fb", fb_gated)):
+        edges = measure.crossings(t, wave, corner.vdd / 2, "rise")
+        count = np.count_nonzero(edges > SETTLE)
+        if count != len(offsets):
+            raise spice.SimulationError(f"{name}: {count} gated {label} edges, not {len(offsets)}")
+
+    last = FIRST_EDGE + (len(offsets) - 1) * REF_PERIOD
+    return held_level(t, phase_ok, last + HOLD_START, last + REF_PERIOD - HOLD_END, corner.vdd)
+
+
+def main():
+    corner = spice.Corner()
+    decisions, expectations = [], []
+    for name, offset in CASES:
+        decision = run_case(corner, name, offset)
+        decisions.append(decision)
+        expectations.append(expected(offset * VCO_PERIOD))
+        print(f"{name} = {decision}")
+    print(f"lockdet_cases = {len(CASES)}")
+    print(f"lockdet_wrong = {wrong_count(decisions, expectations)}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, ValueError) as error:
+        print(f"lockdet bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

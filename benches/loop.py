@@ -22,21 +22,22 @@ PARENTS = ("cp", "ring", "div16", "gigainject")
 BAND_BITS = 5
 
 # run lengths, in reference cycles
-ALIGN_CYCLES = 6
-PROBE_CYCLES = 10
-PROBE_AVERAGE = 4
-HOLD_CYCLES = 8
-FREE_CYCLES = 25
+PROBE_CYCLES = 7
+PROBE_AVERAGE = 3
+HOLD_CYCLES = 4
+FREE_CYCLES = 21
 WINDOW = 8
 FREE_RUN_NS = 2.0
 
 # accuracy; ASAP7 runs stall on longer steps once a tap buffer's edges are a few ps
-STEPS_ALIGN = 50
 STEPS_PROBE = 100
 STEPS_LOCK = 200
 MAX_STEP = 2e-12
 SECANT_TOLERANCE = 0.1e-3
 SECANT_LIMIT = 6
+SECANT_START = 2e-3
+ALIGN_LIMIT = 3
+KVCO_STEP = 20e-3
 SETTLED_PS = 1.0
 DRIFT_LIMIT = 0.15e-3
 PHASE_ERROR = 20e-12
@@ -221,6 +222,15 @@ def window_mean(t, v, start, stop):
 
 # bench
 
+def free_frequency(corner, log, code, vctrl):
+    name = f"band{code:02d}_{vctrl * 1e3:.0f}mv"
+    text, seconds = spice.run(corner, name, free_run_deck(corner, name, code, vctrl))
+    t, (ph0,) = measure.read_wrdata(corner.path(name + ".txt"))
+    frequency = measure.frequency(t, ph0, corner.vdd / 2, skip=3)
+    log(f"band {code:2d} at {vctrl * 1e3:.1f} mV: {frequency / 1e9:.4f} GHz ({seconds:.0f} s)")
+    return frequency
+
+
 def band_search(corner, log):
     """Binary search on the free-running ring at vmid, then the nearer neighbour."""
     target = DIVIDE * REF_HZ
@@ -229,11 +239,7 @@ def band_search(corner, log):
 
     def frequency(code):
         if code not in seen:
-            name = f"band{code:02d}"
-            text, seconds = spice.run(corner, name, free_run_deck(corner, name, code, vmid))
-            t, (ph0,) = measure.read_wrdata(corner.path(name + ".txt"))
-            seen[code] = measure.frequency(t, ph0, corner.vdd / 2, skip=3)
-            log(f"band {code:2d} at vmid: {seen[code] / 1e9:.4f} GHz ({seconds:.0f} s)")
+            seen[code] = free_frequency(corner, log, code, vmid)
         return seen[code]
 
     code = 0
@@ -275,13 +281,37 @@ def pump_charge_per_cycle(t, hold_current, ref_edges, count):
     return float(np.mean(charges))
 
 
+def cell_netlist(path):
+    """Leaf cells of the configuration and the parents below the macro, in one file.
+
+    Device lines are renamed from M to N, as signoff does, because ngspice takes
+    OSDI devices only under N.
+    """
+    import re
+    import tomllib
+    with open("signoff/gigainject.toml", "rb") as handle:
+        cells = tomllib.load(handle)["library"]["cells"]
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    parts = []
+    for cell in list(cells) + ["cp", "ring", "div16"]:
+        with open(os.path.join("cells", cell + ".sp")) as handle:
+            parts.append(re.sub(r"^M", "NM", handle.read(), flags=re.MULTILINE))
+    with open(path, "w") as handle:
+        handle.write("\n".join(parts))
+    return path
+
+
 def main():
     global PARENTS
     parser = argparse.ArgumentParser()
     parser.add_argument("--behavioural", action="store_true",
                         help="phase-domain blocks from model/ in place of the cells, at tt")
     parser.add_argument("--netlist", help="every block but gigainject from this file, at tt")
+    parser.add_argument("--cells", action="store_true",
+                        help="the transistor cells of cells/, at tt, outside signoff")
     args = parser.parse_args()
+    if args.cells:
+        args.netlist = cell_netlist("build/loop_cells.sp")
     if args.behavioural or args.netlist:
         PARENTS = ("gigainject",)
         netlist = args.netlist or "model/behavioural.sp"
@@ -300,37 +330,39 @@ def main():
     code, free_hz = band_search(corner, log)
     log(f"band {code} chosen, free-running {free_hz / 1e9:.4f} GHz at vmid")
 
-    # alignment of divider window and injection basin
+    # first guess from the local Kvco at vmid
+    vmid = corner.vdd / 2
+    kvco = (free_frequency(corner, log, code, vmid + KVCO_STEP) - free_hz) / KVCO_STEP
+    vhold = float(np.clip(vmid + (DIVIDE * REF_HZ - free_hz) / kvco, 0.2, 0.5))
+    log(f"local Kvco {kvco / 1e9:.3f} GHz/V, first guess {vhold * 1e3:.2f} mV")
+
+    # Each probe first checks that the gated feedback edge sits on the reference
+    # edge. A whole VCO period off is the divider's start; half a period is the
+    # injection's second lock point. Either moves the reference and runs again.
     first_edge = 1.0e-9
-    vstart = corner.vdd / 2
-    for attempt in range(3):
+    points = []
+    shifts = 0
+    for attempt in range(SECANT_LIMIT + ALIGN_LIMIT):
         t, ref_edges, fb_edges, current, seconds, steps = probe(
-            corner, f"align{attempt}", code, vstart, first_edge, ALIGN_CYCLES, STEPS_ALIGN)
-        offsets = phase_errors(ref_edges, fb_edges)
-        offset = offsets[-1]
+            corner, f"probe{attempt}", code, vhold, first_edge, PROBE_CYCLES, STEPS_PROBE)
+        offset = phase_errors(ref_edges, fb_edges)[-1]
         if not np.isfinite(offset):
             raise spice.SimulationError("no feedback edge near the last reference edge")
         shift, wrong = alignment(offset, vco_period)
-        log(f"align {attempt}: feedback minus reference {offset * 1e12:.1f} ps, "
-            f"shift {shift * 1e12:.1f} ps, wrong basin {int(wrong)} ({seconds:.0f} s, {steps} steps)")
-        if shift == 0:
-            break
-        first_edge += shift
-    else:
-        raise spice.SimulationError("the divider window did not align in three probes")
-
-    # injection-on equilibrium
-    points = []
-    vhold = vstart
-    for attempt in range(SECANT_LIMIT):
-        t, ref_edges, fb_edges, current, seconds, steps = probe(
-            corner, f"probe{attempt}", code, vhold, first_edge, PROBE_CYCLES, STEPS_PROBE)
+        if shift != 0:
+            shifts += 1
+            if shifts > ALIGN_LIMIT:
+                raise spice.SimulationError("the feedback edge did not align")
+            log(f"probe {attempt}: feedback minus reference {offset * 1e12:.1f} ps, moving the "
+                f"reference {shift * 1e12:.1f} ps (second lock point {int(wrong)}) ({seconds:.0f} s, {steps} steps)")
+            first_edge += shift
+            continue
         charge = pump_charge_per_cycle(t, current, ref_edges, PROBE_AVERAGE)
         points.append((vhold, charge))
-        log(f"probe {attempt}: vctrl {vhold * 1e3:.3f} mV, net charge {charge * 1e15:+.4f} fC a cycle "
-            f"({seconds:.0f} s, {steps} steps)")
+        log(f"probe {attempt}: vctrl {vhold * 1e3:.3f} mV, feedback minus reference {offset * 1e12:.2f} ps, "
+            f"net charge {charge * 1e15:+.4f} fC a cycle ({seconds:.0f} s, {steps} steps)")
         if len(points) == 1:
-            vnext = vhold + 5e-3
+            vnext = vhold + SECANT_START
         else:
             vnext = secant(points)
         if len(points) > 1 and abs(vnext - vhold) < SECANT_TOLERANCE:

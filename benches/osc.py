@@ -295,14 +295,19 @@ def main():
     lines += control(plan, vdd)
     run_deck(folder, "sweep", lines)
     records = {(band, vctrl): Record(folder, name, vdd) for name, band, vctrl, _, _ in plan}
-    for name, value in figures(records):
+    for name, value in figures(records, folder):
         print(f"{name} = {value:.6g}")
 
 
-def figures(records):
+def figures(records, folder):
     f_low = [records[(band, VCTRL_LOW)].frequency for band in BANDS]
     f_high = [records[(band, VCTRL_HIGH)].frequency for band in BANDS]
     f_min, f_max = tuning_limits(f_low, f_high)
+    with open(os.path.join(folder, "tuning.csv"), "w") as handle:
+        handle.write("# band frequencies at vctrl 0.25 and 0.45 V, written by benches/osc.py\n")
+        handle.write("band,f_025_ghz,f_045_ghz\n")
+        for band in BANDS:
+            handle.write(f"{band},{f_low[band] / 1e9:.5f},{f_high[band] / 1e9:.5f}\n")
     centre = records[(POWER_BAND, POWER_VCTRL)]
     out = [
         ("f_min_ghz", f_min / 1e9),

@@ -15,7 +15,7 @@ import measure  # noqa: E402
 RUNS = "build/signoff/gigainject.sim.{bench}/spec/{bench}/tt"
 
 
-def lock_transient(folder, out):
+def lock_transient(folder, out, title):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -34,7 +34,7 @@ def lock_transient(folder, out):
     bottom.set_ylabel("vctrl (mV)")
     bottom.set_xlabel("time (ns)")
     bottom.grid(True, alpha=0.3)
-    figure.suptitle("Lock transient, transistor loop at tt (vctrl held until release)")
+    figure.suptitle(title)
     figure.tight_layout()
     figure.savefig(out, dpi=90)
 
@@ -65,8 +65,15 @@ def tuning_curves(folder, out):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--out", default="doc")
+    parser.add_argument("--transistor-loop", action="store_true",
+                        help="plot the signoff sim run of the loop bench, not the behavioural one")
     args = parser.parse_args()
-    lock_transient(RUNS.format(bench="loop"), os.path.join(args.out, "lock_transient.png"))
+    if args.transistor_loop:
+        lock_transient(RUNS.format(bench="loop"), os.path.join(args.out, "lock_transient.png"),
+                       "Lock transient, transistor loop at tt (vctrl held until release)")
+    else:
+        lock_transient("build/loop_behavioural", os.path.join(args.out, "lock_transient.png"),
+                       "Lock transient, behavioural blocks of model/ at tt (vctrl held until release)")
     tuning_curves(RUNS.format(bench="osc"), os.path.join(args.out, "tuning_curves.png"))
 
 

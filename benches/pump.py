@@ -54,8 +54,10 @@ def pump_mismatch_pct(iup, idn):
         raise ValueError("up and down sweeps are empty or of different length")
     if not (np.all(np.isfinite(iup)) and np.all(np.isfinite(idn))):
         raise ValueError("sweep holds a value that is not finite")
-    if np.any(iup <= 0) or np.any(idn <= 0):
-        raise ValueError("a pump current is not positive, so a switch or sign is wrong")
+    # A dead source reads near zero and gives about 200%. Both currents below
+    # zero on average means a swapped probe or switch, which no figure describes.
+    if np.any(iup + idn <= 0):
+        raise ValueError("the pump currents sum to zero or less, so a switch or sign is wrong")
     return float(np.max(np.abs(iup - idn) / ((iup + idn) / 2)) * 100)
 
 

@@ -51,18 +51,21 @@ Mn5 n3 s2 vss vss nmos_lvt l=20n nfin=1
 * delay to the middle of the low time of both ph0 and ph1
 * win also gates ph1, so it must move after ph1 has fallen (T/8 after clk
 * falls) and before clk rises again (T/2). Part of the delay is in ideal
-* resistors into MOS gate loads because that spreads a little less over the
+* resistors into the gates of idle inverters (a MOS capacitor with drain on
+* source leaves BSIM-CMG singular) because that spreads a little less over the
 * corners than long-channel inverters. From clk falling it is 47 ps at ff,
 * 64 ps at tt and 91 ps at ss, against a window of 39 to 104 ps over
 * 3.2 to 4.8 GHz.
 Mpw1 w1 wb vdd vdd pmos_lvt l=20n nfin=1
 Mnw1 w1 wb vss vss nmos_lvt l=20n nfin=1
 Rw1 w1 r1 {16k*rfac}
-Mcw1 vss r1 vss vss nmos_lvt l=20n nfin=4
+Mpcw1 cw1 r1 vdd vdd pmos_lvt l=20n nfin=2
+Mncw1 cw1 r1 vss vss nmos_lvt l=20n nfin=2
 Mpw2 w2 r1 vdd vdd pmos_lvt l=20n nfin=1
 Mnw2 w2 r1 vss vss nmos_lvt l=20n nfin=1
 Rw2 w2 r2 {16k*rfac}
-Mcw2 vss r2 vss vss nmos_lvt l=20n nfin=4
+Mpcw2 cw2 r2 vdd vdd pmos_lvt l=20n nfin=2
+Mncw2 cw2 r2 vss vss nmos_lvt l=20n nfin=2
 Mpw3 w3 r2 vdd vdd pmos_lvt l=20n nfin=1
 Mnw3 w3 r2 vss vss nmos_lvt l=20n nfin=1
 Mpw4 w4 w3 vdd vdd pmos_lvt l=20n nfin=1
@@ -73,6 +76,8 @@ Mpo win w4 vdd vdd pmos_lvt l=20n nfin=3
 Mno win w4 vss vss nmos_lvt l=20n nfin=3
 
 Cw_clkb clkb vss {cwire*cfac}
+Cw_cw1 cw1 vss {cwire*cfac}
+Cw_cw2 cw2 vss {cwire*cfac}
 Cw_sel_b sel_b vss {cwire*cfac}
 Cw_na na vss {cwire*cfac}
 Cw_ps1 ps1 vss {cwire*cfac}

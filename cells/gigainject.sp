@@ -53,19 +53,16 @@ xlockdet vdd vss refg fbg refdg fbdg phase_ok lockdet
 xvmon vdd vss ref vctrl vc_low vc_high vmon
 
 * dummy loads
+* The reference taps and tap 1 carry a real flop, like tap 0's divider input,
+* so the PFD and lockdet paths match. Taps 2 to 7 only need the ring to see
+* equal loads.
 xdummy_ff_c vdd vss tapc vss dummy_qc dummy_qbc tspc_dff
 xdummy_ff_d vdd vss tapd vss dummy_qd dummy_qbd tspc_dff
 xdummy_ff_1 vdd vss tap1 vss dummy_q1 dummy_qb1 tspc_dff
-xdummy_ff_2 vdd vss tap2 vss dummy_q2 dummy_qb2 tspc_dff
-xdummy_ff_3 vdd vss tap3 vss dummy_q3 dummy_qb3 tspc_dff
-xdummy_ff_4 vdd vss tap4 vss dummy_q4 dummy_qb4 tspc_dff
-xdummy_ff_5 vdd vss tap5 vss dummy_q5 dummy_qb5 tspc_dff
-xdummy_ff_6 vdd vss tap6 vss dummy_q6 dummy_qb6 tspc_dff
-xdummy_ff_7 vdd vss tap7 vss dummy_q7 dummy_qb7 tspc_dff
-xdummy_gate_2 vdd vss tap2 vss dummy_g2 edge_gate
-xdummy_gate_3 vdd vss tap3 vss dummy_g3 edge_gate
-xdummy_gate_4 vdd vss tap4 vss dummy_g4 edge_gate
-xdummy_gate_5 vdd vss tap5 vss dummy_g5 edge_gate
-xdummy_gate_6 vdd vss tap6 vss dummy_g6 edge_gate
-xdummy_gate_7 vdd vss tap7 vss dummy_g7 edge_gate
+xdummy_load_2 vdd vss tap2 tap_load
+xdummy_load_3 vdd vss tap3 tap_load
+xdummy_load_4 vdd vss tap4 tap_load
+xdummy_load_5 vdd vss tap5 tap_load
+xdummy_load_6 vdd vss tap6 tap_load
+xdummy_load_7 vdd vss tap7 tap_load
 .ends gigainject

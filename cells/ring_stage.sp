@@ -1,6 +1,7 @@
 * Pseudo-differential ring stage
 .subckt ring_stage vdd vss inp inn outp outn vctrl nbias b0 b1 b2 b3 b4 inj
-.param Cu=1.9f
+* bank unit 1.9 fF, written out because a .param inside the subcircuit breaks when the
+* cell is inlined twice (once listed, once as the injector's child)
 
 * main inverters
 * Twice the minimum length for flicker noise. The width also adds capacitance that
@@ -26,16 +27,16 @@ Rtune tune vss {360*rfac}
 
 * capacitor bank, bit high adds capacitance
 * Cu is set so that band 31 at 0.25 V stays below 3.05 GHz at ff.
-Cp0 outp bp0 {Cu*1*cfac}
-Cp1 outp bp1 {Cu*2*cfac}
-Cp2 outp bp2 {Cu*4*cfac}
-Cp3 outp bp3 {Cu*8*cfac}
-Cp4 outp bp4 {Cu*16*cfac}
-Cn0 outn bn0 {Cu*1*cfac}
-Cn1 outn bn1 {Cu*2*cfac}
-Cn2 outn bn2 {Cu*4*cfac}
-Cn3 outn bn3 {Cu*8*cfac}
-Cn4 outn bn4 {Cu*16*cfac}
+Cp0 outp bp0 {1.9f*1*cfac}
+Cp1 outp bp1 {1.9f*2*cfac}
+Cp2 outp bp2 {1.9f*4*cfac}
+Cp3 outp bp3 {1.9f*8*cfac}
+Cp4 outp bp4 {1.9f*16*cfac}
+Cn0 outn bn0 {1.9f*1*cfac}
+Cn1 outn bn1 {1.9f*2*cfac}
+Cn2 outn bn2 {1.9f*4*cfac}
+Cn3 outn bn3 {1.9f*8*cfac}
+Cn4 outn bn4 {1.9f*16*cfac}
 
 * bank switches, 2 fins per Cu for a switch RC of a few ps
 Msp0 bp0 b0 vss vss nmos_lvt l=20n nfin=2

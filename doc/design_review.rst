@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had only the
-specification and the plan, each working concrete failing cases through it.
-A second reading of the plan added L1 to L3. The table keeps each finding,
-what we changed, and the test or run that covers it today. "Not built yet"
+The plan was reviewed before design work, and each finding below is a concrete
+failing case worked through it. A second review of the plan added L1 to L3. The
+table keeps each finding, what we changed, and the test or run that covers it
+today. "Not built yet"
 means the covering run does not exist, and the item stands in
 ``signoff/pending``.
 
@@ -26,9 +26,10 @@ means the covering run does not exist, and the item stands in
      - One static-offset budget of 3.5 ps. Icp 100 uA with R 4.2 kOhm,
        C1 30 pF, C2 2.5 pF (same zero, pole and bandwidth), net pump charge
        at most 0.05 fC, beta at most 0.45.
-     - ``pump`` bench prints net charge per reset overlap. ``loop`` bench
-       prints ``dj_pp_ps`` (row det_jitter). The static offset and its parts
-       in the ``pfd`` bench are partly built (injector parts only).
+     - ``pump`` bench prints net charge per reset overlap (0.076 to 0.095
+       fC, over the 0.05 fC target, listed). ``loop`` bench computes
+       ``dj_pp_ps`` but is not in the configuration yet. The ``pfd`` bench
+       has the injector's parts of the static offset only.
    * - R2
      - high
      - A loop run started near lock with injection on and read after 150 ns
@@ -39,7 +40,8 @@ means the covering run does not exist, and the item stands in
        there, and give deterministic jitter only if vctrl drifts less than
        0.15 mV over the window.
      - ``loop`` bench: equilibrium search, drift and the refusal to print
-       ``dj_pp_ps`` past 0.15 mV. tau in the model is not built yet.
+       ``dj_pp_ps`` past 0.15 mV. Run so far on the behavioural blocks only.
+       tau in the model is not built yet.
    * - R3
      - high
      - A logic tap for refc misses the switch timing by the pulse gate and
@@ -47,15 +49,16 @@ means the covering run does not exist, and the item stands in
        mismatch is 10 to 30 ps.
      - Injector built from replica ring stages on vctrl and band, refc from
        a dummy stage 0, equal tap-buffer loads and slews.
-     - ``pfd`` bench prints ``dtau_ps`` at bands 0, 16 and 31.
+     - ``pfd`` bench prints ``dtau_ps`` at bands 0, 16 and 31. Band 16 is
+       within 1 ps at every corner, bands 0 and 31 reach 4.2 ps at ss.
    * - R4
      - high
      - The switch shifts the crossing by delta even when centred, so the loop
        settles at x_null and every pulse still corrects it.
      - Pulse about T/8 with a wide switch, beta at most 0.45, and a jitter
        line for the injection disturbance.
-     - ``pfd`` bench prints delta, beta and x_null. ``loop`` bench prints
-       ``dj_pp_ps``.
+     - ``pfd`` bench prints delta, beta and x_null. beta is 0.5 to 0.6,
+       over the 0.45 target (listed).
    * - R5
      - high
      - A five-step search on divider output counts resolves only 1.6 to 6%
@@ -117,7 +120,9 @@ means the covering run does not exist, and the item stands in
      - A settled transistor loop run would take hours.
      - Equilibrium start with about 25 reference cycles at 200 steps a VCO
        cycle.
-     - ``loop`` bench records its step count and wall time.
+     - ``loop`` bench records its step count and wall time. On transistors
+       a step costs 30 to 47 ms, so a corner needs over an hour and the
+       two-run form is due (listed).
    * - L1
      - high
      - The lock detector sampled UP and DN at refc + T/8. UP rises only after

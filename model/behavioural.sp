@@ -131,3 +131,7 @@ aout [ok] [phase_ok] bm_dac
 blow vc_low vss v={vdd}/(1+exp((v(vctrl)-{0.4*vdd})*2000))
 bhigh vc_high vss v={vdd}/(1+exp(-(v(vctrl)-{0.6*vdd})*2000))
 .ends vmon
+
+.subckt tap_load vdd vss in
+cload in vss 0.5f
+.ends tap_load

@@ -27,9 +27,16 @@ def test_mismatch_rejects_bad_input():
         pump.pump_mismatch_pct([100e-6, 100e-6], [100e-6])
     with pytest.raises(ValueError):
         pump.pump_mismatch_pct([100e-6], [np.nan])
-    # a current with the wrong sign means a swapped switch or probe
+    # currents summing to zero or below mean a swapped switch or probe
     with pytest.raises(ValueError):
         pump.pump_mismatch_pct([100e-6], [-100e-6])
+    with pytest.raises(ValueError):
+        pump.pump_mismatch_pct([-100e-6], [-99e-6])
+
+
+def test_mismatch_of_a_dead_source():
+    assert pump.pump_mismatch_pct([-1e-9], [100e-6]) == pytest.approx(200, rel=1e-4)
+    assert pump.pump_mismatch_pct([100e-6], [2e-9]) == pytest.approx(200, rel=1e-3)
 
 
 def test_gm_over_id_exponential():

@@ -1,0 +1,95 @@
+* Injection pulse generator with replica timing and the refc/refd dummy stages
+.subckt injector vdd vss ref inj_en vctrl nbias b0 b1 b2 b3 b4 pulse refc refd
+
+* local nbias filter
+* The ring's footers ripple nbias by about 30 mV at 4 GHz, which would move the replica
+* delays with the ring's phase, so the replicas take nbias through a 2 ns RC.
+Rnb nbias nbias_f {20k*rfac}
+Cnb nbias_f vss {100f*cfac}
+
+* reference input, 16/12 fins for the 56-fin inputs of the first replica stage
+Mpi1 refn ref vdd vdd pmos_lvt l=20n nfin=16
+Mni1 refn ref vss vss nmos_lvt l=20n nfin=12
+Mpi2 refp refn vdd vdd pmos_lvt l=20n nfin=16
+Mni2 refp refn vss vss nmos_lvt l=20n nfin=12
+
+* replica line
+Xr1 vdd vss refp refn q1 qn1 vctrl nbias_f b0 b1 b2 b3 b4 vss ring_stage
+Xr2 vdd vss q1 qn1 q2 qn2 vctrl nbias_f b0 b1 b2 b3 b4 vss ring_stage
+
+* pulse branch
+Xr3 vdd vss q2 qn2 q3 qn3 vctrl nbias_f b0 b1 b2 b3 b4 vss ring_stage
+Xr4 vdd vss q3 qn3 q4 qn4 vctrl nbias_f b0 b1 b2 b3 b4 vss ring_stage
+Xr5 vdd vss q4 qn4 q5 qn5 vctrl nbias_f b0 b1 b2 b3 b4 vss ring_stage
+
+* reference branch, the same stage as r3 feeding the dummy of ring stage 0
+Xc3 vdd vss q2 qn2 c3 cn3 vctrl nbias_f b0 b1 b2 b3 b4 vss ring_stage
+Xd vdd vss c3 cn3 refc refcn vctrl nbias_f b0 b1 b2 b3 b4 dummy_inj ring_stage
+Xe vdd vss refc refcn refd refdn vctrl nbias_f b0 b1 b2 b3 b4 vss ring_stage
+Xf vdd vss refd refdn f1 fn1 vctrl nbias_f b0 b1 b2 b3 b4 vss ring_stage
+
+* pulse gate, high from q3 rising to qn4 falling
+* The ring's fast rise crosses mid-rail before the differential crossing and its slow fall after it,
+* so the gate threshold is set high (16-fin pull-ups against an 8-fin three-high stack).
+Mpg1 pulse_n q3 vdd vdd pmos_lvt l=20n nfin=16
+Mpg2 pulse_n qn4 vdd vdd pmos_lvt l=20n nfin=16
+Mpg3 pulse_n inj_en vdd vdd pmos_lvt l=20n nfin=16
+Mng1 pulse_n q3 gs1 vss nmos_lvt l=20n nfin=8
+Mng2 gs1 qn4 gs2 vss nmos_lvt l=20n nfin=8
+Mng3 gs2 inj_en vss vss nmos_lvt l=20n nfin=8
+
+* copy of the pulse gate as the load of c3, so that c3 and q3 switch alike
+Mpl1 load_n c3 vdd vdd pmos_lvt l=20n nfin=16
+Mpl2 load_n vdd vdd vdd pmos_lvt l=20n nfin=32
+Mnl1 load_n c3 gl1 vss nmos_lvt l=20n nfin=8
+Mnl2 gl1 vdd gl2 vss nmos_lvt l=20n nfin=8
+Mnl3 gl2 vdd vss vss nmos_lvt l=20n nfin=8
+
+* band bank on the gate output
+* The gate delay must grow with the ring's bank as half a stage delay does, so pulse_n carries
+* its own small bank (0.15 fF a unit) on the same band bits.
+Cg0 pulse_n gb0 {0.15f*cfac}
+Cg1 pulse_n gb1 {0.3f*cfac}
+Cg2 pulse_n gb2 {0.6f*cfac}
+Cg3 pulse_n gb3 {1.2f*cfac}
+Cg4 pulse_n gb4 {2.4f*cfac}
+Msg0 gb0 b0 vss vss nmos_lvt l=20n nfin=1
+Msg1 gb1 b1 vss vss nmos_lvt l=20n nfin=1
+Msg2 gb2 b2 vss vss nmos_lvt l=20n nfin=2
+Msg3 gb3 b3 vss vss nmos_lvt l=20n nfin=4
+Msg4 gb4 b4 vss vss nmos_lvt l=20n nfin=8
+
+* switch drivers, one for the ring and one for the dummy, each into a 12-fin switch gate
+Mpd1 pulse pulse_n vdd vdd pmos_lvt l=20n nfin=4
+Mnd1 pulse pulse_n vss vss nmos_lvt l=20n nfin=3
+Mpd2 dummy_inj pulse_n vdd vdd pmos_lvt l=20n nfin=4
+Mnd2 dummy_inj pulse_n vss vss nmos_lvt l=20n nfin=3
+
+* dummy stage loads as on ring stage 0: lane and tap buffers, start-up hold devices
+Xlane_p vdd vss refc lane_p phase_buf
+Xlane_n vdd vss refcn lane_n phase_buf
+Xtap_n vdd vss refcn tap_n phase_buf
+Clane_p lane_p vss {10f*cfac}
+Clane_n lane_n vss {10f*cfac}
+Mhn_p refc vss vss vss nmos_lvt l=20n nfin=6
+Mhp_p refc vdd vdd vdd pmos_lvt l=20n nfin=6
+Mhn_n refcn vss vss vss nmos_lvt l=20n nfin=6
+Mhp_n refcn vdd vdd vdd pmos_lvt l=20n nfin=6
+
+Cw_nbias_f nbias_f vss {cwire*cfac}
+Cw_refn refn vss {cwire*cfac}
+Cw_refp refp vss {cwire*cfac}
+Cw_pulse_n pulse_n vss {cwire*cfac}
+Cw_gs1 gs1 vss {cwire*cfac}
+Cw_gs2 gs2 vss {cwire*cfac}
+Cw_load_n load_n vss {cwire*cfac}
+Cw_gb0 gb0 vss {cwire*cfac}
+Cw_gb1 gb1 vss {cwire*cfac}
+Cw_gb2 gb2 vss {cwire*cfac}
+Cw_gb3 gb3 vss {cwire*cfac}
+Cw_gb4 gb4 vss {cwire*cfac}
+Cw_gl1 gl1 vss {cwire*cfac}
+Cw_gl2 gl2 vss {cwire*cfac}
+Cw_pulse pulse vss {cwire*cfac}
+Cw_dummy_inj dummy_inj vss {cwire*cfac}
+.ends injector

@@ -1,0 +1,6 @@
+# Injector pulse too wide
+
+The first pulse gate switched at about mid-rail and made a pulse 1.6 to 1.8 slots (T/8) wide, with β up to 0.51 at 3.2 GHz.
+The ring's edges are not symmetric: the PMOS-driven rise of q3 crosses mid-rail 5 to 7 ps before the differential crossing, and the starved fall of qn4 crosses it 6 to 9 ps after.
+A gate at mid-rail therefore opened early and closed late.
+We raised the gate threshold (16-fin pull-ups against a three-high stack of 8-fin devices), which brings the width back to about one replica delay.

@@ -302,8 +302,12 @@ def main():
     step_dn = -step_dn
     if step_up.size != 3 or step_dn.size != 3:
         raise ValueError("gate steps did not give three points")
-    figures["gm_id_up"] = gm_over_id(step_up[0], step_up[2], step_up[1], GATE_STEP)
-    figures["gm_id_dn"] = gm_over_id(step_dn[0], step_dn[2], step_dn[1], GATE_STEP)
+    # a dead source has no gm/ID; the mismatch figure already shows it
+    for name, steps in (("gm_id_up", step_up), ("gm_id_dn", step_dn)):
+        if steps[1] > 0:
+            figures[name] = gm_over_id(steps[0], steps[2], steps[1], GATE_STEP)
+        else:
+            print(f"note: {name} not given, the source carries {steps[1] * 1e6:.3g} uA")
 
     # charge per overlap, preset, gains
     jobs = [(f"charge_{tag(volts)}", charge_deck(corner, volts)) for volts in POINTS]

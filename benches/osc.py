@@ -3,13 +3,13 @@
 
 import os
 import re
-import subprocess
 import sys
 
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
+import spice  # noqa: E402
 
 BANDS = range(32)
 VCTRL_LOW = 0.25
@@ -223,37 +223,17 @@ def control(plan, vdd):
     return lines
 
 
-def check_log(path):
-    text = open(path).read()
-    if "deck_finished" not in text:
-        raise RuntimeError(f"{path}: the run did not reach its end")
-    for line in text.splitlines():
-        if re.search(r"\berror\b|timestep too small|singular matrix|aborted", line, re.I):
-            raise RuntimeError(f"{path}: {line.strip()}")
-
-
-def run_deck(folder, name, lines):
-    with open(os.path.join(folder, f"{name}.sp"), "w") as handle:
-        handle.write("\n".join(lines))
-    log = os.path.join(folder, f"{name}.log")
-    with open(log, "w") as handle:
-        subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=handle,
-                       stderr=subprocess.STDOUT, check=False)
-    check_log(log)
-
-
-def bias_point(folder, header, vdd):
+def bias_point(corner):
     """Operating point of the nbias stand-in, used as its initial condition."""
     lines = [
         "nbias stand-in",
-        f".include {header}",
-        f"Vbias vdd_bias 0 {vdd}",
+        f".include {corner.header}",
+        f"Vbias vdd_bias 0 {corner.vdd}",
         "Rbias vdd_bias nbias {36.3k*rfac}",
         "Nbias nbias nbias 0 0 nmos_lvt l=20n nfin=2",
         ".control", "op", "print v(nbias)", "echo deck_finished", ".endc", ".end", "",
     ]
-    run_deck(folder, "bias", lines)
-    text = open(os.path.join(folder, "bias.log")).read()
+    text, _ = spice.run(corner, "bias", "\n".join(lines))
     found = re.search(r"^v\(nbias\)\s*=\s*(\S+)", text, re.M)
     if not found:
         raise RuntimeError("nbias operating point not found")
@@ -275,14 +255,10 @@ class Record:
 
 
 def main():
-    root = os.getcwd()
-    folder = os.environ["SIGNOFF_DIR"]
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write("set num_threads=1\nosdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi\n")
-    vbias = bias_point(folder, header, vdd)
+    corner = spice.Corner()
+    root, folder, vdd = corner.root, corner.folder, corner.vdd
+    header, netlist = corner.header, corner.netlist
+    vbias = bias_point(corner)
 
     # Tap buffers carry 10 fF like the lanes, not the flop clock and edge gate input
     # (about 0.55 fF). Into that light load their edges take 2 ps, and at 50 steps a
@@ -293,7 +269,7 @@ def main():
     lines = ["osc sweep: ring with lane buffers and tap buffers"]
     lines += circuit(header, netlist, root, vdd, vbias)
     lines += control(plan, vdd)
-    run_deck(folder, "sweep", lines)
+    spice.run(corner, "sweep", "\n".join(lines))
     records = {(band, vctrl): Record(folder, name, vdd) for name, band, vctrl, _, _ in plan}
     for name, value in figures(records, folder):
         print(f"{name} = {value:.6g}")

@@ -36,8 +36,8 @@ not yet measured are listed in `signoff/pending`, which CI prints.
 | net pump charge per reset overlap, worst (fC) | 0.05 (budget) | 0.076 | 0.088 | 0.095 | `pump` bench |
 | vctrl minus vmid in preset with up held high (mV) | within 1 | -0.0005 | -0.011 | -0.00005 | `pump` bench |
 | lock detector wrong decisions at 0, plus and minus T/4 and T/2 | 0 | 0 | 0 | 0 | `lockdet` bench |
-| injection strength beta at band 16 | 0.3 to 0.45 (plan) | 0.60 | 0.51 | 0.59 | `pfd` bench script, run outside signoff |
-| reference path mismatch dtau at band 16 (ps) | 1.5 (budget) | -0.05 | -0.98 | -0.29 | `pfd` bench script, run outside signoff |
+| injection strength beta at band 16 | 0.3 to 0.45 (budget) | 0.60 | 0.51 | 0.59 | `pfd` bench, `signoff run` |
+| reference path mismatch dtau at band 16 (ps) | 1.5 (budget) | -0.05 | -0.98 | -0.29 | `pfd` bench, `signoff run` |
 | transistor loop lock at tt | locked | not yet | | | `loop` bench, see below |
 
 The transistor loop has not locked yet. Its bench runs the whole macro (about

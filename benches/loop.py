@@ -3,8 +3,10 @@
 
 import argparse
 import os
+import re
 import sys
 import time
+import tomllib
 
 import numpy as np
 
@@ -18,6 +20,7 @@ REF_EDGE = 20e-12
 SOURCE_OHMS = 200.0
 CONTROL_OHMS = 1000.0
 LANE_LOAD = 10e-15
+RING_START = "pwl(0 0 20p 0 40p {vdd})"
 PARENTS = ("cp", "ring", "div16", "gigainject")
 BAND_BITS = 5
 
@@ -68,17 +71,15 @@ def loop_deck(corner, name, code, vhold, first_edge, cycles, steps, inject=True,
     tmax = min(1 / (DIVIDE * REF_HZ) / steps, MAX_STEP)
     bits = band_bits(code)
     lines = [corner.preamble(f"* gigainject loop at {corner.name}", PARENTS)]
-    lines.append(".options method=trap noopiter rshunt=1e10")
+    lines.append(".options method=trap")
+    lines.append(spice.SOLVER_OPTIONS)
     lines.append(f"vsup vdd 0 {vdd}")
-    lines.append(f"vref ref_source 0 {ref_pwl(vdd, first_edge, cycles + 1, step_cycle, step)}")
-    lines.append(f"rref ref_source ref {SOURCE_OHMS}")
+    spice.driven(lines, "ref", ref_pwl(vdd, first_edge, cycles + 1, step_cycle, step), SOURCE_OHMS)
     controls = {f"band{bit}": vdd * bits[bit] for bit in range(BAND_BITS)}
     controls.update(inj_en=vdd if inject else 0.0, preset=0.0)
     for control, level in controls.items():
-        lines.append(f"v{control} {control}_source 0 {level}")
-        lines.append(f"r{control} {control}_source {control} {CONTROL_OHMS}")
-    lines.append(f"vring_en ring_en_source 0 pwl(0 0 20p 0 40p {vdd})")
-    lines.append(f"rring_en ring_en_source ring_en {CONTROL_OHMS}")
+        spice.driven(lines, control, level, CONTROL_OHMS)
+    spice.driven(lines, "ring_en", RING_START.format(vdd=vdd), CONTROL_OHMS)
     for phase in range(8):
         lines.append(f"clane{phase} ph{phase} 0 {LANE_LOAD}")
     lines.append("xgi vdd 0 ref band4 band3 band2 band1 band0 inj_en preset ring_en"
@@ -108,15 +109,15 @@ def loop_deck(corner, name, code, vhold, first_edge, cycles, steps, inject=True,
 def free_run_deck(corner, name, code, vctrl):
     """The ring with its lane and tap buffers and their loads, injection off."""
     vdd = corner.vdd
-    lines = [corner.preamble(f"* gigainject ring free run at {corner.name}", [p for p in PARENTS if p == "ring"])]
-    lines.append(".options method=trap noopiter rshunt=1e10")
+    parents = ("ring",) if "ring" in PARENTS else ()
+    lines = [corner.preamble(f"* gigainject ring free run at {corner.name}", parents)]
+    lines.append(".options method=trap")
+    lines.append(spice.SOLVER_OPTIONS)
     lines.append(f"vsup vdd 0 {vdd}")
     bits = band_bits(code)
     for bit in range(BAND_BITS):
-        lines.append(f"vband{bit} band{bit}_source 0 {vdd * bits[bit]}")
-        lines.append(f"rband{bit} band{bit}_source band{bit} {CONTROL_OHMS}")
-    lines.append(f"vring_en ring_en_source 0 pwl(0 0 20p 0 40p {vdd})")
-    lines.append(f"rring_en ring_en_source ring_en {CONTROL_OHMS}")
+        spice.driven(lines, f"band{bit}", vdd * bits[bit], CONTROL_OHMS)
+    spice.driven(lines, "ring_en", RING_START.format(vdd=vdd), CONTROL_OHMS)
     lines.append("xbias vdd 0 ring_en nbias pbias vmid bias")
     lines.append(f"vhold vctrl 0 {vctrl:.7f}")
     lines.append("xring vdd 0 ring_en vctrl nbias band0 band1 band2 band3 band4 0"
@@ -287,8 +288,6 @@ def cell_netlist(path):
     Device lines are renamed from M to N, as signoff does, because ngspice takes
     OSDI devices only under N.
     """
-    import re
-    import tomllib
     with open("signoff/gigainject.toml", "rb") as handle:
         cells = tomllib.load(handle)["library"]["cells"]
     os.makedirs(os.path.dirname(path), exist_ok=True)

@@ -93,21 +93,13 @@ def sample(sweep, values, at):
 
 
 def supply_and_bias(corner, lines):
-    solver_options(lines)
+    lines.append(spice.SOLVER_OPTIONS)
     lines.append(f"vsup vdd 0 {corner.vdd}")
     lines.append("xbias vdd 0 vdd nbias pbias vmid bias")
 
 
-def solver_options(lines):
-    # Start the op from gmin stepping with a 10 Gohm shunt on every node. The inner nodes of
-    # the eight-high stacks are almost floating when cold, and either option alone still
-    # left singular matrices at some corner. The shunt adds 35 pA at 0.35 V.
-    lines.append(".options noopiter rshunt=1e10")
-
-
 def held_input(name, volts, lines):
-    lines.append(f"v{name} {name}_source 0 {volts}")
-    lines.append(f"r{name} {name}_source {name} {SOURCE_OHMS}")
+    spice.driven(lines, name, volts, SOURCE_OHMS)
 
 
 def dc_deck(corner):
@@ -150,7 +142,7 @@ def gm_deck(corner, pgate, ngate):
     """
     vdd = corner.vdd
     lines = [corner.preamble(f"* pump source gm/ID at {corner.name}")]
-    solver_options(lines)
+    lines.append(spice.SOLVER_OPTIONS)
     lines.append(f"vsup vdd 0 {vdd}")
     lines.append(f"vpg pgate 0 {pgate}")
     lines.append(f"vng ngate 0 {ngate}")
@@ -182,8 +174,7 @@ def charge_deck(corner, vout):
     supply_and_bias(corner, lines)
     pulse = f"pulse(0 {vdd} {PULSE_AT:.4e} {EDGE:.4e} {EDGE:.4e} {OVERLAP:.4e} {CYCLE:.4e})"
     for name in ("up", "dn"):
-        lines.append(f"v{name} {name}_source 0 {pulse}")
-        lines.append(f"r{name} {name}_source {name} {SOURCE_OHMS}")
+        spice.driven(lines, name, pulse, SOURCE_OHMS)
     lines.append(f"ven en 0 {vdd}")
     lines.append("xcp vdd 0 up dn en out nbias pbias cp")
     lines.append(f"vout out 0 {vout}")

@@ -27,6 +27,18 @@ ERROR_PATTERNS = [
 ]
 
 
+# Start the op from gmin stepping with a 10 Gohm shunt on every node. The inner nodes of
+# the pump's eight-high stacks are almost floating when cold, and either option alone
+# still left singular matrices at some corner. The shunt adds 35 pA at 0.35 V.
+SOLVER_OPTIONS = ".options noopiter rshunt=1e10"
+
+
+def driven(lines, name, level, ohms):
+    """A bench source feeding node name through a resistor."""
+    lines.append(f"v{name} {name}_source 0 {level}")
+    lines.append(f"r{name} {name}_source {name} {ohms}")
+
+
 class SimulationError(RuntimeError):
     pass
 

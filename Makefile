@@ -3,23 +3,23 @@ PYTHON ?= python3
 CONFIG := signoff/gigainject.toml
 CORNER ?= tt
 
-.PHONY: all deps osc pump pfd lockdet loop loop-behavioural plots tables test pytest signoff pending clean
+.PHONY: all deps model osc pump pfd lockdet loop loop-cells plots tables test pytest signoff pending clean
 
-all: deps osc loop-behavioural plots
+all: deps model osc loop plots
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-osc pump pfd lockdet:
+# Verilog-A blocks of the loop model
+model:
+	$(PYTHON) -c "import sys; sys.path.insert(0, 'model'); import loop_model; loop_model.build_osdi()"
+
+osc pump pfd lockdet loop:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-# The transistor loop takes over an hour at tt on this machine, so it is run
-# outside signoff at tt until its two-run form exists.
-loop:
-	$(PYTHON) benches/loop.py --cells
-
-loop-behavioural:
-	$(PYTHON) benches/loop.py --behavioural
+# the loop bench at tt outside signoff, on the cells as they are in cells/
+loop-cells: model
+	$(PYTHON) benches/loop.py --cells --corner $(CORNER)
 
 plots:
 	$(PYTHON) benches/plots.py --out doc
@@ -27,7 +27,7 @@ plots:
 tables:
 	$(PYTHON) benches/tables.py --out doc/tables
 
-test: deps pytest signoff pending
+test: deps model pytest signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests

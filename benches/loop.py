@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Transistor loop: band pick, injection-on equilibrium, closed-loop lock."""
+"""Loop bench: the fitted model's settling run and the transistor loop at the corner."""
 
 import argparse
 import os
@@ -10,114 +10,113 @@ import tomllib
 
 import numpy as np
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, HERE)
+sys.path.insert(0, os.path.join(HERE, "..", "model"))
+import loop_model  # noqa: E402
 import measure  # noqa: E402
+import pump  # noqa: E402
 import spice  # noqa: E402
 
 DIVIDE = 16
 REF_HZ = 250e6
+REF_PERIOD = 1 / REF_HZ
+VCO_PERIOD = REF_PERIOD / DIVIDE
 REF_EDGE = 20e-12
 SOURCE_OHMS = 200.0
 CONTROL_OHMS = 1000.0
 LANE_LOAD = 10e-15
-RING_START = "pwl(0 0 20p 0 40p {vdd})"
 PARENTS = ("cp", "ring", "div16", "gigainject")
 BAND_BITS = 5
 
-# run lengths, in reference cycles
-PROBE_CYCLES = 7
-PROBE_AVERAGE = 3
-HOLD_CYCLES = 4
-FREE_CYCLES = 21
-WINDOW = 8
-FREE_RUN_NS = 2.0
+# ring runs
+RING_STOP = 3e-9
+RING_SKIP = 2
+FIT_SPAN = 0.03
 
-# accuracy; ASAP7 runs stall on longer steps once a tap buffer's edges are a few ps
-STEPS_PROBE = 100
-STEPS_LOCK = 200
-MAX_STEP = 2e-12
-SECANT_TOLERANCE = 0.1e-3
-SECANT_LIMIT = 6
-SECANT_START = 2e-3
-ALIGN_LIMIT = 3
-KVCO_STEP = 20e-3
-SETTLED_PS = 1.0
-DRIFT_LIMIT = 0.15e-3
-PHASE_ERROR = 20e-12
+# macro runs
+ALIGN_EDGE = 0.3e-9
+ALIGN_STOP = ALIGN_EDGE + REF_PERIOD + 0.5e-9
+FIRST_PROBE_CYCLES = 6
+PROBE_CYCLES = 3
+CHARGE_CYCLES = 2
+PROBE_LIMIT = 3
+FIRST_PROBE_ERROR = 8e-12
+# The pull is weaker near the pulse's edges than at its centre, so the first two
+# injected cycles of the first probe are left out of the beta fit.
+BETA_SKIP = 2
+LOCKED_STEP = 1.5e-12
+# closed run: after the lead-in edge, cycle 0 settles the release, cycles 1 to 4 are
+# the jitter window at the equilibrium, and the reference steps at cycle 5
+WINDOW_START = 1
+WINDOW = 4
+STEP_CYCLE = 5
+STEP_CYCLES = 7
+SETTLED_CYCLES = 3
+CLOSED_MAX_STEP = VCO_PERIOD / 200
+
+# Longer steps collapse with "timestep too small" at a weakly driven gate node (3 ps
+# does at ff), so the runs before the fine probes start on the longest cap and move
+# down this list when one collapses.
+COARSE_STEPS = (3e-12, 2e-12, CLOSED_MAX_STEP)
+
+# With the bench's usual 10 Gohm shunt the macro's operating point fails gmin stepping
+# every time and source stepping now and then (at tt, 368.4457 mV failed and 1 uV more
+# did not). With 1 Gohm gmin stepping finds it in every case tried. The shunt puts
+# 0.37 nA on vctrl, 1.5 aC a reference cycle against the 40 aC gate on the net charge.
+SOLVER = ".options noopiter rshunt=1e9"
+
+# a run whose operating point still fails is run once more with larger iteration limits
+OP_RETRY = ".options itl1=1000 itl2=500"
+
+PHASE_STEP = 20e-12
+SETTLED = 1e-12
+CHARGE_GATE = 0.2e-12
+PROBE_TOLERANCE = 2
+
+# model runs
+MODEL_INJECTION_ON = 2e-6
+MODEL_STOP = 4e-6
+AGREEMENT_FLOOR = 0.1
 
 
 def band_bits(code):
     return [(code >> bit) & 1 for bit in range(BAND_BITS)]
 
 
-def ref_pwl(vdd, first_edge, cycles, step_cycle=None, step=0.0):
-    """Reference edges through a PWL, with an optional phase step."""
-    period = 1 / REF_HZ
+def ref_pwl(vdd, edges):
+    """Reference source with a rising ramp starting at each given time."""
     points = [(0.0, 0.0)]
-    for k in range(cycles + 1):
-        edge = first_edge + k * period + (step if step_cycle is not None and k >= step_cycle else 0.0)
+    for edge in edges:
         points += [(edge, 0.0), (edge + REF_EDGE, vdd),
-                   (edge + period / 2, vdd), (edge + period / 2 + REF_EDGE, 0.0)]
-    points = [p for p in points if p[0] >= 0]
+                   (edge + REF_PERIOD / 2, vdd), (edge + REF_PERIOD / 2 + REF_EDGE, 0.0)]
+    points = [point for point in points if point[0] >= 0]
     return "pwl(" + " ".join(f"{t:.6e} {v:g}" for t, v in points) + ")"
 
 
-def loop_deck(corner, name, code, vhold, first_edge, cycles, steps, inject=True,
-              release_cycle=None, step_cycle=None, step=0.0, signals=()):
-    """The macro with its bench; vctrl is held through a bench switch until release."""
-    vdd = corner.vdd
-    period = 1 / REF_HZ
-    stop = first_edge + cycles * period
-    tmax = min(1 / (DIVIDE * REF_HZ) / steps, MAX_STEP)
-    bits = band_bits(code)
-    lines = [corner.preamble(f"* gigainject loop at {corner.name}", PARENTS)]
-    lines.append(".options method=trap")
-    lines.append(spice.SOLVER_OPTIONS)
-    lines.append(f"vsup vdd 0 {vdd}")
-    spice.driven(lines, "ref", ref_pwl(vdd, first_edge, cycles + 1, step_cycle, step), SOURCE_OHMS)
-    controls = {f"band{bit}": vdd * bits[bit] for bit in range(BAND_BITS)}
-    controls.update(inj_en=vdd if inject else 0.0, preset=0.0)
-    for control, level in controls.items():
-        spice.driven(lines, control, level, CONTROL_OHMS)
-    spice.driven(lines, "ring_en", RING_START.format(vdd=vdd), CONTROL_OHMS)
-    for phase in range(8):
-        lines.append(f"clane{phase} ph{phase} 0 {LANE_LOAD}")
-    lines.append("xgi vdd 0 ref band4 band3 band2 band1 band0 inj_en preset ring_en"
-                 " ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 div_out state3 state2 state1 state0"
-                 " phase_ok vc_low vc_high vctrl gigainject")
-    lines.append(f"vhold hold 0 {vhold:.7f}")
-    if release_cycle is None:
-        lines.append("rhold hold vctrl 1m")
-    else:
-        release = first_edge + release_cycle * period
-        lines.append(f"vopen open 0 pwl(0 {vdd} {release:.6e} {vdd} {release + 10e-12:.6e} 0)")
-        lines.append("shold hold vctrl open 0 bench_switch")
-        lines.append(f".model bench_switch sw vt={vdd / 2} vh=0.01 ron=1m roff=1e15")
-    lines.append(f".tran {tmax:.4e} {stop:.6e} 0 {tmax:.4e}")
-    vectors = " ".join(signals)
-    lines.append(".control")
-    lines.append("run")
-    lines.append("let steps = length(time)")
-    lines.append("echo \"steps = $&steps\"")
-    lines.append(f"wrdata {name}.txt {vectors}")
-    lines.append(f"echo {spice.DONE_MARK}")
-    lines.append(".endc")
-    lines.append(".end")
-    return "\n".join(lines) + "\n"
+def control_block(name, vectors):
+    return [".control", "run", "let steps = length(time)", "echo \"steps = $&steps\"",
+            f"wrdata {name}.txt {' '.join(vectors)}", f"echo {spice.DONE_MARK}", ".endc", ".end"]
 
 
-def free_run_deck(corner, name, code, vctrl):
+# The injector's replica line runs its first reference edge about 19 ps slower than
+# the later ones, because its stages start from their DC state. Every macro run
+# therefore leads with one reference edge before the edges that count.
+#
+# The ring is started from an operating point with ph3 and ph4 high, as the start-up
+# hold leaves them, and with the bias and the pump already settled. The start-up hold
+# itself would need about 20 ns of bias and pump settling before any cycle counts.
+# The nodes are set a tenth below the rail, because at the rail the pull-ups of
+# stage 0 have drain on source and gmin stepping meets a singular matrix.
+START_LEVEL = 0.9
+def ring_deck(corner, name, code, vctrl, max_step):
     """The ring with its lane and tap buffers and their loads, injection off."""
     vdd = corner.vdd
-    parents = ("ring",) if "ring" in PARENTS else ()
-    lines = [corner.preamble(f"* gigainject ring free run at {corner.name}", parents)]
-    lines.append(".options method=trap")
-    lines.append(spice.SOLVER_OPTIONS)
-    lines.append(f"vsup vdd 0 {vdd}")
-    bits = band_bits(code)
-    for bit in range(BAND_BITS):
-        spice.driven(lines, f"band{bit}", vdd * bits[bit], CONTROL_OHMS)
-    spice.driven(lines, "ring_en", RING_START.format(vdd=vdd), CONTROL_OHMS)
+    lines = [corner.preamble(f"* gigainject ring free run at {corner.name}", ("ring",))]
+    lines += [".options method=trap", SOLVER, f"vsup vdd 0 {vdd}"]
+    for bit, level in enumerate(band_bits(code)):
+        spice.driven(lines, f"band{bit}", vdd * level, CONTROL_OHMS)
+    spice.driven(lines, "ring_en", vdd, CONTROL_OHMS)
     lines.append("xbias vdd 0 ring_en nbias pbias vmid bias")
     lines.append(f"vhold vctrl 0 {vctrl:.7f}")
     lines.append("xring vdd 0 ring_en vctrl nbias band0 band1 band2 band3 band4 0"
@@ -127,13 +126,44 @@ def free_run_deck(corner, name, code, vctrl):
         lines.append(f"clane{phase} ph{phase} 0 {LANE_LOAD}")
         lines.append(f"xtap{phase} vdd 0 rph{phase} tap{phase} phase_buf")
         lines.append(f"xload{phase} vdd 0 tap{phase} tap_load")
-    lines.append(f".tran {MAX_STEP:.4e} {FREE_RUN_NS * 1e-9:.4e} 0 {MAX_STEP:.4e}")
-    lines.append(".control")
-    lines.append("run")
-    lines.append(f"wrdata {name}.txt v(ph0)")
-    lines.append(f"echo {spice.DONE_MARK}")
-    lines.append(".endc")
-    lines.append(".end")
+    lines.append(f".ic v(rph3)={START_LEVEL * vdd:.4f} v(rph4)={START_LEVEL * vdd:.4f}")
+    lines.append(f".tran {max_step:.4e} {RING_STOP:.4e} 0 {max_step:.4e}")
+    lines += control_block(name, ["v(ph0)"])
+    return "\n".join(lines) + "\n"
+
+
+def macro_deck(corner, name, code, vhold, ref_edges, inject, stop, max_step, signals, release=None):
+    """The macro with its bench. vctrl is held through a bench switch until release.
+
+    With inject, inj_en rises half a period after the first reference edge, so the
+    first edge only primes the injector's replica line.
+    """
+    vdd = corner.vdd
+    lines = [corner.preamble(f"* gigainject loop at {corner.name}", PARENTS)]
+    lines += [".options method=trap", SOLVER, f"vsup vdd 0 {vdd}"]
+    spice.driven(lines, "ref", ref_pwl(vdd, ref_edges), SOURCE_OHMS)
+    controls = {f"band{bit}": vdd * level for bit, level in enumerate(band_bits(code))}
+    controls.update(inj_en=0.0, preset=0.0, ring_en=vdd)
+    if inject:
+        enable = ref_edges[0] + REF_PERIOD / 2
+        controls["inj_en"] = f"pwl(0 0 {enable:.6e} 0 {enable + REF_EDGE:.6e} {vdd})"
+    for control, level in controls.items():
+        spice.driven(lines, control, level, CONTROL_OHMS)
+    for phase in range(8):
+        lines.append(f"clane{phase} ph{phase} 0 {LANE_LOAD}")
+    lines.append("xgi vdd 0 ref band4 band3 band2 band1 band0 inj_en preset ring_en"
+                 " ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 div_out state3 state2 state1 state0"
+                 " phase_ok vc_low vc_high vctrl gigainject")
+    lines.append(f"vhold hold 0 {vhold:.7f}")
+    if release is None:
+        lines.append("rhold hold vctrl 1m")
+    else:
+        lines.append(f"vopen open 0 pwl(0 {vdd} {release:.6e} {vdd} {release + 10e-12:.6e} 0)")
+        lines.append("shold hold vctrl open 0 bench_switch")
+        lines.append(f".model bench_switch sw vt={vdd / 2} vh=0.01 ron=1m roff=1e15")
+    lines.append(f".ic v(xgi.rph3)={START_LEVEL * vdd:.4f} v(xgi.rph4)={START_LEVEL * vdd:.4f}")
+    lines.append(f".tran {max_step:.4e} {stop:.6e} 0 {max_step:.4e}")
+    lines += control_block(name, signals)
     return "\n".join(lines) + "\n"
 
 
@@ -149,27 +179,63 @@ def phase_errors(ref_edges, fb_edges):
     errors = []
     for edge in ref_edges:
         nearest = fb_edges[np.argmin(np.abs(fb_edges - edge))]
-        if abs(nearest - edge) < period / 2:
-            errors.append(nearest - edge)
-        else:
-            errors.append(np.nan)
+        errors.append(nearest - edge if abs(nearest - edge) < period / 2 else np.nan)
     return np.array(errors)
 
 
-def alignment(offset, vco_period):
-    """Reference delay change that puts the gated feedback edge onto the reference edge.
+def fit_decay(errors, beta=None):
+    """Injection strength and settled offset from errors decaying by (1 - beta) a cycle.
 
-    Returns (shift, wrong_basin): a whole number of VCO periods, plus half a period
-    when the ring sits in the injection's second lock point.
+    A least-squares fit of e_k = settled + a (1 - beta)^k over a grid of beta, or
+    at the given beta.
     """
-    cycles = offset / vco_period
-    whole = np.round(cycles)
-    rest = cycles - whole
-    wrong_basin = abs(rest) > 0.25
-    shift = whole * vco_period
-    if wrong_basin:
-        shift += np.sign(rest) * vco_period / 2
-    return shift, wrong_basin
+    errors = np.asarray(errors, dtype=float)
+    if errors.size < 4 or not np.all(np.isfinite(errors)):
+        raise ValueError("need at least four finite errors")
+    k = np.arange(errors.size)
+    best = None
+    for beta in np.linspace(0.02, 0.98, 481) if beta is None else [beta]:
+        basis = np.column_stack([np.ones_like(k, dtype=float), (1 - beta) ** k])
+        solution, residual, *_ = np.linalg.lstsq(basis, errors, rcond=None)
+        error = float(np.sum((basis @ solution - errors) ** 2))
+        if best is None or error < best[0]:
+            best = (error, beta, solution[0], solution[1])
+    _, beta, settled, amplitude = best
+    if abs(amplitude) < 4 * np.std(errors[-2:]) + 1e-15:
+        raise ValueError("the errors do not decay, so beta cannot be fitted")
+    return float(beta), float(settled)
+
+
+def settled_charge(errors, charges, icp, beta=None):
+    """Settled offset and the net charge a cycle at that offset.
+
+    The charges are those of the cycles of errors[-3] and errors[-2]. What is left of
+    the injection's decay there is carried over to the settled offset at the pump's
+    gain Icp. beta is fitted unless given. Returns (beta or None, settled offset,
+    charge), with None where the errors do not decay.
+    """
+    errors = np.asarray(errors, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if charges.size < 1 or errors.size < charges.size + 2:
+        raise ValueError("too few cycles for the settled charge")
+    try:
+        beta, settled = fit_decay(errors, beta)
+    except ValueError:
+        beta, settled = None, float(np.mean(errors[-2:]))
+    seen = float(np.mean(errors[-(charges.size + 1):-1]))
+    return beta, settled, float(np.mean(charges) + icp * (settled - seen))
+
+
+def placed(first_edge, offset, frequency, aligned_hz):
+    """First counted reference edge that meets the gated feedback edge at the given offset.
+
+    first_edge is the edge that met it in the alignment run, where the ring ran at
+    aligned_hz. A ring running at another frequency has moved by the time of that
+    edge, and the reference follows it.
+    """
+    if not (frequency > 0 and aligned_hz > 0):
+        raise ValueError("frequencies must be positive")
+    return first_edge - offset - (frequency - aligned_hz) / frequency * first_edge
 
 
 def secant(points):
@@ -180,106 +246,227 @@ def secant(points):
     return v1 - q1 * (v1 - v0) / (q1 - q0)
 
 
-def lock_figures(t, ref_gated, fb_gated, phases, vctrl, supply_current, vdd, window_start):
-    """Lock decision and figures over the cycles after window_start."""
+def cycle_charges(t, current, ref_edges, count):
+    """Charge of a current in each of the last count cycles.
+
+    Each cycle runs from half a reference period before one reference edge to
+    half a period before the next, so that a pump pulse is never split.
+    """
+    edges = np.asarray(ref_edges, dtype=float)[-(count + 1):] - REF_PERIOD / 2
+    if edges.size < count + 1:
+        raise ValueError("too few reference edges for the charge average")
+    return np.array([measure.charge(t, current, edges[k], edges[k + 1]) for k in range(count)])
+
+
+def pulse_width(t, pulse, level, after):
+    """Mean width of the injection pulses that start after a time."""
+    rises = measure.crossings(t, pulse, level, "rise")
+    falls = measure.crossings(t, pulse, level, "fall")
+    widths = []
+    for rise in rises[rises > after]:
+        later = falls[falls > rise]
+        if later.size:
+            widths.append(later[0] - rise)
+    if not widths:
+        raise ValueError("no whole injection pulse in the record")
+    return float(np.mean(widths))
+
+
+def agreement_pct(transistor, model, step):
+    """Largest difference of two step responses over the cycles above a tenth of the step."""
+    transistor = np.asarray(transistor, dtype=float)
+    model = np.asarray(model, dtype=float)
+    if transistor.shape != model.shape or transistor.size == 0:
+        raise ValueError("responses of different length")
+    if not (np.all(np.isfinite(transistor)) and np.all(np.isfinite(model))):
+        raise ValueError("a response is not finite")
+    large = np.abs(model) > AGREEMENT_FLOOR * abs(step)
+    if not np.any(large):
+        raise ValueError("the model's response never exceeds a tenth of the step")
+    return float(np.max(np.abs(transistor[large] - model[large])) / abs(step) * 100)
+
+
+def lock_figures(t, ref_gated, fb_gated, phases, vctrl, c1, supply, vdd, c1_farad, c2_farad):
+    """Lock decision and figures of the closed run.
+
+    Reference edge 0 is the lead-in. Cycles WINDOW_START to WINDOW_START + WINDOW - 1
+    give the jitter, net charge and power at the equilibrium, and the cycles from
+    STEP_CYCLE on the response to the phase step.
+    """
     half = vdd / 2
     ref_edges = measure.crossings(t, ref_gated, half, "rise")
-    ref_edges = ref_edges[ref_edges >= window_start]
-    if ref_edges.size < WINDOW + 1:
-        raise ValueError("fewer reference edges than the window needs")
-    ref_edges = ref_edges[-(WINDOW + 1):]
-    start, stop = ref_edges[0], ref_edges[-1]
     fb_edges = measure.crossings(t, fb_gated, half, "rise")
-    errors = phase_errors(ref_edges[:-1], fb_edges)
+    if ref_edges.size != STEP_CYCLE + STEP_CYCLES + 1:
+        raise ValueError(f"{ref_edges.size} reference edges, not {STEP_CYCLE + STEP_CYCLES + 1}")
+    errors = phase_errors(ref_edges, fb_edges)[1:]
+
+    # ph0 rises within picoseconds of the gated reference, so each count runs from
+    # half a VCO period after one reference edge to half a period after the next
     ph0_edges = measure.crossings(t, phases[0], half, "rise")
-    counts = measure.edges_between(ph0_edges, ref_edges)
-    settled = bool(np.all(np.isfinite(errors)) and np.ptp(errors) <= SETTLED_PS * 1e-12)
+    counts = measure.edges_between(ph0_edges, ref_edges + VCO_PERIOD / 2)
+    response = errors[STEP_CYCLE:]
+    settled = bool(np.all(np.isfinite(response)) and np.ptp(response[-SETTLED_CYCLES:]) <= SETTLED)
     locked = bool(np.all(counts == DIVIDE) and settled)
-    vco_period = 1 / (DIVIDE * REF_HZ)
+
+    start, stop = ref_edges[1 + WINDOW_START], ref_edges[1 + WINDOW_START + WINDOW]
     sets = []
     for wave in phases:
         edges = measure.crossings(t, wave, half, "rise")
         sets.append(edges[(edges >= start) & (edges < stop)])
     try:
-        dj = measure.worst_tie_pp(sets, vco_period)
+        dj = measure.worst_tie_pp(sets, VCO_PERIOD)
     except ValueError:
         dj = None
-    cycle = 1 / REF_HZ
-    drift = (window_mean(t, vctrl, stop - cycle, stop) - window_mean(t, vctrl, start, start + cycle))
-    power = -vdd * measure.charge(t, supply_current, start, stop) / (stop - start)
-    return {
-        "locked": int(locked),
-        "counts": counts,
-        "errors": errors,
-        "dj": dj,
-        "drift": drift,
-        "power": power,
-    }
+    # net pump charge a cycle, from the charge gained by C1 and C2
+    charge = (c1_farad * (np.interp(stop, t, c1) - np.interp(start, t, c1))
+              + c2_farad * (np.interp(stop, t, vctrl) - np.interp(start, t, vctrl))) / WINDOW
+    power = -vdd * measure.charge(t, supply, start, stop) / (stop - start)
+    baseline = float(np.mean(errors[WINDOW_START:WINDOW_START + WINDOW]))
+    return {"locked": int(locked), "counts": counts, "errors": errors, "dj": dj,
+            "charge": float(charge), "power": power, "baseline": baseline,
+            "response": response - baseline}
 
 
-def window_mean(t, v, start, stop):
-    return measure.charge(t, v, start, stop) / (stop - start)
+# transistor runs
+
+class StepCollapse(spice.SimulationError):
+    pass
 
 
-# bench
+class Runs:
+    """The corner's transistor runs, in the order the bench needs them."""
 
-def free_frequency(corner, log, code, vctrl):
-    name = f"band{code:02d}_{vctrl * 1e3:.0f}mv"
-    text, seconds = spice.run(corner, name, free_run_deck(corner, name, code, vctrl))
-    t, (ph0,) = measure.read_wrdata(corner.path(name + ".txt"))
-    frequency = measure.frequency(t, ph0, corner.vdd / 2, skip=3)
-    log(f"band {code:2d} at {vctrl * 1e3:.1f} mV: {frequency / 1e9:.4f} GHz ({seconds:.0f} s)")
-    return frequency
+    def __init__(self, corner, log):
+        self.corner = corner
+        self.log = log
+        self.ring_seen = {}
+        self.steps = 0
+        self.seconds = 0.0
+
+    def run(self, name, deck):
+        for attempt, options in enumerate(("", OP_RETRY)):
+            try:
+                text, seconds = spice.run(self.corner, name, deck.replace(
+                    SOLVER, SOLVER + "\n" + options, 1) if options else deck)
+                break
+            except spice.SimulationError as error:
+                message = str(error).lower()
+                if attempt == 0 and ("initial timepoint" in message or "transient op failed" in message):
+                    self.log(f"{name}: no operating point, run again with larger iteration limits")
+                    continue
+                if "timestep too small" in message:
+                    raise StepCollapse(str(error)) from error
+                raise
+        steps = int(spice.value(text, "steps"))
+        self.steps += steps
+        self.seconds += seconds
+        return steps, seconds
+
+    def ring_frequency(self, code, vctrl, max_step):
+        key = (code, round(vctrl, 7), max_step)
+        if key not in self.ring_seen:
+            name = f"ring_b{code:02d}_{vctrl * 1e3:.3f}mv_{max_step * 1e12:.2f}ps"
+            self.run(name, ring_deck(self.corner, name, code, vctrl, max_step))
+            t, (ph0,) = measure.read_wrdata(self.corner.path(name + ".txt"))
+            self.ring_seen[key] = measure.frequency(t, ph0, self.corner.vdd / 2, skip=RING_SKIP)
+            self.log(f"ring, band {code:2d} at {vctrl * 1e3:.2f} mV: {self.ring_seen[key] / 1e9:.5f} GHz")
+        return self.ring_seen[key]
+
+    def band_search(self, max_step):
+        """Binary search on the ring at vmid, then the nearer neighbour."""
+        target = DIVIDE * REF_HZ
+        vmid = self.corner.vdd / 2
+        code = 0
+        for bit in reversed(range(BAND_BITS)):
+            trial = code | (1 << bit)
+            # a set bit adds capacitance, so a trial still above the target keeps the bit
+            if self.ring_frequency(trial, vmid, max_step) >= target:
+                code = trial
+        for neighbour in (code - 1, code + 1):
+            if 0 <= neighbour < 2 ** BAND_BITS:
+                nearer = self.ring_frequency(neighbour, vmid, max_step) - target
+                if abs(nearer) < abs(self.ring_frequency(code, vmid, max_step) - target):
+                    code = neighbour
+        return code
+
+    def align(self, code, vhold, max_step):
+        """Injection off, one reference edge: path delay, feedback edges and the macro's frequency."""
+        signals = ("v(ref)", "v(xgi.refg)", "v(xgi.fbg)", "v(xgi.rph0)")
+        edges = [ALIGN_EDGE, ALIGN_EDGE + REF_PERIOD]
+        deck = macro_deck(self.corner, "align", code, vhold, edges, False, ALIGN_STOP, max_step, signals)
+        steps, seconds = self.run("align", deck)
+        t, (ref, ref_gated, fb_gated, rph0) = measure.read_wrdata(self.corner.path("align.txt"))
+        half = self.corner.vdd / 2
+        ref_rise = measure.crossings(t, ref, half, "rise")
+        ref_gated_rise = measure.crossings(t, ref_gated, half, "rise")
+        fb_rise = measure.crossings(t, fb_gated, half, "rise")
+        ring_rise = measure.crossings(t, rph0, half, "rise")
+        if ref_rise.size < 2 or ref_gated_rise.size < 2 or fb_rise.size < 1 or ring_rise.size < 8:
+            raise ValueError("the alignment run lacks a reference, gated or ring edge")
+        frequency = (ring_rise.size - 1 - RING_SKIP) / (ring_rise[-1] - ring_rise[RING_SKIP])
+        delay = ref_gated_rise[1] - edges[1]
+        self.log(f"alignment run: source to gated reference {delay * 1e12:.2f} ps, "
+                 f"gated feedback at {fb_rise[0] * 1e9:.4f} ns, macro free-running {frequency / 1e9:.5f} GHz "
+                 f"({seconds:.0f} s, {steps} steps)")
+        return delay, fb_rise[0], frequency
+
+    def probe(self, name, code, vhold, first_edge, cycles, max_step):
+        """vctrl held, injection on: per-cycle offsets, net charge and pulse width.
+
+        The offsets are those of the injected cycles, after the lead-in edge.
+        """
+        edges = first_edge + REF_PERIOD * np.arange(-1, cycles + 1)
+        stop = edges[-1] + 0.5 * REF_PERIOD
+        signals = ("v(xgi.refg)", "v(xgi.fbg)", "i(vhold)", "v(xgi.pulse)")
+        deck = macro_deck(self.corner, name, code, vhold, edges, True, stop, max_step, signals)
+        steps, seconds = self.run(name, deck)
+        t, (ref_gated, fb_gated, hold, pulse) = measure.read_wrdata(self.corner.path(name + ".txt"))
+        half = self.corner.vdd / 2
+        ref_edges = measure.crossings(t, ref_gated, half, "rise")
+        fb_edges = measure.crossings(t, fb_gated, half, "rise")
+        errors = phase_errors(ref_edges, fb_edges)[1:]
+        if not np.all(np.isfinite(errors)):
+            raise spice.SimulationError(f"{name}: a reference edge has no feedback edge within half a period")
+        if np.any(np.abs(errors) > VCO_PERIOD / 4):
+            raise spice.SimulationError(f"{name}: the gated feedback edge is a quarter VCO period or more "
+                                        "from the reference, so the divider or the ring started elsewhere")
+        charges = cycle_charges(t, hold, ref_edges, CHARGE_CYCLES)
+        width = pulse_width(t, pulse, half, first_edge)
+        self.log(f"{name}: vctrl {vhold * 1e3:.3f} mV, fb - ref per cycle "
+                 + " ".join(f"{e * 1e12:.2f}" for e in errors)
+                 + f" ps, net charge {np.mean(charges) * 1e15:+.3f} fC a cycle, pulse {width * 1e12:.1f} ps"
+                 + f" ({seconds:.0f} s, {steps} steps)")
+        return errors, charges, width
 
 
-def band_search(corner, log):
-    """Binary search on the free-running ring at vmid, then the nearer neighbour."""
-    target = DIVIDE * REF_HZ
-    vmid = corner.vdd / 2
-    seen = {}
-
-    def frequency(code):
-        if code not in seen:
-            seen[code] = free_frequency(corner, log, code, vmid)
-        return seen[code]
-
-    code = 0
-    for bit in reversed(range(BAND_BITS)):
-        trial = code | (1 << bit)
-        # a set bit adds capacitance, so a trial still above the target keeps the bit
-        if frequency(trial) >= target:
-            code = trial
-    for neighbour in (code - 1, code + 1):
-        if 0 <= neighbour < 2 ** BAND_BITS and abs(frequency(neighbour) - target) < abs(frequency(code) - target):
-            code = neighbour
-    return code, frequency(code)
+def lpf_values(netlist, rfac, cfac):
+    """R, C1 and C2 of the filter from the netlist, scaled to the corner."""
+    with open(netlist) as handle:
+        text = handle.read()
+    body = re.search(r"(?ims)^\.subckt\s+lpf\b(.*?)^\.ends", text)
+    if not body:
+        raise ValueError("no lpf subcircuit in the netlist")
+    values = {}
+    for name in ("R1", "C1", "C2"):
+        found = re.search(rf"(?im)^{name}\s+\S+\s+\S+\s+\{{([0-9.]+)([kpf]?)\*(rfac|cfac)\}}", body.group(1))
+        if not found:
+            raise ValueError(f"no {name} line of the expected form in lpf")
+        scale = {"k": 1e3, "p": 1e-12, "f": 1e-15, "": 1.0}[found.group(2).lower()]
+        values[name] = float(found.group(1)) * scale * (rfac if found.group(3) == "rfac" else cfac)
+    return values["R1"], values["C1"], values["C2"]
 
 
-def probe(corner, name, code, vhold, first_edge, cycles, steps):
-    signals = ("v(xgi.refg)", "v(xgi.fbg)", "i(vhold)")
-    deck = loop_deck(corner, name, code, vhold, first_edge, cycles, steps, signals=signals)
-    text, seconds = spice.run(corner, name, deck)
-    t, (ref_gated, fb_gated, hold_current) = measure.read_wrdata(corner.path(name + ".txt"))
-    half = corner.vdd / 2
-    ref_edges = measure.crossings(t, ref_gated, half, "rise")
-    fb_edges = measure.crossings(t, fb_gated, half, "rise")
-    steps_run = int(spice.value(text, "steps"))
-    return t, ref_edges, fb_edges, hold_current, seconds, steps_run
-
-
-def pump_charge_per_cycle(t, hold_current, ref_edges, count):
-    """Net charge the loop puts onto vctrl in each of the last cycles.
-
-    Each cycle runs from half a reference period before one reference edge to
-    half a period before the next, so a pump pulse is never split. The hold
-    source's current flows into its positive node, so charge pushed onto vctrl
-    by the pump shows as positive current through vhold.
-    """
-    edges = ref_edges[-(count + 1):] - 0.5 / REF_HZ
-    if edges.size < count + 1:
-        raise ValueError("too few reference edges for the charge average")
-    charges = [measure.charge(t, hold_current, edges[k], edges[k + 1]) for k in range(count)]
-    return float(np.mean(charges))
+def pump_fit(corner, log):
+    """Up and down currents from a DC sweep of the transistor pump, as linear fits."""
+    spice.run(corner, "pump_dc", pump.dc_deck(corner))
+    sweep, (iout_up, _, _) = measure.read_wrdata(corner.path("up.txt"))
+    sweep_dn, (iout_dn,) = measure.read_wrdata(corner.path("dn.txt"))
+    if not np.allclose(sweep, sweep_dn):
+        raise ValueError("pump sweeps do not line up")
+    up = np.polyfit(sweep, iout_up, 1)
+    down = np.polyfit(sweep, -iout_dn, 1)
+    log(f"pump: up {np.polyval(up, 0.35) * 1e6:.2f} uA, down {np.polyval(down, 0.35) * 1e6:.2f} uA at 0.35 V")
+    return (float(up[1]), float(up[0])), (float(down[1]), float(down[0]))
 
 
 def cell_netlist(path):
@@ -300,114 +487,211 @@ def cell_netlist(path):
     return path
 
 
+def coarse_start(runs, cap, up, down):
+    """Band, frequency fit, alignment and the first probe, every run at one step cap."""
+    corner, log = runs.corner, runs.log
+    vmid = corner.vdd / 2
+    target = DIVIDE * REF_HZ
+
+    # band and first guess on the ring
+    code = runs.band_search(cap)
+    points = [vmid - FIT_SPAN, vmid, vmid + FIT_SPAN]
+    ring_fit = np.polyfit(points, [runs.ring_frequency(code, v, cap) for v in points], 2)
+    roots = np.roots(ring_fit - np.array([0.0, 0.0, target]))
+    roots = roots[np.isreal(roots)].real
+    if roots.size == 0:
+        raise ValueError(f"band {code} does not reach {target / 1e9:.3f} GHz on the ring's fit")
+    guess = float(roots[np.argmin(np.abs(roots - vmid))])
+    kvco = float(np.polyval(np.polyder(ring_fit), guess))
+    log(f"band {code}, ring fit gives {target / 1e9:.3f} GHz at {guess * 1e3:.3f} mV, local Kvco {kvco / 1e9:.3f} GHz/V")
+
+    # the macro runs a little off the ring alone, so scale the fit by the alignment run
+    delay, fb_edge, macro_hz = runs.align(code, guess, cap)
+    scale = macro_hz / np.polyval(ring_fit, guess)
+    kvco *= scale
+    vhold = guess + (target - macro_hz) / kvco
+
+    # first counted reference edge, putting the gated reference onto the gated feedback
+    # edge, with room for the lead-in edge before it
+    first_edge = fb_edge - delay
+    while first_edge < ALIGN_EDGE + REF_PERIOD:
+        first_edge += REF_PERIOD
+
+    # first probe, started off the injection null to show beta
+    icp = (np.polyval(up[::-1], vhold) + np.polyval(down[::-1], vhold)) / 2
+    edge = placed(first_edge, -FIRST_PROBE_ERROR, np.polyval(ring_fit * scale, vhold), macro_hz)
+    errors, charges, width = runs.probe("probe0", code, vhold, edge, FIRST_PROBE_CYCLES, cap)
+    if abs(errors[-1] - errors[-2]) > LOCKED_STEP:
+        raise spice.SimulationError("the first probe did not lock to the injection")
+    beta, settled, charge = settled_charge(errors[BETA_SKIP:], charges, icp)
+    if beta is None:
+        raise spice.SimulationError("the first probe's offsets do not decay, so beta is unknown")
+    log(f"injection strength beta {beta:.3f}, settled offset {settled * 1e12:.2f} ps, "
+        f"settled charge {charge * 1e15:+.3f} fC a cycle, from the first probe")
+    return {"cap": cap, "code": code, "freq_fit": ring_fit * scale, "kvco": kvco, "scale": scale,
+            "vhold": vhold, "first_edge": first_edge, "aligned_hz": macro_hz, "beta": beta, "settled": settled,
+            "charge": charge, "width": width, "icp": icp}
+
+
 def main():
-    global PARENTS
     parser = argparse.ArgumentParser()
-    parser.add_argument("--behavioural", action="store_true",
-                        help="phase-domain blocks from model/ in place of the cells, at tt")
-    parser.add_argument("--netlist", help="every block but gigainject from this file, at tt")
     parser.add_argument("--cells", action="store_true",
-                        help="the transistor cells of cells/, at tt, outside signoff")
+                        help="the transistor cells of cells/, outside signoff")
+    parser.add_argument("--corner", default="tt", help="corner of the limits file, with --cells")
     args = parser.parse_args()
     if args.cells:
-        args.netlist = cell_netlist("build/loop_cells.sp")
-    if args.behavioural or args.netlist:
-        PARENTS = ("gigainject",)
-        netlist = args.netlist or "model/behavioural.sp"
-        folder = "build/loop_" + os.path.splitext(os.path.basename(netlist))[0]
-        corner = spice.Corner(spice.typical_environment(folder, netlist))
+        folder = f"build/loop_cells_{args.corner}"
+        environ = spice.outside_environment(folder, cell_netlist(folder + "/cells.sp"), args.corner)
+        corner = spice.Corner(environ)
     else:
+        environ = os.environ
         corner = spice.Corner()
+    rfac = float(environ.get("SIGNOFF_RFAC", "nan"))
+    cfac = float(environ.get("SIGNOFF_CFAC", "nan"))
+    if not (np.isfinite(rfac) and np.isfinite(cfac)):
+        raise ValueError("SIGNOFF_RFAC and SIGNOFF_CFAC are not set")
     started = time.monotonic()
-    lines = []
 
     def log(text):
-        lines.append(text)
         print("# " + text, flush=True)
 
-    vco_period = 1 / (DIVIDE * REF_HZ)
-    code, free_hz = band_search(corner, log)
-    log(f"band {code} chosen, free-running {free_hz / 1e9:.4f} GHz at vmid")
-
-    # first guess from the local Kvco at vmid
+    runs = Runs(corner, log)
     vmid = corner.vdd / 2
-    kvco = (free_frequency(corner, log, code, vmid + KVCO_STEP) - free_hz) / KVCO_STEP
-    vhold = float(np.clip(vmid + (DIVIDE * REF_HZ - free_hz) / kvco, 0.2, 0.5))
-    log(f"local Kvco {kvco / 1e9:.3f} GHz/V, first guess {vhold * 1e3:.2f} mV")
+    target = DIVIDE * REF_HZ
 
-    # Each probe first checks that the gated feedback edge sits on the reference
-    # edge. A whole VCO period off is the divider's start; half a period is the
-    # injection's second lock point. Either moves the reference and runs again.
-    first_edge = 1.0e-9
-    points = []
-    shifts = 0
-    for attempt in range(SECANT_LIMIT + ALIGN_LIMIT):
-        t, ref_edges, fb_edges, current, seconds, steps = probe(
-            corner, f"probe{attempt}", code, vhold, first_edge, PROBE_CYCLES, STEPS_PROBE)
-        offset = phase_errors(ref_edges, fb_edges)[-1]
-        if not np.isfinite(offset):
-            raise spice.SimulationError("no feedback edge near the last reference edge")
-        shift, wrong = alignment(offset, vco_period)
-        if shift != 0:
-            shifts += 1
-            if shifts > ALIGN_LIMIT:
-                raise spice.SimulationError("the feedback edge did not align")
-            log(f"probe {attempt}: feedback minus reference {offset * 1e12:.1f} ps, moving the "
-                f"reference {shift * 1e12:.1f} ps (second lock point {int(wrong)}) ({seconds:.0f} s, {steps} steps)")
-            first_edge += shift
-            continue
-        charge = pump_charge_per_cycle(t, current, ref_edges, PROBE_AVERAGE)
-        points.append((vhold, charge))
-        log(f"probe {attempt}: vctrl {vhold * 1e3:.3f} mV, feedback minus reference {offset * 1e12:.2f} ps, "
-            f"net charge {charge * 1e15:+.4f} fC a cycle ({seconds:.0f} s, {steps} steps)")
-        if len(points) == 1:
-            vnext = vhold + SECANT_START
-        else:
-            vnext = secant(points)
-        if len(points) > 1 and abs(vnext - vhold) < SECANT_TOLERANCE:
-            vhold = vnext
+    up, down = pump_fit(corner, log)
+    for cap in COARSE_STEPS:
+        try:
+            start = coarse_start(runs, cap, up, down)
             break
-        vhold = float(np.clip(vnext, 0.2, 0.5))
+        except StepCollapse as error:
+            log(f"a run collapsed at the {cap * 1e12:.2f} ps cap ({error}), so the runs start again below it")
     else:
-        raise spice.SimulationError("the equilibrium search did not converge")
-    log(f"equilibrium vctrl {vhold * 1e3:.3f} mV")
+        raise spice.SimulationError("every coarse step cap collapsed")
+    code, freq_fit, kvco, scale = start["code"], start["freq_fit"], start["kvco"], start["scale"]
+    vhold, first_edge, beta, settled = start["vhold"], start["first_edge"], start["beta"], start["settled"]
+    charge, width, icp = start["charge"], start["width"], start["icp"]
+    probes = [(vhold, charge, settled, width, np.polyval(freq_fit, vhold))]
 
-    # closed loop
-    cycles = HOLD_CYCLES + FREE_CYCLES
-    signals = ["v(xgi.refg)", "v(xgi.fbg)", "v(vctrl)", "i(vsup)"] + [f"v(ph{k})" for k in range(8)]
-    deck = loop_deck(corner, "lock", code, vhold, first_edge, cycles, STEPS_LOCK,
-                     release_cycle=HOLD_CYCLES, step_cycle=HOLD_CYCLES, step=PHASE_ERROR, signals=signals)
-    text, seconds = spice.run(corner, "lock", deck)
-    steps = int(spice.value(text, "steps"))
-    t, columns = measure.read_wrdata(corner.path("lock.txt"))
-    ref_gated, fb_gated, vctrl, supply = columns[:4]
-    phases = columns[4:]
-    window_start = first_edge + (cycles - WINDOW - 1) * (1 / REF_HZ)
-    figures = lock_figures(t, ref_gated, fb_gated, phases, vctrl, supply, corner.vdd, window_start)
-    log(f"closed loop: {seconds:.0f} s, {steps} steps")
-    log("VCO cycles per reference cycle, last eight: " + " ".join(str(c) for c in figures["counts"]))
-    log("phase error per cycle, ps: " + " ".join(f"{e * 1e12:.2f}" for e in figures["errors"]))
+    # The ring runs faster at the closed run's shorter steps (0.066% from 3 to 1.25 ps
+    # at tt), which moves the equilibrium by 0.7 mV. The shift is taken from the ring
+    # alone and the later probes run at the closed run's steps.
+    fine = runs.ring_frequency(code, vhold, CLOSED_MAX_STEP)
+    coarse = runs.ring_frequency(code, vhold, start["cap"])
+    shift = (fine - coarse) * scale
+    log(f"shorter steps move the free-running frequency by {shift / 1e6:+.3f} MHz")
+    points = [(vhold - shift / kvco, charge)]
 
-    print(f"locked = {figures['locked']}")
+    # secant on the net charge, each probe started near its expected offset
+    slope = -icp * REF_PERIOD * kvco / (target * beta)
+    vhold = points[0][0] - charge / slope
+    expected = settled - charge / icp
+    for index in range(1, PROBE_LIMIT):
+        edge = placed(first_edge, expected, np.polyval(freq_fit, vhold) + shift, start["aligned_hz"])
+        errors, charges, width = runs.probe(f"probe{index}", code, vhold, edge, PROBE_CYCLES, CLOSED_MAX_STEP)
+        if abs(errors[-1] - errors[-2]) > LOCKED_STEP:
+            raise spice.SimulationError(f"probe {index} did not lock to the injection")
+        _, settled, charge = settled_charge(errors, charges, icp, beta)
+        log(f"probe {index}: settled offset {settled * 1e12:.2f} ps, settled charge {charge * 1e15:+.3f} fC a cycle")
+        probes.append((vhold, charge, settled, width, np.polyval(freq_fit, vhold) + shift))
+        points.append((vhold, charge))
+        following = secant(points)
+        expected = settled - charge / icp
+        step, vhold = following - vhold, following
+        # the secant's next point is taken once the probe's own residual is small
+        if abs(charge) <= PROBE_TOLERANCE * icp * CHARGE_GATE / beta:
+            break
+    log(f"equilibrium vctrl {vhold * 1e3:.4f} mV after {len(probes)} probes, "
+        f"last charge {charge * 1e15:+.4f} fC a cycle, last step {step * 1e6:+.1f} uV")
+
+    # static offsets for the model
+    settled = np.array([p[2] for p in probes])
+    charges = np.array([p[1] for p in probes])
+    offsets = settled - charges / icp
+    pfd_null = float(np.mean(offsets[1:]))
+    drifts = np.array([(p[4] / target - 1) * REF_PERIOD for p in probes])
+    inj_null = float(np.mean(settled + drifts / beta))
+    width = float(np.mean([p[3] for p in probes]))
+    r, c1, c2 = lpf_values(corner.netlist, rfac, cfac)
+    # the model runs on the ring as the closed run sees it, at the short steps
+    fine_fit = np.array(freq_fit, dtype=float)
+    fine_fit[-1] += shift
+    fit = loop_model.Fit(fref=REF_HZ, divide=DIVIDE, freq_coeffs=tuple(float(c) for c in fine_fit),
+                         beta=beta, lock_range=beta * width / 2, inj_null=inj_null, pfd_null=pfd_null,
+                         icp_up=up, icp_dn=down, r=r, c1=c1, c2=c2, vdd=corner.vdd)
+    log(f"model fit: beta {beta:.3f}, lock range {fit.lock_range * 1e12:.2f} ps a cycle, injection null "
+        f"{inj_null * 1e12:.2f} ps, PFD null {pfd_null * 1e12:.2f} ps, R {r:.0f} ohm, C1 {c1 * 1e12:.1f} pF, "
+        f"C2 {c2 * 1e12:.2f} pF")
+
+    # settling run on the model
+    model_folder = corner.path("model")
+    os.makedirs(model_folder, exist_ok=True)
+    settling = loop_model.settling_run(fit, model_folder, vmid=vmid, inj_on_at=MODEL_INJECTION_ON,
+                                       t_stop=MODEL_STOP, phase_error=PHASE_STEP)
+    log(f"model settling run from vmid: locked {int(settling['locked'])}, final vctrl "
+        f"{settling['vctrl'] * 1e3:.3f} mV, last offsets "
+        + " ".join(f"{e * 1e12:.2f}" for e in settling["samples"][-4:]) + " ps")
+
+    # closed transistor run from the equilibrium, then the phase step
+    shifts = np.where(np.arange(-1, STEP_CYCLE + STEP_CYCLES) >= STEP_CYCLE, PHASE_STEP, 0.0)
+    edge = placed(first_edge, expected, np.polyval(freq_fit, vhold) + shift, start["aligned_hz"])
+    edges = edge + REF_PERIOD * np.arange(-1, STEP_CYCLE + STEP_CYCLES) + shifts
+    stop = edges[-1] + 0.5 * REF_PERIOD
+    signals = (["v(xgi.refg)", "v(xgi.fbg)", "v(vctrl)", "v(xgi.xlpf.c1)", "i(vsup)"]
+               + [f"v(ph{k})" for k in range(8)])
+    deck = macro_deck(corner, "closed", code, vhold, edges, True, stop, CLOSED_MAX_STEP, signals,
+                      release=edges[1] - REF_PERIOD / 2)
+    steps, seconds = runs.run("closed", deck)
+    t, columns = measure.read_wrdata(corner.path("closed.txt"))
+    ref_gated, fb_gated, vctrl, c1_node, supply = columns[:5]
+    figures = lock_figures(t, ref_gated, fb_gated, columns[5:], vctrl, c1_node, supply, corner.vdd, c1, c2)
+    log(f"closed run: {seconds:.0f} s, {steps} steps")
+    log("VCO cycles per reference cycle: " + " ".join(str(c) for c in figures["counts"]))
+    log("fb - ref per injected cycle, ps: " + " ".join(f"{e * 1e12:.2f}" for e in figures["errors"]))
+
+    # the step's response against the model's, both from the offset before the step
+    response = figures["response"]
+    falls = bool(abs(response[1]) < abs(response[0]) and np.sign(response[0]) == np.sign(-PHASE_STEP))
+    model = loop_model.step_response(fit, model_folder, vctrl_eq=vhold, e_eq=figures["baseline"],
+                                     step=-PHASE_STEP, cycles=response.size)
+    agreement = agreement_pct(response, model, PHASE_STEP)
+    log("response to the step, ps: " + " ".join(f"{e * 1e12:.2f}" for e in response))
+    log("model response, ps: " + " ".join(f"{e * 1e12:.2f}" for e in model))
+    with open(corner.path("step_response.csv"), "w") as handle:
+        handle.write("# written by benches/loop.py: fb - ref at the PFD less the offset before the step\n")
+        handle.write("cycle,transistor_ps,model_ps\n")
+        for cycle, (ours, theirs) in enumerate(zip(response, model)):
+            handle.write(f"{cycle},{ours * 1e12:.4f},{theirs * 1e12:.4f}\n")
+
+    locked = int(figures["locked"] and falls and settling["locked"])
+    gate = icp * CHARGE_GATE / beta
+    print(f"locked = {locked}")
+    print(f"transistor_locked = {figures['locked']}")
+    print(f"model_locked = {int(settling['locked'])}")
     print(f"band = {code}")
     print(f"vctrl_eq_mv = {vhold * 1e3:.4f}")
-    print(f"vctrl_drift_mv = {figures['drift'] * 1e3:.4f}")
-    print(f"phase_error_ps = {np.nanmean(figures['errors']) * 1e12:.3f}")
+    print(f"static_offset_ps = {pfd_null * 1e12:.3f}")
+    print(f"lock_range_ps = {fit.lock_range * 1e12:.3f}")
+    print(f"beta = {beta:.4f}")
+    print(f"net_charge_fc = {figures['charge'] * 1e15:.4f}")
     print(f"power_mw = {figures['power'] * 1e3:.4f}")
-    print(f"lock_steps = {steps}")
+    print(f"model_err_pct = {agreement:.2f}")
     if figures["dj"] is None:
         log("a phase output missed or gained an edge in the window, so no deterministic jitter is given")
-    elif abs(figures["drift"]) <= DRIFT_LIMIT:
-        print(f"dj_pp_ps = {figures['dj'] * 1e12:.4f}")
+    elif abs(figures["charge"]) > gate:
+        log(f"net charge {figures['charge'] * 1e15:.4f} fC a cycle is over the {gate * 1e15:.4f} fC gate, "
+            f"so the offset has not settled and no deterministic jitter is given "
+            f"(the jitter read would be {figures['dj'] * 1e12:.3f} ps)")
     else:
-        log(f"vctrl drifted {figures['drift'] * 1e3:.3f} mV over the window, "
-            f"over the {DRIFT_LIMIT * 1e3:.2f} mV allowed, so no deterministic jitter is given")
+        print(f"dj_pp_ps = {figures['dj'] * 1e12:.4f}")
+    print(f"transistor_steps = {runs.steps}")
+    print(f"transistor_minutes = {runs.seconds / 60:.2f}")
     print(f"wall_minutes = {(time.monotonic() - started) / 60:.2f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, ValueError) as error:
+    except (spice.SimulationError, ValueError, RuntimeError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

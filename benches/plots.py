@@ -6,10 +6,8 @@ import csv
 import os
 import sys
 
-import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-import loop  # noqa: E402
 import measure  # noqa: E402
 
 RUNS = "build/signoff/gigainject.sim.{bench}/spec/{bench}/tt"
@@ -20,15 +18,20 @@ def lock_transient(folder, out, title):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    t, columns = measure.read_wrdata(os.path.join(folder, "lock.txt"))
-    ref_gated, fb_gated, vctrl = columns[:3]
-    ref_edges = measure.crossings(t, ref_gated, 0.35, "rise")
-    fb_edges = measure.crossings(t, fb_gated, 0.35, "rise")
-    errors = loop.phase_errors(ref_edges, fb_edges)
+    with open(os.path.join(folder, "step_response.csv")) as handle:
+        rows = list(csv.DictReader(line for line in handle if not line.startswith("#")))
+    if not rows:
+        raise ValueError("step_response.csv holds no rows")
+    cycles = [int(row["cycle"]) for row in rows]
+    t, columns = measure.read_wrdata(os.path.join(folder, "closed.txt"))
+    vctrl = columns[2]
 
-    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.8))
-    top.plot(ref_edges * 1e9, errors * 1e12, "o-", markersize=3)
-    top.set_ylabel("fb - ref at PFD (ps)")
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.8))
+    top.plot(cycles, [float(row["transistor_ps"]) for row in rows], "o", markersize=4, label="transistor")
+    top.plot(cycles, [float(row["model_ps"]) for row in rows], "-", label="fitted model")
+    top.set_xlabel("reference cycle after the 20 ps step")
+    top.set_ylabel("fb - ref - offset (ps)")
+    top.legend(loc="lower right")
     top.grid(True, alpha=0.3)
     bottom.plot(t * 1e9, vctrl * 1e3, linewidth=0.6)
     bottom.set_ylabel("vctrl (mV)")
@@ -65,15 +68,9 @@ def tuning_curves(folder, out):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--out", default="doc")
-    parser.add_argument("--transistor-loop", action="store_true",
-                        help="plot the signoff sim run of the loop bench, not the behavioural one")
     args = parser.parse_args()
-    if args.transistor_loop:
-        lock_transient(RUNS.format(bench="loop"), os.path.join(args.out, "lock_transient.png"),
-                       "Lock transient, transistor loop at tt (vctrl held until release)")
-    else:
-        lock_transient("build/loop_behavioural", os.path.join(args.out, "lock_transient.png"),
-                       "Lock transient, behavioural blocks of model/ at tt (vctrl held until release)")
+    lock_transient(RUNS.format(bench="loop"), os.path.join(args.out, "lock_transient.png"),
+                   "Closed transistor loop at tt, 20 ps reference step")
     tuning_curves(RUNS.format(bench="osc"), os.path.join(args.out, "tuning_curves.png"))
 
 

@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import time
+import tomllib
 
 DONE_MARK = "deck_finished"
 
@@ -43,26 +44,36 @@ class SimulationError(RuntimeError):
     pass
 
 
-TYPICAL_HEADER = """* tt
-.include {pdk}/asap7/models/ngspice/7nm_TT.pm
-.temp 25
-.param vdd=0.7
-.param rfac=1.0
-.param cfac=1.0
-.param cwire=0.15f
+HEADER = """* {name}
+.include {pdk}/asap7/models/ngspice/7nm_{process}.pm
+.temp {temp}
+.param vdd={vdd}
+.param rfac={rfac}
+.param cfac={cfac}
+.param cwire={cwire}f
 """
+LIMITS = "signoff/gigainject.limits.toml"
 
 
-def typical_environment(folder, netlist):
-    """The variables signoff would set at tt, for runs outside it."""
+def outside_environment(folder, netlist, name="tt", wire_ff=0.15):
+    """The variables signoff would set at a corner of the limits file, for runs outside it."""
+    with open(LIMITS, "rb") as handle:
+        corners = {corner["name"]: corner for corner in tomllib.load(handle)["corner"]}
+    if name not in corners:
+        raise SimulationError(f"no corner {name} in {LIMITS}")
+    corner = corners[name]
+    params = corner["params"]
     os.makedirs(folder, exist_ok=True)
     header = os.path.abspath(os.path.join(folder, "header.spice"))
     with open(header, "w") as handle:
-        handle.write(TYPICAL_HEADER.format(pdk=os.environ.get("PDK_ROOT", "/opt/pdk")))
+        handle.write(HEADER.format(name=name, pdk=os.environ.get("PDK_ROOT", "/opt/pdk"),
+                                   process=corner["process"].upper(), temp=corner["temp"], vdd=corner["vdd"],
+                                   rfac=params["rfac"], cfac=params["cfac"], cwire=wire_ff))
     environ = dict(os.environ)
     environ.update(SIGNOFF_DIR=os.path.abspath(folder), SIGNOFF_HEADER=header,
-                   SIGNOFF_NETLIST=os.path.abspath(netlist), SIGNOFF_VDD="0.7",
-                   SIGNOFF_CORNER="tt", SIGNOFF_TEMP="25")
+                   SIGNOFF_NETLIST=os.path.abspath(netlist), SIGNOFF_VDD=str(corner["vdd"]),
+                   SIGNOFF_CORNER=name, SIGNOFF_TEMP=str(corner["temp"]),
+                   SIGNOFF_RFAC=str(params["rfac"]), SIGNOFF_CFAC=str(params["cfac"]))
     return environ
 
 
@@ -113,12 +124,13 @@ def run(corner, name, deck):
 
 
 def check_log(text, returncode, where="log"):
-    if returncode != 0:
-        raise SimulationError(f"{where}: ngspice exit code {returncode}")
+    # the log's own error line first, because it says more than the exit code
     for line in text.splitlines():
         for pattern in ERROR_PATTERNS:
             if pattern.search(line):
                 raise SimulationError(f"{where}: {line.strip()}")
+    if returncode != 0:
+        raise SimulationError(f"{where}: ngspice exit code {returncode}")
     if DONE_MARK not in text:
         raise SimulationError(f"{where}: the run did not reach its end")
 

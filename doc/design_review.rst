@@ -27,21 +27,20 @@ means the covering run does not exist, and the item stands in
        C1 30 pF, C2 2.5 pF (same zero, pole and bandwidth), net pump charge
        at most 0.05 fC, beta at most 0.45.
      - ``pump`` bench prints net charge per reset overlap (0.076 to 0.095
-       fC, over the 0.05 fC target, listed). ``loop`` bench computes
-       ``dj_pp_ps`` but is not in the configuration yet. The ``pfd`` bench
-       has the injector's parts of the static offset only.
+       fC, over the 0.05 fC target, listed). ``loop`` bench prints the
+       offset at zero net charge and ``dj_pp_ps`` at every corner. The
+       ``pfd`` bench has the injector's parts of the static offset only.
    * - R2
      - high
      - A loop run started near lock with injection on and read after 150 ns
        still carries most of its preset error, because the injection-on
        tracking loop is first order with tau 0.4 to 1.2 us.
      - Find the injection-on equilibrium by short probes (vctrl held, net
-       pump charge per cycle to zero within 0.1 mV), start the closed loop
-       there, and give deterministic jitter only if vctrl drifts less than
-       0.15 mV over the window.
-     - ``loop`` bench: equilibrium search, drift and the refusal to print
-       ``dj_pp_ps`` past 0.15 mV. Run so far on the behavioural blocks only.
-       tau in the model is not built yet.
+       pump charge per cycle to zero), start the closed loop there, and give
+       deterministic jitter only at a settled offset (R23).
+     - ``loop`` bench at every corner: equilibrium search, then the jitter
+       window at the equilibrium before the phase step. The fitted model
+       carries tau.
    * - R3
      - high
      - A logic tap for refc misses the switch timing by the pulse gate and
@@ -79,7 +78,7 @@ means the covering run does not exist, and the item stands in
        enabled more than T/4 from refc locks in the wrong one.
      - phase_ok must hold 16 cycles before inj_en, inj_en drops before
        preset, the model's pulling term has period T/2.
-     - ``lockdet`` bench (see L1). The behavioural ring in ``model/`` pulls
+     - ``lockdet`` bench (see L1). The phase-domain ring of ``model/`` pulls
        with period T/2. The controller and model cases are not built yet.
    * - R8
      - medium
@@ -114,15 +113,15 @@ means the covering run does not exist, and the item stands in
        step compares sub-picosecond residue.
      - Sample once per reference cycle at the PFD, compare the cycles above
        10% of a 20 ps step, add an injection-off step.
-     - Not built yet (row model_agreement).
+     - ``loop`` bench prints ``model_err_pct`` for the 20 ps step with
+       injection on. The injection-off step is not built yet (listed).
    * - R13
      - medium
      - A settled transistor loop run would take hours.
      - Equilibrium start with about 25 reference cycles at 200 steps a VCO
        cycle.
-     - ``loop`` bench records its step count and wall time. On transistors
-       a step costs 30 to 47 ms, so a corner needs over an hour and the
-       two-run form is due (listed).
+     - ``loop`` bench records its steps and minutes at every corner, in the
+       two-run form (R14, R24).
    * - L1
      - high
      - The lock detector sampled UP and DN at refc + T/8. UP rises only after
@@ -150,3 +149,137 @@ means the covering run does not exist, and the item stands in
      - With preset asserted the pump's enable is low and both currents are
        steered to the replica node while the amplifiers stay on.
      - ``pump`` bench prints ``preset_offset_mv`` with the PFD saturated.
+
+Review of the first landing
+---------------------------
+
+The first landing was read as a design review of its netlists, benches and
+failure notes, and its tt loop deck was run for step cost and convergence. R14 to
+R29 are its findings. "Listed" means the item stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R14
+     - high
+     - The tt loop deck costs 28 ms a step, its operating point falls back to
+       a transient op, and steps of 4 ps or more collapse with "timestep too
+       small", so the loop sequence needs over an hour a corner.
+     - Every macro run starts from an operating point with ``ring_en`` high
+       and ph3 and ph4 set by ``.ic``, so the bias and pump are settled at
+       time zero. A 1 Gohm shunt lets gmin stepping find that point. Coarse
+       runs start on a 3 ps cap and move down when one collapses. Two-run
+       form.
+     - ``loop`` bench at every corner, which prints ``transistor_minutes``
+       and ``transistor_steps``. The cause of the collapse is not found
+       (``doc/failures/loop-step-collapse.md``, listed).
+   * - R15
+     - high
+     - Kvco is 3.6 to 3.7 GHz/V where the loop locks, against 1.2 planned, so
+       the injection-off crossover is 12 to 16 MHz against 5 MHz.
+     - Measure band drift over temperature, lower Kvco as far as reach allows,
+       then set Icp, R, C1 and C2 from the measured gains.
+     - Not built yet (listed). The ``loop`` bench prints the local Kvco it
+       finds at each corner.
+   * - R16
+     - high
+     - No CI bench drives the PFD cell from the real taps and edge gates, so
+       its pulse widths, dead zone and static error are unmeasured.
+     - PFD section of the ``pfd`` bench.
+     - Not built yet (listed). The ``loop`` bench runs the PFD inside the
+       macro and prints the offset at zero net charge.
+   * - R17
+     - medium
+     - The dummy stage 0 carries small LVT pairs where every ring node
+       carries the 48-fin SLVT start device.
+     - Idle ``ring_start`` copies on ``refc`` and ``refcn``.
+     - Not built yet (listed).
+   * - R18
+     - medium
+     - The ``pfd`` and ``osc`` benches build the ring without the macro's
+       own loads.
+     - Benches built from the macro's parents.
+     - The ``loop`` bench runs the macro itself. ``pfd`` and ``osc`` are not
+       changed yet (listed).
+   * - R19
+     - medium
+     - The pump's MOS charge-injection capacitors were removed after
+       singular matrices.
+     - A form that converges at every corner.
+     - Not built yet (listed).
+   * - R20
+     - medium
+     - Net charge per overlap and beta overrun the static-offset and jitter
+       budgets on paper.
+     - Bring them inside, or show the offset and jitter within budget.
+     - ``loop`` bench prints ``static_offset_ps``, ``beta`` and
+       ``dj_pp_ps``. The budgets are not met yet (listed).
+   * - R21
+     - medium
+     - A probe or a release before the pump's regulation has settled
+       integrates a start-up burst into vctrl.
+     - Loop runs start with the bias and pump settled. The controller waits
+       16 reference cycles before the band search.
+     - ``loop`` bench (settled operating point). The controller is not built
+       yet (listed).
+   * - R22
+     - medium
+     - The behavioural seed's offsets came from its XSPICE primitives, not
+       from the circuit.
+     - The model's offsets are the fitted injection null, PFD null, beta and
+       lock range only. The seed is removed.
+     - ``model/`` and the ``loop`` bench's model fit, ``model_agreement`` row.
+   * - R23
+     - high
+     - A vctrl drift gate of 0.15 mV lets through an unsettled offset whose
+       beta share reads as jitter.
+     - Gate on the mean net pump charge a cycle from C1 and C2, at most
+       Icp x 0.2 ps / beta.
+     - ``loop`` bench prints ``net_charge_fc`` and gives ``dj_pp_ps`` only
+       under the gate.
+   * - R24
+     - high
+     - The single settling run cannot fit 25 minutes a corner.
+     - The two-run form is the CI form, with the model fitted first.
+     - ``loop`` bench at every corner in CI.
+   * - R25
+     - medium
+     - CI time grows past its budget once every bench exists.
+     - Each bench makes only the short runs it needs.
+     - CI times in the README.
+   * - R26
+     - medium
+     - No mismatch run covers the matched reference path.
+     - ``pfd_mc`` bench.
+     - Not built yet (listed).
+   * - R27
+     - medium
+     - A logic bench with a typed-in oscillator misses the cases that matter
+       once Kvco is lowered.
+     - The logic bench runs the fitted model with the controller through
+       d_cosim.
+     - Not built yet (listed).
+   * - R28
+     - high
+     - The landed equilibrium search stepped a fixed +2 mV, unlocked the
+       ring, took the drift for the second lock point, and converged on its
+       own step.
+     - Each probe must be locked (last step under 1.5 ps) and near the
+       reference (within a quarter VCO period), starts at its expected
+       offset, and carries its unsettled decay to the settled charge. The
+       secant stops on the residual charge.
+     - ``loop`` bench log.
+   * - R29
+     - high
+     - Injection lock holds over only about 4 mV of vctrl because the pull
+       saturates outside the pulse.
+     - The model's pull saturates at the fitted lock range. The choice of
+       pulse width and beta for a wider range is still open.
+     - ``loop`` bench prints ``lock_range_ps``. Pulse width and beta are
+       not changed yet (listed).

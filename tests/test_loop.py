@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 import pytest
 
@@ -28,15 +30,6 @@ def test_phase_errors_sign():
         loop.phase_errors(ref[:1], ref)
 
 
-def test_alignment_whole_and_half_periods():
-    shift, wrong = loop.alignment(3 * VCO + 2e-12, VCO)
-    assert shift == pytest.approx(3 * VCO) and not wrong
-    shift, wrong = loop.alignment(-2 * VCO - 0.5 * VCO - 3e-12, VCO)
-    assert shift == pytest.approx(-2.5 * VCO) and wrong
-    shift, wrong = loop.alignment(1e-12, VCO)
-    assert shift == 0 and not wrong
-
-
 def test_secant_finds_root_of_line():
     line = lambda v: 2e-15 * (v - 0.3612)
     points = [(0.35, line(0.35)), (0.355, line(0.355))]
@@ -45,60 +38,192 @@ def test_secant_finds_root_of_line():
         loop.secant([(0.35, 1e-15), (0.36, 1e-15)])
 
 
-def test_pump_charge_per_cycle():
+def test_cycle_charges():
     t = np.linspace(0, 10 * REF, 200001)
     ref_edges = np.arange(1, 10) * REF
     current = np.zeros_like(t)
     for edge in ref_edges:
         current[(t >= edge) & (t < edge + 20e-12)] = -100e-6
-    q = loop.pump_charge_per_cycle(t, current, ref_edges, 4)
-    assert q == pytest.approx(-2e-15, rel=0.02)
+    charges = loop.cycle_charges(t, current, ref_edges, 4)
+    assert charges == pytest.approx(np.full(4, -2e-15), rel=0.02)
     with pytest.raises(ValueError):
-        loop.pump_charge_per_cycle(t, current, ref_edges[:3], 4)
+        loop.cycle_charges(t, current, ref_edges[:3], 4)
 
 
-def lock_case(fb_shift=0.0, jitter=0.0, missing=False, drift=0.0):
-    t = np.linspace(0, 12 * REF, 480001)
-    ref_edges = np.arange(1, 12) * REF
+@pytest.mark.parametrize("amplitude", [10e-12, -7e-12])
+@pytest.mark.parametrize("beta", [0.35, 0.6])
+def test_fit_decay(beta, amplitude):
+    k = np.arange(7)
+    errors = 1.5e-12 + amplitude * (1 - beta) ** k
+    fitted, settled = loop.fit_decay(errors)
+    assert fitted == pytest.approx(beta, abs=0.005)
+    assert settled == pytest.approx(1.5e-12, abs=0.02e-12)
+
+
+def test_fit_decay_refuses_flat_short_and_missing():
+    with pytest.raises(ValueError):
+        loop.fit_decay(np.full(6, 2e-12))
+    with pytest.raises(ValueError):
+        loop.fit_decay([10e-12, 5e-12, 2.5e-12])
+    with pytest.raises(ValueError):
+        loop.fit_decay([10e-12, np.nan, 5e-12, 2.5e-12, 1e-12])
+
+
+def test_pulse_width():
+    t = np.linspace(0, 3e-9, 30001)
+    pulse = square(t, [0.5e-9, 1.5e-9, 2.5e-9], 30e-12)
+    assert loop.pulse_width(t, pulse, 0.35, 0.0) == pytest.approx(30e-12, rel=0.01)
+    assert loop.pulse_width(t, pulse, 0.35, 1e-9) == pytest.approx(30e-12, rel=0.01)
+    with pytest.raises(ValueError):
+        loop.pulse_width(t, pulse, 0.35, 2.9e-9)
+
+
+def test_agreement_pct():
+    model = np.array([20.0, 10.0, 5.0, 1.0, 0.5]) * 1e-12
+    transistor = np.array([19.0, 12.0, 5.5, 3.0, 0.5]) * 1e-12
+    # cycles 3 and 4 are under a tenth of the step, so the 2 ps there is not counted
+    assert loop.agreement_pct(transistor, model, 20e-12) == pytest.approx(10.0)
+    assert loop.agreement_pct(model, transistor, 20e-12) == pytest.approx(10.0)
+    assert loop.agreement_pct(-transistor, -model, -20e-12) == pytest.approx(10.0)
+    with pytest.raises(ValueError):
+        loop.agreement_pct(transistor[:3], model, 20e-12)
+    with pytest.raises(ValueError):
+        loop.agreement_pct(transistor, model * 0.01, 20e-12)
+
+
+def test_lpf_values(tmp_path):
+    netlist = tmp_path / "cells.sp"
+    netlist.write_text(".subckt other a b\nR1 a b {9k*rfac}\n.ends\n"
+                       ".subckt lpf vss vctrl vmid preset presetb\n"
+                       "R1 vctrl c1 {4.2k*rfac}\nC1 c1 vss {30p*cfac}\nC2 vctrl vss {2.5p*cfac}\n.ends lpf\n")
+    r, c1, c2 = loop.lpf_values(str(netlist), 1.2, 0.8)
+    assert r == pytest.approx(5040.0)
+    assert c1 == pytest.approx(24e-12)
+    assert c2 == pytest.approx(2e-12)
+    netlist.write_text(".subckt lpf vss vctrl\nR1 vctrl c1 4.2k\n.ends\n")
+    with pytest.raises(ValueError):
+        loop.lpf_values(str(netlist), 1.0, 1.0)
+
+
+def lock_case(fb_shift=0.0, jitter=0.0, missing=False, charge_ramp=0.0, response=None, straddle=False):
+    cycles = loop.STEP_CYCLE + loop.STEP_CYCLES
+    t = np.linspace(0, (cycles + 2) * REF, 40000 * (cycles + 2) + 1)
+    ref_edges = np.arange(1, cycles + 2) * REF
+    if response is None:
+        response = np.zeros(loop.STEP_CYCLES)
+    offsets = np.concatenate([np.full(1 + loop.STEP_CYCLE, fb_shift), fb_shift + np.asarray(response)])
+    offsets = offsets + jitter * (np.arange(ref_edges.size) % 2)
     ref_gated = square(t, ref_edges, VCO / 2)
-    fb_gated = square(t, ref_edges + fb_shift + jitter * (np.arange(ref_edges.size) % 2), VCO / 2)
+    fb_gated = square(t, ref_edges + offsets, VCO / 2)
     phases = []
     for k in range(8):
-        edges = np.arange(0, 12 * REF, VCO) + k * VCO / 8 + 10e-12
+        # ph0 rises 0.1 ps before each reference edge, as it can in lock
+        edges = np.arange(0, (cycles + 2) * REF, VCO) + k * VCO / 8 - 0.1e-12
         if missing and k == 0:
-            edges = np.delete(edges, 100)
-        edges = edges + (np.abs(((edges - 10e-12 - k * VCO / 8) % REF)) < 1e-13) * 2e-12
-        phases.append(square(t, edges, VCO / 2))
-    vctrl = 0.35 + drift * t / t[-1]
+            edges = np.delete(edges, 80)
+        edges = edges + (np.abs(((edges + 0.1e-12 - k * VCO / 8) % REF)) < 1e-13) * 2e-12
+        if straddle and k == 0:
+            # every other edge next to a reference edge lands just after it
+            near = np.abs(edges - np.round(edges / REF) * REF) < 1e-12
+            edges = edges + near * (np.round(edges / REF) % 2) * 0.2e-12
+        phases.append(square(t, edges[edges > 0], VCO / 2))
+    vctrl = 0.35 + charge_ramp * t / REF
+    c1 = 0.35 + 2 * charge_ramp * t / REF
     supply = np.full_like(t, -10e-3)
-    return loop.lock_figures(t, ref_gated, fb_gated, phases, vctrl, supply, 0.7, 2 * REF)
+    return loop.lock_figures(t, ref_gated, fb_gated, phases, vctrl, c1, supply, 0.7, 30e-12, 2.5e-12)
 
 
 def test_lock_figures_locked_case():
-    figures = lock_case(fb_shift=1.5e-12)
+    response = [-20e-12, -10e-12, -4e-12, -0.8e-12, -0.3e-12, -0.1e-12, 0.0]
+    figures = lock_case(fb_shift=1.5e-12, response=response)
     assert figures["locked"] == 1
-    assert list(figures["counts"]) == [16] * 8
-    assert figures["errors"] == pytest.approx(np.full(8, 1.5e-12), abs=1e-14)
+    assert list(figures["counts"]) == [16] * (loop.STEP_CYCLE + loop.STEP_CYCLES)
+    assert figures["baseline"] == pytest.approx(1.5e-12, abs=1e-14)
+    assert figures["response"] == pytest.approx(np.array(response), abs=1e-14)
     assert figures["dj"] == pytest.approx(2e-12, rel=0.05)
     assert figures["power"] == pytest.approx(7e-3, rel=1e-6)
-    assert abs(figures["drift"]) < 1e-9
+    assert abs(figures["charge"]) < 1e-20
+
+
+def test_lock_figures_counts_edges_that_straddle_the_reference():
+    assert list(lock_case(straddle=True)["counts"]) == [16] * (loop.STEP_CYCLE + loop.STEP_CYCLES)
 
 
 def test_lock_figures_unsettled_and_missing_edge():
+    assert lock_case(response=[-20e-12, -10e-12, -5e-12, -3e-12, -1.5e-12, 0.0, 0.0])["locked"] == 0
     assert lock_case(jitter=3e-12)["locked"] == 0
     figures = lock_case(missing=True)
     assert figures["locked"] == 0
     assert figures["dj"] is None
 
 
-def test_lock_figures_drift_sign():
-    assert lock_case(drift=1e-3)["drift"] > 0
-    assert lock_case(drift=-1e-3)["drift"] < 0
+def test_lock_figures_charge_from_both_capacitors():
+    # 1 uV a cycle on vctrl and 2 uV on C1: 2.5 pF x 1 uV + 30 pF x 2 uV a cycle
+    assert lock_case(charge_ramp=1e-6)["charge"] == pytest.approx(62.5e-18, rel=1e-3)
+    assert lock_case(charge_ramp=-1e-6)["charge"] == pytest.approx(-62.5e-18, rel=1e-3)
 
 
-def test_ref_pwl_step():
-    text = loop.ref_pwl(0.7, 1e-9, 3, step_cycle=2, step=20e-12)
+def test_ref_pwl_edges():
+    text = loop.ref_pwl(0.7, [1e-9, 1e-9 + REF])
     values = [float(x) for x in text[4:-1].split()]
-    times = values[0::2]
+    times, levels = values[0::2], values[1::2]
     assert times == sorted(times)
-    assert 1e-9 + 2 * REF + 20e-12 in [pytest.approx(x) for x in times]
+    assert times[1:5] == pytest.approx([1e-9, 1e-9 + 20e-12, 1e-9 + REF / 2, 1e-9 + REF / 2 + 20e-12])
+    assert levels[1:5] == [0.0, 0.7, 0.7, 0.0]
+
+
+class FakeCorner:
+    vdd = 0.7
+    name = "tt"
+
+    def preamble(self, title, parents=()):
+        return title + "\n"
+
+
+def test_macro_deck_enables_injection_after_the_lead_in_edge():
+    edges = [1e-9, 1e-9 + REF]
+    deck = loop.macro_deck(FakeCorner(), "probe", 11, 0.368, edges, True, 10e-9, 3e-12, ["v(vctrl)"])
+    enable = re.search(r"^vinj_en inj_en_source 0 pwl\(0 0 (\S+) 0 (\S+) 0.7\)", deck, re.MULTILINE)
+    assert enable and float(enable.group(1)) == pytest.approx(1e-9 + REF / 2)
+    assert "rhold hold vctrl 1m" in deck
+    assert re.search(r"^\.ic v\(xgi.rph3\)=0.6300 v\(xgi.rph4\)=0.6300$", deck, re.MULTILINE)
+    released = loop.macro_deck(FakeCorner(), "closed", 11, 0.368, edges, True, 10e-9, 1.25e-12,
+                               ["v(vctrl)"], release=3e-9)
+    assert "shold hold vctrl open 0 bench_switch" in released
+    quiet = loop.macro_deck(FakeCorner(), "align", 11, 0.368, edges, False, 10e-9, 3e-12, ["v(vctrl)"])
+    assert re.search(r"^vinj_en inj_en_source 0 0.0$", quiet, re.MULTILINE)
+
+
+def test_settled_charge_carries_the_decay_to_the_settled_offset():
+    k = np.arange(6)
+    errors = 2e-12 - 8e-12 * 0.5 ** k
+    charges = 100e-6 * (errors[-3:-1] - 0.5e-12)
+    beta, settled, charge = loop.settled_charge(errors, charges, 100e-6)
+    assert beta == pytest.approx(0.5, abs=0.005)
+    assert settled == pytest.approx(2e-12, abs=0.01e-12)
+    assert charge == pytest.approx(100e-6 * 1.5e-12, rel=0.01)
+    flat = np.full(4, 1e-12)
+    beta, settled, charge = loop.settled_charge(flat, [0.2e-15, 0.2e-15], 100e-6)
+    assert beta is None and settled == pytest.approx(1e-12) and charge == pytest.approx(0.2e-15)
+    with pytest.raises(ValueError):
+        loop.settled_charge(errors[:3], charges, 100e-6)
+
+
+def test_fit_decay_at_a_given_beta():
+    k = np.arange(4)
+    errors = -1e-12 + 3e-12 * 0.55 ** k
+    beta, settled = loop.fit_decay(errors, 0.45)
+    assert beta == 0.45
+    assert settled == pytest.approx(-1e-12, abs=0.01e-12)
+    # the wrong beta moves the settled offset, so the fit does use it
+    assert loop.fit_decay(errors, 0.2)[1] < -1.5e-12
+
+
+def test_placed_follows_the_ring():
+    # a ring 0.1% fast reaches the 5 ns edge 5 ps early, so the reference goes 5 ps early too
+    assert loop.placed(5e-9, 0.0, 4.004e9, 4.0e9) == pytest.approx(5e-9 - 5e-12, rel=1e-4)
+    # a positive offset (feedback late) puts the reference earlier
+    assert loop.placed(5e-9, 2e-12, 4.0e9, 4.0e9) == pytest.approx(5e-9 - 2e-12)
+    assert loop.placed(5e-9, 0.0, 3.996e9, 4.0e9) > 5e-9
+    with pytest.raises(ValueError):
+        loop.placed(5e-9, 0.0, 0.0, 4.0e9)

@@ -1,0 +1,241 @@
+import dataclasses
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "model"))
+import loop_model  # noqa: E402
+from loop_model import Fit  # noqa: E402
+
+FREF = 250e6
+T = 1 / FREF
+TV = T / 16
+PS = 1e-12
+TINY_PUMP = (1e-15, 0.0)
+
+
+def quiet_fit(drift=0.0, **changes):
+    """Constant ring frequency, offset by drift, and a pump too small to matter."""
+    fields = dict(fref=FREF, freq_coeffs=(16 * FREF * (1 + drift),), beta=0.5,
+                  lock_range=7e-12, inj_null=-2e-12, pfd_null=0.0,
+                  icp_up=TINY_PUMP, icp_dn=TINY_PUMP, r=4.2e3, c1=30e-12, c2=2.5e-12)
+    fields.update(changes)
+    return Fit(**fields)
+
+
+def cycles_of(fit, folder, cycles, e0, inject=True, vctrl0=0.35):
+    t_stop = cycles * T
+    t, e, vctrl = loop_model.run(fit, str(folder), "case", vctrl0=vctrl0, v_c1_0=vctrl0,
+                                 e0=e0, inj_on_at=0.0 if inject else 2 * t_stop,
+                                 t_stop=t_stop)
+    return loop_model.per_cycle(t, e, 0.0, cycles + 1, FREF), t, vctrl
+
+
+# free-running drift
+
+@pytest.mark.parametrize("drift", [1e-3, -1e-3])
+def test_free_drift(tmp_path, drift):
+    fit = quiet_fit(drift)
+    samples, _, _ = cycles_of(fit, tmp_path, 10, 0.0, inject=False)
+    steps = np.diff(samples)
+    assert steps == pytest.approx(np.full(10, -drift * T), rel=0.02)
+
+
+# injection pulling
+
+@pytest.mark.parametrize("beta", [0.3, 0.5])
+@pytest.mark.parametrize("start", [12e-12, -12e-12])
+def test_injection_decay(tmp_path, beta, start):
+    fit = quiet_fit(beta=beta, lock_range=20e-12)
+    samples, _, _ = cycles_of(fit, tmp_path, 5, fit.inj_null + start)
+    offsets = samples - fit.inj_null
+    assert offsets[1:] / offsets[:-1] == pytest.approx(np.full(5, 1 - beta), rel=0.02)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_drift_past_lock_range_slips(tmp_path, sign):
+    fit = quiet_fit(sign * 1.5 * 7e-12 / T, inj_null=0.0)
+    samples, _, _ = cycles_of(fit, tmp_path, 50, 0.0)
+    slowest = np.min(-sign * np.diff(samples))
+    assert slowest == pytest.approx(1.5 * 7e-12 - 7e-12, rel=0.02)
+    assert sign * samples[-1] < -TV
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_drift_inside_lock_range_holds(tmp_path, sign):
+    fit = quiet_fit(sign * 0.8 * 7e-12 / T)
+    samples, _, _ = cycles_of(fit, tmp_path, 30, fit.inj_null)
+    expected = fit.inj_null - sign * 0.8 * fit.window
+    assert fit.window == pytest.approx(7e-12 / np.log(2))
+    assert samples[-1] == pytest.approx(expected, rel=0.02)
+    assert loop_model.settled(samples, tolerance=0.01 * PS, vco_period=TV)
+
+
+def test_second_lock_point(tmp_path):
+    fit = quiet_fit()
+    samples, _, _ = cycles_of(fit, tmp_path, 20, fit.inj_null + TV / 2 + 3e-12)
+    assert samples[-1] == pytest.approx(fit.inj_null + TV / 2, abs=0.01 * PS)
+    assert loop_model.settled(samples, vco_period=TV)
+    assert not loop_model.in_lock_basin(samples[-1], fit)
+
+
+def test_lock_basin():
+    fit = quiet_fit()
+    for e, inside in [(fit.inj_null, True), (fit.inj_null + 0.2 * TV, True),
+                      (fit.inj_null - 0.2 * TV, True), (fit.inj_null + TV + 1e-12, True),
+                      (fit.inj_null - 3 * TV, True), (fit.inj_null + 0.3 * TV, False),
+                      (fit.inj_null - 0.3 * TV, False), (fit.inj_null - TV / 2, False)]:
+        assert loop_model.in_lock_basin(e, fit) is inside, e
+
+
+# pump
+
+def pump_rise(fit, current, t):
+    ctotal = fit.c1 + fit.c2
+    tau = fit.r * fit.c1 * fit.c2 / ctotal
+    return current * t / ctotal + current * fit.r * (fit.c1 / ctotal) ** 2 * (1 - np.exp(-t / tau))
+
+
+@pytest.mark.parametrize("offset", [10e-12, -10e-12])
+def test_pump_direction_and_edges(tmp_path, offset):
+    # Kvco of 1 MHz/V keeps e within 0.3% of its start while the pump runs.
+    v0 = 0.35
+    fit = quiet_fit(freq_coeffs=(1e6, 16 * FREF - 1e6 * v0), pfd_null=3e-12,
+                    icp_up=(80e-6, 40e-6), icp_dn=(50e-6, -20e-6))
+    _, t, vctrl = cycles_of(fit, tmp_path, 25, fit.pfd_null + offset, inject=False,
+                            vctrl0=v0)
+    assert t[0] == 0 and vctrl[0] == pytest.approx(v0, abs=1e-9)
+    icp = 94e-6 if offset > 0 else 43e-6
+    expected = pump_rise(fit, FREF * icp * offset, t[-1])
+    assert vctrl[-1] - v0 == pytest.approx(expected, rel=0.02)
+
+
+@pytest.mark.parametrize("offset", [2 * T, -3 * T])
+def test_pump_saturates_past_a_period(tmp_path, offset):
+    fit = quiet_fit(freq_coeffs=(1e6, 16 * FREF - 1e6 * 0.35), pfd_null=3e-12,
+                    icp_up=(90e-6, 0.0), icp_dn=(60e-6, 0.0))
+    _, t, vctrl = cycles_of(fit, tmp_path, 2, fit.pfd_null + offset, inject=False)
+    current = 90e-6 if offset > 0 else -60e-6
+    assert vctrl[-1] - 0.35 == pytest.approx(pump_rise(fit, current, t[-1]), rel=0.02)
+
+
+# step response and equilibrium
+
+def test_step_response(tmp_path):
+    # The pump null sits 2 ps late of the injection null, so the ring must run slow by
+    # the pull that 2 ps gives, 1.386 mV below where f is 4 GHz.
+    fit = quiet_fit(freq_coeffs=(1e9, 16 * FREF - 1e9 * 0.35), inj_null=-1e-12, pfd_null=1e-12)
+    vctrl_eq, e_eq = loop_model.equilibrium(fit)
+    assert vctrl_eq == pytest.approx(0.35 - 16 * FREF * fit.pull_rate * 2e-12 / 1e9, abs=1e-7)
+    assert e_eq == fit.pfd_null
+
+    response = loop_model.step_response(fit, str(tmp_path), vctrl_eq=vctrl_eq, e_eq=e_eq,
+                                        step=5e-12, cycles=8)
+    assert len(response) == 8
+    expected = 5e-12 * 0.5 ** np.arange(8)
+    assert response == pytest.approx(expected, rel=0.02, abs=0.01 * PS)
+
+
+def test_example_settles_in_the_right_basin(tmp_path):
+    fit, vmid = loop_model.example_fit()
+    result = loop_model.settling_run(fit, str(tmp_path), vmid=vmid, inj_on_at=2e-6,
+                                     t_stop=4e-6)
+    assert len(result["samples"]) == 1001
+    assert result["locked"]
+    assert result["vctrl"] == pytest.approx(loop_model.equilibrium(fit)[0], abs=1e-3)
+
+
+# fit checks
+
+VALID = dict(fref=FREF, freq_coeffs=(3e9, 3e9), beta=0.5, lock_range=7e-12, inj_null=0.0,
+             pfd_null=0.0, icp_up=(100e-6, 0.0), icp_dn=(100e-6, 0.0),
+             r=4.2e3, c1=30e-12, c2=2.5e-12)
+
+
+def test_valid_fit():
+    fit = Fit(**VALID)
+    assert fit.divide == 16
+    assert fit.pull_rate * T == pytest.approx(np.log(2))
+
+
+@pytest.mark.parametrize("change", [
+    dict(beta=0.0), dict(beta=1.0), dict(beta=-0.2), dict(beta=float("nan")),
+    dict(lock_range=0.0), dict(lock_range=-7e-12), dict(fref=0.0), dict(fref=-250e6),
+    dict(r=0.0), dict(c1=-30e-12), dict(c2=0.0), dict(vdd=0.0),
+    dict(icp_up=(0.0, 0.0)), dict(icp_dn=(-100e-6, 0.0)), dict(icp_up=(100e-6, -1e-3)),
+    dict(icp_dn=(100e-6,)), dict(freq_coeffs=()), dict(freq_coeffs=(1, 2, 3, 4, 5)),
+    dict(freq_coeffs=(float("inf"), 1.0)), dict(divide=0), dict(divide=16.0),
+    dict(inj_null=float("nan")),
+])
+def test_invalid_fit(change):
+    with pytest.raises(ValueError):
+        Fit(**{**VALID, **change})
+    with pytest.raises(ValueError):
+        dataclasses.replace(Fit(**VALID), **change)
+
+
+# log and output checks
+
+def test_garbled_wrdata(tmp_path):
+    good = "time v(e) v(vctrl)\n0 20 0.35\n1e-12 19.9 0.35\n"
+    path = tmp_path / "good.txt"
+    path.write_text(good)
+    t, e, vctrl = loop_model.read_wrdata(str(path))
+    assert e[1] == pytest.approx(19.9e-12)
+    assert vctrl[0] == 0.35
+
+    for text in [good.replace("19.9", "19.9x"), good.replace(" 0.35\n1e", "\n1e"),
+                 good.replace("v(e)", "v(d)"), "time v(e) v(vctrl)\n0 20 0.35\n",
+                 good + "2e-12 nan 0.35\n", good + "1e-12 19.8 0.35\n", ""]:
+        path.write_text(text)
+        with pytest.raises(RuntimeError):
+            loop_model.read_wrdata(str(path))
+
+
+def test_log_checks():
+    loop_model.check_log("No. of Data Rows : 320\ndeck_finished\n", 0)
+    for text, code in [("No. of Data Rows : 320\n", 0),
+                       ("deck_finished\n", 1),
+                       ("Error: unknown model\ndeck_finished\n", 0),
+                       ("doAnalyses: TRAN:  Timestep too small\ndeck_finished\n", 0),
+                       ("Warning: singular matrix\ndeck_finished\n", 0),
+                       ("simulation(s) aborted\ndeck_finished\n", 0)]:
+        with pytest.raises(RuntimeError):
+            loop_model.check_log(text, code)
+
+
+# per-cycle sampling and settling
+
+def test_per_cycle():
+    t = np.linspace(0, 100e-9, 1001)
+    e = 3e-12 + 1e-3 * t
+    samples = loop_model.per_cycle(t, e, 2e-9, 5, FREF)
+    assert samples == pytest.approx(3e-12 + 1e-3 * (2e-9 + 4e-9 * np.arange(5)))
+    assert loop_model.per_cycle(t, e, 0.0, 26, FREF)[-1] == pytest.approx(e[-1])
+    for first_edge, cycles in [(-1e-9, 3), (0.0, 27), (99e-9, 2), (0.0, 0)]:
+        with pytest.raises(ValueError):
+            loop_model.per_cycle(t, e, first_edge, cycles, FREF)
+
+
+def test_settled():
+    quiet = np.zeros(8)
+    assert loop_model.settled(np.r_[50e-12, 0.9e-12, quiet[1:]])
+    for spread in [0.9e-12, -0.9e-12]:
+        samples = np.r_[quiet[:-1], spread]
+        assert loop_model.settled(samples)
+        assert loop_model.settled(samples[::-1])
+    for spread in [1.1e-12, -1.1e-12]:
+        samples = np.r_[quiet[:-1], spread]
+        assert not loop_model.settled(samples)
+        assert not loop_model.settled(samples[::-1])
+        assert not loop_model.settled(np.r_[quiet[:3], spread, quiet[:4]])
+
+    slip = np.r_[np.zeros(4), np.full(4, TV / 2)]
+    assert not loop_model.settled(slip, tolerance=1e-9, vco_period=TV)
+    assert loop_model.settled(slip * 0.99, tolerance=1e-9, vco_period=TV)
+    with pytest.raises(ValueError):
+        loop_model.settled(np.zeros(7))
+    with pytest.raises(ValueError):
+        loop_model.settled(np.r_[np.zeros(7), np.nan])

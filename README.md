@@ -21,7 +21,8 @@ ring ph0..ph7 ─► lane buffers (10 fF each)                                vm
 ## Results
 
 Every figure below comes from the schematic (transistor cells with 0.15 fF of
-wire on every local net, no layout). The run is named beside it. Rows not met or
+wire on every local net, no layout), and the loop bench's figures also from the
+fitted model where the run says so. The run is named beside each figure. Rows not met or
 not yet measured are listed in `signoff/pending`, which CI prints.
 
 | Figure | Limit | tt | ss | ff | Run |
@@ -38,28 +39,44 @@ not yet measured are listed in `signoff/pending`, which CI prints.
 | lock detector wrong decisions at 0, plus and minus T/4 and T/2 | 0 | 0 | 0 | 0 | `lockdet` bench |
 | injection strength beta at band 16 | 0.3 to 0.45 (budget) | 0.60 | 0.51 | 0.59 | `pfd` bench, `signoff run` |
 | reference path mismatch dtau at band 16 (ps) | 1.5 (budget) | -0.05 | -0.98 | -0.29 | `pfd` bench, `signoff run` |
-| transistor loop lock at tt | locked | not yet | | | `loop` bench, see below |
+| transistor loop locked (1 = locked) | 1 | 1 | 0 | 1 | `loop` bench, transistor run and model settling run |
+| deterministic jitter, peak to peak (ps) | at most 5 | 2.77 | not given | 2.66 | `loop` bench, transistor run |
+| supply power at 4 GHz, lanes loaded (mW) | at most 12 at tt | 1.88 | 1.47 | 2.64 | `loop` bench, transistor run |
+| model against transistors, 20 ps step (%) | at most 20 | 6.95 | 5.65 | 12.83 | `loop` bench, model and transistor run |
+| band, equilibrium vctrl (mV) | | 11, 368.2 | 6, 326.2 | 21, 371.2 | `loop` bench, transistor probes |
+| beta, lock range a reference cycle (ps) | | 0.51, 8.1 | 0.39, 4.8 | 0.48, 8.4 | `loop` bench, transistor probes |
+| offset at the PFD at zero net charge (ps) | | 0.36 | -0.71 | 0.90 | `loop` bench, transistor probes |
 
-The transistor loop has not locked yet. Its bench runs the whole macro (about
-900 devices) at 30 to 47 ms a time step, so the equilibrium probes and the
-closed-loop run need over an hour at tt, and it is kept out of the sign-off
-configuration until the specification's two-run form is built
-(`doc/failures/loop-runtime.md`). Its sequence (band search, alignment of the
-divider window and the injection basin, secant search for the injection-on
-equilibrium, closed loop with a 20 ps phase error, lock figures) has been run on
-the behavioural blocks of `model/` at tt, where it locks with 16 VCO cycles in
-every reference cycle (`make loop-behavioural`, figures from the model only).
+The loop figures above come from `make loop-cells` at each corner on this
+machine (2026-12-22), the same bench that CI runs through `signoff run`. The loop
+bench uses the specification's two-run form. Its settling run is the phase-domain
+model of `model/`, fitted at the corner from the bench's own transistor runs
+(ring frequency, pump currents, beta, lock range and the two offsets), and started
+from the preset with a 20 ps phase error. Its transistor run is the whole macro:
+a band search on the ring alone, a free-running run of the macro, two or three
+equilibrium probes with vctrl held, then twelve closed reference cycles at 200
+steps a VCO cycle. The first four settled cycles at the equilibrium give the
+jitter, the net pump charge and the power, and the reference then steps by 20 ps.
+Locked means 16 VCO cycles in every reference cycle, an error that falls with the
+right sign and settles within 1 ps, and a settled model run.
+
+At ss the transistor run overshoots to +3.8 ps after the step and has not settled
+in seven cycles, and the net charge over the jitter window is over the gate, so
+neither lock nor jitter is met there. The tracking loop is underdamped because
+Kvco is three times the planned value (`signoff/pending`). The transistor part
+took 21 to 24 minutes a corner with the three corners running together.
+
 The plots `doc/tuning_curves.png` (osc bench at tt, schematic) and
-`doc/lock_transient.png` (behavioural blocks, model) come from `make`.
+`doc/lock_transient.png` (loop bench at tt, schematic and model) come from `make`.
 
 ## Use
 
 | Command | What it does |
 |---|---|
-| `make` | installs the Python packages the benches import, runs the osc bench at tt through `signoff sim` and the loop bench on the behavioural blocks, and writes `doc/tuning_curves.png` and `doc/lock_transient.png` |
+| `make` | installs the Python packages the benches import, builds the model's Verilog-A blocks, runs the osc and loop benches at tt through `signoff sim`, and writes `doc/tuning_curves.png` and `doc/lock_transient.png` |
 | `make test` | what CI runs: the pytest tests, then `signoff run signoff/gigainject.toml` whole, then prints `signoff/pending` |
-| `make osc CORNER=ss` | one bench at one corner while designing (also `pump`, `pfd`, `lockdet`) |
-| `make loop` | the transistor loop bench at tt, outside signoff (over an hour) |
+| `make osc CORNER=ss` | one bench at one corner while designing (also `pump`, `pfd`, `lockdet`, `loop`) |
+| `make loop-cells CORNER=ss` | the loop bench outside signoff, on the cells as they are in `cells/` |
 
 The project needs the `signoff` command, which is installed on the design machines.
 It runs the benches at the tt, ss and ff corners and holds every figure to the
@@ -67,8 +84,8 @@ specification's limits. Only a run whose last line reads SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that every failing item is on the list in `signoff/pending`,
 which CI prints.
 
-It also needs ngspice 45 with OSDI, the ASAP7 models under `$PDK_ROOT/asap7`, GNU
-make and Python 3 with the packages in `requirements.txt`.
+It also needs ngspice 45 with OSDI, OpenVAF, the ASAP7 models under
+`$PDK_ROOT/asap7`, GNU make and Python 3 with the packages in `requirements.txt`.
 
 ## Layout
 
@@ -76,7 +93,7 @@ make and Python 3 with the packages in `requirements.txt`.
 |---|---|
 | `cells/` | one block a file, hand-written SPICE; `gigainject.sp` is the macro |
 | `benches/` | command benches (`osc`, `pump`, `pfd`, `lockdet`, `loop`), shared measurements, the gm/ID and delay table generator |
-| `model/` | behavioural blocks with the cells' ports, used to try the loop bench |
+| `model/` | the phase-domain loop model: Verilog-A oscillator and filter, pump and detector as fitted current sources |
 | `signoff/` | the configuration, the locked limits and `pending` |
 | `doc/` | design review, failure notes, device tables (generated by `benches/tables.py`) and plots |
-| `tests/` | pytest tests of every measurement the benches make |
+| `tests/` | pytest tests of every measurement the benches make and of the model |

@@ -13,3 +13,12 @@ yet. Ripple coupled onto nbias by the injector's nine replica stages and the
 divider is one candidate. Until it is settled, the band search has to run on
 the macro itself, which costs about two minutes a band at tt instead of ten
 seconds.
+
+## Fixed
+
+The difference came from the start-up, not from the macro. With both decks started
+from an operating point that already has the bias and the pump settled (ph3 and ph4
+set by `.ic`), the macro runs at 3.1536 GHz and the ring alone at 3.1552 GHz for
+band 16 at 0.35 V at tt. At band 11 and 367.8 mV the macro runs 0.09% below the
+ring's fit. The loop bench searches the band on the ring alone, then scales its
+frequency fit by one free-running run of the macro.

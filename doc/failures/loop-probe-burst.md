@@ -27,3 +27,12 @@ that counts: the probes and the closed run need about 25 ns after ring_en
 before the reference starts, or the bias enabled ahead of the ring. Power-up of
 the pump's two regulation loops (up to 20 ns here) is also a case for the
 controller's start-up sequence.
+
+## Fixed
+
+Every macro run of the loop bench now starts from an operating point with
+`ring_en` high, so the bias and both regulation loops of the pump are settled at
+time zero and no reference edge meets a settling pump. ph3 and ph4 are set for
+the operating point by `.ic`, as the start-up hold would leave them, and the ring
+starts on release. The controller's own start-up wait is still needed in the
+product and belongs to its sequence.

@@ -20,3 +20,14 @@ divider fitted at the corner, and ten reference cycles on transistors started in
 lock). `make loop` runs the full transistor sequence at tt outside signoff. The
 device count is the other lever: a shorter replica line in the injector and a
 smaller PFD would roughly halve the cost of a step.
+
+## Two-run form
+
+The loop bench is back in the configuration in the specification's two-run form.
+The settling run is the phase-domain model of `model/`, fitted at the corner from
+the bench's own transistor runs, and started at the preset. The transistor part is
+a band search on the ring alone (about 5 s a run at tt), one free-running run of the
+macro, a first probe on the coarse cap, one or two probes at 1.25 ps and a closed
+run of ten reference cycles at 1.25 ps. Starting from a settled operating point
+removes the 20 ns of bias and pump settling from every run. A step costs 19 to 25
+ms at tt.

@@ -1,0 +1,30 @@
+# Long time steps collapse at a quiet gate node
+
+With the step capped at 4 or 5 ps, the ring deck of the loop bench (ring, lane and
+tap buffers, bias) stops with "timestep too small" within the first 30 to 550 ps at
+tt. At ff it already stops at 3 ps, 106 ps into the run. The step is cut thirteen
+times in a row, down to about 4e-24 s, so this is a Newton failure and not a
+truncation-error limit.
+
+The node that ngspice names is always a gate node that is driven weakly and sits
+still: `band0` in every first try, whichever band is set. We chased it round the
+deck with short runs at tt:
+
+| change | collapse reported at |
+|---|---|
+| none (band 11 or band 16, 5 ps cap) | `band0` |
+| 2 fF or 10 fF on every band line | `band0` |
+| band0 driven straight from its source | `band1` |
+| every control line driven straight | `xbias.enb` |
+| bank switches replaced by 1 ohm | `ring_en` |
+| no bank capacitors at all | `ring_en` |
+| ring started by `ring_start` instead of the operating point | `band0` |
+| gear in place of trap, or without the 10 Gohm shunt | `band0` |
+
+So the band lines, the bank and the start are not the cause. The named node is
+only where the failed iteration was largest. The cause is not found yet.
+
+The same runs at 3 ps (tt) and 2 ps (ff) finish, so the loop bench starts its
+coarse runs on a 3 ps cap and moves to 2 ps and then 1.25 ps when a run collapses,
+and says so in its log. The fine probes and the closed run use 1.25 ps (200 steps
+a VCO cycle) in any case.

@@ -56,9 +56,9 @@ SETTLED_CYCLES = 3
 CLOSED_MAX_STEP = VCO_PERIOD / 200
 
 # Longer steps collapse with "timestep too small" at a weakly driven gate node (3 ps
-# does at ff), so the runs before the fine probes start on the longest cap and move
-# down this list when one collapses.
-COARSE_STEPS = (3e-12, 2e-12, CLOSED_MAX_STEP)
+# does at ff), so the runs before the fine probes use 2 ps, and move to the closed
+# run's cap if one collapses all the same.
+COARSE_STEPS = (2e-12, CLOSED_MAX_STEP)
 
 # With the bench's usual 10 Gohm shunt the macro's operating point fails gmin stepping
 # every time and source stepping now and then (at tt, 368.4457 mV failed and 1 uV more
@@ -68,6 +68,13 @@ SOLVER = ".options noopiter rshunt=1e9"
 
 # a run whose operating point still fails is run once more with larger iteration limits
 OP_RETRY = ".options itl1=1000 itl2=500"
+
+# Every run starts from an operating point with the bias and the pump settled and
+# ph3 and ph4 set high by .ic, as the start-up hold would leave them. The start-up
+# hold itself needs about 20 ns of bias and pump settling before a cycle counts.
+# The nodes are set a tenth below the rail, because at the rail the pull-ups of
+# stage 0 have drain on source and gmin stepping meets a singular matrix.
+START_LEVEL = 0.9
 
 PHASE_STEP = 20e-12
 SETTLED = 1e-12
@@ -99,16 +106,6 @@ def control_block(name, vectors):
             f"wrdata {name}.txt {' '.join(vectors)}", f"echo {spice.DONE_MARK}", ".endc", ".end"]
 
 
-# The injector's replica line runs its first reference edge about 19 ps slower than
-# the later ones, because its stages start from their DC state. Every macro run
-# therefore leads with one reference edge before the edges that count.
-#
-# The ring is started from an operating point with ph3 and ph4 high, as the start-up
-# hold leaves them, and with the bias and the pump already settled. The start-up hold
-# itself would need about 20 ns of bias and pump settling before any cycle counts.
-# The nodes are set a tenth below the rail, because at the rail the pull-ups of
-# stage 0 have drain on source and gmin stepping meets a singular matrix.
-START_LEVEL = 0.9
 def ring_deck(corner, name, code, vctrl, max_step):
     """The ring with its lane and tap buffers and their loads, injection off."""
     vdd = corner.vdd
@@ -135,8 +132,9 @@ def ring_deck(corner, name, code, vctrl, max_step):
 def macro_deck(corner, name, code, vhold, ref_edges, inject, stop, max_step, signals, release=None):
     """The macro with its bench. vctrl is held through a bench switch until release.
 
-    With inject, inj_en rises half a period after the first reference edge, so the
-    first edge only primes the injector's replica line.
+    With inject, inj_en rises half a period after the first reference edge. That edge
+    only primes the injector's replica line, whose first edge from its DC state runs
+    about 19 ps slower than the later ones.
     """
     vdd = corner.vdd
     lines = [corner.preamble(f"* gigainject loop at {corner.name}", PARENTS)]

@@ -174,8 +174,7 @@ R29 are its findings. "Listed" means the item stands in ``signoff/pending``.
      - Every macro run starts from an operating point with ``ring_en`` high
        and ph3 and ph4 set by ``.ic``, so the bias and pump are settled at
        time zero. A 1 Gohm shunt lets gmin stepping find that point. Coarse
-       runs start on a 3 ps cap and move down when one collapses. Two-run
-       form.
+       runs use a 2 ps cap and the rest 1.25 ps. Two-run form.
      - ``loop`` bench at every corner, which prints ``transistor_minutes``
        and ``transistor_steps``. The cause of the collapse is not found
        (``doc/failures/loop-step-collapse.md``, listed).

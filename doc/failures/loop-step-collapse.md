@@ -24,7 +24,9 @@ deck with short runs at tt:
 So the band lines, the bank and the start are not the cause. The named node is
 only where the failed iteration was largest. The cause is not found yet.
 
-The same runs at 3 ps (tt) and 2 ps (ff) finish, so the loop bench starts its
-coarse runs on a 3 ps cap and moves to 2 ps and then 1.25 ps when a run collapses,
-and says so in its log. The fine probes and the closed run use 1.25 ps (200 steps
-a VCO cycle) in any case.
+The same runs at 3 ps (tt) and 2 ps (ff) finish. The loop bench first started its
+coarse runs on a 3 ps cap and moved down when one collapsed, but signoff voids a
+bench run whose output reports a collapse, recovered or not, so the ff corner gave
+no figures in CI. The coarse runs now use 2 ps at every corner (1.25 ps if even
+that collapses, which signoff then reports), and the fine probes and the closed
+run use 1.25 ps (200 steps a VCO cycle).

@@ -571,9 +571,9 @@ def main():
     charge, width, icp = start["charge"], start["width"], start["icp"]
     probes = [(vhold, charge, settled, width, np.polyval(freq_fit, vhold))]
 
-    # The ring runs faster at the closed run's shorter steps (0.066% from 3 to 1.25 ps
-    # at tt), which moves the equilibrium by 0.7 mV. The shift is taken from the ring
-    # alone and the later probes run at the closed run's steps.
+    # The ring runs faster at the closed run's shorter steps (0.02% from 2 to 1.25 ps
+    # at tt), which moves the equilibrium by about 0.25 mV. The shift is taken from
+    # the ring alone and the later probes run at the closed run's steps.
     fine = runs.ring_frequency(code, vhold, CLOSED_MAX_STEP)
     coarse = runs.ring_frequency(code, vhold, start["cap"])
     shift = (fine - coarse) * scale

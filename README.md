@@ -39,32 +39,34 @@ not yet measured are listed in `signoff/pending`, which CI prints.
 | lock detector wrong decisions at 0, plus and minus T/4 and T/2 | 0 | 0 | 0 | 0 | `lockdet` bench |
 | injection strength beta at band 16 | 0.3 to 0.45 (budget) | 0.60 | 0.51 | 0.59 | `pfd` bench, `signoff run` |
 | reference path mismatch dtau at band 16 (ps) | 1.5 (budget) | -0.05 | -0.98 | -0.29 | `pfd` bench, `signoff run` |
-| transistor loop locked (1 = locked) | 1 | 1 | 0 | 1 | `loop` bench, transistor run and model settling run |
-| deterministic jitter, peak to peak (ps) | at most 5 | 2.77 | not given | 2.66 | `loop` bench, transistor run |
-| supply power at 4 GHz, lanes loaded (mW) | at most 12 at tt | 1.88 | 1.47 | 2.64 | `loop` bench, transistor run |
-| model against transistors, 20 ps step (%) | at most 20 | 6.95 | 5.65 | 12.83 | `loop` bench, model and transistor run |
+| transistor loop locked (1 = locked) | 1 | 1 | 0 | 1 | `loop` bench, transistor run and model settling run, `signoff run` |
+| deterministic jitter, peak to peak (ps) | at most 5 | 2.75 | 3.02 | 2.66 | `loop` bench, transistor run, `signoff run` |
+| supply power at 4 GHz, lanes loaded (mW) | at most 12 at tt | 1.88 | 1.47 | 2.64 | `loop` bench, transistor run, `signoff run` |
+| model against transistors, 20 ps step (%) | at most 20 | 6.96 | 8.01 | 12.83 | `loop` bench, model and transistor run, `signoff run` |
 | band, equilibrium vctrl (mV) | | 11, 368.2 | 6, 326.2 | 21, 371.2 | `loop` bench, transistor probes |
-| beta, lock range a reference cycle (ps) | | 0.51, 8.1 | 0.39, 4.8 | 0.48, 8.4 | `loop` bench, transistor probes |
-| offset at the PFD at zero net charge (ps) | | 0.36 | -0.71 | 0.90 | `loop` bench, transistor probes |
+| beta, lock range a reference cycle (ps) | | 0.52, 8.2 | 0.42, 5.1 | 0.48, 8.4 | `loop` bench, transistor probes |
+| offset at the PFD at zero net charge (ps) | | 0.35 | -0.70 | 0.90 | `loop` bench, transistor probes |
 
-The loop figures above come from `make loop-cells` at each corner on this
-machine (2026-12-22), the same bench that CI runs through `signoff run`. The loop
-bench uses the specification's two-run form. Its settling run is the phase-domain
-model of `model/`, fitted at the corner from the bench's own transistor runs
-(ring frequency, pump currents, beta, lock range and the two offsets), and started
-from the preset with a 20 ps phase error. Its transistor run is the whole macro:
-a band search on the ring alone, a free-running run of the macro, two or three
-equilibrium probes with vctrl held, then twelve closed reference cycles at 200
-steps a VCO cycle. The first four settled cycles at the equilibrium give the
-jitter, the net pump charge and the power, and the reference then steps by 20 ps.
-Locked means 16 VCO cycles in every reference cycle, an error that falls with the
-right sign and settles within 1 ps, and a settled model run.
+The loop bench uses the specification's two-run form. Its settling run is the
+phase-domain model of `model/`, fitted at the corner from the bench's own
+transistor runs (ring frequency, pump currents, beta, lock range and the two
+offsets), and started from the preset with a 20 ps phase error. Its transistor run
+is the whole macro: a band search on the ring alone, a free-running run of the
+macro, two or three equilibrium probes with vctrl held, then twelve closed
+reference cycles at 200 steps a VCO cycle. The first four settled cycles at the
+equilibrium give the jitter, the net pump charge and the power, and the reference
+then steps by 20 ps. Locked means 16 VCO cycles in every reference cycle, an error
+that falls with the right sign and settles within 1 ps, and a settled model run.
 
-At ss the transistor run overshoots to +3.8 ps after the step and has not settled
-in seven cycles, and the net charge over the jitter window is over the gate, so
-neither lock nor jitter is met there. The tracking loop is underdamped because
-Kvco is three times the planned value (`signoff/pending`). The transistor part
-took 21 to 24 minutes a corner with the three corners running together.
+At ss the transistor run overshoots to +3.9 ps after the step and has not settled
+in seven cycles, so lock is not met there. The tracking loop is underdamped because
+Kvco is three times the planned value, and the injection's lock range is only
+5.1 ps a cycle at ss (`signoff/pending`). The transistor part took 25.0 (tt), 29.8
+(ss) and 25.9 minutes (ff) in CI with the three corners running together.
+
+CI (`bash .ci/run` in a fresh clone with an empty HOME) took 30.4 minutes of wall
+time and 105 CPU-minutes on this 8-core machine (2026-12-22), almost all of it the
+loop bench.
 
 The plots `doc/tuning_curves.png` (osc bench at tt, schematic) and
 `doc/lock_transient.png` (loop bench at tt, schematic and model) come from `make`.

@@ -56,9 +56,8 @@ SETTLED_CYCLES = 3
 CLOSED_MAX_STEP = VCO_PERIOD / 200
 
 # Longer steps collapse with "timestep too small" at a weakly driven gate node (3 ps
-# does at ff), so the runs before the fine probes use 2 ps, and move to the closed
-# run's cap if one collapses all the same.
-COARSE_STEPS = (2e-12, CLOSED_MAX_STEP)
+# does at ff), so the runs before the fine probes use 2 ps.
+COARSE_STEP = 2e-12
 
 # With the bench's usual 10 Gohm shunt the macro's operating point fails gmin stepping
 # every time and source stepping now and then (at tt, 368.4457 mV failed and 1 uV more
@@ -327,10 +326,6 @@ def lock_figures(t, ref_gated, fb_gated, phases, vctrl, c1, supply, vdd, c1_fara
 
 # transistor runs
 
-class StepCollapse(spice.SimulationError):
-    pass
-
-
 class Runs:
     """The corner's transistor runs, in the order the bench needs them."""
 
@@ -352,8 +347,6 @@ class Runs:
                 if attempt == 0 and ("initial timepoint" in message or "transient op failed" in message):
                     self.log(f"{name}: no operating point, run again with larger iteration limits")
                     continue
-                if "timestep too small" in message:
-                    raise StepCollapse(str(error)) from error
                 raise
         steps = int(spice.value(text, "steps"))
         self.steps += steps
@@ -558,14 +551,7 @@ def main():
     target = DIVIDE * REF_HZ
 
     up, down = pump_fit(corner, log)
-    for cap in COARSE_STEPS:
-        try:
-            start = coarse_start(runs, cap, up, down)
-            break
-        except StepCollapse as error:
-            log(f"a run collapsed at the {cap * 1e12:.2f} ps cap ({error}), so the runs start again below it")
-    else:
-        raise spice.SimulationError("every coarse step cap collapsed")
+    start = coarse_start(runs, COARSE_STEP, up, down)
     code, freq_fit, kvco, scale = start["code"], start["freq_fit"], start["kvco"], start["scale"]
     vhold, first_edge, beta, settled = start["vhold"], start["first_edge"], start["beta"], start["settled"]
     charge, width, icp = start["charge"], start["width"], start["icp"]
@@ -579,19 +565,21 @@ def main():
     shift = (fine - coarse) * scale
     log(f"shorter steps move the free-running frequency by {shift / 1e6:+.3f} MHz")
     points = [(vhold - shift / kvco, charge)]
+    fine_fit = np.array(freq_fit, dtype=float)
+    fine_fit[-1] += shift
 
     # secant on the net charge, each probe started near its expected offset
     slope = -icp * REF_PERIOD * kvco / (target * beta)
     vhold = points[0][0] - charge / slope
     expected = settled - charge / icp
     for index in range(1, PROBE_LIMIT):
-        edge = placed(first_edge, expected, np.polyval(freq_fit, vhold) + shift, start["aligned_hz"])
+        edge = placed(first_edge, expected, np.polyval(fine_fit, vhold), start["aligned_hz"])
         errors, charges, width = runs.probe(f"probe{index}", code, vhold, edge, PROBE_CYCLES, CLOSED_MAX_STEP)
         if abs(errors[-1] - errors[-2]) > LOCKED_STEP:
             raise spice.SimulationError(f"probe {index} did not lock to the injection")
         _, settled, charge = settled_charge(errors, charges, icp, beta)
         log(f"probe {index}: settled offset {settled * 1e12:.2f} ps, settled charge {charge * 1e15:+.3f} fC a cycle")
-        probes.append((vhold, charge, settled, width, np.polyval(freq_fit, vhold) + shift))
+        probes.append((vhold, charge, settled, width, np.polyval(fine_fit, vhold)))
         points.append((vhold, charge))
         following = secant(points)
         expected = settled - charge / icp
@@ -612,8 +600,6 @@ def main():
     width = float(np.mean([p[3] for p in probes]))
     r, c1, c2 = lpf_values(corner.netlist, rfac, cfac)
     # the model runs on the ring as the closed run sees it, at the short steps
-    fine_fit = np.array(freq_fit, dtype=float)
-    fine_fit[-1] += shift
     fit = loop_model.Fit(fref=REF_HZ, divide=DIVIDE, freq_coeffs=tuple(float(c) for c in fine_fit),
                          beta=beta, lock_range=beta * width / 2, inj_null=inj_null, pfd_null=pfd_null,
                          icp_up=up, icp_dn=down, r=r, c1=c1, c2=c2, vdd=corner.vdd)
@@ -632,7 +618,7 @@ def main():
 
     # closed transistor run from the equilibrium, then the phase step
     shifts = np.where(np.arange(-1, STEP_CYCLE + STEP_CYCLES) >= STEP_CYCLE, PHASE_STEP, 0.0)
-    edge = placed(first_edge, expected, np.polyval(freq_fit, vhold) + shift, start["aligned_hz"])
+    edge = placed(first_edge, expected, np.polyval(fine_fit, vhold), start["aligned_hz"])
     edges = edge + REF_PERIOD * np.arange(-1, STEP_CYCLE + STEP_CYCLES) + shifts
     stop = edges[-1] + 0.5 * REF_PERIOD
     signals = (["v(xgi.refg)", "v(xgi.fbg)", "v(vctrl)", "v(xgi.xlpf.c1)", "i(vsup)"]

@@ -27,6 +27,6 @@ only where the failed iteration was largest. The cause is not found yet.
 The same runs at 3 ps (tt) and 2 ps (ff) finish. The loop bench first started its
 coarse runs on a 3 ps cap and moved down when one collapsed, but signoff voids a
 bench run whose output reports a collapse, recovered or not, so the ff corner gave
-no figures in CI. The coarse runs now use 2 ps at every corner (1.25 ps if even
-that collapses, which signoff then reports), and the fine probes and the closed
-run use 1.25 ps (200 steps a VCO cycle).
+no figures in CI. The coarse runs now use 2 ps at every corner, a collapse there
+fails the bench, and the fine probes and the closed run use 1.25 ps (200 steps a
+VCO cycle).

@@ -61,13 +61,13 @@ that falls with the right sign and settles within 1 ps, and a settled model run.
 At ss the transistor run overshoots to +3.9 ps after the step and has not settled
 in seven cycles, so lock is not met there. The tracking loop is underdamped because
 Kvco is three times the planned value, and the injection's lock range is only
-5.1 ps a cycle at ss (`signoff/pending`). The transistor part took 24.9 to 25.0 (tt), 29.8
-to 30.1 (ss) and 25.9 to 26.9 minutes (ff) in two CI runs with the three corners
+5.1 ps a cycle at ss (`signoff/pending`). The transistor part took 23.6 to 25.0 (tt), 28.9
+to 30.1 (ss) and 23.5 to 26.9 minutes (ff) in three CI runs with the three corners
 running together.
 
-CI (`bash .ci/run` in a fresh clone with an empty HOME) took 30.4 and 30.8 minutes
-of wall time and 105 and 106 CPU-minutes on this 8-core machine (2026-12-22),
-almost all of it the loop bench. The last run ended SIGNOFF OPEN.
+CI (`bash .ci/run` in a fresh clone with an empty HOME) took 29.7 to 30.8 minutes
+of wall time and 98 to 106 CPU-minutes in three runs on this 8-core machine
+(2026-12-22), almost all of it the loop bench. The last run ended SIGNOFF OPEN.
 
 The plots `doc/tuning_curves.png` (osc bench at tt, schematic) and
 `doc/lock_transient.png` (loop bench at tt, schematic and model) come from `make`.

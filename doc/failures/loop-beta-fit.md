@@ -8,7 +8,7 @@ away from its settled offset. At ss the injection pulse is only 24.7 ps wide, an
 the pull near its edges is weaker than at its centre, so the first cycles of an
 8 ps start are not in the linear region.
 
-The fit now leaves out the first two injected cycles (beta 0.39 to 0.42 at ss, 0.51
+The fit now leaves out the first two injected cycles (beta 0.39 to 0.42 at ss, 0.51 to 0.52
 at tt), and the later probes fit only their settled offset at that beta. The same
 shape of the pull also limits the lock range at ss (5.1 ps a cycle), which is
 listed with the loop's other open items.

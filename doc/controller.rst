@@ -1,0 +1,281 @@
+Controller
+==========
+
+The controller starts the macro, calibrates its band, enables injection and
+watches the lock. It is synthesisable SystemVerilog in ``rtl/``, clocked by the
+reference, with one module a file:
+
+======================== =====================================================
+File                     Contents
+======================== =====================================================
+``gigainject_ctrl.sv``   top level and the synchronisers of the macro's flags
+``ctrl_sequencer.sv``    start-up, calibration, injection and restart sequence
+``ctrl_band_search.sv``  binary band search and neighbour check
+``ctrl_vco_counter.sv``  VCO-cycle counter and count windows
+``ctrl_lock_monitor.sv`` phase qualification, running count difference
+``ctrl_registers.sv``    APB registers
+``ctrl_sync.sv``         two-flop synchroniser
+======================== =====================================================
+
+Start-up and calibration
+------------------------
+
+After reset the controller raises ``ring_en`` with ``preset`` asserted and
+``inj_en`` low. It holds that for 16 reference cycles, because the pump's
+regulation loops need about 20 ns to settle after the bias starts and nothing
+should be counted before then. It then searches the band with ``preset`` holding
+vctrl at vmid, releases ``preset`` with injection still off, and lets the tracking
+loop acquire for the settle time (100 reference cycles unless programmed,
+which is 0.4 us at 250 MHz).
+
+At the end of the settle time we read vmon. If ``vc_high`` is set, vctrl sits high
+because the ring was too slow at vmid, so the band steps one code down (faster).
+``vc_low`` steps it one code up. The loop then acquires again for another settle
+time. The step is taken at most once. A second flag, or a step that would leave
+codes 0 to 31, raises ``cal_failed``, and the controller stays there with
+injection off until it is restarted. With vmon quiet, injection waits until
+``phase_ok`` has been high for 16 consecutive reference cycles, and ``locked``
+follows the first clean count window after ``inj_en``.
+
+The sequencer's state can be read in STATUS:
+
+===== ========= ========================================================
+Code  State     Meaning
+===== ========= ========================================================
+0     OFF       in reset, or the first cycle after it
+1     STARTUP   ring on, preset on, 16 cycles of settling
+2     SEARCH    band search, preset on
+3     ACQUIRE   preset off, injection off, settle time and vmon check
+4     PHASE     waiting for 16 cycles of ``phase_ok``
+5     INJECT    injection on, first count window running
+6     LOCKED    locked
+7     HOLD      lock lost with HOLD set, waiting for a restart
+8     FAILED    calibration failed, injection off
+9     RESTART   ``inj_en`` has dropped, ``preset`` returns next cycle
+===== ========= ========================================================
+
+Counting VCO cycles
+-------------------
+
+The VCO position is 16 times the number of ``div_out`` rises plus the divider
+state. The ``div_out`` rises are counted by a 12-bit Gray counter in their own
+domain, and the count and the state reach the reference domain through a
+two-flop synchroniser.
+
+The divider is a ripple counter, so a sample can catch low bits that have already
+cleared under a carry that has not yet arrived. On the way from 0111 to 1000 the
+state passes 0110, 0100 and 0000, so a plain sample can read up to 15 cycles low
+at the wrap. We avoid this by choosing, for each sample, bits that cannot be
+moving. While bit 1 reads high, bits 3:2 and the ``div_out`` count are read
+directly, because they only move after bit 1 falls. While bit 1 reads low, we use
+copies of them taken at the bit 0 rise from 2 to 3 (mod 4), advanced by one
+quarter. Those copies only move while bit 1 is high, when they are not used. The
+one step left is from bit 0 to bit 1, so a reading lies between the VCO edges
+counted and two fewer.
+
+A reference edge that sits on a bit 1 transition makes readings alternate
+between exact and two low, which on its own would put two cycles of noise on a
+single window. So each window boundary is the sum of the last 16 readings of its
+window, and a count is the difference of two such sums. Counts carry four
+fractional bits, and one count is 1/(16 M) of the frequency, M being the window
+length in reference cycles.
+
+The scheme sets these requirements on the implementation flow:
+
+- ``div_out`` and ``div_state[0]`` are clocks. The band search can visit codes
+  far from the target, so they must be timed at a sixteenth and a half of the
+  highest frequency the ring reaches at vmid.
+- The 30 bits that cross into the reference domain must arrive at the first
+  synchroniser stage with less skew than one divider stage delay (bit 0 to
+  bit 1), because the choice of bits above relies on the divider's own ripple
+  order.
+- ``phase_ok``, ``vc_low`` and ``vc_high`` move tens of picoseconds after the
+  reference edge, inside the clock tree's insertion delay, so they are
+  synchronised like the other inputs.
+
+Band search
+-----------
+
+With M = 32 the target is 512 counts, and a band step of 2 to 5% is 10 to 25
+counts. The binary search sets the code bits from the top and keeps a bit while
+the count is above the target, since a higher code is slower. It ends with a
+code r whose count is above the target and r + 1 at or below it. The one of the
+two that was not measured last is then measured, and the code nearer the target
+is kept (r on a tie). A count that reads one off near the target can send the
+binary search one code the wrong way, and the neighbour check brings it back, so
+the chosen band lies within half a step plus a count of the target.
+
+Each of the six windows costs 4 cycles for the band to take effect, 16 cycles for
+the first boundary and M cycles. The search therefore takes about 320 reference
+cycles at M = 32, which is 1.3 us at 250 MHz against 1.15 us in the plan's
+cold-start table. In the stand-in cases below the whole cold start takes 2.0 us
+at 250 MHz.
+
+Lock and loss of lock
+---------------------
+
+Once ``inj_en`` is high, count windows run back to back. Each adds its count
+minus 16 M to a running difference, so a count that reads off in one window is
+paid back in the next. Lock is lost when:
+
+- the running difference reaches two VCO cycles either way,
+- ``phase_ok`` falls in any cycle with injection on, or
+- ``vc_low`` or ``vc_high`` holds for 16 consecutive cycles while locked, which
+  means the band has drifted out of reach and must be searched again.
+
+A loss sets the sticky LOSS bit. Unless HOLD is set, the controller then drops
+``inj_en``, raises ``preset`` one reference cycle later and starts again from the
+16-cycle wait and a new search. With HOLD set it stays in state 7, injection
+left as it was, until software writes RESTART. INJ_OFF drops ``inj_en`` and
+``locked`` without reporting a loss, and the controller waits in the phase check
+until INJ_OFF is cleared. The controller waits in the phase check for as long as
+``phase_ok`` does not qualify, and only a restart takes it out.
+
+Ports
+-----
+
+============== ========= ====================================================
+Port           Direction Description
+============== ========= ====================================================
+``clk``        in        reference clock, 200 to 300 MHz
+``rst_n``      in        reset, asserted asynchronously, released synchronously
+``div_out``    in        divider output, VCO / 16, asynchronous to ``clk``
+``div_state``  in        divider state [3:0], VCO cycles since ``div_out`` rose
+``phase_ok``   in        lockdet: UP and DN both low at refc + T/8
+``vc_low``     in        vmon: vctrl below 0.4 VDD
+``vc_high``    in        vmon: vctrl above 0.6 VDD
+``ring_en``    out       bias and ring enable
+``preset``     out       holds the filter at vmid
+``inj_en``     out       injection enable
+``band``       out       bank code [4:0], a higher code is a lower frequency
+``locked``     out       lock by count and phase
+``cal_failed`` out       calibration failed
+``psel``       in        APB select
+``penable``    in        APB enable
+``pwrite``     in        APB write
+``paddr``      in        APB byte address [7:0]
+``pwdata``     in        APB write data [31:0]
+``prdata``     out       APB read data [31:0]
+``pready``     out       always high, zero wait states
+``pslverr``    out       high in the access phase of an unmapped address
+============== ========= ====================================================
+
+Registers
+---------
+
+Registers are 32 bits wide at byte offsets. Any other offset, including a
+misaligned one, answers with ``pslverr`` and reads zero. Unlisted bits read zero
+and ignore writes.
+
+====== ======== ======= ====== ======= ============================================
+Offset Register Bits    Access Reset   Field
+====== ======== ======= ====== ======= ============================================
+0x00   CONTROL  0       RW     0       OVERRIDE: skip the search and use OVERRIDE_BAND
+0x00   CONTROL  1       RW     0       INJ_OFF: injection forced off
+0x00   CONTROL  2       RW     0       HOLD: no restart on a loss of lock
+0x00   CONTROL  3       W      0       RESTART: write 1 to restart, reads 0
+0x00   CONTROL  12:8    RW     16      OVERRIDE_BAND
+0x04   WINDOW   6:0     RW     32      M, search and lock window in reference
+                                       cycles, clamped to 32 to 64 on write
+0x04   WINDOW   27:16   RW     100     SETTLE, acquisition time in reference cycles
+0x08   STATUS   3:0     R      0       STATE, as in the table above
+0x08   STATUS   12:8    R      16      BAND, the code on ``band``
+0x08   STATUS   16      R      0       LOCKED
+0x08   STATUS   17      R/W1C  0       LOSS, sticky loss of lock, write 1 to clear
+0x08   STATUS   18      R      0       CAL_FAILED
+0x0C   COUNT    15:0    R      0       last window's VCO cycles, four fractional bits
+0x0C   COUNT    27:16   R      0       running difference, signed, in 1/16 cycle
+====== ======== ======= ====== ======= ============================================
+
+With override, vmon can still fail the calibration, but the band is never
+stepped. A loss set in the same cycle as a write of 1 to LOSS wins.
+
+Verification
+------------
+
+The logic bench (``benches/logic.py``, signoff bench ``logic`` with no corners)
+compiles the RTL with Icarus (``-g2012``) and prints two figures:
+
+- ``unknown_outputs`` counts output bits that were X or Z at any clock edge from
+  the first reset on (``tb/reset_tb.sv``). The test drives every input, holds
+  reset for five cycles, runs 20,000 cycles of random but legal inputs with a
+  fixed seed (flags that hold for hundreds of cycles, random APB transfers to
+  mapped and unmapped addresses, a VCO stand-in whose period changes) and resets
+  once more between edges. It reaches every state of the sequencer.
+- ``failures`` counts the cases of ``tb/logic_tb.sv`` that fail. Each runs alone
+  and checks its own outcome, and three rules are checked in every case: inj_en
+  never rises before 16 cycles of ``phase_ok``, ``preset`` never rises in the
+  cycle after ``inj_en`` was high, and ``preset``, ``inj_en``, the band and the
+  sequence hold still for 16 cycles after ``ring_en``.
+
+The cases drive a behavioural VCO and ripple divider (``tb/vco_standin.sv``,
+8 ps to bit 0 and 12 ps a stage after it). Its band law puts the target at a
+chosen place among the codes, at 1.9% a code, and after preset is released it
+gives vmon flags at 0.8 of a code from the target and runs exactly at 16 times
+the reference once the stand-in loop has acquired (30 cycles). A search case
+passes when the chosen band's distance from the target is within two counts of
+the nearest band's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Case
+     - Expected outcome
+   * - ``startup_hold``
+     - 16 cycles with preset on and nothing moving
+   * - ``search_centre_200``, ``_250``, ``_300``
+     - target at a band's centre: that band, and lock within 3 us
+   * - ``search_half_step_above_250``, ``search_half_step_below_250``, ``search_half_step_above_200``, ``search_half_step_below_300``
+     - target half a step from a centre: either neighbour, and lock within 3 us
+   * - ``search_boundary_15_16_200``, ``_250``, ``_300``
+     - target between codes 01111 and 10000, at 0.5, 0.3 and 0.7 of a step
+   * - ``search_window_64``
+     - a search with M = 64
+   * - ``out_of_range_fast``, ``out_of_range_slow``
+     - target two codes beyond band 0 or 31: ``cal_failed``, and injection never on
+   * - ``vmon_step``
+     - vmon flags after the search: one step the right way, then lock
+   * - ``vmon_fail``
+     - still flagged after the step: ``cal_failed``
+   * - ``count_ripple``
+     - about 110 windows at random periods and phases, with the synchroniser inputs randomised: each count within two cycles of exact
+   * - ``sync_coincident_div_out``
+     - exact frequency, ``div_out`` rising on the clock edge, and the first synchroniser stage random wherever its input moves: no loss of lock in 200 windows
+   * - ``sync_coincident_bit1_rise``, ``_bit1_fall``, ``_copy``
+     - the same with bit 1 rising, bit 1 falling at the wrap, or the copies moving on the clock edge
+   * - ``inj_after_phase_ok``
+     - runs of 15 cycles of ``phase_ok``: no injection, then injection after 16
+   * - ``restart_order``
+     - restart by register and by loss of lock: ``inj_en`` falls a cycle before ``preset`` rises
+   * - ``loss_on_two_fast``, ``loss_on_two_slow``
+     - a slip of 2 VCO cycles either way: loss of lock
+   * - ``no_loss_on_one_fast``, ``no_loss_on_one_slow``
+     - a slip of 1: lock kept, and the difference reads +1 or -1
+   * - ``loss_on_phase_ok``
+     - one cycle of ``phase_ok`` low: loss of lock
+   * - ``hold_on_loss``
+     - HOLD: no restart, LOSS set, then cleared by writing 1
+   * - ``vmon_drift_while_locked``
+     - an 8-cycle vmon flag is ignored, and a 40-cycle flag restarts the search
+   * - ``injection_force_off``
+     - INJ_OFF drops injection without a loss of lock
+   * - ``band_override``
+     - OVERRIDE: no search, and the given band locks
+   * - ``registers``
+     - reset values, read back, clamping, and ``pslverr`` at 0x10, 0x02 and 0xFC
+
+In the last run every case passed and ``unknown_outputs`` was 0. Each case was
+also run on throwaway copies of the RTL with one deliberate slip each (vmon step
+sign, loss threshold of 3, phase qualification of 14 cycles, ``preset`` and
+``inj_en`` in the same cycle, no copy path, no neighbour check, a start-up wait
+of 8 or 15 cycles, no wrap correction, LOSS never set, no restart on a vmon
+drift, no ``pslverr``), and each slip failed at least one case.
+Verilator's ``--lint-only -Wall`` reports nothing but the unused bits of
+``pwdata``, which are waived in the source, and Yosys reads and elaborates the
+design (``read_slang``, ``proc``, ``check -assert``) with no problem.
+
+Not run here: the closed-loop cases on the behavioural model through d_cosim,
+which come from the model bench, a gate-level simulation, and the implementation
+flow, so the timing requirements above are not yet checked. The stand-in's band
+law is fixed and is not the fitted model.

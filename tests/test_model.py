@@ -1,0 +1,134 @@
+import math
+import types
+
+import numpy as np
+import pytest
+
+import model
+import spice
+
+
+def known_period(code, vctrl):
+    return (133.9e-12 + 10.9e-12 * code + 0.035e-12 * code ** 2) * (1 - 0.9 * (vctrl - 0.35) + 0.5 * (vctrl - 0.35) ** 2)
+
+
+class FakeRuns:
+    """Ring runs from a known period surface, with an optional change at one band."""
+
+    def __init__(self, changed=None, factor=1.0, broken=None):
+        self.changed = changed
+        self.factor = factor
+        self.broken = broken
+        self.asked = []
+
+    def ring_frequency(self, code, vctrl, max_step):
+        self.asked.append((code, round(vctrl, 6)))
+        if code == self.broken:
+            return float("nan")
+        period = known_period(code, vctrl)
+        if code == self.changed and abs(vctrl - 0.35) > 1e-6:
+            period *= self.factor
+        return 1 / period
+
+
+def nearest_band(vmid=0.35):
+    return min(range(32), key=lambda c: abs(1 / known_period(c, vmid) - 4e9))
+
+
+def test_ring_points_fit_search_and_check():
+    runs = FakeRuns()
+    ring, code, looked, check, error = model.ring_points(runs, 0.35)
+    assert code == nearest_band()
+    assert check == code and check not in model.FIT_BANDS
+    assert error == pytest.approx(0, abs=1e-6)
+    assert ring.frequency(code, 0.41) == pytest.approx(1 / known_period(code, 0.41), rel=1e-6)
+    assert (code, 0.25) in runs.asked and (code, 0.45) in runs.asked
+    assert looked[0] == 16
+
+
+@pytest.mark.parametrize("factor, sign", [(1.01, 1), (0.99, -1)])
+def test_ring_points_check_shows_a_band_off_the_fit(factor, sign):
+    code = nearest_band()
+    _, _, _, check, error = model.ring_points(FakeRuns(changed=code, factor=factor), 0.35)
+    assert check == code
+    # a ring 1% slower than the fit shows the fit 1% fast
+    assert error == pytest.approx(sign * 1.0, rel=0.02)
+
+
+def test_ring_points_refuse_a_missing_frequency():
+    with pytest.raises(ValueError):
+        model.ring_points(FakeRuns(broken=16), 0.35)
+
+
+def fake_corner():
+    return types.SimpleNamespace(vdd=0.7, name="tt", preamble=lambda title, parents=(): title + "\n")
+
+
+def test_preset_deck_holds_both_nodes_above_vmid():
+    deck = model.preset_deck(fake_corner())
+    assert "xlpf 0 vctrl vmid preset presetb lpf" in deck
+    assert "vforce vctrl 0 0.36" in deck
+    assert "vforce_c1 xlpf.c1 0 0.36" in deck
+    assert "vpreset preset 0 0.7" in deck and "vpresetb presetb 0 0" in deck
+
+
+def test_preset_switches_read_the_run(monkeypatch):
+    monkeypatch.setattr(spice, "run", lambda corner, name, deck: ("r_vctrl = 250.5\nr_c1 = 125.25\n", 0.1))
+    values, _ = model.preset_switches(fake_corner())
+    assert values == pytest.approx((250.5, 125.25))
+
+
+@pytest.mark.parametrize("text, error", [("r_vctrl = -250\nr_c1 = 125\n", ValueError),
+                                         ("r_vctrl = 250\n", spice.SimulationError),
+                                         ("r_vctrl = nan\nr_c1 = 125\n", spice.SimulationError)])
+def test_preset_switches_refuse_bad_runs(monkeypatch, text, error):
+    monkeypatch.setattr(spice, "run", lambda corner, name, deck: (text, 0.1))
+    with pytest.raises(error):
+        model.preset_switches(fake_corner())
+
+
+def test_injector_runs_retry_only_a_failed_operating_point(monkeypatch):
+    decks = []
+
+    def measure_band(corner, code):
+        return spice.run(corner, "free", ".options method=trap\nrest\n")
+
+    def run(corner, name, deck):
+        decks.append(deck)
+        if len(decks) == 1:
+            raise spice.SimulationError("free.log: Error: Transient op failed, timestep too small")
+        return "done", 1.0
+
+    monkeypatch.setattr(spice, "run", run)
+    monkeypatch.setattr(model.pfd, "measure_band", measure_band)
+    assert model.injector_runs(fake_corner(), 11) == ("done", 1.0)
+    assert model.loop.SOLVER in decks[1] and model.loop.SOLVER not in decks[0]
+    assert spice.run is run
+
+    decks.clear()
+
+    def other(corner, name, deck):
+        decks.append(deck)
+        raise spice.SimulationError("free.log: Error: no such vector v(ph0)")
+
+    monkeypatch.setattr(spice, "run", other)
+    with pytest.raises(spice.SimulationError):
+        model.injector_runs(fake_corner(), 11)
+    assert len(decks) == 1
+
+
+def test_summary_reads_a_trace(capsys):
+    fit = types.SimpleNamespace(fref=250e6, period=4e-9, vco_period=250e-12, inj_null=0.0)
+    t = np.arange(0, 2e-6, 0.5e-9)
+    trace = {"time": t, "e": np.full_like(t, 1.5), "vctrl": 0.35 + 0.2 * (t > 1.0002e-6) * (t < 1.1998e-6),
+             "code": np.where(t < 0.3e-6, 16, 11), "ring_en": (t > 12e-9).astype(float),
+             "preset": (t < 1e-6).astype(float), "inj_en": np.zeros_like(t), "locked": np.zeros_like(t),
+             "cal_failed": np.zeros_like(t), "state": np.where(t < 0.3e-6, 2, 12)}
+    model.summary(trace, fit)
+    out = capsys.readouterr().out
+    assert "band codes: 16 from 0.0000 us, 11 from 0.3000 us" in out
+    assert "preset: falls at 1.0000 us" in out
+    assert "locked: stays low" in out
+    assert "states: SEARCH from 0.0000 us, 12 from 0.3000 us" in out
+    assert "vctrl outside the fitted 0.25 to 0.45 V from 1.0005 to 1.1995 us" in out
+    assert "1.500" in out

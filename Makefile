@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/gigainject.toml
 CORNER ?= tt
 
-.PHONY: all deps model osc pump pfd lockdet loop loop-cells plots tables test pytest signoff pending clean
+.PHONY: all deps model osc pump pfd lockdet loop logic rtl loop-cells injection-off-step plots tables test pytest signoff pending clean
 
 all: deps model osc loop plots
 
@@ -17,9 +17,22 @@ model:
 osc pump pfd lockdet loop:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
+# the controller's Icarus benches have no corners
+logic:
+	signoff sim $(CONFIG) logic --corner tt
+
+# lint and elaborate the controller
+rtl:
+	verilator --lint-only -Wall --top-module gigainject_ctrl rtl/*.sv
+	yosys -q -p "read_slang rtl/*.sv; hierarchy -top gigainject_ctrl; proc; check -assert"
+
 # the loop bench at tt outside signoff, on the cells as they are in cells/
 loop-cells: model
 	$(PYTHON) benches/loop.py --cells --corner $(CORNER)
+
+# the tracking loop's phase step with injection off, on transistors (36 minutes at tt)
+injection-off-step: model
+	$(PYTHON) benches/loop.py --cells --corner $(CORNER) --injection-off-step doc/injection_off_step_$(CORNER).csv
 
 plots:
 	$(PYTHON) benches/plots.py --out doc

@@ -51,7 +51,7 @@ LOCKED_STEP = 1.5e-12
 WINDOW_START = 1
 WINDOW = 4
 STEP_CYCLE = 5
-STEP_CYCLES = 7
+STEP_CYCLES = 12
 SETTLED_CYCLES = 3
 CLOSED_MAX_STEP = VCO_PERIOD / 200
 
@@ -79,6 +79,10 @@ PHASE_STEP = 20e-12
 SETTLED = 1e-12
 CHARGE_GATE = 0.2e-12
 PROBE_TOLERANCE = 2
+
+# injection-off step, outside CI: about 50 minutes at tt
+OFF_STEP_CYCLES = 60
+OFF_STEP_SETTLED = 0.1
 
 # model runs
 MODEL_INJECTION_ON = 2e-6
@@ -478,8 +482,8 @@ def cell_netlist(path):
     return path
 
 
-def coarse_start(runs, cap, up, down):
-    """Band, frequency fit, alignment and the first probe, every run at one step cap."""
+def first_guess(runs, cap):
+    """Band, frequency fit and alignment, every run at one step cap."""
     corner, log = runs.corner, runs.log
     vmid = corner.vdd / 2
     target = DIVIDE * REF_HZ
@@ -507,21 +511,86 @@ def coarse_start(runs, cap, up, down):
     first_edge = fb_edge - delay
     while first_edge < ALIGN_EDGE + REF_PERIOD:
         first_edge += REF_PERIOD
+    return {"cap": cap, "code": code, "freq_fit": ring_fit * scale, "kvco": kvco, "scale": scale,
+            "vhold": vhold, "first_edge": first_edge, "aligned_hz": macro_hz}
+
+
+def coarse_start(runs, cap, up, down):
+    """First guess and the first probe, every run at one step cap."""
+    start = first_guess(runs, cap)
+    code, vhold, first_edge, macro_hz = start["code"], start["vhold"], start["first_edge"], start["aligned_hz"]
 
     # first probe, started off the injection null to show beta
     icp = (np.polyval(up[::-1], vhold) + np.polyval(down[::-1], vhold)) / 2
-    edge = placed(first_edge, -FIRST_PROBE_ERROR, np.polyval(ring_fit * scale, vhold), macro_hz)
+    edge = placed(first_edge, -FIRST_PROBE_ERROR, np.polyval(start["freq_fit"], vhold), macro_hz)
     errors, charges, width = runs.probe("probe0", code, vhold, edge, FIRST_PROBE_CYCLES, cap)
     if abs(errors[-1] - errors[-2]) > LOCKED_STEP:
         raise spice.SimulationError("the first probe did not lock to the injection")
     beta, settled, charge = settled_charge(errors[BETA_SKIP:], charges, icp)
     if beta is None:
         raise spice.SimulationError("the first probe's offsets do not decay, so beta is unknown")
-    log(f"injection strength beta {beta:.3f}, settled offset {settled * 1e12:.2f} ps, "
-        f"settled charge {charge * 1e15:+.3f} fC a cycle, from the first probe")
-    return {"cap": cap, "code": code, "freq_fit": ring_fit * scale, "kvco": kvco, "scale": scale,
-            "vhold": vhold, "first_edge": first_edge, "aligned_hz": macro_hz, "beta": beta, "settled": settled,
-            "charge": charge, "width": width, "icp": icp}
+    runs.log(f"injection strength beta {beta:.3f}, settled offset {settled * 1e12:.2f} ps, "
+             f"settled charge {charge * 1e15:+.3f} fC a cycle, from the first probe")
+    start.update(beta=beta, settled=settled, charge=charge, width=width, icp=icp)
+    return start
+
+
+def injection_off_step(runs, up, down, rfac, cfac, out):
+    """The tracking loop alone, released with a phase error, against the model.
+
+    Injection stays off, so the error decays only through the pump and filter at the
+    loop's own bandwidth, which shows crossover and damping on transistors.
+    """
+    corner, log = runs.corner, runs.log
+    start = first_guess(runs, COARSE_STEP)
+    code, vhold, freq_fit = start["code"], start["vhold"], start["freq_fit"]
+    edge = placed(start["first_edge"], -PHASE_STEP, np.polyval(freq_fit, vhold), start["aligned_hz"])
+    edges = edge + REF_PERIOD * np.arange(-1, OFF_STEP_CYCLES)
+    signals = ["v(xgi.refg)", "v(xgi.fbg)", "v(vctrl)"]
+    deck = macro_deck(corner, "off_step", code, vhold, edges, False, edges[-1] + REF_PERIOD / 2,
+                      COARSE_STEP, signals, release=edges[1] - REF_PERIOD / 2)
+    steps, seconds = runs.run("off_step", deck)
+    t, (ref_gated, fb_gated, vctrl) = measure.read_wrdata(corner.path("off_step.txt"))
+    half = corner.vdd / 2
+    ref_edges = measure.crossings(t, ref_gated, half, "rise")
+    if ref_edges.size != OFF_STEP_CYCLES + 1:
+        raise ValueError(f"{ref_edges.size} reference edges, not {OFF_STEP_CYCLES + 1}")
+    errors = phase_errors(ref_edges, measure.crossings(t, fb_gated, half, "rise"))[1:]
+    if not np.all(np.isfinite(errors)):
+        raise spice.SimulationError("a reference edge has no feedback edge within half a period")
+    log(f"injection-off run: {seconds:.0f} s, {steps} steps")
+
+    # Injection stays off in the model too, so beta and the lock range do not enter.
+    r, c1, c2 = lpf_values(corner.netlist, rfac, cfac)
+    fit = loop_model.Fit(fref=REF_HZ, divide=DIVIDE, freq_coeffs=tuple(float(c) for c in freq_fit),
+                         beta=0.5, lock_range=10e-12, inj_null=0.0, pfd_null=0.0,
+                         icp_up=up, icp_dn=down, r=r, c1=c1, c2=c2, vdd=corner.vdd)
+    stop = OFF_STEP_CYCLES * REF_PERIOD
+    model_t, model_e, _ = loop_model.run(fit, corner.path("model"), "off_step", vctrl0=vhold, v_c1_0=vhold,
+                                         e0=errors[0], inj_on_at=2 * stop, t_stop=stop)
+    model = loop_model.per_cycle(model_t, model_e, 0.0, OFF_STEP_CYCLES, REF_HZ)
+    agreement = agreement_pct(errors, model, PHASE_STEP)
+
+    # overshoot past zero, and the first cycle from which the error stays within a tenth
+    overshoot = float(max(0.0, np.max(-np.sign(errors[0]) * errors)))
+    outside = np.nonzero(np.abs(errors) > OFF_STEP_SETTLED * PHASE_STEP)[0]
+    settle = int(outside[-1] + 1) if outside.size else 0
+    log("fb - ref per cycle, ps: " + " ".join(f"{e * 1e12:.2f}" for e in errors))
+    log("model, ps: " + " ".join(f"{e * 1e12:.2f}" for e in model))
+    with open(out, "w") as handle:
+        handle.write(f"# written by benches/loop.py --injection-off-step at {corner.name}: fb - ref at the PFD,"
+                     " transistor macro (schematic) and the fitted model, injection off\n")
+        handle.write("cycle,transistor_ps,model_ps\n")
+        for cycle, (ours, theirs) in enumerate(zip(errors, model)):
+            handle.write(f"{cycle},{ours * 1e12:.4f},{theirs * 1e12:.4f}\n")
+    print(f"band = {code}")
+    print(f"vctrl_mv = {vhold * 1e3:.4f}")
+    print(f"first_error_ps = {errors[0] * 1e12:.3f}")
+    print(f"overshoot_ps = {overshoot * 1e12:.3f}")
+    print(f"settle_cycles = {settle}")
+    print(f"model_err_pct = {agreement:.2f}")
+    print(f"transistor_steps = {runs.steps}")
+    print(f"transistor_minutes = {runs.seconds / 60:.2f}")
 
 
 def main():
@@ -529,9 +598,11 @@ def main():
     parser.add_argument("--cells", action="store_true",
                         help="the transistor cells of cells/, outside signoff")
     parser.add_argument("--corner", default="tt", help="corner of the limits file, with --cells")
+    parser.add_argument("--injection-off-step", metavar="CSV",
+                        help="run the tracking loop's phase step with injection off instead, writing CSV")
     args = parser.parse_args()
     if args.cells:
-        folder = f"build/loop_cells_{args.corner}"
+        folder = f"build/{'off_step' if args.injection_off_step else 'loop_cells'}_{args.corner}"
         environ = spice.outside_environment(folder, cell_netlist(folder + "/cells.sp"), args.corner)
         corner = spice.Corner(environ)
     else:
@@ -551,6 +622,9 @@ def main():
     target = DIVIDE * REF_HZ
 
     up, down = pump_fit(corner, log)
+    if args.injection_off_step:
+        injection_off_step(runs, up, down, rfac, cfac, args.injection_off_step)
+        return
     start = coarse_start(runs, COARSE_STEP, up, down)
     code, freq_fit, kvco, scale = start["code"], start["freq_fit"], start["kvco"], start["scale"]
     vhold, first_edge, beta, settled = start["vhold"], start["first_edge"], start["beta"], start["settled"]

@@ -29,6 +29,12 @@ FIRST_TMAX = 1.6e-12
 # "timestep too small" (reported at nbias or vctrl) in the slow bands.
 TMAX_CAP = 6e-12
 FIRST_PERIOD = 200e-12
+PARENTS = ("ring", "cp")
+# At ff, band 31 and 0.24 V, gmin stepping met a singular matrix at the lane buffers'
+# inner nodes under the usual 10 Gohm shunt (source stepping then found the point).
+# The loop bench's 1 Gohm shunt converges there at once, to within 10 uV of it.
+SOLVER = ".options noopiter rshunt=1e9"
+PUMP_OUT = 0.35
 
 
 def run_frequency(t, v, vdd, skip=SKIP_EDGES, periods=MEASURED_PERIODS):
@@ -129,11 +135,21 @@ def sweep_plan():
     return plan
 
 
-def circuit(header, netlist, root, vdd, vbias):
+BIAS_AND_PUMP = [
+    "Xbias vdd_bias 0 vdd_bias nbias pbias vmid bias",
+    # the pump as in the macro, its switches off and its output held
+    f"Vcp cp_out 0 {PUMP_OUT}",
+    "Xcp vdd_bias 0 0 0 vdd_bias cp_out nbias pbias cp",
+]
+
+
+def circuit(header, netlist, root, vdd, bias_state):
     lines = [
         f".include {header}",
         f".include {netlist}",
-        f".include {os.path.join(root, 'cells', 'ring.sp')}",
+    ]
+    lines += [f".include {os.path.join(root, 'cells', parent + '.sp')}" for parent in PARENTS]
+    lines += [
         "",
         "* supplies, one per group for power",
         f"Vring vdd_ring 0 {vdd}",
@@ -141,14 +157,14 @@ def circuit(header, netlist, root, vdd, vbias):
         f"Vtap vdd_tap 0 {vdd}",
         f"Vbias vdd_bias 0 {vdd}",
         "",
-        "* nbias stand-in, 10 uA into a 2-fin unit at tt",
-        "Rbias vdd_bias nbias {36.3k*rfac}",
-        "Nbias nbias nbias 0 0 nmos_lvt l=20n nfin=2",
-        "Cbias nbias 0 {1p*cfac}",
+        "* bias, with the pump on nbias and pbias",
+    ]
+    lines += BIAS_AND_PUMP
+    lines += [
         "",
         "* vctrl source",
-        # The capacitor goes to the source node, not ground, so that vctrl starts at
-        # its value under uic and ripple still sees a low impedance.
+        # The capacitor goes to the source node, not ground, so that ripple sees a
+        # low impedance and an alter of the source still moves vctrl at once.
         f"Vvc vcsrc 0 {VCTRL_HIGH}",
         "Rvc vcsrc vctrl {1k*rfac}",
         "Cvc vcsrc vctrl {2.5p*cfac}",
@@ -174,14 +190,19 @@ def circuit(header, netlist, root, vdd, vbias):
         lines.append(f"Ctap{k} tap{k} 0 {{10f*cfac}}")
     lines += [
         "",
-        f".ic v(nbias)={vbias:.5f}",
+        ".nodeset " + " ".join(f"v({node})={volts:.6f}" for node, volts in sorted(bias_state.items())),
         ".options method=trap",
+        SOLVER,
     ]
     return lines
 
 
 def control(plan, vdd):
-    """Control block that runs every entry of plan with uic from the held state."""
+    """Control block that runs every entry of plan from an operating point, ring held.
+
+    Under uic the ring's start kicked nbias about 40 mV high and the bias cell took
+    some 3 ns to settle, so these short runs read band 16 about 6% fast at tt.
+    """
     half = vdd / 2
     first = SKIP_EDGES + 1
     last = SKIP_EDGES + MEASURED_PERIODS + 1
@@ -209,7 +230,7 @@ def control(plan, vdd):
             lines.append("end")
         # ph0 rises within a stage delay of the release, so edge n comes near (n - 1) periods
         lines.append(f"let tstop = {RELEASE:.3e} + {last - 0.6:.1f} * estimate * {margin}")
-        lines.append("tran $&tmax $&tstop 0 $&tmax uic")
+        lines.append("tran $&tmax $&tstop 0 $&tmax")
         lines.append(f"wrdata {name}.txt v(ph0) i(vring) i(vlane)")
         lines.append(f"meas tran edge_a when v(ph0)={half:.4f} rise={first}")
         lines.append(f"meas tran edge_b when v(ph0)={half:.4f} rise={last}")
@@ -223,21 +244,33 @@ def control(plan, vdd):
     return lines
 
 
-def bias_point(corner):
-    """Operating point of the nbias stand-in, used as its initial condition."""
+def bias_state(corner):
+    """Operating point of the bias and the pump, a first guess for every run."""
     lines = [
-        "nbias stand-in",
+        "bias and pump",
         f".include {corner.header}",
+        f".include {corner.netlist}",
+        f".include {os.path.join(corner.root, 'cells', 'cp.sp')}",
+        SOLVER,
         f"Vbias vdd_bias 0 {corner.vdd}",
-        "Rbias vdd_bias nbias {36.3k*rfac}",
-        "Nbias nbias nbias 0 0 nmos_lvt l=20n nfin=2",
-        ".control", "op", "print v(nbias)", "echo deck_finished", ".endc", ".end", "",
     ]
+    lines += BIAS_AND_PUMP
+    lines += [".control", "op", "print all", "echo deck_finished", ".endc", ".end", ""]
     text, _ = spice.run(corner, "bias", "\n".join(lines))
-    found = re.search(r"^v\(nbias\)\s*=\s*(\S+)", text, re.M)
-    if not found:
-        raise RuntimeError("nbias operating point not found")
-    return float(found.group(1))
+    return node_voltages(text, ("nbias", "pbias", "vmid", "xbias.", "xcp.", "cp_out"))
+
+
+def node_voltages(text, prefixes):
+    """Node voltages that 'print all' listed, for nodes with one of the prefixes."""
+    found = {}
+    for name, number in re.findall(r"^\s*([a-z0-9_.#]+)\s*=\s*([-+0-9.e]+)\s*$", text, re.M | re.I):
+        name = name.lower()
+        if "#" in name or not name.startswith(prefixes):
+            continue
+        found[name] = float(number)
+    if "nbias" not in found or "pbias" not in found:
+        raise RuntimeError("nbias or pbias missing from the bias operating point")
+    return found
 
 
 class Record:
@@ -258,16 +291,17 @@ def main():
     corner = spice.Corner()
     root, folder, vdd = corner.root, corner.folder, corner.vdd
     header, netlist = corner.header, corner.netlist
-    vbias = bias_point(corner)
+    state = bias_state(corner)
 
-    # Tap buffers carry 10 fF like the lanes, not the flop clock and edge gate input
-    # (about 0.55 fF). Into that light load their edges take 2 ps, and at 50 steps a
-    # cycle the solver stalls. The ring sees only the buffer input, which the output
-    # load moved by about 1e-5 in frequency at tt.
-    print("note: tap buffers drive 10 fF in place of a tspc_dff clk and an edge_gate in")
+    # Tap buffers carry 10 fF like the lanes, not the macro's divider, flop and edge
+    # gate inputs (about 0.55 fF). Into that light load their edges take 2 ps, and at
+    # 50 steps a cycle the solver stalls. A charge tolerance tight enough to follow
+    # those edges ran this sweep past 11 minutes at tt. The ring sees only the buffer
+    # input, which the output load moved by about 1e-5 in frequency at tt.
+    print("note: tap buffers drive 10 fF in place of the divider, flop and edge-gate inputs")
     plan = sweep_plan()
     lines = ["osc sweep: ring with lane buffers and tap buffers"]
-    lines += circuit(header, netlist, root, vdd, vbias)
+    lines += circuit(header, netlist, root, vdd, state)
     lines += control(plan, vdd)
     spice.run(corner, "sweep", "\n".join(lines))
     records = {(band, vctrl): Record(folder, name, vdd) for name, band, vctrl, _, _ in plan}

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Injector timing at bands 0, 16 and 31: pulse, path mismatch and injection strength."""
+"""Injector timing at bands 0, 16 and 31, and the PFD into the pump and filter."""
 
 import os
 import sys
@@ -8,6 +8,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
+import pump  # noqa: E402
 import spice  # noqa: E402
 
 BANDS = (0, 16, 31)
@@ -19,16 +20,38 @@ REF_EDGE = 20e-12
 SOURCE_OHMS = 200.0
 CONTROL_OHMS = 1000.0
 LANE_LOAD = 10e-15
-KICK_AMPS = 50e-6
+
+# With the divider and the start-up holds in the deck, gmin and source stepping both
+# failed at tt under the usual 10 Gohm shunt. The loop bench's 1 Gohm serves.
+INJECTOR_SOLVER = ".options noopiter rshunt=1e9"
 
 # run plan
 STEP = 1e-12
+RING_RELEASE = 40e-12
 FREE_STOP = 3.1e-9
 RING_SETTLED = 0.7e-9
 PULSE_TARGET = 1.9e-9
 OFFSET = 6e-12
 PROBES = ("v(ph0)", "v(ph4)", "v(pulse)", "v(refc)", "v(xinj.refcn)", "v(refd)", "v(xinj.refdn)",
           "v(tap0)", "v(tap_refc)")
+
+# PFD section: the detector, pump and filter with the macro's taps, gates and loads
+PFD_REF_HZ = 250e6
+PFD_VCO_HZ = 4e9
+PFD_FIRST_EDGE = 0.8e-9
+# The default charge tolerance of 10 fC is far above the charge on these nodes, so
+# the step never shrank through the 2 ps edges of the tap buffers and edge gates.
+# At the 10 ps cap that ended in "timestep too small" at the first edge.
+PFD_OPTIONS = ".options chgtol=1e-18"
+PFD_MAX_STEP = 10e-12
+SOURCE_EDGE = 20e-12
+# The first two cycles settle the detector out of its DC state. Zero offset comes
+# again at the end, so a drift over the run shows against the third cycle.
+PFD_OFFSETS = (0, 0, 0, 1, -1, 2, -2, 5, -5, 10, -10, 20, -20, 0)
+PFD_SETTLE = 2
+LINE_SPAN = 5e-12
+PFD_PROBES = ("v(refc)", "v(refcn)", "v(rph0)", "v(rph4)", "v(tapc)", "v(tap0)", "v(up)", "v(dn)",
+              "i(vhold)")
 
 
 def band_bits(code):
@@ -41,8 +64,9 @@ def deck(corner, code, inject, ref_edge, fref, stop):
     vdd = corner.vdd
     bits = band_bits(code)
     period = 1 / fref
-    lines = [corner.preamble(f"* injector at {corner.name}, band {code}")]
+    lines = [corner.preamble(f"* injector at {corner.name}, band {code}", parents=("ring", "div16"))]
     lines.append(".options method=trap")
+    lines.append(INJECTOR_SOLVER)
     lines.append(f"vsup vdd 0 {vdd}")
     lines.append("xbias vdd 0 vdd nbias pbias vmid bias")
     lines.append(f"vvctrl vctrl 0 {vdd / 2}")
@@ -56,23 +80,32 @@ def deck(corner, code, inject, ref_edge, fref, stop):
     lines.append(f"rref ref_source ref {SOURCE_OHMS}")
     lines.append("xinj vdd 0 ref inj_en vctrl nbias b0 b1 b2 b3 b4 pulse refc refd injector")
 
-    # ring, crossed at stage 0, only stage 0 injected
-    lines.append("xs0 vdd 0 ph7 ph3 ph0 ph4 vctrl nbias b0 b1 b2 b3 b4 pulse ring_stage")
-    for stage in range(1, 4):
-        a, b = stage - 1, stage + 3
-        lines.append(f"xs{stage} vdd 0 ph{a} ph{b} ph{stage} ph{stage + 4}"
-                     f" vctrl nbias b0 b1 b2 b3 b4 0 ring_stage")
-    lines.append(f"ikick 0 ph0 pwl(0 0 10p {KICK_AMPS} 40p {KICK_AMPS} 50p 0)")
+    # The macro's ring starts from its start-up hold. With the hold off at the
+    # operating point the ring sits at mid-rail, and at ss neither gmin nor source
+    # stepping found that point.
+    release = f"pwl(0 0 {0.75 * RING_RELEASE:.3e} 0 {RING_RELEASE:.3e} {vdd})"
+    spice.driven(lines, "ring_en", release, CONTROL_OHMS)
+    lines.append("xring vdd 0 ring_en vctrl nbias b0 b1 b2 b3 b4 pulse"
+                 f" {' '.join(f'ph{phase}' for phase in range(PHASES))} ring")
 
-    # lane and tap loads as in the macro
+    # lane buffers and tap buffers
     for phase in range(PHASES):
         lines.append(f"xlane{phase} vdd 0 ph{phase} lane{phase} phase_buf")
         lines.append(f"clane{phase} lane{phase} 0 {LANE_LOAD}")
         lines.append(f"xtap{phase} vdd 0 ph{phase} tap{phase} phase_buf")
-        lines.append(f"xgate{phase} vdd 0 tap{phase} vdd gate{phase} edge_gate")
     for name in ("refc", "refd"):
         lines.append(f"xtap_{name} vdd 0 {name} tap_{name} phase_buf")
-        lines.append(f"xgate_{name} vdd 0 tap_{name} vdd gate_{name} edge_gate")
+
+    # tap loads as in the macro: the divider, the edge gates and the dummy flops
+    lines.append("xdiv vdd 0 tap0 ring_en win div_out state0 state1 state2 state3 div16")
+    lines.append("xgate_fb vdd 0 tap0 win fbg edge_gate")
+    lines.append("xgate_fbd vdd 0 tap1 win fbdg edge_gate")
+    lines.append("xgate_ref vdd 0 tap_refc vdd refg edge_gate")
+    lines.append("xgate_refd vdd 0 tap_refd vdd refdg edge_gate")
+    for name in ("1", "_refc", "_refd"):
+        lines.append(f"xdummy_ff{name} vdd 0 tap{name} 0 dummy_q{name} dummy_qb{name} tspc_dff")
+    for phase in range(2, PHASES):
+        lines.append(f"xdummy_load{phase} vdd 0 tap{phase} tap_load")
 
     lines.append(f".tran {STEP:.3e} {stop:.4e} 0 {STEP:.3e}")
     lines.append(".control")
@@ -91,6 +124,97 @@ def simulate(corner, name, code, inject, ref_edge, fref, stop):
     t, (ph0, ph4, pulse, refc, refcn, refd, refdn, tap0, tap_refc) = measure.read_wrdata(target)
     return {"t": t, "ring": ph0 - ph4, "pulse": pulse, "refc": refc - refcn, "refd": refd - refdn,
             "tap0": tap0, "tap_refc": tap_refc}
+
+
+def differential_pwl(vdd, edges, width, inverted=False):
+    """Ramp up at each edge and down width later; inverted gives the complement."""
+    low, high = (vdd, 0.0) if inverted else (0.0, vdd)
+    points = [(0.0, low)]
+    for edge in edges:
+        points += [(edge, low), (edge + SOURCE_EDGE, high),
+                   (edge + width, high), (edge + width + SOURCE_EDGE, low)]
+    return "pwl(" + " ".join(f"{t:.6e} {v:g}" for t, v in points) + ")"
+
+
+def ring_source(lines, side, positive, negative, vdd, edges, width):
+    """Two ring stages from a bench ramp, loaded like ring stage 0 by the next stage.
+
+    The output pair carries a lane buffer with its 10 fF and an idle start-up hold on
+    each side, and a tap buffer with a tap load on the negative side, as rph4 does.
+    """
+    bits = " ".join(f"sb{bit}" for bit in range(BAND_BITS))
+    spice.driven(lines, f"{side}a_p", differential_pwl(vdd, edges, width), SOURCE_OHMS)
+    spice.driven(lines, f"{side}a_n", differential_pwl(vdd, edges, width, inverted=True), SOURCE_OHMS)
+    lines.append(f"x{side}a vdd 0 {side}a_p {side}a_n {side}b_p {side}b_n svctrl snbias {bits} 0 ring_stage")
+    lines.append(f"x{side}b vdd 0 {side}b_p {side}b_n {positive} {negative} svctrl snbias {bits} 0 ring_stage")
+    lines.append(f"x{side}c vdd 0 {positive} {negative} {side}c_p {side}c_n svctrl snbias {bits} 0 ring_stage")
+    for node in (positive, negative):
+        lines.append(f"xlane_{node} vdd 0 {node} lane_{node} phase_buf")
+        lines.append(f"clane_{node} lane_{node} 0 {LANE_LOAD}")
+        lines.append(f"xhold_{node} vdd vdd {node} ring_start")
+    lines.append(f"xtap_{negative} vdd 0 {negative} tap_{negative} phase_buf")
+    lines.append(f"xload_{negative} vdd 0 tap_{negative} tap_load")
+
+
+def pfd_deck(corner, code, vhold, ref_edges, fb_edges, stop):
+    """PFD into pump and filter, vctrl held, driven from the macro's taps and gates."""
+    vdd = corner.vdd
+    lines = [corner.preamble(f"* PFD, pump and filter at {corner.name}, source band {code}",
+                             parents=("cp", "div16"))]
+    lines += [".options method=trap", spice.SOLVER_OPTIONS, PFD_OPTIONS, f"vsup vdd 0 {vdd}"]
+
+    # bias, pump and filter, vctrl held
+    lines.append("xbias vdd 0 vdd nbias pbias vmid bias")
+    lines.append("vpreset preset 0 0")
+    lines.append("xpresetb vdd 0 preset presetb ctl_inv")
+    lines.append("xcp vdd 0 up dn presetb vctrl nbias pbias cp")
+    lines.append("xlpf 0 vctrl vmid preset presetb lpf")
+    lines.append(f"vhold hold 0 {vhold:.6f}")
+    lines.append("rhold hold vctrl 1m")
+
+    # detector with the lock detector on its inputs
+    # refd and fbd rise T/8 after the edges the PFD sees, so holding them low leaves
+    # both lockdet masters transparent, as they are at those edges.
+    lines.append("xpfd vdd 0 refg fbg up dn pfd")
+    lines.append("xlockdet vdd 0 refg fbg 0 0 phase_ok lockdet")
+
+    # edge gates, tap buffers and what else the taps drive
+    spice.driven(lines, "win", vdd, CONTROL_OHMS)
+    lines.append("xgate_ref vdd 0 tapc vdd refg edge_gate")
+    lines.append("xgate_fb vdd 0 tap0 win fbg edge_gate")
+    lines.append("xtapc vdd 0 refc tapc phase_buf")
+    lines.append("xtap0 vdd 0 rph0 tap0 phase_buf")
+    lines.append("xdummy_ff_c vdd 0 tapc 0 dummy_qc dummy_qbc tspc_dff")
+    # The divider is parked at count 0 so that tap0 meets the same divider state at
+    # every edge. Counting one edge a cycle moved tap0 by up to 0.12 ps between cycles.
+    lines.append("xdiv vdd 0 tap0 0 div_win div_out state0 state1 state2 state3 div16")
+
+    # Ring-like edges on a bias and vctrl of their own, so that the sources put no
+    # charge into the held vctrl or the pump's nbias. The bench capacitor keeps the
+    # two sources from pulling each other through the shared footer bias.
+    lines.append("xsbias vdd 0 vdd snbias spbias svmid bias")
+    lines.append("csnbias snbias 0 10p")
+    lines.append(f"vsvctrl svctrl 0 {vhold:.6f}")
+    for bit, level in enumerate(band_bits(code)):
+        spice.driven(lines, f"sb{bit}", vdd * level, CONTROL_OHMS)
+    ring_source(lines, "r", "refc", "refcn", vdd, ref_edges, 0.5 / PFD_REF_HZ)
+    ring_source(lines, "f", "rph0", "rph4", vdd, fb_edges, 0.5 / PFD_VCO_HZ)
+
+    # Without a set state the operating point leaves a PFD latch at mid-rail or dn on.
+    # The levels stay a tenth off the rails, where a latch device would have drain on
+    # source and gmin stepping meets a singular matrix.
+    low, high = 0.1 * vdd, 0.9 * vdd
+    lines.append(f".ic v(xpfd.qu)={low:.4f} v(xpfd.qbu)={high:.4f} v(xpfd.qd)={low:.4f} v(xpfd.qbd)={high:.4f}")
+    lines.append(f".tran 1e-12 {stop:.6e} 0 {PFD_MAX_STEP:.3e}")
+    lines.append(".control")
+    lines.append("run")
+    lines.append("let steps = length(time)")
+    lines.append("echo \"steps = $&steps\"")
+    lines.append(f"wrdata pfd_waves.txt {' '.join(PFD_PROBES)}")
+    lines.append(f"echo {spice.DONE_MARK}")
+    lines.append(".endc")
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
 
 
 # analysis
@@ -182,6 +306,166 @@ def first_after(edges, time):
     return edges[0]
 
 
+def pair_edges(ref_edges, fb_edges, period):
+    """Feedback edge minus reference edge, one pair a reference cycle."""
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    if ref_edges.size == 0 or fb_edges.size != ref_edges.size:
+        raise ValueError(f"{ref_edges.size} reference edges against {fb_edges.size} feedback edges")
+    offsets = fb_edges - ref_edges
+    if np.any(np.abs(offsets) > period / 4):
+        raise ValueError("an edge pair is more than a quarter period apart")
+    return offsets
+
+
+def cycle_windows(ref_edges, period):
+    """One reference period a cycle, starting an eighth of a period before its edge."""
+    starts = np.asarray(ref_edges, dtype=float) - period / 8
+    return [(start, start + period) for start in starts]
+
+
+def pulse_widths(t, v, level, windows):
+    """Width of the single pulse above level inside each window."""
+    widths = []
+    for start, stop in windows:
+        inside = (t >= start) & (t <= stop)
+        rises = measure.crossings(t[inside], v[inside], level, "rise")
+        falls = measure.crossings(t[inside], v[inside], level, "fall")
+        if rises.size != 1 or falls.size != 1 or falls[0] < rises[0]:
+            raise ValueError(f"expected one pulse between {start:.4e} and {stop:.4e} s")
+        widths.append(falls[0] - rises[0])
+    return np.array(widths)
+
+
+def charge_line(offsets, charges, span=LINE_SPAN):
+    """Zero-charge offset and slope of the charge near it.
+
+    The slope and the zero come from a straight line through the points within span
+    of the first estimate, which is where the charge first changes sign.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if offsets.size < 3 or offsets.shape != charges.shape:
+        raise ValueError("need at least three offsets with a charge each")
+    order = np.argsort(offsets)
+    x, q = offsets[order], charges[order]
+    change = np.nonzero(np.sign(q[:-1]) != np.sign(q[1:]))[0]
+    if change.size == 0:
+        raise ValueError("the net charge does not change sign over the offsets")
+    k = change[0]
+    guess = x[k] - q[k] * (x[k + 1] - x[k]) / (q[k + 1] - q[k])
+    near = np.abs(x - guess) <= span
+    if np.count_nonzero(near) < 3 or np.ptp(x[near]) < 1e-12:
+        raise ValueError("too few offsets near the zero of the net charge")
+    slope, intercept = np.polyfit(x[near], q[near], 1)
+    if not slope > 0:
+        raise ValueError("the net charge does not rise with the feedback delay")
+    return -intercept / slope, slope
+
+
+def gain_error_pct(slope, icp):
+    """Charge gain against Icp, in percent; a dead zone reads far below zero."""
+    if not icp > 0:
+        raise ValueError("pump current must be positive")
+    return (slope / icp - 1) * 100
+
+
+def worst_charge_error_pct(offsets, charges, zero, icp, floor=2e-12):
+    """Largest departure of a point's charge from Icp times its distance to the zero."""
+    offsets = np.asarray(offsets, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if not icp > 0:
+        raise ValueError("pump current must be positive")
+    distance = offsets - zero
+    used = np.abs(distance) >= floor
+    if not np.any(used):
+        raise ValueError("no offset far enough from the zero")
+    errors = (charges[used] / (icp * distance[used]) - 1) * 100
+    return largest_magnitude(errors)
+
+
+def pump_current(corner, vhold):
+    """Mean of the up and down currents at vhold, from the pump bench's DC sweep."""
+    spice.run(corner, "pump_dc", pump.dc_deck(corner))
+    sweep, (iout_up, _, _) = measure.read_wrdata(corner.path("up.txt"))
+    sweep_dn, (iout_dn,) = measure.read_wrdata(corner.path("dn.txt"))
+    if sweep.shape != sweep_dn.shape or not np.allclose(sweep, sweep_dn):
+        raise ValueError("pump sweeps do not line up")
+    up = float(np.interp(vhold, sweep, iout_up))
+    down = float(-np.interp(vhold, sweep, iout_dn))
+    if not (up > 0 and down > 0):
+        raise ValueError("a pump current is not positive")
+    return up, down
+
+
+def source_band(frequencies, target):
+    """Band whose ring runs nearest the target, from a line through period against band."""
+    codes = np.array(sorted(frequencies), dtype=float)
+    if codes.size < 2:
+        raise ValueError("need ring frequencies at two bands")
+    periods = np.array([1 / frequencies[int(code)] for code in codes])
+    slope, intercept = np.polyfit(codes, periods, 1)
+    if not slope > 0:
+        raise ValueError("the ring does not slow down with the band")
+    return int(np.clip(np.rint((1 / target - intercept) / slope), 0, 2 ** BAND_BITS - 1))
+
+
+def measure_pfd(corner, code):
+    vdd = corner.vdd
+    vhold = vdd / 2
+    period = 1 / PFD_REF_HZ
+    ref_edges = PFD_FIRST_EDGE + period * np.arange(len(PFD_OFFSETS))
+    fb_edges = ref_edges + np.array(PFD_OFFSETS) * 1e-12
+    stop = ref_edges[-1] + period
+    text, seconds = spice.run(corner, "pfd", pfd_deck(corner, code, vhold, ref_edges, fb_edges, stop))
+    t, (refc, refcn, rph0, rph4, tapc, tap0, up, dn, hold) = measure.read_wrdata(corner.path("pfd_waves.txt"))
+
+    # offsets at the tap-buffer inputs and outputs, charge into the held vctrl
+    ref_seen = measure.crossings(t, refc - refcn, 0.0, "rise")
+    offsets = pair_edges(ref_seen, measure.crossings(t, rph0 - rph4, 0.0, "rise"), period)
+    tap_offsets = pair_edges(measure.crossings(t, tapc, vdd / 2, "rise"),
+                             measure.crossings(t, tap0, vdd / 2, "rise"), period)
+    windows = cycle_windows(ref_seen, period)
+    charges = np.array([measure.charge(t, hold, start, end) for start, end in windows])
+    up_widths = pulse_widths(t, up, vdd / 2, windows)
+    dn_widths = pulse_widths(t, dn, vdd / 2, windows)
+    with open(corner.path("pfd_charge.csv"), "w") as handle:
+        handle.write("# net pump charge a reference cycle against fb - ref at the tap-buffer inputs\n")
+        handle.write("offset_ps,tap_offset_ps,charge_fc,up_ps,dn_ps\n")
+        for k in range(len(PFD_OFFSETS)):
+            handle.write(f"{offsets[k] * 1e12:.4f},{tap_offsets[k] * 1e12:.4f},{charges[k] * 1e15:.5f},"
+                         f"{up_widths[k] * 1e12:.3f},{dn_widths[k] * 1e12:.3f}\n")
+
+    # the cycles that settle the detector are left out
+    used = slice(PFD_SETTLE, None)
+    zero, slope = charge_line(offsets[used], charges[used])
+    tap_zero, _ = charge_line(tap_offsets[used], charges[used])
+    icp_up, icp_dn = pump_current(corner, vhold)
+    icp = (icp_up + icp_dn) / 2
+    at_zero = [k for k in range(PFD_SETTLE, len(PFD_OFFSETS)) if PFD_OFFSETS[k] == 0]
+    if len(at_zero) < 2:
+        raise ValueError("the offset plan needs zero offset twice after the settling cycles")
+    return {
+        "pfd_source_band": code,
+        "pfd_vctrl_mv": vhold * 1e3,
+        "up_width_ps": float(np.mean(up_widths[at_zero])) * 1e12,
+        "dn_width_ps": float(np.mean(dn_widths[at_zero])) * 1e12,
+        "icp_ua": icp * 1e6,
+        "icp_up_ua": icp_up * 1e6,
+        "icp_dn_ua": icp_dn * 1e6,
+        "charge_gain_ua": slope * 1e6,
+        "charge_gain_err_pct": gain_error_pct(slope, icp),
+        "charge_worst_err_pct": worst_charge_error_pct(offsets[used], charges[used], zero, icp),
+        "charge_at_zero_fc": float(np.mean(charges[at_zero])) * 1e15,
+        "charge_drift_fc": (charges[at_zero[-1]] - charges[at_zero[0]]) * 1e15,
+        "pfd_offset_ps": zero * 1e12,
+        "pfd_offset_tap_ps": tap_zero * 1e12,
+        "static_err_ps": abs(zero) * 1e12,
+        "pfd_steps": spice.value(text, "steps"),
+        "pfd_minutes": seconds / 60,
+    }
+
+
 def measure_band(corner, code):
     tag = f"b{code}"
     half = corner.vdd / 2
@@ -251,10 +535,19 @@ def main():
     for code in BANDS:
         figures.update(measure_band(corner, code))
     figures["dtau_ps_max"] = abs(largest_magnitude(figures[f"dtau_ps_b{code}"] for code in BANDS))
+
+    # PFD section, its sources on the band nearest 4 GHz
+    frequencies = {code: figures[f"f_ring_ghz_b{code}"] * 1e9 for code in BANDS}
+    figures.update(measure_pfd(corner, source_band(frequencies, PFD_VCO_HZ)))
+
+    # The loop settles where the tap outputs are pfd_offset_tap_ps apart, so the static
+    # offset against the injection null is each band's null gap plus that.
+    for code in BANDS:
+        figures[f"static_offset_ps_b{code}"] = figures[f"null_gap_ps_b{code}"] + figures["pfd_offset_tap_ps"]
+    figures["static_offset_ps_max"] = abs(largest_magnitude(
+        figures[f"static_offset_ps_b{code}"] for code in BANDS))
     for name, number in figures.items():
         print(f"{name} = {number:.4g}")
-    print("static_err_ps is not measured here: the PFD, pump and filter are not in this bench yet",
-          file=sys.stderr)
 
 
 if __name__ == "__main__":

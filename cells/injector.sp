@@ -71,10 +71,8 @@ Xlane_n vdd vss refcn lane_n phase_buf
 Xtap_n vdd vss refcn tap_n phase_buf
 Clane_p lane_p vss {10f*cfac}
 Clane_n lane_n vss {10f*cfac}
-Mhn_p refc vss vss vss nmos_lvt l=20n nfin=6
-Mhp_p refc vdd vdd vdd pmos_lvt l=20n nfin=6
-Mhn_n refcn vss vss vss nmos_lvt l=20n nfin=6
-Mhp_n refcn vdd vdd vdd pmos_lvt l=20n nfin=6
+Xhold_p vdd vdd refc ring_start
+Xhold_n vdd vdd refcn ring_start
 
 Cw_nbias_f nbias_f vss {cwire*cfac}
 Cw_refn refn vss {cwire*cfac}

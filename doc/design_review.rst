@@ -64,7 +64,10 @@ means the covering run does not exist, and the item stands in
        per window and is one-sided.
      - Count whole VCO cycles over 32 to 64 reference cycles, compare with
        the neighbour band, then a vctrl window check.
-     - Not built yet (controller and model).
+     - ``logic`` bench: band search cases at a band's centre, at plus and
+       minus half a step and across codes 01111 and 10000 at 200, 250 and
+       300 MHz, on a behavioural oscillator in Icarus. The same cases on the
+       fitted model are not built yet (listed).
    * - R6
      - high
      - Calibrated cold at high supply, then warmed or dropped in supply while
@@ -79,13 +82,17 @@ means the covering run does not exist, and the item stands in
      - phase_ok must hold 16 cycles before inj_en, inj_en drops before
        preset, the model's pulling term has period T/2.
      - ``lockdet`` bench (see L1). The phase-domain ring of ``model/`` pulls
-       with period T/2. The controller and model cases are not built yet.
+       with period T/2. ``logic`` bench cases ``inj_after_phase_ok`` and
+       ``restart_order``. The model cases (inj_en at T/2, a 70 ps hit) are not
+       built yet (listed).
    * - R8
      - medium
      - Counts read M or M+1 at random when the Gray update falls in the
        synchroniser's aperture.
      - Running difference of counts, loss of lock at plus or minus 2.
-     - Not built yet (controller).
+     - ``logic`` bench: coincident ``div_out`` and divider edges with the first
+       synchroniser stage randomised, loss at a difference of two and none at
+       one. The flow's skew bound on the crossing is not built yet (listed).
    * - R9
      - high
      - Pump sources in weak inversion mismatch by 2.4 to 3.1% per pair.
@@ -183,9 +190,13 @@ R29 are its findings. "Listed" means the item stands in ``signoff/pending``.
      - Kvco is 3.6 to 3.7 GHz/V where the loop locks, against 1.2 planned, so
        the injection-off crossover is 12 to 16 MHz against 5 MHz.
      - Measure band drift over temperature, lower Kvco as far as reach allows,
-       then set Icp, R, C1 and C2 from the measured gains.
-     - Not built yet (listed). The ``loop`` bench prints the local Kvco it
-       finds at each corner.
+       then set Icp, R, C1 and C2 from the measured gains. The filter is now
+       R 1.35 kOhm, C1 95 pF and C2 6 pF, for 5 MHz at tt with the measured
+       Kvco (``doc/failures/loop-underdamped-ss.md``). Kvco is not lowered and
+       band drift is not measured yet (listed).
+     - ``loop`` bench at every corner (local Kvco and the step response).
+       ``make injection-off-step`` at tt: the tracking loop alone against the
+       model. ``model`` bench prints crossover and phase margin.
    * - R16
      - high
      - No CI bench drives the PFD cell from the real taps and edge gates, so
@@ -198,7 +209,7 @@ R29 are its findings. "Listed" means the item stands in ``signoff/pending``.
      - The dummy stage 0 carries small LVT pairs where every ring node
        carries the 48-fin SLVT start device.
      - Idle ``ring_start`` copies on ``refc`` and ``refcn``.
-     - Not built yet (listed).
+     - ``pfd`` bench, dtau at bands 0, 16 and 31.
    * - R18
      - medium
      - The ``pfd`` and ``osc`` benches build the ring without the macro's
@@ -225,8 +236,8 @@ R29 are its findings. "Listed" means the item stands in ``signoff/pending``.
        integrates a start-up burst into vctrl.
      - Loop runs start with the bias and pump settled. The controller waits
        16 reference cycles before the band search.
-     - ``loop`` bench (settled operating point). The controller is not built
-       yet (listed).
+     - ``loop`` bench (settled operating point). ``logic`` bench case
+       ``startup_hold``.
    * - R22
      - medium
      - The behavioural seed's offsets came from its XSPICE primitives, not

@@ -120,3 +120,28 @@ def test_sweep_plan_covers_every_band_and_kvco_point():
         for vctrl in (0.24, 0.26, 0.34, 0.36, 0.44, 0.46):
             assert (band, vctrl) in points
     assert len({name for name, *_ in plan}) == len(plan)
+
+
+OP_PRINT = """
+cp_out = 3.500000e-01
+nbias = 3.112345e-01
+pbias = 3.804000e-01
+vdd_bias = 7.000000e-01
+xbias.ng = 2.945000e-01
+xcp.xcore.ps1 = 6.812000e-01
+n.xcp.xcore.nmpu6#t = 6.900000e-01
+vbias#branch = -2.500000e-04
+"""
+
+
+def test_node_voltages_keeps_bias_and_pump_nodes():
+    found = osc.node_voltages(OP_PRINT, ("nbias", "pbias", "xbias.", "xcp."))
+    assert found == {"nbias": 0.3112345, "pbias": 0.3804, "xbias.ng": 0.2945, "xcp.xcore.ps1": 0.6812}
+
+
+def test_node_voltages_needs_nbias_and_pbias():
+    with pytest.raises(RuntimeError):
+        osc.node_voltages("xbias.ng = 2.9e-01\npbias = 3.8e-01\n", ("nbias", "pbias", "xbias."))
+    with pytest.raises(RuntimeError):
+        osc.node_voltages("", ("nbias", "pbias"))
+

@@ -127,3 +127,127 @@ def test_band_bits():
     assert pfd.band_bits(5) == [1, 0, 1, 0, 0]
     with pytest.raises(ValueError):
         pfd.band_bits(32)
+
+
+# PFD section
+
+def test_differential_pwl_edges_and_complement():
+    text = pfd.differential_pwl(0.7, [1e-9], 125 * PS)
+    values = [float(field) for field in text[4:-1].split()]
+    times, levels = values[0::2], values[1::2]
+    assert times == pytest.approx([0, 1e-9, 1.02e-9, 1.125e-9, 1.145e-9])
+    assert levels == [0, 0, 0.7, 0.7, 0]
+    inverted = pfd.differential_pwl(0.7, [1e-9], 125 * PS, inverted=True)
+    assert [float(field) for field in inverted[4:-1].split()][1::2] == [0.7, 0.7, 0, 0, 0.7]
+
+
+def test_pair_edges_known_offsets():
+    ref = np.array([1.0, 5.0, 9.0]) * 1e-9
+    fb = ref + np.array([2.0, -3.0, 0.0]) * PS
+    assert pfd.pair_edges(ref, fb, 4e-9) == pytest.approx(np.array([2.0, -3.0, 0.0]) * PS)
+
+
+def test_pair_edges_rejects_missing_or_far_edges():
+    ref = np.array([1.0, 5.0, 9.0]) * 1e-9
+    with pytest.raises(ValueError):
+        pfd.pair_edges(ref, ref[:2], 4e-9)
+    with pytest.raises(ValueError):
+        pfd.pair_edges(ref, ref + np.array([0, 1.5e-9, 0]), 4e-9)
+    with pytest.raises(ValueError):
+        pfd.pair_edges([], [], 4e-9)
+
+
+def test_cycle_windows():
+    windows = pfd.cycle_windows([1e-9, 5e-9], 4e-9)
+    assert windows[0] == pytest.approx((0.5e-9, 4.5e-9))
+    assert windows[1] == pytest.approx((4.5e-9, 8.5e-9))
+
+
+def test_pulse_widths_known_pulses():
+    t = np.arange(0.0, 8e-9, 0.5 * PS)
+    v = np.interp(t, [0, 1e-9, 1.01e-9, 1.033e-9, 1.043e-9, 5e-9, 5.01e-9, 5.015e-9, 5.025e-9, 8e-9],
+                  [0, 0, 0.7, 0.7, 0, 0, 0.7, 0.7, 0, 0])
+    widths = pfd.pulse_widths(t, v, 0.35, [(0.5e-9, 4.5e-9), (4.5e-9, 7.9e-9)])
+    assert widths == pytest.approx(np.array([33.0, 15.0]) * PS, abs=0.05 * PS)
+
+
+def test_pulse_widths_missing_or_double_pulse():
+    t = np.arange(0.0, 4e-9, 0.5 * PS)
+    flat = np.zeros_like(t)
+    with pytest.raises(ValueError):
+        pfd.pulse_widths(t, flat, 0.35, [(0.5e-9, 3.5e-9)])
+    double = np.interp(t, [0, 1e-9, 1.01e-9, 1.04e-9, 1.05e-9, 2e-9, 2.01e-9, 2.04e-9, 2.05e-9, 4e-9],
+                       [0, 0, 0.7, 0.7, 0, 0, 0.7, 0.7, 0, 0])
+    with pytest.raises(ValueError):
+        pfd.pulse_widths(t, double, 0.35, [(0.5e-9, 3.5e-9)])
+
+
+ICP = 100e-6
+OFFSETS = np.array([0, 1, -1, 2, -2, 5, -5, 10, -10, 20, -20]) * PS
+
+
+def test_charge_line_zero_and_slope():
+    charges = ICP * (OFFSETS - 1.5 * PS)
+    zero, slope = pfd.charge_line(OFFSETS, charges)
+    assert zero == pytest.approx(1.5 * PS)
+    assert slope == pytest.approx(ICP)
+    zero, slope = pfd.charge_line(OFFSETS[::-1], 0.8 * ICP * (OFFSETS[::-1] + 2.0 * PS))
+    assert zero == pytest.approx(-2.0 * PS)
+    assert slope == pytest.approx(0.8 * ICP)
+
+
+def test_charge_line_uses_points_near_the_zero():
+    # saturating far out, linear within 5 ps of the zero
+    charges = ICP * np.clip(OFFSETS - 0.5 * PS, -8 * PS, 8 * PS)
+    zero, slope = pfd.charge_line(OFFSETS, charges)
+    assert zero == pytest.approx(0.5 * PS)
+    assert slope == pytest.approx(ICP)
+
+
+def test_charge_line_rejects_wrong_sign_and_no_zero():
+    with pytest.raises(ValueError):
+        pfd.charge_line(OFFSETS, -ICP * OFFSETS)
+    with pytest.raises(ValueError):
+        pfd.charge_line(OFFSETS, ICP * (OFFSETS + 30 * PS))
+    with pytest.raises(ValueError):
+        pfd.charge_line(OFFSETS[:2], ICP * OFFSETS[:2])
+
+
+def test_dead_zone_shows_in_the_gain():
+    # no charge within 3 ps of zero
+    dead = ICP * np.sign(OFFSETS) * np.maximum(np.abs(OFFSETS) - 3 * PS, 0)
+    dead[OFFSETS == 0] = 0
+    dead = dead + 1e-19 * OFFSETS / PS
+    _, slope = pfd.charge_line(OFFSETS, dead)
+    assert pfd.gain_error_pct(slope, ICP) < -10
+    _, slope = pfd.charge_line(OFFSETS, ICP * OFFSETS * 1.04 + 1e-19)
+    assert abs(pfd.gain_error_pct(slope, ICP)) < 10
+
+
+def test_gain_error_pct():
+    assert pfd.gain_error_pct(110e-6, ICP) == pytest.approx(10.0)
+    assert pfd.gain_error_pct(50e-6, ICP) == pytest.approx(-50.0)
+    with pytest.raises(ValueError):
+        pfd.gain_error_pct(1e-4, 0.0)
+
+
+def test_worst_charge_error_either_order():
+    offsets = np.array([-10, -5, 5, 10]) * PS
+    charges = ICP * offsets * np.array([1.02, 0.85, 1.05, 1.01])
+    assert pfd.worst_charge_error_pct(offsets, charges, 0.0, ICP) == pytest.approx(-15.0)
+    assert pfd.worst_charge_error_pct(offsets[::-1], charges[::-1], 0.0, ICP) == pytest.approx(-15.0)
+    with pytest.raises(ValueError):
+        pfd.worst_charge_error_pct([0.5 * PS], [0.0], 0.0, ICP)
+
+
+def test_source_band_nearest_four_gigahertz():
+    # period grows by 5 ps a band from 125 ps at band 0
+    frequencies = {code: 1 / (125e-12 + 5e-12 * code) for code in (0, 16, 31)}
+    assert pfd.source_band(frequencies, 4e9) == 25
+    assert pfd.source_band(dict(reversed(list(frequencies.items()))), 4e9) == 25
+    assert pfd.source_band(frequencies, 20e9) == 0
+    assert pfd.source_band(frequencies, 1e9) == 31
+    with pytest.raises(ValueError):
+        pfd.source_band({16: 4e9}, 4e9)
+    with pytest.raises(ValueError):
+        pfd.source_band({0: 3e9, 31: 4e9}, 4e9)

@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/gigainject.toml
 CORNER ?= tt
 
-.PHONY: all deps model osc pump pfd lockdet loop logic rtl loop-cells injection-off-step plots tables test pytest signoff pending clean
+.PHONY: all deps model osc pump pfd lockdet loop logic rtl loop-cells injection-off-step band-drift logic-outside plots tables test pytest signoff pending clean
 
 all: deps model osc loop plots
 
@@ -17,7 +17,7 @@ model:
 osc pump pfd lockdet loop:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-# the controller's Icarus benches have no corners
+# the controller's Icarus benches have no corners; the closed-loop cases fit the model at tt
 logic:
 	signoff sim $(CONFIG) logic --corner tt
 
@@ -33,6 +33,14 @@ loop-cells: model
 # the tracking loop's phase step with injection off, on transistors (36 minutes at tt)
 injection-off-step: model
 	$(PYTHON) benches/loop.py --cells --corner $(CORNER) --injection-off-step doc/injection_off_step_$(CORNER).csv
+
+# each band's drift from -40 to 125 C against its tuning reach (about 4 minutes)
+band-drift:
+	$(PYTHON) benches/band_drift.py --corner $(CORNER) --out doc/band_drift_$(CORNER).csv
+
+# closed-loop controller cases kept out of CI, on the model fitted at tt
+logic-outside:
+	$(PYTHON) benches/logic_outside.py --out doc/logic_outside_tt.txt
 
 plots:
 	$(PYTHON) benches/plots.py --out doc

@@ -32,8 +32,11 @@ WINDOW_START = PULSE_AT - 0.2e-9
 GATE_STEP = 2e-3
 
 # preset run
-PRESET_STOP = 300e-9
-PRESET_STEP = 20e-12
+# The controller holds preset through the wait and the band search: at 300 MHz at least
+# 16 + 6 x 32 reference cycles, 0.69 us. With C1 at 95 pF the switch settles C1 in 0.22 us
+# at tt and past 0.3 us at ss, so the run goes to 1 us.
+PRESET_STOP = 1e-6
+PRESET_STEP = 50e-12
 PRESET_TOLERANCE = 0.01
 SETTLED_SPAN = 20e-9
 

@@ -55,13 +55,20 @@ HEADER = """* {name}
 LIMITS = "signoff/gigainject.limits.toml"
 
 
-def outside_environment(folder, netlist, name="tt", wire_ff=0.15):
-    """The variables signoff would set at a corner of the limits file, for runs outside it."""
+def outside_environment(folder, netlist, name="tt", wire_ff=0.15, temp=None, vdd=None):
+    """The variables signoff would set at a corner of the limits file, for runs outside it.
+
+    temp and vdd, where given, take the place of the corner's own.
+    """
     with open(LIMITS, "rb") as handle:
         corners = {corner["name"]: corner for corner in tomllib.load(handle)["corner"]}
     if name not in corners:
         raise SimulationError(f"no corner {name} in {LIMITS}")
-    corner = corners[name]
+    corner = dict(corners[name])
+    if temp is not None:
+        corner["temp"] = temp
+    if vdd is not None:
+        corner["vdd"] = vdd
     params = corner["params"]
     os.makedirs(folder, exist_ok=True)
     header = os.path.abspath(os.path.join(folder, "header.spice"))

@@ -275,7 +275,49 @@ Verilator's ``--lint-only -Wall`` reports nothing but the unused bits of
 ``pwdata``, which are waived in the source, and Yosys reads and elaborates the
 design (``read_slang``, ``proc``, ``check -assert``) with no problem.
 
-Not run here: the closed-loop cases on the behavioural model through d_cosim,
-which come from the model bench, a gate-level simulation, and the implementation
-flow, so the timing requirements above are not yet checked. The stand-in's band
-law is fixed and is not the fitted model.
+Closed-loop cases on the fitted model
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The same bench then closes the controller's loops around the model of
+``model/`` through d_cosim. It fits the model at tt inside the bench, in the
+model bench's own short transistor runs (the pump's DC sweep, the preset
+switches, the free-running ring at vmid for the bands the searches visit plus
+three vctrl points on the fit bands, and the injector at the band picked for
+250 MHz), with the filter's R, C1 and C2 read from the netlist. Every case uses
+the beta, lock range and injection null fitted at that band. A case counts one
+failure for each of its expected outcomes that is missed, and every case also
+checks that each rise of ``inj_en`` follows 16 reference cycles of ``phase_ok``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Case
+     - Expected outcome
+   * - ``loop_cold_start_200``, ``_250``, ``_300``
+     - cold start at 3.2, 4.0 and 4.8 GHz: lock held for 250 cycles to the
+       end, the target inside the chosen band's reach with vctrl in vmon's
+       window, ``cal_failed`` low
+   * - ``loop_half_step_above_B``, ``loop_half_step_below_B``
+     - target half a step above or below the vmid frequency of band B, the
+       band picked at 250 MHz: lock on B or the neighbour on that side
+   * - ``loop_boundary_15_16``
+     - target midway between codes 01111 and 10000: lock on one of them
+   * - ``loop_out_of_range_fast``, ``loop_out_of_range_slow``
+     - target 5% beyond band 0 or band 31 anywhere between the rails:
+       ``cal_failed`` high at the end, ``locked`` and ``inj_en`` never high
+   * - ``loop_reference_hit``
+     - locked at 250 MHz, then every reference edge 70 ps later from cycle
+       750: lock lost, relock held to the end, ``cal_failed`` low
+
+In the run of this bench at tt on 2026-12-22 (``signoff sim`` of bench
+``logic``), every closed-loop case passed: the fit took 2.9 minutes and the
+nine cases 1.8 minutes. The cold starts locked at 2.49, 2.08 and 1.72 us on
+bands 16, 11 and 7; after the reference hit ``locked`` fell 17 ns later and
+the controller restarted and relocked on band 11 at 5.05 us. The reference hit
+is a step of -70 ps in the model's phase integrator, which is what a later
+reference edge is on its time axis.
+
+Not run here: ``inj_en`` at a T/2 offset and calibration over a temperature
+and supply ramp on the model, a gate-level simulation, and the implementation
+flow, so the timing requirements above are not yet checked.

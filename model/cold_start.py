@@ -39,10 +39,11 @@ LOG_ERRORS = [re.compile(pattern, re.IGNORECASE) for pattern in
 
 # controller outputs as the deck sees them, in the harness's port order
 OUTPUTS = ("ring_en", "preset", "inj_en", "band4", "band3", "band2", "band1", "band0",
-           "locked", "cal_failed", "from_zero", "plus", "minus", "status3", "status2", "status1", "status0")
+           "locked", "cal_failed", "from_zero", "plus", "minus", "status3", "status2", "status1", "status0",
+           "phase_ok")
 TRACE = {"e": "v(e)", "p": "v(p)", "vctrl": "v(vctrl)", "code": "v(code)", "ring_en": "v(ring_en_a)",
          "preset": "v(preset_a)", "inj_en": "v(inj_en_a)", "locked": "v(locked_a)",
-         "cal_failed": "v(cal_failed_a)", "state": "v(status)"}
+         "cal_failed": "v(cal_failed_a)", "state": "v(status)", "phase_ok": "v(phase_ok_a)"}
 
 
 # ring frequency against band and vctrl
@@ -296,7 +297,52 @@ def number(x):
     return f"{x:.12g}"
 
 
-def write_deck(fit, folder, name, *, vvp, t_stop, max_step, print_step, reset_release, osdi_dir):
+def hit_lines(reference_hit, width=100e-12, edge=1e-12):
+    """Deck lines for a one-time shift of the reference edges, (time, shift) in seconds."""
+    if reference_hit is None:
+        return []
+    start, shift = reference_hit
+    if not (math.isfinite(start) and start > 0 and math.isfinite(shift) and shift != 0):
+        raise ValueError("a reference hit needs a positive time and a non-zero shift")
+    level = number(shift / width)
+    return [
+        "",
+        f"* reference hit of {number(shift / PS)} ps at {number(start)} s",
+        "* The deck's time axis is the reference and e is the ring's edge less the reference",
+        "* edge, so later reference edges are a step of minus the shift in e, made by a",
+        "* charge pulled out of its integrator.",
+        f"ihit e 0 pwl(0 0 {number(start)} 0 {number(start + edge)} {level} {number(start + width)} {level}"
+        f" {number(start + width + edge)} 0)",
+    ]
+
+
+def ramp_lines(fit, ramp):
+    """Deck lines for a ramp from fit to a second fit, (fit, start, stop), and the
+    expressions of vdd and of the period at vmid that the rest of the deck uses."""
+    if ramp is None:
+        return [f"acode_table %v(code) %v(pmid) code_table"], number(fit.vdd)
+    other, start, stop = ramp
+    if not (math.isfinite(start) and math.isfinite(stop) and 0 < start < stop):
+        raise ValueError("a ramp needs 0 < start < stop")
+    if other.fref != fit.fref or other.divide != fit.divide:
+        raise ValueError("the two ends of a ramp need the same reference and divide")
+    table = " ".join(number(p / PS) for p in other.ring.table)
+    codes = " ".join(str(code) for code in range(CODES))
+    vdd = f"((1-v(ramp))*{number(fit.vdd)}+v(ramp)*{number(other.vdd)})"
+    return [
+        f"* ramp from the first fit to the second, {number(start)} s to {number(stop)} s",
+        "* The period at vmid, the supply and the pump move with it. The ring's shape against",
+        "* vctrl, beta, lock range and the injection null stay at the first fit.",
+        f"bramp ramp 0 v=min(max((time-{number(start)})/{number(stop - start)},0),1)",
+        "acode_start %v(code) %v(pmid_start) code_table",
+        "acode_end %v(code) %v(pmid_end) code_table_end",
+        f".model code_table_end pwl(x_array=[{codes}] y_array=[{table}] input_domain=0.01 fraction=true)",
+        "bpmid pmid 0 v=(1-v(ramp))*v(pmid_start)+v(ramp)*v(pmid_end)",
+    ], vdd
+
+
+def write_deck(fit, folder, name, *, vvp, t_stop, max_step, print_step, reset_release, osdi_dir,
+               reference_hit=None, ramp=None):
     coeffs = np.asarray(fit.ring.coeffs)
     period_ps = fit.period / PS
     vco_ps = fit.vco_period / PS
@@ -307,6 +353,14 @@ def write_deck(fit, folder, name, *, vvp, t_stop, max_step, print_step, reset_re
     def current(pair, headroom):
         return (f"({number(pair[0])}+{number(pair[1])}*v(vctrl))"
                 f"*min(max(({headroom})/{number(COMPLIANCE)},0),1)")
+
+    code_lines, vdd = ramp_lines(fit, ramp)
+    pump_up = current(fit.icp_up, f"{number(fit.vdd)}-v(vctrl)")
+    pump_down = current(fit.icp_dn, "v(vctrl)")
+    if ramp is not None:
+        other = ramp[0]
+        pump_up = f"((1-v(ramp))*{pump_up}+v(ramp)*{current(other.icp_up, f'{number(other.vdd)}-v(vctrl)')})"
+        pump_down = f"((1-v(ramp))*{pump_down}+v(ramp)*{current(other.icp_dn, 'v(vctrl)')})"
 
     parameters = " ".join(f"p{i}{j}={number(coeffs[i, j])}" for i in range(3) for j in range(3))
     lines = [
@@ -327,7 +381,7 @@ def write_deck(fit, folder, name, *, vvp, t_stop, max_step, print_step, reset_re
         f" fall_delay={number(edge)}",
         "",
         "* ring with injection pulling, e in ps, period at vmid by code from the table",
-        "acode_table %v(code) %v(pmid) code_table",
+        *code_lines,
         f".model code_table pwl(x_array=[{codes}] y_array=[{table}] input_domain=0.01 fraction=true)",
         f".model ring vco_bands fref={number(fit.fref)} divide={fit.divide} vmid={number(fit.ring.vmid)}"
         f" {parameters} beta={number(fit.beta)} lock_range={number(fit.lock_range)}"
@@ -359,8 +413,8 @@ def write_deck(fit, folder, name, *, vvp, t_stop, max_step, print_step, reset_re
         f"bhigh high 0 v=v(phase)>={number(period_ps / 2)} ? 1 : 0",
         f"bmiddle middle 0 v=(v(phase)>={number(period_ps / 4)} && v(phase)<{number(3 * period_ps / 4)}) ? 1 : 0",
         f"bnear near 0 v=abs(v(centred))<{number(vco_ps / 8)} ? 1 : 0",
-        f"bbelow below 0 v=v(vctrl)<{number(0.4 * fit.vdd)} ? 1 : 0",
-        f"babove above 0 v=v(vctrl)>{number(0.6 * fit.vdd)} ? 1 : 0",
+        f"bbelow below 0 v=v(vctrl)<0.4*{vdd} ? 1 : 0",
+        f"babove above 0 v=v(vctrl)>0.6*{vdd} ? 1 : 0",
         "abridge_phase [high middle near below above] [high_d middle_d near_d below_d above_d] bridge",
         "",
         "* controller and harness, which also reads the sequencer's state from STATUS",
@@ -378,13 +432,13 @@ def write_deck(fit, folder, name, *, vvp, t_stop, max_step, print_step, reset_re
         "",
         "* pump, off while preset holds the filter",
         f"bpump 0 vctrl i=(1-v(preset_a))*{number(fit.fref * PS)}*(v(p)-{number(fit.pfd_null / PS)})"
-        f"*(v(p)>{number(fit.pfd_null / PS)} ? {current(fit.icp_up, f'{number(fit.vdd)}-v(vctrl)')}"
-        f" : {current(fit.icp_dn, 'v(vctrl)')})",
+        f"*(v(p)>{number(fit.pfd_null / PS)} ? {pump_up} : {pump_down})",
+        *hit_lines(reference_hit),
         "",
         "* loop filter and preset switches",
         f".model filter loop_filter r={number(fit.r)} c1={number(fit.c1)} c2={number(fit.c2)}",
         "nfilter vctrl c1 filter",
-        f"vvmid vmid 0 {number(fit.vdd / 2)}",
+        f"bvmid vmid 0 v={vdd}/2",
         "spreset_vctrl vctrl vmid preset_a 0 preset_vctrl",
         "spreset_c1 c1 vmid preset_a 0 preset_c1",
         f".model preset_vctrl sw vt=0.5 vh=0.1 ron={number(fit.switch_vctrl)} roff=1e12",

@@ -22,7 +22,8 @@ module loop_harness (
     output logic       from_zero,
     output logic       plus,
     output logic       minus,
-    output logic [3:0] state
+    output logic [3:0] state,
+    output logic       phase_ok
 );
 
     localparam logic [1:0] Q0 = 2'b00, Q1 = 2'b01, Q2 = 2'b11, Q3 = 2'b10;
@@ -34,7 +35,7 @@ module loop_harness (
     // STATUS, with the sequencer's state in bits 3:0
     localparam logic [7:0] STATUS_ADDRESS = 8'h08;
 
-    logic phase_ok, vc_low, vc_high;
+    logic vc_low, vc_high;
     logic psel, penable;
     logic [31:0] prdata;
     logic pready, pslverr;

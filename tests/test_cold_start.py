@@ -1,3 +1,4 @@
+import dataclasses
 import math
 import os
 import shutil
@@ -412,3 +413,56 @@ def test_tracking_agrees_with_the_loop_bench_model(tmp_path):
         assert abs(ours - theirs) < 0.01 * abs(start)
         assert np.interp(release + after, t, trace["vctrl"]) == pytest.approx(
             np.interp(after, other_t, other_vctrl), abs=1e-3)
+
+
+def test_reference_hit_lines():
+    assert cold_start.hit_lines(None) == []
+    lines = cold_start.hit_lines((3e-6, 70e-12))
+    source = [line for line in lines if line.startswith("ihit")]
+    assert len(source) == 1
+    # 70 ps over 100 ps of 0.7 A, starting at 3 us
+    assert "3e-06 0 3.000001e-06 0.7 3.0001e-06 0.7 3.000101e-06 0)" in source[0]
+    for bad in ((0.0, 70e-12), (3e-6, 0.0), (float("nan"), 70e-12), (3e-6, float("inf"))):
+        with pytest.raises(ValueError):
+            cold_start.hit_lines(bad)
+
+
+def test_reference_hit_steps_e(tmp_path):
+    fit = stub_fit()
+    hit = 1.90075e-6
+    trace, _ = cold_start.run(fit, str(tmp_path), "stub_hit", [os.path.join(CASES, "ctrl_stub_track.sv")],
+                              t_stop=2e-6, max_step=25e-12, print_step=0.5e-9, reset_release=10e-9,
+                              reference_hit=(hit, 70e-12))
+    t, e = trace["time"], trace["e"]
+    before = np.interp(hit - 1e-9, t, e)
+    after = np.interp(hit + 1e-9, t, e)
+    # later reference edges are 70 ps later, so the ring's edge less the reference falls by 70 ps
+    assert after - before == pytest.approx(-70, abs=3)
+
+
+def test_ramp_lines():
+    fit = stub_fit()
+    lines, vdd = cold_start.ramp_lines(fit, None)
+    assert lines == ["acode_table %v(code) %v(pmid) code_table"] and float(vdd) == 0.7
+    hot = stub_fit(vdd=0.665)
+    lines, vdd = cold_start.ramp_lines(fit, (hot, 1e-6, 2e-6))
+    assert any(line.startswith("bramp ramp 0 v=min(max((time-1e-06)/1e-06,0),1)") for line in lines)
+    assert any(line.startswith("bpmid pmid 0") for line in lines)
+    assert vdd == "((1-v(ramp))*0.7+v(ramp)*0.665)"
+    for bad in ((hot, 2e-6, 1e-6), (hot, 0.0, 1e-6), (stub_fit(fref=200e6), 1e-6, 2e-6)):
+        with pytest.raises(ValueError):
+            cold_start.ramp_lines(fit, bad)
+
+
+def test_ramp_to_a_slower_ring_raises_vctrl(tmp_path):
+    fit = stub_fit()
+    slower = dataclasses.replace(fit.ring, table=tuple(p * 1.005 for p in fit.ring.table))
+    hot = dataclasses.replace(fit, ring=slower)
+    trace, _ = cold_start.run(fit, str(tmp_path), "stub_ramp", [os.path.join(CASES, "ctrl_stub_track.sv")],
+                              t_stop=1.15e-6, max_step=25e-12, print_step=0.5e-9, reset_release=10e-9,
+                              ramp=(hot, 0.6e-6, 0.8e-6))
+    t, vctrl = trace["time"], trace["vctrl"]
+    # the tracking loop alone takes up the slower ring, by 0.5% of 4 GHz over its Kvco
+    step = np.interp(1.15e-6, t, vctrl) - np.interp(0.59e-6, t, vctrl)
+    expected = 0.005 * 16 * fit.fref / fit.ring.kvco(11, 0.388)
+    assert step == pytest.approx(expected, rel=0.1)

@@ -113,3 +113,138 @@ def test_failed_compile_or_run_fails(tmp_path):
         logic.compile_image(stand_in_tool(tmp_path, "iverilog0", 0), tmp_path / "c.vvp", [tmp_path / "none.sv"])
     with pytest.raises(logic.BenchError):
         logic.simulate(stand_in_tool(tmp_path, "vvp", 2), tmp_path / "a.vvp", ["+case=x"])
+
+
+# closed-loop cases on the fitted model
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "model"))
+import numpy as np  # noqa: E402
+
+import cold_start  # noqa: E402
+
+
+def stub_ring():
+    """tt-like ring: 7.47 GHz at band 0 down to 2.0 GHz at band 31, about 3.5 GHz/V."""
+    measured = {code: 133.94e-12 + 10.9e-12 * code + 0.035e-12 * code ** 2 for code in range(32)}
+    codes, vctrls, periods = zip(*[(c, v, measured[c] * (1 - 0.9 * (v - 0.35) + 0.5 * (v - 0.35) ** 2))
+                                   for c in (0, 8, 16, 24, 31) for v in (0.25, 0.35, 0.45)])
+    return cold_start.ring_table(cold_start.fit_period(codes, vctrls, periods), 0.35, measured)
+
+
+def test_loop_cases_targets():
+    ring = stub_ring()
+    cases = {case.name: case for case in logic.loop_cases(ring, 0.7, 11)}
+    assert [cases[f"loop_cold_start_{mhz}"].fref for mhz in (200, 250, 300)] == pytest.approx([200e6, 250e6, 300e6])
+    centre = [1 / p for p in ring.table]
+    step = (centre[10] - centre[12]) / 2
+    assert cases["loop_half_step_above_11"].target == pytest.approx(centre[11] + step / 2)
+    assert cases["loop_half_step_above_11"].bands == (10, 11)
+    assert cases["loop_half_step_below_11"].bands == (11, 12)
+    assert cases["loop_boundary_15_16"].target == pytest.approx((centre[15] + centre[16]) / 2)
+    # out of range beyond every vctrl of the end bands
+    assert cases["loop_out_of_range_fast"].target > max(ring.frequency(0, v) for v in np.linspace(0, 0.7, 71))
+    assert cases["loop_out_of_range_slow"].target < min(ring.frequency(31, v) for v in np.linspace(0, 0.7, 71))
+    hit = cases["loop_reference_hit"]
+    assert hit.kind == "hit" and hit.cycles > logic.HIT_CYCLE
+    # the hit falls between reference edges
+    assert (hit.hit_time * hit.fref) % 1 == pytest.approx(0.75)
+    with pytest.raises(ValueError):
+        logic.loop_cases(ring, 0.7, 0)
+    with pytest.raises(ValueError):
+        logic.loop_cases(ring, 0.7, 31)
+
+
+def trace_of(t, **levels):
+    """A trace with every signal low but those given as (time, level) steps."""
+    trace = {"time": t, "code": np.full(t.size, 11.0)}
+    for name in ("inj_en", "locked", "cal_failed", "phase_ok", "preset"):
+        trace[name] = np.zeros(t.size)
+    for name, steps in levels.items():
+        for start, level in steps:
+            trace[name][t >= start] = level
+    return trace
+
+
+def verdicts(checks):
+    return {expectation: bool(passed) for expectation, passed, _ in checks}
+
+
+FREF = 250e6
+T = np.arange(0, 8000) / FREF / 8
+
+
+def test_lock_case_checks():
+    ring = stub_ring()
+    case = logic.LoopCase("loop_cold_start_250", 16 * FREF, "lock")
+    good = trace_of(T, phase_ok=[(1e-6, 1)], inj_en=[(1.2e-6, 1)], locked=[(1.3e-6, 1)])
+    checks = verdicts(logic.check_case(case, good, ring, 0.7))
+    assert checks == {"locked": True, "band reach": True, "cal_failed low": True, "injection order": True}
+    # injection before 16 cycles of phase_ok, lock lost at the end, calibration failed
+    bad = trace_of(T, phase_ok=[(1e-6, 1)], inj_en=[(1.03e-6, 1)], locked=[(1.3e-6, 1), (3.9e-6, 0)],
+                   cal_failed=[(0.5e-6, 1), (0.6e-6, 0)])
+    checks = verdicts(logic.check_case(case, bad, ring, 0.7))
+    assert checks == {"locked": False, "band reach": True, "cal_failed low": False, "injection order": False}
+    # a band whose reach misses the target
+    far = dict(good, code=np.full(T.size, 20.0))
+    assert verdicts(logic.check_case(case, far, ring, 0.7))["band reach"] is False
+
+
+def test_near_and_fail_case_checks():
+    ring = stub_ring()
+    near = logic.LoopCase("loop_half_step_above_11", 16 * FREF, "near", (10, 11))
+    trace = trace_of(T, phase_ok=[(1e-6, 1)], inj_en=[(1.2e-6, 1)], locked=[(1.3e-6, 1)])
+    assert verdicts(logic.check_case(near, trace, ring, 0.7))["band"] is True
+    trace["code"][:] = 12
+    assert verdicts(logic.check_case(near, trace, ring, 0.7))["band"] is False
+
+    fail = logic.LoopCase("loop_out_of_range_fast", 16 * FREF, "fail")
+    raised = trace_of(T, cal_failed=[(1e-6, 1)])
+    assert all(verdicts(logic.check_case(fail, raised, ring, 0.7)).values())
+    # calibration that never says it failed, and a lock that should not be there
+    quiet = trace_of(T, locked=[(1e-6, 1)])
+    checks = verdicts(logic.check_case(fail, quiet, ring, 0.7))
+    assert checks["cal_failed"] is False and checks["locked low"] is False
+
+
+def test_hit_case_checks():
+    ring = stub_ring()
+    case = logic.LoopCase("loop_reference_hit", 16 * FREF, "hit")
+    t = np.arange(0, int(case.cycles * 8)) / FREF / 8
+    hit = case.hit_time
+    relock = trace_of(t, phase_ok=[(1e-6, 1), (hit + 20e-9, 0), (hit + 1e-6, 1)],
+                      inj_en=[(1.2e-6, 1), (hit + 20e-9, 0), (hit + 1.2e-6, 1)],
+                      locked=[(1.3e-6, 1), (hit + 20e-9, 0), (hit + 1.3e-6, 1)])
+    assert all(verdicts(logic.check_case(case, relock, ring, 0.7)).values())
+    # lock never lost after the hit
+    kept = trace_of(t, phase_ok=[(1e-6, 1)], inj_en=[(1.2e-6, 1)], locked=[(1.3e-6, 1)])
+    checks = verdicts(logic.check_case(case, kept, ring, 0.7))
+    assert checks["lock lost"] is False and checks["locked before the hit"] is True
+
+
+def test_report_counts_each_failed_check():
+    outcomes = [("loop_a", [("locked", True, "x"), ("band", False, "y"), ("cal_failed low", False, "z")]),
+                ("loop_b", [("locked", True, "x")]),
+                ("loop_c", [])]
+    lines = logic.report([("a", True), ("b", False)], 0, outcomes)
+    assert lines[-1] == "failures = 4"
+    assert lines[2].startswith("# loop_a fail: locked ok (x); band FAILED (y)")
+    assert lines[3].startswith("# loop_b pass")
+    assert lines[4].startswith("# loop_c fail")
+
+
+def test_hit_case_ends_at_the_null_not_the_second_point():
+    ring = stub_ring()
+    fit = cold_start.ColdFit(fref=FREF, ring=ring, beta=0.6, lock_range=12e-12, inj_null=-1e-12, pfd_null=0.0,
+                             icp_up=(100e-6, 0.0), icp_dn=(100e-6, 0.0), r=1350.0, c1=95e-12, c2=6e-12,
+                             switch_vctrl=500.0, switch_c1=300.0, vdd=0.7)
+    case = logic.LoopCase("loop_half_period_hit", 16 * FREF, "hit", shift=fit.vco_period / 2)
+    t = np.arange(0, int(case.cycles * 8)) / FREF / 8
+    hit = case.hit_time
+    trace = trace_of(t, phase_ok=[(1e-6, 1), (hit + 20e-9, 0), (hit + 1e-6, 1)],
+                     inj_en=[(1.2e-6, 1), (hit + 20e-9, 0), (hit + 1.2e-6, 1)],
+                     locked=[(1.3e-6, 1), (hit + 20e-9, 0), (hit + 1.3e-6, 1)])
+    # e in ps, as the deck writes it
+    trace["e"] = np.full(t.size, -1.2)
+    assert verdicts(logic.check_case(case, trace, ring, 0.7, fit))["at the null"] is True
+    trace["e"] = np.full(t.size, -1.2 + fit.vco_period / 2 * 1e12)
+    assert verdicts(logic.check_case(case, trace, ring, 0.7, fit))["at the null"] is False

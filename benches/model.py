@@ -35,6 +35,8 @@ PRESET_PROBE = 0.01
 RESET_RELEASE = 10e-9
 STOP = 8e-6
 HOLD = 1e-6
+# cycles before inj_en over which the ring's drift is read
+INJ_DRIFT_CYCLES = 16
 # The bridges read the divider and the phase decisions at time points, so each can
 # be a step late. 25 ps is a tenth of a VCO period, and 12.5 ps gave the same
 # sequence and lock time at tt.
@@ -249,6 +251,19 @@ def main():
                 "wrong lock point), so lock_us is not given")
     if trace["cal_failed"][-1] >= 0.5:
         log("cal_failed is high at the end of the run")
+
+    # ring drift when injection comes on, against the lock range
+    injection_rises, _ = cold_start.edges(t, trace["inj_en"])
+    drift_ps = None
+    if injection_rises.size:
+        first = injection_rises[0]
+        _, samples = cold_start.per_cycle(t, trace["e"] * cold_start.PS, REF_HZ, first - INJ_DRIFT_CYCLES / REF_HZ,
+                                          first)
+        drift_ps = float(np.max(np.abs(np.diff(samples)))) * 1e12
+        log(f"inj_en rose at {first * 1e6:.4f} us; over the {INJ_DRIFT_CYCLES} cycles before it the ring drifted at "
+            f"most {drift_ps:.3f} ps a cycle against a lock range of {fit.lock_range * 1e12:.3f} ps a cycle")
+    else:
+        log("inj_en never rose, so the drift at injection is not given")
     if final_code != code:
         log(f"the controller ended on band {final_code}, while beta and the lock range come from band {code}")
 
@@ -277,6 +292,8 @@ def main():
     print(f"ring_band = {code}")
     print(f"beta = {beta:.4f}")
     print(f"lock_range_ps = {fit.lock_range * 1e12:.3f}")
+    if drift_ps is not None:
+        print(f"drift_at_inj_ps = {drift_ps:.4f}")
     print(f"vctrl_final_mv = {trace['vctrl'][-1] * 1e3:.3f}")
     print(f"fit_check_pct = {check_error:.3f}")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)

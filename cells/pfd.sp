@@ -7,6 +7,10 @@
 * NAND pull-downs have two fins against one in the pull-ups to balance the
 * series stack. Gates off the reset loop are minimum, since the rate is one
 * edge per reference cycle.
+* The qb NAND pulls down through four fins and its reset pull-up has two: with
+* two fins the lagging side's qb was still at 200 to 340 mV when the reset came,
+* so that side reset early and the charge gain through zero was 14 to 16% over
+* Icp. Four fins bring qb down within the pulse on both sides.
 
 * reference side
 Mpiu refb ref vdd vdd pmos_lvt l=20n nfin=1
@@ -34,9 +38,9 @@ Mpqub qu qbu vdd vdd pmos_lvt l=20n nfin=2
 Mnqua qu fire_u xqu vss nmos_lvt l=20n nfin=3
 Mnqub xqu qbu vss vss nmos_lvt l=20n nfin=3
 Mpcua qbu qu vdd vdd pmos_lvt l=20n nfin=1
-Mpcub qbu rstb vdd vdd pmos_lvt l=20n nfin=1
-Mncua qbu qu xcu vss nmos_lvt l=20n nfin=2
-Mncub xcu rstb vss vss nmos_lvt l=20n nfin=2
+Mpcub qbu rstb vdd vdd pmos_lvt l=20n nfin=2
+Mncua qbu qu xcu vss nmos_lvt l=20n nfin=4
+Mncub xcu rstb vss vss nmos_lvt l=20n nfin=4
 Mpou1 qnu qu vdd vdd pmos_lvt l=20n nfin=1
 Mnou1 qnu qu vss vss nmos_lvt l=20n nfin=1
 Mpou2 up qnu vdd vdd pmos_lvt l=20n nfin=3
@@ -68,9 +72,9 @@ Mpqdb qd qbd vdd vdd pmos_lvt l=20n nfin=2
 Mnqda qd fire_d xqd vss nmos_lvt l=20n nfin=3
 Mnqdb xqd qbd vss vss nmos_lvt l=20n nfin=3
 Mpcda qbd qd vdd vdd pmos_lvt l=20n nfin=1
-Mpcdb qbd rstb vdd vdd pmos_lvt l=20n nfin=1
-Mncda qbd qd xcd vss nmos_lvt l=20n nfin=2
-Mncdb xcd rstb vss vss nmos_lvt l=20n nfin=2
+Mpcdb qbd rstb vdd vdd pmos_lvt l=20n nfin=2
+Mncda qbd qd xcd vss nmos_lvt l=20n nfin=4
+Mncdb xcd rstb vss vss nmos_lvt l=20n nfin=4
 Mpod1 qnd qd vdd vdd pmos_lvt l=20n nfin=1
 Mnod1 qnd qd vss vss nmos_lvt l=20n nfin=1
 Mpod2 dn qnd vdd vdd pmos_lvt l=20n nfin=3
@@ -78,8 +82,8 @@ Mnod2 dn qnd vss vss nmos_lvt l=20n nfin=3
 
 * reset
 * The reset delay is the loop itself (this NAND, fire or qb, then q), with
-* no added inverters. It gives up and dn pulses of 33 ps at tt, 46 ps at ss
-* and 25 ps at ff in lock, long enough for the pump switches to turn fully on.
+* no added inverters. It gives up and dn pulses of 35 ps at tt, 48 ps at ss
+* and 27 ps at ff in lock, long enough for the pump switches to turn fully on.
 * A four-inverter delay here gave 64 ps at tt. The q latch and this NAND are
 * upsized because they carry the loop.
 Mpra rstb qu vdd vdd pmos_lvt l=20n nfin=3

@@ -192,18 +192,28 @@ R29 are its findings. "Listed" means the item stands in ``signoff/pending``.
      - Measure band drift over temperature, lower Kvco as far as reach allows,
        then set Icp, R, C1 and C2 from the measured gains. The filter is now
        R 1.35 kOhm, C1 95 pF and C2 6 pF, for 5 MHz at tt with the measured
-       Kvco (``doc/failures/loop-underdamped-ss.md``). Kvco is not lowered and
-       band drift is not measured yet (listed).
+       Kvco (``doc/failures/loop-underdamped-ss.md``). ``make band-drift``
+       measured each band's drift at fixed code and vctrl from -40 to 125 C
+       on the schematic ring at tt, ss and ff: the reach over 0.25 to 0.45 V
+       keeps 1.9 to 3.9% over half a step, one count and that drift at tt
+       and ff, and at ss bands 0 to 16 fall 0.03 to 0.31% short, so Kvco is
+       not lowered (listed as ``loop_gains`` and ``band_reach_drift``).
      - ``loop`` bench at every corner (local Kvco and the step response).
        ``make injection-off-step`` at tt: the tracking loop alone against the
-       model. ``model`` bench prints crossover and phase margin.
+       model. ``model`` bench prints crossover and phase margin: 4.1, 5.5 and
+       3.6 MHz with 62, 60 and 55 degrees at tt, ss and ff.
+       ``make band-drift`` writes ``doc/band_drift_{tt,ss,ff}.csv``.
    * - R16
      - high
      - No CI bench drives the PFD cell from the real taps and edge gates, so
        its pulse widths, dead zone and static error are unmeasured.
      - PFD section of the ``pfd`` bench.
-     - Not built yet (listed). The ``loop`` bench runs the PFD inside the
-       macro and prints the offset at zero net charge.
+     - ``pfd`` bench at every corner: up and dn widths, net charge against
+       offset over 20 ps each side, ``static_err_ps`` (0.17, 1.25 and
+       0.65 ps at tt, ss and ff). There is no dead zone. The charge gain
+       through zero was 14 to 16% over Icp until the q latch's qb NAND was
+       strengthened (``doc/failures/pfd-charge-gain.md``); it is now 4.5, 3.7
+       and 2.7% over Icp, and at most 9.6% off anywhere over 20 ps each side.
    * - R17
      - medium
      - The dummy stage 0 carries small LVT pairs where every ring node
@@ -215,8 +225,10 @@ R29 are its findings. "Listed" means the item stands in ``signoff/pending``.
      - The ``pfd`` and ``osc`` benches build the ring without the macro's
        own loads.
      - Benches built from the macro's parents.
-     - The ``loop`` bench runs the macro itself. ``pfd`` and ``osc`` are not
-       changed yet (listed).
+     - ``pfd`` bench: the macro's ring, divider, dummy flops and tap loads,
+       Δτ and x_pfd at bands 0, 16 and 31 at every corner. ``osc`` bench: the
+       bias cell and pump in place of the diode stand-in. Its tap buffers
+       still drive 10 fF (listed as ``bench_loads``).
    * - R19
      - medium
      - The pump's MOS charge-injection capacitors were removed after
@@ -274,7 +286,11 @@ R29 are its findings. "Listed" means the item stands in ``signoff/pending``.
        once Kvco is lowered.
      - The logic bench runs the fitted model with the controller through
        d_cosim.
-     - Not built yet (listed).
+     - ``logic`` bench, fitted at tt inside the bench: cold start at 200,
+       250 and 300 MHz, half a step each side of the band picked, the
+       01111/10000 boundary, both out-of-range targets and a 70 ps reference
+       hit, each against its own expected outcome. ``inj_en`` at a T/2 offset
+       is not built (listed as ``logic_outside_ci``).
    * - R28
      - high
      - The landed equilibrium search stepped a fixed +2 mV, unlocked the
@@ -289,7 +305,13 @@ R29 are its findings. "Listed" means the item stands in ``signoff/pending``.
      - high
      - Injection lock holds over only about 4 mV of vctrl because the pull
        saturates outside the pulse.
-     - The model's pull saturates at the fitted lock range. The choice of
-       pulse width and beta for a wider range is still open.
-     - ``loop`` bench prints ``lock_range_ps``. Pulse width and beta are
-       not changed yet (listed).
+     - The model's pull saturates at the fitted lock range. The pulse width
+       and beta are unchanged. The range they give is 6.7 (tt) to 46 (ff)
+       times the tracking loop's frequency error when injection comes on,
+       where the plan asks for ten (listed as ``lock_range``).
+     - ``loop`` bench prints ``lock_range_ps`` from its transistor probes
+       (8.6 ps a cycle at tt in its latest run). ``model`` bench prints
+       ``drift_at_inj_ps``, the ring's largest drift a cycle over the 16
+       cycles before ``inj_en`` in its cold start: 1.28, 0.72 and 0.18 ps
+       at tt, ss and ff. Beta itself is over its budget (listed as
+       ``injection_strength``).

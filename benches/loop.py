@@ -46,12 +46,14 @@ FIRST_PROBE_ERROR = 8e-12
 # injected cycles of the first probe are left out of the beta fit.
 BETA_SKIP = 2
 LOCKED_STEP = 1.5e-12
-# closed run: after the lead-in edge, cycle 0 settles the release, cycles 1 to 4 are
-# the jitter window at the equilibrium, and the reference steps at cycle 5
-WINDOW_START = 1
+# closed run: after the lead-in edge, cycles 0 and 1 settle the release, cycles 2 to 5
+# are the jitter window at the equilibrium, and the reference steps at cycle 6
+# The closed run starts 1.5 to 3 ps from its settled offset, so with the window from
+# cycle 1 its decay alone put the net charge over the jitter gate at tt.
+WINDOW_START = 2
 WINDOW = 4
-STEP_CYCLE = 5
-STEP_CYCLES = 12
+STEP_CYCLE = 6
+STEP_CYCLES = 11
 SETTLED_CYCLES = 3
 CLOSED_MAX_STEP = VCO_PERIOD / 200
 

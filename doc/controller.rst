@@ -318,6 +318,26 @@ the controller restarted and relocked on band 11 at 5.05 us. The reference hit
 is a step of -70 ps in the model's phase integrator, which is what a later
 reference edge is on its time axis.
 
-Not run here: ``inj_en`` at a T/2 offset and calibration over a temperature
-and supply ramp on the model, a gate-level simulation, and the implementation
-flow, so the timing requirements above are not yet checked.
+Two more cases run outside CI (``make logic-outside``, which writes
+``doc/logic_outside_tt.txt``), on the same fit at tt and, for the ramp, on
+fits at -40 C with 0.735 V and at 125 C with 0.665 V:
+
+- ``loop_half_period_hit`` moves the reference by half a VCO period while
+  locked, so injection is on at the second lock point. ``phase_ok`` fails,
+  ``locked`` falls 17 ns after the hit, and the controller restarts and
+  relocks at the injection null (+0.21 ps at the end).
+- ``loop_temperature_ramp`` calibrates with the cold fit and then ramps the
+  ring's band periods, the supply and the pump to the hot fit over 100 us.
+  The shape against vctrl, beta, lock range and the injection null stay at
+  the cold fit. Calibration never fails and the loop ends locked at the null,
+  but lock is lost twice during the ramp (62.8 and 101.0 us), each time for
+  about 2 us. Both times vctrl had left vmon's window (it reached 441 mV), so
+  the controller restarted the search as it is designed to. The 70 mV supply
+  drop moves the ring further than the band's reach inside vmon's window,
+  so a calibration does not hold across the whole range of conditions
+  (listed as ``ramp_relock``). With a 10 us ramp the tracking loop also lags
+  the ring by more than ``phase_ok`` allows, and lock was lost 0.5 us into
+  the ramp.
+
+Not run here: a gate-level simulation and the implementation flow, so the
+timing requirements above are not yet checked.

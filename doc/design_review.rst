@@ -209,11 +209,12 @@ R29 are its findings. "Listed" means the item stands in ``signoff/pending``.
        its pulse widths, dead zone and static error are unmeasured.
      - PFD section of the ``pfd`` bench.
      - ``pfd`` bench at every corner: up and dn widths, net charge against
-       offset over 20 ps each side, ``static_err_ps`` (0.17, 1.25 and
-       0.65 ps at tt, ss and ff). There is no dead zone. The charge gain
+       offset over 20 ps each side, ``static_err_ps`` (0.14, 0.66 and
+       0.02 ps at tt, ss and ff). There is no dead zone. The charge gain
        through zero was 14 to 16% over Icp until the q latch's qb NAND was
-       strengthened (``doc/failures/pfd-charge-gain.md``); it is now 4.5, 3.7
-       and 2.7% over Icp, and at most 9.6% off anywhere over 20 ps each side.
+       strengthened (``doc/failures/pfd-charge-gain.md``). With the refitted
+       pump switches of R20 it is 2.5, 5.3 and 6.4% over Icp at tt, ss and
+       ff, and at most 10.7% off anywhere over 20 ps each side (ss).
    * - R17
      - medium
      - The dummy stage 0 carries small LVT pairs where every ring node
@@ -234,14 +235,25 @@ R29 are its findings. "Listed" means the item stands in ``signoff/pending``.
      - The pump's MOS charge-injection capacitors were removed after
        singular matrices.
      - A form that converges at every corner.
-     - Not built yet (listed).
+     - Fifteen forms were run through the pump bench or its decks at tt, ss
+       and ff (``doc/attempts/pump-charge-injection-caps.md``), and every
+       MOS form gave singular matrices, partly because the reference branch
+       is a second core with ``out`` and ``rep`` on one node. Where the decks
+       ran to the end, half-size dummies raised the overlap spike at six of
+       nine points. The pump has no compensation devices (listed as
+       ``pump_charge_injection_caps``).
    * - R20
      - medium
      - Net charge per overlap and beta overrun the static-offset and jitter
        budgets on paper.
      - Bring them inside, or show the offset and jitter within budget.
-     - ``loop`` bench prints ``static_offset_ps``, ``beta`` and
-       ``dj_pp_ps``. The budgets are not met yet (listed).
+     - ``pump`` bench: with SLVT NMOS switches to ``out`` and the eight
+       switch sizes refitted, the net charge per overlap is at worst 0.031,
+       0.026 and 0.019 fC at tt, ss and ff
+       (``doc/attempts/pump-overlap-charge.md``). ``loop`` bench prints
+       ``static_offset_ps``, ``beta`` and ``dj_pp_ps``. Beta and the static
+       offset's margin are still over budget (listed as
+       ``injection_strength`` and ``static_offset``).
    * - R21
      - medium
      - A probe or a release before the pump's regulation has settled
@@ -289,8 +301,10 @@ R29 are its findings. "Listed" means the item stands in ``signoff/pending``.
      - ``logic`` bench, fitted at tt inside the bench: cold start at 200,
        250 and 300 MHz, half a step each side of the band picked, the
        01111/10000 boundary, both out-of-range targets and a 70 ps reference
-       hit, each against its own expected outcome. ``inj_en`` at a T/2 offset
-       is not built (listed as ``logic_outside_ci``).
+       hit, each against its own expected outcome. ``make logic-outside``:
+       injection on at the second lock point, and calibration cold followed
+       by a ramp to hot, where lock is lost twice on vmon restarts (listed
+       as ``ramp_relock``).
    * - R28
      - high
      - The landed equilibrium search stepped a fixed +2 mV, unlocked the

@@ -520,10 +520,15 @@ def run(fit, folder, name, sources, *, osdi_dir=OSDI_DIR, **deck_args):
     with open(log_path) as handle:
         text = handle.read()
     check_log(text, result.returncode, log_path)
-    found = re.findall(r"^\s*steps\s*=\s*(\d+)\s*$", text, re.MULTILINE)
+    return read_trace(os.path.join(folder, name + ".txt")), step_count(text, log_path)
+
+
+def step_count(text, where="log"):
+    """The step count the deck echoes, which ngspice prints in exponent form past a million."""
+    found = re.findall(r"^\s*steps\s*=\s*([0-9]+(?:\.[0-9]*)?(?:[eE][+-]?[0-9]+)?)\s*$", text, re.MULTILINE)
     if not found:
-        raise RuntimeError(f"{log_path}: no step count")
-    return read_trace(os.path.join(folder, name + ".txt")), int(found[-1])
+        raise RuntimeError(f"{where}: no step count")
+    return int(round(float(found[-1])))
 
 
 # reading the run

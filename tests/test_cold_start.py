@@ -466,3 +466,10 @@ def test_ramp_to_a_slower_ring_raises_vctrl(tmp_path):
     step = np.interp(1.15e-6, t, vctrl) - np.interp(0.59e-6, t, vctrl)
     expected = 0.005 * 16 * fit.fref / fit.ring.kvco(11, 0.388)
     assert step == pytest.approx(expected, rel=0.1)
+
+
+def test_step_count_in_either_form():
+    assert cold_start.step_count("x\nsteps = 312828\ndeck_finished\n") == 312828
+    assert cold_start.step_count("steps = 4.91441E+06\n") == 4914410
+    with pytest.raises(RuntimeError):
+        cold_start.step_count("steps = lots\n")

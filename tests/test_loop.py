@@ -134,7 +134,7 @@ def lock_case(fb_shift=0.0, jitter=0.0, missing=False, charge_ramp=0.0, response
 
 
 def test_lock_figures_locked_case():
-    response = [-20e-12, -10e-12, -4e-12, -0.8e-12, -0.3e-12, -0.1e-12, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0]
+    response = [-20e-12, -10e-12, -4e-12, -0.8e-12, -0.3e-12, -0.1e-12, 0.0, 0.0, 0.0, 0.0, 0.0]
     figures = lock_case(fb_shift=1.5e-12, response=response)
     assert figures["locked"] == 1
     assert list(figures["counts"]) == [16] * (loop.STEP_CYCLE + loop.STEP_CYCLES)
@@ -150,7 +150,7 @@ def test_lock_figures_counts_edges_that_straddle_the_reference():
 
 
 def test_lock_figures_unsettled_and_missing_edge():
-    assert lock_case(response=[-20e-12, -16e-12, -14e-12, -12e-12, -10e-12, -7e-12, -5e-12, -3e-12, -2e-12, -1.5e-12, 0.0, 0.0])["locked"] == 0
+    assert lock_case(response=[-20e-12, -16e-12, -14e-12, -12e-12, -10e-12, -7e-12, -5e-12, -3e-12, -2e-12, -1.5e-12, 0.0])["locked"] == 0
     assert lock_case(jitter=3e-12)["locked"] == 0
     figures = lock_case(missing=True)
     assert figures["locked"] == 0

@@ -126,20 +126,55 @@ def run(corner, name, deck):
     seconds = time.monotonic() - start
     with open(log_path) as handle:
         text = handle.read()
-    check_log(text, result.returncode, log_path)
+    recovered = check_log(text, result.returncode, log_path)
+    if recovered:
+        print(f"note: {name}: {len(recovered)} singular-matrix warning(s) inside an operating-point search "
+              f"that completed (first: {recovered[0]})", flush=True)
     return text, seconds
 
 
+STEPPING_START = re.compile(r"starting (dynamic gmin|true gmin|source) stepping", re.IGNORECASE)
+STEPPING_DONE = re.compile(r"(gmin|source) stepping completed", re.IGNORECASE)
+SINGULAR = re.compile(r"singular matrix", re.IGNORECASE)
+
+
 def check_log(text, returncode, where="log"):
+    """Raise on the first error line; return the singular-matrix warnings that were recovered.
+
+    The operating-point search tries gmin values, and then source steps, that can
+    leave the matrix singular, and backs off or moves on to the next method. So a
+    singular-matrix warning between the start of the search and a "stepping
+    completed" note is a recovered step. Anywhere else it is an error, and so is
+    one in a search that never completes.
+    """
+    recovered = []
+    held = []
+    inside = False
     # the log's own error line first, because it says more than the exit code
     for line in text.splitlines():
+        if STEPPING_START.search(line):
+            inside = True
+            continue
+        if STEPPING_DONE.search(line) and inside:
+            recovered += held
+            held = []
+            inside = False
+            continue
+        if inside and SINGULAR.search(line):
+            held.append(line.strip())
+            continue
+        if held and not inside:
+            raise SimulationError(f"{where}: {held[0]}")
         for pattern in ERROR_PATTERNS:
             if pattern.search(line):
                 raise SimulationError(f"{where}: {line.strip()}")
+    if held:
+        raise SimulationError(f"{where}: {held[0]}")
     if returncode != 0:
         raise SimulationError(f"{where}: ngspice exit code {returncode}")
     if DONE_MARK not in text:
         raise SimulationError(f"{where}: the run did not reach its end")
+    return recovered
 
 
 def value(text, name):

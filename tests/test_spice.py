@@ -27,3 +27,38 @@ def test_check_log_reports_the_error_line_before_the_exit_code():
         spice.check_log("doAnalyses: TRAN:  Timestep too small; time = 1e-10\n", 1)
     with pytest.raises(spice.SimulationError, match="exit code 1"):
         spice.check_log(f"{spice.DONE_MARK}\n", 1)
+
+
+GMIN_LOG = """Note: Starting dynamic gmin stepping
+Warning: singular matrix:  check node xtap2.mid
+
+Note: Dynamic gmin stepping completed
+Initial Transient Solution
+"""
+
+
+def test_singular_matrix_inside_completed_gmin_stepping_is_recovered():
+    recovered = spice.check_log(GMIN_LOG + f"{spice.DONE_MARK}\n", 0)
+    assert recovered == ["Warning: singular matrix:  check node xtap2.mid"]
+    assert spice.check_log(f"Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+                           f"{spice.DONE_MARK}\n", 0) == []
+    # a failed gmin stepping that source stepping then completes
+    failed = ("Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node xcp.upi\n\n"
+              "Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\n"
+              "Warning: True gmin stepping failed\nNote: Starting source stepping\nNote: Source stepping completed\n")
+    assert spice.check_log(failed + f"{spice.DONE_MARK}\n", 0) == ["Warning: singular matrix:  check node xcp.upi"]
+
+
+@pytest.mark.parametrize("text", [
+    # outside gmin stepping
+    "Warning: singular matrix:  check node a\n",
+    # gmin stepping that never completes
+    "Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node a\n",
+    "Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node a\nWarning: Dynamic gmin stepping failed\n"
+    "Note: Starting true gmin stepping\nWarning: True gmin stepping failed\n",
+    # a completed stepping does not cover a later warning
+    GMIN_LOG + "Warning: singular matrix:  check node b\n",
+])
+def test_singular_matrix_elsewhere_fails(text):
+    with pytest.raises(spice.SimulationError):
+        spice.check_log(text + f"{spice.DONE_MARK}\n", 0)

@@ -3,7 +3,7 @@
 
 * up source
 * Six-high stack, only the top drain moves when the switches steer. At ss and 0.45 V the
-* stack has 0.16 V left, so it is shorter and wider than the down stack (2400 fins).
+* stack has about 0.18 V left, so it is shorter and wider than the down stack (2400 fins).
 Mpu6 ps1 pgate vdd vdd pmos_lvt l=20n nfin=400
 Mpu5 ps2 pgate ps1 vdd pmos_lvt l=20n nfin=400
 Mpu4 ps3 pgate ps2 vdd pmos_lvt l=20n nfin=400
@@ -22,17 +22,21 @@ Mnd7 ns6 ngate ns7 vss nmos_lvt l=20n nfin=200
 Mnd8 ns7 ngate vss vss nmos_lvt l=20n nfin=200
 
 * steering switches
-* Complementary gates of 32 fins a side drop 25 mV at 100 uA (50 mV at ss). The down
-* switch to out is trimmed to 24 and 28 fins because at full size it delivers about
-* 0.1 fC more per overlap than the up switch.
-Msun sp up out vss nmos_lvt l=20n nfin=32
-Msup sp upb out vdd pmos_lvt l=20n nfin=32
-Mrun sp upb rep vss nmos_lvt l=20n nfin=32
-Mrup sp up rep vdd pmos_lvt l=20n nfin=32
-Msdn out dn sn vss nmos_lvt l=20n nfin=24
-Msdp out dnb sn vdd pmos_lvt l=20n nfin=28
-Mrdn rep dnb sn vss nmos_lvt l=20n nfin=32
-Mrdp rep dn sn vdd pmos_lvt l=20n nfin=32
+* The NMOS switches to out are SLVT. With LVT on every gate, all four devices of a pair
+* are nearly off as the gates cross mid-rail, sp and sn swing by up to 0.18 V, and at ss
+* that swing starves the down source at 0.25 V and the up source at 0.45 V. The fins were
+* trimmed on the pump bench's charge decks, where one fin moves the net charge per overlap
+* by up to 0.035 fC, so keep them as a set. There are no charge-injection dummies on out
+* or rep, because every MOS form we tried gave singular matrices in the pump bench
+* (doc/attempts/pump-charge-injection-caps.md).
+Msun sp up out vss nmos_slvt l=20n nfin=27
+Msup sp upb out vdd pmos_lvt l=20n nfin=40
+Mrun sp upb rep vss nmos_lvt l=20n nfin=26
+Mrup sp up rep vdd pmos_lvt l=20n nfin=39
+Msdn out dn sn vss nmos_slvt l=20n nfin=27
+Msdp out dnb sn vdd pmos_lvt l=20n nfin=24
+Mrdn rep dnb sn vss nmos_lvt l=20n nfin=36
+Mrdp rep dn sn vdd pmos_lvt l=20n nfin=28
 
 * smoothing capacitor
 * The series resistor puts a zero in the source-gate loop when this core serves as the reference branch.

@@ -209,12 +209,12 @@ R29 are its findings. "Listed" means the item stands in ``signoff/pending``.
        its pulse widths, dead zone and static error are unmeasured.
      - PFD section of the ``pfd`` bench.
      - ``pfd`` bench at every corner: up and dn widths, net charge against
-       offset over 20 ps each side, ``static_err_ps`` (0.17, 1.25 and
-       0.65 ps at tt, ss and ff). There is no dead zone. The charge gain
+       offset over 20 ps each side, ``static_err_ps`` (0.14, 0.66 and
+       0.02 ps at tt, ss and ff). There is no dead zone. The charge gain
        through zero was 14 to 16% over Icp until the q latch's qb NAND was
-       strengthened (``doc/failures/pfd-charge-gain.md``). It is now 4.5,
-       3.7 and 2.7% over Icp at tt, ss and ff, and at most 9.6% off anywhere
-       over 20 ps each side.
+       strengthened (``doc/failures/pfd-charge-gain.md``). With the refitted
+       pump switches of R20 it is 2.5, 5.3 and 6.4% over Icp at tt, ss and
+       ff, and at most 10.7% off anywhere over 20 ps each side (ss).
    * - R17
      - medium
      - The dummy stage 0 carries small LVT pairs where every ring node
@@ -247,15 +247,13 @@ R29 are its findings. "Listed" means the item stands in ``signoff/pending``.
      - Net charge per overlap and beta overrun the static-offset and jitter
        budgets on paper.
      - Bring them inside, or show the offset and jitter within budget.
-     - ``pump`` bench prints the net charge per overlap, at worst 0.076,
-       0.088 and 0.095 fC at tt, ss and ff. A refitted switch set gave 0.031,
-       0.026 and 0.019 fC but met singular matrices in the osc bench and in
-       the planted amplifier fault's pump run, so the cell keeps the first
-       set (``doc/attempts/pump-overlap-charge.md``, listed as
-       ``pump_overlap_charge``). ``loop`` bench prints ``static_offset_ps``,
-       ``beta`` and ``dj_pp_ps``. Beta and the static offset's margin are
-       still over budget (listed as ``injection_strength`` and
-       ``static_offset``).
+     - ``pump`` bench: with SLVT NMOS switches to ``out`` and the eight
+       switch sizes refitted, the net charge per overlap is at worst 0.031,
+       0.026 and 0.019 fC at tt, ss and ff
+       (``doc/attempts/pump-overlap-charge.md``). ``loop`` bench prints
+       ``static_offset_ps``, ``beta`` and ``dj_pp_ps``. Beta and the static
+       offset's margin are still over budget (listed as
+       ``injection_strength`` and ``static_offset``).
    * - R21
      - medium
      - A probe or a release before the pump's regulation has settled

@@ -24,7 +24,7 @@ Every attempt below was a scratch copy of cp_core run through the bench script o
 | `r19_tied` with the KLU solver in place of SPARSE (scratch only, the bench options unchanged) | o3 | singular matrix in the DC deck at tt, ss and ff | `opt_klu` |
 | 0.1 fF capacitors from `up` and `dn` to `out` | o3 | charge decks only: singular matrix at ss and 0.45 V, net charge moved by up to +0.024 fC | `sp_lin10` |
 
-The "first" switch set is the LVT set that the cell had before R20, and "o3" is the set of that name in pump-overlap-charge.md, one fit step before the fitted set that went into the cell for a while.
+The "first" switch set is the LVT set that the cell had before R20, and "o3" is the set of that name in pump-overlap-charge.md, one fit step before the kept one.
 
 Half-size dummies drawn from the pump's own switches also make the overlap worse where the decks ran to the end despite the warnings (`sp_tied` against `sp_o3`, charge decks at all three corners). We read the peak of the running charge into the held output over the overlap from each deck's `i(vout)`. It rose at six of the nine points (for example from 0.29 to 0.53 fC at tt and 0.25 V), and the net charge per overlap moved by up to 0.065 fC at ss. We put this down to the dummy gates, which add load on the cp_s2d drivers.
 

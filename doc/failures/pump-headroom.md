@@ -13,4 +13,4 @@ The changes below were each run at tt, ss and ff with the charge deck of the pum
 
 A shorter, wider stack gives the same fin count (so the same matching) at a lower saturation voltage. It also gives more drain capacitance on the switching node, which moves charge the other way at tt and ff. The kept six-high stack still misses the 0.05 fC budget at every corner. The spread across corners at 0.35 V (0.05 fC at ss against -0.09 fC at ff) is more than a switch trim can centre.
 
-We also tried 48-fin up switches (out and replica side) to cut the 50 mV drop. At ss the charge went from -0.175 to -0.204 fC at 0.45 V and from 0.079 to -0.185 fC at 0.25 V, because the extra switch charge outweighs the headroom gained, so the switches stayed at 32 fins.
+We also tried 48-fin up switches (out and replica side) to cut the 50 mV drop. At ss the charge went from -0.175 to -0.204 fC at 0.45 V and from 0.079 to -0.185 fC at 0.25 V, because the extra switch charge outweighs the headroom gained, so the switches stayed at 32 fins. They were refitted later for the net charge per overlap, with SLVT NMOS switches to `out` (see the note on the pump's overlap charge in doc/attempts).

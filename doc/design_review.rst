@@ -320,12 +320,12 @@ R29 are its findings. "Listed" means the item stands in ``signoff/pending``.
      - Injection lock holds over only about 4 mV of vctrl because the pull
        saturates outside the pulse.
      - The model's pull saturates at the fitted lock range. The pulse width
-       and beta are unchanged. The range they give is 6.7 (tt) to 46 (ff)
+       and beta are unchanged. The range they give is 6.6 (tt) to 48 (ff)
        times the tracking loop's frequency error when injection comes on,
        where the plan asks for ten (listed as ``lock_range``).
      - ``loop`` bench prints ``lock_range_ps`` from its transistor probes
-       (8.6 ps a cycle at tt in its latest run). ``model`` bench prints
+       (8.44, 5.50 and 8.78 ps a cycle at tt, ss and ff in CI). ``model`` bench prints
        ``drift_at_inj_ps``, the ring's largest drift a cycle over the 16
-       cycles before ``inj_en`` in its cold start: 1.28, 0.72 and 0.18 ps
+       cycles before ``inj_en`` in its cold start: 1.28, 0.71 and 0.18 ps
        at tt, ss and ff. Beta itself is over its budget (listed as
        ``injection_strength``).

@@ -21,53 +21,65 @@ ring ph0..ph7 ─► lane buffers (10 fF each)                                vm
 ## Results
 
 Every figure below comes from the schematic (transistor cells with 0.15 fF of
-wire on every local net, no layout), and the loop bench's figures also from the
-fitted model where the run says so. The run is named beside each figure. Rows not met or
-not yet measured are listed in `signoff/pending`, which CI prints.
+wire on every local net, no layout) in the CI run of 2026-12-22, unless the run
+column says otherwise. The loop bench's figures come from its transistor run or
+from the fitted model, as named. Rows not met or not yet measured are listed in
+`signoff/pending`, which CI prints.
 
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| lowest frequency reached, vctrl 0.25 to 0.45 V (GHz) | at most 3.2 | 1.90 | 1.23 | 3.02 | `osc` bench, `signoff run` |
-| highest frequency reached (GHz) | at least 4.8 | 8.28 | 6.77 | 9.85 | `osc` bench, `signoff run` |
-| least overlap of adjacent bands (%) | at least 10 | 60.0 | 50.4 | 69.7 | `osc` bench, `signoff run` |
-| band 16 at vctrl 0.35 V (GHz) | | 3.24 | 2.22 | 4.78 | `osc` bench |
-| local Kvco at band 16, 0.35 V (GHz/V) | | 2.91 | 2.02 | 4.09 | `osc` bench |
-| pump up/down mismatch over 0.25 to 0.45 V (%) | at most 1 | 0.095 | 0.40 | 0.059 | `pump` bench, `signoff run` |
-| pump current at 0.35 V, up and down (uA) | | 99.8 | 112.9 | 103.5 | `pump` bench |
-| net pump charge per reset overlap, worst (fC) | 0.05 (budget) | 0.076 | 0.088 | 0.095 | `pump` bench |
-| vctrl minus vmid in preset with up held high (mV) | within 1 | -0.0005 | -0.011 | -0.00005 | `pump` bench |
+| lowest frequency reached, vctrl 0.25 to 0.45 V (GHz) | at most 3.2 | 1.84 | 1.29 | 2.83 | `osc` bench |
+| highest frequency reached (GHz) | at least 4.8 | 8.10 | 6.98 | 9.39 | `osc` bench |
+| least overlap of adjacent bands (%) | at least 10 | 61.42 | 48.57 | 72.07 | `osc` bench |
+| band 16 at vctrl 0.35 V (GHz) | | 3.15 | 2.30 | 4.51 | `osc` bench |
+| local Kvco at band 16, 0.35 V (GHz/V) | | 2.94 | 1.99 | 4.15 | `osc` bench |
+| pump up/down mismatch over 0.25 to 0.45 V (%) | at most 1 | 0.093 | 0.527 | 0.0754 | `pump` bench |
+| pump current at 0.35 V, up (uA) | | 99.93 | 113.1 | 103.6 | `pump` bench |
+| net pump charge per reset overlap, worst (fC) | 0.05 (budget) | 0.0314 | 0.0263 | 0.019 | `pump` bench |
+| vctrl minus vmid in preset with up held high (mV) | within 1 | -0.00023 | -0.0075 | -4.4e-05 | `pump` bench |
 | lock detector wrong decisions at 0, plus and minus T/4 and T/2 | 0 | 0 | 0 | 0 | `lockdet` bench |
-| injection strength beta at band 16 | 0.3 to 0.45 (budget) | 0.60 | 0.51 | 0.59 | `pfd` bench, `signoff run` |
-| reference path mismatch dtau at band 16 (ps) | 1.5 (budget) | -0.05 | -0.98 | -0.29 | `pfd` bench, `signoff run` |
-| transistor loop locked (1 = locked) | 1 | 1 | 0 | 1 | `loop` bench, transistor run and model settling run, `signoff run` |
-| deterministic jitter, peak to peak (ps) | at most 5 | 2.75 | 3.02 | 2.66 | `loop` bench, transistor run, `signoff run` |
-| supply power at 4 GHz, lanes loaded (mW) | at most 12 at tt | 1.88 | 1.47 | 2.64 | `loop` bench, transistor run, `signoff run` |
-| model against transistors, 20 ps step (%) | at most 20 | 6.96 | 8.01 | 12.83 | `loop` bench, model and transistor run, `signoff run` |
-| band, equilibrium vctrl (mV) | | 11, 368.2 | 6, 326.2 | 21, 371.2 | `loop` bench, transistor probes |
-| beta, lock range a reference cycle (ps) | | 0.52, 8.2 | 0.42, 5.1 | 0.48, 8.4 | `loop` bench, transistor probes |
-| offset at the PFD at zero net charge (ps) | | 0.35 | -0.70 | 0.90 | `loop` bench, transistor probes |
+| injection strength beta at band 16 | 0.3 to 0.45 (budget) | 0.599 | 0.511 | 0.59 | `pfd` bench |
+| reference path mismatch dtau at band 16 (ps) | 1.5 (budget) | 0.209 | -0.612 | -0.11 | `pfd` bench |
+| PFD charge gain through zero, over Icp (%) | within 10 | 2.49 | 5.31 | 6.42 | `pfd` bench |
+| static phase error at the PFD (ps) | at most 5 (stretch) | 0.141 | 0.662 | 0.0171 | `pfd` bench |
+| transistor loop locked (1 = locked) | 1 | 1 | 1 | 1 | `loop` bench, transistor run and model settling run |
+| deterministic jitter, peak to peak (ps) | at most 5 | 2.5 | 2.84 | 2.54 | `loop` bench, transistor run |
+| supply power at 4 GHz, lanes loaded (mW) | at most 12 at tt | 1.88 | 1.48 | 2.64 | `loop` bench, transistor run |
+| model against transistors, 20 ps step (%) | at most 20 | 7.74 | 9.89 | 12.46 | `loop` bench, model and transistor run |
+| band picked | | 11 | 6 | 21 | `loop` bench, transistor band search |
+| equilibrium vctrl (mV) | | 368.2 | 326.3 | 371.3 | `loop` bench, transistor probes |
+| beta in the loop | | 0.534 | 0.45 | 0.502 | `loop` bench, transistor probes |
+| lock range a reference cycle (ps) | | 8.44 | 5.5 | 8.78 | `loop` bench, transistor probes |
+| offset at the PFD at zero net charge (ps) | | 0.361 | -0.776 | 0.447 | `loop` bench, transistor probes |
+| cold start with band search at 250 MHz (us) | at most 3 | 2.08 | 2.15 | 1.99 | `model` bench, model fitted at the corner |
+| injection-off crossover (MHz) | 5 (target) | 4.1 | 5.52 | 3.61 | `model` bench, from the fit |
+| injection-off phase margin (degrees) | 55 at tt, 45 (targets) | 62.06 | 60.29 | 55.47 | `model` bench, from the fit |
+| ring drift a cycle when injection comes on (ps) | | 1.28 | 0.713 | 0.182 | `model` bench, model cold start |
+| logic cases failed, tt only | 0 | 0 | | | `logic` bench, Icarus and the model fitted at tt |
+| output bits unknown after reset, tt only | 0 | 0 | | | `logic` bench, Icarus |
 
 The loop bench uses the specification's two-run form. Its settling run is the
 phase-domain model of `model/`, fitted at the corner from the bench's own
 transistor runs (ring frequency, pump currents, beta, lock range and the two
 offsets), and started from the preset with a 20 ps phase error. Its transistor run
 is the whole macro: a band search on the ring alone, a free-running run of the
-macro, two or three equilibrium probes with vctrl held, then twelve closed
-reference cycles at 200 steps a VCO cycle. The first four settled cycles at the
-equilibrium give the jitter, the net pump charge and the power, and the reference
-then steps by 20 ps. Locked means 16 VCO cycles in every reference cycle, an error
-that falls with the right sign and settles within 1 ps, and a settled model run.
+macro, two or three equilibrium probes with vctrl held, then seventeen closed
+reference cycles at 200 steps a VCO cycle. Cycles 2 to 5 at the equilibrium give
+the jitter, the net pump charge and the power, and the reference then steps by
+20 ps, with eleven cycles after the step. Locked means 16 VCO cycles in every
+reference cycle, an error that falls with the right sign and settles within 1 ps,
+and a settled model run.
 
-At ss the transistor run overshoots to +3.9 ps after the step and has not settled
-in seven cycles, so lock is not met there. The tracking loop is underdamped because
-Kvco is three times the planned value, and the injection's lock range is only
-5.1 ps a cycle at ss (`signoff/pending`). The transistor part took 23.6 to 25.0 (tt), 28.9
-to 30.1 (ss) and 23.5 to 26.9 minutes (ff) in three CI runs with the three corners
-running together.
+The loop locks at every corner. Its transistor part took 24.6 (tt), 25.2 (ss) and 26.1 (ff) minutes in
+CI with the three corners running together, which is over the 25 minutes
+allowed at ss and ff (`signoff/pending`). The tracking loop's Kvco is three times the planned
+value and cannot be lowered without losing band reach over temperature, so the
+filter was sized for the measured gains instead.
 
-CI (`bash .ci/run` in a fresh clone with an empty HOME) took 29.7 to 30.8 minutes
-of wall time and 98 to 106 CPU-minutes in three runs on this 8-core machine
-(2026-12-22), almost all of it the loop bench. The last run ended SIGNOFF OPEN.
+CI (`bash .ci/run` in a fresh clone with an empty HOME) took 33.3 minutes of
+wall time and about 144 CPU-minutes (the machine's busy time over the run) on this 8-core machine (2026-12-22),
+most of it the loop bench. It ended SIGNOFF OPEN, with every failing item on the list in
+`signoff/pending`.
 
 The plots `doc/tuning_curves.png` (osc bench at tt, schematic) and
 `doc/lock_transient.png` (loop bench at tt, schematic and model) come from `make`.

@@ -114,6 +114,16 @@ def details(text):
             if line.strip() and not line.startswith("RESULT") and "$finish" not in line]
 
 
+def case_line(name, checks):
+    """Verdict line of a closed-loop case and its failure count, one for each missed
+    check or one where there are no checks."""
+    missed = sum(1 for check in checks if not check[1])
+    verdict = "pass" if checks and not missed else "fail"
+    line = f"{name} {verdict}: " + "; ".join(
+        f"{expectation} {'ok' if passed else 'FAILED'} ({detail})" for expectation, passed, detail in checks)
+    return line, missed if checks else 1
+
+
 def report(verdicts, unknown, loop_outcomes=()):
     """Comment lines for the cases, then the two figures.
 
@@ -123,13 +133,9 @@ def report(verdicts, unknown, loop_outcomes=()):
     lines = [f"# {name} {'pass' if passed else 'fail'}" for name, passed in verdicts]
     failed = sum(1 for _, passed in verdicts if not passed)
     for name, checks in loop_outcomes:
-        missed = [check for check in checks if not check[1]]
-        failed += len(missed)
-        verdict = "pass" if checks and not missed else "fail"
-        lines.append(f"# {name} {verdict}: " + "; ".join(
-            f"{expectation} {'ok' if passed else 'FAILED'} ({detail})" for expectation, passed, detail in checks))
-        if not checks:
-            failed += 1
+        line, missed = case_line(name, checks)
+        lines.append("# " + line)
+        failed += missed
     lines.append(f"unknown_outputs = {unknown}")
     lines.append(f"failures = {failed}")
     return lines

@@ -99,15 +99,13 @@ def main():
         try:
             trace = logic.run_case(case, fit, f"{FOLDER}/tt/closed_loop")
         except (RuntimeError, ValueError) as error:
-            lines.append(f"{case.name} fail: model run {str(error).splitlines()[0]}")
-            failed += 1
-            continue
-        lines += [f"{case.name}: {line}" for line in logic.describe(case, trace)]
-        checks = logic.check_case(case, trace, fit.ring, fit.vdd, fit)
-        missed = [check for check in checks if not check[1]]
-        failed += len(missed)
-        lines.append(f"{case.name} {'fail' if missed else 'pass'}: " + "; ".join(
-            f"{expectation} {'ok' if passed else 'FAILED'} ({detail})" for expectation, passed, detail in checks))
+            checks = [("model run", False, str(error).splitlines()[0])]
+        else:
+            lines += [f"{case.name}: {line}" for line in logic.describe(case, trace)]
+            checks = logic.check_case(case, trace, fit.ring, fit.vdd, fit)
+        line, missed = logic.case_line(case.name, checks)
+        lines.append(line)
+        failed += missed
     model_seconds += time.monotonic() - start
 
     # calibration at one end of the conditions and a ramp to the other
@@ -125,10 +123,9 @@ def main():
     except (RuntimeError, ValueError) as error:
         ramp_lines, checks = [], [("model run", False, str(error).splitlines()[0])]
     lines += [f"{name}: {line}" for line in ramp_lines]
-    missed = [check for check in checks if not check[1]]
-    failed += len(missed)
-    lines.append(f"{name} {'fail' if missed else 'pass'}: " + "; ".join(
-        f"{expectation} {'ok' if passed else 'FAILED'} ({detail})" for expectation, passed, detail in checks))
+    line, missed = logic.case_line(name, checks)
+    lines.append(line)
+    failed += missed
 
     model_seconds += time.monotonic() - start
     lines.append(f"failures = {failed}")

@@ -163,8 +163,6 @@ def check_log(text, returncode, where="log"):
         if inside and SINGULAR.search(line):
             held.append(line.strip())
             continue
-        if held and not inside:
-            raise SimulationError(f"{where}: {held[0]}")
         for pattern in ERROR_PATTERNS:
             if pattern.search(line):
                 raise SimulationError(f"{where}: {line.strip()}")

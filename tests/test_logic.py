@@ -248,3 +248,10 @@ def test_hit_case_ends_at_the_null_not_the_second_point():
     assert verdicts(logic.check_case(case, trace, ring, 0.7, fit))["at the null"] is True
     trace["e"] = np.full(t.size, -1.2 + fit.vco_period / 2 * 1e12)
     assert verdicts(logic.check_case(case, trace, ring, 0.7, fit))["at the null"] is False
+
+
+def test_case_line():
+    line, missed = logic.case_line("loop_a", [("locked", True, "x"), ("band", False, "y")])
+    assert line == "loop_a fail: locked ok (x); band FAILED (y)" and missed == 1
+    assert logic.case_line("loop_b", [("locked", True, "x")]) == ("loop_b pass: locked ok (x)", 0)
+    assert logic.case_line("loop_c", []) == ("loop_c fail: ", 1)

@@ -76,8 +76,8 @@ allowed at ss and ff (`signoff/pending`). The tracking loop's Kvco is three time
 value and cannot be lowered without losing band reach over temperature, so the
 filter was sized for the measured gains instead.
 
-CI (`bash .ci/run` in a fresh clone with an empty HOME) took 33.3 minutes of
-wall time and about 144 CPU-minutes (the machine's busy time over the run) on this 8-core machine (2026-12-22),
+CI (`bash .ci/run` in a fresh clone with an empty HOME) took 33.3 and 32.0 minutes of
+wall time and 136 CPU-minutes (user and system time of the second run) on this 8-core machine (2026-12-22), well under the 200 CPU-minutes that a 2-core machine could fit in 120 minutes,
 most of it the loop bench. It ended SIGNOFF OPEN, with every failing item on the list in
 `signoff/pending`.
 

@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/gigainject.toml
 CORNER ?= tt
 
-.PHONY: all deps model osc pump pfd lockdet loop logic rtl loop-cells injection-off-step band-drift logic-outside plots tables test pytest signoff pending clean
+.PHONY: all deps model osc pump pfd lockdet loop logic rtl loop-cells injection-off-step band-drift logic-outside crossings plots tables test pytest signoff pending clean
 
 all: deps model osc loop plots
 
@@ -14,7 +14,7 @@ deps:
 model:
 	$(PYTHON) -c "import sys; sys.path.insert(0, 'model'); import loop_model; loop_model.build_osdi()"
 
-osc pump pfd lockdet loop:
+osc pump pfd lockdet loop pump_mc phases pfd_mc noise:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # the controller's Icarus benches have no corners; the closed-loop cases fit the model at tt
@@ -41,6 +41,20 @@ band-drift:
 # closed-loop controller cases kept out of CI, on the model fitted at tt
 logic-outside:
 	$(PYTHON) benches/logic_outside.py --out doc/logic_outside_tt.txt
+
+# each block's shortest bench outside the CI corners: ss cold, ff hot at the low supply,
+# and the passives against the transistors; signoff's whole output is kept, failures too
+CROSS_BENCHES := osc pump pfd lockdet
+CROSSINGS := ss_cold:ss:"--at temp=-40" ff_hot:ff:"--at temp=125 --at vdd=0.665" \
+	ss_passives:ss:"--at rfac=0.8 --at cfac=0.8" ff_passives:ff:"--at rfac=1.2 --at cfac=1.2"
+crossings:
+	mkdir -p doc/crossings
+	@set -e; for item in $(CROSSINGS); do \
+	  name=$${item%%:*}; rest=$${item#*:}; corner=$${rest%%:*}; at=$${rest#*:}; \
+	  echo "* make crossings: signoff sim $(CROSS_BENCHES) --corner $$corner $$at, $$(date -u +%F)" > doc/crossings/$$name.txt; \
+	  signoff sim $(CONFIG) $(CROSS_BENCHES) --corner $$corner $$at -j 4 --out build/signoff/cross_$$name \
+	    >> doc/crossings/$$name.txt 2>&1 || echo "signoff sim exited with $$?" >> doc/crossings/$$name.txt; \
+	done
 
 plots:
 	$(PYTHON) benches/plots.py --out doc

@@ -144,14 +144,21 @@ def check_log(text, returncode, where="log"):
     The operating-point search tries gmin values, and then source steps, that can
     leave the matrix singular, and backs off or moves on to the next method. So a
     singular-matrix warning between the start of the search and a "stepping
-    completed" note is a recovered step. Anywhere else it is an error, and so is
-    one in a search that never completes.
+    completed" note is a recovered step, and so is the warning of a sweep point's
+    first Newton try when the next line starts that search. Anywhere else it is an
+    error, and so is one in a search that never completes.
     """
     recovered = []
     held = []
     inside = False
+    trigger = None
     # the log's own error line first, because it says more than the exit code
     for line in text.splitlines():
+        if trigger is not None and line.strip():
+            if not STEPPING_START.search(line):
+                raise SimulationError(f"{where}: {trigger}")
+            held.append(trigger)
+            trigger = None
         if STEPPING_START.search(line):
             inside = True
             continue
@@ -163,11 +170,15 @@ def check_log(text, returncode, where="log"):
         if inside and SINGULAR.search(line):
             held.append(line.strip())
             continue
+        # A DC sweep point whose Newton start is singular opens its own gmin search.
+        if SINGULAR.search(line):
+            trigger = line.strip()
+            continue
         for pattern in ERROR_PATTERNS:
             if pattern.search(line):
                 raise SimulationError(f"{where}: {line.strip()}")
-    if held:
-        raise SimulationError(f"{where}: {held[0]}")
+    if held or trigger is not None:
+        raise SimulationError(f"{where}: {(held or [trigger])[0]}")
     if returncode != 0:
         raise SimulationError(f"{where}: ngspice exit code {returncode}")
     if DONE_MARK not in text:

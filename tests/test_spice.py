@@ -47,6 +47,11 @@ def test_singular_matrix_inside_completed_gmin_stepping_is_recovered():
               "Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\n"
               "Warning: True gmin stepping failed\nNote: Starting source stepping\nNote: Source stepping completed\n")
     assert spice.check_log(failed + f"{spice.DONE_MARK}\n", 0) == ["Warning: singular matrix:  check node xcp.upi"]
+    # a sweep point whose first Newton try is singular, and the search it opens
+    sweep = ("Warning: singular matrix:  check nodes n.xcp.xref.nmpu4#t and vsup#branch\n\n"
+             "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
+    assert spice.check_log(sweep + f"{spice.DONE_MARK}\n", 0) == [
+        "Warning: singular matrix:  check nodes n.xcp.xref.nmpu4#t and vsup#branch"]
 
 
 @pytest.mark.parametrize("text", [
@@ -58,6 +63,10 @@ def test_singular_matrix_inside_completed_gmin_stepping_is_recovered():
     "Note: Starting true gmin stepping\nWarning: True gmin stepping failed\n",
     # a completed stepping does not cover a later warning
     GMIN_LOG + "Warning: singular matrix:  check node b\n",
+    # a warning followed by something other than a search, or by a search that fails
+    "Warning: singular matrix:  check node a\nDoing analysis at TEMP = 25\n",
+    "Warning: singular matrix:  check node a\nNote: Starting dynamic gmin stepping\n"
+    "Warning: Dynamic gmin stepping failed\n",
 ])
 def test_singular_matrix_elsewhere_fails(text):
     with pytest.raises(spice.SimulationError):

@@ -70,6 +70,11 @@ SOLVER = ".options noopiter rshunt=1e9"
 # a run whose operating point still fails is run once more with larger iteration limits
 OP_RETRY = ".options itl1=1000 itl2=500"
 
+# The macro's operating point fails at isolated held voltages: at ss, 325.7825 mV failed
+# every search while 1 uV either side and a 100 Mohm shunt each converged. So the last
+# try moves the hold by 1 uV, 3.5 kHz of ring frequency.
+OP_NUDGE = 1e-6
+
 # Every run starts from an operating point with the bias and the pump settled and
 # ph3 and ph4 set high by .ic, as the start-up hold would leave them. The start-up
 # hold itself needs about 20 ns of bias and pump settling before a cycle counts.
@@ -343,15 +348,17 @@ class Runs:
         self.seconds = 0.0
 
     def run(self, name, deck):
-        for attempt, options in enumerate(("", OP_RETRY)):
+        tries = (deck, deck.replace(SOLVER, SOLVER + "\n" + OP_RETRY, 1), nudged_hold(
+            deck.replace(SOLVER, SOLVER + "\n" + OP_RETRY, 1), OP_NUDGE))
+        for attempt, text in enumerate(tries):
             try:
-                text, seconds = spice.run(self.corner, name, deck.replace(
-                    SOLVER, SOLVER + "\n" + options, 1) if options else deck)
+                text, seconds = spice.run(self.corner, name, text)
                 break
             except spice.SimulationError as error:
                 message = str(error).lower()
-                if attempt == 0 and ("initial timepoint" in message or "transient op failed" in message):
-                    self.log(f"{name}: no operating point, run again with larger iteration limits")
+                if attempt < len(tries) - 1 and ("initial timepoint" in message or "transient op failed" in message):
+                    self.log(f"{name}: no operating point, run again with "
+                             + ("larger iteration limits" if attempt == 0 else f"the hold moved by {OP_NUDGE * 1e6:.0f} uV"))
                     continue
                 raise
         steps = int(spice.value(text, "steps"))
@@ -434,6 +441,14 @@ class Runs:
                  + f" ps, net charge {np.mean(charges) * 1e15:+.3f} fC a cycle, pulse {width * 1e12:.1f} ps"
                  + f" ({seconds:.0f} s, {steps} steps)")
         return errors, charges, width
+
+
+def nudged_hold(deck, volts):
+    """The deck with its held vctrl moved by volts; a deck without a held vctrl is returned as it is."""
+    found = re.search(r"(?m)^(vhold (?:hold|vctrl) 0 )([-+0-9.eE]+)$", deck)
+    if not found:
+        return deck
+    return deck[:found.start(2)] + f"{float(found.group(2)) + volts:.7f}" + deck[found.end(2):]
 
 
 def lpf_values(netlist, rfac, cfac):

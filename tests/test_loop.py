@@ -227,3 +227,9 @@ def test_placed_follows_the_ring():
     assert loop.placed(5e-9, 0.0, 3.996e9, 4.0e9) > 5e-9
     with pytest.raises(ValueError):
         loop.placed(5e-9, 0.0, 0.0, 4.0e9)
+
+
+def test_nudged_hold_moves_only_the_held_voltage():
+    deck = "* loop\nvhold hold 0 0.3257825\nrhold hold vctrl 1m\n"
+    assert loop.nudged_hold(deck, 1e-6) == "* loop\nvhold hold 0 0.3257835\nrhold hold vctrl 1m\n"
+    assert loop.nudged_hold("* ring\nvvctrl vctrl 0 0.35\n", 1e-6) == "* ring\nvvctrl vctrl 0 0.35\n"

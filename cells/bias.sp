@@ -7,11 +7,13 @@ Mienn enb en vss vss nmos_lvt l=20n nfin=2
 
 * beta-multiplier core
 * Both branches run near 1.2 uA per fin, which keeps one NMOS and one PMOS gate drive inside 0.665 V at ss.
-Mn1 ng ng vss vss nmos_lvt l=20n nfin=4       $ unit diode, about 5 uA
-Mn2 pg ng ns vss nmos_lvt l=20n nfin=16       $ four units, sets delta Vgs across Rs
-Rs ns vss {13k*rfac}
-Mp1 ng pg vdd vdd pmos_lvt l=20n nfin=4       $ 1:1 mirror
-Mp2 pg pg vdd vdd pmos_lvt l=20n nfin=4
+* Every device here and in the output mirrors is four times the size the current needs, because
+* the pump's Icp follows their threshold offsets and the mismatch run missed 3% at ss with 4 fins.
+Mn1 ng ng vss vss nmos_lvt l=20n nfin=16       $ unit diode, about 20 uA
+Mn2 pg ng ns vss nmos_lvt l=20n nfin=64       $ four units, sets delta Vgs across Rs
+Rs ns vss {3.25k*rfac}
+Mp1 ng pg vdd vdd pmos_lvt l=20n nfin=16       $ 1:1 mirror
+Mp2 pg pg vdd vdd pmos_lvt l=20n nfin=16
 
 * start-up
 * The sense inverter is skewed low (1-fin RVT pull-up, 8-fin SLVT pull-down) so that it releases
@@ -26,13 +28,13 @@ Mken sk en vss vss nmos_lvt l=20n nfin=1
 Mclpn ng enb vss vss nmos_lvt l=20n nfin=2
 Mclpp pg en vdd vdd pmos_lvt l=20n nfin=2
 
-* nbias, 10 uA into a 2-fin NMOS diode
-Mpo nbias pg vdd vdd pmos_lvt l=20n nfin=8    $ 2x the core current
-Mnb nbias nbias vss vss nmos_lvt l=20n nfin=2
+* nbias, 40 uA into an 8-fin NMOS diode
+Mpo nbias pg vdd vdd pmos_lvt l=20n nfin=32    $ 2x the core current
+Mnb nbias nbias vss vss nmos_lvt l=20n nfin=8
 
-* pbias, 10 uA out of a 2-fin PMOS diode
-Mno pbias ng vss vss nmos_lvt l=20n nfin=8    $ 2x the core current
-Mpb pbias pbias vdd vdd pmos_lvt l=20n nfin=2
+* pbias, 40 uA out of an 8-fin PMOS diode
+Mno pbias ng vss vss nmos_lvt l=20n nfin=32    $ 2x the core current
+Mpb pbias pbias vdd vdd pmos_lvt l=20n nfin=8
 
 * mid-rail divider
 * Thevenin resistance is 750 ohm so that the preset charges C1 in well under 100 ns.

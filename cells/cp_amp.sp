@@ -2,16 +2,18 @@
 .subckt cp_amp vdd vss inp inn out nbias pbias
 
 * input pair, SLVT so it still works with the inputs at 0.25 V at ff
-Mi1 o1 inp tl vss nmos_slvt l=20n nfin=8      $ weak inversion, gm/ID near 25
-Mi2 d2 inn tl vss nmos_slvt l=20n nfin=8
+* Pair and load are 32 fins, for an offset sigma near 4 mV (8 mV at 8 fins), which the up source's output
+* conductance at 0.45 V turns into up/down mismatch.
+Mi1 o1 inp tl vss nmos_slvt l=20n nfin=32      $ deep weak inversion
+Mi2 d2 inn tl vss nmos_slvt l=20n nfin=32
 Mtail tl nbias vss vss nmos_lvt l=20n nfin=2  $ 10 uA
 
 * mirror load, diode on the inn side
-Ml1 o1 d2 vdd vdd pmos_slvt l=20n nfin=8
-Ml2 d2 d2 vdd vdd pmos_slvt l=20n nfin=8
+Ml1 o1 d2 vdd vdd pmos_slvt l=20n nfin=32
+Ml2 d2 d2 vdd vdd pmos_slvt l=20n nfin=32
 
 * second stage
-Mcs out o1 vdd vdd pmos_slvt l=20n nfin=32     $ same density as the load, 20 uA
+Mcs out o1 vdd vdd pmos_slvt l=20n nfin=128     $ same density as the load, 20 uA
 Msink1 out nbias sk vss nmos_lvt l=20n nfin=8  $ two-high for output resistance
 Msink2 sk nbias vss vss nmos_lvt l=20n nfin=8
 

@@ -3,9 +3,9 @@ PYTHON ?= python3
 CONFIG := signoff/gigainject.toml
 CORNER ?= tt
 
-.PHONY: all deps model osc pump pfd lockdet loop logic rtl loop-cells injection-off-step band-drift logic-outside crossings plots tables test pytest signoff pending clean
+.PHONY: all deps model osc pump pfd lockdet loop logic rtl loop-cells injection-off-step band-drift logic-outside crossings noise-plot plots tables test pytest signoff pending clean
 
-all: deps model osc loop plots
+all: deps model osc loop noise-plot plots
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -55,6 +55,11 @@ crossings:
 	  signoff sim $(CONFIG) $(CROSS_BENCHES) --corner $$corner $$at -j 4 --out build/signoff/cross_$$name \
 	    >> doc/crossings/$$name.txt 2>&1 || echo "signoff sim exited with $$?" >> doc/crossings/$$name.txt; \
 	done
+
+# phase noise by source at tt, from the noise bench's own spectra
+noise-plot:
+	signoff sim $(CONFIG) noise --corner tt --out build/signoff/noise_tt
+	$(PYTHON) benches/noise.py --plot build/signoff/noise_tt/spec/noise/tt/phase_noise.csv doc/phase_noise.png
 
 plots:
 	$(PYTHON) benches/plots.py --out doc

@@ -1,0 +1,195 @@
+import math
+
+import numpy as np
+import pytest
+
+import noise
+
+PERIOD = 250e-12
+FREF = 250e6
+
+
+# integration
+
+def test_flat_phase_noise_known_jitter():
+    f = noise.offset_grid()
+    flat = np.full_like(f, 2 * 10 ** (-100 / 10))
+    expected = math.sqrt(2 * 1e-10 * (125e6 - 10e3)) / (2 * math.pi * 4e9)
+    assert noise.jitter_seconds(f, flat, 4e9) == pytest.approx(expected, rel=1e-9)
+    assert expected == pytest.approx(6.29e-12, abs=0.01e-12)
+
+
+def test_integration_exact_for_power_laws():
+    f = np.logspace(4, 8, 9)
+    assert noise.integrate(f, 1e-4 / f ** 2) == pytest.approx(1e-4 * (1 / 1e4 - 1 / 1e8), rel=1e-9)
+    assert noise.integrate(f, 3e-6 / f) == pytest.approx(3e-6 * math.log(1e4), rel=1e-9)
+
+
+def test_integration_rejects_bad_input():
+    with pytest.raises(ValueError):
+        noise.integrate([1e4, 1e3], [1.0, 1.0])
+    with pytest.raises(ValueError):
+        noise.integrate([1e3, 1e4], [1.0, -1.0])
+
+
+def test_dbc_is_half_the_one_sided_density():
+    assert noise.dbc(2e-10) == pytest.approx(-100.0)
+
+
+# impulse sensitivity from edge times
+
+def true_isf(x):
+    return 2e13 * np.sin(2 * np.pi * x) + 3e12 * np.cos(4 * np.pi * x) - 2e12
+
+
+def synthetic_edges(times, signs, charge, stop):
+    """Edge lists of a ring whose kicks follow true_isf, kicked with signs * charge."""
+    steps = true_isf((times / PERIOD) % 1) * signs * charge
+    lists = []
+    for node in range(4):
+        for offset in (0.0, 0.5):
+            ideal = np.arange(0, stop, PERIOD) + (node / 8 + offset) * PERIOD
+            # phase from the kicks before each edge, a positive phase moving the edge earlier
+            phase = np.array([steps[times < edge].sum() for edge in ideal])
+            lists.append(ideal - phase / (2 * np.pi) * PERIOD)
+    return lists
+
+
+def test_isf_recovered_from_synthetic_edges():
+    kicks = 24
+    times = 1e-9 + np.arange(kicks) * (2 * PERIOD + PERIOD / kicks) + 0.3 * PERIOD
+    signs = (-1.0) ** np.arange(kicks)
+    stop = times[-1] + 3 * PERIOD
+    first = synthetic_edges(times, signs, 1e-15, stop)
+    second = synthetic_edges(times, -signs, 1e-15, stop)
+    phases, isf, period, spread = noise.isf_from_edges(first, second, times, signs, 1e-15)
+    assert period == pytest.approx(PERIOD, rel=1e-9)
+    assert spread < 1e-6
+    np.testing.assert_allclose(phases, (times / PERIOD) % 1, atol=1e-9)
+    np.testing.assert_allclose(isf, true_isf(phases), rtol=1e-6, atol=1e6)
+
+
+def test_isf_rejects_kicks_too_close():
+    times = 1e-9 + np.arange(4) * PERIOD
+    signs = (-1.0) ** np.arange(4)
+    edges = synthetic_edges(times, signs, 1e-15, 3e-9)
+    with pytest.raises(ValueError):
+        noise.isf_from_edges(edges, edges, times, signs, 1e-15)
+
+
+def test_pairing_rejects_runs_far_apart():
+    first = [np.arange(10) * PERIOD]
+    second = [np.arange(10) * PERIOD + 0.4 * PERIOD]
+    with pytest.raises(ValueError):
+        noise.pair_runs(first, second, 0.0, PERIOD)
+
+
+def test_cycle_mean_of_a_sine_squared():
+    x = (np.arange(32) + 0.5) / 32
+    assert noise.cycle_mean(x, np.sin(2 * np.pi * x) ** 2) == pytest.approx(0.5, rel=1e-9)
+    with pytest.raises(ValueError):
+        noise.cycle_mean([0.1, 1.2], [1.0, 2.0])
+
+
+# white and flicker parts
+
+def test_white_flicker_fit_known_parts():
+    f = np.logspace(4, 8, 9)
+    white, flicker = noise.white_flicker(f, 1e-22 + 5e-16 / f)
+    assert white == pytest.approx(1e-22, rel=1e-6)
+    assert flicker == pytest.approx(5e-16, rel=1e-6)
+    assert noise.fit_error(f, 1e-22 + 5e-16 / f, white, flicker) < 1e-6
+
+
+def test_white_flicker_fit_without_flicker():
+    f = np.logspace(4, 8, 9)
+    white, flicker = noise.white_flicker(f, np.full_like(f, 3e-23))
+    assert white == pytest.approx(3e-23, rel=1e-9)
+    assert flicker == pytest.approx(0.0, abs=1e-30)
+
+
+def test_ring_rates_from_node_samples():
+    x = (np.arange(16) + 0.5) / 16
+    isf = np.where(x < 0.5, 1e13, -1e13)
+    white = np.full_like(x, 2e-22)
+    flicker = np.where(x < 0.5, 4e-16, 0.0)
+    rate_white, rate_flicker = noise.ring_rates(x, isf, white, flicker)
+    assert rate_white == pytest.approx(8 * 1e26 * 2e-22)
+    assert rate_flicker == pytest.approx(8 * (0.5 * 1e13 * 2e-8) ** 2)
+
+
+# injection and tracking
+
+def test_injection_highpass_on_a_flat_spectrum():
+    beta = 0.02
+    knee = beta * FREF / (2 * math.pi * (1 - beta / 2))
+    assert noise.injection_highpass(knee, beta, FREF) == pytest.approx(0.5, rel=0.01)
+    assert noise.injection_highpass(knee / 10, beta, FREF) == pytest.approx(0.01 / 1.01, rel=0.01)
+    assert noise.injection_highpass(FREF / 4, beta, FREF) == pytest.approx(1.0, abs=0.03)
+
+
+def test_injection_resets_a_random_walk():
+    # With beta = 1 every pulse resets the phase. For white frequency noise,
+    # S = a / f^2, the folded sum has the closed form 2 a (1 - sinc(2 f / fref)) / f^2,
+    # whose integral over all offsets is the reset walk's mean variance a pi^2 / fref.
+    a = 1e5 / (2 * math.pi) ** 2
+
+    def free(f):
+        return a / f ** 2
+
+    f = np.array([1e4, 1e6, 3e7, 1e8, FREF / 2])
+    expected = 2 * a * (1 - np.sinc(2 * f / FREF)) / f ** 2
+    np.testing.assert_allclose(noise.injected_output(f, free, 1.0, FREF), expected, rtol=2e-3)
+
+
+def test_correction_follows_the_pulses_at_low_offsets():
+    assert abs(noise.correction(1e3, 0.5, FREF)) == pytest.approx(1.0, rel=1e-4)
+    assert abs(noise.sampled_error(1e3, 0.5, FREF)) == pytest.approx(2 * math.pi * 1e3 / FREF / 0.5, rel=1e-3)
+
+
+def test_injected_output_of_white_frequency_noise_is_flat_at_low_offsets():
+    def free(f):
+        return 1e5 / (2 * np.pi * f) ** 2
+
+    low = noise.injected_output(np.array([1e4, 1e5]), free, 0.5, FREF)
+    assert low[0] == pytest.approx(low[1], rel=0.01)
+
+
+def test_tracking_loop_first_order_with_injection():
+    icp, kvco, r, c1, c2, beta = 100e-6, 3.5e9, 1350.0, 95e-12, 6e-12, 0.5
+    tau = beta * 16 * FREF * (c1 + c2) / (kvco * icp)
+    f = 1e3
+    gain = noise.tracking_gain(f, icp, kvco, r, c1, c2, beta, FREF)
+    assert abs(gain) == pytest.approx(1 / (2 * math.pi * f * tau), rel=0.01)
+
+
+def test_held_sequence_keeps_its_variance():
+    f = np.logspace(0, 12, 4000)
+    assert noise.integrate(f, noise.held_sequence(f, 1e-4, FREF)) == pytest.approx(1e-4, rel=0.01)
+
+
+def test_shares_in_percent():
+    assert noise.shares({"ring": 3.0, "pump": 1.0}) == {"ring": 75.0, "pump": 25.0}
+    with pytest.raises(ValueError):
+        noise.shares({"ring": 0.0})
+
+
+def test_plot_from_csv(tmp_path):
+    f = noise.offset_grid(per_decade=5)
+    spectra = {name: np.full_like(f, 1e-12) for name in noise.SOURCES}
+    path = tmp_path / "spectra.csv"
+    noise.write_spectra(path, f, spectra, 1e3 / f ** 2, "made-up spectra")
+    out = tmp_path / "plot.png"
+    noise.plot(path, out)
+    assert out.stat().st_size > 1000
+
+
+def test_spectrum_function_interpolates_and_extends():
+    f = np.array([1e3, 1e5, 1e7])
+    density = noise.spectrum_function(f, np.array([1e-12, 1e-14, 1e-14]))
+    assert density(1e4) == pytest.approx(1e-13, rel=1e-9)
+    assert density(1e6) == pytest.approx(1e-14, rel=1e-9)
+    assert density(1e2) == pytest.approx(1e-11, rel=1e-9)
+    assert density(1e8) == pytest.approx(1e-16, rel=1e-9)
+    with pytest.raises(ValueError):
+        noise.spectrum_function(f, np.array([1e-12, 0.0, 1e-14]))

@@ -1,0 +1,184 @@
+import glob
+import os
+
+import numpy as np
+import pytest
+
+import mismatch
+import phases
+
+PS = 1e-12
+VDD = 0.7
+PERIOD = 250 * PS
+EDGE = 8 * PS
+
+
+def clock(rises, highs, stop, step=0.25 * PS):
+    """Trapezoid clock crossing vdd/2 at each rise and again high time later."""
+    points = [(0.0, 0.0)]
+    for rise, high in zip(rises, highs):
+        fall = rise + high
+        points += [(rise - EDGE / 2, 0.0), (rise + EDGE / 2, VDD), (fall - EDGE / 2, VDD), (fall + EDGE / 2, 0.0)]
+    points.append((stop, 0.0))
+    times, levels = zip(*points)
+    t = np.arange(0.0, stop, step)
+    return t, np.interp(t, times, levels)
+
+
+def eight_phases(offsets, duties, cycles=9, first=40 * PS, drop=None):
+    """Eight clocks at k/8 of the period plus an offset each; drop=(phase, cycle) leaves one edge out."""
+    stop = first + (cycles + 1) * PERIOD
+    waves = []
+    for phase in range(8):
+        rises = first + phase * PERIOD / 8 + offsets[phase] + PERIOD * np.arange(cycles)
+        highs = np.full(cycles, duties[phase] * PERIOD)
+        if drop is not None and drop[0] == phase:
+            rises = np.delete(rises, drop[1])
+            highs = np.delete(highs, drop[1])
+        t, wave = clock(rises, highs, stop)
+        waves.append(wave)
+    return t, waves
+
+
+OFFSETS = np.array([0.4, -1.1, 0.0, 2.3, -0.6, 0.9, -2.0, 1.5]) * PS
+DUTIES = np.array([0.50, 0.52, 0.47, 0.505, 0.49, 0.53, 0.515, 0.45])
+
+
+def test_phase_errors_of_known_offsets_and_duty():
+    t, waves = eight_phases(OFFSETS, DUTIES)
+    period, errors, duty = phases.phase_errors(t, waves, VDD / 2, 2, 4)
+    assert period == pytest.approx(PERIOD, abs=0.01 * PS)
+    # measured against phase 0's own edge
+    assert errors == pytest.approx(OFFSETS - OFFSETS[0], abs=0.01 * PS)
+    assert duty == pytest.approx(DUTIES, abs=1e-4)
+
+
+def test_phase_errors_use_the_run_period():
+    t, waves = eight_phases(np.zeros(8), np.full(8, 0.5))
+    stretched = t * 1.02
+    period, errors, duty = phases.phase_errors(stretched, waves, VDD / 2, 2, 4)
+    assert period == pytest.approx(1.02 * PERIOD, abs=0.01 * PS)
+    assert np.abs(errors).max() < 0.01 * PS
+    assert duty == pytest.approx(np.full(8, 0.5), abs=1e-4)
+
+
+def test_a_missing_rising_edge_fails():
+    t, waves = eight_phases(OFFSETS, DUTIES, drop=(5, 3))
+    with pytest.raises(ValueError, match="phase 5"):
+        phases.phase_errors(t, waves, VDD / 2, 2, 4)
+
+
+def test_a_phase_that_never_falls_fails():
+    t, waves = eight_phases(OFFSETS, DUTIES)
+    waves[3] = np.where(t > 700 * PS, VDD, waves[3])
+    with pytest.raises(ValueError, match="phase 3"):
+        phases.phase_errors(t, waves, VDD / 2, 2, 4)
+
+
+def test_too_few_cycles_fail():
+    t, waves = eight_phases(OFFSETS, DUTIES, cycles=5)
+    with pytest.raises(ValueError, match="phase 0"):
+        phases.phase_errors(t, waves, VDD / 2, 2, 4)
+
+
+def test_phase_order_in_ring_order_and_swapped():
+    t, waves = eight_phases(OFFSETS, DUTIES)
+    assert phases.phase_order(t, waves, VDD / 2, 2, 4) == list(range(8))
+    swapped = [waves[0], waves[5]] + waves[2:5] + [waves[1]] + waves[6:]
+    assert phases.phase_order(t, swapped, VDD / 2, 2, 4) == [0, 5, 2, 3, 4, 1, 6, 7]
+
+
+def test_phase_order_with_phases_exactly_in_their_slots():
+    t, waves = eight_phases(np.zeros(8), np.full(8, 0.5))
+    assert phases.phase_order(t, waves, VDD / 2, 2, 4) == list(range(8))
+
+
+def made_up_frequency(vctrl):
+    return 3.3e9 + 3.0e9 * (vctrl - 0.25) + 4.0e9 * (vctrl - 0.35) ** 2
+
+
+@pytest.mark.parametrize("target", [3.45e9, 3.7e9, 3.85e9])
+def test_vctrl_search_reaches_the_target(target):
+    points = [(0.35, made_up_frequency(0.35))]
+    for _ in range(phases.SECANT_LIMIT):
+        if abs(points[-1][1] / target - 1) <= phases.TOLERANCE:
+            break
+        vctrl = phases.next_vctrl(points, target)
+        points.append((vctrl, made_up_frequency(vctrl)))
+    assert abs(points[-1][1] / target - 1) <= phases.TOLERANCE
+    # the first step goes toward the target by the fixed step
+    assert points[1][0] == pytest.approx(0.35 + np.sign(target - points[0][1]) * phases.VCTRL_STEP)
+
+
+def test_vctrl_search_secant_step():
+    points = [(0.35, 3.6e9), (0.37, 3.66e9)]
+    assert phases.next_vctrl(points, 4.0e9) == pytest.approx(0.37 + 0.34e9 / 3.0e9)
+
+
+def test_vctrl_search_refuses_flat_falling_and_far_steps():
+    with pytest.raises(ValueError):
+        phases.next_vctrl([(0.35, 3.6e9), (0.37, 3.6e9)], 4e9)
+    with pytest.raises(ValueError):
+        phases.next_vctrl([(0.35, 3.6e9), (0.37, 3.5e9)], 4e9)
+    with pytest.raises(ValueError):
+        phases.next_vctrl([(0.35, 3.0e9), (0.37, 3.01e9)], 4e9)
+    with pytest.raises(ValueError):
+        phases.next_vctrl([], 4e9)
+
+
+def test_nearest_band_from_a_period_line():
+    def frequency(code):
+        return 1 / (180 * PS + code * 6 * PS)
+    assert phases.nearest_band({4: frequency(4), 24: frequency(24)}, frequency(11) * 1.01) == 11
+    assert phases.nearest_band({4: frequency(4), 24: frequency(24)}, 10e9) == 0
+    with pytest.raises(ValueError):
+        phases.nearest_band({4: frequency(24), 24: frequency(4)}, 4e9)
+
+
+def test_spread_is_the_largest_column_deviation():
+    errors = np.array([[0.0, 1.0, 0.0], [0.0, -1.0, 2.0], [0.0, 0.0, -2.0]])
+    assert phases.spread(errors) == pytest.approx(2.0)
+    with pytest.raises(ValueError):
+        phases.spread(errors[:1])
+
+
+INJECTOR = """.subckt injector vdd vss ref inj_en vctrl nbias b0 b1 b2 b3 b4 pulse refc refd
+NMpg1 pulse_n q3 vdd vdd pmos_lvt l=20n nfin=16
+NMpd1 pulse pulse_n vdd vdd pmos_lvt l=20n nfin=5
+NMnd1 pulse pulse_n vss vss nmos_lvt l=20n nfin=4
+NMpd2 dummy_inj pulse_n vdd vdd pmos_lvt l=20n nfin=4
+NMnd2 dummy_inj pulse_n vss vss nmos_lvt l=20n nfin=3
+Cw_pulse_n pulse_n vss {cwire*cfac}
+Cw_pulse pulse vss {cwire*cfac}
+.ends injector
+"""
+
+
+def test_switch_driver_follows_the_injector():
+    text = phases.switch_driver(INJECTOR)
+    cells = mismatch.subcircuits(text)
+    header, body = cells[phases.DRIVER]
+    assert header[2:] == ["vdd", "vss", "pulse_n", "pulse"]
+    assert body == ["NMpd1 pulse pulse_n vdd vdd pmos_lvt l=20n nfin=5",
+                    "NMnd1 pulse pulse_n vss vss nmos_lvt l=20n nfin=4",
+                    "Cw_pulse pulse vss {cwire*cfac}"]
+
+
+def test_switch_driver_missing_device_fails():
+    with pytest.raises(ValueError, match="mnd1"):
+        phases.switch_driver(INJECTOR.replace("NMnd1", "NMnx1"))
+    with pytest.raises(ValueError):
+        phases.switch_driver(INJECTOR.replace(".subckt injector", ".subckt other").replace(".ends injector",
+                                                                                          ".ends other"))
+
+
+def test_every_bench_device_gets_an_offset_from_the_cells():
+    cells = os.path.join(os.path.dirname(__file__), "..", "cells")
+    text = "\n".join(open(path).read() for path in sorted(glob.glob(os.path.join(cells, "*.sp"))))
+    draw = mismatch.Draw(text + phases.switch_driver(text), 7)
+    draw.top(phases.bench_instances())
+    devices = {device for device, _, _ in draw.devices}
+    assert {"xdriver.mpd1", "xdriver.mnd1", "xring.xs0.minj", "xring.xh3.mhold", "xlane7.mn2",
+            "xtap0.mp1", "xdiv.xbit0.mn3", "xgate_fbd.mna", "xdummy_ff_1.mp1",
+            "xdummy_load_7.mgate_p"} <= devices
+    assert not any(device.startswith("xbias") for device in devices)

@@ -45,6 +45,7 @@ logic-outside:
 # each block's shortest bench outside the CI corners: ss cold, ff hot at the low supply,
 # and the passives against the transistors; signoff's whole output is kept, failures too
 CROSS_BENCHES := osc pump pfd lockdet
+CROSS_JOBS ?= 4
 CROSSINGS := ss_cold:ss:"--at temp=-40" ff_hot:ff:"--at temp=125 --at vdd=0.665" \
 	ss_passives:ss:"--at rfac=0.8 --at cfac=0.8" ff_passives:ff:"--at rfac=1.2 --at cfac=1.2"
 crossings:
@@ -52,7 +53,7 @@ crossings:
 	@set -e; for item in $(CROSSINGS); do \
 	  name=$${item%%:*}; rest=$${item#*:}; corner=$${rest%%:*}; at=$${rest#*:}; \
 	  echo "* make crossings: signoff sim $(CROSS_BENCHES) --corner $$corner $$at, $$(date -u +%F)" > doc/crossings/$$name.txt; \
-	  signoff sim $(CONFIG) $(CROSS_BENCHES) --corner $$corner $$at -j 4 --out build/signoff/cross_$$name \
+	  signoff sim $(CONFIG) $(CROSS_BENCHES) --corner $$corner $$at -j $(CROSS_JOBS) --out build/signoff/cross_$$name \
 	    >> doc/crossings/$$name.txt 2>&1 || echo "signoff sim exited with $$?" >> doc/crossings/$$name.txt; \
 	done
 

@@ -71,9 +71,10 @@ SOLVER = ".options noopiter rshunt=1e9"
 OP_RETRY = ".options itl1=1000 itl2=500"
 
 # The macro's operating point fails at isolated held voltages: at ss, 325.7825 mV failed
-# every search while 1 uV either side and a 100 Mohm shunt each converged. So the last
-# try moves the hold by 1 uV, 3.5 kHz of ring frequency.
-OP_NUDGE = 1e-6
+# every search while 1 uV either side and a 100 Mohm shunt each converged, and with the
+# wire doubled 354.6435 mV failed from -1 to +2 uV but not 50 uV below. So the last
+# tries move the hold by 1 uV and then by -50 uV, 3.5 and 175 kHz of ring frequency.
+OP_NUDGES = (1e-6, -50e-6)
 
 # Every run starts from an operating point with the bias and the pump settled and
 # ph3 and ph4 set high by .ic, as the start-up hold would leave them. The start-up
@@ -246,6 +247,19 @@ def placed(first_edge, offset, frequency, aligned_hz):
     return first_edge - offset - (frequency - aligned_hz) / frequency * first_edge
 
 
+def doubled_feedback(fb_edges):
+    """Shortest gap between gated feedback edges, where it is under half a reference period.
+
+    The divider window passes one ph0 edge a reference cycle. Two gated edges that close
+    mean the window is open across a second ph0 edge, so the PFD counts that cycle twice
+    and its down output stays on for the rest of it. Returns None where no gap is short.
+    """
+    edges = np.sort(np.asarray(fb_edges, dtype=float))
+    gaps = np.diff(edges)
+    short = gaps[gaps < REF_PERIOD / 2]
+    return float(short.min()) if short.size else None
+
+
 def secant(points):
     """Next vctrl from (vctrl, charge) pairs, the last two used."""
     (v0, q0), (v1, q1) = points[-2], points[-1]
@@ -348,8 +362,9 @@ class Runs:
         self.seconds = 0.0
 
     def run(self, name, deck):
-        tries = (deck, deck.replace(SOLVER, SOLVER + "\n" + OP_RETRY, 1), nudged_hold(
-            deck.replace(SOLVER, SOLVER + "\n" + OP_RETRY, 1), OP_NUDGE))
+        retry = deck.replace(SOLVER, SOLVER + "\n" + OP_RETRY, 1)
+        tries = [deck, retry] + [nudged_hold(retry, volts) for volts in OP_NUDGES]
+        labels = ["larger iteration limits"] + [f"the hold moved by {volts * 1e6:+.0f} uV" for volts in OP_NUDGES]
         for attempt, text in enumerate(tries):
             try:
                 text, seconds = spice.run(self.corner, name, text)
@@ -357,8 +372,7 @@ class Runs:
             except spice.SimulationError as error:
                 message = str(error).lower()
                 if attempt < len(tries) - 1 and ("initial timepoint" in message or "transient op failed" in message):
-                    self.log(f"{name}: no operating point, run again with "
-                             + ("larger iteration limits" if attempt == 0 else f"the hold moved by {OP_NUDGE * 1e6:.0f} uV"))
+                    self.log(f"{name}: no operating point, run again with {labels[attempt]}")
                     continue
                 raise
         steps = int(spice.value(text, "steps"))
@@ -407,6 +421,12 @@ class Runs:
         ring_rise = measure.crossings(t, rph0, half, "rise")
         if ref_rise.size < 2 or ref_gated_rise.size < 2 or fb_rise.size < 1 or ring_rise.size < 8:
             raise ValueError("the alignment run lacks a reference, gated or ring edge")
+        # A window that changes while ph0 is high also passes the next ph0 edge, and the
+        # first gated edge, which places the reference, is then the window's own.
+        gap = doubled_feedback(fb_rise)
+        if gap is not None:
+            raise spice.SimulationError(f"align: gated feedback edges {gap * 1e12:.1f} ps apart, so the divider "
+                                        "window passes two ph0 edges a reference cycle")
         frequency = (ring_rise.size - 1 - RING_SKIP) / (ring_rise[-1] - ring_rise[RING_SKIP])
         delay = ref_gated_rise[1] - edges[1]
         self.log(f"alignment run: source to gated reference {delay * 1e12:.2f} ps, "
@@ -428,6 +448,10 @@ class Runs:
         half = self.corner.vdd / 2
         ref_edges = measure.crossings(t, ref_gated, half, "rise")
         fb_edges = measure.crossings(t, fb_gated, half, "rise")
+        gap = doubled_feedback(fb_edges)
+        if gap is not None:
+            raise spice.SimulationError(f"{name}: gated feedback edges {gap * 1e12:.1f} ps apart, so the divider "
+                                        "window passes two ph0 edges a reference cycle")
         errors = phase_errors(ref_edges, fb_edges)[1:]
         if not np.all(np.isfinite(errors)):
             raise spice.SimulationError(f"{name}: a reference edge has no feedback edge within half a period")

@@ -233,3 +233,13 @@ def test_nudged_hold_moves_only_the_held_voltage():
     deck = "* loop\nvhold hold 0 0.3257825\nrhold hold vctrl 1m\n"
     assert loop.nudged_hold(deck, 1e-6) == "* loop\nvhold hold 0 0.3257835\nrhold hold vctrl 1m\n"
     assert loop.nudged_hold("* ring\nvvctrl vctrl 0 0.35\n", 1e-6) == "* ring\nvvctrl vctrl 0 0.35\n"
+
+
+def test_doubled_feedback_finds_a_second_edge_in_one_window():
+    single = 2.36e-9 + REF * np.arange(4)
+    assert loop.doubled_feedback(single) is None
+    assert loop.doubled_feedback(single[:1]) is None
+    # the ss alignment run at 0.30 fF: the late window passed the next ph0 edge 229 ps on
+    doubled = np.sort(np.append(single, single[1] + 229.3e-12))
+    assert loop.doubled_feedback(doubled) == pytest.approx(229.3e-12)
+    assert loop.doubled_feedback(doubled[::-1]) == pytest.approx(229.3e-12)

@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/gigainject.toml
 CORNER ?= tt
 
-.PHONY: all deps model osc pump pfd lockdet loop logic rtl loop-cells injection-off-step band-drift logic-outside crossings noise-plot plots tables test pytest signoff pending clean
+.PHONY: all deps model osc pump pfd lockdet loop logic rtl loop-cells injection-off-step band-drift logic-outside crossings wires margins noise-plot plots tables test pytest signoff pending clean
 
 all: deps model osc loop noise-plot plots
 
@@ -56,6 +56,18 @@ crossings:
 	  signoff sim $(CONFIG) $(CROSS_BENCHES) --corner $$corner $$at -j $(CROSS_JOBS) --out build/signoff/cross_$$name \
 	    >> doc/crossings/$$name.txt 2>&1 || echo "signoff sim exited with $$?" >> doc/crossings/$$name.txt; \
 	done
+
+# the layout stand-in: every bench again with each local net at 0.30 fF; the whole output is kept
+BENCHES := osc pump pump_mc pfd lockdet phases pfd_mc noise loop model logic
+wires:
+	echo "* make wires: signoff sim $(BENCHES) -D wire_ff=0.30, $$(date -u +%F)" > doc/wires_run.txt
+	signoff sim $(CONFIG) $(BENCHES) -D wire_ff=0.30 --out build/signoff/wires >> doc/wires_run.txt 2>&1 \
+	  || echo "signoff sim exited with $$?" >> doc/wires_run.txt
+
+# margins of every row at both wire loads, from make test's run and make wires
+margins:
+	$(PYTHON) benches/margins.py --base build/signoff/gigainject/spec/values.csv \
+	  --doubled build/signoff/wires/spec/values.csv --doubled-log doc/wires_run.txt --out doc/margins.rst
 
 # phase noise by source at tt, from the noise bench's own spectra
 noise-plot:

@@ -38,3 +38,16 @@ def test_report_marks_the_worst_margin_and_leaves_unmeasured_blank():
     assert "     - 20*" in text
     reach_ff = text.split("   * - reach\n     - ff\n")[1].split("   * -")[0]
     assert reach_ff.splitlines()[:2] == ["     - ", "     - "]
+
+
+def test_figures_fill_rows_that_values_csv_left_out(tmp_path):
+    log = tmp_path / "run.txt"
+    log.write_text("loop tt: locked=1, dj_pp_ps=2.639, power_mw=1.93\n"
+                   "loop ss: the command of bench loop exited with 1\n"
+                   "row lock, not measured: 1 of 3 runs gave no value\n")
+    spec_rows = [{"name": "lock", "figure": "loop.locked", "min": 1},
+                 {"name": "det_jitter", "figure": "loop.dj_pp_ps", "max": 5, "unit": "ps"},
+                 {"name": "power", "figure": "loop.power_mw", "max": 12, "corners": ["ss"]}]
+    figures = margins.read_figures([str(log)], spec_rows)
+    assert figures == {("lock", "tt"): (1.0, ""), ("det_jitter", "tt"): (2.639, "ps")}
+    assert margins.merged({("lock", "tt"): (0.0, "")}, figures)[("lock", "tt")] == (0.0, "")

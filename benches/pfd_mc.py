@@ -1,0 +1,430 @@
+#!/usr/bin/env python3
+"""Threshold mismatch on the matched reference path over 20 seeds: injector, tap buffers and edge gates."""
+
+import concurrent.futures
+import os
+import sys
+import time
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import measure  # noqa: E402
+import mismatch  # noqa: E402
+import pfd  # noqa: E402
+import spice  # noqa: E402
+
+SEEDS = tuple(range(1, 21))
+WORKERS = 2
+
+# Band 16 only, the middle band and the one the pfd bench takes its beta from. The
+# band serving 4 GHz sits a few codes lower and three bands do not fit the budget.
+BAND = 16
+
+# mismatch: the injector whole, every tap buffer and every edge gate, by macro name
+MISMATCHED = {"xinj": "injector", "xtapc": "phase_buf", "xtapd": "phase_buf",
+              "xgate_ref": "edge_gate", "xgate_fb": "edge_gate",
+              "xgate_refd": "edge_gate", "xgate_fbd": "edge_gate"}
+MISMATCHED.update({f"xtap{phase}": "phase_buf" for phase in range(pfd.PHASES)})
+# The band deck names the reference taps after their nets. They take the macro's
+# names so that a device draws the same offset in the band deck and the gate deck.
+MACRO_NAMES = {"xtap_refc": "xtapc", "xtap_refd": "xtapd"}
+BAND_INSTANCES = frozenset(MISMATCHED)
+GATE_INSTANCES = frozenset(("xtapc", "xtap0", "xgate_ref", "xgate_fb"))
+
+# run plan
+# A 2 ps cap in place of the pfd bench's 1 ps cuts the cost of a run by a third.
+# Against 1 ps it read the worst seed's static offset 0.02 ps low at ss and its null
+# gap 0.1 ps low at tt.
+STEP = 2e-12
+RING_SETTLED = 0.4e-9
+# The pulse meets the ring's third rising crossing, two periods after release. The
+# second one read x_pfd 0.2 ps off at tt, and the third agrees with the seventh, the
+# pfd bench's own, within 0.01 ps.
+TARGET_RISE = 2
+# The shift after the pulse is steady within 0.01 ps from its third edge on, so
+# the runs stop 2.75 periods after the pulse where the pfd bench gives 3 and 150 ps.
+STOP_PERIODS = 2.75
+# refc's lead over the reference edge comes out within 0.01 ps for an edge anywhere
+# from 0.25 to 1.9 ns, so the run without injection that gives it is short.
+REFC_EDGE = 0.25e-9
+REFC_STOP = 0.65e-9
+# the first run also finds the target crossing, and the free run then goes half a
+# period past the injected runs
+PLACE_STOP = 1.2e-9
+FREE_MARGIN = 0.5
+# keeps the falling reference edge out of the runs without injection
+QUIET_FREF = 100e6
+
+# PFD zero, measured once with nominal devices and band 16 sources. This is the pfd
+# bench's plan without the offsets beyond the 5 ps that the zero's line uses, and
+# it reads the zero 0.025 ps from the whole plan at tt.
+PFD_OFFSETS = (0, 0, 0, 2, -2, 5, -5, 0)
+# The gate skew comes from one edge pair at zero offset. At the PFD deck's 10 ps cap
+# it moved by up to 0.13 ps with the time of the edge. At 1 ps it held within
+# 0.002 ps for edges from 0.15 to 0.8 ns at ss, and 0.5 ps moved it by 0.01 ps.
+GATE_EDGE = 0.15e-9
+GATE_STOP = 0.35e-9
+GATE_MAX_STEP = 1e-12
+GATE_PROBES = ("v(tapc)", "v(tap0)", "v(refg)", "v(fbg)")
+
+
+# mismatch in the deck text
+
+def macro_instance(line):
+    """Instance name and subcircuit of a top-level X line, under the macro's name."""
+    name, nodes, cell, params = mismatch.split_instance(line)
+    name = MACRO_NAMES.get(name.lower(), name.lower())
+    return name, cell, " ".join([name] + nodes + [cell] + params)
+
+
+def selected(path, cell):
+    return MISMATCHED.get(path) == cell
+
+
+def with_mismatch(text, cells, seed, expected):
+    """Deck text with the chosen instances on copies of their subcircuits that carry delvtrand.
+
+    expected names every instance that must be found and chosen, so that a deck that
+    loses one fails here instead of running without its mismatch.
+    """
+    draw = mismatch.Draw(cells, seed, selected)
+    lines, chosen, block, rewritten, placed = [], [], None, False, False
+    for line in text.splitlines():
+        word = line.strip().lower()
+        follows, rewritten = rewritten, False
+        if block is not None:
+            if word.startswith(block):
+                block = None
+        elif word.startswith(".subckt"):
+            block = ".ends"
+        elif word.startswith(".control"):
+            block = ".endc"
+        elif word.startswith("+") and follows:
+            raise mismatch.MismatchError(f"continuation of a chosen instance: {line}")
+        elif word.startswith("x"):
+            name, cell, renamed = macro_instance(line)
+            if selected(name, cell):
+                chosen.append(name)
+                line = draw.top([renamed])
+                rewritten = True
+        elif word.startswith(".tran") and not placed:
+            lines.append(draw.netlist())
+            placed = True
+        lines.append(line)
+    if sorted(chosen) != sorted(expected):
+        raise mismatch.MismatchError(f"instances given mismatch: {sorted(chosen)}, expected {sorted(expected)}")
+    if not placed:
+        raise mismatch.MismatchError("deck without a .tran for the copies to go before")
+    return "\n".join(lines) + "\n", draw
+
+
+class SeedCorner(spice.Corner):
+    """The bench's corner in a folder of its own, for one seed or for the nominal (seed None)."""
+
+    def __init__(self, folder, seed, cells):
+        os.makedirs(folder, exist_ok=True)
+        environ = dict(os.environ)
+        environ["SIGNOFF_DIR"] = folder
+        super().__init__(environ)
+        self.seed = seed
+        self.cells = cells
+        self.summary = "nominal"
+        self.source_stepping = True
+
+
+def source_stepping(text, options):
+    """The deck with its operating point found by source stepping alone."""
+    if options not in text.splitlines():
+        raise ValueError(f"the deck has no line {options!r}")
+    return text.replace(options, f"{options} gminsteps=0", 1)
+
+
+# Both gmin stepping methods fail on the band deck at ss before source stepping finds
+# the operating point, which cost 12 s of a 20 s run, and the same holds for the gate
+# deck at tt and ss. Going to source stepping at once moved no crossing by more than
+# 0.1 fs in the band deck and the gate skew by 0.004 ps. Source stepping alone fails
+# on some gate decks at ss and ff, and those runs go again with the deck's own search.
+def operating_point_failed(error):
+    text = str(error).lower()
+    return "op failed" in text or "operating point" in text
+
+
+def with_fallback(name, job):
+    """job(True) with source stepping alone, or job(False) with the deck's own search where that fails."""
+    try:
+        return job(True)
+    except spice.SimulationError as error:
+        if not operating_point_failed(error):
+            raise
+        print(f"note: {name}: source stepping alone failed ({error}), run again with gmin stepping", flush=True)
+    return job(False)
+
+
+def band_deck(corner, *args):
+    text = BAND_DECK(corner, *args)
+    if corner.source_stepping:
+        text = source_stepping(text, pfd.INJECTOR_SOLVER)
+    if corner.seed is None:
+        return text
+    text, draw = with_mismatch(text, corner.cells, corner.seed, BAND_INSTANCES)
+    corner.summary = draw.summary()
+    return text
+
+
+def simulate(corner, name, *args):
+    def job(fast):
+        corner.source_stepping = fast
+        return pfd.simulate(corner, name, *args)
+
+    return with_fallback(f"{os.path.basename(corner.folder)}/{name}", job)
+
+
+BAND_DECK = pfd.deck
+
+
+# reductions
+
+def worst_seed(values):
+    """Seed and signed value of the largest magnitude in {seed: value}; the lower seed wins a tie."""
+    if not values:
+        raise ValueError("no seeds")
+    for seed, value in values.items():
+        if not np.isfinite(value):
+            raise ValueError(f"seed {seed}: value is not finite")
+    seed = min(values, key=lambda key: (-abs(values[key]), key))
+    return seed, values[seed]
+
+
+def sigma(values):
+    values = np.asarray(list(values), dtype=float)
+    if values.size < 2 or not np.all(np.isfinite(values)):
+        raise ValueError("sigma needs two or more finite values")
+    return float(values.std(ddof=1))
+
+
+def zero_from(offset, value, falling):
+    """Offset where a quantity that falls with the offset at the nominal rate reaches zero."""
+    if falling == 0:
+        raise ValueError("the nominal slope is zero")
+    return offset + value / falling
+
+
+# runs
+
+def refc_lead(corner):
+    """Lead of refc over the reference edge, injection off."""
+    wave = simulate(corner, "refc", BAND, False, REFC_EDGE, QUIET_FREF, REFC_STOP)
+    return pfd.first_after(measure.crossings(wave["t"], wave["refc"], 0.0, "rise"), REFC_EDGE) - REFC_EDGE
+
+
+def injected(corner, name, plan, edge):
+    """One injected run: pulse timing, offset against the free ring, lasting shift and the tap gap."""
+    half = corner.vdd / 2
+    period = plan["period"]
+    wave = simulate(corner, name, BAND, True, edge, plan["fref"], plan["stop"])
+    t = wave["t"]
+    centre, width = pfd.pulse_timing(t, wave["pulse"], half, edge)
+    ring_edges = pfd.all_crossings(t, wave["ring"])
+    shift = pfd.phase_shift(plan["free_edges"], ring_edges, centre + width + period / 2,
+                            edge + 0.5 / plan["fref"], period)
+
+    # The ring carries no mismatch, so its edges before the reference edge repeat the
+    # free run but for the load of the seed's tap buffers.
+    before = ring_edges[ring_edges < edge]
+    if before.size == 0:
+        raise ValueError("no ring crossing before the reference edge")
+    drift = max(abs(crossing - pfd.nearest(plan["free_edges"], crossing)) for crossing in before)
+
+    tap_refc = pfd.nearest(measure.crossings(t, wave["tap_refc"], half, "rise"), centre)
+    tap_ring = pfd.nearest(measure.crossings(t, wave["tap0"], half, "rise"), tap_refc)
+    return {
+        "lead": centre - edge,
+        "width": width,
+        "offset": pfd.nearest(plan["free_edges"], centre) - centre,
+        "shift": shift,
+        "gap": tap_ring - tap_refc,
+        "refc_on": pfd.nearest(measure.crossings(t, wave["refc"], 0.0, "rise"), centre) - centre,
+        "drift": drift,
+    }
+
+
+def gate_deck(corner):
+    """The PFD deck with one edge pair at zero offset, a finer step and the gate probes."""
+    text = pfd.pfd_deck(corner, BAND, corner.vdd / 2, [GATE_EDGE], [GATE_EDGE], GATE_STOP)
+    tran = f".tran 1e-12 {GATE_STOP:.6e} 0"
+    edits = ((f"{tran} {pfd.PFD_MAX_STEP:.3e}", f"{tran} {GATE_MAX_STEP:.3e}"),
+             (f"wrdata pfd_waves.txt {' '.join(pfd.PFD_PROBES)}", f"wrdata gate_waves.txt {' '.join(GATE_PROBES)}"))
+    for old, new in edits:
+        if old not in text.splitlines():
+            raise ValueError(f"the PFD deck has no line {old!r}")
+        text = text.replace(old, new)
+    if corner.seed is not None:
+        text, _ = with_mismatch(text, corner.cells, corner.seed, GATE_INSTANCES)
+    return text
+
+
+def gate_skew(corner):
+    """Feedback edge gate delay minus reference edge gate delay, from the taps, at one edge pair."""
+    half = corner.vdd / 2
+    text = gate_deck(corner)
+
+    def job(fast):
+        spice.run(corner, "gates", source_stepping(text, spice.SOLVER_OPTIONS) if fast else text)
+
+    with_fallback(f"{os.path.basename(corner.folder)}/gates", job)
+    t, waves = measure.read_wrdata(corner.path("gate_waves.txt"))
+    tapc, tap0, refg, fbg = (pfd.first_after(measure.crossings(t, wave, half, "rise"), GATE_EDGE)
+                             for wave in waves)
+    return (fbg - tap0) - (refg - tapc)
+
+
+def nominal_plan(corner):
+    """Free ring, then injection either side of its crossing for beta and the slope of the tap gap."""
+    # Even with injection off, the reference edge moves the ring by about -0.2 ps at tt
+    # through nbias, which the replica stages share with it, and the move fades over
+    # nanoseconds. So the free run takes its reference edge where the injected runs
+    # do, and the shift read against it is the injection's alone, as in the pfd bench.
+    first = simulate(corner, "place", BAND, False, REFC_EDGE, QUIET_FREF, PLACE_STOP)
+    rises = measure.crossings(first["t"], first["ring"], 0.0, "rise")
+    if rises.size <= TARGET_RISE:
+        raise ValueError("the ring has not reached its target crossing in the placing run")
+    lead = pfd.first_after(measure.crossings(first["t"], first["refc"], 0.0, "rise"), REFC_EDGE) - REFC_EDGE
+    edge = rises[TARGET_RISE] - lead
+    rough_period = rises[TARGET_RISE] - rises[TARGET_RISE - 1]
+    free_stop = rises[TARGET_RISE] + (STOP_PERIODS + FREE_MARGIN) * rough_period
+
+    free = simulate(corner, "free", BAND, False, edge, QUIET_FREF, free_stop)
+    t = free["t"]
+    window = t >= RING_SETTLED
+    f_ring = measure.frequency(t[window], free["ring"][window], 0.0)
+    period = 1 / f_ring
+    target = pfd.nearest(measure.crossings(t, free["ring"], 0.0, "rise"), rises[TARGET_RISE])
+    plan = {"f_ring": f_ring, "period": period, "fref": f_ring / pfd.DIVIDE,
+            "free_edges": pfd.all_crossings(t, free["ring"]), "target": target,
+            "stop": target + STOP_PERIODS * period, "refc_lead": lead}
+    if plan["stop"] > free_stop:
+        raise ValueError("the free run ends before the injected runs")
+
+    runs = [injected(corner, f"inject_{run}", plan, target - wanted - lead)
+            for run, wanted in enumerate((pfd.OFFSET, -pfd.OFFSET))]
+    offsets = [run["offset"] for run in runs]
+    plan["beta"], plan["delta"] = pfd.fit_injection(offsets, [run["shift"] for run in runs])
+    plan["gap_falling"], _ = pfd.fit_injection(offsets, [run["gap"] for run in runs])
+    plan["x_null_fit"] = pfd.null_offset(plan["beta"], plan["delta"])
+    plan["x_pfd_fit"] = pfd.zero_offset(offsets, [run["gap"] for run in runs])
+    plan["lead"] = float(np.mean([run["lead"] for run in runs]))
+    return plan
+
+
+def measure_seed(corner, plan, lead=None):
+    """One run without and one with injection, and the gate skew."""
+    if lead is None:
+        lead = refc_lead(corner)
+    run = injected(corner, "inject", plan, plan["target"] - plan["lead"])
+    return dict(run, refc_lead=lead, skew=gate_skew(corner), summary=corner.summary)
+
+
+def seed_figures(raw, plan, pfd_zero, nominal_skew):
+    """dtau, x_null, the PFD zero and the static offset of one seed.
+
+    The seed's run meets the free ring near the nominal null, and its x_null and
+    x_pfd come from that one point on the nominal slopes. At tt, for the nominal and
+    three seeds, x_pfd agreed within 0.04 ps with each one's own line through runs
+    6 ps either side. x_null read 0.09 to 0.18 ps above that line, which bends
+    between the two offsets, so the point near the null is the closer reading.
+    """
+    x_null = zero_from(raw["offset"], raw["shift"], plan["beta"])
+    x_pfd = zero_from(raw["offset"], raw["gap"], plan["gap_falling"])
+    # The edge gates sit after the taps, where the band deck reads the gap, so their
+    # mismatch moves the PFD zero and not dtau. The pump and PFD carry none, so the
+    # zero is measured once and each seed moves it by its own gate skew. Whole PFD
+    # runs with the offsets of seeds 6 and 11 at tt gave zeros within 0.06 ps of this.
+    zero = pfd_zero - (raw["skew"] - nominal_skew)
+    return {
+        "dtau": raw["refc_lead"] - raw["lead"],
+        "dtau_on": raw["refc_on"],
+        "x_null": x_null,
+        "x_pfd": x_pfd,
+        "null_gap": x_pfd - x_null,
+        "gate_skew": raw["skew"],
+        "pfd_zero": zero,
+        "static_offset": x_pfd - x_null + zero,
+        "pulse_width": raw["width"],
+        "drift": raw["drift"],
+        "summary": raw["summary"],
+    }
+
+
+def pfd_zero(corner):
+    return pfd.measure_pfd(corner, BAND)["pfd_offset_tap_ps"] * 1e-12
+
+
+def main():
+    start = time.monotonic()
+    corner = spice.Corner()
+    with open(corner.netlist) as handle:
+        cells = handle.read()
+    # pfd.simulate builds its deck through pfd.deck, so the wrapper that adds the
+    # offsets and the solver option takes its place.
+    pfd.deck = band_deck
+    pfd.STEP = STEP
+    pfd.PFD_OFFSETS = PFD_OFFSETS
+
+    # The PFD zero takes one worker while the nominal runs here, and the seeds are
+    # queued only after that, so no more than two runs go at once.
+    nominal = SeedCorner(corner.path("nominal"), None, cells)
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+        zero_job = pool.submit(pfd_zero, SeedCorner(corner.path("pfd"), None, cells))
+        plan = nominal_plan(nominal)
+        # the placing run is the nominal's run without injection up to REFC_STOP
+        nominal_raw = measure_seed(nominal, plan, lead=plan["refc_lead"])
+        jobs = {seed: pool.submit(measure_seed, SeedCorner(corner.path(f"seed{seed:02d}"), seed, cells), plan)
+                for seed in SEEDS}
+        zero = zero_job.result()
+        raws = {seed: job.result() for seed, job in jobs.items()}
+    nominal_figures = seed_figures(nominal_raw, plan, zero, nominal_raw["skew"])
+    seeds = {seed: seed_figures(raw, plan, zero, nominal_raw["skew"]) for seed, raw in raws.items()}
+
+    print(f"note: band {BAND} only, threshold mismatch on the injector, tap buffers and edge gates; "
+          "the ring, divider, PFD and pump carry none")
+    columns = ("dtau", "dtau_on", "x_null", "x_pfd", "null_gap", "gate_skew", "pfd_zero", "static_offset",
+               "pulse_width", "drift")
+    with open(corner.path("pfd_mc_seeds.csv"), "w") as handle:
+        handle.write("seed," + ",".join(f"{name}_ps" for name in columns) + "\n")
+        for seed, result in [("nominal", nominal_figures)] + list(seeds.items()):
+            handle.write(f"{seed}," + ",".join(f"{result[name] * 1e12:.4f}" for name in columns) + "\n")
+    for seed, result in seeds.items():
+        print(f"note: {result['summary']}; dtau {result['dtau'] * 1e12:.3f} ps, "
+              f"x_null {result['x_null'] * 1e12:.3f} ps, PFD zero {result['pfd_zero'] * 1e12:.3f} ps, "
+              f"static offset {result['static_offset'] * 1e12:.3f} ps")
+    figures = {
+        "band": BAND,
+        "seeds": len(SEEDS),
+        "f_ring_ghz": plan["f_ring"] / 1e9,
+        "beta": plan["beta"],
+        "x_null_fit_ps": plan["x_null_fit"] * 1e12,
+        "x_pfd_fit_ps": plan["x_pfd_fit"] * 1e12,
+    }
+    for name in ("dtau", "x_null", "pfd_zero", "static_offset"):
+        values = {seed: result[name] * 1e12 for seed, result in seeds.items()}
+        seed, value = worst_seed(values)
+        figures[f"{name}_nominal_ps"] = nominal_figures[name] * 1e12
+        figures[f"{name}_worst_ps"] = value
+        figures[f"{name}_worst_seed"] = seed
+        figures[f"{name}_sigma_ps"] = sigma(values.values())
+    figures["static_offset_signed_ps"] = figures.pop("static_offset_worst_ps")
+    figures["static_offset_ps"] = abs(figures["static_offset_signed_ps"])
+    figures["static_offset_seed"] = figures.pop("static_offset_worst_seed")
+    figures["ring_drift_ps"] = max(result["drift"] for result in seeds.values()) * 1e12
+    figures["minutes"] = (time.monotonic() - start) / 60
+    for name, number in figures.items():
+        print(f"{name} = {number:.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, ValueError) as error:
+        print(f"pfd_mc bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

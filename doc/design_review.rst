@@ -286,12 +286,12 @@ R29 are its findings. "Listed" means the item stands in ``signoff/pending``.
      - medium
      - CI time grows past its budget once every bench exists.
      - Each bench makes only the short runs it needs.
-     - CI times in the README.
+     - CI times in the README. The ``phases`` bench holds the pulse node through a copy of the injector's switch driver alone and takes 4 to 5 CPU-minutes a corner; ``pfd_mc`` takes about 8.
    * - R26
      - medium
      - No mismatch run covers the matched reference path.
      - ``pfd_mc`` bench.
-     - Not built yet (listed).
+     - ``pfd_mc`` bench in CI with the project's row ``static_offset_mc``. Over 20 seeds at band 16 the worst static offset is 2.52 (tt), 3.51 (ss) and 1.56 ps (ff), and sigma(dtau) 0.51 to 1.07 ps, as the finding estimated. The ss figure misses 3.5 ps (listed).
    * - R27
      - medium
      - A logic bench with a typed-in oscillator misses the cases that matter

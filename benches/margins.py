@@ -82,7 +82,8 @@ def margin_pct(value, row):
             else:
                 margins.append(sign * (limit - value) / abs(limit) * 100)
     known = [m for m in margins if m is not None]
-    return min(known) if known else None
+    # a figure on its limit reads 0, not -0
+    return min(known) + 0.0 if known else None
 
 
 def limit_text(row):

@@ -79,10 +79,8 @@ the jitter, the net pump charge and the power, and the reference then steps by
 reference cycle, an error that falls with the right sign and settles within 1 ps,
 and a settled model run.
 
-The loop locks at every corner. Its transistor part took 29.6 (tt), 36.3 (ss) and
-32.2 (ff) minutes in the 0.15 fF run below, with the machine loaded by other runs,
-and 24.6 to 26.1 minutes in the last CI run, which is over the 25 minutes allowed at
-ss and ff (`signoff/pending`). The tracking loop's Kvco is three times the planned
+The loop locks at every corner. Its transistor part took 27.2 (tt), 29.7 (ss) and
+27.7 (ff) minutes in the CI run, over the 25 minutes allowed (`signoff/pending`). The tracking loop's Kvco is three times the planned
 value and cannot be lowered without losing band reach over temperature, so the
 filter was sized for the measured gains instead.
 
@@ -95,9 +93,11 @@ phases of a stage. The noise bench is an estimate from impulse sensitivity and
 `.noise`, since ngspice has no periodic noise analysis, and 93% of its variance is
 nbias noise reaching the ring through its footers.
 
-With every wire doubled the loop does not run at ss, because the divider window
-opens after ph0 has risen and the edge gate passes two edges a cycle
-(`doc/failures/loop-wires-ss.md`). At tt and ff it locks. The reference path
+The doubled-wire run of 2026-12-22 (`doc/wires_run.txt`) ended with the loop bench
+failing at ss, and with phase_spacing, duty_cycle, static_offset_mc and the jitter
+stretch row missed as at 0.15 fF; every other row held. The loop does not run at ss
+there because the divider window opens after ph0 has risen and the edge gate passes
+two edges a cycle (`doc/failures/loop-wires-ss.md`). At tt and ff it locks. The reference path
 mismatch at band 16 grows to -3.2 ps at ss, and the pump's net charge per overlap
 to 0.075 fC.
 
@@ -114,10 +114,11 @@ output). The 0.30 fF figures come from the
 same benches with `-D wire_ff=0.30` (`make wires` runs them in one go and keeps the
 output in `doc/wires_run.txt`).
 
-CI (`bash .ci/run` in a fresh clone with an empty HOME) took 32.0 minutes of wall
-time and 136 CPU-minutes on this 8-core machine before the mismatch, phases and
-noise benches were added (2026-12-22). It ended SIGNOFF OPEN, with every failing
-item on the list in `signoff/pending`.
+CI (`bash .ci/run` in a fresh clone with an empty HOME) took 40.8 minutes of wall
+time and 204.5 CPU-minutes (user and system time) on this 8-core machine
+(2026-12-22), a little over the 200 CPU-minutes that a 2-core machine could fit in
+120 minutes (`signoff/pending`). It ended SIGNOFF OPEN, with every failing item on
+the list in `signoff/pending`.
 
 The plots `doc/tuning_curves.png` (osc bench at tt, schematic),
 `doc/lock_transient.png` (loop bench at tt, schematic and model) and

@@ -398,8 +398,8 @@ def pump_current(corner, vhold):
     return up, down
 
 
-def source_band(frequencies, target):
-    """Band whose ring runs nearest the target, from a line through period against band."""
+def period_line(frequencies):
+    """Slope and intercept of a line through the ring's period against band."""
     codes = np.array(sorted(frequencies), dtype=float)
     if codes.size < 2:
         raise ValueError("need ring frequencies at two bands")
@@ -407,6 +407,12 @@ def source_band(frequencies, target):
     slope, intercept = np.polyfit(codes, periods, 1)
     if not slope > 0:
         raise ValueError("the ring does not slow down with the band")
+    return slope, intercept
+
+
+def source_band(frequencies, target):
+    """Band whose ring runs nearest the target, from a line through period against band."""
+    slope, intercept = period_line(frequencies)
     return int(np.clip(np.rint((1 / target - intercept) / slope), 0, 2 ** BAND_BITS - 1))
 
 

@@ -13,6 +13,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
 import mismatch  # noqa: E402
+import pfd  # noqa: E402
 import spice  # noqa: E402
 
 PHASES = 8
@@ -60,12 +61,6 @@ TAIL = 0.15e-9
 # the ring's own switch driver, read from the injector
 DRIVER = "switch_driver"
 DRIVER_DEVICES = ("mpd1", "mnd1")
-
-
-def band_bits(code):
-    if not 0 <= code < 2 ** BAND_BITS:
-        raise ValueError(f"band code {code} out of range")
-    return [(code >> bit) & 1 for bit in range(BAND_BITS)]
 
 
 def switch_driver(netlist_text):
@@ -123,7 +118,7 @@ def deck(corner, name, code, vctrl, stop, instances, includes=()):
     lines = [corner.preamble(f"* ring phases at {corner.name}, {name}", parents=("ring", "div16"))]
     lines += [f".include {path}" for path in includes]
     lines += [".options method=trap", SOLVER, f"vsup vdd 0 {vdd}"]
-    for bit, level in enumerate(band_bits(code)):
+    for bit, level in enumerate(pfd.band_bits(code)):
         spice.driven(lines, f"band{bit}", vdd * level, CONTROL_OHMS)
     release = f"pwl(0 0 {0.75 * RELEASE:.3e} 0 {RELEASE:.3e} {vdd})"
     spice.driven(lines, "ring_en", release, CONTROL_OHMS)
@@ -234,24 +229,6 @@ def next_vctrl(points, target, step=VCTRL_STEP, span=VCTRL_RANGE):
     return following
 
 
-def period_line(frequencies):
-    """Slope and intercept of a line through the ring's period against band."""
-    codes = np.array(sorted(frequencies), dtype=float)
-    if codes.size < 2:
-        raise ValueError("need ring frequencies at two bands")
-    periods = np.array([1 / frequencies[int(code)] for code in codes])
-    slope, intercept = np.polyfit(codes, periods, 1)
-    if not slope > 0:
-        raise ValueError("the ring does not slow down with the band")
-    return slope, intercept
-
-
-def nearest_band(frequencies, target):
-    """Band whose ring runs nearest the target, from the line through period against band."""
-    slope, intercept = period_line(frequencies)
-    return int(np.clip(np.rint((1 / target - intercept) / slope), 0, 2 ** BAND_BITS - 1))
-
-
 def spread(errors):
     """Largest standard deviation over seeds of any column (seeds are rows)."""
     errors = np.asarray(errors, dtype=float)
@@ -324,13 +301,13 @@ def search(runs, pool, log):
         return seen[(code, vctrl)][0]
 
     list(pool.map(lambda code: frequency(code, vmid, 1), SEARCH_BANDS))
-    code = nearest_band({band: seen[(band, vmid)][0] for band in SEARCH_BANDS}, TARGET_HZ)
+    code = pfd.source_band({band: seen[(band, vmid)][0] for band in SEARCH_BANDS}, TARGET_HZ)
     if (code, vmid) not in seen:
         frequency(code, vmid)
 
     # The neighbour on the target's side is tried where the band misses the target by
     # more than 0.4 of a step. The step is the line's mean, so 0.4 leaves a margin.
-    slope, _ = period_line({band: seen[(band, vmid)][0] for band in SEARCH_BANDS})
+    slope, _ = pfd.period_line({band: seen[(band, vmid)][0] for band in SEARCH_BANDS})
     miss = 1 / TARGET_HZ - 1 / seen[(code, vmid)][0]
     neighbour = code + 1 if miss > 0 else code - 1
     if abs(miss) > 0.4 * slope and 0 <= neighbour < 2 ** BAND_BITS:

@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 import mismatch
+import pfd
 import phases
 
 PS = 1e-12
@@ -129,10 +130,10 @@ def test_vctrl_search_refuses_flat_falling_and_far_steps():
 def test_nearest_band_from_a_period_line():
     def frequency(code):
         return 1 / (180 * PS + code * 6 * PS)
-    assert phases.nearest_band({4: frequency(4), 24: frequency(24)}, frequency(11) * 1.01) == 11
-    assert phases.nearest_band({4: frequency(4), 24: frequency(24)}, 10e9) == 0
+    assert pfd.source_band({4: frequency(4), 24: frequency(24)}, frequency(11) * 1.01) == 11
+    assert pfd.source_band({4: frequency(4), 24: frequency(24)}, 10e9) == 0
     with pytest.raises(ValueError):
-        phases.nearest_band({4: frequency(24), 24: frequency(4)}, 4e9)
+        pfd.source_band({4: frequency(24), 24: frequency(4)}, 4e9)
 
 
 def test_spread_is_the_largest_column_deviation():

@@ -260,6 +260,13 @@ def doubled_feedback(fb_edges):
     return float(short.min()) if short.size else None
 
 
+def refuse_doubled_feedback(name, fb_edges):
+    gap = doubled_feedback(fb_edges)
+    if gap is not None:
+        raise spice.SimulationError(f"{name}: gated feedback edges {gap * 1e12:.1f} ps apart, so the divider "
+                                    "window passes two ph0 edges a reference cycle")
+
+
 def secant(points):
     """Next vctrl from (vctrl, charge) pairs, the last two used."""
     (v0, q0), (v1, q1) = points[-2], points[-1]
@@ -423,10 +430,7 @@ class Runs:
             raise ValueError("the alignment run lacks a reference, gated or ring edge")
         # A window that changes while ph0 is high also passes the next ph0 edge, and the
         # first gated edge, which places the reference, is then the window's own.
-        gap = doubled_feedback(fb_rise)
-        if gap is not None:
-            raise spice.SimulationError(f"align: gated feedback edges {gap * 1e12:.1f} ps apart, so the divider "
-                                        "window passes two ph0 edges a reference cycle")
+        refuse_doubled_feedback("align", fb_rise)
         frequency = (ring_rise.size - 1 - RING_SKIP) / (ring_rise[-1] - ring_rise[RING_SKIP])
         delay = ref_gated_rise[1] - edges[1]
         self.log(f"alignment run: source to gated reference {delay * 1e12:.2f} ps, "
@@ -448,10 +452,7 @@ class Runs:
         half = self.corner.vdd / 2
         ref_edges = measure.crossings(t, ref_gated, half, "rise")
         fb_edges = measure.crossings(t, fb_gated, half, "rise")
-        gap = doubled_feedback(fb_edges)
-        if gap is not None:
-            raise spice.SimulationError(f"{name}: gated feedback edges {gap * 1e12:.1f} ps apart, so the divider "
-                                        "window passes two ph0 edges a reference cycle")
+        refuse_doubled_feedback(name, fb_edges)
         errors = phase_errors(ref_edges, fb_edges)[1:]
         if not np.all(np.isfinite(errors)):
             raise spice.SimulationError(f"{name}: a reference edge has no feedback edge within half a period")

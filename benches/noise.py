@@ -464,12 +464,6 @@ def held_sequence(f, variance, fref):
     return 2 * variance / fref * np.sinc(np.asarray(f, dtype=float) / fref) ** 2
 
 
-def filter_impedance(f, r, c1, c2):
-    s = 2j * np.pi * np.asarray(f, dtype=float)
-    series = c1 * c2 / (c1 + c2)
-    return (1 + s * r * c1) / (s * (c1 + c2) * (1 + s * r * series))
-
-
 def resistor_shape(f, r, c1, c2):
     """vctrl over the resistor's series noise voltage, with the pump's output open."""
     return c1 / (c1 + c2 + 2j * np.pi * np.asarray(f, dtype=float) * r * c1 * c2)
@@ -704,7 +698,7 @@ def main():
         return phase_from_rate(f, rate_white + rate_flicker / f)
 
     def pump_free(f):
-        vctrl_noise = pump_noise(f) * PUMP_ON_TIME * REF_HZ * np.abs(filter_impedance(f, r, c1, c2)) ** 2
+        vctrl_noise = pump_noise(f) * PUMP_ON_TIME * REF_HZ * np.abs(cold_start.filter_impedance(f, r, c1, c2)) ** 2
         return phase_from_rate(f, (2 * np.pi * kvco) ** 2 * vctrl_noise)
 
     def filter_free(f):

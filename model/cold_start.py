@@ -152,12 +152,17 @@ def search_band(frequency_at, target, bits=BAND_BITS):
 
 # tracking loop with injection off
 
+def filter_impedance(f, r, c1, c2):
+    """vctrl over the pump current into the second-order filter at frequency f."""
+    s = 2j * np.pi * np.asarray(f, dtype=float)
+    series = c1 * c2 / (c1 + c2)
+    return (1 + s * r * c1) / (s * (c1 + c2) * (1 + s * r * series))
+
+
 def open_loop(f, icp, kvco, r, c1, c2, divide=16):
     """Loop gain of the PFD, pump, second-order filter, ring and divider at frequency f."""
     s = 2j * np.pi * np.asarray(f, dtype=float)
-    series = c1 * c2 / (c1 + c2)
-    impedance = (1 + s * r * c1) / (s * (c1 + c2) * (1 + s * r * series))
-    return icp * kvco * impedance / (divide * s)
+    return icp * kvco * filter_impedance(f, r, c1, c2) / (divide * s)
 
 
 def margins(icp, kvco, r, c1, c2, divide=16):

@@ -90,30 +90,25 @@ def preset_switches(corner):
     return values, seconds
 
 
-def injector_runs(corner, code):
-    """The pfd bench's injector measurement at one band, with a second try at the operating point.
+def run_with_solver_retry(corner, name, deck):
+    """spice.run, and once more with the loop bench's solver options where the operating point fails.
 
-    The injector deck carries no solver options, and its operating point can fail
-    (band 11 at tt, node xbias.enb). Such a run is made once more with the loop
-    bench's options, which found it in every case tried.
+    The injector's operating point has failed at band 11 at tt (node xbias.enb),
+    and the loop bench's options found it in every case tried.
     """
-    plain = spice.run
-
-    def run(corner, name, deck):
-        try:
-            return plain(corner, name, deck)
-        except spice.SimulationError as error:
-            message = str(error).lower()
-            if "transient op failed" not in message and "initial timepoint" not in message:
-                raise
-            log(f"{name}: no operating point, run again with '{loop.SOLVER}'")
-            return plain(corner, name, deck.replace(".options method=trap", ".options method=trap\n" + loop.SOLVER, 1))
-
-    spice.run = run
     try:
-        return pfd.measure_band(corner, code)
-    finally:
-        spice.run = plain
+        return spice.run(corner, name, deck)
+    except spice.SimulationError as error:
+        message = str(error).lower()
+        if "transient op failed" not in message and "initial timepoint" not in message:
+            raise
+        log(f"{name}: no operating point, run again with '{loop.SOLVER}'")
+        return spice.run(corner, name, deck.replace(".options method=trap", ".options method=trap\n" + loop.SOLVER, 1))
+
+
+def injector_runs(corner, code):
+    """The pfd bench's injector measurement at one band, with a second try at the operating point."""
+    return pfd.measure_band(corner, code, run_with_solver_retry)
 
 
 def ring_points(runs, vmid):

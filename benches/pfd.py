@@ -117,8 +117,8 @@ def deck(corner, code, inject, ref_edge, fref, stop):
     return "\n".join(lines) + "\n"
 
 
-def simulate(corner, name, code, inject, ref_edge, fref, stop):
-    spice.run(corner, name, deck(corner, code, inject, ref_edge, fref, stop))
+def simulate(corner, name, code, inject, ref_edge, fref, stop, run_deck=spice.run):
+    run_deck(corner, name, deck(corner, code, inject, ref_edge, fref, stop))
     target = corner.path(name + ".txt")
     os.replace(corner.path("waves.txt"), target)
     t, (ph0, ph4, pulse, refc, refcn, refd, refdn, tap0, tap_refc) = measure.read_wrdata(target)
@@ -472,12 +472,12 @@ def measure_pfd(corner, code):
     }
 
 
-def measure_band(corner, code):
+def measure_band(corner, code, run_deck=spice.run):
     tag = f"b{code}"
     half = corner.vdd / 2
 
     # free run, injection off
-    free = simulate(corner, f"free_{tag}", code, False, PULSE_TARGET, 250e6, FREE_STOP)
+    free = simulate(corner, f"free_{tag}", code, False, PULSE_TARGET, 250e6, FREE_STOP, run_deck)
     t = free["t"]
     window = t >= RING_SETTLED
     f_ring = measure.frequency(t[window], free["ring"][window], 0.0)
@@ -498,7 +498,7 @@ def measure_band(corner, code):
     offsets, shifts, leads, widths, refc_on, gaps = [], [], [], [], [], []
     for run, wanted in enumerate((OFFSET, -OFFSET)):
         edge = target - wanted - lead
-        wave = simulate(corner, f"inject_{tag}_{run}", code, True, edge, fref, stop)
+        wave = simulate(corner, f"inject_{tag}_{run}", code, True, edge, fref, stop, run_deck)
         centre, width = pulse_timing(wave["t"], wave["pulse"], half, edge)
         lead = centre - edge
         # The falling reference edge also kicks nbias, so the shift is read before it.

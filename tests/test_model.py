@@ -90,8 +90,8 @@ def test_preset_switches_refuse_bad_runs(monkeypatch, text, error):
 def test_injector_runs_retry_only_a_failed_operating_point(monkeypatch):
     decks = []
 
-    def measure_band(corner, code):
-        return spice.run(corner, "free", ".options method=trap\nrest\n")
+    def measure_band(corner, code, run_deck):
+        return run_deck(corner, "free", ".options method=trap\nrest\n")
 
     def run(corner, name, deck):
         decks.append(deck)
@@ -115,6 +115,23 @@ def test_injector_runs_retry_only_a_failed_operating_point(monkeypatch):
     with pytest.raises(spice.SimulationError):
         model.injector_runs(fake_corner(), 11)
     assert len(decks) == 1
+
+
+def test_injector_decks_go_through_the_given_run(tmp_path):
+    corner = types.SimpleNamespace(vdd=0.7, name="tt", path=lambda name: str(tmp_path / name),
+                                   preamble=lambda title, parents=(): title + "\n")
+    names = []
+
+    def run_deck(corner, name, deck):
+        names.append(name)
+        columns = " ".join(f"0 {k}" for k in range(9))
+        later = " ".join(f"1e-9 {k + 1}" for k in range(9))
+        (tmp_path / "waves.txt").write_text(columns + "\n" + later + "\n")
+        return "", 0.0
+
+    wave = model.pfd.simulate(corner, "free_b11", 11, False, 1e-9, 250e6, 2e-9, run_deck)
+    assert names == ["free_b11"]
+    assert list(wave["ring"]) == [-1, -1] and list(wave["tap_refc"]) == [8, 9]
 
 
 def test_summary_reads_a_trace(capsys):

@@ -1,5 +1,7 @@
 """Waveform measurements shared by the benches."""
 
+import math
+
 import numpy as np
 
 
@@ -24,6 +26,30 @@ def read_wrdata(path):
     t = data[:, 0]
     check_time(t)
     return t, [data[:, k] for k in range(1, width, 2)]
+
+
+def read_named(path, names):
+    """Read a wrdata file written with wr_singlescale and wr_vecnames: one column for each of names."""
+    names = list(names)
+    with open(path) as handle:
+        header = handle.readline().split()
+        if header != names:
+            raise ValueError(f"{path}: header {header}, expected {names}")
+        rows = []
+        for number, line in enumerate(handle, start=2):
+            try:
+                values = [float(field) for field in line.split()]
+            except ValueError:
+                values = []
+            if len(values) != len(names) or not all(math.isfinite(v) for v in values):
+                raise ValueError(f"{path}:{number}: cannot read {line.strip()!r}")
+            rows.append(values)
+    if len(rows) < 2:
+        raise ValueError(f"{path}: {len(rows)} rows")
+    data = np.array(rows)
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise ValueError(f"{path}: time does not increase")
+    return [data[:, k] for k in range(len(names))]
 
 
 def check_time(t):

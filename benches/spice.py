@@ -19,11 +19,16 @@ ERROR_PATTERNS = [
     for pattern in (
         r"^\s*error",
         r"timestep too small",
-        r"simulation\(s\) aborted",
+        r"aborted",
         r"singular matrix",
         r"could not find",
         r"unknown subckt",
         r"no such vector",
+        r"non-existent node",
+        r"cannot open",
+        r"d_cosim failed",
+        r"time reversal",
+        r"event queue overflow",
     )
 ]
 
@@ -124,13 +129,22 @@ def run(corner, name, deck):
         result = subprocess.run(["ngspice", "-b", deck_path], cwd=corner.folder,
                                 stdout=log, stderr=subprocess.STDOUT)
     seconds = time.monotonic() - start
-    with open(log_path) as handle:
-        text = handle.read()
-    recovered = check_log(text, result.returncode, log_path)
+    return read_log(log_path, result.returncode), seconds
+
+
+def read_log(path, returncode):
+    """The text of a run's log, once check_log has passed it."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise SimulationError(f"{path}: no log ({error.strerror})")
+    recovered = check_log(text, returncode, path)
     if recovered:
+        name = os.path.splitext(os.path.basename(path))[0]
         print(f"note: {name}: {len(recovered)} singular-matrix warning(s) inside an operating-point search "
               f"that completed (first: {recovered[0]})", flush=True)
-    return text, seconds
+    return text
 
 
 STEPPING_START = re.compile(r"starting (dynamic gmin|true gmin|source) stepping", re.IGNORECASE)
@@ -181,8 +195,8 @@ def check_log(text, returncode, where="log"):
         raise SimulationError(f"{where}: {(held or [trigger])[0]}")
     if returncode != 0:
         raise SimulationError(f"{where}: ngspice exit code {returncode}")
-    if DONE_MARK not in text:
-        raise SimulationError(f"{where}: the run did not reach its end")
+    if not any(line.strip() == DONE_MARK for line in text.splitlines()):
+        raise SimulationError(f"{where}: no {DONE_MARK} line, the run did not reach its end")
     return recovered
 
 

@@ -8,16 +8,21 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 
 import numpy as np
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.join(HERE, "..")
+sys.path.append(os.path.join(ROOT, "benches"))
+import measure  # noqa: E402
+import spice  # noqa: E402
+
 SOURCES = ("vco_bands", "filter")
 OSDI_DIR = os.path.join(ROOT, "build", "osdi")
 HARNESS = os.path.join(HERE, "loop_harness.sv")
 HARNESS_TOP = "loop_harness"
-DONE_MARK = "deck_finished"
+DONE_MARK = spice.DONE_MARK
 PS = 1e-12
 BAND_BITS = 5
 CODES = 2 ** BAND_BITS
@@ -32,10 +37,6 @@ COMPLIANCE = 0.1
 RIPPLE = 12e-12
 
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\n"
-LOG_ERRORS = [re.compile(pattern, re.IGNORECASE) for pattern in
-              (r"^\s*error", r"timestep too small", r"singular matrix", r"aborted",
-               r"non-existent node", r"cannot open", r"d_cosim failed", r"no such vector",
-               r"time reversal", r"event queue overflow")]
 
 # controller outputs as the deck sees them, in the harness's port order
 OUTPUTS = ("ring_en", "preset", "inj_en", "band4", "band3", "band2", "band1", "band0",
@@ -473,39 +474,10 @@ def write_deck(fit, folder, name, *, vvp, t_stop, max_step, print_step, reset_re
     return path
 
 
-def check_log(text, returncode, where="log"):
-    for line in text.splitlines():
-        if any(pattern.search(line) for pattern in LOG_ERRORS):
-            raise RuntimeError(f"{where}: {line.strip()}")
-    if returncode != 0:
-        raise RuntimeError(f"{where}: ngspice exit code {returncode}")
-    if not any(line.strip() == DONE_MARK for line in text.splitlines()):
-        raise RuntimeError(f"{where}: no {DONE_MARK} line, the run did not reach its end")
-
-
 def read_trace(path):
-    """Columns of a wrdata file with vector names, by the names of TRACE, and time."""
-    with open(path) as handle:
-        header = handle.readline().split()
-        expected = ["time", *TRACE.values()]
-        if header != expected:
-            raise RuntimeError(f"{path}: header {header}, expected {expected}")
-        rows = []
-        for line_number, line in enumerate(handle, start=2):
-            try:
-                values = [float(field) for field in line.split()]
-            except ValueError:
-                values = []
-            if len(values) != len(expected) or not all(math.isfinite(v) for v in values):
-                raise RuntimeError(f"{path}:{line_number}: cannot read {line.strip()!r}")
-            rows.append(values)
-    if len(rows) < 2:
-        raise RuntimeError(f"{path}: {len(rows)} rows")
-    data = np.array(rows)
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise RuntimeError(f"{path}: time does not increase")
-    names = ["time", *TRACE]
-    return {name: data[:, k] for k, name in enumerate(names)}
+    """Time and the columns of TRACE from the deck's wrdata file, by the names of TRACE."""
+    columns = measure.read_named(path, ["time", *TRACE.values()])
+    return dict(zip(["time", *TRACE], columns))
 
 
 def run(fit, folder, name, sources, *, osdi_dir=OSDI_DIR, **deck_args):
@@ -522,9 +494,7 @@ def run(fit, folder, name, sources, *, osdi_dir=OSDI_DIR, **deck_args):
     with open(log_path, "w") as log:
         result = subprocess.run(["ngspice", "-b", os.path.basename(deck)], cwd=folder,
                                 stdout=log, stderr=subprocess.STDOUT)
-    with open(log_path) as handle:
-        text = handle.read()
-    check_log(text, result.returncode, log_path)
+    text = spice.read_log(log_path, result.returncode)
     return read_trace(os.path.join(folder, name + ".txt")), step_count(text, log_path)
 
 

@@ -4,25 +4,26 @@
 import dataclasses
 import math
 import os
-import re
 import shutil
 import subprocess
+import sys
 import time
 
 import numpy as np
 
 HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.append(os.path.join(HERE, "..", "benches"))
+import measure  # noqa: E402
+import spice  # noqa: E402
+
 SOURCES = ("vco_phase", "filter")
 OSDI_DIR = os.path.join(HERE, "..", "build", "osdi")
-DONE_MARK = "deck_finished"
+DONE_MARK = spice.DONE_MARK
 PS = 1e-12
 STEPS_PER_CYCLE = 32
 RUN_SECONDS_LIMIT = 300
 
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\n"
-LOG_ERRORS = [re.compile(pattern, re.IGNORECASE) for pattern in
-              (r"error", r"timestep too small", r"singular matrix", r"aborted",
-               r"non-existent node")]
 COLUMNS = ["time", "v(e)", "v(vctrl)"]
 
 
@@ -195,41 +196,6 @@ def write_deck(fit, folder, name, *, vctrl0, v_c1_0, e0, inj_on_at, t_stop, osdi
     return path
 
 
-def check_log(text, returncode, where="log"):
-    if returncode != 0:
-        raise RuntimeError(f"{where}: ngspice exit code {returncode}")
-    for line in text.splitlines():
-        if any(pattern.search(line) for pattern in LOG_ERRORS):
-            raise RuntimeError(f"{where}: {line.strip()}")
-    if not any(line.strip() == DONE_MARK for line in text.splitlines()):
-        raise RuntimeError(f"{where}: no {DONE_MARK} line, the run did not reach its end")
-
-
-def read_wrdata(path):
-    """Time, e in seconds and vctrl from a wrdata file with vector names."""
-    with open(path) as handle:
-        header = handle.readline().split()
-        if header != COLUMNS:
-            raise RuntimeError(f"{path}: header {header}, expected {COLUMNS}")
-        rows = []
-        for line_number, line in enumerate(handle, start=2):
-            fields = line.split()
-            try:
-                values = [float(field) for field in fields]
-            except ValueError:
-                values = []
-            if len(values) != len(COLUMNS) or not all(math.isfinite(v) for v in values):
-                raise RuntimeError(f"{path}:{line_number}: cannot read {line.strip()!r}")
-            rows.append(values)
-
-    if len(rows) < 2:
-        raise RuntimeError(f"{path}: {len(rows)} rows")
-    data = np.array(rows)
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise RuntimeError(f"{path}: time does not increase")
-    return data[:, 0], data[:, 1] * PS, data[:, 2]
-
-
 def run(fit, folder, name, **deck_args):
     """Write and run one deck in folder; return time, e in seconds and vctrl."""
     os.makedirs(folder, exist_ok=True)
@@ -246,9 +212,9 @@ def run(fit, folder, name, **deck_args):
         result = subprocess.run(["ngspice", "-b", os.path.basename(deck)], cwd=folder,
                                 stdout=log, stderr=subprocess.STDOUT,
                                 timeout=RUN_SECONDS_LIMIT)
-    with open(log_path) as handle:
-        check_log(handle.read(), result.returncode, log_path)
-    return read_wrdata(os.path.join(folder, name + ".txt"))
+    spice.read_log(log_path, result.returncode)
+    t, e, vctrl = measure.read_named(os.path.join(folder, name + ".txt"), COLUMNS)
+    return t, e * PS, vctrl
 
 
 def per_cycle(t, e, first_edge, cycles, fref):

@@ -253,26 +253,16 @@ def test_read_trace_refuses_garbled_or_wrong_files(tmp_path):
     width = len(cold_start.TRACE)
     path = tmp_path / "trace.txt"
     write_trace(path, [[0.0] + [1.0] * width, [1e-9] + [2.0] * (width - 1)])
-    with pytest.raises(RuntimeError):
+    with pytest.raises(ValueError):
         cold_start.read_trace(path)
     write_trace(path, [[0.0] + [1.0] * width, [1e-9] + ["x"] * width])
-    with pytest.raises(RuntimeError):
+    with pytest.raises(ValueError):
         cold_start.read_trace(path)
     write_trace(path, [[0.0] + [1.0] * width, [1e-9] + [2.0] * width], header="time v(e)")
-    with pytest.raises(RuntimeError):
+    with pytest.raises(ValueError):
         cold_start.read_trace(path)
     with pytest.raises(FileNotFoundError):
         cold_start.read_trace(tmp_path / "missing.txt")
-
-
-def test_check_log():
-    cold_start.check_log(f"steps = 10\n{cold_start.DONE_MARK}\n", 0)
-    with pytest.raises(RuntimeError):
-        cold_start.check_log(f"Error: d_cosim failed to load\n{cold_start.DONE_MARK}\n", 0)
-    with pytest.raises(RuntimeError):
-        cold_start.check_log("steps = 10\n", 0)
-    with pytest.raises(RuntimeError):
-        cold_start.check_log(f"{cold_start.DONE_MARK}\n", 1)
 
 
 # the harness and the deck, with test stand-ins for the controller

@@ -176,36 +176,6 @@ def test_invalid_fit(change):
         dataclasses.replace(Fit(**VALID), **change)
 
 
-# log and output checks
-
-def test_garbled_wrdata(tmp_path):
-    good = "time v(e) v(vctrl)\n0 20 0.35\n1e-12 19.9 0.35\n"
-    path = tmp_path / "good.txt"
-    path.write_text(good)
-    t, e, vctrl = loop_model.read_wrdata(str(path))
-    assert e[1] == pytest.approx(19.9e-12)
-    assert vctrl[0] == 0.35
-
-    for text in [good.replace("19.9", "19.9x"), good.replace(" 0.35\n1e", "\n1e"),
-                 good.replace("v(e)", "v(d)"), "time v(e) v(vctrl)\n0 20 0.35\n",
-                 good + "2e-12 nan 0.35\n", good + "1e-12 19.8 0.35\n", ""]:
-        path.write_text(text)
-        with pytest.raises(RuntimeError):
-            loop_model.read_wrdata(str(path))
-
-
-def test_log_checks():
-    loop_model.check_log("No. of Data Rows : 320\ndeck_finished\n", 0)
-    for text, code in [("No. of Data Rows : 320\n", 0),
-                       ("deck_finished\n", 1),
-                       ("Error: unknown model\ndeck_finished\n", 0),
-                       ("doAnalyses: TRAN:  Timestep too small\ndeck_finished\n", 0),
-                       ("Warning: singular matrix\ndeck_finished\n", 0),
-                       ("simulation(s) aborted\ndeck_finished\n", 0)]:
-        with pytest.raises(RuntimeError):
-            loop_model.check_log(text, code)
-
-
 # per-cycle sampling and settling
 
 def test_per_cycle():

@@ -90,3 +90,22 @@ def test_read_wrdata(tmp_path):
         measure.read_wrdata(path)
     with pytest.raises(OSError):
         measure.read_wrdata(tmp_path / "missing.txt")
+
+
+def test_read_named(tmp_path):
+    good = "time v(e) v(vctrl)\n0 20 0.35\n1e-12 19.9 0.36\n"
+    path = tmp_path / "good.txt"
+    path.write_text(good)
+    t, e, vctrl = measure.read_named(path, ["time", "v(e)", "v(vctrl)"])
+    assert list(t) == [0, 1e-12]
+    assert list(e) == [20, 19.9]
+    assert list(vctrl) == [0.35, 0.36]
+
+    for text in [good.replace("19.9", "19.9x"), good.replace(" 0.36\n", "\n"),
+                 good.replace("v(e)", "v(d)"), "time v(e) v(vctrl)\n0 20 0.35\n",
+                 good + "2e-12 nan 0.35\n", good + "1e-12 19.8 0.35\n", ""]:
+        path.write_text(text)
+        with pytest.raises(ValueError):
+            measure.read_named(path, ["time", "v(e)", "v(vctrl)"])
+    with pytest.raises(OSError):
+        measure.read_named(tmp_path / "missing.txt", ["time", "v(e)", "v(vctrl)"])

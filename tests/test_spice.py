@@ -1,4 +1,5 @@
 import os
+import re
 
 import pytest
 
@@ -71,3 +72,84 @@ def test_singular_matrix_inside_completed_gmin_stepping_is_recovered():
 def test_singular_matrix_elsewhere_fails(text):
     with pytest.raises(spice.SimulationError):
         spice.check_log(text + f"{spice.DONE_MARK}\n", 0)
+
+
+CLEAN_LOG = """Warning: redefinition of .subckt ring_stage, ignored
+
+Note: No compatibility mode selected!
+
+
+Circuit: * preset switches at tt
+
+Warning: Model issue on line 35 :
+  .model nmos_lvt bsimcmg_va type=1 version=107 bulkmod=1 igcmod=1 igbmod= ...
+unrecognized parameter (version) - ignored
+
+Doing analysis at TEMP = 25.000000 and TNOM = 27.000000
+
+Using SPARSE 1.3 as Direct Linear Solver
+
+No. of Data Rows : 1
+r_vctrl = 249.965
+deck_finished
+Note: Simulation executed from .control section 
+"""
+
+ERROR_LINES = [
+    "Error: unknown model nmos_nokit",
+    "doAnalyses: TRAN:  Timestep too small; time = 1.2e-10, timestep = 1.25e-22",
+    "tran simulation(s) aborted",
+    "Warning: singular matrix:  check node xring.n1",
+    "Warning: could not find include file nokit.pm",
+    "  unknown subckt: xring ring_stage_nokit",
+    "wrdata: no such vector v(ph9)",
+    "Warning: .ic: non-existent node e2",
+    "d_cosim: cannot open loop.vvp",
+    "d_cosim failed to start the simulator",
+    "XSPICE: time reversal in the event queue",
+    "XSPICE: event queue overflow",
+]
+
+
+def test_clean_log_passes():
+    assert spice.check_log(CLEAN_LOG, 0) == []
+
+
+def test_every_error_pattern_has_a_case():
+    for pattern in spice.ERROR_PATTERNS:
+        assert any(pattern.search(line) for line in ERROR_LINES), pattern.pattern
+
+
+@pytest.mark.parametrize("line", ERROR_LINES)
+def test_each_error_line_fails(line):
+    text = CLEAN_LOG.replace("No. of Data Rows", line + "\nNo. of Data Rows")
+    with pytest.raises(spice.SimulationError, match=re.escape(line.strip())):
+        spice.check_log(text, 0)
+
+
+def test_a_log_without_its_done_line_fails():
+    truncated = CLEAN_LOG[:CLEAN_LOG.index(spice.DONE_MARK)]
+    with pytest.raises(spice.SimulationError, match="did not reach its end"):
+        spice.check_log(truncated, 0)
+    with pytest.raises(spice.SimulationError, match="did not reach its end"):
+        spice.check_log(truncated + f"Circuit: * {spice.DONE_MARK} test\n", 0)
+    with pytest.raises(spice.SimulationError, match="did not reach its end"):
+        spice.check_log("", 0)
+
+
+def test_read_log(tmp_path, capsys):
+    path = tmp_path / "preset.log"
+    path.write_text(CLEAN_LOG)
+    assert spice.read_log(str(path), 0) == CLEAN_LOG
+    with pytest.raises(spice.SimulationError, match="exit code 1"):
+        spice.read_log(str(path), 1)
+
+    path.write_text(GMIN_LOG + CLEAN_LOG)
+    spice.read_log(str(path), 0)
+    assert "note: preset: 1 singular-matrix warning(s)" in capsys.readouterr().out
+
+    path.write_text(CLEAN_LOG[:CLEAN_LOG.index(spice.DONE_MARK)])
+    with pytest.raises(spice.SimulationError, match="did not reach its end"):
+        spice.read_log(str(path), 0)
+    with pytest.raises(spice.SimulationError, match="no log"):
+        spice.read_log(str(tmp_path / "missing.log"), 0)

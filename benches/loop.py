@@ -127,7 +127,7 @@ def ring_deck(corner, name, code, vctrl, max_step):
     spice.driven(lines, "ring_en", vdd, CONTROL_OHMS)
     lines.append("xbias vdd 0 ring_en nbias pbias vmid bias")
     lines.append(f"vhold vctrl 0 {vctrl:.7f}")
-    lines.append("xring vdd 0 ring_en vctrl nbias band0 band1 band2 band3 band4 0"
+    lines.append("xring vdd 0 ring_en 0 vctrl nbias band0 band1 band2 band3 band4 0"
                  " rph0 rph1 rph2 rph3 rph4 rph5 rph6 rph7 ring")
     for phase in range(8):
         lines.append(f"xlane{phase} vdd 0 rph{phase} ph{phase} phase_buf")

@@ -179,7 +179,7 @@ def circuit(header, netlist, root, vdd, bias_state):
         "Ren ensrc en {1k*rfac}",
         "Rpulse pulse 0 {10k*rfac}",
         "",
-        "Xring vdd_ring 0 en vctrl nbias b0 b1 b2 b3 b4 pulse ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ring",
+        "Xring vdd_ring 0 en 0 vctrl nbias b0 b1 b2 b3 b4 pulse ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ring",
         "",
         "* lane buffers and tap buffers",
     ]

@@ -85,7 +85,7 @@ def deck(corner, code, inject, ref_edge, fref, stop):
     # stepping found that point.
     release = f"pwl(0 0 {0.75 * RING_RELEASE:.3e} 0 {RING_RELEASE:.3e} {vdd})"
     spice.driven(lines, "ring_en", release, CONTROL_OHMS)
-    lines.append("xring vdd 0 ring_en vctrl nbias b0 b1 b2 b3 b4 pulse"
+    lines.append("xring vdd 0 ring_en 0 vctrl nbias b0 b1 b2 b3 b4 pulse"
                  f" {' '.join(f'ph{phase}' for phase in range(PHASES))} ring")
 
     # lane buffers and tap buffers

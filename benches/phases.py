@@ -97,7 +97,7 @@ def switch_driver(netlist_text):
 def bench_instances():
     """The ring and what it drives in the macro; every device here gets mismatch."""
     nodes = " ".join(f"rph{phase}" for phase in range(PHASES))
-    lines = [f"xring vdd 0 ring_en vctrl nbias band0 band1 band2 band3 band4 pulse {nodes} ring",
+    lines = [f"xring vdd 0 ring_en 0 vctrl nbias band0 band1 band2 band3 band4 pulse {nodes} ring",
              f"xdriver vdd 0 vdd pulse {DRIVER}"]
     for phase in range(PHASES):
         lines.append(f"xlane{phase} vdd 0 rph{phase} ph{phase} phase_buf")

@@ -12,7 +12,7 @@ xlpf vss vctrl vmid preset presetb lpf
 xpfd vdd vss refg fbg up dn pfd
 
 * ring and injection
-xring vdd vss ring_en vctrl nbias band0 band1 band2 band3 band4 pulse
+xring vdd vss ring_en preset vctrl nbias band0 band1 band2 band3 band4 pulse
 + rph0 rph1 rph2 rph3 rph4 rph5 rph6 rph7 ring
 xinj vdd vss ref inj_en vctrl nbias band0 band1 band2 band3 band4 pulse refc refd injector
 

@@ -21,9 +21,15 @@ Start-up and calibration
 ------------------------
 
 After reset the controller raises ``ring_en`` with ``preset`` asserted and
-``inj_en`` low. It holds that for 16 reference cycles, because the pump's
-regulation loops need about 20 ns to settle after the bias starts and nothing
-should be counted before then. It then searches the band with ``preset`` holding
+``inj_en`` low. It holds that for 64 reference cycles (256 ns at 250 MHz, 213 ns
+at 300 MHz) because nothing should be counted before the bias has settled. The
+ring takes nbias through its own low-pass (10 kohm into 5 pF), and ``preset``
+shorts the resistor, so the cap charges through the bias's output resistance
+alone. In a transistor run at ss with R and C 20% high, the filtered nbias comes
+within 66 uV of its final value 172 ns after ``ring_en`` rises. That is a tenth of
+a count at the ring's 11 to 12 GHz/V of nbias. The pump's regulation loops need
+only about 20 ns. The resistor stays shorted through the band search, and the
+filter takes over at the release of ``preset``, with a step of under 2 uV. It then searches the band with ``preset`` holding
 vctrl at vmid, releases ``preset`` with injection still off, and lets the tracking
 loop acquire for the settle time (100 reference cycles unless programmed,
 which is 0.4 us at 250 MHz).
@@ -43,7 +49,7 @@ The sequencer's state can be read in STATUS:
 Code  State     Meaning
 ===== ========= ========================================================
 0     OFF       in reset, or the first cycle after it
-1     STARTUP   ring on, preset on, 16 cycles of settling
+1     STARTUP   ring on, preset on, 64 cycles of settling
 2     SEARCH    band search, preset on
 3     ACQUIRE   preset off, injection off, settle time and vmon check
 4     PHASE     waiting for 16 cycles of ``phase_ok``
@@ -108,7 +114,7 @@ the chosen band lies within half a step plus a count of the target.
 Each of the six windows costs 4 cycles for the band to take effect, 16 cycles for
 the first boundary and M cycles. The search therefore takes about 320 reference
 cycles at M = 32, which is 1.3 us at 250 MHz against 1.15 us in the plan's
-cold-start table. In the stand-in cases below the whole cold start takes 2.0 us
+cold-start table. In the stand-in cases below the whole cold start takes 2.2 us
 at 250 MHz.
 
 Lock and loss of lock
@@ -125,7 +131,7 @@ paid back in the next. Lock is lost when:
 
 A loss sets the sticky LOSS bit. Unless HOLD is set, the controller then drops
 ``inj_en``, raises ``preset`` one reference cycle later and starts again from the
-16-cycle wait and a new search. With HOLD set it stays in state 7, injection
+64-cycle wait and a new search. With HOLD set it stays in state 7, injection
 left as it was, until software writes RESTART. INJ_OFF drops ``inj_en`` and
 ``locked`` without reporting a loss, and the controller waits in the phase check
 until INJ_OFF is cleared. The controller waits in the phase check for as long as
@@ -206,7 +212,7 @@ compiles the RTL with Icarus (``-g2012``) and prints two figures:
   and checks its own outcome, and three rules are checked in every case: inj_en
   never rises before 16 cycles of ``phase_ok``, ``preset`` never rises in the
   cycle after ``inj_en`` was high, and ``preset``, ``inj_en``, the band and the
-  sequence hold still for 16 cycles after ``ring_en``.
+  sequence hold still for 64 cycles after ``ring_en``.
 
 The cases drive a behavioural VCO and ripple divider (``tb/vco_standin.sv``,
 8 ps to bit 0 and 12 ps a stage after it). Its band law puts the target at a
@@ -223,7 +229,7 @@ the nearest band's.
    * - Case
      - Expected outcome
    * - ``startup_hold``
-     - 16 cycles with preset on and nothing moving
+     - 64 cycles with preset on and nothing moving
    * - ``search_centre_200``, ``_250``, ``_300``
      - target at a band's centre: that band, and lock within 3 us
    * - ``search_half_step_above_250``, ``search_half_step_below_250``, ``search_half_step_above_200``, ``search_half_step_below_300``

@@ -1,7 +1,7 @@
 `timescale 1ps/1ps
 
 // Start-up and calibration sequence. After reset the ring starts with preset on
-// and waits 16 cycles for the bias and pump, then searches the band, releases
+// and waits 64 cycles for the bias, pump and nbias filter, then searches the band, releases
 // preset and lets the tracking loop acquire. vmon may move the band one code once.
 // Injection follows 16 cycles of phase_ok, and lock follows one clean window.
 // A loss of lock restarts the sequence unless held, always dropping inj_en a
@@ -41,7 +41,10 @@ module ctrl_sequencer (
     output logic [3:0]  state_code
 );
 
-    localparam logic [11:0] STARTUP_CYCLES = 12'd16;
+    // The ring's nbias filter cap charges through the bias's own output resistance,
+    // which takes up to 175 ns at ss to settle within a tenth of a count. 64 cycles
+    // are 213 ns at 300 MHz.
+    localparam logic [11:0] STARTUP_CYCLES = 12'd64;
     localparam logic [4:0]  DRIFT_CYCLES   = 5'd16;
 
     typedef enum logic [3:0] {

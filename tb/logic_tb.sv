@@ -275,13 +275,13 @@ module logic_tb;
             if (preset && inj_en) fail("preset and inj_en both high");
 
             if (ring_en && !ring_before) begin
-                startup_left = 16;
+                startup_left = 64;
                 startup_band = band;
             end
             if (startup_left > 0) begin
                 // a restart by register starts the wait again
                 if (!preset || inj_en || band != startup_band || (dut.state_code != 1 && dut.state_code != 9))
-                    fail("preset, inj_en, band or the sequence moved within 16 cycles of ring_en");
+                    fail("preset, inj_en, band or the sequence moved within 64 cycles of ring_en");
                 startup_left = startup_left - 1;
                 if (startup_left == 0) startup_seen = startup_seen + 1;
             end

@@ -82,7 +82,10 @@ INJECTOR_PERIODS = 1.0
 # alias sum of the sampled phase, enough for spectra falling as 1/f^2 to within 0.05%
 ALIASES = 2000
 
-SOURCES = ("ring", "pump", "filter", "injector", "bias", "divider")
+SOURCES = ("ring", "pump", "filter", "injector", "bias", "nbias_filter", "divider")
+
+# the ring's nbias low-pass resistor, whose noise .noise reports on its own
+NBIAS_RESISTOR = "r.xring.xnbf.rf"
 
 
 def log(text):
@@ -138,10 +141,13 @@ def kick_deck(corner, name, code, vctrl, times, charge):
     return "\n".join(lines) + "\n"
 
 
-def noise_control(output, source, name, sweep=NOISE_SWEEP):
+def noise_control(output, source, name, sweep=NOISE_SWEEP, devices=()):
+    """A noise analysis writing the whole output density and, after it, that of each device given."""
     # each noise analysis leaves two plots; dropping them keeps the spectrum in noise1
-    return [f"noise v({output}) {source} {sweep}", "setplot noise1",
-            f"wrdata {name}.txt onoise_spectrum", "destroy all"]
+    summary = " 1" if devices else ""
+    vectors = " ".join(["onoise_spectrum"] + [f"onoise_{device}" for device in devices])
+    return [f"noise v({output}) {source} {sweep}{summary}", "setplot noise1",
+            f"wrdata {name}.txt {vectors}", "destroy all"]
 
 
 def ring_noise_deck(corner, code, vctrl, instants):
@@ -149,6 +155,8 @@ def ring_noise_deck(corner, code, vctrl, instants):
 
     The holding sources are ideal, so nbias and vctrl add no noise here and the bias
     and filter are taken separately. H sources turn the held currents into voltages.
+    nbias is held ahead of the ring's own low-pass, so its resistor is written out on
+    its own and taken off.
     """
     first = instants[0]
     body = ring_body(corner, code, vctrl, RING_STEP,
@@ -161,7 +169,7 @@ def ring_noise_deck(corner, code, vctrl, instants):
     for index, volts in enumerate(instants):
         lines += [f"alter vnode{node} dc={volts[node]:.6f}" for node in range(PHASES)]
         lines.append(f"alter vnbias dc={volts[-1]:.6f}")
-        lines += noise_control("sense", "vnbias", f"ring_noise_{index:02d}")
+        lines += noise_control("sense", "vnbias", f"ring_noise_{index:02d}", devices=(NBIAS_RESISTOR,))
     lines += [f"echo {spice.DONE_MARK}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -192,13 +200,14 @@ def filter_noise_deck(corner):
 
 
 def bias_noise_deck(corner, code, vctrl, volts):
-    """The bias with the ring on nbias, the ring's nodes held at one instant: the noise on nbias."""
+    """The bias with the ring on nbias, the ring's nodes held at one instant: the noise on the
+    ring's filtered nbias, and the filter resistor's part of it."""
     body = ring_body(corner, code, vctrl, RING_STEP)
     lines = [line for line in body.splitlines() if not line.lower().startswith(".ic")]
     for node in range(PHASES):
         lines.append(f"vnode{node} rph{node} 0 dc {volts[node]:.6f}" + (" ac 1" if node == 0 else ""))
     lines.append(".control")
-    lines += noise_control("nbias", "vnode0", "bias_noise", WIDE_SWEEP)
+    lines += noise_control("xring.nbias_f", "vnode0", "bias_noise", WIDE_SWEEP, devices=(NBIAS_RESISTOR,))
     lines += [f"echo {spice.DONE_MARK}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -216,6 +225,25 @@ def read_spectrum(corner, name):
     if np.any(density < 0) or not np.all(np.isfinite(density)):
         raise ValueError(f"{name}: noise density is negative or not finite")
     return frequencies, density ** 2
+
+
+def split_spectrum(corner, name):
+    """Frequencies, the density less one device's part, and that part, from a two-vector wrdata."""
+    frequencies, (total, part) = measure.read_wrdata(corner.path(name + ".txt"))
+    return (frequencies,) + remove_part(total ** 2, part ** 2, name)
+
+
+def remove_part(total, part, name="spectrum"):
+    """total less part, both densities; part must be a share of total at every point."""
+    total = np.asarray(total, dtype=float)
+    part = np.asarray(part, dtype=float)
+    if total.shape != part.shape or not (np.all(np.isfinite(total)) and np.all(np.isfinite(part))):
+        raise ValueError(f"{name}: the two densities differ in length or are not finite")
+    if np.any(part < 0) or not np.all(part < total):
+        raise ValueError(f"{name}: a device's part is negative or not below the whole density")
+    if not np.any(part > 0):
+        raise ValueError(f"{name}: the device's part is zero throughout, so it was not found")
+    return total - part, part
 
 
 # edges and the impulse sensitivity
@@ -657,7 +685,7 @@ def main():
     seconds = run_noise(corner, "ring_noise", ring_noise_deck(corner, code, vctrl, instants))
     white, flicker, misfit = [], [], 0.0
     for index in range(len(instants)):
-        frequencies, psd = read_spectrum(corner, f"ring_noise_{index:02d}")
+        frequencies, psd, _ = split_spectrum(corner, f"ring_noise_{index:02d}")
         a, b = white_flicker(frequencies, psd)
         misfit = max(misfit, fit_error(frequencies, psd, a, b))
         white.append(a)
@@ -682,8 +710,11 @@ def main():
     log(f"filter: R {r:.0f} ohm, C1 {c1 * 1e12:.1f} pF, C2 {c2 * 1e12:.2f} pF; resistor noise from .noise "
         f"{resistor:.4g} V^2/Hz against 4kTR {4 * 1.380649e-23 * kelvin * r:.4g}")
     run_noise(corner, "bias_noise", bias_noise_deck(corner, code, vctrl, instants[0]))
-    nbias_noise = spectrum_function(*read_spectrum(corner, "bias_noise"))
-    log("nbias noise with the ring on it, V^2/Hz: " + spot_values(nbias_noise))
+    frequencies, bias_psd, resistor_psd = split_spectrum(corner, "bias_noise")
+    nbias_noise = spectrum_function(frequencies, bias_psd)
+    nbias_resistor_noise = spectrum_function(frequencies, resistor_psd)
+    log("ring's filtered nbias with the ring on it, bias part, V^2/Hz: " + spot_values(nbias_noise))
+    log("and its filter resistor's part, V^2/Hz: " + spot_values(nbias_resistor_noise))
 
     # injection strength at the band
     injection = model.injector_runs(corner, code)
@@ -709,6 +740,9 @@ def main():
     def bias_free(f):
         return phase_from_rate(f, (2 * np.pi * kbias) ** 2 * nbias_noise(f))
 
+    def nbias_filter_free(f):
+        return phase_from_rate(f, (2 * np.pi * kbias) ** 2 * nbias_resistor_noise(f))
+
     # the divider's edge jitter in VCO radians, through the pump into the ring
     divider_variance = (2 * np.pi * TARGET_HZ * DIVIDER_JITTER) ** 2
 
@@ -730,6 +764,7 @@ def main():
         "injector": np.abs(correction(grid, beta, REF_HZ)) ** 2
         * (held_sequence(grid, injector_variance, REF_HZ) + line ** 2 * rate_flicker / grid),
         "bias": injected_output(grid, closed(bias_free), beta, REF_HZ),
+        "nbias_filter": injected_output(grid, closed(nbias_filter_free), beta, REF_HZ),
         "divider": injected_output(grid, divider_free, beta, REF_HZ),
     }
     free = ring_free(grid)

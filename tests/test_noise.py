@@ -193,3 +193,49 @@ def test_spectrum_function_interpolates_and_extends():
     assert density(1e8) == pytest.approx(1e-16, rel=1e-9)
     with pytest.raises(ValueError):
         noise.spectrum_function(f, np.array([1e-12, 0.0, 1e-14]))
+
+
+# a device's part taken out of a .noise spectrum
+
+def test_remove_part_known_answer():
+    rest, part = noise.remove_part([4e-16, 2e-16], [1e-16, 0.5e-16])
+    assert rest == pytest.approx([3e-16, 1.5e-16])
+    assert part == pytest.approx([1e-16, 0.5e-16])
+
+
+def test_remove_part_rejects_a_part_at_or_above_the_whole():
+    with pytest.raises(ValueError):
+        noise.remove_part([1e-16, 2e-16], [1e-16, 0.5e-16])
+    with pytest.raises(ValueError):
+        noise.remove_part([1e-16, 2e-16], [0.5e-16, 3e-16])
+
+
+def test_remove_part_rejects_a_missing_device():
+    with pytest.raises(ValueError):
+        noise.remove_part([1e-16, 2e-16], [0.0, 0.0])
+    with pytest.raises(ValueError):
+        noise.remove_part([1e-16, 2e-16], [0.5e-16])
+    with pytest.raises(ValueError):
+        noise.remove_part([1e-16, np.nan], [0.5e-16, 0.5e-16])
+
+
+def test_split_spectrum_reads_densities_and_squares_them(tmp_path):
+    class Folder:
+        def path(self, name):
+            return str(tmp_path / name)
+
+    (tmp_path / "two.txt").write_text("1e3 2e-8 1e3 1e-8\n1e4 4e-8 1e4 2e-8\n")
+    frequencies, rest, part = noise.split_spectrum(Folder(), "two")
+    assert frequencies == pytest.approx([1e3, 1e4])
+    assert part == pytest.approx([1e-16, 4e-16])
+    assert rest == pytest.approx([3e-16, 12e-16])
+    (tmp_path / "one.txt").write_text("1e3 2e-8\n1e4 4e-8\n")
+    with pytest.raises(ValueError):
+        noise.split_spectrum(Folder(), "one")
+
+
+def test_noise_control_writes_the_device_after_the_whole():
+    lines = noise.noise_control("out", "vin", "name", "dec 2 1k 1meg", devices=("r.x1.rf",))
+    assert lines[0] == "noise v(out) vin dec 2 1k 1meg 1"
+    assert lines[2] == "wrdata name.txt onoise_spectrum onoise_r.x1.rf"
+    assert noise.noise_control("out", "vin", "name")[0].endswith("100meg")

@@ -14,6 +14,7 @@ sys.path.insert(0, HERE)
 sys.path.insert(0, os.path.join(HERE, "..", "model"))
 import cold_start  # noqa: E402
 import loop  # noqa: E402
+import measure  # noqa: E402
 import pfd  # noqa: E402
 import spice  # noqa: E402
 
@@ -46,6 +47,18 @@ PRINT_STEP = loop.REF_PERIOD / 8
 # sequencer states as the controller's STATUS register gives them
 STATES = {0: "OFF", 1: "STARTUP", 2: "SEARCH", 3: "ACQUIRE", 4: "PHASE", 5: "INJECT", 6: "LOCKED", 7: "HOLD",
           8: "FAILED", 9: "RESTART"}
+
+# bias start-up with the ring's nbias filter, preset high
+# A 0.3 ns edge on ring_en stopped this run on a time step too small at tt and ff,
+# so ring_en rises over 20 ns and the settling is read from the start of that ramp.
+STARTUP_DELAY = 5e-9
+STARTUP_RAMP = 20e-9
+STARTUP_STOP = 600e-9
+STARTUP_STEP = 0.1e-9
+# A tenth of a count of the band search (1/512 of 4 GHz) at the ring's 12 GHz/V of nbias
+NBIAS_TOLERANCE = 65e-6
+# the bias wait is shortest at the highest reference
+REF_HIGHEST = 300e6
 
 # tracking loop, injection off
 CROSSOVER_TARGET = 5e6
@@ -88,6 +101,57 @@ def preset_switches(corner):
     if not all(math.isfinite(v) and v > 0 for v in values):
         raise ValueError(f"preset switch resistance {values} is not positive")
     return values, seconds
+
+
+def startup_deck(corner):
+    """Bias, pump, injector and the held ring from ring_en rising, preset high: nbias and the ring's
+    filtered nbias."""
+    vdd = corner.vdd
+    enable = f"pwl(0 0 {STARTUP_DELAY:.4e} 0 {STARTUP_DELAY + STARTUP_RAMP:.4e} {vdd})"
+    lines = [corner.preamble(f"* bias start-up at {corner.name}", ("cp", "ring"))]
+    lines += [".options method=trap", spice.SOLVER_OPTIONS, f"vsup vdd 0 {vdd}"]
+    spice.driven(lines, "ring_en", enable, loop.CONTROL_OHMS)
+    spice.driven(lines, "preset", vdd, loop.CONTROL_OHMS)
+    lines += [
+        "xbias vdd 0 ring_en nbias pbias vmid bias",
+        f"vvctrl vctrl 0 {vdd / 2}",
+        f"vout out 0 {vdd / 2}",
+        "xcp vdd 0 0 0 0 out nbias pbias cp",
+        "xinj vdd 0 0 0 vctrl nbias 0 0 0 0 vdd pulse refc refd injector",
+        # The ring is held by its own start-up devices, so it loads nbias_f without running.
+        "xring vdd 0 0 preset vctrl nbias 0 0 0 0 vdd pulse rph0 rph1 rph2 rph3 rph4 rph5 rph6 rph7 ring",
+        f".tran {STARTUP_STEP:.4e} {STARTUP_STOP:.4e} 0 {STARTUP_STEP:.4e}",
+    ]
+    lines += loop.control_block("startup", ["v(nbias)", "v(xring.nbias_f)"])
+    return "\n".join(lines) + "\n"
+
+
+def settle_time(t, v, start, tolerance, tail=0.1):
+    """Time from start until v stays within tolerance of its final value (the mean of its last tail
+    of the record)."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.size < 10 or t.shape != v.shape or not np.all(np.isfinite(v)):
+        raise ValueError("need at least ten finite samples with a time each")
+    if not (t[0] <= start < t[-1]) or not tolerance > 0:
+        raise ValueError("the start must lie inside the record and the tolerance be positive")
+    last = t >= t[-1] - tail * (t[-1] - t[0])
+    final = float(np.mean(v[last]))
+    if np.ptp(v[last]) > tolerance:
+        raise ValueError("still moving by more than the tolerance at the end of the record")
+    outside = np.nonzero(np.abs(v - final) > tolerance)[0]
+    if outside.size == 0:
+        return 0.0, final
+    return max(float(t[outside[-1]]) - start, 0.0), final
+
+
+def nbias_startup(corner):
+    """Settling of nbias and of the ring's filtered nbias after ring_en, and the run's time."""
+    text, seconds = spice.run(corner, "startup", startup_deck(corner))
+    t, (nbias, filtered) = measure.read_wrdata(corner.path("startup.txt"))
+    bias_time, _ = settle_time(t, nbias, STARTUP_DELAY, NBIAS_TOLERANCE)
+    filter_time, final = settle_time(t, filtered, STARTUP_DELAY, NBIAS_TOLERANCE)
+    return bias_time, filter_time, final, seconds
 
 
 def injector_runs(corner, code):
@@ -194,6 +258,15 @@ def main():
     (switch_vctrl, switch_c1), seconds = preset_switches(corner)
     transistor_seconds += seconds
 
+    # bias start-up against the controller's wait
+    bias_time, filter_time, nbias_final, seconds = nbias_startup(corner)
+    transistor_seconds += seconds
+    wait = cold_start.startup_cycles() / REF_HIGHEST
+    log(f"bias start-up, preset high: nbias within {NBIAS_TOLERANCE * 1e6:.0f} uV of its final value "
+        f"{bias_time * 1e9:.1f} ns after ring_en starts to rise, the ring's filtered nbias "
+        f"({nbias_final * 1e3:.2f} mV) {filter_time * 1e9:.1f} ns; the bias wait is {wait * 1e9:.1f} ns "
+        f"at {REF_HIGHEST / 1e6:.0f} MHz")
+
     # ring over the bands
     runs = loop.Runs(corner, log)
     ring, code, looked, check, check_error = ring_points(runs, vmid)
@@ -282,10 +355,14 @@ def main():
         "the phase-domain ring, filter and pump), fitted from this bench's schematic runs ring_b*.sp (ring over "
         f"the bands), pump_dc.sp, preset.sp and free_b{code}.sp with inject_b{code}_*.sp (injector); "
         "crossover_mhz and phase_margin_deg computed from the same fit, injection off; beta and lock_range_ps "
-        "from the injector runs")
+        "from the injector runs; nbias_settle_ns and nbias_wait_margin_ns from startup.sp (bias, pump, injector "
+        "and the held ring from ring_en, preset high), the margin against the bias wait at "
+        f"{REF_HIGHEST / 1e6:.0f} MHz")
 
     if lock_us is not None:
         print(f"lock_us = {lock_us:.4f}")
+    print(f"nbias_settle_ns = {filter_time * 1e9:.2f}")
+    print(f"nbias_wait_margin_ns = {(wait - filter_time) * 1e9:.2f}")
     print(f"crossover_mhz = {crossover / 1e6:.3f}")
     print(f"phase_margin_deg = {margin:.2f}")
     print(f"band = {final_code}")

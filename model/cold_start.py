@@ -287,6 +287,18 @@ def rtl_files(folder=os.path.join(ROOT, "rtl")):
     return files
 
 
+def startup_cycles(path=os.path.join(ROOT, "rtl", "ctrl_sequencer.sv")):
+    """The sequencer's bias wait in reference cycles, from its STARTUP_CYCLES."""
+    with open(path) as handle:
+        found = re.findall(r"localparam\s+logic\s*\[[^]]*\]\s*STARTUP_CYCLES\s*=\s*\d+'d(\d+)\s*;", handle.read())
+    if len(found) != 1:
+        raise ValueError(f"{path}: expected one STARTUP_CYCLES, found {len(found)}")
+    cycles = int(found[0])
+    if cycles < 1:
+        raise ValueError(f"{path}: STARTUP_CYCLES is {cycles}")
+    return cycles
+
+
 def build_harness(sources, out_path):
     """Compile the harness and the controller for Icarus; return the vvp file."""
     if shutil.which("iverilog") is None:

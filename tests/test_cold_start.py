@@ -473,3 +473,16 @@ def test_step_count_in_either_form():
     assert cold_start.step_count("steps = 4.91441E+06\n") == 4914410
     with pytest.raises(RuntimeError):
         cold_start.step_count("steps = lots\n")
+
+
+def test_startup_cycles_read_from_the_sequencer(tmp_path):
+    assert cold_start.startup_cycles() >= 16
+    path = tmp_path / "seq.sv"
+    path.write_text("    localparam logic [11:0] STARTUP_CYCLES = 12'd48;\n")
+    assert cold_start.startup_cycles(str(path)) == 48
+    path.write_text("    localparam logic [11:0] STARTUP = 12'd48;\n")
+    with pytest.raises(ValueError):
+        cold_start.startup_cycles(str(path))
+    path.write_text("    localparam logic [11:0] STARTUP_CYCLES = 12'd0;\n")
+    with pytest.raises(ValueError):
+        cold_start.startup_cycles(str(path))

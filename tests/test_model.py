@@ -132,3 +132,56 @@ def test_summary_reads_a_trace(capsys):
     assert "states: SEARCH from 0.0000 us, 12 from 0.3000 us" in out
     assert "vctrl outside the fitted 0.25 to 0.45 V from 1.0005 to 1.1995 us" in out
     assert "1.500" in out
+
+
+# bias start-up with the ring's nbias filter
+
+def test_startup_deck_holds_preset_and_the_ring():
+    deck = model.startup_deck(fake_corner())
+    assert "vpreset preset_source 0 0.7" in deck
+    assert "xring vdd 0 0 preset vctrl nbias" in deck
+    assert "v(xring.nbias_f)" in deck
+
+
+def test_settle_time_of_a_known_exponential():
+    t = np.linspace(0, 1e-6, 10001)
+    start, tau = 5e-9, 30e-9
+    v = 0.3 - 0.2 * np.exp(-np.clip(t - start, 0, None) / tau)
+    settled, final = model.settle_time(t, v, start, 65e-6)
+    assert final == pytest.approx(0.3, abs=1e-6)
+    assert settled == pytest.approx(tau * math.log(0.2 / 65e-6), rel=0.01)
+
+
+def test_settle_time_catches_a_late_excursion():
+    t = np.linspace(0, 1e-6, 10001)
+    v = np.full_like(t, 0.3)
+    v[(t > 400e-9) & (t < 410e-9)] += 1e-3
+    settled, _ = model.settle_time(t, v, 0.0, 65e-6)
+    assert settled == pytest.approx(410e-9, abs=1e-9)
+
+
+def test_settle_time_refuses_a_record_still_moving_or_bad():
+    t = np.linspace(0, 1e-6, 1001)
+    with pytest.raises(ValueError):
+        model.settle_time(t, 0.3 - 0.2 * np.exp(-t / 300e-9), 0.0, 65e-6)
+    with pytest.raises(ValueError):
+        model.settle_time(t, np.full_like(t, np.nan), 0.0, 65e-6)
+    with pytest.raises(ValueError):
+        model.settle_time(t, np.zeros_like(t), 2e-6, 65e-6)
+    with pytest.raises(ValueError):
+        model.settle_time(t[:5], np.zeros(5), 0.0, 65e-6)
+
+
+def test_nbias_startup_reads_both_nodes(monkeypatch, tmp_path):
+    t = np.linspace(0, 600e-9, 601)
+    nbias = 0.33 - 0.2 * np.exp(-np.clip(t - 5e-9, 0, None) / 20e-9)
+    filtered = 0.33 - 0.2 * np.exp(-np.clip(t - 5e-9, 0, None) / 25e-9)
+    (tmp_path / "startup.txt").write_text("".join(f"{a:.6e} {b:.9e} {a:.6e} {c:.9e}\n"
+                                                  for a, b, c in zip(t, nbias, filtered)))
+    corner = types.SimpleNamespace(vdd=0.7, name="tt", preamble=lambda title, parents=(): title + "\n",
+                                   path=lambda name: str(tmp_path / name))
+    monkeypatch.setattr(spice, "run", lambda corner, name, deck: ("", 1.0))
+    bias_time, filter_time, final, _ = model.nbias_startup(corner)
+    assert final == pytest.approx(0.33, abs=1e-6)
+    assert filter_time == pytest.approx(25e-9 * math.log(0.2 / 65e-6), rel=0.02)
+    assert bias_time < filter_time

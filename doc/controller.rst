@@ -22,17 +22,23 @@ Start-up and calibration
 
 After reset the controller raises ``ring_en`` with ``preset`` asserted and
 ``inj_en`` low. It holds that for 64 reference cycles (256 ns at 250 MHz, 213 ns
-at 300 MHz) because nothing should be counted before the bias has settled. The
-ring takes nbias through its own low-pass (10 kohm into 5 pF), and ``preset``
-shorts the resistor, so the cap charges through the bias's output resistance
-alone. In a transistor run at ss with R and C 20% high, the filtered nbias comes
-within 66 uV of its final value 172 ns after ``ring_en`` rises. That is a tenth of
-a count at the ring's 11 to 12 GHz/V of nbias. The pump's regulation loops need
-only about 20 ns. The resistor stays shorted through the band search, and the
-filter takes over at the release of ``preset``, with a step of under 2 uV. It then searches the band with ``preset`` holding
-vctrl at vmid, releases ``preset`` with injection still off, and lets the tracking
-loop acquire for the settle time (100 reference cycles unless programmed,
-which is 0.4 us at 250 MHz).
+at 300 MHz), because nothing should be counted before the bias has settled. It
+then searches the band with ``preset`` holding vctrl at vmid, releases ``preset``
+with injection still off, and lets the tracking loop acquire for the settle time
+(100 reference cycles unless programmed, which is 0.4 us at 250 MHz).
+
+The wait is set by the ring's nbias filter (10 kohm into 5 pF). ``preset`` shorts
+its resistor, so the cap charges through the bias's own output resistance, and
+the pump's regulation loops, which need about 20 ns, are not the limit. The
+model bench runs this start-up on transistors at every corner (bias, pump,
+injector and the held ring, ``preset`` high). The filtered nbias comes within
+65 uV of its final value 123 ns after ``ring_en`` at tt, 173 ns at ss (R and C
+20% high) and 83 ns at ff. At the ring's 11 to 12 GHz/V of nbias, 65 uV is a
+tenth of a count of the band search. The project row ``nbias_wait`` holds this
+time inside the wait at 300 MHz. The resistor stays shorted through the band
+search, and the filter takes over when ``preset`` is released. The switch's
+charge then moves the filtered nbias by 1.7 uV at ss (the same start-up run with
+``preset`` released after 900 ns).
 
 At the end of the settle time we read vmon. If ``vc_high`` is set, vctrl sits high
 because the ring was too slow at vmid, so the band steps one code down (faster).

@@ -26,7 +26,7 @@ REF_EDGE = 20e-12
 SOURCE_OHMS = 200.0
 CONTROL_OHMS = 1000.0
 LANE_LOAD = 10e-15
-PARENTS = ("cp", "ring", "div16", "gigainject")
+PARENTS = ("cp", "ring", "lanes", "div16", "gigainject")
 BAND_BITS = 5
 
 # ring runs
@@ -120,7 +120,7 @@ def control_block(name, vectors):
 def ring_deck(corner, name, code, vctrl, max_step):
     """The ring with its lane and tap buffers and their loads, injection off."""
     vdd = corner.vdd
-    lines = [corner.preamble(f"* gigainject ring free run at {corner.name}", ("ring",))]
+    lines = [corner.preamble(f"* gigainject ring free run at {corner.name}", ("ring", "lanes"))]
     lines += [".options method=trap", SOLVER, f"vsup vdd 0 {vdd}"]
     for bit, level in enumerate(band_bits(code)):
         spice.driven(lines, f"band{bit}", vdd * level, CONTROL_OHMS)
@@ -129,8 +129,8 @@ def ring_deck(corner, name, code, vctrl, max_step):
     lines.append(f"vhold vctrl 0 {vctrl:.7f}")
     lines.append("xring vdd 0 ring_en vctrl nbias band0 band1 band2 band3 band4 0"
                  " rph0 rph1 rph2 rph3 rph4 rph5 rph6 rph7 ring")
+    lines.append("xlanes vdd 0 rph0 rph1 rph2 rph3 rph4 rph5 rph6 rph7 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 lanes")
     for phase in range(8):
-        lines.append(f"xlane{phase} vdd 0 rph{phase} ph{phase} phase_buf")
         lines.append(f"clane{phase} ph{phase} 0 {LANE_LOAD}")
         lines.append(f"xtap{phase} vdd 0 rph{phase} tap{phase} phase_buf")
         lines.append(f"xload{phase} vdd 0 tap{phase} tap_load")

@@ -29,7 +29,7 @@ FIRST_TMAX = 1.6e-12
 # "timestep too small" (reported at nbias or vctrl) in the slow bands.
 TMAX_CAP = 6e-12
 FIRST_PERIOD = 200e-12
-PARENTS = ("ring", "cp")
+PARENTS = ("ring", "lanes", "cp")
 # At ff, band 31 and 0.24 V, gmin stepping met a singular matrix at the lane buffers'
 # inner nodes under the usual 10 Gohm shunt (source stepping then found the point).
 # The loop bench's 1 Gohm shunt converges there at once, to within 10 uV of it.
@@ -183,8 +183,9 @@ def circuit(header, netlist, root, vdd, bias_state):
         "",
         "* lane buffers and tap buffers",
     ]
+    lines.append("Xlanes vdd_lane 0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 lane0 lane1 lane2 lane3 lane4 lane5 lane6 lane7"
+                 " lanes")
     for k in range(8):
-        lines.append(f"Xlane{k} vdd_lane 0 ph{k} lane{k} phase_buf")
         lines.append(f"Clane{k} lane{k} 0 {{10f*cfac}}")
         lines.append(f"Xtap{k} vdd_tap 0 ph{k} tap{k} phase_buf")
         lines.append(f"Ctap{k} tap{k} 0 {{10f*cfac}}")

@@ -64,7 +64,7 @@ def deck(corner, code, inject, ref_edge, fref, stop):
     vdd = corner.vdd
     bits = band_bits(code)
     period = 1 / fref
-    lines = [corner.preamble(f"* injector at {corner.name}, band {code}", parents=("ring", "div16"))]
+    lines = [corner.preamble(f"* injector at {corner.name}, band {code}", parents=("ring", "lanes", "div16"))]
     lines.append(".options method=trap")
     lines.append(INJECTOR_SOLVER)
     lines.append(f"vsup vdd 0 {vdd}")
@@ -89,8 +89,9 @@ def deck(corner, code, inject, ref_edge, fref, stop):
                  f" {' '.join(f'ph{phase}' for phase in range(PHASES))} ring")
 
     # lane buffers and tap buffers
+    lines.append(f"xlanes vdd 0 {' '.join(f'ph{phase}' for phase in range(PHASES))}"
+                 f" {' '.join(f'lane{phase}' for phase in range(PHASES))} lanes")
     for phase in range(PHASES):
-        lines.append(f"xlane{phase} vdd 0 ph{phase} lane{phase} phase_buf")
         lines.append(f"clane{phase} lane{phase} 0 {LANE_LOAD}")
         lines.append(f"xtap{phase} vdd 0 ph{phase} tap{phase} phase_buf")
     for name in ("refc", "refd"):
@@ -139,8 +140,9 @@ def differential_pwl(vdd, edges, width, inverted=False):
 def ring_source(lines, side, positive, negative, vdd, edges, width):
     """Two ring stages from a bench ramp, loaded like ring stage 0 by the next stage.
 
-    The output pair carries a lane buffer with its 10 fF and an idle start-up hold on
-    each side, and a tap buffer with a tap load on the negative side, as rph4 does.
+    The output pair carries two lane buffers with their 10 fF, each reading the pair
+    in its own order, and an idle start-up hold on each side, and a tap buffer with a
+    tap load on the negative side, as rph4 does.
     """
     bits = " ".join(f"sb{bit}" for bit in range(BAND_BITS))
     spice.driven(lines, f"{side}a_p", differential_pwl(vdd, edges, width), SOURCE_OHMS)
@@ -148,8 +150,8 @@ def ring_source(lines, side, positive, negative, vdd, edges, width):
     lines.append(f"x{side}a vdd 0 {side}a_p {side}a_n {side}b_p {side}b_n svctrl snbias {bits} 0 ring_stage")
     lines.append(f"x{side}b vdd 0 {side}b_p {side}b_n {positive} {negative} svctrl snbias {bits} 0 ring_stage")
     lines.append(f"x{side}c vdd 0 {positive} {negative} {side}c_p {side}c_n svctrl snbias {bits} 0 ring_stage")
-    for node in (positive, negative):
-        lines.append(f"xlane_{node} vdd 0 {node} lane_{node} phase_buf")
+    for node, other in ((positive, negative), (negative, positive)):
+        lines.append(f"xlane_{node} vdd 0 {node} {other} lane_{node} lane_buf")
         lines.append(f"clane_{node} lane_{node} 0 {LANE_LOAD}")
         lines.append(f"xhold_{node} vdd vdd {node} ring_start")
     lines.append(f"xtap_{negative} vdd 0 {negative} tap_{negative} phase_buf")

@@ -58,6 +58,15 @@ SKIP = 3
 MEASURED_CYCLES = 4
 TAIL = 0.15e-9
 
+# Duty cycle without mismatch at the ends and middle of the band range, at vdd/2.
+# The runs last long enough for the slowest of them, with a margin on the period
+# that the band search's line gives.
+DUTY_BANDS = (0, 16, 31)
+PERIOD_MARGIN = 1.3
+
+# the macro's own parents of the ring and its loads
+PARENTS = ("ring", "lanes", "div16")
+
 # the ring's own switch driver, read from the injector
 DRIVER = "switch_driver"
 DRIVER_DEVICES = ("mpd1", "mnd1")
@@ -99,8 +108,9 @@ def bench_instances():
     nodes = " ".join(f"rph{phase}" for phase in range(PHASES))
     lines = [f"xring vdd 0 ring_en vctrl nbias band0 band1 band2 band3 band4 pulse {nodes} ring",
              f"xdriver vdd 0 vdd pulse {DRIVER}"]
+    lanes = " ".join(f"ph{phase}" for phase in range(PHASES))
+    lines.append(f"xlanes vdd 0 {nodes} {lanes} lanes")
     for phase in range(PHASES):
-        lines.append(f"xlane{phase} vdd 0 rph{phase} ph{phase} phase_buf")
         lines.append(f"xtap{phase} vdd 0 rph{phase} tap{phase} phase_buf")
 
     # tap loads: divider and edge gate on tap 0, edge gate and dummy flop on tap 1
@@ -115,7 +125,7 @@ def bench_instances():
 
 def deck(corner, name, code, vctrl, stop, instances, includes=()):
     vdd = corner.vdd
-    lines = [corner.preamble(f"* ring phases at {corner.name}, {name}", parents=("ring", "div16"))]
+    lines = [corner.preamble(f"* ring phases at {corner.name}, {name}", parents=PARENTS)]
     lines += [f".include {path}" for path in includes]
     lines += [".options method=trap", SOLVER, f"vsup vdd 0 {vdd}"]
     for bit, level in enumerate(pfd.band_bits(code)):
@@ -249,19 +259,19 @@ class Runs:
         with open(self.includes[0], "w") as handle:
             handle.write(self.driver_text)
         parents = []
-        for parent in ("ring", "div16"):
+        for parent in PARENTS:
             with open(os.path.join(corner.root, "cells", parent + ".sp")) as handle:
                 parents.append(handle.read())
         self.cells_text = "\n".join([self.netlist_text] + parents + [self.driver_text])
         self.steps = 0
         self.lock = threading.Lock()
 
-    def stop(self):
-        return (SKIP + MEASURED_CYCLES + 1.5) / TARGET_HZ + TAIL
+    def stop(self, period=1 / TARGET_HZ):
+        return (SKIP + MEASURED_CYCLES + 1.5) * period + TAIL
 
-    def simulate(self, name, code, vctrl, instances, includes):
-        text, _ = spice.run(self.corner, name, deck(self.corner, name, code, vctrl, self.stop(),
-                                                    instances, includes))
+    def simulate(self, name, code, vctrl, instances, includes, stop=None):
+        stop = self.stop() if stop is None else stop
+        text, _ = spice.run(self.corner, name, deck(self.corner, name, code, vctrl, stop, instances, includes))
         with self.lock:
             self.steps += int(spice.value(text, "steps"))
         t, waves = measure.read_wrdata(self.corner.path(name + ".txt"))
@@ -269,8 +279,15 @@ class Runs:
             raise ValueError(f"{name}: {len(waves)} phases in the record")
         return t, waves
 
-    def nominal(self, name, code, vctrl):
-        return self.simulate(name, code, vctrl, bench_instances(), self.includes)
+    def nominal(self, name, code, vctrl, stop=None):
+        return self.simulate(name, code, vctrl, bench_instances(), self.includes, stop)
+
+    def band_duty(self, code, period):
+        """Each phase's duty cycle at band code and vdd/2, without mismatch."""
+        vmid = self.corner.vdd / 2
+        t, waves = self.nominal(f"duty_b{code:02d}", code, vmid, self.stop(PERIOD_MARGIN * period))
+        _, _, duty = phase_errors(t, waves, vmid, SKIP, MEASURED_CYCLES)
+        return duty
 
     def frequency(self, name, code, vctrl, skip=SKIP):
         t, waves = self.nominal(name, code, vctrl)
@@ -307,7 +324,7 @@ def search(runs, pool, log):
 
     # The neighbour on the target's side is tried where the band misses the target by
     # more than 0.4 of a step. The step is the line's mean, so 0.4 leaves a margin.
-    slope, _ = pfd.period_line({band: seen[(band, vmid)][0] for band in SEARCH_BANDS})
+    slope, intercept = pfd.period_line({band: seen[(band, vmid)][0] for band in SEARCH_BANDS})
     miss = 1 / TARGET_HZ - 1 / seen[(code, vmid)][0]
     neighbour = code + 1 if miss > 0 else code - 1
     if abs(miss) > 0.4 * slope and 0 <= neighbour < 2 ** BAND_BITS:
@@ -324,7 +341,7 @@ def search(runs, pool, log):
         vctrl = round(next_vctrl(points, TARGET_HZ), 6)
         points.append((vctrl, frequency(code, vctrl)))
     vctrl, found = points[-1]
-    return code, vctrl, found, seen[(code, vctrl)][1]
+    return code, vctrl, found, seen[(code, vctrl)][1], slope, intercept
 
 
 def main():
@@ -337,7 +354,12 @@ def main():
         print(f"note: {text}", flush=True)
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        code, vctrl, _, (t, waves) = search(runs, pool, log)
+        code, vctrl, _, (t, waves), slope, intercept = search(runs, pool, log)
+        band_duties = dict(zip(DUTY_BANDS, pool.map(
+            lambda band: runs.band_duty(band, slope * band + intercept), DUTY_BANDS)))
+        for band, duty in band_duties.items():
+            log(f"band {band} at vdd/2 without mismatch, duty cycle "
+                + " ".join(f"{value * 100:.2f}" for value in duty) + "% (ph0 to ph7)")
         order = phase_order(t, waves, level, SKIP, MEASURED_CYCLES)
         log("phase order around the period: " + " ".join(f"ph{phase}" for phase in np.argsort(order)))
         if order != list(range(PHASES)):
@@ -379,6 +401,7 @@ def main():
         "duty_err_pct": duty_worst.max() * 100,
         "phase_err_nominal_ps": np.abs(nominal_errors).max() * 1e12,
         "duty_err_nominal_pct": np.abs(nominal_duty - 0.5).max() * 100,
+        **{f"duty_err_nominal_b{band}_pct": np.abs(duty - 0.5).max() * 100 for band, duty in band_duties.items()},
         "phase_sigma_ps": spread(errors) * 1e12,
         "phase_sigma_own_ps": spread(own) * 1e12,
         "duty_sigma_pct": spread(duty_errors) * 100,

@@ -17,14 +17,7 @@ xring vdd vss ring_en vctrl nbias band0 band1 band2 band3 band4 pulse
 xinj vdd vss ref inj_en vctrl nbias band0 band1 band2 band3 band4 pulse refc refd injector
 
 * lane buffers
-xlane0 vdd vss rph0 ph0 phase_buf
-xlane1 vdd vss rph1 ph1 phase_buf
-xlane2 vdd vss rph2 ph2 phase_buf
-xlane3 vdd vss rph3 ph3 phase_buf
-xlane4 vdd vss rph4 ph4 phase_buf
-xlane5 vdd vss rph5 ph5 phase_buf
-xlane6 vdd vss rph6 ph6 phase_buf
-xlane7 vdd vss rph7 ph7 phase_buf
+xlanes vdd vss rph0 rph1 rph2 rph3 rph4 rph5 rph6 rph7 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 lanes
 
 * tap buffers, reference side
 xtapc vdd vss refc tapc phase_buf

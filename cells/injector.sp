@@ -66,8 +66,8 @@ Mpd2 dummy_inj pulse_n vdd vdd pmos_lvt l=20n nfin=4
 Mnd2 dummy_inj pulse_n vss vss nmos_lvt l=20n nfin=3
 
 * dummy stage loads as on ring stage 0: lane and tap buffers, start-up hold devices
-Xlane_p vdd vss refc lane_p phase_buf
-Xlane_n vdd vss refcn lane_n phase_buf
+Xlane_p vdd vss refc refcn lane_p lane_buf
+Xlane_n vdd vss refcn refc lane_n lane_buf
 Xtap_n vdd vss refcn tap_n phase_buf
 Clane_p lane_p vss {10f*cfac}
 Clane_n lane_n vss {10f*cfac}

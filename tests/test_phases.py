@@ -179,7 +179,43 @@ def test_every_bench_device_gets_an_offset_from_the_cells():
     draw = mismatch.Draw(text + phases.switch_driver(text), 7)
     draw.top(phases.bench_instances())
     devices = {device for device, _, _ in draw.devices}
-    assert {"xdriver.mpd1", "xdriver.mnd1", "xring.xs0.minj", "xring.xh3.mhold", "xlane7.mn2",
+    assert {"xdriver.mpd1", "xdriver.mnd1", "xring.xs0.minj", "xring.xh3.mhold", "xlanes.xlane7.mn2",
             "xtap0.mp1", "xdiv.xbit0.mn3", "xgate_fbd.mna", "xdummy_ff_1.mp1",
             "xdummy_load_7.mgate_p"} <= devices
     assert not any(device.startswith("xbias") for device in devices)
+
+
+def lane_inputs(text, cell="lane_buf"):
+    """(inp, inn) of every lane_buf instance in text."""
+    pairs = []
+    for line in mismatch.logical_lines(text):
+        if line[0] in "xX":
+            name, nodes, found, _ = mismatch.split_instance(line)
+            if found == cell:
+                pairs.append((nodes[2].lower(), nodes[3].lower()))
+    return pairs
+
+
+def read_cell(name):
+    with open(os.path.join(os.path.dirname(__file__), "..", "cells", name + ".sp")) as handle:
+        return handle.read()
+
+
+def test_every_ring_node_carries_two_lane_inputs_in_opposite_roles():
+    pairs = lane_inputs(read_cell("lanes"))
+    assert sorted(pairs) == sorted((f"rph{k}", f"rph{(k + 4) % 8}") for k in range(8))
+    for k in range(8):
+        assert [pair.index(f"rph{k}") for pair in pairs if f"rph{k}" in pair] in ([0, 1], [1, 0])
+
+
+def test_the_dummy_stage_carries_the_same_lane_inputs():
+    assert sorted(lane_inputs(read_cell("injector"))) == [("refc", "refcn"), ("refcn", "refc")]
+
+
+def test_the_macro_and_the_phases_bench_place_the_same_lanes():
+    macro = [line for line in mismatch.logical_lines(read_cell("gigainject")) if line.split()[-1] == "lanes"]
+    bench = [line for line in phases.bench_instances() if line.split()[-1] == "lanes"]
+    assert len(macro) == len(bench) == 1
+    assert macro[0].replace("vss", "0").split()[1:] == bench[0].split()[1:]
+    assert "phase_buf" not in " ".join(line for line in mismatch.logical_lines(read_cell("gigainject"))
+                                       if line.lower().startswith("xlane"))

@@ -19,8 +19,9 @@ Mm2 d2 d1 vdd vdd pmos_lvt l=20n nfin=16
 
 * output stage into the 10 fF lane
 * d2 rises through the mirror later than it falls, so the first inverter's
-* threshold sits high (10:6). That keeps the duty cycle within 0.3% of 50 at every corner.
-Mp1 mid d2 vdd vdd pmos_lvt l=20n nfin=10
+* threshold sits high (11:6). That holds the duty cycle within 0.35% of 50 at
+* every corner and band without mismatch.
+Mp1 mid d2 vdd vdd pmos_lvt l=20n nfin=11
 Mn1 mid d2 vss vss nmos_lvt l=20n nfin=6
 Mp2 out mid vdd vdd pmos_lvt l=20n nfin=20
 Mn2 out mid vss vss nmos_lvt l=20n nfin=16

@@ -8,7 +8,7 @@ The phases bench finds every lane output high for 54.5 (ss) to 56.1% (ff) of the
 | ss | 4.50 | 5.65 | 0.43 |
 | ff | 6.15 | 6.90 | 0.32 |
 
-These come from the schematic, in the bench runs `build/signoff/phases_helper_{tt,ss,ff}`.
+These come from the schematic, in the bench runs `build/signoff/phases_helper_{tt,ss,ff}`, with `phase_buf` as the lane buffer.
 
 ## Cause
 
@@ -18,10 +18,16 @@ The `phase_buf` input inverter (4:3 fins) switches close to mid-rail. Its commen
 
 ## Fix
 
-Open, because the cells were not changed here. We see three ways to mend it, roughly in order of preference:
+Each lane now has its own buffer, `lane_buf`, which compares rph_k with rph_k+4 in an NMOS pair with a PMOS mirror load and then drives the lane through two inverters. It switches at the differential crossing, so the ring's single-ended skew no longer reaches the lane. The eight buffers are placed by the parent `lanes`, which the macro and the benches include, and every ring node carries two buffer inputs (its own lane's inp and the opposite lane's inn). The injector's dummy stage carries the same pair on `refc` and `refcn`. The remaining skew of the buffer itself (its output rises through the mirror) is taken out by the first inverter's threshold, as the note on the first cut of the lane buffer describes.
 
-- A lane buffer that compares rph_k with rph_(k+4), for example a small differential pair or a cross-coupled pair of inverters on the two nodes ahead of the output stage, so that it switches at the differential crossing. Its duty cycle is then 50% up to mismatch at every corner, band and vctrl.
-- A higher switching point in `phase_buf`, near 0.67 VDD. This is the smallest change, but the crossing level moves with corner, band and vctrl, so it would need checking over all three.
-- A ring whose crossing sits at mid-rail, with the pull-ups starved as well. This moves the tuning curves and the injection, so it is the largest change.
+The phases bench now also prints the duty cycle without mismatch at bands 0, 16 and 31 with vctrl at VDD/2. The runs below are from the schematic at 0.15 fF, in `build/signoff/lanes_phases_{tt,ss,ff}`.
 
-Any of them also changes the tap buffers, which are the same cell, so the pfd and loop benches must be run again afterwards.
+| Corner | band 0, no mismatch (%) | band 16 (%) | band 31 (%) | 4 GHz band, no mismatch (%) | worst of 20 seeds (%) | duty sigma (%) |
+|---|---|---|---|---|---|---|
+| tt | 49.95 to 49.98 | 50.01 | 50.00 | 50.01 (band 10) | 0.48 | 0.25 |
+| ss | 49.64 to 49.68 | 49.95 to 49.96 | 49.97 | 49.87 (band 5) | 0.64 | 0.28 |
+| ff | 50.21 to 50.24 | 50.10 to 50.11 | 50.07 | 50.09 (band 19) | 0.51 | 0.23 |
+
+Band 0 runs at 5.9 (ss) to 8.1 GHz (ff), where the buffer's fixed skew of a few tenths of a picosecond is the largest share of the period. The `duty_cycle` row (2%) is met at every corner with a margin of 1.4 points or more. At ss with 0.30 fF of wire the bench gives 0.70% worst of 20 seeds, and 49.59 to 49.62% at band 0 without mismatch (`build/signoff/lanes_phases_ss_w030`).
+
+The tap buffers are still `phase_buf` and read one node, which is right for them: the PFD compares `refc` and ph0 through equal taps, so their common skew cancels.

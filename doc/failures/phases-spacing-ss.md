@@ -24,4 +24,15 @@ So the lane buffers give about three quarters of the variance. A threshold offse
 
 ## Fix
 
-Open, because the cells were not changed here. Four times the fins in the lane buffer's input inverter would at best halve the buffers' share of the sigma, which brings the largest sigma at ss to about 0.5 ps against ph0 and the worst of 20 seeds to about 1.3 ps. The larger input loads the ring node, so the tap buffer must grow with it to keep the loads equal, and the bands must be checked again. A lane buffer that compares rph_k with rph_(k+4), which would also cure the duty cycle (doc/failures/phases-duty-cycle.md), could be sized for mismatch at the same time.
+The lane buffer is now `lane_buf`, which compares rph_k with rph_k+4 (see the note on the lanes' 55% duty cycle) and is sized for mismatch. Its 24-fin input pair and 16-fin mirror hold its input offset near 5 mV, which the differential slope of the two nodes (the sum of both edges) turns into about 0.1 ps. Its inverters were doubled, because with 10 fins the output PMOS moved the lane's edge into 10 fF as much as the pair did. A one-sigma offset on each of its devices in turn, at ss in a side run, gives 0.23 ps on the rising edge (root sum of squares), against about 0.5 ps for the old buffer.
+
+The extra input load slows the ring by about 5%, so the bench picks band 10, 5 and 19 at tt, ss and ff at 0.15 fF (it picked 11, 6 and 21 before), and band 5 at 343.9 mV at ss with 0.30 fF. The runs below are from the schematic, in `build/signoff/lanes_phases_{tt,ss,ff}` and, at ss with 0.30 fF, `build/signoff/lanes_phases_ss_w030`.
+
+| Corner | wire (fF) | worst error (ps) | worst seed, phase | largest sigma against ph0 (ps) | largest sigma against the mean of all phases (ps) |
+|---|---|---|---|---|---|
+| tt | 0.15 | 1.18 | 2, ph3 | 0.53 | 0.34 |
+| ss | 0.15 | 1.28 | 16, ph6 | 0.58 | 0.39 |
+| ff | 0.15 | 1.13 | 2, ph3 | 0.49 | 0.30 |
+| ss | 0.30 | 1.32 | 14, ph1 | 0.58 | 0.40 |
+
+The `phase_spacing` row (2 ps at ss) is met with 0.72 ps of margin at 0.15 fF. The sigma of one phase on its own, ring and buffer together, is 0.39 ps at ss against the plan's 0.45 ps. The sigma against ph0 is larger because ph0's own error enters every other phase, and the ring's stages now give most of it.

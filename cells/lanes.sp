@@ -1,6 +1,7 @@
 * Lane buffers of the eight phases
-* Lane k reads rph_k against rph_k+4, so every ring node carries two buffer inputs.
 .subckt lanes vdd vss rph0 rph1 rph2 rph3 rph4 rph5 rph6 rph7 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
+
+* lane k reads rph_k against rph_k+4, so every node carries two buffer inputs
 xlane0 vdd vss rph0 rph4 ph0 lane_buf
 xlane1 vdd vss rph1 rph5 ph1 lane_buf
 xlane2 vdd vss rph2 rph6 ph2 lane_buf

@@ -28,6 +28,6 @@ The phases bench now also prints the duty cycle without mismatch at bands 0, 16 
 | ss | 49.64 to 49.68 | 49.95 to 49.96 | 49.97 | 49.87 (band 5) | 0.64 | 0.28 |
 | ff | 50.21 to 50.24 | 50.10 to 50.11 | 50.07 | 50.09 (band 19) | 0.51 | 0.23 |
 
-Band 0 runs at 5.9 (ss) to 8.1 GHz (ff), where the buffer's fixed skew of a few tenths of a picosecond is the largest share of the period. The `duty_cycle` row (2%) is met at every corner with a margin of 1.4 points or more. At ss with 0.30 fF of wire the bench gives 0.70% worst of 20 seeds, and 49.59 to 49.62% at band 0 without mismatch (`build/signoff/lanes_phases_ss_w030`).
+Band 0 runs at 5.9 (ss) to 8.1 GHz (ff), where the buffer's fixed skew of a few tenths of a picosecond is the largest share of the period. The `duty_cycle` row (2%) is met at every corner with at least 1.3 points of margin. At ss with 0.30 fF of wire the bench gives 0.70% worst of 20 seeds, and 49.59 to 49.62% at band 0 without mismatch (`build/signoff/lanes_phases_ss_w030`).
 
 The tap buffers are still `phase_buf` and read one node, which is right for them: the PFD compares `refc` and ph0 through equal taps, so their common skew cancels.

@@ -24,7 +24,7 @@ So the lane buffers give about three quarters of the variance. A threshold offse
 
 ## Fix
 
-The lane buffer is now `lane_buf`, which compares rph_k with rph_k+4 (see the note on the lanes' 55% duty cycle) and is sized for mismatch. Its 24-fin input pair and 16-fin mirror hold its input offset near 5 mV, which the differential slope of the two nodes (the sum of both edges) turns into about 0.1 ps. Its inverters were doubled, because with 10 fins the output PMOS moved the lane's edge into 10 fF as much as the pair did. A one-sigma offset on each of its devices in turn, at ss in a side run, gives 0.23 ps on the rising edge (root sum of squares), against about 0.5 ps for the old buffer.
+The lane buffer is now `lane_buf`, which compares rph_k with rph_k+4 (see the note on the lanes' 55% duty cycle) and is sized for mismatch. Its 24-fin input pair and 16-fin mirror hold its input offset near 5 mV, which the differential slope of the two nodes (the sum of both edges) turns into about 0.1 ps. Its inverters were doubled, because with 10 fins the output PMOS moved the lane's edge into 10 fF as much as the pair did. A one-sigma offset on each of its devices in turn, at ss in a side run with the first inverter at 10:6, gives 0.23 ps on the rising edge (root sum of squares). The old buffers gave 0.67 ps against ph0 in the side run above, which takes two buffers, so about 0.47 ps each.
 
 The extra input load slows the ring by about 5%, so the bench picks band 10, 5 and 19 at tt, ss and ff at 0.15 fF (it picked 11, 6 and 21 before), and band 5 at 343.9 mV at ss with 0.30 fF. The runs below are from the schematic, in `build/signoff/lanes_phases_{tt,ss,ff}` and, at ss with 0.30 fF, `build/signoff/lanes_phases_ss_w030`.
 

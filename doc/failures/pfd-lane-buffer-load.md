@@ -1,0 +1,18 @@
+# Reference path: the lane buffers' load moves refc against the pulse
+
+With the differential lane buffers, every ring node and the dummy stage's `refc` and `refcn` carry two 24-fin pair inputs in place of one 4:3-fin inverter. The ring runs about 5% slower for it. The injector's replica line that times the pulse (r1 to r5 and the pulse gate) carries no lane buffers, so the pulse no longer sits where it sat against the ring's and the dummy's crossing. The pfd bench (0.15 fF, schematic, `build/signoff/lanes_pfd_{tt,ss}`) gives, against the landed cells:
+
+| Corner | dtau at band 0, 16, 31, before (ps) | after (ps) | null gap at band 16, before and after (ps) | static offset, worst band, before and after (ps) |
+|---|---|---|---|---|
+| tt | -1.99, 0.21, 2.51 | -0.58, 1.48, 3.68 | 0.46, 1.77 | 3.13, 4.17 (band 31) |
+| ss | -3.79, -0.62, 2.69 | -2.04, 1.03, 4.20 | 0.83, 2.43 | 3.68, 5.36 (band 31) |
+
+Every band moves by 1.2 to 1.8 ps in the same direction, so this is a systematic delay of the loaded stage and not a matter of mismatch. The band-16 null gap grows by 1.3 to 1.6 ps, which the `static_offset_mc` row (3.5 ps at band 16, worst of 20 seeds) will feel in the same way. The ff corner and the pfd_mc bench were not run with this change.
+
+## Cause
+
+The replica stages stand in for ring stages, and the pulse is centred on stage 0's crossing by their delay. The ring's stages and the dummy of stage 0 now carry more load than the replica stages do, so refc (which follows the ring) lags the pulse centre by the extra delay of one loaded stage.
+
+## Fix
+
+Open. The replica line must see the same load as the ring's stages, for example a pair of lane-buffer inputs on each replica output pair in the pulse branch, or the pulse re-centred with the new loads. That is part of the injector's pulse branch and replicas, which this change did not touch.

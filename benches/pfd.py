@@ -97,7 +97,7 @@ def deck(corner, code, inject, ref_edge, fref, stop):
         lines.append(f"xtap_{name} vdd 0 {name} tap_{name} phase_buf")
 
     # tap loads as in the macro: the divider, the edge gates and the dummy flops
-    lines.append("xdiv vdd 0 tap0 ring_en win div_out state0 state1 state2 state3 div16")
+    lines.append("xdiv vdd 0 tap0 tap1 ring_en win div_out state0 state1 state2 state3 div16")
     lines.append("xgate_fb vdd 0 tap0 win fbg edge_gate")
     lines.append("xgate_fbd vdd 0 tap1 win fbdg edge_gate")
     lines.append("xgate_ref vdd 0 tap_refc vdd refg edge_gate")
@@ -187,7 +187,8 @@ def pfd_deck(corner, code, vhold, ref_edges, fb_edges, stop):
     lines.append("xdummy_ff_c vdd 0 tapc 0 dummy_qc dummy_qbc tspc_dff")
     # The divider is parked at count 0 so that tap0 meets the same divider state at
     # every edge. Counting one edge a cycle moved tap0 by up to 0.12 ps between cycles.
-    lines.append("xdiv vdd 0 tap0 0 div_win div_out state0 state1 state2 state3 div16")
+    # Its window clock belongs to tap1, which this deck leaves out.
+    lines.append("xdiv vdd 0 tap0 0 0 div_win div_out state0 state1 state2 state3 div16")
 
     # Ring-like edges on a bias and vctrl of their own, so that the sources put no
     # charge into the held vctrl or the pump's nbias. The bench capacitor keeps the

@@ -103,8 +103,8 @@ def bench_instances():
         lines.append(f"xlane{phase} vdd 0 rph{phase} ph{phase} phase_buf")
         lines.append(f"xtap{phase} vdd 0 rph{phase} tap{phase} phase_buf")
 
-    # tap loads: divider and edge gate on tap 0, edge gate and dummy flop on tap 1
-    lines.append("xdiv vdd 0 tap0 ring_en win div_out state0 state1 state2 state3 div16")
+    # tap loads: divider and edge gate on tap 0, window clock, edge gate and dummy flop on tap 1
+    lines.append("xdiv vdd 0 tap0 tap1 ring_en win div_out state0 state1 state2 state3 div16")
     lines.append("xgate_fb vdd 0 tap0 win fbg edge_gate")
     lines.append("xgate_fbd vdd 0 tap1 win fbdg edge_gate")
     lines.append("xdummy_ff_1 vdd 0 tap1 0 dummy_q1 dummy_qb1 tspc_dff")

@@ -1,9 +1,13 @@
 * Edge window and count hold for div16
-.subckt div_window vdd vss clk en q0 q1 q2 q3 d0 win
+.subckt div_window vdd vss clk wclk en q0 q1 q2 q3 d0 win
 
 * clock inverter, minimum size to keep the tap-buffer load small
-Mpc clkb clk vdd vdd pmos_lvt l=20n nfin=1
-Mnc clkb clk vss vss nmos_lvt l=20n nfin=1
+* The window is clocked from tap1 while the count runs on tap0. An idle copy of
+* the inverter sits on clk so that both taps carry the same load.
+Mpc clkb wclk vdd vdd pmos_lvt l=20n nfin=1
+Mnc clkb wclk vss vss nmos_lvt l=20n nfin=1
+Mpi idle clk vdd vdd pmos_lvt l=20n nfin=1
+Mni idle clk vss vss nmos_lvt l=20n nfin=1
 
 * decode of count 0001, gated by en
 * 0001 is entered from 0000 by bit 0 alone and no ripple passes through it,
@@ -37,7 +41,10 @@ Mpd1 d0 q0 pd vdd pmos_lvt l=20n nfin=4
 Mnd0 d0 q0 vss vss nmos_lvt l=20n nfin=2
 Mnd1 d0 z vss vss nmos_lvt l=20n nfin=2
 
-* retime on the falling clock edge
+* retime on the falling edge of wclk
+* ph1 falls T/8 after ph0, so win moves one flop delay after ph1 has fallen and,
+* while that delay stays under about 0.32 T, before ph0 rises again. Both ends
+* scale with the period, so no fixed delay is needed.
 Mp1 n1 sel vdd vdd pmos_lvt l=20n nfin=2
 Mp2 s1 clkb n1 vdd pmos_lvt l=20n nfin=2
 Mn1 s1 sel vss vss nmos_lvt l=20n nfin=1
@@ -48,36 +55,12 @@ Mp4 wb s2 vdd vdd pmos_lvt l=20n nfin=2
 Mn4 wb clkb n3 vss nmos_lvt l=20n nfin=1
 Mn5 n3 s2 vss vss nmos_lvt l=20n nfin=1
 
-* delay to the middle of the low time of both ph0 and ph1
-* win also gates ph1, so it must move after ph1 has fallen (T/8 after clk
-* falls) and before clk rises again (T/2). Part of the delay is in ideal
-* resistors into the gates of idle inverters (a MOS capacitor with drain on
-* source leaves BSIM-CMG singular) because that spreads a little less over the
-* corners than long-channel inverters. From clk falling it is 47 ps at ff,
-* 64 ps at tt and 91 ps at ss, against a window of 39 to 104 ps over
-* 3.2 to 4.8 GHz.
-Mpw1 w1 wb vdd vdd pmos_lvt l=20n nfin=1
-Mnw1 w1 wb vss vss nmos_lvt l=20n nfin=1
-Rw1 w1 r1 {16k*rfac}
-Mpcw1 cw1 r1 vdd vdd pmos_lvt l=20n nfin=2
-Mncw1 cw1 r1 vss vss nmos_lvt l=20n nfin=2
-Mpw2 w2 r1 vdd vdd pmos_lvt l=20n nfin=1
-Mnw2 w2 r1 vss vss nmos_lvt l=20n nfin=1
-Rw2 w2 r2 {16k*rfac}
-Mpcw2 cw2 r2 vdd vdd pmos_lvt l=20n nfin=2
-Mncw2 cw2 r2 vss vss nmos_lvt l=20n nfin=2
-Mpw3 w3 r2 vdd vdd pmos_lvt l=20n nfin=1
-Mnw3 w3 r2 vss vss nmos_lvt l=20n nfin=1
-Mpw4 w4 w3 vdd vdd pmos_lvt l=20n nfin=1
-Mnw4 w4 w3 vss vss nmos_lvt l=20n nfin=1
-
 * output driver, two edge-gate enables
-Mpo win w4 vdd vdd pmos_lvt l=20n nfin=3
-Mno win w4 vss vss nmos_lvt l=20n nfin=3
+Mpo win wb vdd vdd pmos_lvt l=20n nfin=3
+Mno win wb vss vss nmos_lvt l=20n nfin=3
 
 Cw_clkb clkb vss {cwire*cfac}
-Cw_cw1 cw1 vss {cwire*cfac}
-Cw_cw2 cw2 vss {cwire*cfac}
+Cw_idle idle vss {cwire*cfac}
 Cw_sel_b sel_b vss {cwire*cfac}
 Cw_na na vss {cwire*cfac}
 Cw_ps1 ps1 vss {cwire*cfac}
@@ -96,11 +79,5 @@ Cw_s2 s2 vss {cwire*cfac}
 Cw_n2 n2 vss {cwire*cfac}
 Cw_wb wb vss {cwire*cfac}
 Cw_n3 n3 vss {cwire*cfac}
-Cw_w1 w1 vss {cwire*cfac}
-Cw_w2 w2 vss {cwire*cfac}
-Cw_w3 w3 vss {cwire*cfac}
-Cw_w4 w4 vss {cwire*cfac}
-Cw_r1 r1 vss {cwire*cfac}
-Cw_r2 r2 vss {cwire*cfac}
 Cw_win win vss {cwire*cfac}
 .ends div_window

@@ -42,7 +42,7 @@ xtap7 vdd vss rph7 tap7 phase_buf
 
 * divider and edge gates
 * Every tap buffer drives one flop clock and one edge gate, so the two PFD paths match.
-xdiv vdd vss tap0 ring_en win div_out state0 state1 state2 state3 div16
+xdiv vdd vss tap0 tap1 ring_en win div_out state0 state1 state2 state3 div16
 xgate_ref vdd vss tapc vdd refg edge_gate
 xgate_fb vdd vss tap0 win fbg edge_gate
 xgate_refd vdd vss tapd vdd refdg edge_gate

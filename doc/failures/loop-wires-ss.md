@@ -1,10 +1,10 @@
 # Divider window late at ss with doubled wire
 
 The PFD's feedback edge is one ph0 rising edge in sixteen, passed by an edge gate
-whose enable `win` comes from `div_window`. The window is retimed on the falling
+whose enable `win` comes from `div_window`. The window was retimed on the falling
 edge of tap0 and then delayed by a fixed chain (two 16 kohm resistors into idle
-gates and four inverters), so that it changes while both ph0 and ph1 are low. At ss
-with 0.15 fF of wire the chain moves `win` 91.5 ps (rising) and 95.4 ps (falling)
+gates and four inverters), so that it changed while both ph0 and ph1 were low. At ss
+with 0.15 fF of wire the chain moved `win` 91.5 ps (rising) and 95.4 ps (falling)
 after tap0 falls, and ph0 is low for 114 ps of its 250 ps period, because the
 ring's low time at ss is 45% of the period.
 
@@ -66,63 +66,68 @@ inside the pump's range. A retry with vhold moved in the direction of the drift
 
 ## Fix
 
-Proposed, and not yet made in `cells/`: retime the window on the falling edge of
-tap1 and remove the delay chain, so that `win` follows ph1's own edge and scales
-with the VCO period. `win` then changes one flop delay after ph1 falls, which can
-never be early for the ph1 gate, and it is early enough for ph0 while that delay
-stays under about 0.325 T.
+The window is now retimed on the falling edge of tap1, and the delay chain is gone,
+so `win` follows ph1's own edge and scales with the VCO period. `win` changes one
+flop delay after ph1 falls, which can never be early for the ph1 gate, and it is
+early enough for ph0 while that delay stays under about 0.32 T. On ideal ring
+phases the old chain had -23.0 ps of margin before ph0 rose at ss, 0.30 fF and
+4.0 GHz, and -0.5 ps at ss, 0.15 fF and 4.8 GHz.
 
-- `div_window` gets a port `wclk` that drives its clock inverter. An idle copy of
-  that inverter stays on `clk`, so that taps 0 and 1 keep equal loads.
-- Rw1, Rw2, the four chain inverters and their gate loads go, and the output
+- `div_window` has a port `wclk` that drives its clock inverter. An idle copy of
+  that inverter stays on `clk`, so that taps 0 and 1 keep equal loads (a flop
+  clock, a minimum inverter and an edge gate each).
+- Rw1, Rw2, the four chain inverters and their gate loads are gone, and the output
   driver takes `wb`, which keeps the polarity.
 - `div16` passes `wclk` through, `gigainject` connects tap1 to it, and the `div16`
-  instances in `benches/pfd.py` (two) and `benches/phases.py` need the new port.
+  instances of the pfd and phases benches carry the new port. The PFD section of
+  the pfd bench has no tap1 and ties `wclk` low.
 
-We checked the timing on a testbench of ideal ring phases (30 ps edges, the low
-time measured on the macro, 44 to 45% of the period) driving the tap buffers, the
-divider with its window, both edge gates and the lockdet. Each figure is the
-smallest margin over two to three windows, in ps.
+The window bench measures the margins on the ring with its own lane and tap
+buffers, the divider, both edge gates, the tap-1 dummy flop and the tap loads, with
+the PFD and the lockdet on the gated outputs. At each corner it picks the band
+nearest the target at vmid, as the band search does, and sets vctrl to the target
+by secant. The lead is the least time from a window edge to the next ph0 rise, and
+the lag the least time from a ph1 fall to the window edge after it, over both
+edges of two windows (tap outputs and `win` at mid-rail, schematic).
 
-| corner, wire, frequency | now, `win` before ph0 rises | now, after ph1 falls | proposed, before ph0 rises | proposed, after ph1 falls |
-|---|---|---|---|---|
-| ss, 0.30 fF, 4.0 GHz | -23.0 | 101.1 | 35.8 | 42.5 |
-| ss, 0.30 fF, 4.8 GHz | not run | not run | 22.3 | 42.5 |
-| ss, 0.15 fF, 4.8 GHz | -0.5 | 65.4 | 34.5 | 32.2 |
-| tt, 0.30 fF, 4.0 GHz | 18.9 | 58.0 | 48.9 | 29.0 |
-| ff, 0.15 fF, 3.2 GHz | 87.3 | 8.6 | 80.4 | 17.1 |
-| ff, 0.30 fF, 3.2 GHz | not run | not run | 76.5 | 20.6 |
-| ff, 0.15 fF, 4.8 GHz | not run | not run | 47.8 | 17.0 |
+| run | 3.2 GHz band, vctrl (mV) | lead (ps) | lag (ps) | 4.8 GHz band, vctrl (mV) | lead (ps) | lag (ps) |
+|---|---|---|---|---|---|---|
+| tt, 0.15 fF | 16, 365.5 | 77.7 | 23.1 | 7, 341.8 | 43.4 | 23.1 |
+| ss, 0.15 fF | 9, 301.6 | 69.1 | 32.3 | 4, 368.0 | 34.8 | 32.3 |
+| ff, 0.15 fF | 30, 367.1 | 81.8 | 17.2 | 15, 372.7 | 48.8 | 17.2 |
+| tt, 0.30 fF | 15, 320.5 | 69.9 | 29.2 | 7, 357.3 | 36.4 | 29.2 |
+| ss, 0.30 fF | 9, 324.4 | 56.9 | 42.6 | 3, 304.3 | 21.8 | 42.6 |
+| ff, 0.30 fF | 30, 370.8 | 77.9 | 20.7 | 15, 378.6 | 44.9 | 20.7 |
 
-Note that the present window already has no margin at ss and 4.8 GHz with
-0.15 fF. That case uses the low time measured at 4 GHz, so it should be confirmed
-on the ring at a low band.
+The smaller margin is the lag at ff (17.2 ps) and the lead at ss and 4.8 GHz with
+doubled wire (21.8 ps). The project's row holds the smaller of the two to at least
+10 ps at every corner. In every run the gated ph0 edge is the one that takes the
+count from 0001 to 0010, as before, and `div_out`, `win` and the gated edges each
+come once in sixteen ph0 rises.
 
-With the proposed window in a copy of the cells as they were in the stand-in run
-(before the bias and the pump amplifier were widened), we ran the loop bench's own
-flow at ss with 0.30 fF outside signoff (schematic). The gated feedback edge of the
-alignment run came 22 ps earlier, and the first probe (354.023 mV) gave offsets of
--5.35, -3.03, 0.08, 2.90, 5.08, 6.63 and 7.66 ps with +0.774 fC a cycle, so it
-counts as locked. The probes found the equilibrium at 354.6435 mV. The closed run
-then had 16 VCO cycles in every reference cycle and 0.089 fC a cycle of net
-charge. At 0.15 fF the proposed window leaves the first probe as it was in CI
-(-5.31 to 5.49 ps, +0.651 fC a cycle, beta 0.450).
+With the new window the loop bench at ss with 0.30 fF (schematic) passes the
+alignment run and both probes. The first probe (353.763 mV) gave offsets of -5.93,
+-4.25, -1.68, 0.81, 2.90, 4.51 and 5.71 ps with +0.489 fC a cycle, the probes found
+the equilibrium at 354.1492 mV, and the closed run had 16 VCO cycles in every
+reference cycle, 0.053 fC a cycle of net charge and 2.06 ps of deterministic
+jitter.
 
 ## Still open
 
-The closed run with the proposed window still misses the bench's settling test at
-ss and 0.30 fF. Its response to the 20 ps step was -20.60, -19.50, -17.53, -14.86,
--11.71, -8.39, -5.26, -2.68, -0.79, 0.45 and 1.17 ps, so the last three cycles are
-1.96 ps apart and the model differs by 29.7% of the step. The injection is weaker
-there. The pulse peaks at 619 mV instead of 667 mV and is 21 ps wide instead of
-24 ps, beta falls from 0.45 to 0.27 and the lock range from 5.5 to 2.9 ps a cycle.
-The step therefore pulls in more slowly, and the overshoot from the pump charge is
-still rising at the last cycle. This is the lock-range margin of R29 and is open.
+The closed run still misses the bench's settling test at ss and 0.30 fF, so the
+lock and model_agreement rows fail there. Its response to the 20 ps step was
+-19.94, -18.69, -16.56, -13.77, -10.54, -7.20, -4.11, -1.65, 0.10, 1.23 and
+1.86 ps, so the last three cycles are 1.76 ps apart against 1 ps, and the model
+differs by 29.3% of the step. The injection is too weak there. The probes give a
+pulse 21.1 to 21.8 ps wide, beta 0.21 and a lock range of 2.25 ps a cycle. The
+first try on a copy of the older cells gave 0.27 and 2.9 ps a cycle, and the CI run
+at 0.15 fF gave beta 0.45. A 20 ps step starts at the edge of the pulse,
+where the pull is weak, so the response is slow for the first cycles and the
+overshoot from the pump charge is still rising at the last cycle. This is the pulse
+driver of R33 and is open until the driver is stronger.
 
-The operating point of that closed deck failed at the equilibrium, at 1 uV below
-and at 1 and 2 uV above it, and with a 100 Mohm shunt, and it failed with the
-unchanged cells as well. The run above is therefore held 50 uV below the
-equilibrium (about 0.2 ps a cycle of drift). This is open too.
+The operating point of the closed deck still fails at the equilibrium, and the run
+above comes from the retry with larger iteration limits.
 
 ## Bench
 

@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/gigainject.toml
 CORNER ?= tt
 
-.PHONY: all deps model osc pump pfd lockdet loop logic rtl loop-cells injection-off-step band-drift logic-outside crossings wires margins noise-plot plots tables test pytest signoff pending clean
+.PHONY: all deps model osc pump pfd lockdet loop logic window rtl loop-cells injection-off-step band-drift logic-outside crossings wires margins noise-plot plots tables test pytest signoff pending clean
 
 all: deps model osc loop noise-plot plots
 
@@ -14,7 +14,7 @@ deps:
 model:
 	$(PYTHON) -c "import sys; sys.path.insert(0, 'model'); import loop_model; loop_model.build_osdi()"
 
-osc pump pfd lockdet loop pump_mc phases pfd_mc noise:
+osc pump pfd lockdet loop pump_mc phases pfd_mc noise window:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # the controller's Icarus benches have no corners; the closed-loop cases fit the model at tt
@@ -58,7 +58,7 @@ crossings:
 	done
 
 # the layout stand-in: every bench again with each local net at 0.30 fF; the whole output is kept
-BENCHES := osc pump pump_mc pfd lockdet phases pfd_mc noise loop model logic
+BENCHES := osc pump pump_mc pfd lockdet phases pfd_mc noise window loop model logic
 wires:
 	echo "* make wires: signoff sim $(BENCHES) -D wire_ff=0.30, $$(date -u +%F)" > doc/wires_run.txt
 	signoff sim $(CONFIG) $(BENCHES) -D wire_ff=0.30 --out build/signoff/wires >> doc/wires_run.txt 2>&1 \

@@ -112,6 +112,18 @@ the equilibrium at 354.1492 mV, and the closed run had 16 VCO cycles in every
 reference cycle, 0.053 fC a cycle of net charge and 2.06 ps of deterministic
 jitter.
 
+At 0.15 fF the loop bench still locks at every corner with the new window
+(schematic, one run a corner):
+
+| loop bench, 0.15 fF | tt | ss | ff |
+|---|---|---|---|
+| band, equilibrium vctrl (mV) | 11, 368.30 | 6, 325.70 | 21, 371.37 |
+| beta, lock range (ps a cycle) | 0.536, 8.47 | 0.384, 4.68 | 0.584, 10.22 |
+| deterministic jitter (ps pp) | 2.38 | 1.92 | 2.50 |
+| net charge (fC a cycle) | 0.007 | 0.053 | -0.021 |
+| power (mW) | 1.94 | 1.53 | 2.70 |
+| model against transistors (% of the step) | 7.9 | 4.1 | 12.3 |
+
 ## Still open
 
 The closed run still misses the bench's settling test at ss and 0.30 fF, so the

@@ -132,9 +132,9 @@ lock and model_agreement rows fail there. Its response to the 20 ps step was
 1.86 ps, so the last three cycles are 1.76 ps apart against 1 ps, and the model
 differs by 29.3% of the step. The injection is too weak there. The probes give a
 pulse 21.1 to 21.8 ps wide, beta 0.21 and a lock range of 2.25 ps a cycle. The
-first try on a copy of the older cells gave 0.27 and 2.9 ps a cycle, and the CI run
-at 0.15 fF gave beta 0.45. A 20 ps step starts at the edge of the pulse,
-where the pull is weak, so the response is slow for the first cycles and the
+first try on a copy of the older cells gave 0.27 and 2.9 ps a cycle, and the run
+at 0.15 fF above gives 0.384 and 4.68 ps a cycle. A 20 ps step starts at the edge
+of the pulse, where the pull is weak, so the response is slow for the first cycles and the
 overshoot from the pump charge is still rising at the last cycle. This is the pulse
 driver of R33 and is open until the driver is stronger.
 

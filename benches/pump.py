@@ -17,6 +17,10 @@ SWEEP_STEP = 0.01
 POINTS = (0.25, 0.35, 0.45)
 NOMINAL = 0.35
 
+# vmon's widest lock window and its centre, in VDD
+LOCK_WINDOW = (("low", 0.376), ("centre", 0.5), ("high", 0.612))
+SAME_POINT = 1e-3
+
 # inputs, PFD-like
 SOURCE_OHMS = 1000.0
 EDGE = 15e-12
@@ -62,6 +66,26 @@ def pump_mismatch_pct(iup, idn):
     if np.any(iup + idn <= 0):
         raise ValueError("the pump currents sum to zero or less, so a switch or sign is wrong")
     return float(np.max(np.abs(iup - idn) / ((iup + idn) / 2)) * 100)
+
+
+def mismatch_at(sweep, iup, idn, volts):
+    """|Iup - Idn| over their mean, in percent, at one vctrl of the sweep."""
+    return pump_mismatch_pct([sample(sweep, iup, volts)], [sample(sweep, idn, volts)])
+
+
+def charge_points(vdd):
+    """vctrl of each charge deck: the fixed points, then the lock window's own where they differ."""
+    points = list(POINTS)
+    window = {}
+    for name, ratio in LOCK_WINDOW:
+        volts = ratio * vdd
+        near = [point for point in points if abs(point - volts) < SAME_POINT]
+        if near:
+            window[name] = near[0]
+        else:
+            points.append(round(volts, 4))
+            window[name] = points[-1]
+    return points, window
 
 
 def gm_over_id(current_low, current_high, current, step):
@@ -285,6 +309,9 @@ def main():
     figures["idn_ua"] = sample(sweep, idn, NOMINAL) * 1e6
     for volts in POINTS:
         figures[f"vrep_minus_vctrl_mv_{tag(volts)}"] = (sample(sweep, rep, volts) - volts) * 1e3
+    points, window = charge_points(corner.vdd)
+    for name, volts in window.items():
+        figures[f"mismatch_pct_window_{name}"] = mismatch_at(sweep, iup, idn, volts)
     # includes the solver shunt on out, under 50 pA
     figures["idle_leak_na"] = float(np.max(np.abs(iout_idle))) * 1e9
     pgate_at = {volts: sample(sweep, pgate, volts) for volts in POINTS}
@@ -304,7 +331,7 @@ def main():
             print(f"note: {name} not given, the source carries {steps[1] * 1e6:.3g} uA")
 
     # charge per overlap, preset, gains
-    jobs = [(f"charge_{tag(volts)}", charge_deck(corner, volts)) for volts in POINTS]
+    jobs = [(f"charge_{tag(volts)}", charge_deck(corner, volts)) for volts in points]
     jobs += [("preset_off", preset_deck(corner, False)), ("preset_on", preset_deck(corner, True))]
     jobs += [(f"amp_gain_{tag(volts)}", amp_gain_deck(corner, volts, pgate_at[volts]))
              for volts in AC_POINTS]
@@ -317,6 +344,8 @@ def main():
         figures[f"qnet_fc_{tag(volts)}"] = charge
         charges.append(charge)
     figures["qnet_worst_fc"] = max(abs(charge) for charge in charges)
+    for name, volts in window.items():
+        figures[f"qnet_fc_window_{name}"] = spice.value(logs[f"charge_{tag(volts)}"], "qnet") * 1e15
 
     for state in ("off", "on"):
         t, (vctrl, c1, vmid) = measure.read_wrdata(corner.path(f"preset_{state}.txt"))

@@ -26,9 +26,7 @@ Mnd8 ns7 ngate vss vss nmos_lvt l=20n nfin=200
 * are nearly off as the gates cross mid-rail, sp and sn swing by up to 0.18 V, and at ss
 * that swing starves the down source at 0.25 V and the up source at 0.45 V. The fins were
 * trimmed on the pump bench's charge decks, where one fin moves the net charge per overlap
-* by up to 0.035 fC, so keep them as a set. There are no charge-injection dummies on out
-* or rep, because every MOS form we tried gave singular matrices in the pump bench
-* (doc/attempts/pump-charge-injection-caps.md).
+* by up to 0.035 fC, so keep them as a set together with the dummies below.
 Msun sp up out vss nmos_slvt l=20n nfin=27
 Msup sp upb out vdd pmos_lvt l=20n nfin=40
 Mrun sp upb rep vss nmos_lvt l=20n nfin=26
@@ -37,6 +35,17 @@ Msdn out dn sn vss nmos_slvt l=20n nfin=27
 Msdp out dnb sn vdd pmos_lvt l=20n nfin=24
 Mrdn rep dnb sn vss nmos_lvt l=20n nfin=36
 Mrdp rep dn sn vdd pmos_lvt l=20n nfin=28
+
+* charge-injection dummies on out
+* Each sits with drain and source on out and its gate on the antiphase drive, so it takes
+* up the channel charge of its switch at each edge. With out held they return their own
+* charge over a cycle, and they move the net charge per overlap only through their load on
+* cp_s2d. The fins were fitted from half the switch on the charge decks. Their inner nodes
+* give singular-matrix warnings inside the operating-point search, which then completes.
+Mcun out upb out vss nmos_slvt l=20n nfin=14
+Mcup out up out vdd pmos_lvt l=20n nfin=14
+Mcdn out dnb out vss nmos_slvt l=20n nfin=23
+Mcdp out dn out vdd pmos_lvt l=20n nfin=14
 
 * smoothing capacitor
 * The series resistor puts a zero in the source-gate loop when this core serves as the reference branch.

@@ -94,3 +94,27 @@ def test_tag():
     assert pump.tag(0.25) == "250"
     assert pump.tag(0.35) == "350"
     assert pump.tag(0.45) == "450"
+
+
+def test_mismatch_at_one_point():
+    sweep = np.array([0.25, 0.35, 0.45])
+    iup = np.array([100e-6, 100e-6, 100e-6])
+    idn = np.array([98e-6, 100e-6, 96e-6])
+    assert pump.mismatch_at(sweep, iup, idn, 0.30) == pytest.approx(1e-6 / 99.5e-6 * 100)
+    assert pump.mismatch_at(sweep, idn, iup, 0.45) == pytest.approx(4e-6 / 98e-6 * 100)
+    with pytest.raises(ValueError):
+        pump.mismatch_at(sweep, iup, idn, 0.46)
+
+
+def test_charge_points_reuse_and_add():
+    points, window = pump.charge_points(0.7)
+    assert points[:3] == list(pump.POINTS)
+    assert window["centre"] == 0.35
+    assert window["low"] == pytest.approx(0.2632)
+    assert window["high"] == pytest.approx(0.4284)
+    assert len(points) == 5
+    points, window = pump.charge_points(0.665)
+    assert window["low"] == 0.25
+    assert window["high"] == pytest.approx(0.407, abs=1e-4)
+    assert len(points) == 5
+    assert len({pump.tag(volts) for volts in points}) == len(points)

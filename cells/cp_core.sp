@@ -31,21 +31,23 @@ Msun sp up out vss nmos_slvt l=20n nfin=27
 Msup sp upb out vdd pmos_lvt l=20n nfin=40
 Mrun sp upb rep vss nmos_lvt l=20n nfin=26
 Mrup sp up rep vdd pmos_lvt l=20n nfin=39
-Msdn out dn sn vss nmos_slvt l=20n nfin=27
-Msdp out dnb sn vdd pmos_lvt l=20n nfin=24
+Msdn out dn sn vss nmos_slvt l=20n nfin=32
+Msdp out dnb sn vdd pmos_lvt l=20n nfin=25
 Mrdn rep dnb sn vss nmos_lvt l=20n nfin=36
 Mrdp rep dn sn vdd pmos_lvt l=20n nfin=28
 
 * charge-injection dummies on out
 * Each sits with drain and source on out and its gate on the antiphase drive, so it takes
-* up the channel charge of its switch at each edge. With out held they return their own
-* charge over a cycle, and they move the net charge per overlap only through their load on
-* cp_s2d. The fins were fitted from half the switch on the charge decks. Their inner nodes
-* give singular-matrix warnings inside the operating-point search, which then completes.
-Mcun out upb out vss nmos_slvt l=20n nfin=14
-Mcup out up out vdd pmos_lvt l=20n nfin=14
-Mcdn out dnb out vss nmos_slvt l=20n nfin=23
-Mcdp out dn out vdd pmos_lvt l=20n nfin=14
+* up channel charge of its switch at each edge. With out held they return their own charge
+* over a cycle, and they move the net charge per overlap only through their load on cp_s2d.
+* The fins were fitted with the down switches on the charge decks at the corners and at
+* ss -40 C and ff 125 C 0.665 V, which leaves them at a quarter to two thirds of their switch.
+* Their inner nodes give singular-matrix warnings inside the operating-point search, which
+* then completes.
+Mcun out upb out vss nmos_slvt l=20n nfin=10
+Mcup out up out vdd pmos_lvt l=20n nfin=9
+Mcdn out dnb out vss nmos_slvt l=20n nfin=22
+Mcdp out dn out vdd pmos_lvt l=20n nfin=10
 
 * smoothing capacitor
 * The series resistor puts a zero in the source-gate loop when this core serves as the reference branch.

@@ -37,17 +37,22 @@ Mrdn rep dnb sn vss nmos_lvt l=20n nfin=36
 Mrdp rep dn sn vdd pmos_lvt l=20n nfin=28
 
 * charge-injection dummies on out
-* Each sits with drain and source on out and its gate on the antiphase drive, so it takes
-* up channel charge of its switch at each edge. With out held they return their own charge
-* over a cycle, and they move the net charge per overlap only through their load on cp_s2d.
+* Each has its drain on out and its gate on the antiphase drive, so it takes up channel
+* charge of its switch at each edge. With out held they return their own charge over a
+* cycle, and they move the net charge per overlap only through their load on cp_s2d.
 * The fins were fitted with the down switches on the charge decks at the corners and at
 * ss -40 C and ff 125 C 0.665 V, which leaves them at a quarter to two thirds of their switch.
-* Their inner nodes give singular-matrix warnings inside the operating-point search, which
-* then completes.
-Mcun out upb out vss nmos_slvt l=20n nfin=10
-Mcup out up out vdd pmos_lvt l=20n nfin=9
-Mcdn out dnb out vss nmos_slvt l=20n nfin=22
-Mcdp out dn out vdd pmos_lvt l=20n nfin=10
+* The source returns to out through 10 ohm. With drain and source on one node the
+* operating-point search met singular matrices on the dummies' inner nodes in every deck,
+* and it failed outright in the preset deck of the planted amplifier fault at ff.
+Mcun out upb src_un vss nmos_slvt l=20n nfin=10
+Mcup out up src_up vdd pmos_lvt l=20n nfin=9
+Mcdn out dnb src_dn vss nmos_slvt l=20n nfin=22
+Mcdp out dn src_dp vdd pmos_lvt l=20n nfin=10
+Rcun src_un out {10*rfac}
+Rcup src_up out {10*rfac}
+Rcdn src_dn out {10*rfac}
+Rcdp src_dp out {10*rfac}
 
 * smoothing capacitor
 * The series resistor puts a zero in the source-gate loop when this core serves as the reference branch.
@@ -71,4 +76,8 @@ Cw_ns7 ns7 vss {cwire*cfac}
 Cw_sn sn vss {cwire*cfac}
 Cw_sm sm vss {cwire*cfac}
 Cw_out out vss {cwire*cfac}
+Cw_src_un src_un vss {cwire*cfac}
+Cw_src_up src_up vss {cwire*cfac}
+Cw_src_dn src_dn vss {cwire*cfac}
+Cw_src_dp src_dp vss {cwire*cfac}
 .ends cp_core

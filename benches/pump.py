@@ -133,9 +133,6 @@ def dc_deck(corner):
     vdd = corner.vdd
     lines = [corner.preamble(f"* pump DC sweep at {corner.name}", parents=("cp",))]
     supply_and_bias(corner, lines)
-    # The first point's operating point can stop with nbias a few millivolts off at the
-    # default tolerance (112 against 109 uA in one mismatch seed at ss), so tighten it.
-    lines.append(".options reltol=1e-4")
     held_input("up", vdd, lines)
     held_input("dn", 0, lines)
     lines.append(f"ven en 0 {vdd}")

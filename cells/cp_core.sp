@@ -42,17 +42,17 @@ Mrdp rep dn sn vdd pmos_lvt l=20n nfin=28
 * cycle, and they move the net charge per overlap only through their load on cp_s2d.
 * The fins were fitted with the down switches on the charge decks at the corners and at
 * ss -40 C and ff 125 C 0.665 V, which leaves them at a quarter to two thirds of their switch.
-* The source returns to out through 10 ohm. With drain and source on one node the
-* operating-point search met singular matrices on the dummies' inner nodes in every deck,
-* and it failed outright in the preset deck of the planted amplifier fault at ff.
+* The source returns to out through 1 kohm (0.5 ps with the source side's charge). With
+* drain and source on one node the operating-point search failed in the amplifier fault's
+* preset deck at ff, and with 10 ohm one mismatch seed at ss settled 3% off on nbias.
 Mcun out upb src_un vss nmos_slvt l=20n nfin=10
 Mcup out up src_up vdd pmos_lvt l=20n nfin=9
 Mcdn out dnb src_dn vss nmos_slvt l=20n nfin=22
 Mcdp out dn src_dp vdd pmos_lvt l=20n nfin=10
-Rcun src_un out {10*rfac}
-Rcup src_up out {10*rfac}
-Rcdn src_dn out {10*rfac}
-Rcdp src_dp out {10*rfac}
+Rcun src_un out {1k*rfac}
+Rcup src_up out {1k*rfac}
+Rcdn src_dn out {1k*rfac}
+Rcdp src_dp out {1k*rfac}
 
 * smoothing capacitor
 * The series resistor puts a zero in the source-gate loop when this core serves as the reference branch.

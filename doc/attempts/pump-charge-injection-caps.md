@@ -4,7 +4,7 @@ The specification's pump puts MOS devices on the switch outputs, driven in antip
 
 ## Kept form
 
-Each dummy has its drain on `out`, its gate on the complement of its switch's gate, and its source returned to `out` through 10 Ω:
+Each dummy has its drain on `out`, its gate on the complement of its switch's gate, and its source returned to `out` through 1 kΩ:
 
 | Dummy | Type | Gate | Fins | Its switch |
 |---|---|---|---|---|
@@ -17,22 +17,23 @@ In the reference branch the same devices sit on `vref` with static gates and act
 
 With `out` held, as in the charge decks, a dummy returns all of its own charge over a cycle. It moves the net charge per overlap only through the load its gate puts on the cp_s2d drivers, which shifts the switch edges by fractions of a picosecond. Half-size dummies on `out` alone took the worst net charge from 0.039 to 0.119 fC at ss, so the dummies and the two down switches to `out` were fitted together on the charge decks. Each of two fit steps took one run per fin count and minimised the worst charge over the points run, the last step over 25 points: tt, ss and ff, ss at -40 C, and ff at 125 C and 0.665 V, each at 0.25, 0.35 and 0.45 V and at the lock window's edges and centre (0.376, 0.5 and 0.612 VDD). The up switches and the reference switches kept their fins. The dummies came out at a quarter to two thirds of their switches.
 
-The 10 Ω source return came last, to clear the operating-point failures described below, and it moved no net charge by more than 0.001 fC.
+The source return came last, to clear the operating-point failures described below. With 10 Ω it moved no net charge by more than 0.001 fC, and 1 kΩ (0.5 ps with the charge on the source side) moved it by no more than 0.0014 fC more.
 
-The pump bench on the kept cell (`signoff sim signoff/gigainject.toml pump --corner C --out build/signoff/k_C`, schematic, 0.15 fF wire) gives:
+The pump bench on the kept cell (`signoff sim signoff/gigainject.toml pump --corner C --out build/signoff/x_C`, schematic, 0.15 fF wire) gives:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| `qnet_fc_250` | -0.0205 | -0.0265 | -0.0305 |
-| `qnet_fc_350` | -0.0326 | -0.0307 | -0.0010 |
-| `qnet_fc_450` | +0.0227 | -0.0288 | +0.0355 |
-| `qnet_worst_fc` (without dummies) | 0.0326 (0.0370) | 0.0307 (0.0390) | 0.0355 (0.0145) |
-| `qnet_fc_window_low` / `_centre` / `_high` | -0.0159 / -0.0326 / +0.0006 | -0.0265 / -0.0333 / -0.0141 | +0.0059 / -0.0095 / +0.0355 |
+| `qnet_fc_250` | -0.0202 | -0.0268 | -0.0299 |
+| `qnet_fc_350` | -0.0332 | -0.0310 | -0.0024 |
+| `qnet_fc_450` | +0.0227 | -0.0276 | +0.0349 |
+| `qnet_worst_fc` (without dummies) | 0.0332 (0.0370) | 0.0310 (0.0390) | 0.0349 (0.0145) |
+| `qnet_fc_window_low` / `_centre` / `_high` | -0.0159 / -0.0332 / +0.0014 | -0.0268 / -0.0338 / -0.0135 | +0.0067 / -0.0087 / +0.0349 |
 | `mismatch_pct` (without dummies) | 0.058 (0.085) | 0.357 (0.384) | 0.047 (0.069) |
-| `mismatch_pct_window_low` / `_centre` / `_high` | 0.044 / 0.051 / 0.057 | 0.039 / 0.040 / 0.170 | 0.042 / 0.043 / 0.046 |
+| `mismatch_pct_window_low` / `_centre` / `_high` | 0.044 / 0.051 / 0.057 | 0.039 / 0.040 / 0.171 | 0.042 / 0.043 / 0.046 |
 | `idle_leak_na` (without dummies) | 0.835 (0.279) | 0.631 (0.431) | 0.852 (0.299) |
+| decks with recovered singular-matrix warnings, of 14 | 3 | 2 | 2 |
 
-The figures without dummies are the cell before this change on the same bench (`build/signoff/base_C`). The idle leak rose by about 0.5 nA, which is gate leakage of the dummies from their drives into `out`. Over a 5 ns reference cycle that is 0.003 fC, well inside the net-charge budget.
+The figures without dummies are the cell before this change on the same bench (`build/signoff/base_C`, which gave no singular-matrix warning). The idle leak rose by about 0.5 nA, which is gate leakage of the dummies from their drives into `out`. Over a 5 ns reference cycle that is 0.003 fC, well inside the net-charge budget.
 
 CROSSINGS_PLACEHOLDER
 
@@ -40,11 +41,11 @@ CROSSINGS_PLACEHOLDER
 
 With drain and source on one node, every deck of the pump bench printed singular-matrix warnings in its operating-point search, about ten in each DC sweep. ngspice named only the dummies' own inner nodes, the inner drain (for example `n.xcp.xcore.nmcun#di`) and the thermal node (`n.xcp.xref.nmcdp#t`), sometimes paired with `vsup#branch`. Nothing else sits on those nodes. The kit's BSIM-CMG has no series resistance (RDSMOD = 0, RGEOMOD = 0, RSHD = RSHS = 0), so the model clamps it to 1 mΩ, and an off dummy with drain and source on one node leaves its two inner nodes tied by 1000 S to that node alone. Every such warning in the normal decks fell inside a gmin search that then completed, so the log check took them as recovered steps. With the planted amplifier fault, though, the operating point of the ff preset deck (`.ic` holding vctrl at 0 V) failed through gmin and source stepping (`Transient op failed, timestep too small`), so the fault gave no figure at ff. Taking away any one of the four dummies, or the copies in the reference branch, let that deck converge, so the failure hung on the exact matrix.
 
-With the source returned to `out` through 10 Ω, the normal decks at tt, ss, ff and the two crossings printed no warning in 28 of 35 decks and one to four recovered ones in the rest, and every deck of the faulted bench at tt, ss and ff reached its end (scratch deck runs `f1r1`). Returning both drain and source through 10 Ω (`f1r2`) failed the faulted ff preset deck again, with no warning printed.
+With the source returned to `out` through 10 Ω, the normal decks at tt, ss, ff and the two crossings printed no warning in 28 of 35 decks and one to four recovered ones in the rest, and every deck of the faulted bench at tt, ss and ff reached its end (scratch deck runs `f1r1`). Returning both drain and source through 10 Ω (`f1r2`) failed the faulted ff preset deck again, with no warning printed. The 10 Ω form then met a quieter fault in the mismatch run. At ss, seed 28's first sweep point settled with nbias at 0.3372 V, where every later point and a rerun at `reltol=1e-6` give 0.3350 V, so the up current read 112.1 against 109.1 µA and the seed 3.27%. A tighter tolerance in the pump's DC deck (`reltol=1e-4`) mended that seed, but then the operating point of seed 17 at ff failed outright, so we took it out again.
 
-A lone 14-fin SLVT device with drain and source on one node, fed through 1 MΩ with 1 pF, gate at 0 or 0.7 V, reaches its operating point at tt with and without the pump's solver options, with no warning (`build/scratch/small`). So the simulator is not shown to be wrong, and no row rests on it.
+With the source returned through 1 kΩ the pump bench printed recovered warnings in two or three of its 14 decks at each corner, the faulted bench reached its end at tt, ss and ff (200, 199 and 200%), and the 30 seeds gave their figures at every corner with the default tolerance. We kept that form. Its source side settles through 1 kΩ in about 0.5 ps, well inside the 15 ps edges.
 
-SINGULAR_PLACEHOLDER
+A lone 14-fin SLVT device with drain and source on one node, fed through 1 MΩ with 1 pF, gate at 0 or 0.7 V, reaches its operating point at tt with and without the pump's solver options, with no warning (scratch decks `small`). So the simulator is not shown to be wrong, and no row rests on it. The warnings follow the exact matrix, so any change to cp_core or to the decks that hold it must go through the pump bench with and without the amplifier fault and through `pump_mc` at every corner.
 
 ## Fit and earlier forms rerun with the current log check
 
@@ -63,7 +64,9 @@ The earlier forms were judged by a log check that stopped on any singular-matrix
 | `e0` with each of the eight fin counts moved in turn | sensitivities for the second fit step, 25 points | | | | `e_*` |
 | second fit step (the kept fins), drain tied to source | completes in the normal decks, worst 0.036 fC over 25 points, fails the faulted ff preset deck | -0.020 / -0.032 / +0.023 | -0.026 / -0.030 / -0.028 | -0.030 / -0.001 / +0.036 | `f1`, bench `build/signoff/f1_C` |
 | the same, drain and source each to `out` through 10 Ω | fails the faulted ff preset deck, with no warning printed | | | | `f1r2` |
-| the same, source to `out` through 10 Ω (kept) | completes in every deck, faulted or not | -0.021 / -0.033 / +0.023 | -0.026 / -0.031 / -0.029 | -0.031 / -0.001 / +0.036 | `f1r1`, bench `build/signoff/k_C` |
+| the same, source to `out` through 10 Ω | completes in every deck, faulted or not, but in `pump_mc` at ss seed 28 the first sweep point settled with nbias at 0.3372 V instead of 0.3350 V, 3.27% against 3% | -0.021 / -0.033 / +0.023 | -0.026 / -0.031 / -0.029 | -0.031 / -0.001 / +0.036 | `f1r1`, bench `build/signoff/k_C`, `k_mc_ss` |
+| the same with `reltol=1e-4` in the pump's DC deck | seed 28 right (2.197% at ss), but the operating point of seed 17 at ff failed through gmin and source stepping | | | | `build/signoff/m_mc_C` |
+| the same, source to `out` through 1 kΩ, default tolerance (kept) | completes in every deck, faulted or not, and in the 30 seeds at every corner | -0.020 / -0.033 / +0.023 | -0.027 / -0.031 / -0.028 | -0.030 / -0.002 / +0.035 | bench `build/signoff/x_C`, `x_mc_C`, `xf_C` |
 RERUN_MORE
 
 ## Earlier attempts

@@ -35,7 +35,25 @@ The pump bench on the kept cell (`signoff sim signoff/gigainject.toml pump --cor
 
 The figures without dummies are the cell before this change on the same bench (`build/signoff/base_C`, which gave no singular-matrix warning). The idle leak rose by about 0.5 nA, which is gate leakage of the dummies from their drives into `out`. Over a 5 ns reference cycle that is 0.003 fC, well inside the net-charge budget.
 
-CROSSINGS_PLACEHOLDER
+The crossings and the mismatch run on the kept cell (schematic, 0.15 fF wire unless the row says otherwise) give the following. The figures in parentheses are the cell without dummies, from the crossing records of 2026-12-22 and the README's mismatch table.
+
+| Case | Run | `mismatch_pct` | `qnet_worst_fc` | `qnet_fc_window_low` / `_centre` / `_high` |
+|---|---|---|---|---|
+| ss, -40 C | `pump --corner ss --at temp=-40`, `x_ss_cold` | 0.064 (0.082) | 0.032 (0.033) | -0.016 / -0.027 / -0.011 |
+| ff, 125 C, 0.665 V | `pump --corner ff --at temp=125 --at vdd=0.665`, `x_ff_hot` | 0.266 (0.295) | 0.036 (0.095) | +0.036 / -0.025 / +0.004 |
+| ss, R and C at 0.8 | `pump --corner ss --at rfac=0.8 --at cfac=0.8`, `x_ss_pas` | 1.74 (1.79) | 0.103 (0.208) | +0.100 / -0.023 / -0.031 |
+| ff, R and C at 1.2 | `pump --corner ff --at rfac=1.2 --at cfac=1.2`, `x_ff_pas` | 0.029 (0.044) | 0.066 (0.031) | -0.042 / +0.002 / +0.028 |
+| ss, 0.30 fF wire | `pump --corner ss -D wire_ff=0.30`, `x_ss_w30` | 0.357 | 0.088 (0.075) | -0.088 / -0.047 / -0.023 |
+
+The fit covered neither the passive spread nor the doubled wire. The pump mismatch at ss with R and C at 0.8 stays over 1%, as before, for its headroom reason. The net charge there halved, but at ff with R and C at 1.2 (Icp 69 µA) it doubled to 0.066 fC, and with the doubled wire at ss it rose from 0.075 to 0.088 fC. Both are over the 0.05 fC budget, which the corners meet.
+
+| Corner | `pump_mc` worst of 30 seeds (without dummies) | Worst seed | Run |
+|---|---|---|---|
+| tt | 1.996% (2.03) | 26 | `x_mc_tt` |
+| ss | 2.187% (2.22) | 20 | `x_mc_ss` |
+| ff | 2.522% (2.55) | 26 | `x_mc_ff` |
+
+With the planted amplifier fault the pump bench reads 200, 199 and 200% at tt, ss and ff (`xf_C`).
 
 ## Singular-matrix warnings
 
@@ -98,3 +116,5 @@ Half-size dummies drawn from the pump's own switches also make the overlap worse
 ## What the spike is made of
 
 In the held-output decks of the o3 set, the running charge halfway through the overlap lies between +0.14 and +0.33 fC at 0.25 V and between -0.27 and -0.64 fC at 0.45 V. We read it as the up and down switches turning on at different times, a difference that changes sign across the vctrl range. A fixed capacitor from a switch drive can only shift it by one amount at every vctrl, and 0.1 fF per drive already moved the net charge per overlap by up to 0.024 fC. We left the spike as it is.
+
+The kept dummies do not shrink the spike either. At tt the most negative running charge over the overlap is -0.53, -0.62 and -0.56 fC at 0.25, 0.35 and 0.45 V with them (scratch `f1r1`, 10 Ω return) against -0.34, -0.51 and -0.49 fC without (`base_copy`). Its shape, about -85 µA for 5 ps as the switches turn on, matches the down current flowing alone before the up current starts, which no dummy on `out` can take back.

@@ -53,7 +53,7 @@ The fit covered neither the passive spread nor the doubled wire. The pump mismat
 | ss | 2.187% (2.22) | 20 | `x_mc_ss` |
 | ff | 2.522% (2.55) | 26 | `x_mc_ff` |
 
-With the planted amplifier fault the pump bench reads 200, 199 and 200% at tt, ss and ff (`xf_C`).
+With the planted amplifier fault the pump bench reads 200, 199 and 200% at tt, ss and ff (`xf_C`). The mismatch and fault runs were made in a scratch copy of the worktree that carries the same cp_core and benches.
 
 ## Singular-matrix warnings
 
@@ -85,7 +85,16 @@ The earlier forms were judged by a log check that stopped on any singular-matrix
 | the same, source to `out` through 10 Ω | completes in every deck, faulted or not, but in `pump_mc` at ss seed 28 the first sweep point settled with nbias at 0.3372 V instead of 0.3350 V, 3.27% against 3% | -0.021 / -0.033 / +0.023 | -0.026 / -0.031 / -0.029 | -0.031 / -0.001 / +0.036 | `f1r1`, bench `build/signoff/k_C`, `k_mc_ss` |
 | the same with `reltol=1e-4` in the pump's DC deck | seed 28 right (2.197% at ss), but the operating point of seed 17 at ff failed through gmin and source stepping | | | | `build/signoff/m_mc_C` |
 | the same, source to `out` through 1 kΩ, default tolerance (kept) | completes in every deck, faulted or not, and in the 30 seeds at every corner | -0.020 / -0.033 / +0.023 | -0.027 / -0.031 / -0.028 | -0.030 / -0.002 / +0.035 | bench `build/signoff/x_C`, `x_mc_C`, `xf_C` |
-RERUN_MORE
+| half-size dummies on `out`, drain and source each to `out` through 10 Ω | completes at tt, ss and ff (DC and charge decks) | -0.015 / -0.068 / -0.009 | -0.070 / -0.120 / -0.081 | -0.000 / -0.006 / +0.007 | `res2` |
+| half-size dummies on `out`, source to `out` through 10 Ω | completes, one recovered warning in 12 decks | -0.015 / -0.068 / -0.008 | -0.069 / -0.119 / -0.081 | +0.001 / -0.005 / +0.009 | `res1` |
+| one 16-fin LVT NMOS on `out`, drain tied to source, gate at vdd | completes | -0.003 / -0.037 / +0.018 | +0.001 / -0.039 / -0.039 | +0.007 / -0.005 / +0.014 | `heldv` |
+| the same, gate at vss | completes | -0.003 / -0.037 / +0.018 | +0.001 / -0.039 / -0.039 | +0.007 / -0.005 / +0.014 | `helds` |
+| one 16-fin NMOS on `out`, drain tied to source, gate on `upb`, LVT | completes | -0.129 / -0.076 / +0.027 | -0.129 / -0.057 / -0.061 | -0.141 / -0.067 / +0.010 | `e1lvt` |
+| the same, RVT | completes | -0.114 / -0.067 / +0.029 | -0.112 / -0.045 / -0.057 | -0.122 / -0.053 / +0.014 | `e1rvt` |
+| the same, SLVT | completes | -0.139 / -0.083 / +0.022 | -0.141 / -0.069 / -0.070 | -0.153 / -0.072 / +0.008 | `e1slvt` |
+| 0.1 fF capacitors from `up` and `dn` to `out` | completes | +0.009 / -0.038 / +0.032 | +0.004 / -0.047 / -0.015 | +0.029 / +0.004 / +0.024 | `lin10` |
+
+The devices with a fixed gate leave the net charge exactly as without them, and a single dummy on one drive moves it by up to 0.16 fC, which is how we know that the dummies act through the drive load and not through their own charge. The KLU run and the forms with their own reference-branch cell were not rerun.
 
 ## Earlier attempts
 

@@ -26,33 +26,17 @@ Mnd8 ns7 ngate vss vss nmos_lvt l=20n nfin=200
 * are nearly off as the gates cross mid-rail, sp and sn swing by up to 0.18 V, and at ss
 * that swing starves the down source at 0.25 V and the up source at 0.45 V. The fins were
 * trimmed on the pump bench's charge decks, where one fin moves the net charge per overlap
-* by up to 0.035 fC, so keep them as a set together with the dummies below.
+* by up to 0.035 fC, so keep them as a set. There are no charge-injection dummies on out
+* or rep, because every MOS form we tried gave singular matrices in the pump bench
+* (doc/attempts/pump-charge-injection-caps.md).
 Msun sp up out vss nmos_slvt l=20n nfin=27
 Msup sp upb out vdd pmos_lvt l=20n nfin=40
 Mrun sp upb rep vss nmos_lvt l=20n nfin=26
 Mrup sp up rep vdd pmos_lvt l=20n nfin=39
-Msdn out dn sn vss nmos_slvt l=20n nfin=32
-Msdp out dnb sn vdd pmos_lvt l=20n nfin=25
+Msdn out dn sn vss nmos_slvt l=20n nfin=27
+Msdp out dnb sn vdd pmos_lvt l=20n nfin=24
 Mrdn rep dnb sn vss nmos_lvt l=20n nfin=36
 Mrdp rep dn sn vdd pmos_lvt l=20n nfin=28
-
-* charge-injection dummies on out
-* Each has its drain on out and its gate on the antiphase drive, so it takes up channel
-* charge of its switch at each edge. With out held they return their own charge over a
-* cycle, and they move the net charge per overlap only through their load on cp_s2d.
-* The fins were fitted with the down switches on the charge decks at the corners and at
-* ss -40 C and ff 125 C 0.665 V, which leaves them at a quarter to two thirds of their switch.
-* The source returns to out through 1 kohm (0.5 ps with the source side's charge). With
-* drain and source on one node the operating-point search failed in the amplifier fault's
-* preset deck at ff, and with 10 ohm one mismatch seed at ss settled 3% off on nbias.
-Mcun out upb src_un vss nmos_slvt l=20n nfin=10
-Mcup out up src_up vdd pmos_lvt l=20n nfin=9
-Mcdn out dnb src_dn vss nmos_slvt l=20n nfin=22
-Mcdp out dn src_dp vdd pmos_lvt l=20n nfin=10
-Rcun src_un out {1k*rfac}
-Rcup src_up out {1k*rfac}
-Rcdn src_dn out {1k*rfac}
-Rcdp src_dp out {1k*rfac}
 
 * smoothing capacitor
 * The series resistor puts a zero in the source-gate loop when this core serves as the reference branch.
@@ -76,8 +60,4 @@ Cw_ns7 ns7 vss {cwire*cfac}
 Cw_sn sn vss {cwire*cfac}
 Cw_sm sm vss {cwire*cfac}
 Cw_out out vss {cwire*cfac}
-Cw_src_un src_un vss {cwire*cfac}
-Cw_src_up src_up vss {cwire*cfac}
-Cw_src_dn src_dn vss {cwire*cfac}
-Cw_src_dp src_dp vss {cwire*cfac}
 .ends cp_core

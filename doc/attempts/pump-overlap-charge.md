@@ -63,5 +63,3 @@ One fin on a single switch moves the net charge by up to about 0.035 fC, so the 
 ## Outcome
 
 The fitted set is in cp_core. On it the loop bench locked at tt, ss and ff with the jitter gate met (`signoff sim` of bench loop, 2026-12-22), and the pfd bench's charge gain through zero was 2.5, 5.3 and 6.4% over Icp. The first CI run with it stopped on singular-matrix warnings inside the operating-point search, in the osc bench at ss and ff and in the planted amplifier fault's pump run at ff. The log check now takes such warnings as recovered steps, and both then gave their figures (the failure note on the switch refit).
-
-The down switches to `out` were refitted later, together with the charge-injection dummies, to Msdn 32 fins and Msdp 25 fins (attempts note "Pump: charge-injection compensation on the switch outputs", section "Kept form").

@@ -1,8 +1,8 @@
 # Pump: charge-injection compensation on the switch outputs
 
-The specification's pump puts MOS devices on the switch outputs, driven in antiphase to each switch, so that a dummy takes up the channel charge a switch releases. Design review item R19 asks for a form of these that converges at tt, ss and ff in the pump bench. cp_core now carries four such dummies on `out`, and the pump bench gives its figures with them at every corner, at the two temperature crossings and with the planted amplifier fault.
+The specification's pump puts MOS devices on the switch outputs, driven in antiphase to each switch, so that a dummy takes up the channel charge a switch releases. Design review item R19 asks for a form of these that converges at tt, ss and ff in the pump bench. We found a form, four dummies on `out`, with which the pump bench gives its figures at every corner, at the two temperature crossings, with the planted amplifier fault and in the mismatch run, and which keeps the net charge per overlap within its budget. With it, though, the pfd bench's operating point fails at tt, so cp_core still carries no compensation devices.
 
-## Kept form
+## Best form found
 
 Each dummy has its drain on `out`, its gate on the complement of its switch's gate, and its source returned to `out` through 1 kΩ:
 
@@ -19,7 +19,7 @@ With `out` held, as in the charge decks, a dummy returns all of its own charge o
 
 The source return came last, to clear the operating-point failures described below. With 10 Ω it moved no net charge by more than 0.001 fC, and 1 kΩ (0.5 ps with the charge on the source side) moved it by no more than 0.0014 fC more.
 
-The pump bench on the kept cell (`signoff sim signoff/gigainject.toml pump --corner C --out build/signoff/x_C`, schematic, 0.15 fF wire) gives:
+The pump bench on cp_core with these dummies (`signoff sim signoff/gigainject.toml pump --corner C --out build/signoff/x_C`, schematic, 0.15 fF wire) gives:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -35,7 +35,7 @@ The pump bench on the kept cell (`signoff sim signoff/gigainject.toml pump --cor
 
 The figures without dummies are the cell before this change on the same bench (`build/signoff/base_C`, which gave no singular-matrix warning). The idle leak rose by about 0.5 nA, which is gate leakage of the dummies from their drives into `out`. Over a 5 ns reference cycle that is 0.003 fC, well inside the net-charge budget.
 
-The crossings and the mismatch run on the kept cell (schematic, 0.15 fF wire unless the row says otherwise) give the following. The figures in parentheses are the cell without dummies, from the crossing records of 2026-12-22 and the README's mismatch table.
+The crossings and the mismatch run with these dummies (schematic, 0.15 fF wire unless the row says otherwise) give the following. The figures in parentheses are the cell without dummies, from the crossing records of 2026-12-22 and the README's mismatch table.
 
 | Case | Run | `mismatch_pct` | `qnet_worst_fc` | `qnet_fc_window_low` / `_centre` / `_high` |
 |---|---|---|---|---|
@@ -55,13 +55,19 @@ The fit covered neither the passive spread nor the doubled wire. The pump mismat
 
 With the planted amplifier fault the pump bench reads 200, 199 and 200% at tt, ss and ff (`xf_C`). The mismatch and fault runs were made in a scratch copy of the worktree that carries the same cp_core and benches.
 
+## Why the form is not in cp_core
+
+The pfd bench runs the pump with the PFD and the ring in one transistor deck. With these dummies its first deck at tt stopped (`signoff sim signoff/gigainject.toml pfd --corner tt --out build/signoff/x_pfd_tt`): the operating point of `pfd.sp` failed through dynamic gmin, true gmin and source stepping, with no singular-matrix warning and the trouble named at `xbias.enb`. On the cell without dummies the same deck already needs source stepping after both gmin searches fail (`build/signoff/main_pfd_tt`, a copy of the landed project), so the dummies tipped a deck that was near the edge. We took the dummies out again. The loop, model, noise, logic and pfd_mc benches, which also hold cp_core, were not run with them.
+
+A form for the pump therefore also needs the pfd bench's operating point made sturdy first, or checked against the dummies at every corner.
+
 ## Singular-matrix warnings
 
 With drain and source on one node, every deck of the pump bench printed singular-matrix warnings in its operating-point search, about ten in each DC sweep. ngspice named only the dummies' own inner nodes, the inner drain (for example `n.xcp.xcore.nmcun#di`) and the thermal node (`n.xcp.xref.nmcdp#t`), sometimes paired with `vsup#branch`. Nothing else sits on those nodes. The kit's BSIM-CMG has no series resistance (RDSMOD = 0, RGEOMOD = 0, RSHD = RSHS = 0), so the model clamps it to 1 mΩ, and an off dummy with drain and source on one node leaves its two inner nodes tied by 1000 S to that node alone. Every such warning in the normal decks fell inside a gmin search that then completed, so the log check took them as recovered steps. With the planted amplifier fault, though, the operating point of the ff preset deck (`.ic` holding vctrl at 0 V) failed through gmin and source stepping (`Transient op failed, timestep too small`), so the fault gave no figure at ff. Taking away any one of the four dummies, or the copies in the reference branch, let that deck converge, so the failure hung on the exact matrix.
 
 With the source returned to `out` through 10 Ω, the normal decks at tt, ss, ff and the two crossings printed no warning in 28 of 35 decks and one to four recovered ones in the rest, and every deck of the faulted bench at tt, ss and ff reached its end (scratch deck runs `f1r1`). Returning both drain and source through 10 Ω (`f1r2`) failed the faulted ff preset deck again, with no warning printed. The 10 Ω form then met a quieter fault in the mismatch run. At ss, seed 28's first sweep point settled with nbias at 0.3372 V, where every later point and a rerun at `reltol=1e-6` give 0.3350 V, so the up current read 112.1 against 109.1 µA and the seed 3.27%. A tighter tolerance in the pump's DC deck (`reltol=1e-4`) mended that seed, but then the operating point of seed 17 at ff failed outright, so we took it out again.
 
-With the source returned through 1 kΩ the pump bench printed recovered warnings in two or three of its 14 decks at each corner, the faulted bench reached its end at tt, ss and ff (200, 199 and 200%), and the 30 seeds gave their figures at every corner with the default tolerance. We kept that form. Its source side settles through 1 kΩ in about 0.5 ps, well inside the 15 ps edges.
+With the source returned through 1 kΩ the pump bench printed recovered warnings in two or three of its 14 decks at each corner, the faulted bench reached its end at tt, ss and ff (200, 199 and 200%), and the 30 seeds gave their figures at every corner with the default tolerance. That is the best form found. Its source side settles through 1 kΩ in about 0.5 ps, well inside the 15 ps edges.
 
 A lone 14-fin SLVT device with drain and source on one node, fed through 1 MΩ with 1 pF, gate at 0 or 0.7 V, reaches its operating point at tt with and without the pump's solver options, with no warning (scratch decks `small`). So the simulator is not shown to be wrong, and no row rests on it. The warnings follow the exact matrix, so any change to cp_core or to the decks that hold it must go through the pump bench with and without the amplifier fault and through `pump_mc` at every corner.
 
@@ -80,11 +86,11 @@ The earlier forms were judged by a log check that stopped on any singular-matrix
 | first fit step, dummies only (14, 14, 23, 14 fins), drain tied to source | completes at every corner, at -40 C: -0.017 / -0.046 / +0.009, at 125 C 0.665 V: +0.134 / -0.001 / +0.056 | +0.006 / -0.028 / +0.016 | +0.015 / -0.022 / -0.024 | -0.009 / +0.005 / +0.023 | `c1`, bench `build/signoff/c1_C` |
 | first fit step with the switches to `out` (dummies 9, 10, 22, 14, switches 25, 38, 30, 25) | completes, worst 0.044 fC over the five cases | -0.031 / -0.044 / +0.019 | -0.010 / -0.026 / -0.035 | -0.042 / -0.019 / +0.026 | `d2`, `e0` |
 | `e0` with each of the eight fin counts moved in turn | sensitivities for the second fit step, 25 points | | | | `e_*` |
-| second fit step (the kept fins), drain tied to source | completes in the normal decks, worst 0.036 fC over 25 points, fails the faulted ff preset deck | -0.020 / -0.032 / +0.023 | -0.026 / -0.030 / -0.028 | -0.030 / -0.001 / +0.036 | `f1`, bench `build/signoff/f1_C` |
+| second fit step (the fins of the best form), drain tied to source | completes in the normal decks, worst 0.036 fC over 25 points, fails the faulted ff preset deck | -0.020 / -0.032 / +0.023 | -0.026 / -0.030 / -0.028 | -0.030 / -0.001 / +0.036 | `f1`, bench `build/signoff/f1_C` |
 | the same, drain and source each to `out` through 10 Ω | fails the faulted ff preset deck, with no warning printed | | | | `f1r2` |
 | the same, source to `out` through 10 Ω | completes in every deck, faulted or not, but in `pump_mc` at ss seed 28 the first sweep point settled with nbias at 0.3372 V instead of 0.3350 V, 3.27% against 3% | -0.021 / -0.033 / +0.023 | -0.026 / -0.031 / -0.029 | -0.031 / -0.001 / +0.036 | `f1r1`, bench `build/signoff/k_C`, `k_mc_ss` |
 | the same with `reltol=1e-4` in the pump's DC deck | seed 28 right (2.197% at ss), but the operating point of seed 17 at ff failed through gmin and source stepping | | | | `build/signoff/m_mc_C` |
-| the same, source to `out` through 1 kΩ, default tolerance (kept) | completes in every deck, faulted or not, and in the 30 seeds at every corner | -0.020 / -0.033 / +0.023 | -0.027 / -0.031 / -0.028 | -0.030 / -0.002 / +0.035 | bench `build/signoff/x_C`, `x_mc_C`, `xf_C` |
+| the same, source to `out` through 1 kΩ, default tolerance (best form) | completes in every deck, faulted or not, and in the 30 seeds at every corner | -0.020 / -0.033 / +0.023 | -0.027 / -0.031 / -0.028 | -0.030 / -0.002 / +0.035 | bench `build/signoff/x_C`, `x_mc_C`, `xf_C` |
 | half-size dummies on `out`, drain and source each to `out` through 10 Ω | completes at tt, ss and ff (DC and charge decks) | -0.015 / -0.068 / -0.009 | -0.070 / -0.120 / -0.081 | -0.000 / -0.006 / +0.007 | `res2` |
 | half-size dummies on `out`, source to `out` through 10 Ω | completes, one recovered warning in 12 decks | -0.015 / -0.068 / -0.008 | -0.069 / -0.119 / -0.081 | +0.001 / -0.005 / +0.009 | `res1` |
 | one 16-fin LVT NMOS on `out`, drain tied to source, gate at vdd | completes | -0.003 / -0.037 / +0.018 | +0.001 / -0.039 / -0.039 | +0.007 / -0.005 / +0.014 | `heldv` |
@@ -126,4 +132,4 @@ Half-size dummies drawn from the pump's own switches also make the overlap worse
 
 In the held-output decks of the o3 set, the running charge halfway through the overlap lies between +0.14 and +0.33 fC at 0.25 V and between -0.27 and -0.64 fC at 0.45 V. We read it as the up and down switches turning on at different times, a difference that changes sign across the vctrl range. A fixed capacitor from a switch drive can only shift it by one amount at every vctrl, and 0.1 fF per drive already moved the net charge per overlap by up to 0.024 fC. We left the spike as it is.
 
-The kept dummies do not shrink the spike either. At tt the most negative running charge over the overlap is -0.53, -0.62 and -0.56 fC at 0.25, 0.35 and 0.45 V with them (scratch `f1r1`, 10 Ω return) against -0.34, -0.51 and -0.49 fC without (`base_copy`). Its shape, about -85 µA for 5 ps as the switches turn on, matches the down current flowing alone before the up current starts, which no dummy on `out` can take back.
+The fitted dummies do not shrink the spike either. At tt the most negative running charge over the overlap is -0.53, -0.62 and -0.56 fC at 0.25, 0.35 and 0.45 V with them (scratch `f1r1`, 10 Ω return) against -0.34, -0.51 and -0.49 fC without (`base_copy`). Its shape, about -85 µA for 5 ps as the switches turn on, matches the down current flowing alone before the up current starts, which no dummy on `out` can take back.

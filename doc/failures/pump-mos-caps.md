@@ -19,3 +19,5 @@ The benches' log check now takes a singular-matrix warning inside an operating-p
 Two things went wrong after that. First, the dummies' gates load the cp_s2d drivers and move the switch edges, and half-size dummies on `out` took the worst net charge per overlap from 0.037 to 0.067 fC at tt and from 0.039 to 0.119 fC at ss. We fitted the four dummies together with the two down switches to `out` on the charge decks at the corners and the two temperature crossings. Second, with the fitted dummies, drain still tied to source, the planted amplifier fault stopped the pump bench at ff. The operating point of its preset deck failed through gmin and source stepping, so the fault gave no figure there. Taking away any one dummy let it converge, which shows how close to the edge the matrix was.
 
 Returning each dummy's source to `out` through 10 Ω cleared most warnings and the faulted ff deck, but in the mismatch run at ss one seed's first sweep point then settled with nbias 2 mV off, which read as 3.27% against the 3% row. A tighter tolerance in the DC deck mended that seed and made another fail its operating point at ff. With the source through 1 kΩ the pump bench, the faulted pump bench and the 30 seeds give their figures at every corner, with recovered warnings in two or three decks a corner. The worst net charge is 0.033, 0.031 and 0.035 fC at tt, ss and ff. The runs are listed in the attempts note "Pump: charge-injection compensation on the switch outputs". The warnings still follow the exact matrix, so any change to cp_core should go through the pump bench with and without the amplifier fault, and through `pump_mc`, at all three corners.
+
+The fitted form with the 1 kΩ return then stopped the pfd bench at tt. The operating point of its transistor deck failed through gmin and source stepping, while on the cell without dummies the same deck gets through on source stepping alone. The dummies were taken out again, and cp_core is as before this try.

@@ -60,7 +60,7 @@ def band_bits(code):
     return [(code >> bit) & 1 for bit in range(BAND_BITS)]
 
 
-def deck(corner, code, inject, ref_edge, fref, stop):
+def deck(corner, code, inject, ref_edge, fref, stop, step=STEP):
     vdd = corner.vdd
     bits = band_bits(code)
     period = 1 / fref
@@ -107,7 +107,7 @@ def deck(corner, code, inject, ref_edge, fref, stop):
     for phase in range(2, PHASES):
         lines.append(f"xdummy_load{phase} vdd 0 tap{phase} tap_load")
 
-    lines.append(f".tran {STEP:.3e} {stop:.4e} 0 {STEP:.3e}")
+    lines.append(f".tran {step:.3e} {stop:.4e} 0 {step:.3e}")
     lines.append(".control")
     lines.append("run")
     lines.append(f"wrdata waves.txt {' '.join(PROBES)}")
@@ -117,8 +117,12 @@ def deck(corner, code, inject, ref_edge, fref, stop):
     return "\n".join(lines) + "\n"
 
 
-def simulate(corner, name, code, inject, ref_edge, fref, stop):
-    spice.run(corner, name, deck(corner, code, inject, ref_edge, fref, stop))
+def simulate(corner, name, code, inject, ref_edge, fref, stop, step=STEP, edit=None):
+    """One band deck; edit, where given, changes the deck text before the run."""
+    text = deck(corner, code, inject, ref_edge, fref, stop, step)
+    if edit is not None:
+        text = edit(text)
+    spice.run(corner, name, text)
     target = corner.path(name + ".txt")
     os.replace(corner.path("waves.txt"), target)
     t, (ph0, ph4, pulse, refc, refcn, refd, refdn, tap0, tap_refc) = measure.read_wrdata(target)
@@ -416,12 +420,13 @@ def source_band(frequencies, target):
     return int(np.clip(np.rint((1 / target - intercept) / slope), 0, 2 ** BAND_BITS - 1))
 
 
-def measure_pfd(corner, code):
+def measure_pfd(corner, code, plan=PFD_OFFSETS):
+    """Net charge against the offset of the plan (ps) with the source band's edges."""
     vdd = corner.vdd
     vhold = vdd / 2
     period = 1 / PFD_REF_HZ
-    ref_edges = PFD_FIRST_EDGE + period * np.arange(len(PFD_OFFSETS))
-    fb_edges = ref_edges + np.array(PFD_OFFSETS) * 1e-12
+    ref_edges = PFD_FIRST_EDGE + period * np.arange(len(plan))
+    fb_edges = ref_edges + np.array(plan) * 1e-12
     stop = ref_edges[-1] + period
     text, seconds = spice.run(corner, "pfd", pfd_deck(corner, code, vhold, ref_edges, fb_edges, stop))
     t, (refc, refcn, rph0, rph4, tapc, tap0, up, dn, hold) = measure.read_wrdata(corner.path("pfd_waves.txt"))
@@ -438,7 +443,7 @@ def measure_pfd(corner, code):
     with open(corner.path("pfd_charge.csv"), "w") as handle:
         handle.write("# net pump charge a reference cycle against fb - ref at the tap-buffer inputs\n")
         handle.write("offset_ps,tap_offset_ps,charge_fc,up_ps,dn_ps\n")
-        for k in range(len(PFD_OFFSETS)):
+        for k in range(len(plan)):
             handle.write(f"{offsets[k] * 1e12:.4f},{tap_offsets[k] * 1e12:.4f},{charges[k] * 1e15:.5f},"
                          f"{up_widths[k] * 1e12:.3f},{dn_widths[k] * 1e12:.3f}\n")
 
@@ -448,7 +453,7 @@ def measure_pfd(corner, code):
     tap_zero, _ = charge_line(tap_offsets[used], charges[used])
     icp_up, icp_dn = pump_current(corner, vhold)
     icp = (icp_up + icp_dn) / 2
-    at_zero = [k for k in range(PFD_SETTLE, len(PFD_OFFSETS)) if PFD_OFFSETS[k] == 0]
+    at_zero = [k for k in range(PFD_SETTLE, len(plan)) if plan[k] == 0]
     if len(at_zero) < 2:
         raise ValueError("the offset plan needs zero offset twice after the settling cycles")
     return {
@@ -472,9 +477,54 @@ def measure_pfd(corner, code):
     }
 
 
+def injected_timing(wave, edge, fref, free_edges, period, half):
+    """Pulse, lasting shift and tap gap of one injected run against the free ring's crossings."""
+    t = wave["t"]
+    centre, width = pulse_timing(t, wave["pulse"], half, edge)
+    ring_edges = all_crossings(t, wave["ring"])
+    # The falling reference edge also kicks nbias, so the shift is read before it.
+    shift = phase_shift(free_edges, ring_edges, centre + width + period / 2, edge + 0.5 / fref, period)
+
+    # Before the reference edge the ring should repeat the free run.
+    before = ring_edges[ring_edges < edge]
+    if before.size == 0:
+        raise ValueError("no ring crossing before the reference edge")
+    drift = max(abs(crossing - nearest(free_edges, crossing)) for crossing in before)
+
+    # what the PFD compares: ph0 and refc after their tap buffers
+    tap_refc = nearest(measure.crossings(t, wave["tap_refc"], half, "rise"), centre)
+    tap_ring = nearest(measure.crossings(t, wave["tap0"], half, "rise"), tap_refc)
+    return {
+        "lead": centre - edge,
+        "width": width,
+        "offset": nearest(free_edges, centre) - centre,
+        "shift": shift,
+        "gap": tap_ring - tap_refc,
+        "refc_on": nearest(measure.crossings(t, wave["refc"], 0.0, "rise"), centre) - centre,
+        "drift": drift,
+    }
+
+
+def injection_runs(corner, name, code, target, lead, fref, stop, free_edges, period,
+                   offsets=(OFFSET, -OFFSET), track_lead=True, run=simulate):
+    """Injected runs with the pulse centre placed offsets before the target crossing.
+
+    The edge of each run is placed from the pulse lead given, or with track_lead from
+    the lead the run before measured. run(corner, name, code, inject, edge, fref, stop)
+    gives the waves, so a bench can change the deck or its step.
+    """
+    runs = []
+    for index, wanted in enumerate(offsets):
+        edge = target - wanted - lead
+        wave = run(corner, f"{name}_{index}", code, True, edge, fref, stop)
+        runs.append(injected_timing(wave, edge, fref, free_edges, period, corner.vdd / 2))
+        if track_lead:
+            lead = runs[-1]["lead"]
+    return runs
+
+
 def measure_band(corner, code):
     tag = f"b{code}"
-    half = corner.vdd / 2
 
     # free run, injection off
     free = simulate(corner, f"free_{tag}", code, False, PULSE_TARGET, 250e6, FREE_STOP)
@@ -494,31 +544,15 @@ def measure_band(corner, code):
     target = nearest(measure.crossings(t, free["ring"], 0.0, "rise"), PULSE_TARGET)
 
     # two pulses at known offsets either side of a ring crossing
-    lead = refc_lead
-    offsets, shifts, leads, widths, refc_on, gaps = [], [], [], [], [], []
-    for run, wanted in enumerate((OFFSET, -OFFSET)):
-        edge = target - wanted - lead
-        wave = simulate(corner, f"inject_{tag}_{run}", code, True, edge, fref, stop)
-        centre, width = pulse_timing(wave["t"], wave["pulse"], half, edge)
-        lead = centre - edge
-        # The falling reference edge also kicks nbias, so the shift is read before it.
-        after = centre + width + period / 2
-        before = edge + 0.5 / fref
-        offsets.append(nearest(free_edges, centre) - centre)
-        shifts.append(phase_shift(free_edges, all_crossings(wave["t"], wave["ring"]), after, before, period))
-        leads.append(lead)
-        widths.append(width)
-        refc_on.append(nearest(measure.crossings(wave["t"], wave["refc"], 0.0, "rise"), centre) - centre)
-        # what the PFD compares: ph0 and refc after their tap buffers
-        tap_refc = nearest(measure.crossings(wave["t"], wave["tap_refc"], half, "rise"), centre)
-        tap_ring = nearest(measure.crossings(wave["t"], wave["tap0"], half, "rise"), tap_refc)
-        gaps.append(tap_ring - tap_refc)
-
-    beta, delta = fit_injection(offsets, shifts)
+    runs = injection_runs(corner, f"inject_{tag}", code, target, refc_lead, fref, stop, free_edges, period)
+    offsets = [run["offset"] for run in runs]
+    leads = [run["lead"] for run in runs]
+    refc_on = [run["refc_on"] for run in runs]
+    beta, delta = fit_injection(offsets, [run["shift"] for run in runs])
     x_null = null_offset(beta, delta)
     # ring offset at which the PFD sees ph0 and refc together
-    x_pfd = zero_offset(offsets, gaps)
-    width = float(np.mean(widths))
+    x_pfd = zero_offset(offsets, [run["gap"] for run in runs])
+    width = float(np.mean([run["width"] for run in runs]))
     return {
         f"f_ring_ghz_{tag}": f_ring / 1e9,
         f"fref_mhz_{tag}": fref / 1e6,

@@ -130,7 +130,6 @@ class SeedCorner(spice.Corner):
         self.seed = seed
         self.cells = cells
         self.summary = "nominal"
-        self.source_stepping = True
 
 
 def source_stepping(text, options):
@@ -161,26 +160,26 @@ def with_fallback(name, job):
     return job(False)
 
 
-def band_deck(corner, *args):
-    text = BAND_DECK(corner, *args)
-    if corner.source_stepping:
-        text = source_stepping(text, pfd.INJECTOR_SOLVER)
-    if corner.seed is None:
+def band_edit(corner, fast):
+    """The deck edit of one run: source stepping where fast, and the seed's offsets."""
+    def edit(text):
+        if fast:
+            text = source_stepping(text, pfd.INJECTOR_SOLVER)
+        if corner.seed is None:
+            return text
+        text, draw = with_mismatch(text, corner.cells, corner.seed, BAND_INSTANCES)
+        corner.summary = draw.summary()
         return text
-    text, draw = with_mismatch(text, corner.cells, corner.seed, BAND_INSTANCES)
-    corner.summary = draw.summary()
-    return text
+
+    return edit
 
 
-def simulate(corner, name, *args):
+def simulate(corner, name, code, inject, ref_edge, fref, stop):
     def job(fast):
-        corner.source_stepping = fast
-        return pfd.simulate(corner, name, *args)
+        return pfd.simulate(corner, name, code, inject, ref_edge, fref, stop, step=STEP,
+                            edit=band_edit(corner, fast))
 
     return with_fallback(f"{os.path.basename(corner.folder)}/{name}", job)
-
-
-BAND_DECK = pfd.deck
 
 
 # reductions
@@ -218,35 +217,10 @@ def refc_lead(corner):
     return pfd.first_after(measure.crossings(wave["t"], wave["refc"], 0.0, "rise"), REFC_EDGE) - REFC_EDGE
 
 
-def injected(corner, name, plan, edge):
-    """One injected run: pulse timing, offset against the free ring, lasting shift and the tap gap."""
-    half = corner.vdd / 2
-    period = plan["period"]
-    wave = simulate(corner, name, BAND, True, edge, plan["fref"], plan["stop"])
-    t = wave["t"]
-    centre, width = pfd.pulse_timing(t, wave["pulse"], half, edge)
-    ring_edges = pfd.all_crossings(t, wave["ring"])
-    shift = pfd.phase_shift(plan["free_edges"], ring_edges, centre + width + period / 2,
-                            edge + 0.5 / plan["fref"], period)
-
-    # The ring carries no mismatch, so its edges before the reference edge repeat the
-    # free run but for the load of the seed's tap buffers.
-    before = ring_edges[ring_edges < edge]
-    if before.size == 0:
-        raise ValueError("no ring crossing before the reference edge")
-    drift = max(abs(crossing - pfd.nearest(plan["free_edges"], crossing)) for crossing in before)
-
-    tap_refc = pfd.nearest(measure.crossings(t, wave["tap_refc"], half, "rise"), centre)
-    tap_ring = pfd.nearest(measure.crossings(t, wave["tap0"], half, "rise"), tap_refc)
-    return {
-        "lead": centre - edge,
-        "width": width,
-        "offset": pfd.nearest(plan["free_edges"], centre) - centre,
-        "shift": shift,
-        "gap": tap_ring - tap_refc,
-        "refc_on": pfd.nearest(measure.crossings(t, wave["refc"], 0.0, "rise"), centre) - centre,
-        "drift": drift,
-    }
+def injected(corner, name, plan, lead, offsets):
+    """Injected runs with the pulse placed offsets before the target crossing from one lead."""
+    return pfd.injection_runs(corner, name, BAND, plan["target"], lead, plan["fref"], plan["stop"],
+                              plan["free_edges"], plan["period"], offsets, track_lead=False, run=simulate)
 
 
 def gate_deck(corner):
@@ -306,8 +280,7 @@ def nominal_plan(corner):
     if plan["stop"] > free_stop:
         raise ValueError("the free run ends before the injected runs")
 
-    runs = [injected(corner, f"inject_{run}", plan, target - wanted - lead)
-            for run, wanted in enumerate((pfd.OFFSET, -pfd.OFFSET))]
+    runs = injected(corner, "plan", plan, lead, (pfd.OFFSET, -pfd.OFFSET))
     offsets = [run["offset"] for run in runs]
     plan["beta"], plan["delta"] = pfd.fit_injection(offsets, [run["shift"] for run in runs])
     plan["gap_falling"], _ = pfd.fit_injection(offsets, [run["gap"] for run in runs])
@@ -321,7 +294,7 @@ def measure_seed(corner, plan, lead=None):
     """One run without and one with injection, and the gate skew."""
     if lead is None:
         lead = refc_lead(corner)
-    run = injected(corner, "inject", plan, plan["target"] - plan["lead"])
+    run, = injected(corner, "inject", plan, plan["lead"], (0.0,))
     return dict(run, refc_lead=lead, skew=gate_skew(corner), summary=corner.summary)
 
 
@@ -357,7 +330,7 @@ def seed_figures(raw, plan, pfd_zero, nominal_skew):
 
 
 def pfd_zero(corner):
-    return pfd.measure_pfd(corner, BAND)["pfd_offset_tap_ps"] * 1e-12
+    return pfd.measure_pfd(corner, BAND, PFD_OFFSETS)["pfd_offset_tap_ps"] * 1e-12
 
 
 def main():
@@ -365,11 +338,6 @@ def main():
     corner = spice.Corner()
     with open(corner.netlist) as handle:
         cells = handle.read()
-    # pfd.simulate builds its deck through pfd.deck, so the wrapper that adds the
-    # offsets and the solver option takes its place.
-    pfd.deck = band_deck
-    pfd.STEP = STEP
-    pfd.PFD_OFFSETS = PFD_OFFSETS
 
     # The PFD zero takes one worker while the nominal runs here, and the seeds are
     # queued only after that, so no more than two runs go at once.

@@ -251,3 +251,91 @@ def test_source_band_nearest_four_gigahertz():
         pfd.source_band({16: 4e9}, 4e9)
     with pytest.raises(ValueError):
         pfd.source_band({0: 3e9, 31: 4e9}, 4e9)
+
+
+def injected_wave(edge, lead, offset, shift, refc_on, gap, period=250 * PS, stop=3e-9, early_move=0.0):
+    """Waves of one injected run: the pulse centred lead after the edge, the ring offset
+    after the pulse and shifted from then on, refc and the taps placed around the centre."""
+    t = np.arange(0.0, stop, 0.25 * PS)
+    centre = edge + lead
+    width = 30 * PS
+    _, pulse = square_pulse(centre - width / 2 - 5 * PS, centre + width / 2 - 5 * PS, stop, 0.25 * PS)
+    # the free ring crosses zero at centre + offset
+    phase = 2 * np.pi * (t - centre - offset) / period
+    ring = np.sin(phase - 2 * np.pi * np.where(t > centre + width, shift, early_move) / period)
+    refc = np.sin(2 * np.pi * (t - centre - refc_on) / (4 * period))
+    tap_refc = 0.35 + 0.35 * np.sin(2 * np.pi * (t - centre - 20 * PS) / (4 * period))
+    tap0 = 0.35 + 0.35 * np.sin(2 * np.pi * (t - centre - 20 * PS - gap) / (4 * period))
+    free_edges = np.sort(np.concatenate([centre + offset + np.arange(-40, 40) * period / 2]))
+    free_edges = free_edges[(free_edges > 0) & (free_edges < stop)]
+    return {"t": t, "ring": ring, "pulse": pulse, "refc": refc, "tap_refc": tap_refc, "tap0": tap0}, free_edges
+
+
+def test_injected_timing_known_run():
+    period, edge = 250 * PS, 1.0e-9
+    wave, free = injected_wave(edge, 190 * PS, 2.5 * PS, -1.5 * PS, -4.0 * PS, 0.8 * PS)
+    got = pfd.injected_timing(wave, edge, 1 / (16 * period), free, period, 0.35)
+    assert got["lead"] == pytest.approx(190 * PS, abs=0.05 * PS)
+    assert got["width"] == pytest.approx(30 * PS, abs=0.05 * PS)
+    assert got["offset"] == pytest.approx(2.5 * PS, abs=0.05 * PS)
+    assert got["shift"] == pytest.approx(-1.5 * PS, abs=0.05 * PS)
+    assert got["refc_on"] == pytest.approx(-4.0 * PS, abs=0.05 * PS)
+    assert got["gap"] == pytest.approx(0.8 * PS, abs=0.05 * PS)
+    assert got["drift"] == pytest.approx(0.0, abs=0.05 * PS)
+
+
+def test_injected_timing_signs_follow_the_run():
+    period, edge = 250 * PS, 1.0e-9
+    wave, free = injected_wave(edge, 190 * PS, -2.5 * PS, 1.5 * PS, 4.0 * PS, -0.8 * PS)
+    got = pfd.injected_timing(wave, edge, 1 / (16 * period), free, period, 0.35)
+    assert got["offset"] == pytest.approx(-2.5 * PS, abs=0.05 * PS)
+    assert got["shift"] == pytest.approx(1.5 * PS, abs=0.05 * PS)
+    assert got["refc_on"] == pytest.approx(4.0 * PS, abs=0.05 * PS)
+    assert got["gap"] == pytest.approx(-0.8 * PS, abs=0.05 * PS)
+
+
+def test_injected_timing_reads_the_drift_before_the_edge():
+    period, edge = 250 * PS, 1.0e-9
+    wave, free = injected_wave(edge, 190 * PS, 2.5 * PS, -1.5 * PS, -4.0 * PS, 0.8 * PS, early_move=0.3 * PS)
+    got = pfd.injected_timing(wave, edge, 1 / (16 * period), free, period, 0.35)
+    assert got["drift"] == pytest.approx(0.3 * PS, abs=0.05 * PS)
+
+
+def test_injected_timing_without_a_pulse_fails():
+    period, edge = 250 * PS, 1.0e-9
+    wave, free = injected_wave(edge, 190 * PS, 2.5 * PS, -1.5 * PS, -4.0 * PS, 0.8 * PS)
+    wave["pulse"] = np.zeros_like(wave["t"])
+    with pytest.raises(ValueError):
+        pfd.injected_timing(wave, edge, 1 / (16 * period), free, period, 0.35)
+
+
+class FakeCorner:
+    vdd = 0.7
+
+
+def fake_runs(leads, target):
+    """A run function whose pulse lead is taken in turn from leads, with the edges it was given."""
+    edges, names = [], []
+
+    def run(corner, name, code, inject, edge, fref, stop):
+        assert inject
+        lead = leads[len(edges)]
+        edges.append(edge)
+        names.append(name)
+        return injected_wave(edge, lead, target - edge - lead, 0.0, 0.0, 0.0)[0]
+
+    return run, edges, names
+
+
+@pytest.mark.parametrize("track, second", [(True, 2.0e-9 + 6 * PS - 180 * PS), (False, 2.0e-9 + 6 * PS - 190 * PS)])
+def test_injection_runs_place_the_edges_from_the_lead(track, second):
+    run, edges, names = fake_runs([180 * PS, 185 * PS], 2.0e-9)
+    period = 250 * PS
+    free = 2.0e-9 + np.arange(-12, 9) * period / 2
+    runs = pfd.injection_runs(FakeCorner(), "inject_b16", 16, 2.0e-9, 190 * PS, 1 / (16 * period), 3e-9,
+                              free, period, track_lead=track, run=run)
+    assert names == ["inject_b16_0", "inject_b16_1"]
+    assert edges[0] == pytest.approx(2.0e-9 - 6 * PS - 190 * PS)
+    assert edges[1] == pytest.approx(second)
+    assert [item["lead"] for item in runs] == [pytest.approx(180 * PS, abs=0.05 * PS),
+                                               pytest.approx(185 * PS, abs=0.05 * PS)]

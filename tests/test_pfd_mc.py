@@ -228,3 +228,31 @@ def test_the_gate_deck_takes_a_finer_step_and_its_own_probes():
     assert f".tran 1e-12 {pfd_mc.GATE_STOP:.6e} 0 {pfd_mc.GATE_MAX_STEP:.3e}" in lines
     assert "wrdata gate_waves.txt v(tapc) v(tap0) v(refg) v(fbg)" in lines
     assert not any(line.startswith("wrdata pfd_waves.txt") for line in lines)
+
+
+def test_the_band_deck_takes_the_benchs_step():
+    text = pfd.deck(StubCorner(), pfd_mc.BAND, True, 1e-9, 2e8, 2e-9, step=pfd_mc.STEP)
+    assert f".tran {pfd_mc.STEP:.3e} {2e-9:.4e} 0 {pfd_mc.STEP:.3e}" in text.splitlines()
+
+
+class SeedStub(StubCorner):
+    def __init__(self, seed):
+        self.seed = seed
+        self.cells = project_cells()
+        self.summary = "nominal"
+
+
+def test_the_band_edit_adds_source_stepping_and_the_seeds_offsets():
+    text = pfd.deck(StubCorner(), pfd_mc.BAND, True, 1e-9, 2e8, 2e-9)
+    corner = SeedStub(4)
+    edited = pfd_mc.band_edit(corner, True)(text)
+    assert f"{pfd.INJECTOR_SOLVER} gminsteps=0" in edited.splitlines()
+    assert "delvtrand=" in edited
+    assert corner.summary.startswith("seed 4: ")
+    slow = pfd_mc.band_edit(corner, False)(text)
+    assert pfd.INJECTOR_SOLVER in slow.splitlines() and "gminsteps" not in slow
+
+
+def test_the_nominal_band_edit_leaves_the_devices_alone():
+    text = pfd.deck(StubCorner(), pfd_mc.BAND, True, 1e-9, 2e8, 2e-9)
+    assert pfd_mc.band_edit(SeedStub(None), False)(text) == text

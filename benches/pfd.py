@@ -289,6 +289,13 @@ def zero_offset(offsets, differences):
     return intercept / falling
 
 
+def zero_from(offset, value, falling):
+    """Offset where a quantity that falls with the offset at the given rate reaches zero."""
+    if falling == 0:
+        raise ValueError("the slope is zero")
+    return offset + value / falling
+
+
 def null_offset(beta, delta):
     if not beta > 0:
         raise ValueError("injection strength is not positive")
@@ -506,13 +513,14 @@ def injected_timing(wave, edge, fref, free_edges, period, half):
 
 
 def injection_runs(corner, name, code, target, lead, fref, stop, free_edges, period,
-                   offsets=(OFFSET, -OFFSET), track_lead=True, run=simulate):
+                   offsets=(OFFSET, -OFFSET), track_lead=True, run=None):
     """Injected runs with the pulse centre placed offsets before the target crossing.
 
     The edge of each run is placed from the pulse lead given, or with track_lead from
     the lead the run before measured. run(corner, name, code, inject, edge, fref, stop)
     gives the waves, so a bench can change the deck or its step.
     """
+    run = run or simulate
     runs = []
     for index, wanted in enumerate(offsets):
         edge = target - wanted - lead
@@ -535,7 +543,6 @@ def measure_band(corner, code):
     slot = period / PHASES
     fref = f_ring / DIVIDE
     stop = min(FREE_STOP, PULSE_TARGET + 3 * period + 0.15e-9)
-    free_edges = all_crossings(t, free["ring"])
 
     # The dummy's switch is off in this run, so refc here is the crossing that the
     # PFD holds the ring's own undisturbed crossing to.
@@ -543,13 +550,25 @@ def measure_band(corner, code):
     refd_lead = first_after(measure.crossings(t, free["refd"], 0.0, "rise"), PULSE_TARGET) - PULSE_TARGET
     target = nearest(measure.crossings(t, free["ring"], 0.0, "rise"), PULSE_TARGET)
 
+    # Every reference edge moves the ring a little through nbias, even with injection
+    # off, so the free ring that the shifts are read against takes its edge where
+    # the injected runs take theirs.
+    placed = simulate(corner, f"free_{tag}_placed", code, False, target - refc_lead, fref, stop)
+    free_edges = all_crossings(placed["t"], placed["ring"])
+
     # two pulses at known offsets either side of a ring crossing
     runs = injection_runs(corner, f"inject_{tag}", code, target, refc_lead, fref, stop, free_edges, period)
     offsets = [run["offset"] for run in runs]
     leads = [run["lead"] for run in runs]
     refc_on = [run["refc_on"] for run in runs]
     beta, delta = fit_injection(offsets, [run["shift"] for run in runs])
-    x_null = null_offset(beta, delta)
+    x_line = null_offset(beta, delta)
+
+    # The shift bends between the two offsets, so the null is read from a third
+    # pulse placed at the line's null, on the line's slope.
+    near, = injection_runs(corner, f"null_{tag}", code, target, float(np.mean(leads)), fref, stop, free_edges,
+                           period, offsets=(x_line,), track_lead=False)
+    x_null = zero_from(near["offset"], near["shift"], beta)
     # ring offset at which the PFD sees ph0 and refc together
     x_pfd = zero_offset(offsets, [run["gap"] for run in runs])
     width = float(np.mean([run["width"] for run in runs]))
@@ -559,6 +578,7 @@ def measure_band(corner, code):
         f"beta_{tag}": beta,
         f"delta_ps_{tag}": delta * 1e12,
         f"x_null_ps_{tag}": x_null * 1e12,
+        f"x_null_line_ps_{tag}": x_line * 1e12,
         f"dtau_ps_{tag}": (refc_lead - np.mean(leads)) * 1e12,
         f"dtau_on_ps_{tag}": float(np.mean(refc_on)) * 1e12,
         f"x_pfd_ps_{tag}": x_pfd * 1e12,

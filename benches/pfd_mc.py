@@ -202,13 +202,6 @@ def sigma(values):
     return float(values.std(ddof=1))
 
 
-def zero_from(offset, value, falling):
-    """Offset where a quantity that falls with the offset at the nominal rate reaches zero."""
-    if falling == 0:
-        raise ValueError("the nominal slope is zero")
-    return offset + value / falling
-
-
 # runs
 
 def refc_lead(corner):
@@ -307,8 +300,8 @@ def seed_figures(raw, plan, pfd_zero, nominal_skew):
     6 ps either side. x_null read 0.09 to 0.18 ps above that line, which bends
     between the two offsets, so the point near the null is the closer reading.
     """
-    x_null = zero_from(raw["offset"], raw["shift"], plan["beta"])
-    x_pfd = zero_from(raw["offset"], raw["gap"], plan["gap_falling"])
+    x_null = pfd.zero_from(raw["offset"], raw["shift"], plan["beta"])
+    x_pfd = pfd.zero_from(raw["offset"], raw["gap"], plan["gap_falling"])
     # The edge gates sit after the taps, where the band deck reads the gap, so their
     # mismatch moves the PFD zero and not dtau. The pump and PFD carry none, so the
     # zero is measured once and each seed moves it by its own gate skew. Whole PFD

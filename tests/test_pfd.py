@@ -93,6 +93,15 @@ def test_zero_offset():
         pfd.zero_offset(offsets, np.array([1.0, 1.0]) * PS)
 
 
+def test_zero_from_one_point_on_the_nominal_slope():
+    falling, zero = 0.6, 1.5e-12
+    for offset in (-2e-12, 0.0, 3e-12):
+        value = falling * (zero - offset)
+        assert pfd.zero_from(offset, value, falling) == pytest.approx(zero)
+    with pytest.raises(ValueError):
+        pfd.zero_from(0.0, 1e-12, 0.0)
+
+
 def test_null_offset():
     assert pfd.null_offset(0.4, 1.2 * PS) == pytest.approx(3.0 * PS)
     assert pfd.null_offset(0.4, -1.2 * PS) == pytest.approx(-3.0 * PS)
@@ -339,3 +348,73 @@ def test_injection_runs_place_the_edges_from_the_lead(track, second):
     assert edges[1] == pytest.approx(second)
     assert [item["lead"] for item in runs] == [pytest.approx(180 * PS, abs=0.05 * PS),
                                                pytest.approx(185 * PS, abs=0.05 * PS)]
+
+
+class BandModel:
+    """A free ring, the move every reference edge gives it, and an injection whose lasting
+    shift bends with the offset: shift = delta - beta * x + bend * x**2."""
+
+    period = 320 * PS
+    phase = 37 * PS
+    lead = 190 * PS
+    refc_lead = 192 * PS
+    width = 40 * PS
+    delta, beta, bend = -0.15 * PS, 0.6, 0.004 / PS
+    # the move builds up over two periods after the edge and then fades
+    kick, kick_rise, kick_fade = -0.4 * PS, 640 * PS, 4e-9
+
+    def __init__(self):
+        self.names = []
+        self.offsets = []
+
+    def shift(self, x):
+        return self.delta - self.beta * x + self.bend * x ** 2
+
+    def null(self):
+        a, b, c = self.bend, -self.beta, self.delta
+        return (-b - np.sqrt(b * b - 4 * a * c)) / (2 * a)
+
+    def move(self, t, edge):
+        after = np.clip((t - edge) / self.kick_rise, 0.0, 1.0)
+        return self.kick * after * np.exp(-np.clip(t - edge - self.kick_rise, 0.0, None) / self.kick_fade)
+
+    def simulate(self, corner, name, code, inject, ref_edge, fref, stop):
+        self.names.append(name)
+        t = np.arange(0.0, stop, 0.5 * PS)
+        delay = self.move(t, ref_edge)
+        centre = ref_edge + self.lead
+        if inject:
+            rises = self.phase + np.arange(0, 40) * self.period / 2
+            rises = rises + self.move(rises, ref_edge)
+            x = rises[np.argmin(np.abs(rises - centre))] - centre
+            self.offsets.append(x)
+            delay = delay + np.where(t > centre + self.width, self.shift(x), 0.0)
+        ring = np.sin(2 * np.pi * (t - self.phase - delay) / self.period)
+        tap0 = 0.35 + 0.35 * np.sin(2 * np.pi * (t - self.phase - 20 * PS - delay) / self.period)
+        slow = 4 * self.period
+
+        def at(time, low=-1.0, high=1.0):
+            return (low + high) / 2 + (high - low) / 2 * np.sin(2 * np.pi * (t - time) / slow)
+
+        _, pulse = square_pulse(centre - self.width / 2 - 5 * PS, centre + self.width / 2 - 5 * PS, stop, 0.5 * PS)
+        if not inject:
+            pulse = np.zeros_like(t)
+        return {"t": t, "ring": ring, "pulse": pulse, "refc": at(ref_edge + self.refc_lead),
+                "refd": at(ref_edge + self.refc_lead + 45 * PS), "tap0": tap0,
+                "tap_refc": at(ref_edge + self.refc_lead + 20 * PS, 0.0, 0.7)}
+
+
+def test_measure_band_reads_the_null_of_a_bent_shift(monkeypatch):
+    model = BandModel()
+    monkeypatch.setattr(pfd, "simulate", model.simulate)
+    figures = pfd.measure_band(FakeCorner(), 16)
+    assert model.names == ["free_b16", "free_b16_placed", "inject_b16_0", "inject_b16_1", "null_b16_0"]
+    assert figures["f_ring_ghz_b16"] == pytest.approx(1 / model.period / 1e9, rel=1e-3)
+    assert figures["beta_b16"] == pytest.approx(model.beta, abs=0.01)
+    # The line through the two runs misses the null by about 0.2 ps.
+    offsets = np.array(model.offsets[:2])
+    assert offsets / PS == pytest.approx([8.0, -6.0], abs=0.2)
+    slope, intercept = np.polyfit(offsets, model.shift(offsets), 1)
+    assert figures["x_null_line_ps_b16"] == pytest.approx(-intercept / slope / PS, abs=0.02)
+    assert abs(figures["x_null_line_ps_b16"] - model.null() / PS) > 0.15
+    assert figures["x_null_ps_b16"] == pytest.approx(model.null() / PS, abs=0.02)

@@ -83,15 +83,6 @@ def test_sigma_is_the_sample_deviation():
         pfd_mc.sigma([1.0])
 
 
-def test_zero_from_one_point_on_the_nominal_slope():
-    falling, zero = 0.6, 1.5e-12
-    for offset in (-2e-12, 0.0, 3e-12):
-        value = falling * (zero - offset)
-        assert pfd_mc.zero_from(offset, value, falling) == pytest.approx(zero)
-    with pytest.raises(ValueError):
-        pfd_mc.zero_from(0.0, 1e-12, 0.0)
-
-
 @pytest.mark.parametrize("path, cell, chosen", [
     ("xinj", "injector", True),
     ("xtap7", "phase_buf", True),

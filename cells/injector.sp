@@ -18,15 +18,17 @@ Xr1 vdd vss refp refn q1 qn1 vctrl nbias_f b0 b1 b2 b3 b4 vss ring_stage
 Xr2 vdd vss q1 qn1 q2 qn2 vctrl nbias_f b0 b1 b2 b3 b4 vss ring_stage
 
 * pulse branch
-Xr3 vdd vss q2 qn2 q3 qn3 vctrl nbias_f b0 b1 b2 b3 b4 vss ring_stage
-Xr4 vdd vss q3 qn3 q4 qn4 vctrl nbias_f b0 b1 b2 b3 b4 vss ring_stage
-Xr5 vdd vss q4 qn4 q5 qn5 vctrl nbias_f b0 b1 b2 b3 b4 vss ring_stage
+* After the split the two branches are timed against each other, so their stages
+* take the ring stage with the stacked footer, whose current matches better.
+Xr3 vdd vss q2 qn2 q3 qn3 vctrl nbias_f b0 b1 b2 b3 b4 vss branch_stage
+Xr4 vdd vss q3 qn3 q4 qn4 vctrl nbias_f b0 b1 b2 b3 b4 vss branch_stage
+Xr5 vdd vss q4 qn4 q5 qn5 vctrl nbias_f b0 b1 b2 b3 b4 vss branch_stage
 
 * reference branch, the same stage as r3 feeding the dummy of ring stage 0
-Xc3 vdd vss q2 qn2 c3 cn3 vctrl nbias_f b0 b1 b2 b3 b4 vss ring_stage
-Xd vdd vss c3 cn3 refc refcn vctrl nbias_f b0 b1 b2 b3 b4 dummy_inj ring_stage
-Xe vdd vss refc refcn refd refdn vctrl nbias_f b0 b1 b2 b3 b4 vss ring_stage
-Xf vdd vss refd refdn f1 fn1 vctrl nbias_f b0 b1 b2 b3 b4 vss ring_stage
+Xc3 vdd vss q2 qn2 c3 cn3 vctrl nbias_f b0 b1 b2 b3 b4 vss branch_stage
+Xd vdd vss c3 cn3 refc refcn vctrl nbias_f b0 b1 b2 b3 b4 dummy_inj branch_stage
+Xe vdd vss refc refcn refd refdn vctrl nbias_f b0 b1 b2 b3 b4 vss branch_stage
+Xf vdd vss refd refdn f1 fn1 vctrl nbias_f b0 b1 b2 b3 b4 vss branch_stage
 
 * pulse gate, high from q3 rising to qn4 falling
 * The ring's fast rise crosses mid-rail before the differential crossing and its slow fall after it,

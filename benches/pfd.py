@@ -43,10 +43,6 @@ PFD_FIRST_EDGE = 0.8e-9
 # the step never shrank through the 2 ps edges of the tap buffers and edge gates.
 # At the 10 ps cap that ended in "timestep too small" at the first edge.
 PFD_OPTIONS = ".options chgtol=1e-18"
-# With tap buffers of 8:6 input fins the operating point failed at ss under the usual
-# 10 Gohm shunt (trouble at xbias.enb), so this deck takes the band deck's 1 Gohm too.
-# Its 0.35 nA out of the held vctrl moves the charge zero by about 0.014 ps.
-PFD_SOLVER = INJECTOR_SOLVER
 PFD_MAX_STEP = 10e-12
 SOURCE_EDGE = 20e-12
 # The first two cycles settle the detector out of its DC state. Zero offset comes
@@ -169,7 +165,7 @@ def pfd_deck(corner, code, vhold, ref_edges, fb_edges, stop):
     vdd = corner.vdd
     lines = [corner.preamble(f"* PFD, pump and filter at {corner.name}, source band {code}",
                              parents=("cp", "div16"))]
-    lines += [".options method=trap", PFD_SOLVER, PFD_OPTIONS, f"vsup vdd 0 {vdd}"]
+    lines += [".options method=trap", spice.SOLVER_OPTIONS, PFD_OPTIONS, f"vsup vdd 0 {vdd}"]
 
     # bias, pump and filter, vctrl held
     lines.append("xbias vdd 0 vdd nbias pbias vmid bias")

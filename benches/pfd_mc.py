@@ -237,7 +237,7 @@ def gate_skew(corner):
     text = gate_deck(corner)
 
     def job(fast):
-        spice.run(corner, "gates", source_stepping(text, pfd.PFD_SOLVER) if fast else text)
+        spice.run(corner, "gates", source_stepping(text, spice.SOLVER_OPTIONS) if fast else text)
 
     with_fallback(f"{os.path.basename(corner.folder)}/gates", job)
     t, waves = measure.read_wrdata(corner.path("gate_waves.txt"))

@@ -43,6 +43,11 @@ PFD_FIRST_EDGE = 0.8e-9
 # the step never shrank through the 2 ps edges of the tap buffers and edge gates.
 # At the 10 ps cap that ended in "timestep too small" at the first edge.
 PFD_OPTIONS = ".options chgtol=1e-18"
+# The PFD deck's operating point at ss fails under one shunt or the other as cells
+# change (10 Gohm with 8:6-fin tap inputs, 1 Gohm with 4:3), with "trouble with node
+# xbias.enb". A deck whose search fails runs again under the band deck's 1 Gohm,
+# whose 0.35 nA out of the held vctrl moves the charge zero by about 0.014 ps.
+PFD_SOLVER_AGAIN = INJECTOR_SOLVER
 PFD_MAX_STEP = 10e-12
 SOURCE_EDGE = 20e-12
 # The first two cycles settle the detector out of its DC state. Zero offset comes
@@ -158,6 +163,25 @@ def ring_source(lines, side, positive, negative, vdd, edges, width):
         lines.append(f"xhold_{node} vdd vdd {node} ring_start")
     lines.append(f"xtap_{negative} vdd 0 {negative} tap_{negative} phase_buf")
     lines.append(f"xload_{negative} vdd 0 tap_{negative} tap_load")
+
+
+def operating_point_failed(error):
+    text = str(error).lower()
+    return "op failed" in text or "operating point" in text
+
+
+def run_pfd_deck(corner, name, text):
+    """Run a PFD deck, and once more under the second shunt where its operating point fails."""
+    try:
+        return spice.run(corner, name, text)
+    except spice.SimulationError as error:
+        if not operating_point_failed(error):
+            raise
+        print(f"note: {name}: no operating point under {spice.SOLVER_OPTIONS!r}, run again under "
+              f"{PFD_SOLVER_AGAIN!r}", flush=True)
+    if spice.SOLVER_OPTIONS not in text.splitlines():
+        raise ValueError(f"the PFD deck has no line {spice.SOLVER_OPTIONS!r}")
+    return spice.run(corner, name, text.replace(spice.SOLVER_OPTIONS, PFD_SOLVER_AGAIN, 1))
 
 
 def pfd_deck(corner, code, vhold, ref_edges, fb_edges, stop):
@@ -435,7 +459,7 @@ def measure_pfd(corner, code, plan=PFD_OFFSETS):
     ref_edges = PFD_FIRST_EDGE + period * np.arange(len(plan))
     fb_edges = ref_edges + np.array(plan) * 1e-12
     stop = ref_edges[-1] + period
-    text, seconds = spice.run(corner, "pfd", pfd_deck(corner, code, vhold, ref_edges, fb_edges, stop))
+    text, seconds = run_pfd_deck(corner, "pfd", pfd_deck(corner, code, vhold, ref_edges, fb_edges, stop))
     t, (refc, refcn, rph0, rph4, tapc, tap0, up, dn, hold) = measure.read_wrdata(corner.path("pfd_waves.txt"))
 
     # offsets at the tap-buffer inputs and outputs, charge into the held vctrl

@@ -144,17 +144,12 @@ def source_stepping(text, options):
 # deck at tt and ss. Going to source stepping at once moved no crossing by more than
 # 0.1 fs in the band deck and the gate skew by 0.004 ps. Source stepping alone fails
 # on some gate decks at ss and ff, and those runs go again with the deck's own search.
-def operating_point_failed(error):
-    text = str(error).lower()
-    return "op failed" in text or "operating point" in text
-
-
 def with_fallback(name, job):
     """job(True) with source stepping alone, or job(False) with the deck's own search where that fails."""
     try:
         return job(True)
     except spice.SimulationError as error:
-        if not operating_point_failed(error):
+        if not pfd.operating_point_failed(error):
             raise
         print(f"note: {name}: source stepping alone failed ({error}), run again with gmin stepping", flush=True)
     return job(False)
@@ -237,7 +232,10 @@ def gate_skew(corner):
     text = gate_deck(corner)
 
     def job(fast):
-        spice.run(corner, "gates", source_stepping(text, spice.SOLVER_OPTIONS) if fast else text)
+        if fast:
+            spice.run(corner, "gates", source_stepping(text, spice.SOLVER_OPTIONS))
+        else:
+            pfd.run_pfd_deck(corner, "gates", text)
 
     with_fallback(f"{os.path.basename(corner.folder)}/gates", job)
     t, waves = measure.read_wrdata(corner.path("gate_waves.txt"))

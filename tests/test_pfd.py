@@ -418,3 +418,41 @@ def test_measure_band_reads_the_null_of_a_bent_shift(monkeypatch):
     assert figures["x_null_line_ps_b16"] == pytest.approx(-intercept / slope / PS, abs=0.02)
     assert abs(figures["x_null_line_ps_b16"] - model.null() / PS) > 0.15
     assert figures["x_null_ps_b16"] == pytest.approx(model.null() / PS, abs=0.02)
+
+
+def test_a_pfd_deck_without_an_operating_point_runs_again_under_the_second_shunt(monkeypatch, capsys):
+    decks = []
+
+    def run(corner, name, text):
+        decks.append(text)
+        if len(decks) == 1:
+            raise pfd.spice.SimulationError("pfd.log: Error: Transient op failed, timestep too small")
+        return "done", 1.0
+
+    monkeypatch.setattr(pfd.spice, "run", run)
+    deck = f"* deck\n{pfd.spice.SOLVER_OPTIONS}\n.tran 1e-12 1e-9\n"
+    assert pfd.run_pfd_deck(None, "pfd", deck) == ("done", 1.0)
+    assert decks[1].splitlines()[1] == pfd.PFD_SOLVER_AGAIN != pfd.spice.SOLVER_OPTIONS
+    assert capsys.readouterr().out.startswith("note: pfd: ")
+
+
+def test_a_pfd_deck_that_fails_otherwise_is_not_run_again(monkeypatch):
+    decks = []
+
+    def run(corner, name, text):
+        decks.append(text)
+        raise pfd.spice.SimulationError("pfd.log: Error: timestep too small")
+
+    monkeypatch.setattr(pfd.spice, "run", run)
+    with pytest.raises(pfd.spice.SimulationError):
+        pfd.run_pfd_deck(None, "pfd", f"* deck\n{pfd.spice.SOLVER_OPTIONS}\n")
+    assert len(decks) == 1
+
+
+def test_a_pfd_deck_without_the_shunt_line_fails(monkeypatch):
+    def run(corner, name, text):
+        raise pfd.spice.SimulationError("pfd.log: Error: Transient op failed")
+
+    monkeypatch.setattr(pfd.spice, "run", run)
+    with pytest.raises(ValueError):
+        pfd.run_pfd_deck(None, "pfd", "* deck\n.options noopiter\n")

@@ -17,13 +17,12 @@ Mknn outn outp vss vss nmos_slvt l=40n nfin=20
 Mkpp outp outn vdd vdd pmos_slvt l=40n nfin=20
 Mknp outp outn vss vss nmos_slvt l=40n nfin=20
 
-* fixed footer, two 56-fin devices in series in place of the ring's 28-fin Mfix
-* The two branches after the replica split must run at equal currents, and Mfix was
-* their largest mismatch. Each device of the stack has twice the fins and the pair
-* carries the same current within 3% from 0.1 to 0.3 V on foot at every corner,
-* so the stage keeps the ring's delay (checked against a ring of these stages).
-Mfix1 foot nbias fix vss nmos_lvt l=20n nfin=56
-Mfix2 fix nbias vss vss nmos_lvt l=20n nfin=56
+* fixed footer, two 53-fin devices in series in place of the ring's 28-fin Mfix
+* Mfix gave most of the mismatch between the branches after the replica split. Two
+* 56-fin devices gave a lone edge 4% faster than the ring stage, so the fins are set
+* for the pulse width that ring stages in the branches give (54.75 ps at ss, band 16).
+Mfix1 foot nbias fix vss nmos_lvt l=20n nfin=53
+Mfix2 fix nbias vss vss nmos_lvt l=20n nfin=53
 
 * tuning footer, about 18% of frequency over 0.25 to 0.45 V at tt
 * The source resistor keeps the local slope within 2:1 across the window.

@@ -30,6 +30,31 @@ Xd vdd vss c3 cn3 refc refcn vctrl nbias_f b0 b1 b2 b3 b4 dummy_inj branch_stage
 Xe vdd vss refc refcn refd refdn vctrl nbias_f b0 b1 b2 b3 b4 vss branch_stage
 Xf vdd vss refd refdn f1 fn1 vctrl nbias_f b0 b1 b2 b3 b4 vss branch_stage
 
+* tap input growth on the replica nodes
+* The ring's nodes carry a tap buffer each, and its input inverter grew from 4:3 to
+* 8:6 fins for mismatch. The replica stages take the same extra gate load, so that
+* they keep tracking the ring's stage delay.
+Mtp_q1 tl_q1 q1 vdd vdd pmos_lvt l=20n nfin=4
+Mtn_q1 tl_q1 q1 vss vss nmos_lvt l=20n nfin=3
+Mtp_qn1 tl_qn1 qn1 vdd vdd pmos_lvt l=20n nfin=4
+Mtn_qn1 tl_qn1 qn1 vss vss nmos_lvt l=20n nfin=3
+Mtp_q2 tl_q2 q2 vdd vdd pmos_lvt l=20n nfin=4
+Mtn_q2 tl_q2 q2 vss vss nmos_lvt l=20n nfin=3
+Mtp_qn2 tl_qn2 qn2 vdd vdd pmos_lvt l=20n nfin=4
+Mtn_qn2 tl_qn2 qn2 vss vss nmos_lvt l=20n nfin=3
+Mtp_q3 tl_q3 q3 vdd vdd pmos_lvt l=20n nfin=4
+Mtn_q3 tl_q3 q3 vss vss nmos_lvt l=20n nfin=3
+Mtp_qn3 tl_qn3 qn3 vdd vdd pmos_lvt l=20n nfin=4
+Mtn_qn3 tl_qn3 qn3 vss vss nmos_lvt l=20n nfin=3
+Mtp_q4 tl_q4 q4 vdd vdd pmos_lvt l=20n nfin=4
+Mtn_q4 tl_q4 q4 vss vss nmos_lvt l=20n nfin=3
+Mtp_qn4 tl_qn4 qn4 vdd vdd pmos_lvt l=20n nfin=4
+Mtn_qn4 tl_qn4 qn4 vss vss nmos_lvt l=20n nfin=3
+Mtp_c3 tl_c3 c3 vdd vdd pmos_lvt l=20n nfin=4
+Mtn_c3 tl_c3 c3 vss vss nmos_lvt l=20n nfin=3
+Mtp_cn3 tl_cn3 cn3 vdd vdd pmos_lvt l=20n nfin=4
+Mtn_cn3 tl_cn3 cn3 vss vss nmos_lvt l=20n nfin=3
+
 * pulse gate, high from q3 rising to qn4 falling
 * The ring's fast rise crosses mid-rail before the differential crossing and its slow fall after it,
 * so the gate threshold is set high (16-fin pull-ups against an 8-fin three-high stack).
@@ -92,4 +117,14 @@ Cw_gl1 gl1 vss {cwire*cfac}
 Cw_gl2 gl2 vss {cwire*cfac}
 Cw_pulse pulse vss {cwire*cfac}
 Cw_dummy_inj dummy_inj vss {cwire*cfac}
+Cw_tl_q1 tl_q1 vss {cwire*cfac}
+Cw_tl_qn1 tl_qn1 vss {cwire*cfac}
+Cw_tl_q2 tl_q2 vss {cwire*cfac}
+Cw_tl_qn2 tl_qn2 vss {cwire*cfac}
+Cw_tl_q3 tl_q3 vss {cwire*cfac}
+Cw_tl_qn3 tl_qn3 vss {cwire*cfac}
+Cw_tl_q4 tl_q4 vss {cwire*cfac}
+Cw_tl_qn4 tl_qn4 vss {cwire*cfac}
+Cw_tl_c3 tl_c3 vss {cwire*cfac}
+Cw_tl_cn3 tl_cn3 vss {cwire*cfac}
 .ends injector

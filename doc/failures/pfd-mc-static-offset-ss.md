@@ -28,4 +28,31 @@ Seed 9 was run again at ss with the offsets on one group of devices at a time (t
 
 The parts add up to 3.56 ps, close to the 3.48 ps the seed moves in the full run. Within the seven branch stages the footers (Mfix, 28 fins, and Mtune, 10 fins) gave +1.10 ps, the 56-fin input devices +0.75 ps, the keepers +0.19 ps, and the bank and injection switches less than 0.06 ps each. So the offset comes from the two branches after the split at q2 running at slightly different currents, and from the two tap buffers, whose 4- and 3-fin input inverters are the smallest devices in the path. x_pfd carries about 1.5 times a timing error at the taps, because the ring's crossing during the pulse moves only 0.68 ps for each ps of offset (tt).
 
-Open, since the cells are not changed here. What would help, untried: the footers of Xr3 and Xc3, and of Xr4 and Xd, could be made four times wider at the same current (or one footer shared by each pair, since each pair switches together), and the two tap buffers that feed the PFD could use twice the fins in their input inverters, with the ring's other taps kept equal for loading.
+## Fix
+
+The branch stages r3 to r5 and c3, d, e and f are now `branch_stage`, a copy of the ring stage whose fixed footer is two 53-fin devices in series in place of one 28-fin device. The tap buffer's input inverter has 8:6 fins in place of 4:3, on every ring tap and on tapc and tapd alike.
+
+Both changes moved the nominal timing, which took two more steps. With two 56-fin devices the pulse at ss came out 4% narrower than with ring stages, so the footer went to 53 fins. The larger tap inputs slow the ring against the replica stages, which carry none of the ring's lane and tap loads, and that raised the nominal null gap. Every replica node before refc (q1 to q4 and c3, both sides) now carries an idle 4:3-fin inverter, the growth of one tap input.
+
+Nominal runs at ss, band 16 (pfd_mc's nominal plan outside signoff, schematic, 0.15 fF). On this branch the lane buffers are still `phase_buf`, so they grew with the taps. The rows marked "lanes 4:3" keep the lanes at the old size, as a lane buffer of its own would.
+
+| Cells | f_ring (GHz) | dtau (ps) | Null gap (ps) | Pulse width (ps) |
+|---|---|---|---|---|
+| before | 2.274 | -0.56 | 0.45 | 54.75 |
+| 2 x 56-fin footer only | 2.274 | -0.91 | 0.45 | 52.70 |
+| 8:6 taps and lanes only | 2.236 | 0.11 | 0.86 | 54.75 |
+| 8:6 taps, lanes 4:3, 2 x 56-fin footer | 2.255 | -0.58 | 0.57 | 52.70 |
+| 8:6 taps, lanes 4:3, 2 x 53-fin footer, replica loads | 2.255 | -0.45 | 0.43 | 55.20 |
+| 8:6 taps and lanes, 2 x 53-fin footer, replica loads | 2.236 | -0.12 | 0.75 | 55.19 |
+
+The whole bench at ss (`signoff sim`, schematic, 0.15 fF) on each step:
+
+| Cells | Worst static offset (ps) | Nominal (ps) | Sigma (ps) |
+|---|---|---|---|
+| before | 3.51 (seed 9) | 0.03 | 1.78 |
+| 2 x 56-fin footer, 8:6 taps and lanes | 3.15 (seed 9) | 0.59 | 1.37 |
+| 2 x 56-fin footer, 4:3 taps | 2.95 (seed 9) | 0.03 | 1.80 |
+| 2 x 53-fin footer, 8:6 taps and lanes | 3.26 (seed 9) | 0.61 | 1.40 |
+| 2 x 53-fin footer, 8:6 taps and lanes, replica loads | 3.10 (seed 9) | 0.45 | 1.41 |
+
+The stacked footer alone took 0.56 ps off seed 9 but left the sigma where it was, and the larger tap inputs brought the sigma down by a fifth. Of the 0.45 ps nominal in the last row, about 0.3 ps is the growth of the lane inputs that only this branch has.

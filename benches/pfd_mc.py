@@ -169,12 +169,27 @@ def band_edit(corner, fast):
     return edit
 
 
+def collapsed(error):
+    """A transient that stopped on "timestep too small" after its operating point was found."""
+    return "timestep too small" in str(error).lower() and not pfd.operating_point_failed(error)
+
+
 def simulate(corner, name, code, inject, ref_edge, fref, stop):
-    def job(fast):
-        return pfd.simulate(corner, name, code, inject, ref_edge, fref, stop, step=STEP,
+    def job(fast, step=STEP):
+        return pfd.simulate(corner, name, code, inject, ref_edge, fref, stop, step=step,
                             edit=band_edit(corner, fast))
 
-    return with_fallback(f"{os.path.basename(corner.folder)}/{name}", job)
+    # At ff seed 8's run without injection collapsed at the 2 ps cap 0.16 ns after the
+    # reference edge (trouble at xbias.enb) and ran through at the pfd bench's 1 ps.
+    label = f"{os.path.basename(corner.folder)}/{name}"
+    try:
+        return with_fallback(label, job)
+    except spice.SimulationError as error:
+        if not collapsed(error):
+            raise
+        print(f"note: {label}: the run collapsed at the {STEP * 1e12:g} ps cap ({error}), "
+              f"run again at {pfd.STEP * 1e12:g} ps", flush=True)
+    return with_fallback(label, lambda fast: job(fast, pfd.STEP))
 
 
 # reductions

@@ -247,3 +247,46 @@ def test_the_band_edit_adds_source_stepping_and_the_seeds_offsets():
 def test_the_nominal_band_edit_leaves_the_devices_alone():
     text = pfd.deck(StubCorner(), pfd_mc.BAND, True, 1e-9, 2e8, 2e-9)
     assert pfd_mc.band_edit(SeedStub(None), False)(text) == text
+
+
+def fake_band_runs(monkeypatch, failures):
+    """pfd.simulate raising the given errors in turn, then returning the step it ran at."""
+    calls = []
+
+    def simulate(corner, name, code, inject, ref_edge, fref, stop, step, edit):
+        calls.append(step)
+        if len(calls) <= len(failures):
+            raise pfd_mc.spice.SimulationError(failures[len(calls) - 1])
+        return step
+
+    monkeypatch.setattr(pfd_mc.pfd, "simulate", simulate)
+    return calls
+
+
+class FolderStub(SeedStub):
+    folder = "/runs/seed08"
+
+
+COLLAPSE = "refc.log: doAnalyses: TRAN:  Timestep too small; time = 4.0675e-10, timestep = 2.5e-24"
+NO_OP = "refc.log: Error: Transient op failed, timestep too small"
+
+
+def test_a_collapsed_band_run_goes_again_at_the_finer_step(monkeypatch, capsys):
+    calls = fake_band_runs(monkeypatch, [COLLAPSE])
+    assert pfd_mc.simulate(FolderStub(8), "refc", 16, False, 1e-10, 1e8, 6e-10) == pfd.STEP
+    assert calls == [pfd_mc.STEP, pfd.STEP] and pfd.STEP < pfd_mc.STEP
+    assert "note: seed08/refc: the run collapsed" in capsys.readouterr().out
+
+
+def test_a_band_run_without_an_operating_point_is_not_taken_for_a_collapse(monkeypatch):
+    calls = fake_band_runs(monkeypatch, [NO_OP, NO_OP])
+    with pytest.raises(pfd_mc.spice.SimulationError):
+        pfd_mc.simulate(FolderStub(8), "refc", 16, False, 1e-10, 1e8, 6e-10)
+    assert calls == [pfd_mc.STEP, pfd_mc.STEP]
+
+
+def test_a_band_run_that_collapses_at_both_steps_fails(monkeypatch):
+    calls = fake_band_runs(monkeypatch, [COLLAPSE, COLLAPSE])
+    with pytest.raises(pfd_mc.spice.SimulationError):
+        pfd_mc.simulate(FolderStub(8), "refc", 16, False, 1e-10, 1e8, 6e-10)
+    assert calls == [pfd_mc.STEP, pfd.STEP]

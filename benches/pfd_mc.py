@@ -187,8 +187,9 @@ def simulate(corner, name, code, inject, ref_edge, fref, stop):
     except spice.SimulationError as error:
         if not collapsed(error):
             raise
-        print(f"note: {label}: the run collapsed at the {STEP * 1e12:g} ps cap ({error}), "
-              f"run again at {pfd.STEP * 1e12:g} ps", flush=True)
+        # The note leaves out ngspice's own message, which reads as a failed run.
+        print(f"note: {label}: the step collapsed at the {STEP * 1e12:g} ps cap after the operating point, "
+              f"run again at {pfd.STEP * 1e12:g} ps (log {name}.log)", flush=True)
     return with_fallback(label, lambda fast: job(fast, pfd.STEP))
 
 

@@ -275,7 +275,8 @@ def test_a_collapsed_band_run_goes_again_at_the_finer_step(monkeypatch, capsys):
     calls = fake_band_runs(monkeypatch, [COLLAPSE])
     assert pfd_mc.simulate(FolderStub(8), "refc", 16, False, 1e-10, 1e8, 6e-10) == pfd.STEP
     assert calls == [pfd_mc.STEP, pfd.STEP] and pfd.STEP < pfd_mc.STEP
-    assert "note: seed08/refc: the run collapsed" in capsys.readouterr().out
+    out = capsys.readouterr().out
+    assert out.startswith("note: seed08/refc: the step collapsed") and "Timestep" not in out
 
 
 def test_a_band_run_without_an_operating_point_is_not_taken_for_a_collapse(monkeypatch):

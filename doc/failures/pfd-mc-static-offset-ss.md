@@ -56,3 +56,13 @@ The whole bench at ss (`signoff sim`, schematic, 0.15 fF) on each step:
 | 2 x 53-fin footer, 8:6 taps and lanes, replica loads | 3.10 (seed 9) | 0.45 | 1.41 |
 
 The stacked footer alone took 0.56 ps off seed 9 but left the sigma where it was, and the larger tap inputs brought the sigma down by a fifth. Of the 0.45 ps nominal in the last row, about 0.3 ps is the growth of the lane inputs that only this branch has.
+
+With the last cells at every corner (`signoff sim`, schematic, 0.15 fF):
+
+| Corner | Worst static offset before (ps) | After (ps) | Nominal before / after (ps) | Sigma before / after (ps) |
+|---|---|---|---|---|
+| tt | 2.52 (seed 9) | 2.23 (seed 9) | 0.23 / 0.49 | 1.14 / 0.88 |
+| ss | 3.51 (seed 9) | 3.10 (seed 9) | 0.03 / 0.45 | 1.78 / 1.41 |
+| ff | 1.56 (seed 9) | 1.47 (seed 9) | 0.10 / 0.28 | 0.68 / 0.55 |
+
+The nominal rose at every corner on this branch. At ss the nominal runs above put 0.32 ps of the null gap's rise on the lane inputs, which grew with the taps here only; tt and ff were not split. The 56-fin inputs of the branch stages (0.75 ps of seed 9 before) were left alone, because a larger input stage loads q2 and the stage before it and would take the replica off the ring's timing.

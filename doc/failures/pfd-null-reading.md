@@ -14,6 +14,6 @@ Runs of the pfd bench at tt (`signoff sim`, schematic, 0.15 fF, the same cells b
 | 16 | -0.215 | -0.298 | -0.103 | 0.512 | 0.327 |
 | 31 | -0.497 | -0.558 | -0.345 | 3.128 | 2.920 |
 
-The placement moved x_null by -0.06 to -0.08 ps and the bend by +0.2 to +0.5 ps, the most at band 0, where the pulse is 1.37 slots wide. x_pfd moved by less than 0.07 ps, because its gap is close to linear in the offset. The extra free run and pulse take six more runs a corner, which made the bench's run at tt 11.6 minutes against 5.5 on a loaded machine.
+The placement moved x_null by -0.06 to -0.08 ps and the bend by +0.2 to +0.5 ps, the most at band 0, where the pulse is 1.37 slots wide. x_pfd moved by less than 0.07 ps, because its gap is close to linear in the offset. The extra free run and pulse take six more runs a corner, which made the bench's run at tt 12.4 minutes against 6.3 on a loaded machine, so its time-out went from 15 to 20 minutes.
 
 A unit test drives `measure_band` with a ring model whose shift bends with the offset and whose reference edge moves it, and checks x_null against the model's null. Reading the line instead, or the free run with the edge at 1.9 ns, fails it.

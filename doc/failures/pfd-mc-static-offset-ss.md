@@ -66,3 +66,16 @@ With the last cells at every corner (`signoff sim`, schematic, 0.15 fF):
 | ff | 1.56 (seed 9) | 1.47 (seed 9) | 0.10 / 0.28 | 0.68 / 0.55 |
 
 The nominal rose at every corner on this branch. At ss the nominal runs above put 0.32 ps of the null gap's rise on the lane inputs, which grew with the taps here only; tt and ff were not split. The 56-fin inputs of the branch stages (0.75 ps of seed 9 before) were left alone, because a larger input stage loads q2 and the stage before it and would take the replica off the ring's timing.
+
+The pfd bench at ss does not come out better on every figure. Against the same bench on the old cells (both with x_null from the third pulse, `signoff sim`, schematic, 0.15 fF), and once more with the lanes kept at 4:3 (outside signoff, the same bench functions):
+
+| Figure at ss | Old cells | These cells | These cells, lanes 4:3 |
+|---|---|---|---|
+| dtau, band 16 (ps) | -0.62 | -0.18 | -0.51 |
+| dtau, worst band (ps) | 3.79 (band 0) | 3.43 (band 0) | 3.76 (band 0) |
+| null gap, band 31 (ps) | 4.26 | 4.79 | 4.50 |
+| PFD zero at the taps (ps) | -0.42 | -0.42 | -0.31 |
+| static offset, band 16 (ps) | 0.17 | 0.45 | 0.24 |
+| static offset, worst band (ps) | 3.85 (band 31) | 4.38 (band 31) | 4.20 (band 31) |
+
+So the larger tap inputs still move the nominal at band 31, by 0.24 ps of null gap with the lanes at 4:3, and the taps themselves move the PFD zero by 0.11 ps. The replica loads were sized at band 16 only. Band 31 runs at 1.37 GHz at ss, below the bands that serve 3.2 to 4.8 GHz.

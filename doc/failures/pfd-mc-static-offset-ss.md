@@ -78,4 +78,4 @@ The pfd bench at ss does not come out better on every figure. Against the same b
 | static offset, band 16 (ps) | 0.17 | 0.45 | 0.24 |
 | static offset, worst band (ps) | 3.85 (band 31) | 4.38 (band 31) | 4.20 (band 31) |
 
-So the larger tap inputs still move the nominal at band 31, by 0.24 ps of null gap with the lanes at 4:3, and with the lanes at 4:3 the PFD zero moves by 0.11 ps, because tapc and tap0 then see ring-source loads unlike the old ones. The replica loads were sized at band 16 only. Band 31 runs at 1.37 GHz at ss, below the bands that serve 3.2 to 4.8 GHz.
+So the larger tap inputs still move the nominal at band 31, by 0.24 ps of null gap with the lanes at 4:3, and with the lanes at 4:3 the PFD zero moves by 0.11 ps, for a cause not split here. The replica loads were sized at band 16 only. Band 31 runs at 1.37 GHz at ss, below the bands that serve 3.2 to 4.8 GHz.

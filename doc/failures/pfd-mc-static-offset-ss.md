@@ -79,3 +79,5 @@ The pfd bench at ss does not come out better on every figure. Against the same b
 | static offset, worst band (ps) | 3.85 (band 31) | 4.38 (band 31) | 4.20 (band 31) |
 
 So the larger tap inputs still move the nominal at band 31, by 0.24 ps of null gap with the lanes at 4:3, and with the lanes at 4:3 the PFD zero moves by 0.11 ps, for a cause not split here. The replica loads were sized at band 16 only. Band 31 runs at 1.37 GHz at ss, below the bands that serve 3.2 to 4.8 GHz.
+
+At tt on this branch (`signoff sim`, lanes grown with the taps) the pfd bench gave dtau 0.64 ps at band 16 against 0.21, 2.98 ps at its worst band against 2.51, and a worst static offset of 3.40 ps against 2.92 (band 31 both), so the nominal moved the wrong way there too. The split with the lanes at 4:3 was not run at tt, and ff was not run.

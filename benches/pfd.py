@@ -43,6 +43,11 @@ PFD_FIRST_EDGE = 0.8e-9
 # the step never shrank through the 2 ps edges of the tap buffers and edge gates.
 # At the 10 ps cap that ended in "timestep too small" at the first edge.
 PFD_OPTIONS = ".options chgtol=1e-18"
+# The PFD deck's operating point at ss fails under one shunt or the other as cells
+# change (10 Gohm with 8:6-fin tap inputs, 1 Gohm with 4:3), with "trouble with node
+# xbias.enb". A deck whose search fails runs again under the band deck's 1 Gohm,
+# whose 0.35 nA out of the held vctrl moves the charge zero by about 0.014 ps.
+PFD_SOLVER_AGAIN = INJECTOR_SOLVER
 PFD_MAX_STEP = 10e-12
 SOURCE_EDGE = 20e-12
 # The first two cycles settle the detector out of its DC state. Zero offset comes
@@ -60,7 +65,7 @@ def band_bits(code):
     return [(code >> bit) & 1 for bit in range(BAND_BITS)]
 
 
-def deck(corner, code, inject, ref_edge, fref, stop):
+def deck(corner, code, inject, ref_edge, fref, stop, step=STEP):
     vdd = corner.vdd
     bits = band_bits(code)
     period = 1 / fref
@@ -108,7 +113,7 @@ def deck(corner, code, inject, ref_edge, fref, stop):
     for phase in range(2, PHASES):
         lines.append(f"xdummy_load{phase} vdd 0 tap{phase} tap_load")
 
-    lines.append(f".tran {STEP:.3e} {stop:.4e} 0 {STEP:.3e}")
+    lines.append(f".tran {step:.3e} {stop:.4e} 0 {step:.3e}")
     lines.append(".control")
     lines.append("run")
     lines.append(f"wrdata waves.txt {' '.join(PROBES)}")
@@ -118,8 +123,12 @@ def deck(corner, code, inject, ref_edge, fref, stop):
     return "\n".join(lines) + "\n"
 
 
-def simulate(corner, name, code, inject, ref_edge, fref, stop, run_deck=spice.run):
-    run_deck(corner, name, deck(corner, code, inject, ref_edge, fref, stop))
+def simulate(corner, name, code, inject, ref_edge, fref, stop, step=STEP, edit=None, run_deck=spice.run):
+    """One band deck; edit, where given, changes the deck text before the run."""
+    text = deck(corner, code, inject, ref_edge, fref, stop, step)
+    if edit is not None:
+        text = edit(text)
+    run_deck(corner, name, text)
     target = corner.path(name + ".txt")
     os.replace(corner.path("waves.txt"), target)
     t, (ph0, ph4, pulse, refc, refcn, refd, refdn, tap0, tap_refc) = measure.read_wrdata(target)
@@ -156,6 +165,25 @@ def ring_source(lines, side, positive, negative, vdd, edges, width):
         lines.append(f"xhold_{node} vdd vdd {node} ring_start")
     lines.append(f"xtap_{negative} vdd 0 {negative} tap_{negative} phase_buf")
     lines.append(f"xload_{negative} vdd 0 tap_{negative} tap_load")
+
+
+def operating_point_failed(error):
+    text = str(error).lower()
+    return "op failed" in text or "operating point" in text
+
+
+def run_pfd_deck(corner, name, text):
+    """Run a PFD deck, and once more under the second shunt where its operating point fails."""
+    try:
+        return spice.run(corner, name, text)
+    except spice.SimulationError as error:
+        if not operating_point_failed(error):
+            raise
+        print(f"note: {name}: no operating point under {spice.SOLVER_OPTIONS!r}, run again under "
+              f"{PFD_SOLVER_AGAIN!r}", flush=True)
+    if spice.SOLVER_OPTIONS not in text.splitlines():
+        raise ValueError(f"the PFD deck has no line {spice.SOLVER_OPTIONS!r}")
+    return spice.run(corner, name, text.replace(spice.SOLVER_OPTIONS, PFD_SOLVER_AGAIN, 1))
 
 
 def pfd_deck(corner, code, vhold, ref_edges, fb_edges, stop):
@@ -286,6 +314,13 @@ def zero_offset(offsets, differences):
     if falling == 0:
         raise ValueError("the difference does not change with the offset")
     return intercept / falling
+
+
+def zero_from(offset, value, falling):
+    """Offset where a quantity that falls with the offset at the given rate reaches zero."""
+    if falling == 0:
+        raise ValueError("the slope is zero")
+    return offset + value / falling
 
 
 def null_offset(beta, delta):
@@ -419,14 +454,15 @@ def source_band(frequencies, target):
     return int(np.clip(np.rint((1 / target - intercept) / slope), 0, 2 ** BAND_BITS - 1))
 
 
-def measure_pfd(corner, code):
+def measure_pfd(corner, code, plan=PFD_OFFSETS):
+    """Net charge against the offset of the plan (ps) with the source band's edges."""
     vdd = corner.vdd
     vhold = vdd / 2
     period = 1 / PFD_REF_HZ
-    ref_edges = PFD_FIRST_EDGE + period * np.arange(len(PFD_OFFSETS))
-    fb_edges = ref_edges + np.array(PFD_OFFSETS) * 1e-12
+    ref_edges = PFD_FIRST_EDGE + period * np.arange(len(plan))
+    fb_edges = ref_edges + np.array(plan) * 1e-12
     stop = ref_edges[-1] + period
-    text, seconds = spice.run(corner, "pfd", pfd_deck(corner, code, vhold, ref_edges, fb_edges, stop))
+    text, seconds = run_pfd_deck(corner, "pfd", pfd_deck(corner, code, vhold, ref_edges, fb_edges, stop))
     t, (refc, refcn, rph0, rph4, tapc, tap0, up, dn, hold) = measure.read_wrdata(corner.path("pfd_waves.txt"))
 
     # offsets at the tap-buffer inputs and outputs, charge into the held vctrl
@@ -441,7 +477,7 @@ def measure_pfd(corner, code):
     with open(corner.path("pfd_charge.csv"), "w") as handle:
         handle.write("# net pump charge a reference cycle against fb - ref at the tap-buffer inputs\n")
         handle.write("offset_ps,tap_offset_ps,charge_fc,up_ps,dn_ps\n")
-        for k in range(len(PFD_OFFSETS)):
+        for k in range(len(plan)):
             handle.write(f"{offsets[k] * 1e12:.4f},{tap_offsets[k] * 1e12:.4f},{charges[k] * 1e15:.5f},"
                          f"{up_widths[k] * 1e12:.3f},{dn_widths[k] * 1e12:.3f}\n")
 
@@ -451,7 +487,7 @@ def measure_pfd(corner, code):
     tap_zero, _ = charge_line(tap_offsets[used], charges[used])
     icp_up, icp_dn = pump_current(corner, vhold)
     icp = (icp_up + icp_dn) / 2
-    at_zero = [k for k in range(PFD_SETTLE, len(PFD_OFFSETS)) if PFD_OFFSETS[k] == 0]
+    at_zero = [k for k in range(PFD_SETTLE, len(plan)) if plan[k] == 0]
     if len(at_zero) < 2:
         raise ValueError("the offset plan needs zero offset twice after the settling cycles")
     return {
@@ -475,12 +511,61 @@ def measure_pfd(corner, code):
     }
 
 
+def injected_timing(wave, edge, fref, free_edges, period, half):
+    """Pulse, lasting shift and tap gap of one injected run against the free ring's crossings."""
+    t = wave["t"]
+    centre, width = pulse_timing(t, wave["pulse"], half, edge)
+    ring_edges = all_crossings(t, wave["ring"])
+    # The falling reference edge also kicks nbias, so the shift is read before it.
+    shift = phase_shift(free_edges, ring_edges, centre + width + period / 2, edge + 0.5 / fref, period)
+
+    # Before the reference edge the ring should repeat the free run.
+    before = ring_edges[ring_edges < edge]
+    if before.size == 0:
+        raise ValueError("no ring crossing before the reference edge")
+    drift = max(abs(crossing - nearest(free_edges, crossing)) for crossing in before)
+
+    # what the PFD compares: ph0 and refc after their tap buffers
+    tap_refc = nearest(measure.crossings(t, wave["tap_refc"], half, "rise"), centre)
+    tap_ring = nearest(measure.crossings(t, wave["tap0"], half, "rise"), tap_refc)
+    return {
+        "lead": centre - edge,
+        "width": width,
+        "offset": nearest(free_edges, centre) - centre,
+        "shift": shift,
+        "gap": tap_ring - tap_refc,
+        "refc_on": nearest(measure.crossings(t, wave["refc"], 0.0, "rise"), centre) - centre,
+        "drift": drift,
+    }
+
+
+def injection_runs(corner, name, code, target, lead, fref, stop, free_edges, period,
+                   offsets=(OFFSET, -OFFSET), track_lead=True, run=None):
+    """Injected runs with the pulse centre placed offsets before the target crossing.
+
+    The edge of each run is placed from the pulse lead given, or with track_lead from
+    the lead the run before measured. run(corner, name, code, inject, edge, fref, stop)
+    gives the waves, so a bench can change the deck or its step.
+    """
+    run = run or simulate
+    runs = []
+    for index, wanted in enumerate(offsets):
+        edge = target - wanted - lead
+        wave = run(corner, f"{name}_{index}", code, True, edge, fref, stop)
+        runs.append(injected_timing(wave, edge, fref, free_edges, period, corner.vdd / 2))
+        if track_lead:
+            lead = runs[-1]["lead"]
+    return runs
+
+
 def measure_band(corner, code, run_deck=spice.run):
     tag = f"b{code}"
-    half = corner.vdd / 2
 
     # free run, injection off
-    free = simulate(corner, f"free_{tag}", code, False, PULSE_TARGET, 250e6, FREE_STOP, run_deck)
+    def band_run(corner, name, code, inject, edge, fref, stop):
+        return simulate(corner, name, code, inject, edge, fref, stop, run_deck=run_deck)
+
+    free = band_run(corner, f"free_{tag}", code, False, PULSE_TARGET, 250e6, FREE_STOP)
     t = free["t"]
     window = t >= RING_SETTLED
     f_ring = measure.frequency(t[window], free["ring"][window], 0.0)
@@ -488,7 +573,6 @@ def measure_band(corner, code, run_deck=spice.run):
     slot = period / PHASES
     fref = f_ring / DIVIDE
     stop = min(FREE_STOP, PULSE_TARGET + 3 * period + 0.15e-9)
-    free_edges = all_crossings(t, free["ring"])
 
     # The dummy's switch is off in this run, so refc here is the crossing that the
     # PFD holds the ring's own undisturbed crossing to.
@@ -496,38 +580,36 @@ def measure_band(corner, code, run_deck=spice.run):
     refd_lead = first_after(measure.crossings(t, free["refd"], 0.0, "rise"), PULSE_TARGET) - PULSE_TARGET
     target = nearest(measure.crossings(t, free["ring"], 0.0, "rise"), PULSE_TARGET)
 
-    # two pulses at known offsets either side of a ring crossing
-    lead = refc_lead
-    offsets, shifts, leads, widths, refc_on, gaps = [], [], [], [], [], []
-    for run, wanted in enumerate((OFFSET, -OFFSET)):
-        edge = target - wanted - lead
-        wave = simulate(corner, f"inject_{tag}_{run}", code, True, edge, fref, stop, run_deck)
-        centre, width = pulse_timing(wave["t"], wave["pulse"], half, edge)
-        lead = centre - edge
-        # The falling reference edge also kicks nbias, so the shift is read before it.
-        after = centre + width + period / 2
-        before = edge + 0.5 / fref
-        offsets.append(nearest(free_edges, centre) - centre)
-        shifts.append(phase_shift(free_edges, all_crossings(wave["t"], wave["ring"]), after, before, period))
-        leads.append(lead)
-        widths.append(width)
-        refc_on.append(nearest(measure.crossings(wave["t"], wave["refc"], 0.0, "rise"), centre) - centre)
-        # what the PFD compares: ph0 and refc after their tap buffers
-        tap_refc = nearest(measure.crossings(wave["t"], wave["tap_refc"], half, "rise"), centre)
-        tap_ring = nearest(measure.crossings(wave["t"], wave["tap0"], half, "rise"), tap_refc)
-        gaps.append(tap_ring - tap_refc)
+    # Every reference edge moves the ring a little through nbias, even with injection
+    # off, so the free ring that the shifts are read against takes its edge where
+    # the injected runs take theirs.
+    placed = band_run(corner, f"free_{tag}_placed", code, False, target - refc_lead, fref, stop)
+    free_edges = all_crossings(placed["t"], placed["ring"])
 
-    beta, delta = fit_injection(offsets, shifts)
-    x_null = null_offset(beta, delta)
+    # two pulses at known offsets either side of a ring crossing
+    runs = injection_runs(corner, f"inject_{tag}", code, target, refc_lead, fref, stop, free_edges, period,
+                          run=band_run)
+    offsets = [run["offset"] for run in runs]
+    leads = [run["lead"] for run in runs]
+    refc_on = [run["refc_on"] for run in runs]
+    beta, delta = fit_injection(offsets, [run["shift"] for run in runs])
+    x_line = null_offset(beta, delta)
+
+    # The shift bends between the two offsets, so the null is read from a third
+    # pulse placed at the line's null, on the line's slope.
+    near, = injection_runs(corner, f"null_{tag}", code, target, float(np.mean(leads)), fref, stop, free_edges,
+                           period, offsets=(x_line,), track_lead=False, run=band_run)
+    x_null = zero_from(near["offset"], near["shift"], beta)
     # ring offset at which the PFD sees ph0 and refc together
-    x_pfd = zero_offset(offsets, gaps)
-    width = float(np.mean(widths))
+    x_pfd = zero_offset(offsets, [run["gap"] for run in runs])
+    width = float(np.mean([run["width"] for run in runs]))
     return {
         f"f_ring_ghz_{tag}": f_ring / 1e9,
         f"fref_mhz_{tag}": fref / 1e6,
         f"beta_{tag}": beta,
         f"delta_ps_{tag}": delta * 1e12,
         f"x_null_ps_{tag}": x_null * 1e12,
+        f"x_null_line_ps_{tag}": x_line * 1e12,
         f"dtau_ps_{tag}": (refc_lead - np.mean(leads)) * 1e12,
         f"dtau_on_ps_{tag}": float(np.mean(refc_on)) * 1e12,
         f"x_pfd_ps_{tag}": x_pfd * 1e12,

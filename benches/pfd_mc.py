@@ -130,7 +130,6 @@ class SeedCorner(spice.Corner):
         self.seed = seed
         self.cells = cells
         self.summary = "nominal"
-        self.source_stepping = True
 
 
 def source_stepping(text, options):
@@ -145,42 +144,53 @@ def source_stepping(text, options):
 # deck at tt and ss. Going to source stepping at once moved no crossing by more than
 # 0.1 fs in the band deck and the gate skew by 0.004 ps. Source stepping alone fails
 # on some gate decks at ss and ff, and those runs go again with the deck's own search.
-def operating_point_failed(error):
-    text = str(error).lower()
-    return "op failed" in text or "operating point" in text
-
-
 def with_fallback(name, job):
     """job(True) with source stepping alone, or job(False) with the deck's own search where that fails."""
     try:
         return job(True)
     except spice.SimulationError as error:
-        if not operating_point_failed(error):
+        if not pfd.operating_point_failed(error):
             raise
         print(f"note: {name}: source stepping alone failed ({error}), run again with gmin stepping", flush=True)
     return job(False)
 
 
-def band_deck(corner, *args):
-    text = BAND_DECK(corner, *args)
-    if corner.source_stepping:
-        text = source_stepping(text, pfd.INJECTOR_SOLVER)
-    if corner.seed is None:
+def band_edit(corner, fast):
+    """The deck edit of one run: source stepping where fast, and the seed's offsets."""
+    def edit(text):
+        if fast:
+            text = source_stepping(text, pfd.INJECTOR_SOLVER)
+        if corner.seed is None:
+            return text
+        text, draw = with_mismatch(text, corner.cells, corner.seed, BAND_INSTANCES)
+        corner.summary = draw.summary()
         return text
-    text, draw = with_mismatch(text, corner.cells, corner.seed, BAND_INSTANCES)
-    corner.summary = draw.summary()
-    return text
+
+    return edit
 
 
-def simulate(corner, name, *args):
-    def job(fast):
-        corner.source_stepping = fast
-        return pfd.simulate(corner, name, *args)
-
-    return with_fallback(f"{os.path.basename(corner.folder)}/{name}", job)
+def collapsed(error):
+    """A transient that stopped on "timestep too small" after its operating point was found."""
+    return "timestep too small" in str(error).lower() and not pfd.operating_point_failed(error)
 
 
-BAND_DECK = pfd.deck
+def simulate(corner, name, code, inject, ref_edge, fref, stop):
+    def job(fast, step=STEP):
+        return pfd.simulate(corner, name, code, inject, ref_edge, fref, stop, step=step,
+                            edit=band_edit(corner, fast))
+
+    # At ff seed 8's run without injection collapsed at the 2 ps cap 0.16 ns after the
+    # reference edge (trouble at xbias.enb) and ran through at the pfd bench's 1 ps.
+    label = f"{os.path.basename(corner.folder)}/{name}"
+    try:
+        return with_fallback(label, job)
+    except spice.SimulationError as error:
+        if not collapsed(error):
+            raise
+        # The note leaves out ngspice's own message, which reads as a failed run.
+        print(f"note: {label}: the step collapsed at the {STEP * 1e12:g} ps cap after the operating point, "
+              f"run again at {pfd.STEP * 1e12:g} ps (log {name}.log)", flush=True)
+    return with_fallback(label, lambda fast: job(fast, pfd.STEP))
 
 
 # reductions
@@ -203,13 +213,6 @@ def sigma(values):
     return float(values.std(ddof=1))
 
 
-def zero_from(offset, value, falling):
-    """Offset where a quantity that falls with the offset at the nominal rate reaches zero."""
-    if falling == 0:
-        raise ValueError("the nominal slope is zero")
-    return offset + value / falling
-
-
 # runs
 
 def refc_lead(corner):
@@ -218,35 +221,10 @@ def refc_lead(corner):
     return pfd.first_after(measure.crossings(wave["t"], wave["refc"], 0.0, "rise"), REFC_EDGE) - REFC_EDGE
 
 
-def injected(corner, name, plan, edge):
-    """One injected run: pulse timing, offset against the free ring, lasting shift and the tap gap."""
-    half = corner.vdd / 2
-    period = plan["period"]
-    wave = simulate(corner, name, BAND, True, edge, plan["fref"], plan["stop"])
-    t = wave["t"]
-    centre, width = pfd.pulse_timing(t, wave["pulse"], half, edge)
-    ring_edges = pfd.all_crossings(t, wave["ring"])
-    shift = pfd.phase_shift(plan["free_edges"], ring_edges, centre + width + period / 2,
-                            edge + 0.5 / plan["fref"], period)
-
-    # The ring carries no mismatch, so its edges before the reference edge repeat the
-    # free run but for the load of the seed's tap buffers.
-    before = ring_edges[ring_edges < edge]
-    if before.size == 0:
-        raise ValueError("no ring crossing before the reference edge")
-    drift = max(abs(crossing - pfd.nearest(plan["free_edges"], crossing)) for crossing in before)
-
-    tap_refc = pfd.nearest(measure.crossings(t, wave["tap_refc"], half, "rise"), centre)
-    tap_ring = pfd.nearest(measure.crossings(t, wave["tap0"], half, "rise"), tap_refc)
-    return {
-        "lead": centre - edge,
-        "width": width,
-        "offset": pfd.nearest(plan["free_edges"], centre) - centre,
-        "shift": shift,
-        "gap": tap_ring - tap_refc,
-        "refc_on": pfd.nearest(measure.crossings(t, wave["refc"], 0.0, "rise"), centre) - centre,
-        "drift": drift,
-    }
+def injected(corner, name, plan, lead, offsets):
+    """Injected runs with the pulse placed offsets before the target crossing from one lead."""
+    return pfd.injection_runs(corner, name, BAND, plan["target"], lead, plan["fref"], plan["stop"],
+                              plan["free_edges"], plan["period"], offsets, track_lead=False, run=simulate)
 
 
 def gate_deck(corner):
@@ -270,7 +248,10 @@ def gate_skew(corner):
     text = gate_deck(corner)
 
     def job(fast):
-        spice.run(corner, "gates", source_stepping(text, spice.SOLVER_OPTIONS) if fast else text)
+        if fast:
+            spice.run(corner, "gates", source_stepping(text, spice.SOLVER_OPTIONS))
+        else:
+            pfd.run_pfd_deck(corner, "gates", text)
 
     with_fallback(f"{os.path.basename(corner.folder)}/gates", job)
     t, waves = measure.read_wrdata(corner.path("gate_waves.txt"))
@@ -306,8 +287,7 @@ def nominal_plan(corner):
     if plan["stop"] > free_stop:
         raise ValueError("the free run ends before the injected runs")
 
-    runs = [injected(corner, f"inject_{run}", plan, target - wanted - lead)
-            for run, wanted in enumerate((pfd.OFFSET, -pfd.OFFSET))]
+    runs = injected(corner, "plan", plan, lead, (pfd.OFFSET, -pfd.OFFSET))
     offsets = [run["offset"] for run in runs]
     plan["beta"], plan["delta"] = pfd.fit_injection(offsets, [run["shift"] for run in runs])
     plan["gap_falling"], _ = pfd.fit_injection(offsets, [run["gap"] for run in runs])
@@ -321,7 +301,7 @@ def measure_seed(corner, plan, lead=None):
     """One run without and one with injection, and the gate skew."""
     if lead is None:
         lead = refc_lead(corner)
-    run = injected(corner, "inject", plan, plan["target"] - plan["lead"])
+    run, = injected(corner, "inject", plan, plan["lead"], (0.0,))
     return dict(run, refc_lead=lead, skew=gate_skew(corner), summary=corner.summary)
 
 
@@ -334,8 +314,8 @@ def seed_figures(raw, plan, pfd_zero, nominal_skew):
     6 ps either side. x_null read 0.09 to 0.18 ps above that line, which bends
     between the two offsets, so the point near the null is the closer reading.
     """
-    x_null = zero_from(raw["offset"], raw["shift"], plan["beta"])
-    x_pfd = zero_from(raw["offset"], raw["gap"], plan["gap_falling"])
+    x_null = pfd.zero_from(raw["offset"], raw["shift"], plan["beta"])
+    x_pfd = pfd.zero_from(raw["offset"], raw["gap"], plan["gap_falling"])
     # The edge gates sit after the taps, where the band deck reads the gap, so their
     # mismatch moves the PFD zero and not dtau. The pump and PFD carry none, so the
     # zero is measured once and each seed moves it by its own gate skew. Whole PFD
@@ -357,7 +337,7 @@ def seed_figures(raw, plan, pfd_zero, nominal_skew):
 
 
 def pfd_zero(corner):
-    return pfd.measure_pfd(corner, BAND)["pfd_offset_tap_ps"] * 1e-12
+    return pfd.measure_pfd(corner, BAND, PFD_OFFSETS)["pfd_offset_tap_ps"] * 1e-12
 
 
 def main():
@@ -365,11 +345,6 @@ def main():
     corner = spice.Corner()
     with open(corner.netlist) as handle:
         cells = handle.read()
-    # pfd.simulate builds its deck through pfd.deck, so the wrapper that adds the
-    # offsets and the solver option takes its place.
-    pfd.deck = band_deck
-    pfd.STEP = STEP
-    pfd.PFD_OFFSETS = PFD_OFFSETS
 
     # The PFD zero takes one worker while the nominal runs here, and the seeds are
     # queued only after that, so no more than two runs go at once.

@@ -129,7 +129,7 @@ def test_injector_decks_go_through_the_given_run(tmp_path):
         (tmp_path / "waves.txt").write_text(columns + "\n" + later + "\n")
         return "", 0.0
 
-    wave = model.pfd.simulate(corner, "free_b11", 11, False, 1e-9, 250e6, 2e-9, run_deck)
+    wave = model.pfd.simulate(corner, "free_b11", 11, False, 1e-9, 250e6, 2e-9, run_deck=run_deck)
     assert names == ["free_b11"]
     assert list(wave["ring"]) == [-1, -1] and list(wave["tap_refc"]) == [8, 9]
 

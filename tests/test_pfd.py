@@ -93,6 +93,15 @@ def test_zero_offset():
         pfd.zero_offset(offsets, np.array([1.0, 1.0]) * PS)
 
 
+def test_zero_from_one_point_on_the_nominal_slope():
+    falling, zero = 0.6, 1.5e-12
+    for offset in (-2e-12, 0.0, 3e-12):
+        value = falling * (zero - offset)
+        assert pfd.zero_from(offset, value, falling) == pytest.approx(zero)
+    with pytest.raises(ValueError):
+        pfd.zero_from(0.0, 1e-12, 0.0)
+
+
 def test_null_offset():
     assert pfd.null_offset(0.4, 1.2 * PS) == pytest.approx(3.0 * PS)
     assert pfd.null_offset(0.4, -1.2 * PS) == pytest.approx(-3.0 * PS)
@@ -251,3 +260,199 @@ def test_source_band_nearest_four_gigahertz():
         pfd.source_band({16: 4e9}, 4e9)
     with pytest.raises(ValueError):
         pfd.source_band({0: 3e9, 31: 4e9}, 4e9)
+
+
+def injected_wave(edge, lead, offset, shift, refc_on, gap, period=250 * PS, stop=3e-9, early_move=0.0):
+    """Waves of one injected run: the pulse centred lead after the edge, the ring offset
+    after the pulse and shifted from then on, refc and the taps placed around the centre."""
+    t = np.arange(0.0, stop, 0.25 * PS)
+    centre = edge + lead
+    width = 30 * PS
+    _, pulse = square_pulse(centre - width / 2 - 5 * PS, centre + width / 2 - 5 * PS, stop, 0.25 * PS)
+    # the free ring crosses zero at centre + offset
+    phase = 2 * np.pi * (t - centre - offset) / period
+    ring = np.sin(phase - 2 * np.pi * np.where(t > centre + width, shift, early_move) / period)
+    refc = np.sin(2 * np.pi * (t - centre - refc_on) / (4 * period))
+    tap_refc = 0.35 + 0.35 * np.sin(2 * np.pi * (t - centre - 20 * PS) / (4 * period))
+    tap0 = 0.35 + 0.35 * np.sin(2 * np.pi * (t - centre - 20 * PS - gap) / (4 * period))
+    free_edges = np.sort(np.concatenate([centre + offset + np.arange(-40, 40) * period / 2]))
+    free_edges = free_edges[(free_edges > 0) & (free_edges < stop)]
+    return {"t": t, "ring": ring, "pulse": pulse, "refc": refc, "tap_refc": tap_refc, "tap0": tap0}, free_edges
+
+
+def test_injected_timing_known_run():
+    period, edge = 250 * PS, 1.0e-9
+    wave, free = injected_wave(edge, 190 * PS, 2.5 * PS, -1.5 * PS, -4.0 * PS, 0.8 * PS)
+    got = pfd.injected_timing(wave, edge, 1 / (16 * period), free, period, 0.35)
+    assert got["lead"] == pytest.approx(190 * PS, abs=0.05 * PS)
+    assert got["width"] == pytest.approx(30 * PS, abs=0.05 * PS)
+    assert got["offset"] == pytest.approx(2.5 * PS, abs=0.05 * PS)
+    assert got["shift"] == pytest.approx(-1.5 * PS, abs=0.05 * PS)
+    assert got["refc_on"] == pytest.approx(-4.0 * PS, abs=0.05 * PS)
+    assert got["gap"] == pytest.approx(0.8 * PS, abs=0.05 * PS)
+    assert got["drift"] == pytest.approx(0.0, abs=0.05 * PS)
+
+
+def test_injected_timing_signs_follow_the_run():
+    period, edge = 250 * PS, 1.0e-9
+    wave, free = injected_wave(edge, 190 * PS, -2.5 * PS, 1.5 * PS, 4.0 * PS, -0.8 * PS)
+    got = pfd.injected_timing(wave, edge, 1 / (16 * period), free, period, 0.35)
+    assert got["offset"] == pytest.approx(-2.5 * PS, abs=0.05 * PS)
+    assert got["shift"] == pytest.approx(1.5 * PS, abs=0.05 * PS)
+    assert got["refc_on"] == pytest.approx(4.0 * PS, abs=0.05 * PS)
+    assert got["gap"] == pytest.approx(-0.8 * PS, abs=0.05 * PS)
+
+
+def test_injected_timing_reads_the_drift_before_the_edge():
+    period, edge = 250 * PS, 1.0e-9
+    wave, free = injected_wave(edge, 190 * PS, 2.5 * PS, -1.5 * PS, -4.0 * PS, 0.8 * PS, early_move=0.3 * PS)
+    got = pfd.injected_timing(wave, edge, 1 / (16 * period), free, period, 0.35)
+    assert got["drift"] == pytest.approx(0.3 * PS, abs=0.05 * PS)
+
+
+def test_injected_timing_without_a_pulse_fails():
+    period, edge = 250 * PS, 1.0e-9
+    wave, free = injected_wave(edge, 190 * PS, 2.5 * PS, -1.5 * PS, -4.0 * PS, 0.8 * PS)
+    wave["pulse"] = np.zeros_like(wave["t"])
+    with pytest.raises(ValueError):
+        pfd.injected_timing(wave, edge, 1 / (16 * period), free, period, 0.35)
+
+
+class FakeCorner:
+    vdd = 0.7
+
+
+def fake_runs(leads, target):
+    """A run function whose pulse lead is taken in turn from leads, with the edges it was given."""
+    edges, names = [], []
+
+    def run(corner, name, code, inject, edge, fref, stop):
+        assert inject
+        lead = leads[len(edges)]
+        edges.append(edge)
+        names.append(name)
+        return injected_wave(edge, lead, target - edge - lead, 0.0, 0.0, 0.0)[0]
+
+    return run, edges, names
+
+
+@pytest.mark.parametrize("track, second", [(True, 2.0e-9 + 6 * PS - 180 * PS), (False, 2.0e-9 + 6 * PS - 190 * PS)])
+def test_injection_runs_place_the_edges_from_the_lead(track, second):
+    run, edges, names = fake_runs([180 * PS, 185 * PS], 2.0e-9)
+    period = 250 * PS
+    free = 2.0e-9 + np.arange(-12, 9) * period / 2
+    runs = pfd.injection_runs(FakeCorner(), "inject_b16", 16, 2.0e-9, 190 * PS, 1 / (16 * period), 3e-9,
+                              free, period, track_lead=track, run=run)
+    assert names == ["inject_b16_0", "inject_b16_1"]
+    assert edges[0] == pytest.approx(2.0e-9 - 6 * PS - 190 * PS)
+    assert edges[1] == pytest.approx(second)
+    assert [item["lead"] for item in runs] == [pytest.approx(180 * PS, abs=0.05 * PS),
+                                               pytest.approx(185 * PS, abs=0.05 * PS)]
+
+
+class BandModel:
+    """A free ring, the move every reference edge gives it, and an injection whose lasting
+    shift bends with the offset: shift = delta - beta * x + bend * x**2."""
+
+    period = 320 * PS
+    phase = 37 * PS
+    lead = 190 * PS
+    refc_lead = 192 * PS
+    width = 40 * PS
+    delta, beta, bend = -0.15 * PS, 0.6, 0.004 / PS
+    # the move builds up over two periods after the edge and then fades
+    kick, kick_rise, kick_fade = -0.4 * PS, 640 * PS, 4e-9
+
+    def __init__(self):
+        self.names = []
+        self.offsets = []
+
+    def shift(self, x):
+        return self.delta - self.beta * x + self.bend * x ** 2
+
+    def null(self):
+        a, b, c = self.bend, -self.beta, self.delta
+        return (-b - np.sqrt(b * b - 4 * a * c)) / (2 * a)
+
+    def move(self, t, edge):
+        after = np.clip((t - edge) / self.kick_rise, 0.0, 1.0)
+        return self.kick * after * np.exp(-np.clip(t - edge - self.kick_rise, 0.0, None) / self.kick_fade)
+
+    def simulate(self, corner, name, code, inject, ref_edge, fref, stop, run_deck=None):
+        self.names.append(name)
+        t = np.arange(0.0, stop, 0.5 * PS)
+        delay = self.move(t, ref_edge)
+        centre = ref_edge + self.lead
+        if inject:
+            rises = self.phase + np.arange(0, 40) * self.period / 2
+            rises = rises + self.move(rises, ref_edge)
+            x = rises[np.argmin(np.abs(rises - centre))] - centre
+            self.offsets.append(x)
+            delay = delay + np.where(t > centre + self.width, self.shift(x), 0.0)
+        ring = np.sin(2 * np.pi * (t - self.phase - delay) / self.period)
+        tap0 = 0.35 + 0.35 * np.sin(2 * np.pi * (t - self.phase - 20 * PS - delay) / self.period)
+        slow = 4 * self.period
+
+        def at(time, low=-1.0, high=1.0):
+            return (low + high) / 2 + (high - low) / 2 * np.sin(2 * np.pi * (t - time) / slow)
+
+        _, pulse = square_pulse(centre - self.width / 2 - 5 * PS, centre + self.width / 2 - 5 * PS, stop, 0.5 * PS)
+        if not inject:
+            pulse = np.zeros_like(t)
+        return {"t": t, "ring": ring, "pulse": pulse, "refc": at(ref_edge + self.refc_lead),
+                "refd": at(ref_edge + self.refc_lead + 45 * PS), "tap0": tap0,
+                "tap_refc": at(ref_edge + self.refc_lead + 20 * PS, 0.0, 0.7)}
+
+
+def test_measure_band_reads_the_null_of_a_bent_shift(monkeypatch):
+    model = BandModel()
+    monkeypatch.setattr(pfd, "simulate", model.simulate)
+    figures = pfd.measure_band(FakeCorner(), 16)
+    assert model.names == ["free_b16", "free_b16_placed", "inject_b16_0", "inject_b16_1", "null_b16_0"]
+    assert figures["f_ring_ghz_b16"] == pytest.approx(1 / model.period / 1e9, rel=1e-3)
+    assert figures["beta_b16"] == pytest.approx(model.beta, abs=0.01)
+    # The line through the two runs misses the null by about 0.2 ps.
+    offsets = np.array(model.offsets[:2])
+    assert offsets / PS == pytest.approx([8.0, -6.0], abs=0.2)
+    slope, intercept = np.polyfit(offsets, model.shift(offsets), 1)
+    assert figures["x_null_line_ps_b16"] == pytest.approx(-intercept / slope / PS, abs=0.02)
+    assert abs(figures["x_null_line_ps_b16"] - model.null() / PS) > 0.15
+    assert figures["x_null_ps_b16"] == pytest.approx(model.null() / PS, abs=0.02)
+
+
+def test_a_pfd_deck_without_an_operating_point_runs_again_under_the_second_shunt(monkeypatch, capsys):
+    decks = []
+
+    def run(corner, name, text):
+        decks.append(text)
+        if len(decks) == 1:
+            raise pfd.spice.SimulationError("pfd.log: Error: Transient op failed, timestep too small")
+        return "done", 1.0
+
+    monkeypatch.setattr(pfd.spice, "run", run)
+    deck = f"* deck\n{pfd.spice.SOLVER_OPTIONS}\n.tran 1e-12 1e-9\n"
+    assert pfd.run_pfd_deck(None, "pfd", deck) == ("done", 1.0)
+    assert decks[1].splitlines()[1] == pfd.PFD_SOLVER_AGAIN != pfd.spice.SOLVER_OPTIONS
+    assert capsys.readouterr().out.startswith("note: pfd: ")
+
+
+def test_a_pfd_deck_that_fails_otherwise_is_not_run_again(monkeypatch):
+    decks = []
+
+    def run(corner, name, text):
+        decks.append(text)
+        raise pfd.spice.SimulationError("pfd.log: Error: timestep too small")
+
+    monkeypatch.setattr(pfd.spice, "run", run)
+    with pytest.raises(pfd.spice.SimulationError):
+        pfd.run_pfd_deck(None, "pfd", f"* deck\n{pfd.spice.SOLVER_OPTIONS}\n")
+    assert len(decks) == 1
+
+
+def test_a_pfd_deck_without_the_shunt_line_fails(monkeypatch):
+    def run(corner, name, text):
+        raise pfd.spice.SimulationError("pfd.log: Error: Transient op failed")
+
+    monkeypatch.setattr(pfd.spice, "run", run)
+    with pytest.raises(ValueError):
+        pfd.run_pfd_deck(None, "pfd", "* deck\n.options noopiter\n")

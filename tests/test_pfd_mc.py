@@ -83,15 +83,6 @@ def test_sigma_is_the_sample_deviation():
         pfd_mc.sigma([1.0])
 
 
-def test_zero_from_one_point_on_the_nominal_slope():
-    falling, zero = 0.6, 1.5e-12
-    for offset in (-2e-12, 0.0, 3e-12):
-        value = falling * (zero - offset)
-        assert pfd_mc.zero_from(offset, value, falling) == pytest.approx(zero)
-    with pytest.raises(ValueError):
-        pfd_mc.zero_from(0.0, 1e-12, 0.0)
-
-
 @pytest.mark.parametrize("path, cell, chosen", [
     ("xinj", "injector", True),
     ("xtap7", "phase_buf", True),
@@ -163,7 +154,7 @@ class StubCorner:
 def project_cells():
     root = os.path.join(os.path.dirname(__file__), "..", "cells")
     parts = []
-    for cell in ("ring_stage", "ring_start", "phase_buf", "lane_buf", "edge_gate", "injector"):
+    for cell in ("ring_stage", "branch_stage", "ring_start", "phase_buf", "lane_buf", "edge_gate", "injector"):
         with open(os.path.join(root, cell + ".sp")) as handle:
             parts.append(re.sub(r"^M", "NM", handle.read(), flags=re.MULTILINE))
     return "\n".join(parts)
@@ -228,3 +219,75 @@ def test_the_gate_deck_takes_a_finer_step_and_its_own_probes():
     assert f".tran 1e-12 {pfd_mc.GATE_STOP:.6e} 0 {pfd_mc.GATE_MAX_STEP:.3e}" in lines
     assert "wrdata gate_waves.txt v(tapc) v(tap0) v(refg) v(fbg)" in lines
     assert not any(line.startswith("wrdata pfd_waves.txt") for line in lines)
+
+
+def test_the_band_deck_takes_the_benchs_step():
+    text = pfd.deck(StubCorner(), pfd_mc.BAND, True, 1e-9, 2e8, 2e-9, step=pfd_mc.STEP)
+    assert f".tran {pfd_mc.STEP:.3e} {2e-9:.4e} 0 {pfd_mc.STEP:.3e}" in text.splitlines()
+
+
+class SeedStub(StubCorner):
+    def __init__(self, seed):
+        self.seed = seed
+        self.cells = project_cells()
+        self.summary = "nominal"
+
+
+def test_the_band_edit_adds_source_stepping_and_the_seeds_offsets():
+    text = pfd.deck(StubCorner(), pfd_mc.BAND, True, 1e-9, 2e8, 2e-9)
+    corner = SeedStub(4)
+    edited = pfd_mc.band_edit(corner, True)(text)
+    assert f"{pfd.INJECTOR_SOLVER} gminsteps=0" in edited.splitlines()
+    assert "delvtrand=" in edited
+    assert corner.summary.startswith("seed 4: ")
+    slow = pfd_mc.band_edit(corner, False)(text)
+    assert pfd.INJECTOR_SOLVER in slow.splitlines() and "gminsteps" not in slow
+
+
+def test_the_nominal_band_edit_leaves_the_devices_alone():
+    text = pfd.deck(StubCorner(), pfd_mc.BAND, True, 1e-9, 2e8, 2e-9)
+    assert pfd_mc.band_edit(SeedStub(None), False)(text) == text
+
+
+def fake_band_runs(monkeypatch, failures):
+    """pfd.simulate raising the given errors in turn, then returning the step it ran at."""
+    calls = []
+
+    def simulate(corner, name, code, inject, ref_edge, fref, stop, step, edit):
+        calls.append(step)
+        if len(calls) <= len(failures):
+            raise pfd_mc.spice.SimulationError(failures[len(calls) - 1])
+        return step
+
+    monkeypatch.setattr(pfd_mc.pfd, "simulate", simulate)
+    return calls
+
+
+class FolderStub(SeedStub):
+    folder = "/runs/seed08"
+
+
+COLLAPSE = "refc.log: doAnalyses: TRAN:  Timestep too small; time = 4.0675e-10, timestep = 2.5e-24"
+NO_OP = "refc.log: Error: Transient op failed, timestep too small"
+
+
+def test_a_collapsed_band_run_goes_again_at_the_finer_step(monkeypatch, capsys):
+    calls = fake_band_runs(monkeypatch, [COLLAPSE])
+    assert pfd_mc.simulate(FolderStub(8), "refc", 16, False, 1e-10, 1e8, 6e-10) == pfd.STEP
+    assert calls == [pfd_mc.STEP, pfd.STEP] and pfd.STEP < pfd_mc.STEP
+    out = capsys.readouterr().out
+    assert out.startswith("note: seed08/refc: the step collapsed") and "Timestep" not in out
+
+
+def test_a_band_run_without_an_operating_point_is_not_taken_for_a_collapse(monkeypatch):
+    calls = fake_band_runs(monkeypatch, [NO_OP, NO_OP])
+    with pytest.raises(pfd_mc.spice.SimulationError):
+        pfd_mc.simulate(FolderStub(8), "refc", 16, False, 1e-10, 1e8, 6e-10)
+    assert calls == [pfd_mc.STEP, pfd_mc.STEP]
+
+
+def test_a_band_run_that_collapses_at_both_steps_fails(monkeypatch):
+    calls = fake_band_runs(monkeypatch, [COLLAPSE, COLLAPSE])
+    with pytest.raises(pfd_mc.spice.SimulationError):
+        pfd_mc.simulate(FolderStub(8), "refc", 16, False, 1e-10, 1e8, 6e-10)
+    assert calls == [pfd_mc.STEP, pfd.STEP]

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Injector timing at bands 0, 16 and 31, and the PFD into the pump and filter."""
+"""Injector timing and the PFD into the pump and filter, at the bands that serve 3.2, 4.0 and 4.8 GHz."""
 
 import os
 import sys
@@ -11,7 +11,11 @@ import measure  # noqa: E402
 import pump  # noqa: E402
 import spice  # noqa: E402
 
-BANDS = (0, 16, 31)
+# The bands come from a line through the ring's period at two anchor bands, which
+# span the plan's bands at every corner (band 4 at ss to band 30 at ff).
+TARGETS_HZ = (3.2e9, 4.0e9, 4.8e9)
+ANCHORS = (4, 30)
+ANCHOR_STOP = 2.0e-9
 BAND_BITS = 5
 DIVIDE = 16
 PHASES = 8
@@ -32,6 +36,13 @@ FREE_STOP = 3.1e-9
 RING_SETTLED = 0.7e-9
 PULSE_TARGET = 1.9e-9
 OFFSET = 6e-12
+# The replica line's first edge from its DC state made a wider pulse than the later
+# edges (27.5 against 15.7 ps at ss, band 4), so a priming edge with inj_en low comes
+# first, and its fall lies half a reference period before the measured edge where
+# the run allows.
+PRIME_RISE = 0.1e-9
+PRIME_FALL = 0.35e-9
+ENABLE_AFTER = 0.2e-9
 PROBES = ("v(ph0)", "v(ph4)", "v(pulse)", "v(refc)", "v(xinj.refcn)", "v(refd)", "v(xinj.refdn)",
           "v(tap0)", "v(tap_refc)")
 
@@ -73,10 +84,14 @@ def deck(corner, code, inject, ref_edge, fref, stop):
     for bit in range(BAND_BITS):
         lines.append(f"vb{bit} b{bit}_source 0 {vdd * bits[bit]}")
         lines.append(f"rb{bit} b{bit}_source b{bit} {CONTROL_OHMS}")
-    lines.append(f"vinj inj_en_source 0 {vdd if inject else 0}")
+    fall = max(PRIME_FALL, ref_edge - period / 2)
+    enable = fall + ENABLE_AFTER
+    if ref_edge < enable + REF_EDGE:
+        raise ValueError(f"reference edge at {ref_edge:.3e} s leaves no room for the priming edge")
+    enable_wave = f"pwl(0 0 {enable:.6e} 0 {enable + REF_EDGE:.6e} {vdd})" if inject else "0"
+    lines.append(f"vinj inj_en_source 0 {enable_wave}")
     lines.append(f"rinj inj_en_source inj_en {CONTROL_OHMS}")
-    lines.append(f"vref ref_source 0 pulse(0 {vdd} {ref_edge:.6e} {REF_EDGE} {REF_EDGE}"
-                 f" {period / 2 - REF_EDGE:.6e} {period:.6e})")
+    lines.append(f"vref ref_source 0 {reference_pwl(vdd, ref_edge, period, fall)}")
     lines.append(f"rref ref_source ref {SOURCE_OHMS}")
     lines.append("xinj vdd 0 ref inj_en vctrl nbias b0 b1 b2 b3 b4 pulse refc refd injector")
 
@@ -115,6 +130,16 @@ def deck(corner, code, inject, ref_edge, fref, stop):
     lines.append(".endc")
     lines.append(".end")
     return "\n".join(lines) + "\n"
+
+
+def reference_pwl(vdd, edge, period, prime_fall):
+    """Priming pulse from PRIME_RISE to prime_fall, then the measured edge, high for half a period."""
+    if not PRIME_RISE + REF_EDGE < prime_fall < edge - REF_EDGE:
+        raise ValueError("the priming pulse does not fit before the measured edge")
+    points = [(0.0, 0.0), (PRIME_RISE, 0.0), (PRIME_RISE + REF_EDGE, vdd), (prime_fall, vdd),
+              (prime_fall + REF_EDGE, 0.0), (edge, 0.0), (edge + REF_EDGE, vdd),
+              (edge + period / 2, vdd), (edge + period / 2 + REF_EDGE, 0.0)]
+    return "pwl(" + " ".join(f"{t:.6e} {v:g}" for t, v in points) + ")"
 
 
 def simulate(corner, name, code, inject, ref_edge, fref, stop):
@@ -156,7 +181,7 @@ def ring_source(lines, side, positive, negative, vdd, edges, width):
     lines.append(f"xload_{negative} vdd 0 tap_{negative} tap_load")
 
 
-def pfd_deck(corner, code, vhold, ref_edges, fb_edges, stop):
+def pfd_deck(corner, code, vhold, ref_edges, fb_edges, stop, vco_hz=PFD_VCO_HZ):
     """PFD into pump and filter, vctrl held, driven from the macro's taps and gates."""
     vdd = corner.vdd
     lines = [corner.preamble(f"* PFD, pump and filter at {corner.name}, source band {code}",
@@ -198,7 +223,7 @@ def pfd_deck(corner, code, vhold, ref_edges, fb_edges, stop):
     for bit, level in enumerate(band_bits(code)):
         spice.driven(lines, f"sb{bit}", vdd * level, CONTROL_OHMS)
     ring_source(lines, "r", "refc", "refcn", vdd, ref_edges, 0.5 / PFD_REF_HZ)
-    ring_source(lines, "f", "rph0", "rph4", vdd, fb_edges, 0.5 / PFD_VCO_HZ)
+    ring_source(lines, "f", "rph0", "rph4", vdd, fb_edges, 0.5 / vco_hz)
 
     # Without a set state the operating point leaves a PFD latch at mid-rail or dn on.
     # The levels stay a tenth off the rails, where a latch device would have drain on
@@ -416,14 +441,14 @@ def source_band(frequencies, target):
     return int(np.clip(np.rint((1 / target - intercept) / slope), 0, 2 ** BAND_BITS - 1))
 
 
-def measure_pfd(corner, code):
+def measure_pfd(corner, code, vco_hz=PFD_VCO_HZ, name="pfd"):
     vdd = corner.vdd
     vhold = vdd / 2
     period = 1 / PFD_REF_HZ
     ref_edges = PFD_FIRST_EDGE + period * np.arange(len(PFD_OFFSETS))
     fb_edges = ref_edges + np.array(PFD_OFFSETS) * 1e-12
     stop = ref_edges[-1] + period
-    text, seconds = spice.run(corner, "pfd", pfd_deck(corner, code, vhold, ref_edges, fb_edges, stop))
+    text, seconds = spice.run(corner, name, pfd_deck(corner, code, vhold, ref_edges, fb_edges, stop, vco_hz))
     t, (refc, refcn, rph0, rph4, tapc, tap0, up, dn, hold) = measure.read_wrdata(corner.path("pfd_waves.txt"))
 
     # offsets at the tap-buffer inputs and outputs, charge into the held vctrl
@@ -435,7 +460,7 @@ def measure_pfd(corner, code):
     charges = np.array([measure.charge(t, hold, start, end) for start, end in windows])
     up_widths = pulse_widths(t, up, vdd / 2, windows)
     dn_widths = pulse_widths(t, dn, vdd / 2, windows)
-    with open(corner.path("pfd_charge.csv"), "w") as handle:
+    with open(corner.path(f"{name}_charge.csv"), "w") as handle:
         handle.write("# net pump charge a reference cycle against fb - ref at the tap-buffer inputs\n")
         handle.write("offset_ps,tap_offset_ps,charge_fc,up_ps,dn_ps\n")
         for k in range(len(PFD_OFFSETS)):
@@ -535,23 +560,66 @@ def measure_band(corner, code):
     }
 
 
+def target_tag(target):
+    """Figure suffix of a target frequency, 4.8e9 giving 4g8."""
+    tenths = int(round(target / 1e8))
+    if abs(tenths * 1e8 - target) > 1e6:
+        raise ValueError(f"target {target:g} Hz is not a whole tenth of a GHz")
+    return f"{tenths // 10}g{tenths % 10}"
+
+
+def anchor_frequency(corner, code):
+    """Free-running ring frequency at one band, vctrl at mid-rail."""
+    free = simulate(corner, f"anchor_b{code}", code, False, PULSE_TARGET, 250e6, ANCHOR_STOP)
+    window = free["t"] >= RING_SETTLED
+    return measure.frequency(free["t"][window], free["ring"][window], 0.0)
+
+
+def plan_bands(frequencies, targets=TARGETS_HZ):
+    """Band for each target from the anchor frequencies; the bands must differ."""
+    bands = {target_tag(target): source_band(frequencies, target) for target in targets}
+    if len(set(bands.values())) != len(bands):
+        raise ValueError(f"two targets share a band: {bands}")
+    return bands
+
+
+def renamed(figures, code, tag):
+    suffix = f"_b{code}"
+    out = {}
+    for name, number in figures.items():
+        if not name.endswith(suffix):
+            raise ValueError(f"figure {name} does not belong to band {code}")
+        out[name[:-len(suffix)] + f"_{tag}"] = number
+    return out
+
+
 def main():
     corner = spice.Corner()
+    anchors = {code: anchor_frequency(corner, code) for code in ANCHORS}
+    bands = plan_bands(anchors)
     figures = {}
-    for code in BANDS:
-        figures.update(measure_band(corner, code))
-    figures["dtau_ps_max"] = abs(largest_magnitude(figures[f"dtau_ps_b{code}"] for code in BANDS))
+    for target in TARGETS_HZ:
+        tag = target_tag(target)
+        code = bands[tag]
+        figures[f"band_{tag}"] = code
+        figures.update(renamed(measure_band(corner, code), code, tag))
+        figures[f"f_error_pct_{tag}"] = (figures[f"f_ring_ghz_{tag}"] * 1e9 / target - 1) * 100
 
-    # PFD section, its sources on the band nearest 4 GHz
-    frequencies = {code: figures[f"f_ring_ghz_b{code}"] * 1e9 for code in BANDS}
-    figures.update(measure_pfd(corner, source_band(frequencies, PFD_VCO_HZ)))
+        # PFD, its sources on this band at the target frequency
+        pfd = measure_pfd(corner, code, target, name=f"pfd_{tag}")
+        pfd.pop("pfd_source_band")
+        figures.update({f"{name}_{tag}": number for name, number in pfd.items()})
 
-    # The loop settles where the tap outputs are pfd_offset_tap_ps apart, so the static
-    # offset against the injection null is each band's null gap plus that.
-    for code in BANDS:
-        figures[f"static_offset_ps_b{code}"] = figures[f"null_gap_ps_b{code}"] + figures["pfd_offset_tap_ps"]
-    figures["static_offset_ps_max"] = abs(largest_magnitude(
-        figures[f"static_offset_ps_b{code}"] for code in BANDS))
+        # The loop settles where the tap outputs are pfd_offset_tap_ps apart, so the
+        # static offset against the injection null is the null gap plus that.
+        figures[f"static_offset_ps_{tag}"] = figures[f"null_gap_ps_{tag}"] + figures[f"pfd_offset_tap_ps_{tag}"]
+
+    tags = [target_tag(target) for target in TARGETS_HZ]
+    figures["beta_min"] = min(figures[f"beta_{tag}"] for tag in tags)
+    figures["beta_max"] = max(figures[f"beta_{tag}"] for tag in tags)
+    for name in ("dtau_ps", "x_null_ps", "null_gap_ps", "static_offset_ps", "charge_gain_err_pct"):
+        figures[f"{name}_max"] = abs(largest_magnitude(figures[f"{name}_{tag}"] for tag in tags))
+    figures["static_err_ps"] = max(figures[f"static_err_ps_{tag}"] for tag in tags)
     for name, number in figures.items():
         print(f"{name} = {number:.4g}")
 

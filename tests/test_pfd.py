@@ -251,3 +251,59 @@ def test_source_band_nearest_four_gigahertz():
         pfd.source_band({16: 4e9}, 4e9)
     with pytest.raises(ValueError):
         pfd.source_band({0: 3e9, 31: 4e9}, 4e9)
+
+
+def test_target_tag():
+    assert pfd.target_tag(3.2e9) == "3g2"
+    assert pfd.target_tag(4.0e9) == "4g0"
+    assert pfd.target_tag(4.8e9) == "4g8"
+    with pytest.raises(ValueError):
+        pfd.target_tag(4.05e9)
+
+
+def test_plan_bands_from_anchor_line():
+    # period grows by 20 ps a band from 150 ps at band 0
+    frequencies = {code: 1 / (150e-12 + 20e-12 * code) for code in (4, 30)}
+    bands = pfd.plan_bands(frequencies)
+    assert bands == {"3g2": 8, "4g0": 5, "4g8": 3}
+    assert pfd.plan_bands(dict(reversed(list(frequencies.items())))) == bands
+    # a line so steep that two targets land on one band
+    with pytest.raises(ValueError):
+        pfd.plan_bands({code: 1 / (150e-12 + 200e-12 * code) for code in (4, 30)})
+
+
+def test_renamed_moves_band_to_target():
+    figures = pfd.renamed({"beta_b12": 0.4, "x_null_ps_b12": -0.3}, 12, "4g0")
+    assert figures == {"beta_4g0": 0.4, "x_null_ps_4g0": -0.3}
+    with pytest.raises(ValueError):
+        pfd.renamed({"beta_b1": 0.4}, 12, "4g0")
+
+
+def test_reference_pwl_primes_then_measures():
+    text = pfd.reference_pwl(0.7, 1.9e-9, 4e-9, 0.35e-9)
+    values = [float(field) for field in text[len("pwl("):-1].split()]
+    times, levels = values[0::2], values[1::2]
+    assert times == sorted(times)
+    rises = [times[k - 1] for k in range(1, len(levels)) if levels[k] > levels[k - 1]]
+    falls = [times[k - 1] for k in range(1, len(levels)) if levels[k] < levels[k - 1]]
+    assert rises == pytest.approx([pfd.PRIME_RISE, 1.9e-9])
+    assert falls == pytest.approx([0.35e-9, 1.9e-9 + 2e-9])
+    with pytest.raises(ValueError):
+        pfd.reference_pwl(0.7, 0.3e-9, 4e-9, 0.35e-9)
+
+
+def test_deck_enables_injection_after_the_priming_edge():
+    class FakeCorner:
+        name, vdd = "tt", 0.7
+
+        def preamble(self, title, parents=()):
+            return title + "\n"
+
+    text = pfd.deck(FakeCorner(), 10, True, 1.8e-9, 250e6, 2.5e-9)
+    enable = [line for line in text.splitlines() if line.startswith("vinj ")][0]
+    times = [float(field) for field in enable.split("pwl(")[1].rstrip(")").split()[0::2]]
+    assert pfd.PRIME_FALL + pfd.REF_EDGE < times[1] < 1.8e-9
+    off = pfd.deck(FakeCorner(), 10, False, 1.8e-9, 250e6, 2.5e-9)
+    assert [line for line in off.splitlines() if line.startswith("vinj ")][0].split()[-1] == "0"
+    with pytest.raises(ValueError):
+        pfd.deck(FakeCorner(), 10, True, 0.5e-9, 250e6, 2.5e-9)

@@ -30,40 +30,47 @@ Xf vdd vss refd refdn f1 fn1 vctrl nbias_f b0 b1 b2 b3 b4 vss ring_stage
 
 * pulse gate, high from q3 rising to qn4 falling
 * The ring's fast rise crosses mid-rail before the differential crossing and its slow fall after it,
-* so the gate threshold is set high (16-fin pull-ups against an 8-fin three-high stack).
-Mpg1 pulse_n q3 vdd vdd pmos_lvt l=20n nfin=16
-Mpg2 pulse_n qn4 vdd vdd pmos_lvt l=20n nfin=16
-Mpg3 pulse_n inj_en vdd vdd pmos_lvt l=20n nfin=16
-Mng1 pulse_n q3 gs1 vss nmos_lvt l=20n nfin=8
-Mng2 gs1 qn4 gs2 vss nmos_lvt l=20n nfin=8
-Mng3 gs2 inj_en vss vss nmos_lvt l=20n nfin=8
+* so the gate threshold is set high (28-fin pull-ups against a three-high stack of 16 fins).
+* The gate is also the pre-driver of the switch drivers. It is about twice its first size, as are
+* the driver inputs, so pulse_n keeps its load against the gate's drive. An inverter pair ahead of
+* the drivers put the pulse 7 to 12 ps after refc at ss.
+* The stack is SLVT because an LVT stack left the pulse about 0.65 slot wide at ss.
+Mpg1 pulse_n q3 vdd vdd pmos_lvt l=20n nfin=28
+Mpg2 pulse_n qn4 vdd vdd pmos_lvt l=20n nfin=28
+Mpg3 pulse_n inj_en vdd vdd pmos_lvt l=20n nfin=28
+Mng1 pulse_n q3 gs1 vss nmos_slvt l=20n nfin=16
+Mng2 gs1 qn4 gs2 vss nmos_slvt l=20n nfin=16
+Mng3 gs2 inj_en vss vss nmos_slvt l=20n nfin=16
 
 * copy of the pulse gate as the load of c3, so that c3 and q3 switch alike
-Mpl1 load_n c3 vdd vdd pmos_lvt l=20n nfin=16
-Mpl2 load_n vdd vdd vdd pmos_lvt l=20n nfin=32
-Mnl1 load_n c3 gl1 vss nmos_lvt l=20n nfin=8
-Mnl2 gl1 vdd gl2 vss nmos_lvt l=20n nfin=8
-Mnl3 gl2 vdd vss vss nmos_lvt l=20n nfin=8
+Mpl1 load_n c3 vdd vdd pmos_lvt l=20n nfin=28
+Mpl2 load_n vdd vdd vdd pmos_lvt l=20n nfin=56
+Mnl1 load_n c3 gl1 vss nmos_slvt l=20n nfin=16
+Mnl2 gl1 vdd gl2 vss nmos_slvt l=20n nfin=16
+Mnl3 gl2 vdd vss vss nmos_slvt l=20n nfin=16
 
 * band bank on the gate output
 * The gate delay must grow with the ring's bank as half a stage delay does, so pulse_n carries
-* its own small bank (0.15 fF a unit) on the same band bits.
-Cg0 pulse_n gb0 {0.15f*cfac}
-Cg1 pulse_n gb1 {0.3f*cfac}
-Cg2 pulse_n gb2 {0.6f*cfac}
-Cg3 pulse_n gb3 {1.2f*cfac}
-Cg4 pulse_n gb4 {2.4f*cfac}
-Msg0 gb0 b0 vss vss nmos_lvt l=20n nfin=1
-Msg1 gb1 b1 vss vss nmos_lvt l=20n nfin=1
-Msg2 gb2 b2 vss vss nmos_lvt l=20n nfin=2
-Msg3 gb3 b3 vss vss nmos_lvt l=20n nfin=4
-Msg4 gb4 b4 vss vss nmos_lvt l=20n nfin=8
+* its own bank on the same band bits. A 0.4 fF unit left the pulse 3 ps early at band 30 at ff.
+* A larger unit narrows the pulse at ss, where the gate is weakest.
+Cg0 pulse_n gb0 {0.6f*cfac}
+Cg1 pulse_n gb1 {1.2f*cfac}
+Cg2 pulse_n gb2 {2.4f*cfac}
+Cg3 pulse_n gb3 {4.8f*cfac}
+Cg4 pulse_n gb4 {9.6f*cfac}
+Msg0 gb0 b0 vss vss nmos_lvt l=20n nfin=2
+Msg1 gb1 b1 vss vss nmos_lvt l=20n nfin=2
+Msg2 gb2 b2 vss vss nmos_lvt l=20n nfin=4
+Msg3 gb3 b3 vss vss nmos_lvt l=20n nfin=8
+Msg4 gb4 b4 vss vss nmos_lvt l=20n nfin=16
 
 * switch drivers, one for the ring and one for the dummy, each into a 12-fin switch gate
-Mpd1 pulse pulse_n vdd vdd pmos_lvt l=20n nfin=4
-Mnd1 pulse pulse_n vss vss nmos_lvt l=20n nfin=3
-Mpd2 dummy_inj pulse_n vdd vdd pmos_lvt l=20n nfin=4
-Mnd2 dummy_inj pulse_n vss vss nmos_lvt l=20n nfin=3
+* SLVT, with the pull-up twice the pull-down, so that the shallow dip of pulse_n at ss still
+* turns the driver fully. Drivers of 8/6 fins peaked at 592 to 607 mV at ss, band 4.
+Mpd1 pulse pulse_n vdd vdd pmos_slvt l=20n nfin=10
+Mnd1 pulse pulse_n vss vss nmos_slvt l=20n nfin=5
+Mpd2 dummy_inj pulse_n vdd vdd pmos_slvt l=20n nfin=10
+Mnd2 dummy_inj pulse_n vss vss nmos_slvt l=20n nfin=5
 
 * dummy stage loads as on ring stage 0: lane and tap buffers, start-up hold devices
 Xlane_p vdd vss refc lane_p phase_buf

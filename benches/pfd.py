@@ -40,6 +40,7 @@ OFFSET = 6e-12
 # edges (27.5 against 15.7 ps at ss, band 4), so a priming edge with inj_en low comes
 # first, and its fall lies half a reference period before the measured edge where
 # the run allows.
+PRIME = True
 PRIME_RISE = 0.1e-9
 PRIME_FALL = 0.35e-9
 ENABLE_AFTER = 0.2e-9
@@ -84,14 +85,20 @@ def deck(corner, code, inject, ref_edge, fref, stop):
     for bit in range(BAND_BITS):
         lines.append(f"vb{bit} b{bit}_source 0 {vdd * bits[bit]}")
         lines.append(f"rb{bit} b{bit}_source b{bit} {CONTROL_OHMS}")
-    fall = max(PRIME_FALL, ref_edge - period / 2)
-    enable = fall + ENABLE_AFTER
-    if ref_edge < enable + REF_EDGE:
-        raise ValueError(f"reference edge at {ref_edge:.3e} s leaves no room for the priming edge")
-    enable_wave = f"pwl(0 0 {enable:.6e} 0 {enable + REF_EDGE:.6e} {vdd})" if inject else "0"
+    if PRIME:
+        fall = max(PRIME_FALL, ref_edge - period / 2)
+        enable = fall + ENABLE_AFTER
+        if ref_edge < enable + REF_EDGE:
+            raise ValueError(f"reference edge at {ref_edge:.3e} s leaves no room for the priming edge")
+        enable_wave = f"pwl(0 0 {enable:.6e} 0 {enable + REF_EDGE:.6e} {vdd})" if inject else "0"
+        reference = reference_pwl(vdd, ref_edge, period, fall)
+    else:
+        enable_wave = vdd if inject else 0
+        reference = (f"pulse(0 {vdd} {ref_edge:.6e} {REF_EDGE} {REF_EDGE}"
+                     f" {period / 2 - REF_EDGE:.6e} {period:.6e})")
     lines.append(f"vinj inj_en_source 0 {enable_wave}")
     lines.append(f"rinj inj_en_source inj_en {CONTROL_OHMS}")
-    lines.append(f"vref ref_source 0 {reference_pwl(vdd, ref_edge, period, fall)}")
+    lines.append(f"vref ref_source 0 {reference}")
     lines.append(f"rref ref_source ref {SOURCE_OHMS}")
     lines.append("xinj vdd 0 ref inj_en vctrl nbias b0 b1 b2 b3 b4 pulse refc refd injector")
 

@@ -370,6 +370,9 @@ def main():
     pfd.deck = band_deck
     pfd.STEP = STEP
     pfd.PFD_OFFSETS = PFD_OFFSETS
+    # The placing runs put their edge at 0.25 ns, before any room for the pfd bench's
+    # priming edge, so these runs still read the replica line's first edge.
+    pfd.PRIME = False
 
     # The PFD zero takes one worker while the nominal runs here, and the seeds are
     # queued only after that, so no more than two runs go at once.

@@ -307,3 +307,17 @@ def test_deck_enables_injection_after_the_priming_edge():
     assert [line for line in off.splitlines() if line.startswith("vinj ")][0].split()[-1] == "0"
     with pytest.raises(ValueError):
         pfd.deck(FakeCorner(), 10, True, 0.5e-9, 250e6, 2.5e-9)
+
+
+def test_deck_without_priming_keeps_the_single_edge(monkeypatch):
+    class FakeCorner:
+        name, vdd = "tt", 0.7
+
+        def preamble(self, title, parents=()):
+            return title + "\n"
+
+    monkeypatch.setattr(pfd, "PRIME", False)
+    text = pfd.deck(FakeCorner(), 10, True, 0.25e-9, 250e6, 0.65e-9)
+    lines = text.splitlines()
+    assert [line for line in lines if line.startswith("vinj ")][0].split()[-1] == "0.7"
+    assert [line for line in lines if line.startswith("vref ")][0].split()[3].startswith("pulse(0")

@@ -16,6 +16,7 @@ import spice  # noqa: E402
 TARGETS_HZ = (3.2e9, 4.0e9, 4.8e9)
 ANCHORS = (4, 30)
 ANCHOR_STOP = 2.0e-9
+ANCHOR_STEP = 2e-12
 BAND_BITS = 5
 DIVIDE = 16
 PHASES = 8
@@ -61,6 +62,10 @@ SOURCE_EDGE = 20e-12
 # again at the end, so a drift over the run shows against the third cycle.
 PFD_OFFSETS = (0, 0, 0, 1, -1, 2, -2, 5, -5, 10, -10, 20, -20, 0)
 PFD_SETTLE = 2
+# The bands at 3.2 and 4.8 GHz take the offsets near zero only, which give the
+# charge gain through zero; the band at 4.0 GHz takes the whole plan.
+PFD_SHORT_OFFSETS = (0, 0, 0, 1, -1, 2, -2, 5, -5, 0)
+FULL_PLAN_HZ = 4.0e9
 LINE_SPAN = 5e-12
 PFD_PROBES = ("v(refc)", "v(refcn)", "v(rph0)", "v(rph4)", "v(tapc)", "v(tap0)", "v(up)", "v(dn)",
               "i(vhold)")
@@ -72,7 +77,7 @@ def band_bits(code):
     return [(code >> bit) & 1 for bit in range(BAND_BITS)]
 
 
-def deck(corner, code, inject, ref_edge, fref, stop):
+def deck(corner, code, inject, ref_edge, fref, stop, max_step=STEP):
     vdd = corner.vdd
     bits = band_bits(code)
     period = 1 / fref
@@ -129,7 +134,7 @@ def deck(corner, code, inject, ref_edge, fref, stop):
     for phase in range(2, PHASES):
         lines.append(f"xdummy_load{phase} vdd 0 tap{phase} tap_load")
 
-    lines.append(f".tran {STEP:.3e} {stop:.4e} 0 {STEP:.3e}")
+    lines.append(f".tran {max_step:.3e} {stop:.4e} 0 {max_step:.3e}")
     lines.append(".control")
     lines.append("run")
     lines.append(f"wrdata waves.txt {' '.join(PROBES)}")
@@ -149,8 +154,8 @@ def reference_pwl(vdd, edge, period, prime_fall):
     return "pwl(" + " ".join(f"{t:.6e} {v:g}" for t, v in points) + ")"
 
 
-def simulate(corner, name, code, inject, ref_edge, fref, stop):
-    spice.run(corner, name, deck(corner, code, inject, ref_edge, fref, stop))
+def simulate(corner, name, code, inject, ref_edge, fref, stop, **options):
+    spice.run(corner, name, deck(corner, code, inject, ref_edge, fref, stop, **options))
     target = corner.path(name + ".txt")
     os.replace(corner.path("waves.txt"), target)
     t, (ph0, ph4, pulse, refc, refcn, refd, refdn, tap0, tap_refc) = measure.read_wrdata(target)
@@ -448,12 +453,13 @@ def source_band(frequencies, target):
     return int(np.clip(np.rint((1 / target - intercept) / slope), 0, 2 ** BAND_BITS - 1))
 
 
-def measure_pfd(corner, code, vco_hz=PFD_VCO_HZ, name="pfd"):
+def measure_pfd(corner, code, vco_hz=PFD_VCO_HZ, name="pfd", offsets=None):
+    plan = PFD_OFFSETS if offsets is None else tuple(offsets)
     vdd = corner.vdd
     vhold = vdd / 2
     period = 1 / PFD_REF_HZ
-    ref_edges = PFD_FIRST_EDGE + period * np.arange(len(PFD_OFFSETS))
-    fb_edges = ref_edges + np.array(PFD_OFFSETS) * 1e-12
+    ref_edges = PFD_FIRST_EDGE + period * np.arange(len(plan))
+    fb_edges = ref_edges + np.array(plan) * 1e-12
     stop = ref_edges[-1] + period
     text, seconds = spice.run(corner, name, pfd_deck(corner, code, vhold, ref_edges, fb_edges, stop, vco_hz))
     t, (refc, refcn, rph0, rph4, tapc, tap0, up, dn, hold) = measure.read_wrdata(corner.path("pfd_waves.txt"))
@@ -470,7 +476,7 @@ def measure_pfd(corner, code, vco_hz=PFD_VCO_HZ, name="pfd"):
     with open(corner.path(f"{name}_charge.csv"), "w") as handle:
         handle.write("# net pump charge a reference cycle against fb - ref at the tap-buffer inputs\n")
         handle.write("offset_ps,tap_offset_ps,charge_fc,up_ps,dn_ps\n")
-        for k in range(len(PFD_OFFSETS)):
+        for k in range(len(plan)):
             handle.write(f"{offsets[k] * 1e12:.4f},{tap_offsets[k] * 1e12:.4f},{charges[k] * 1e15:.5f},"
                          f"{up_widths[k] * 1e12:.3f},{dn_widths[k] * 1e12:.3f}\n")
 
@@ -480,7 +486,7 @@ def measure_pfd(corner, code, vco_hz=PFD_VCO_HZ, name="pfd"):
     tap_zero, _ = charge_line(tap_offsets[used], charges[used])
     icp_up, icp_dn = pump_current(corner, vhold)
     icp = (icp_up + icp_dn) / 2
-    at_zero = [k for k in range(PFD_SETTLE, len(PFD_OFFSETS)) if PFD_OFFSETS[k] == 0]
+    at_zero = [k for k in range(PFD_SETTLE, len(plan)) if plan[k] == 0]
     if len(at_zero) < 2:
         raise ValueError("the offset plan needs zero offset twice after the settling cycles")
     return {
@@ -577,7 +583,8 @@ def target_tag(target):
 
 def anchor_frequency(corner, code):
     """Free-running ring frequency at one band, vctrl at mid-rail."""
-    free = simulate(corner, f"anchor_b{code}", code, False, PULSE_TARGET, 250e6, ANCHOR_STOP)
+    free = simulate(corner, f"anchor_b{code}", code, False, PULSE_TARGET, 250e6, ANCHOR_STOP,
+                    max_step=ANCHOR_STEP)
     window = free["t"] >= RING_SETTLED
     return measure.frequency(free["t"][window], free["ring"][window], 0.0)
 
@@ -613,7 +620,8 @@ def main():
         figures[f"f_error_pct_{tag}"] = (figures[f"f_ring_ghz_{tag}"] * 1e9 / target - 1) * 100
 
         # PFD, its sources on this band at the target frequency
-        pfd = measure_pfd(corner, code, target, name=f"pfd_{tag}")
+        offsets = None if target == FULL_PLAN_HZ else PFD_SHORT_OFFSETS
+        pfd = measure_pfd(corner, code, target, name=f"pfd_{tag}", offsets=offsets)
         pfd.pop("pfd_source_band")
         figures.update({f"{name}_{tag}": number for name, number in pfd.items()})
 

@@ -321,3 +321,12 @@ def test_deck_without_priming_keeps_the_single_edge(monkeypatch):
     lines = text.splitlines()
     assert [line for line in lines if line.startswith("vinj ")][0].split()[-1] == "0.7"
     assert [line for line in lines if line.startswith("vref ")][0].split()[3].startswith("pulse(0")
+
+
+def test_short_offset_plan_fits_the_charge_line():
+    plan = np.array(pfd.PFD_SHORT_OFFSETS[pfd.PFD_SETTLE:], dtype=float) * PS
+    assert list(pfd.PFD_SHORT_OFFSETS).count(0) - pfd.PFD_SHORT_OFFSETS[:pfd.PFD_SETTLE].count(0) >= 2
+    charges = 100e-6 * (plan - 0.5 * PS)
+    zero, slope = pfd.charge_line(plan, charges)
+    assert zero == pytest.approx(0.5 * PS)
+    assert slope == pytest.approx(100e-6)

@@ -11,10 +11,11 @@ import measure  # noqa: E402
 import pump  # noqa: E402
 import spice  # noqa: E402
 
-# The bands come from a line through the ring's period at two anchor bands, which
-# span the plan's bands at every corner (band 4 at ss to band 30 at ff).
+# The bands come from a parabola through the ring's period at three anchor bands,
+# which span the plan's bands at every corner (band 3 at ss to band 30 at ff). A line
+# through two of them picked a band one off at tt.
 TARGETS_HZ = (3.2e9, 4.0e9, 4.8e9)
-ANCHORS = (4, 30)
+ANCHORS = (4, 16, 30)
 ANCHOR_STOP = 2.0e-9
 ANCHOR_STEP = 2e-12
 BAND_BITS = 5
@@ -589,9 +590,22 @@ def anchor_frequency(corner, code):
     return measure.frequency(free["t"][window], free["ring"][window], 0.0)
 
 
+def nearest_band(frequencies, target):
+    """Band whose frequency, from a parabola through the period at three bands, is nearest the target."""
+    codes = np.array(sorted(frequencies), dtype=float)
+    if codes.size != 3:
+        raise ValueError("need ring frequencies at exactly three bands")
+    periods = np.array([1 / frequencies[int(code)] for code in codes])
+    if not np.all(np.diff(periods) > 0):
+        raise ValueError("the ring does not slow down with the band")
+    curve = np.polyfit(codes, periods, 2)
+    grid = np.arange(2 ** BAND_BITS)
+    return int(grid[np.argmin(np.abs(1 / np.polyval(curve, grid) - target))])
+
+
 def plan_bands(frequencies, targets=TARGETS_HZ):
     """Band for each target from the anchor frequencies; the bands must differ."""
-    bands = {target_tag(target): source_band(frequencies, target) for target in targets}
+    bands = {target_tag(target): nearest_band(frequencies, target) for target in targets}
     if len(set(bands.values())) != len(bands):
         raise ValueError(f"two targets share a band: {bands}")
     return bands

@@ -261,15 +261,28 @@ def test_target_tag():
         pfd.target_tag(4.05e9)
 
 
-def test_plan_bands_from_anchor_line():
+def test_plan_bands_from_anchor_parabola():
     # period grows by 20 ps a band from 150 ps at band 0
-    frequencies = {code: 1 / (150e-12 + 20e-12 * code) for code in (4, 30)}
+    frequencies = {code: 1 / (150e-12 + 20e-12 * code) for code in (4, 16, 30)}
     bands = pfd.plan_bands(frequencies)
     assert bands == {"3g2": 8, "4g0": 5, "4g8": 3}
     assert pfd.plan_bands(dict(reversed(list(frequencies.items())))) == bands
     # a line so steep that two targets land on one band
     with pytest.raises(ValueError):
-        pfd.plan_bands({code: 1 / (150e-12 + 200e-12 * code) for code in (4, 30)})
+        pfd.plan_bands({code: 1 / (150e-12 + 200e-12 * code) for code in (4, 16, 30)})
+
+
+def test_nearest_band_follows_the_curvature():
+    # period 134 ps + 10.2 ps a band + 0.07 ps a band squared: 3.2 GHz lies at band 16.1
+    def period(code):
+        return 134e-12 + 10.2e-12 * code + 0.07e-12 * code ** 2
+    frequencies = {code: 1 / period(code) for code in (4, 16, 30)}
+    expected = int(np.argmin([abs(1 / period(code) - 3.2e9) for code in range(32)]))
+    assert pfd.nearest_band(frequencies, 3.2e9) == expected == 16
+    with pytest.raises(ValueError):
+        pfd.nearest_band({4: 5e9, 30: 3e9}, 4e9)
+    with pytest.raises(ValueError):
+        pfd.nearest_band({4: 3e9, 16: 4e9, 30: 5e9}, 4e9)
 
 
 def test_renamed_moves_band_to_target():

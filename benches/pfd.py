@@ -611,6 +611,23 @@ def plan_bands(frequencies, targets=TARGETS_HZ):
     return bands
 
 
+def peak_after(t, v, start):
+    """Highest value of v after start."""
+    after = np.asarray(t) >= start
+    if not np.any(after):
+        raise ValueError("no samples after the start time")
+    return float(np.max(np.asarray(v)[after]))
+
+
+def pulse_peak(corner, code):
+    """Lower of the switch-gate peaks in the band's two injected runs."""
+    peaks = []
+    for run in range(2):
+        t, columns = measure.read_wrdata(corner.path(f"inject_b{code}_{run}.txt"))
+        peaks.append(peak_after(t, columns[PROBES.index("v(pulse)")], PULSE_TARGET - 0.5e-9))
+    return min(peaks)
+
+
 def renamed(figures, code, tag):
     suffix = f"_b{code}"
     out = {}
@@ -632,6 +649,7 @@ def main():
         figures[f"band_{tag}"] = code
         figures.update(renamed(measure_band(corner, code), code, tag))
         figures[f"f_error_pct_{tag}"] = (figures[f"f_ring_ghz_{tag}"] * 1e9 / target - 1) * 100
+        figures[f"pulse_peak_mv_{tag}"] = pulse_peak(corner, code) * 1e3
 
         # PFD, its sources on this band at the target frequency
         offsets = None if target == FULL_PLAN_HZ else PFD_SHORT_OFFSETS
@@ -645,6 +663,7 @@ def main():
 
     tags = [target_tag(target) for target in TARGETS_HZ]
     figures["beta_min"] = min(figures[f"beta_{tag}"] for tag in tags)
+    figures["pulse_peak_mv_min"] = min(figures[f"pulse_peak_mv_{tag}"] for tag in tags)
     figures["beta_max"] = max(figures[f"beta_{tag}"] for tag in tags)
     for name in ("dtau_ps", "x_null_ps", "null_gap_ps", "static_offset_ps", "charge_gain_err_pct"):
         figures[f"{name}_max"] = abs(largest_magnitude(figures[f"{name}_{tag}"] for tag in tags))

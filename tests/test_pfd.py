@@ -343,3 +343,12 @@ def test_short_offset_plan_fits_the_charge_line():
     zero, slope = pfd.charge_line(plan, charges)
     assert zero == pytest.approx(0.5 * PS)
     assert slope == pytest.approx(100e-6)
+
+
+def test_peak_after_ignores_earlier_samples():
+    t, v = square_pulse(300 * PS, 331.25 * PS, vdd=0.64)
+    v = v + np.where((t > 50 * PS) & (t < 100 * PS), 0.9, 0.0)
+    assert pfd.peak_after(t, v, 200 * PS) == pytest.approx(0.64)
+    assert pfd.peak_after(t, v, 0.0) == pytest.approx(0.9)
+    with pytest.raises(ValueError):
+        pfd.peak_after(t, v, 2e-9)

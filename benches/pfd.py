@@ -603,9 +603,32 @@ def nearest_band(frequencies, target):
     return int(grid[np.argmin(np.abs(1 / np.polyval(curve, grid) - target))])
 
 
-def plan_bands(frequencies, targets=TARGETS_HZ):
-    """Band for each target from the anchor frequencies; the bands must differ."""
-    bands = {target_tag(target): nearest_band(frequencies, target) for target in targets}
+def refine_band(frequency, code, target):
+    """Step from code to a neighbour while the neighbour runs nearer the target.
+
+    frequency(code) gives the ring's frequency at a band. A faster band is left
+    toward higher codes, which add capacitance.
+    """
+    for _ in range(2 ** BAND_BITS):
+        here = frequency(code)
+        neighbour = code + 1 if here > target else code - 1
+        if not 0 <= neighbour < 2 ** BAND_BITS:
+            return code
+        if abs(frequency(neighbour) - target) >= abs(here - target):
+            return code
+        code = neighbour
+    raise ValueError("the band search does not settle")
+
+
+def plan_bands(frequencies, targets=TARGETS_HZ, frequency=None):
+    """Band for each target from the anchor frequencies, refined by frequency where given.
+
+    The bands must differ.
+    """
+    bands = {}
+    for target in targets:
+        code = nearest_band(frequencies, target)
+        bands[target_tag(target)] = code if frequency is None else refine_band(frequency, code, target)
     if len(set(bands.values())) != len(bands):
         raise ValueError(f"two targets share a band: {bands}")
     return bands
@@ -640,8 +663,16 @@ def renamed(figures, code, tag):
 
 def main():
     corner = spice.Corner()
+    # The parabola can miss by a band near band 4 at ss, so each pick is checked
+    # against its neighbours with the same short runs.
     anchors = {code: anchor_frequency(corner, code) for code in ANCHORS}
-    bands = plan_bands(anchors)
+
+    def frequency(code):
+        if code not in anchors:
+            anchors[code] = anchor_frequency(corner, code)
+        return anchors[code]
+
+    bands = plan_bands({code: anchors[code] for code in ANCHORS}, frequency=frequency)
     figures = {}
     for target in TARGETS_HZ:
         tag = target_tag(target)

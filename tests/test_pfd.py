@@ -352,3 +352,27 @@ def test_peak_after_ignores_earlier_samples():
     assert pfd.peak_after(t, v, 0.0) == pytest.approx(0.9)
     with pytest.raises(ValueError):
         pfd.peak_after(t, v, 2e-9)
+
+
+def test_refine_band_steps_to_the_nearer_neighbour():
+    def frequency(code):
+        return 1 / (150e-12 + 20e-12 * code)
+
+    # 4.0 GHz lies at band 5 exactly; a start either side walks there
+    assert pfd.refine_band(frequency, 3, 4.0e9) == 5
+    assert pfd.refine_band(frequency, 8, 4.0e9) == 5
+    assert pfd.refine_band(frequency, 5, 4.0e9) == 5
+    # the ends of the bank
+    assert pfd.refine_band(frequency, 2, 20e9) == 0
+    assert pfd.refine_band(frequency, 29, 1e9) == 31
+
+
+def test_plan_bands_refines_a_missed_pick():
+    def frequency(code):
+        return 1 / (150e-12 + 20e-12 * code + 1.5e-12 * max(0, 8 - code) ** 2)
+
+    anchors = {code: frequency(code) for code in (4, 16, 30)}
+    refined = pfd.plan_bands(anchors, frequency=frequency)
+    for tag, target in (("3g2", 3.2e9), ("4g0", 4.0e9), ("4g8", 4.8e9)):
+        best = min(range(32), key=lambda code: abs(frequency(code) - target))
+        assert refined[tag] == best

@@ -25,5 +25,5 @@ tighter tracking loop), and it stays listed until then.
 | drivers 12/4 fins (F6 in the attempts on injection strength) | | β 0.47, 27.5 ps pulse at band 4, so about 6.5 ps (9.0 times); 0.30 fF: β 0.46, 28.5 ps, about 6.5 ps | | pfd bench's band measurement with the priming edge, scratch, schematic |
 | kept injector (F7) | 8.83 ps (6.7 times), β 0.490, 35.8 ps pulse, band 11 | 7.14 ps (9.99 times), β 0.442, 32.7 ps pulse, band 6 | not run | `signoff sim ... loop --corner tt` and `--corner ss`, schematic, 0.15 fF, outputs in `build/signoff/pulse_loop_{tt,ss}` |
 
-The drift figures are those of the landed model bench; the model bench was not run
+At ss the kept injector comes within 0.1% of the ten times, and the closed run there gave 2.61 ps of deterministic jitter (2.20 ps landed) and 9.4% model error; at tt 3.01 ps (2.42 landed) and 14.8%. The drift figures are those of the landed model bench; the model bench was not run
 again with the kept injector.

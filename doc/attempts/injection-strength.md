@@ -39,13 +39,15 @@ pfd`, schematic; outputs in `build/signoff/pulse_pfd_*`):
 | tt, 0.15 fF | 15 / 10 / 7 | 0.59 / 0.58 / 0.57 | 1.10 / 1.09 / 1.08 | 0.27 / 0.34 / 0.36 | 0.33 / 0.39 / 0.42 |
 | ss, 0.15 fF | 9 / 6 / 4 | 0.44 / 0.41 / 0.39 | 0.91 / 0.90 / 0.91 | 0.49 / 0.30 / 0.37 | 0.09 / -0.11 / -0.04 |
 | ff, 0.15 fF | 30 / 21 / 15 | 0.61 / 0.60 / 0.60 | 1.21 / 1.19 / 1.18 | 0.09 / 0.08 / 0.10 | 0.26 / 0.25 / 0.27 |
-| ss, 0.30 fF | 9 / 5 / 3 | 0.43 / 0.38 / 0.36 | 0.91 / 0.90 / 0.91 | -0.76 / -0.94 / -1.15 | -1.25 / -1.45 / -1.66 |
+| ss, 0.30 fF | 9 / 6 / 3 | 0.43 / 0.39 / 0.36 | 0.91 / 0.90 / 0.91 | -0.76 / -0.95 / -1.15 | -1.25 / -1.46 / -1.66 |
 
 The tt and ss runs at 0.15 fF picked their bands from a line through two anchors,
-which put 3.2 GHz at band 15 at tt (3.6% fast) where band 16 is nearer. The ss run
-at 0.30 fF picked band 5 for 4.0 GHz (5.5% fast). The bench now checks each pick
-against its neighbours. At ss with 0.30 fF the switch gate peaks at 617 to 639 mV
-(93 to 96% of VDD), read from that run's waveforms.
+which put 3.2 GHz at band 15 at tt (3.6% fast) where band 16 is nearer. The bench
+now checks each pick against its neighbours, and the ss run at 0.30 fF was made
+with that check (bands within -1.8 to +2.5% of the targets, 13.3 minutes). There
+the switch gate peaks at 617 to 634 mV, 93 to 95% of VDD, so the pulse does not
+quite reach the rail; Δτ reaches -2.47 ps and x_null -1.16 ps, over their 1.5 and
+0.8 ps lines, while their sum with the PFD zero stays at 1.66 ps.
 
 ## Why tt and ff stay high
 

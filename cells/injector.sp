@@ -66,7 +66,7 @@ Msg4 gb4 b4 vss vss nmos_lvt l=20n nfin=16
 
 * switch drivers, one for the ring and one for the dummy, each into a 12-fin switch gate
 * SLVT, with the pull-up twice the pull-down, so that the shallow dip of pulse_n at ss still
-* turns the driver fully. Drivers of 8/6 fins peaked at 592 to 607 mV at ss, band 4.
+* turns the driver nearly fully (618 to 631 mV at ss, band 4). Drivers of 8/6 fins peaked at 592 to 607 mV.
 Mpd1 pulse pulse_n vdd vdd pmos_slvt l=20n nfin=10
 Mnd1 pulse pulse_n vss vss nmos_slvt l=20n nfin=5
 Mpd2 dummy_inj pulse_n vdd vdd pmos_slvt l=20n nfin=10

@@ -10,7 +10,7 @@ A pre-driver pair of inverters ahead of stronger drivers reached the rail, but i
 put the pulse centre 7 to 12 ps after `refc` at ss, because the polarity needs two
 inverters more after the NAND gate. We dropped it. The gate is now the pre-driver:
 it is about twice its first size with an SLVT stack, the drivers are SLVT with the
-pull-up twice the pull-down, so a shallow dip of `pulse_n` still turns them fully,
+pull-up twice the pull-down, so a shallow dip of `pulse_n` still turns them nearly fully (93 to 96% of VDD at ss),
 and the bank on `pulse_n` grew to 0.6 fF a unit to keep the centre on `refc` up to
 band 30 at ff.
 

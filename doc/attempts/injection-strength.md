@@ -36,15 +36,15 @@ pfd`, schematic; outputs in `build/signoff/pulse_pfd_*`):
 
 | Corner, wire | Bands for 3.2 / 4.0 / 4.8 GHz | β | Width (slots) | Null gap (ps) | Static offset (ps) |
 |---|---|---|---|---|---|
-| tt, 0.15 fF | 15 / 10 / 7 | 0.59 / 0.58 / 0.57 | 1.10 / 1.09 / 1.08 | 0.27 / 0.34 / 0.36 | 0.33 / 0.39 / 0.42 |
+| tt, 0.15 fF | 16 / 11 / 7 | 0.59 / 0.58 / 0.57 | 1.11 / 1.09 / 1.08 | 0.21 / 0.34 / 0.36 | 0.27 / 0.40 / 0.42 |
 | ss, 0.15 fF | 9 / 6 / 4 | 0.44 / 0.41 / 0.39 | 0.91 / 0.90 / 0.91 | 0.49 / 0.30 / 0.37 | 0.09 / -0.11 / -0.04 |
 | ff, 0.15 fF | 30 / 21 / 15 | 0.61 / 0.60 / 0.60 | 1.21 / 1.19 / 1.18 | 0.09 / 0.08 / 0.10 | 0.26 / 0.25 / 0.27 |
 | ss, 0.30 fF | 9 / 6 / 3 | 0.43 / 0.39 / 0.36 | 0.91 / 0.90 / 0.91 | -0.76 / -0.95 / -1.15 | -1.25 / -1.46 / -1.66 |
 
-The tt and ss runs at 0.15 fF picked their bands from a line through two anchors,
-which put 3.2 GHz at band 15 at tt (3.6% fast) where band 16 is nearer. The bench
-now checks each pick against its neighbours, and the ss run at 0.30 fF was made
-with that check (bands within -1.8 to +2.5% of the targets, 13.3 minutes). There
+The ss run at 0.15 fF picked its bands from a line through two anchors (band 4 for
+4.8 GHz is 3.0% slow). The tt run and the ss run at 0.30 fF were made with the
+present band choice, which checks each pick against its neighbours (bands within
+-1.8 to +2.5% of the targets, 11 to 13 minutes a run). At ss with 0.30 fF
 the switch gate peaks at 617 to 634 mV, 93 to 95% of VDD, so the pulse does not
 quite reach the rail; Δτ reaches -2.47 ps and x_null -1.16 ps, over their 1.5 and
 0.8 ps lines, while their sum with the PFD zero stays at 1.66 ps.

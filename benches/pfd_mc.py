@@ -177,7 +177,7 @@ def collapsed(error):
 def simulate(corner, name, code, inject, ref_edge, fref, stop):
     def job(fast, step=STEP):
         return pfd.simulate(corner, name, code, inject, ref_edge, fref, stop, step=step,
-                            edit=band_edit(corner, fast))
+                            edit=band_edit(corner, fast), prime=False)
 
     # At ff seed 8's run without injection collapsed at the 2 ps cap 0.16 ns after the
     # reference edge (trouble at xbias.enb) and ran through at the pfd bench's 1 ps.

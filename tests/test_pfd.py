@@ -456,3 +456,127 @@ def test_a_pfd_deck_without_the_shunt_line_fails(monkeypatch):
     monkeypatch.setattr(pfd.spice, "run", run)
     with pytest.raises(ValueError):
         pfd.run_pfd_deck(None, "pfd", "* deck\n.options noopiter\n")
+
+
+def test_target_tag():
+    assert pfd.target_tag(3.2e9) == "3g2"
+    assert pfd.target_tag(4.0e9) == "4g0"
+    assert pfd.target_tag(4.8e9) == "4g8"
+    with pytest.raises(ValueError):
+        pfd.target_tag(4.05e9)
+
+
+def test_plan_bands_from_anchor_parabola():
+    # period grows by 20 ps a band from 150 ps at band 0
+    frequencies = {code: 1 / (150e-12 + 20e-12 * code) for code in (4, 16, 30)}
+    bands = pfd.plan_bands(frequencies)
+    assert bands == {"3g2": 8, "4g0": 5, "4g8": 3}
+    assert pfd.plan_bands(dict(reversed(list(frequencies.items())))) == bands
+    # a line so steep that two targets land on one band
+    with pytest.raises(ValueError):
+        pfd.plan_bands({code: 1 / (150e-12 + 200e-12 * code) for code in (4, 16, 30)})
+
+
+def test_nearest_band_follows_the_curvature():
+    # period 134 ps + 10.2 ps a band + 0.07 ps a band squared: 3.2 GHz lies at band 16.1
+    def period(code):
+        return 134e-12 + 10.2e-12 * code + 0.07e-12 * code ** 2
+    frequencies = {code: 1 / period(code) for code in (4, 16, 30)}
+    expected = int(np.argmin([abs(1 / period(code) - 3.2e9) for code in range(32)]))
+    assert pfd.nearest_band(frequencies, 3.2e9) == expected == 16
+    with pytest.raises(ValueError):
+        pfd.nearest_band({4: 5e9, 30: 3e9}, 4e9)
+    with pytest.raises(ValueError):
+        pfd.nearest_band({4: 3e9, 16: 4e9, 30: 5e9}, 4e9)
+
+
+def test_renamed_moves_band_to_target():
+    figures = pfd.renamed({"beta_b12": 0.4, "x_null_ps_b12": -0.3}, 12, "4g0")
+    assert figures == {"beta_4g0": 0.4, "x_null_ps_4g0": -0.3}
+    with pytest.raises(ValueError):
+        pfd.renamed({"beta_b1": 0.4}, 12, "4g0")
+
+
+def test_reference_pwl_primes_then_measures():
+    text = pfd.reference_pwl(0.7, 1.9e-9, 4e-9, 0.35e-9)
+    values = [float(field) for field in text[len("pwl("):-1].split()]
+    times, levels = values[0::2], values[1::2]
+    assert times == sorted(times)
+    rises = [times[k - 1] for k in range(1, len(levels)) if levels[k] > levels[k - 1]]
+    falls = [times[k - 1] for k in range(1, len(levels)) if levels[k] < levels[k - 1]]
+    assert rises == pytest.approx([pfd.PRIME_RISE, 1.9e-9])
+    assert falls == pytest.approx([0.35e-9, 1.9e-9 + 2e-9])
+    with pytest.raises(ValueError):
+        pfd.reference_pwl(0.7, 0.3e-9, 4e-9, 0.35e-9)
+
+
+def test_deck_enables_injection_after_the_priming_edge():
+    class FakeCorner:
+        name, vdd = "tt", 0.7
+
+        def preamble(self, title, parents=()):
+            return title + "\n"
+
+    text = pfd.deck(FakeCorner(), 10, True, 1.8e-9, 250e6, 2.5e-9)
+    enable = [line for line in text.splitlines() if line.startswith("vinj ")][0]
+    times = [float(field) for field in enable.split("pwl(")[1].rstrip(")").split()[0::2]]
+    assert pfd.PRIME_FALL + pfd.REF_EDGE < times[1] < 1.8e-9
+    off = pfd.deck(FakeCorner(), 10, False, 1.8e-9, 250e6, 2.5e-9)
+    assert [line for line in off.splitlines() if line.startswith("vinj ")][0].split()[-1] == "0"
+    with pytest.raises(ValueError):
+        pfd.deck(FakeCorner(), 10, True, 0.5e-9, 250e6, 2.5e-9)
+
+
+def test_deck_without_priming_keeps_the_single_edge():
+    class FakeCorner:
+        name, vdd = "tt", 0.7
+
+        def preamble(self, title, parents=()):
+            return title + "\n"
+
+    text = pfd.deck(FakeCorner(), 10, True, 0.25e-9, 250e6, 0.65e-9, prime=False)
+    lines = text.splitlines()
+    assert [line for line in lines if line.startswith("vinj ")][0].split()[-1] == "0.7"
+    assert [line for line in lines if line.startswith("vref ")][0].split()[3].startswith("pulse(0")
+
+
+def test_short_offset_plan_fits_the_charge_line():
+    plan = np.array(pfd.PFD_SHORT_OFFSETS[pfd.PFD_SETTLE:], dtype=float) * PS
+    assert list(pfd.PFD_SHORT_OFFSETS).count(0) - pfd.PFD_SHORT_OFFSETS[:pfd.PFD_SETTLE].count(0) >= 2
+    charges = 100e-6 * (plan - 0.5 * PS)
+    zero, slope = pfd.charge_line(plan, charges)
+    assert zero == pytest.approx(0.5 * PS)
+    assert slope == pytest.approx(100e-6)
+
+
+def test_peak_after_ignores_earlier_samples():
+    t, v = square_pulse(300 * PS, 331.25 * PS, vdd=0.64)
+    v = v + np.where((t > 50 * PS) & (t < 100 * PS), 0.9, 0.0)
+    assert pfd.peak_after(t, v, 200 * PS) == pytest.approx(0.64)
+    assert pfd.peak_after(t, v, 0.0) == pytest.approx(0.9)
+    with pytest.raises(ValueError):
+        pfd.peak_after(t, v, 2e-9)
+
+
+def test_refine_band_steps_to_the_nearer_neighbour():
+    def frequency(code):
+        return 1 / (150e-12 + 20e-12 * code)
+
+    # 4.0 GHz lies at band 5 exactly; a start either side walks there
+    assert pfd.refine_band(frequency, 3, 4.0e9) == 5
+    assert pfd.refine_band(frequency, 8, 4.0e9) == 5
+    assert pfd.refine_band(frequency, 5, 4.0e9) == 5
+    # the ends of the bank
+    assert pfd.refine_band(frequency, 2, 20e9) == 0
+    assert pfd.refine_band(frequency, 29, 1e9) == 31
+
+
+def test_plan_bands_refines_a_missed_pick():
+    def frequency(code):
+        return 1 / (150e-12 + 20e-12 * code + 1.5e-12 * max(0, 8 - code) ** 2)
+
+    anchors = {code: frequency(code) for code in (4, 16, 30)}
+    refined = pfd.plan_bands(anchors, frequency=frequency)
+    for tag, target in (("3g2", 3.2e9), ("4g0", 4.0e9), ("4g8", 4.8e9)):
+        best = min(range(32), key=lambda code: abs(frequency(code) - target))
+        assert refined[tag] == best

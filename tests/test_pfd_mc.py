@@ -253,7 +253,8 @@ def fake_band_runs(monkeypatch, failures):
     """pfd.simulate raising the given errors in turn, then returning the step it ran at."""
     calls = []
 
-    def simulate(corner, name, code, inject, ref_edge, fref, stop, step, edit):
+    def simulate(corner, name, code, inject, ref_edge, fref, stop, step, edit, prime):
+        assert prime is False
         calls.append(step)
         if len(calls) <= len(failures):
             raise pfd_mc.spice.SimulationError(failures[len(calls) - 1])

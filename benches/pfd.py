@@ -665,10 +665,25 @@ def target_tag(target):
     return f"{tenths // 10}g{tenths % 10}"
 
 
+def collapsed(error):
+    """A transient that stopped on "timestep too small" after its operating point was found."""
+    return "timestep too small" in str(error).lower() and not operating_point_failed(error)
+
+
 def anchor_frequency(corner, code):
     """Free-running ring frequency at one band, vctrl at mid-rail."""
-    free = simulate(corner, f"anchor_b{code}", code, False, PULSE_TARGET, 250e6, ANCHOR_STOP,
-                    step=ANCHOR_STEP)
+    name = f"anchor_b{code}"
+    try:
+        free = simulate(corner, name, code, False, PULSE_TARGET, 250e6, ANCHOR_STOP, step=ANCHOR_STEP)
+    except spice.SimulationError as error:
+        if not collapsed(error):
+            raise
+        # At ff band 29 collapsed at the 2 ps cap 0.29 ns in (trouble at xbias.enb) and
+        # the band decks' own 1 ps runs through. The note names the log rather than
+        # quoting ngspice, whose message reads as a failed run.
+        print(f"note: {name}: the step collapsed at the {ANCHOR_STEP * 1e12:g} ps cap after the operating point, "
+              f"run again at {STEP * 1e12:g} ps (log {name}.log)", flush=True)
+        free = simulate(corner, name, code, False, PULSE_TARGET, 250e6, ANCHOR_STOP, step=STEP)
     window = free["t"] >= RING_SETTLED
     return measure.frequency(free["t"][window], free["ring"][window], 0.0)
 

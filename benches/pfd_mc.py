@@ -169,11 +169,6 @@ def band_edit(corner, fast):
     return edit
 
 
-def collapsed(error):
-    """A transient that stopped on "timestep too small" after its operating point was found."""
-    return "timestep too small" in str(error).lower() and not pfd.operating_point_failed(error)
-
-
 def simulate(corner, name, code, inject, ref_edge, fref, stop):
     def job(fast, step=STEP):
         return pfd.simulate(corner, name, code, inject, ref_edge, fref, stop, step=step,
@@ -185,7 +180,7 @@ def simulate(corner, name, code, inject, ref_edge, fref, stop):
     try:
         return with_fallback(label, job)
     except spice.SimulationError as error:
-        if not collapsed(error):
+        if not pfd.collapsed(error):
             raise
         # The note leaves out ngspice's own message, which reads as a failed run.
         print(f"note: {label}: the step collapsed at the {STEP * 1e12:g} ps cap after the operating point, "

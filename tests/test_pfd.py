@@ -580,3 +580,35 @@ def test_plan_bands_refines_a_missed_pick():
     for tag, target in (("3g2", 3.2e9), ("4g0", 4.0e9), ("4g8", 4.8e9)):
         best = min(range(32), key=lambda code: abs(frequency(code) - target))
         assert refined[tag] == best
+
+
+def test_an_anchor_run_that_collapses_goes_again_at_the_band_step(monkeypatch, capsys):
+    steps = []
+    period = 250 * PS
+
+    def simulate(corner, name, code, inject, ref_edge, fref, stop, step):
+        steps.append(step)
+        if len(steps) == 1:
+            raise pfd.spice.SimulationError("anchor_b29.log: doAnalyses: TRAN: Timestep too small; "
+                                            "trouble with node \"xbias.enb\"")
+        t = np.arange(0.0, 3e-9, 0.25 * PS)
+        return {"t": t, "ring": np.sin(2 * np.pi * t / period)}
+
+    monkeypatch.setattr(pfd, "simulate", simulate)
+    frequency = pfd.anchor_frequency(FakeCorner(), 29)
+    assert steps == [pfd.ANCHOR_STEP, pfd.STEP]
+    assert frequency == pytest.approx(1 / period, rel=1e-3)
+    assert capsys.readouterr().out.startswith("note: anchor_b29: the step collapsed")
+
+
+def test_an_anchor_run_without_an_operating_point_is_not_run_again(monkeypatch):
+    steps = []
+
+    def simulate(corner, name, code, inject, ref_edge, fref, stop, step):
+        steps.append(step)
+        raise pfd.spice.SimulationError("anchor_b29.log: Error: Transient op failed, timestep too small")
+
+    monkeypatch.setattr(pfd, "simulate", simulate)
+    with pytest.raises(pfd.spice.SimulationError):
+        pfd.anchor_frequency(FakeCorner(), 29)
+    assert steps == [pfd.ANCHOR_STEP]

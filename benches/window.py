@@ -10,6 +10,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import loop  # noqa: E402
 import measure  # noqa: E402
+import pfd  # noqa: E402
 import spice  # noqa: E402
 
 TARGETS = (("3g2", 3.2e9), ("4g8", 4.8e9))
@@ -24,6 +25,7 @@ VCTRL_STEP = 0.02
 VCTRL_RANGE = (0.25, 0.45)
 TOLERANCE = 2e-3
 SECANT_LIMIT = 4
+FINE_STEP = 1e-12
 
 # window runs
 # The divider is held at count 0 through the operating point and released with the
@@ -182,6 +184,19 @@ def check_count(t, tap0, win, fbg, fbdg, div_out, state1, level, settle=SETTLE):
     return gated.size
 
 
+def ring_frequency(runs, code, vctrl):
+    """The ring's frequency at the coarse step, or at 1 ps where the coarse step collapses."""
+    try:
+        return runs.ring_frequency(code, vctrl, loop.COARSE_STEP)
+    except spice.SimulationError as error:
+        if not pfd.collapsed(error):
+            raise
+    # At ff band 11 collapsed at the 2 ps cap 2.5 ns in, after its operating point.
+    log(f"ring, band {code} at {vctrl * 1e3:.2f} mV: the step collapsed at {loop.COARSE_STEP * 1e12:g} ps, "
+        f"run again at {FINE_STEP * 1e12:g} ps")
+    return runs.ring_frequency(code, vctrl, FINE_STEP)
+
+
 def choose(runs, target, line):
     """Band nearest the target at vmid, as the band search leaves it, then vctrl for the target."""
     vmid = runs.corner.vdd / 2
@@ -189,7 +204,7 @@ def choose(runs, target, line):
     code = int(np.clip(np.rint((1 / target - intercept) / slope), 0, 2 ** BAND_BITS - 1))
 
     def error(candidate):
-        return abs(runs.ring_frequency(candidate, vmid, loop.COARSE_STEP) - target)
+        return abs(ring_frequency(runs, candidate, vmid) - target)
 
     # walk to the nearest band, since the period is not quite linear in the band
     while True:
@@ -198,8 +213,8 @@ def choose(runs, target, line):
             break
         code = better[0]
 
-    points = [(vmid, runs.ring_frequency(code, vmid, loop.COARSE_STEP))]
-    points.append((vmid + VCTRL_STEP, runs.ring_frequency(code, vmid + VCTRL_STEP, loop.COARSE_STEP)))
+    points = [(vmid, ring_frequency(runs, code, vmid))]
+    points.append((vmid + VCTRL_STEP, ring_frequency(runs, code, vmid + VCTRL_STEP)))
     for _ in range(SECANT_LIMIT):
         (v0, f0), (v1, f1) = points[-2:]
         if f1 == f0:
@@ -208,7 +223,7 @@ def choose(runs, target, line):
         if not VCTRL_RANGE[0] <= vctrl <= VCTRL_RANGE[1]:
             raise ValueError(f"band {code} needs {vctrl * 1e3:.1f} mV for {target / 1e9:.2f} GHz, "
                              f"outside {VCTRL_RANGE[0]} to {VCTRL_RANGE[1]} V")
-        points.append((vctrl, runs.ring_frequency(code, vctrl, loop.COARSE_STEP)))
+        points.append((vctrl, ring_frequency(runs, code, vctrl)))
         if abs(points[-1][1] / target - 1) < TOLERANCE:
             return code, vctrl
     raise ValueError(f"vctrl search on band {code} did not reach {target / 1e9:.2f} GHz")
@@ -222,7 +237,7 @@ def main():
     corner = spice.Corner()
     runs = loop.Runs(corner, log)
     vmid = corner.vdd / 2
-    line_points = {code: runs.ring_frequency(code, vmid, loop.COARSE_STEP) for code in LINE_BANDS}
+    line_points = {code: ring_frequency(runs, code, vmid) for code in LINE_BANDS}
     line = np.polyfit(list(line_points), [1 / f for f in line_points.values()], 1)
     choices = {tag: choose(runs, target, line) for tag, target in TARGETS}
 

@@ -235,13 +235,16 @@ R29 are its findings. "Listed" means the item stands in ``signoff/pending``.
      - The pump's MOS charge-injection capacitors were removed after
        singular matrices.
      - A form that converges at every corner.
-     - Fifteen forms were run through the pump bench or its decks at tt, ss
-       and ff (``doc/attempts/pump-charge-injection-caps.md``), and every
-       MOS form gave singular matrices, partly because the reference branch
-       is a second core with ``out`` and ``rep`` on one node. Where the decks
-       ran to the end, half-size dummies raised the overlap spike at six of
-       nine points. The pump has no compensation devices (listed as
-       ``pump_charge_injection_caps``).
+     - Every earlier form runs to the end once a singular matrix inside a
+       completed operating-point search counts as recovered, and ngspice
+       only ever names the dummies' own inner nodes. The best form (four
+       gate-driven dummies on ``out``, source returned through 1 kOhm, down
+       switches refitted) met the pump bench at tt, ss and ff and at the
+       temperature crossings (worst net charge 0.031 to 0.036 fC), and
+       ``pump_mc`` (2.00, 2.19 and 2.52%). With it the pfd bench's PFD deck
+       lost its operating point at tt, so ``cp_core`` still has no
+       compensation devices (``doc/attempts/pump-charge-injection-caps.md``,
+       listed as ``pump_charge_injection_caps``).
    * - R20
      - medium
      - Net charge per overlap and beta overrun the static-offset and jitter
@@ -329,3 +332,151 @@ R29 are its findings. "Listed" means the item stands in ``signoff/pending``.
        cycles before ``inj_en`` in its cold start: 1.28, 0.71 and 0.18 ps
        at tt, ss and ff. Beta itself is over its budget (listed as
        ``injection_strength``).
+
+Review of the mismatch, noise and doubled-wire landing
+------------------------------------------------------
+
+The third landing (mismatch runs, the random-jitter estimate, the crossings and
+the doubled wire) was read from its cells, failure notes, ``signoff/pending``
+and a fresh-clone CI run, and the loop bench was run outside CI at 200 and
+300 MHz. R30 to R45 are its findings. Figures named "CI" come from the
+fresh-clone run recorded in the README. Items marked "not built yet" belong to
+the loop's whole frequency plan and its hold over drift, and stand in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R30
+     - high
+     - Every lane ran at 54.5 to 56.1% duty with no mismatch, because a
+       single ring node crosses mid-rail off the differential crossing and
+       the lane buffer read one node.
+     - ``lane_buf``: an NMOS pair with a mirror load reads rph_k against
+       rph_k+4, then two inverters drive the 10 fF lane. The eight lanes are
+       placed by the ``lanes`` parent, which the macro and every bench
+       include.
+     - ``phases`` bench prints the duty error with no mismatch at bands 0,
+       16 and 31 and the worst of 20 seeds (``duty_cycle`` row), {R30}.
+   * - R31
+     - high
+     - Phase spacing at ss was 2.11 ps against 2, three quarters of it from
+       the lane buffers' 4:3-fin input inverters.
+     - 24-fin input pair and 16-fin mirror, sized from one-sigma offset
+       sweeps at ss.
+     - ``phases`` bench (``phase_spacing`` row at ss), {R31}.
+   * - R32
+     - high
+     - ``div_window``'s fixed delay outgrew ph0's low time at ss with
+       doubled wire, so the edge gate passed two ph0 edges a cycle.
+     - ``win`` is retimed on the falling edge of tap1 with the delay chain
+       removed, and an idle clock inverter on tap0 keeps both taps equal.
+     - ``window`` bench, margins at 3.2 and 4.8 GHz on the ring's own taps
+       (project row ``window_margin``, at least 10 ps), {R32}.
+   * - R33
+     - medium
+     - With doubled wire at ss the pulse peaked at 619 mV, beta fell to
+       0.27 and the loop did not settle after its step.
+     - The pulse gate is doubled and serves as the pre-driver, and the two
+       switch drivers are matched SLVT devices with a high threshold. A pair
+       of inverters as pre-driver reached the rail but moved the pulse
+       centre 7 to 12 ps off ``refc``.
+     - ``pfd`` bench at ss with 0.30 fF: beta 0.36 to 0.43 and a 617 to
+       634 mV peak at the bands for 3.2 to 4.8 GHz (branch run before the
+       merge). ``loop`` bench at ss with 0.30 fF in ``make wires``, {R33}.
+   * - R34
+     - medium
+     - Random jitter 2.72 ps at ss, 93% of it nbias noise through the ring's
+       footers.
+     - The ring takes nbias through ``nbias_filter`` (10 kOhm, 5 pF, about
+       3 MHz).
+     - ``noise`` bench, {R34}.
+   * - R35
+     - medium
+     - The transistor loop runs in CI at 250 MHz only.
+     - The loop bench takes the reference frequency as an argument, and a
+       make target runs 200 and 300 MHz at every corner.
+     - Not built yet.
+   * - R36
+     - medium
+     - Calibrated cold at high supply, the model loses lock twice on a ramp
+       to hot at low supply.
+     - Drift measured over temperature and supply together, and a design
+       that holds the clock across it.
+     - Not built yet (listed as ``ramp_relock``).
+   * - R37
+     - medium
+     - CI took 40.8 minutes and 204.5 CPU-minutes, and the loop runs every
+       closed cycle at 200 steps because longer steps collapse.
+     - Find the collapse, then 200 steps a cycle only in the jitter window.
+     - Not built yet. CI time in the README (listed as ``ci_budget``).
+   * - R38
+     - medium
+     - The reference path under mismatch gave a static offset of 3.51 ps at
+       ss against the project's 3.5 ps row.
+     - The injector's branch stages use ``branch_stage``, whose fixed
+       footer is two 53-fin devices in series, and every tap buffer's input
+       grows from 4:3 to 8:6 fins, with the replica nodes carrying the same
+       growth.
+     - ``pfd_mc`` bench (``static_offset_mc`` row), {R38}.
+   * - R39
+     - high
+     - A weak cross-coupled pair behind two inverters keeps 55% duty.
+     - A differential stage. Every ring node, and ``refc`` and ``refcn``,
+       carries two ``lane_buf`` inputs in opposite roles.
+     - ``phases`` bench and the lane wiring tests.
+   * - R40
+     - medium
+     - A lock window inside the pump's range at both supplies is at most
+       0.376 to 0.612 VDD, and the net charge at its edges was not read.
+     - The pump bench reads the net charge and the mismatch at the window's
+       edges and centre.
+     - ``pump`` bench, {R40}. vmon's thresholds are not changed yet
+       (``ramp_relock``).
+   * - R41
+     - medium
+     - ``band_drift`` steps temperature only, while the supply adds about
+       5.6% at band 16.
+     - Drift at both supplies, and a bias that cancels it or a single code
+       step in lock.
+     - Not built yet (listed as ``band_reach_drift``).
+   * - R42
+     - medium
+     - A stronger switch driver adds load on ``pulse_n`` and moves the pulse
+       centre 1 to 3 ps.
+     - The gate itself is the pre-driver, and its copy on ``c3`` grows with
+       it, so ``pulse_n``'s match with the ``refc`` branch holds.
+     - ``pfd`` bench prints delta-tau and x_null at the bands for 3.2, 4.0
+       and 4.8 GHz, {R42}.
+   * - R43
+     - medium
+     - The nbias filter's own resistor noise and its settling before the
+       band search were not counted.
+     - The noise bench counts the resistor as its own source. ``preset``
+       shorts the resistor during the bias wait, which grows to 64 reference
+       cycles.
+     - ``noise`` bench, and the ``model`` bench's start-up run (project row
+       ``nbias_wait``), {R43}.
+   * - R44
+     - high
+     - At 300 MHz at ss the probes gave beta 0.19 and a null 9.4 ps off.
+       The pfd bench read the replica line's first edge from rest, which
+       gave a longer pulse than every later edge.
+     - The pfd bench primes the injector with one edge before the measured
+       one, and picks the bands that serve 3.2, 4.0 and 4.8 GHz at each
+       corner. The gate and drivers of R33.
+     - ``pfd`` bench at the plan's bands, {R44}. Beta stays above 0.45 at tt
+       and ff (listed as ``injection_strength``). The loop at 200 and
+       300 MHz is not built yet.
+   * - R45
+     - high
+     - At 300 MHz at ff the probes' charges did not follow their offsets,
+       and the closed run slipped.
+     - Find a dead zone or a misread, and let the search probe again.
+     - Not built yet.

@@ -180,3 +180,33 @@ def test_a_missing_gated_edge_fails():
 def test_a_gated_edge_one_cycle_late_fails():
     with pytest.raises(ValueError):
         window.check_count(*count_waves(shift=1), VDD / 2, settle=0.2e-9)
+
+
+class CollapsingRuns:
+    """Ring runs that collapse at the coarse step for the bands given."""
+
+    def __init__(self, collapsing, message="ring.log: doAnalyses: TRAN: Timestep too small; trouble with node"):
+        self.collapsing, self.message, self.steps = collapsing, message, []
+
+    def ring_frequency(self, code, vctrl, max_step):
+        self.steps.append(max_step)
+        if code in self.collapsing and max_step == window.loop.COARSE_STEP:
+            raise window.spice.SimulationError(self.message)
+        return 4e9 + code * 1e6
+
+
+def test_a_collapsed_ring_run_goes_again_at_the_fine_step(capsys):
+    runs = CollapsingRuns({11})
+    assert window.ring_frequency(runs, 11, 0.35) == 4.011e9
+    assert runs.steps == [window.loop.COARSE_STEP, window.FINE_STEP]
+    assert "Timestep" not in capsys.readouterr().out
+    runs = CollapsingRuns({11})
+    assert window.ring_frequency(runs, 12, 0.35) == 4.012e9
+    assert runs.steps == [window.loop.COARSE_STEP]
+
+
+def test_a_ring_run_without_an_operating_point_is_not_run_again():
+    runs = CollapsingRuns({11}, "ring.log: Error: Transient op failed, timestep too small")
+    with pytest.raises(window.spice.SimulationError):
+        window.ring_frequency(runs, 11, 0.35)
+    assert runs.steps == [window.loop.COARSE_STEP]

@@ -14,8 +14,9 @@ ref ─► injector (replica ring stages) ─ pulse ─► switch across ring st
           └─ refc, refd (dummy stage 0) ─► tap buffers ─► edge gates (on) ─┐
                                                                           PFD ─► pump ─► filter ─ vctrl ─► ring
 ph0, ph1 ─► tap buffers ─┬──────────────────────────► edge gates (win) ───┘        │
-                         └─► div16 ─► win, div_out, state                 lockdet ─► phase_ok
-ring ph0..ph7 ─► lane buffers (10 fF each)                                vmon ─► vc_low, vc_high
+                         └─► div16 (win retimed on tap1) ─► div_out, state lockdet ─► phase_ok
+bias ─ nbias ─► nbias filter (shorted in preset) ─► ring footers           vmon ─► vc_low, vc_high
+ring ph_k and ph_k+4 ─► lane buffer pair ─► lanes (10 fF each)
 ```
 
 ## Results
@@ -130,7 +131,7 @@ The plots `doc/tuning_curves.png` (osc bench at tt, schematic),
 |---|---|
 | `make` | installs the Python packages the benches import, builds the model's Verilog-A blocks, runs the osc, loop and noise benches at tt through `signoff sim`, and writes `doc/tuning_curves.png`, `doc/lock_transient.png` and `doc/phase_noise.png` |
 | `make test` | what CI runs: the pytest tests, then `signoff run signoff/gigainject.toml` whole, then prints `signoff/pending` |
-| `make osc CORNER=ss` | one bench at one corner while designing (also `pump`, `pump_mc`, `pfd`, `pfd_mc`, `phases`, `noise`, `lockdet`, `loop`, `model`) |
+| `make osc CORNER=ss` | one bench at one corner while designing (also `pump`, `pump_mc`, `pfd`, `pfd_mc`, `phases`, `noise`, `lockdet`, `window`, `loop`, `model`) |
 | `make logic` | the controller's Icarus reset test and logic cases, then its closed-loop cases on the model fitted at tt (about 5 minutes) |
 | `make rtl` | lints the controller in Verilator and elaborates it in Yosys |
 | `make loop-cells CORNER=ss` | the loop bench outside signoff, on the cells as they are in `cells/` |
@@ -155,7 +156,7 @@ It also needs ngspice 45 with OSDI, OpenVAF, the ASAP7 models under
 | Folder | Contents |
 |---|---|
 | `cells/` | one block a file, hand-written SPICE; `gigainject.sp` is the macro |
-| `benches/` | command benches (`osc`, `pump`, `pump_mc`, `pfd`, `pfd_mc`, `phases`, `noise`, `lockdet`, `loop`, `model`, `logic`), shared measurements, the seeded mismatch draw, the margin report, the gm/ID and delay table generator |
+| `benches/` | command benches (`osc`, `pump`, `pump_mc`, `pfd`, `pfd_mc`, `phases`, `noise`, `lockdet`, `window`, `loop`, `model`, `logic`), shared measurements, the seeded mismatch draw, the margin report, the gm/ID and delay table generator |
 | `model/` | the phase-domain loop model: Verilog-A oscillator and filter, pump and detector as fitted current sources, and the harness that runs the controller in it through d_cosim |
 | `rtl/` | the controller in SystemVerilog, one module a file (`doc/controller.rst`) |
 | `tb/` | the controller's Icarus testbenches and the stand-in oscillator of its logic-only cases |

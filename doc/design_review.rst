@@ -363,14 +363,14 @@ the loop's whole frequency plan and its hold over drift, and stand in
        placed by the ``lanes`` parent, which the macro and every bench
        include.
      - ``phases`` bench prints the duty error with no mismatch at bands 0,
-       16 and 31 and the worst of 20 seeds (``duty_cycle`` row), {R30}.
+       16 and 31 and the worst of 20 seeds (``duty_cycle`` row), in CI 0.49, 0.65 and 0.50% worst of 20 seeds at tt, ss and ff, and at most 0.34% with no mismatch at bands 0, 16 and 31.
    * - R31
      - high
      - Phase spacing at ss was 2.11 ps against 2, three quarters of it from
        the lane buffers' 4:3-fin input inverters.
      - 24-fin input pair and 16-fin mirror, sized from one-sigma offset
        sweeps at ss.
-     - ``phases`` bench (``phase_spacing`` row at ss), {R31}.
+     - ``phases`` bench (``phase_spacing`` row at ss), in CI 1.26 ps at ss (seed 14), sigma 0.39 ps a phase against the mean.
    * - R32
      - high
      - ``div_window``'s fixed delay outgrew ph0's low time at ss with
@@ -378,7 +378,7 @@ the loop's whole frequency plan and its hold over drift, and stand in
      - ``win`` is retimed on the falling edge of tap1 with the delay chain
        removed, and an idle clock inverter on tap0 keeps both taps equal.
      - ``window`` bench, margins at 3.2 and 4.8 GHz on the ring's own taps
-       (project row ``window_margin``, at least 10 ps), {R32}.
+       (project row ``window_margin``, at least 10 ps), in CI 22.9, 32.0 and 17.0 ps at tt, ss and ff. The loop locks at every corner in CI.
    * - R33
      - medium
      - With doubled wire at ss the pulse peaked at 619 mV, beta fell to
@@ -389,14 +389,16 @@ the loop's whole frequency plan and its hold over drift, and stand in
        centre 7 to 12 ps off ``refc``.
      - ``pfd`` bench at ss with 0.30 fF: beta 0.36 to 0.43 and a 617 to
        634 mV peak at the bands for 3.2 to 4.8 GHz (branch run before the
-       merge). ``loop`` bench at ss with 0.30 fF in ``make wires``, {R33}.
+       merge). The ``loop`` bench at ss with 0.30 fF was run only before
+       the new gate and drivers (probes passed, beta 0.21, no settling after
+       the step), and ``make wires`` was not repeated on the present cells.
    * - R34
      - medium
      - Random jitter 2.72 ps at ss, 93% of it nbias noise through the ring's
        footers.
      - The ring takes nbias through ``nbias_filter`` (10 kOhm, 5 pF, about
        3 MHz).
-     - ``noise`` bench, {R34}.
+     - ``noise`` bench, in CI 0.70, 1.15 and 0.55 ps at tt, ss and ff, with the bias and the filter resistor together 55, 52 and 65% of the variance.
    * - R35
      - medium
      - The transistor loop runs in CI at 250 MHz only.
@@ -424,7 +426,7 @@ the loop's whole frequency plan and its hold over drift, and stand in
        footer is two 53-fin devices in series, and every tap buffer's input
        grows from 4:3 to 8:6 fins, with the replica nodes carrying the same
        growth.
-     - ``pfd_mc`` bench (``static_offset_mc`` row), {R38}.
+     - ``pfd_mc`` bench (``static_offset_mc`` row), in CI 3.85, 5.81 and 2.33 ps at tt, ss and ff, missed (listed). The sizing gave 3.10 ps at ss on its own branch, and the lane buffer pairs then moved ``refc`` against the pulse because the replica line carries none of their load (``doc/failures/pfd-lane-buffer-load.md``).
    * - R39
      - high
      - A weak cross-coupled pair behind two inverters keeps 55% duty.
@@ -437,7 +439,7 @@ the loop's whole frequency plan and its hold over drift, and stand in
        0.376 to 0.612 VDD, and the net charge at its edges was not read.
      - The pump bench reads the net charge and the mismatch at the window's
        edges and centre.
-     - ``pump`` bench, {R40}. vmon's thresholds are not changed yet
+     - ``pump`` bench, in CI -0.006 and -0.002 fC at tt, 0.002 and -0.026 fC at ss, 0.008 and 0.014 fC at ff at 0.376 and 0.612 VDD, and mismatch at most 0.20%. vmon's thresholds are not changed yet
        (``ramp_relock``).
    * - R41
      - medium
@@ -453,7 +455,7 @@ the loop's whole frequency plan and its hold over drift, and stand in
      - The gate itself is the pre-driver, and its copy on ``c3`` grows with
        it, so ``pulse_n``'s match with the ``refc`` branch holds.
      - ``pfd`` bench prints delta-tau and x_null at the bands for 3.2, 4.0
-       and 4.8 GHz, {R42}.
+       and 4.8 GHz, in CI dtau at most 1.39, 0.93 and 0.77 ps at tt, ss and ff.
    * - R43
      - medium
      - The nbias filter's own resistor noise and its settling before the
@@ -462,7 +464,7 @@ the loop's whole frequency plan and its hold over drift, and stand in
        shorts the resistor during the bias wait, which grows to 64 reference
        cycles.
      - ``noise`` bench, and the ``model`` bench's start-up run (project row
-       ``nbias_wait``), {R43}.
+       ``nbias_wait``), in CI 90, 40 and 130 ns of margin at tt, ss and ff, and ``lock_time`` 2.28, 2.18 and 2.18 us.
    * - R44
      - high
      - At 300 MHz at ss the probes gave beta 0.19 and a null 9.4 ps off.
@@ -471,7 +473,7 @@ the loop's whole frequency plan and its hold over drift, and stand in
      - The pfd bench primes the injector with one edge before the measured
        one, and picks the bands that serve 3.2, 4.0 and 4.8 GHz at each
        corner. The gate and drivers of R33.
-     - ``pfd`` bench at the plan's bands, {R44}. Beta stays above 0.45 at tt
+     - ``pfd`` bench at the plan's bands, in CI beta 0.55 to 0.59, 0.36 to 0.42 and 0.59 to 0.61 at tt, ss and ff, static offset at most 1.25, 1.15 and 0.98 ps, pulse peak at least 690, 617 and 736 mV. Beta stays above 0.45 at tt
        and ff (listed as ``injection_strength``). The loop at 200 and
        300 MHz is not built yet.
    * - R45

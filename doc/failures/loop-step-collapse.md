@@ -30,3 +30,16 @@ bench run whose output reports a collapse, recovered or not, so the ff corner ga
 no figures in CI. The coarse runs now use 2 ps at every corner, a collapse there
 fails the bench, and the fine probes and the closed run use 1.25 ps (200 steps a
 VCO cycle).
+
+## With the lane buffer pairs and the new injector
+
+After the lane buffer pairs, the nbias filter and the new injector were merged,
+the same collapse appeared at 2 ps, a cap that had held before. In the CI run of
+2026-12-23 the window bench's ring run at ff (band 11, 367.5 mV) stopped 2.5 ns in
+with trouble at a gate node, and the pfd bench's anchor run at ff (band 29) stopped
+0.29 ns in at `xbias.enb`, as pfd_mc's runs without injection had at ff (seeds 8
+and 14). Both benches now run such a deck once more at 1 ps when it collapses after
+its operating point was found, as pfd_mc does. The window bench's rerun at ff
+(`signoff sim ... window --corner ff`, schematic) went through at 1 ps and gave
+5.127 GHz for band 11. A deck whose operating point fails is never run again this
+way. The cause of the collapse is still not found.

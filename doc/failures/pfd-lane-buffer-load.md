@@ -16,3 +16,26 @@ The replica stages stand in for ring stages, and the pulse is centred on stage 0
 ## Fix
 
 Open. The replica line must see the same load as the ring's stages, for example a pair of lane-buffer inputs on each replica output pair in the pulse branch, or the pulse re-centred with the new loads. That is part of the injector's pulse branch and replicas, which this change did not touch.
+
+## With the branch stages and the new pulse gate
+
+The branch stages with stacked footers, the 8:6 tap inputs and the doubled pulse
+gate were sized on their own branches, each on the cells without the lane buffer
+pairs, and then merged. In the first fresh-clone CI run of 2026-12-23 on the merged
+cells the pfd_mc bench (band 16, 20 seeds, schematic, first reference edge with no
+priming) gave a worst static offset of 3.85 (tt), 5.81 (ss) and 2.33 ps (ff),
+against 3.10 ps at ss on the branch without the lane buffers. At ss its nominal run
+gave dtau 2.35 ps, x_null -1.15 ps and a static offset of 3.24 ps, so most of the
+miss is the systematic shift above and not mismatch (sigma 1.38 ps). The replica
+line still carries none of the lanes' load. That stays the fix to make, and the
+`static_offset_mc` row stays listed until it is made.
+
+The second CI run of 2026-12-23 gave the same pfd_mc figures. In the same run the
+pfd bench, which primes the injector and measures the bands that serve 3.2, 4.0 and
+4.8 GHz, gave a worst static offset of 1.25 (tt) and 0.98 ps (ff) with dtau at most
+1.39 ps. pfd_mc reads band 16 (3.0 GHz at tt, 2.2 GHz at ss, outside the plan at
+both) on the replica line's first edge from rest, which the pfd bench found to give
+a longer pulse than every later edge (`doc/failures/pfd-injector-first-edge.md`).
+So part of the gap between the two benches is where and how pfd_mc measures, and
+pfd_mc should move to the band for 4.0 GHz with a priming edge before its row is
+judged again.

@@ -377,8 +377,7 @@ class Runs:
                 text, seconds = spice.run(self.corner, name, text)
                 break
             except spice.SimulationError as error:
-                message = str(error).lower()
-                if attempt < len(tries) - 1 and ("initial timepoint" in message or "transient op failed" in message):
+                if attempt < len(tries) - 1 and spice.operating_point_failed(error):
                     self.log(f"{name}: no operating point, run again with {labels[attempt]}")
                     continue
                 raise

@@ -163,8 +163,7 @@ def run_with_solver_retry(corner, name, deck):
     try:
         return spice.run(corner, name, deck)
     except spice.SimulationError as error:
-        message = str(error).lower()
-        if "transient op failed" not in message and "initial timepoint" not in message:
+        if not spice.operating_point_failed(error):
             raise
         log(f"{name}: no operating point, run again with '{loop.SOLVER}'")
         return spice.run(corner, name, deck.replace(".options method=trap", ".options method=trap\n" + loop.SOLVER, 1))

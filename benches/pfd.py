@@ -204,17 +204,12 @@ def ring_source(lines, side, positive, negative, vdd, edges, width):
     lines.append(f"xload_{negative} vdd 0 tap_{negative} tap_load")
 
 
-def operating_point_failed(error):
-    text = str(error).lower()
-    return "op failed" in text or "operating point" in text
-
-
 def run_pfd_deck(corner, name, text):
     """Run a PFD deck, and once more under the second shunt where its operating point fails."""
     try:
         return spice.run(corner, name, text)
     except spice.SimulationError as error:
-        if not operating_point_failed(error):
+        if not spice.operating_point_failed(error):
             raise
         print(f"note: {name}: no operating point under {spice.SOLVER_OPTIONS!r}, run again under "
               f"{PFD_SOLVER_AGAIN!r}", flush=True)
@@ -667,23 +662,39 @@ def target_tag(target):
 
 def collapsed(error):
     """A transient that stopped on "timestep too small" after its operating point was found."""
-    return "timestep too small" in str(error).lower() and not operating_point_failed(error)
+    return "timestep too small" in str(error).lower() and not spice.operating_point_failed(error)
+
+
+def again_if_collapsed(label, job, coarse, fine=STEP, report=None):
+    """job(coarse), or job(fine) where the run at the coarse step collapsed after its operating point.
+
+    report takes the note; it names the run rather than quoting ngspice, whose message
+    reads as a failed run. By default the note is printed.
+    """
+    try:
+        return job(coarse)
+    except spice.SimulationError as error:
+        if not collapsed(error):
+            raise
+    note = (f"{label}: the step collapsed at the {coarse * 1e12:g} ps cap after the operating point, "
+            f"run again at {fine * 1e12:g} ps")
+    if report is None:
+        print(f"note: {note}", flush=True)
+    else:
+        report(note)
+    return job(fine)
 
 
 def anchor_frequency(corner, code):
     """Free-running ring frequency at one band, vctrl at mid-rail."""
     name = f"anchor_b{code}"
-    try:
-        free = simulate(corner, name, code, False, PULSE_TARGET, 250e6, ANCHOR_STOP, step=ANCHOR_STEP)
-    except spice.SimulationError as error:
-        if not collapsed(error):
-            raise
-        # At ff band 29 collapsed at the 2 ps cap 0.29 ns in (trouble at xbias.enb) and
-        # the band decks' own 1 ps runs through. The note names the log rather than
-        # quoting ngspice, whose message reads as a failed run.
-        print(f"note: {name}: the step collapsed at the {ANCHOR_STEP * 1e12:g} ps cap after the operating point, "
-              f"run again at {STEP * 1e12:g} ps (log {name}.log)", flush=True)
-        free = simulate(corner, name, code, False, PULSE_TARGET, 250e6, ANCHOR_STOP, step=STEP)
+
+    def run(step):
+        return simulate(corner, name, code, False, PULSE_TARGET, 250e6, ANCHOR_STOP, step=step)
+
+    # At ff band 29 collapsed at the 2 ps cap 0.29 ns in (trouble at xbias.enb) and
+    # the band decks' own 1 ps runs through.
+    free = again_if_collapsed(name, run, ANCHOR_STEP)
     window = free["t"] >= RING_SETTLED
     return measure.frequency(free["t"][window], free["ring"][window], 0.0)
 

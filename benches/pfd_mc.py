@@ -17,9 +17,11 @@ import spice  # noqa: E402
 SEEDS = tuple(range(1, 21))
 WORKERS = 2
 
-# Band 16 only, the middle band and the one the pfd bench takes its beta from. The
-# band serving 4 GHz sits a few codes lower and three bands do not fit the budget.
-BAND = 16
+# The band that serves 4 GHz only, found as the pfd bench finds it: a parabola
+# through the ring's period at its three anchor bands, then the neighbours. Band 16,
+# which this bench took before, runs at 3.0 GHz at tt and 2.2 GHz at ss, outside the
+# plan, and three bands do not fit the budget.
+TARGET_HZ = pfd.FULL_PLAN_HZ
 
 # mismatch: the injector whole, every tap buffer and every edge gate, by macro name
 MISMATCHED = {"xinj": "injector", "xtapc": "phase_buf", "xtapd": "phase_buf",
@@ -38,20 +40,23 @@ GATE_INSTANCES = frozenset(("xtapc", "xtap0", "xgate_ref", "xgate_fb"))
 # gap 0.1 ps low at tt.
 STEP = 2e-12
 RING_SETTLED = 0.4e-9
-# The pulse meets the ring's third rising crossing, two periods after release. The
-# second one read x_pfd 0.2 ps off at tt, and the third agrees with the seventh, the
-# pfd bench's own, within 0.01 ps.
-TARGET_RISE = 2
+# Every run primes the replica line with one reference pulse, injection off, as the
+# pfd bench does: the line's first edge from its DC state gave a wider pulse than
+# every later edge (doc/failures/pfd-injector-first-edge.md). The measured edge
+# comes no earlier than PRIMED_EDGE, and the pulse meets the ring's first rising
+# crossing that such an edge reaches.
+PRIMED_EDGE = 0.8e-9
 # The shift after the pulse is steady within 0.01 ps from its third edge on, so
 # the runs stop 2.75 periods after the pulse where the pfd bench gives 3 and 150 ps.
 STOP_PERIODS = 2.75
 # refc's lead over the reference edge comes out within 0.01 ps for an edge anywhere
-# from 0.25 to 1.9 ns, so the run without injection that gives it is short.
-REFC_EDGE = 0.25e-9
-REFC_STOP = 0.65e-9
+# from 0.25 to 1.9 ns without priming, so the run without injection that gives it
+# is short.
+REFC_EDGE = PRIMED_EDGE
+REFC_STOP = REFC_EDGE + 0.4e-9
 # the first run also finds the target crossing, and the free run then goes half a
 # period past the injected runs
-PLACE_STOP = 1.2e-9
+PLACE_STOP = REFC_EDGE + 0.95e-9
 FREE_MARGIN = 0.5
 # keeps the falling reference edge out of the runs without injection
 QUIET_FREF = 100e6
@@ -149,7 +154,7 @@ def with_fallback(name, job):
     try:
         return job(True)
     except spice.SimulationError as error:
-        if not pfd.operating_point_failed(error):
+        if not spice.operating_point_failed(error):
             raise
         print(f"note: {name}: source stepping alone failed ({error}), run again with gmin stepping", flush=True)
     return job(False)
@@ -170,22 +175,15 @@ def band_edit(corner, fast):
 
 
 def simulate(corner, name, code, inject, ref_edge, fref, stop):
-    def job(fast, step=STEP):
+    def job(fast, step):
         return pfd.simulate(corner, name, code, inject, ref_edge, fref, stop, step=step,
-                            edit=band_edit(corner, fast), prime=False)
+                            edit=band_edit(corner, fast))
 
     # At ff seed 8's run without injection collapsed at the 2 ps cap 0.16 ns after the
     # reference edge (trouble at xbias.enb) and ran through at the pfd bench's 1 ps.
     label = f"{os.path.basename(corner.folder)}/{name}"
-    try:
-        return with_fallback(label, job)
-    except spice.SimulationError as error:
-        if not pfd.collapsed(error):
-            raise
-        # The note leaves out ngspice's own message, which reads as a failed run.
-        print(f"note: {label}: the step collapsed at the {STEP * 1e12:g} ps cap after the operating point, "
-              f"run again at {pfd.STEP * 1e12:g} ps (log {name}.log)", flush=True)
-    return with_fallback(label, lambda fast: job(fast, pfd.STEP))
+    return pfd.again_if_collapsed(label,
+                                  lambda step: with_fallback(label, lambda fast: job(fast, step)), STEP)
 
 
 # reductions
@@ -210,21 +208,21 @@ def sigma(values):
 
 # runs
 
-def refc_lead(corner):
+def refc_lead(corner, band):
     """Lead of refc over the reference edge, injection off."""
-    wave = simulate(corner, "refc", BAND, False, REFC_EDGE, QUIET_FREF, REFC_STOP)
+    wave = simulate(corner, "refc", band, False, REFC_EDGE, QUIET_FREF, REFC_STOP)
     return pfd.first_after(measure.crossings(wave["t"], wave["refc"], 0.0, "rise"), REFC_EDGE) - REFC_EDGE
 
 
 def injected(corner, name, plan, lead, offsets):
     """Injected runs with the pulse placed offsets before the target crossing from one lead."""
-    return pfd.injection_runs(corner, name, BAND, plan["target"], lead, plan["fref"], plan["stop"],
+    return pfd.injection_runs(corner, name, plan["band"], plan["target"], lead, plan["fref"], plan["stop"],
                               plan["free_edges"], plan["period"], offsets, track_lead=False, run=simulate)
 
 
-def gate_deck(corner):
+def gate_deck(corner, band):
     """The PFD deck with one edge pair at zero offset, a finer step and the gate probes."""
-    text = pfd.pfd_deck(corner, BAND, corner.vdd / 2, [GATE_EDGE], [GATE_EDGE], GATE_STOP)
+    text = pfd.pfd_deck(corner, band, corner.vdd / 2, [GATE_EDGE], [GATE_EDGE], GATE_STOP)
     tran = f".tran 1e-12 {GATE_STOP:.6e} 0"
     edits = ((f"{tran} {pfd.PFD_MAX_STEP:.3e}", f"{tran} {GATE_MAX_STEP:.3e}"),
              (f"wrdata pfd_waves.txt {' '.join(pfd.PFD_PROBES)}", f"wrdata gate_waves.txt {' '.join(GATE_PROBES)}"))
@@ -237,10 +235,10 @@ def gate_deck(corner):
     return text
 
 
-def gate_skew(corner):
+def gate_skew(corner, band):
     """Feedback edge gate delay minus reference edge gate delay, from the taps, at one edge pair."""
     half = corner.vdd / 2
-    text = gate_deck(corner)
+    text = gate_deck(corner, band)
 
     def job(fast):
         if fast:
@@ -255,28 +253,30 @@ def gate_skew(corner):
     return (fbg - tap0) - (refg - tapc)
 
 
-def nominal_plan(corner):
+def nominal_plan(corner, band):
     """Free ring, then injection either side of its crossing for beta and the slope of the tap gap."""
     # Even with injection off, the reference edge moves the ring by about -0.2 ps at tt
     # through nbias, which the replica stages share with it, and the move fades over
     # nanoseconds. So the free run takes its reference edge where the injected runs
     # do, and the shift read against it is the injection's alone, as in the pfd bench.
-    first = simulate(corner, "place", BAND, False, REFC_EDGE, QUIET_FREF, PLACE_STOP)
+    first = simulate(corner, "place", band, False, REFC_EDGE, QUIET_FREF, PLACE_STOP)
     rises = measure.crossings(first["t"], first["ring"], 0.0, "rise")
-    if rises.size <= TARGET_RISE:
-        raise ValueError("the ring has not reached its target crossing in the placing run")
     lead = pfd.first_after(measure.crossings(first["t"], first["refc"], 0.0, "rise"), REFC_EDGE) - REFC_EDGE
-    edge = rises[TARGET_RISE] - lead
-    rough_period = rises[TARGET_RISE] - rises[TARGET_RISE - 1]
-    free_stop = rises[TARGET_RISE] + (STOP_PERIODS + FREE_MARGIN) * rough_period
+    reached = np.flatnonzero(rises - lead >= PRIMED_EDGE)
+    if reached.size == 0 or reached[0] == 0:
+        raise ValueError("the ring has not reached its target crossing in the placing run")
+    rise = rises[reached[0]]
+    edge = rise - lead
+    rough_period = rise - rises[reached[0] - 1]
+    free_stop = rise + (STOP_PERIODS + FREE_MARGIN) * rough_period
 
-    free = simulate(corner, "free", BAND, False, edge, QUIET_FREF, free_stop)
+    free = simulate(corner, "free", band, False, edge, QUIET_FREF, free_stop)
     t = free["t"]
     window = t >= RING_SETTLED
     f_ring = measure.frequency(t[window], free["ring"][window], 0.0)
     period = 1 / f_ring
-    target = pfd.nearest(measure.crossings(t, free["ring"], 0.0, "rise"), rises[TARGET_RISE])
-    plan = {"f_ring": f_ring, "period": period, "fref": f_ring / pfd.DIVIDE,
+    target = pfd.nearest(measure.crossings(t, free["ring"], 0.0, "rise"), rise)
+    plan = {"band": band, "f_ring": f_ring, "period": period, "fref": f_ring / pfd.DIVIDE,
             "free_edges": pfd.all_crossings(t, free["ring"]), "target": target,
             "stop": target + STOP_PERIODS * period, "refc_lead": lead}
     if plan["stop"] > free_stop:
@@ -295,9 +295,9 @@ def nominal_plan(corner):
 def measure_seed(corner, plan, lead=None):
     """One run without and one with injection, and the gate skew."""
     if lead is None:
-        lead = refc_lead(corner)
+        lead = refc_lead(corner, plan["band"])
     run, = injected(corner, "inject", plan, plan["lead"], (0.0,))
-    return dict(run, refc_lead=lead, skew=gate_skew(corner), summary=corner.summary)
+    return dict(run, refc_lead=lead, skew=gate_skew(corner, plan["band"]), summary=corner.summary)
 
 
 def seed_figures(raw, plan, pfd_zero, nominal_skew):
@@ -331,8 +331,23 @@ def seed_figures(raw, plan, pfd_zero, nominal_skew):
     }
 
 
-def pfd_zero(corner):
-    return pfd.measure_pfd(corner, BAND, PFD_OFFSETS)["pfd_offset_tap_ps"] * 1e-12
+def pfd_zero(corner, band):
+    return pfd.measure_pfd(corner, band, PFD_OFFSETS, TARGET_HZ)["pfd_offset_tap_ps"] * 1e-12
+
+
+def band_for_target(corner, pool):
+    """The band nearest TARGET_HZ, from the anchor bands run side by side and then its neighbours."""
+    jobs = {code: pool.submit(pfd.anchor_frequency, corner, code) for code in pfd.ANCHORS}
+    frequencies = {code: job.result() for code, job in jobs.items()}
+    anchors = dict(frequencies)
+
+    def frequency(code):
+        if code not in frequencies:
+            frequencies[code] = pfd.anchor_frequency(corner, code)
+        return frequencies[code]
+
+    band = pfd.plan_bands(anchors, (TARGET_HZ,), frequency)[pfd.target_tag(TARGET_HZ)]
+    return band, frequencies
 
 
 def main():
@@ -341,12 +356,14 @@ def main():
     with open(corner.netlist) as handle:
         cells = handle.read()
 
-    # The PFD zero takes one worker while the nominal runs here, and the seeds are
-    # queued only after that, so no more than two runs go at once.
+    # The anchor runs go two at a time. The PFD zero then takes one worker while the
+    # nominal runs here, and the seeds are queued only after that, so no more than
+    # two runs go at once.
     nominal = SeedCorner(corner.path("nominal"), None, cells)
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-        zero_job = pool.submit(pfd_zero, SeedCorner(corner.path("pfd"), None, cells))
-        plan = nominal_plan(nominal)
+        band, frequencies = band_for_target(SeedCorner(corner.path("bands"), None, cells), pool)
+        zero_job = pool.submit(pfd_zero, SeedCorner(corner.path("pfd"), None, cells), band)
+        plan = nominal_plan(nominal, band)
         # the placing run is the nominal's run without injection up to REFC_STOP
         nominal_raw = measure_seed(nominal, plan, lead=plan["refc_lead"])
         jobs = {seed: pool.submit(measure_seed, SeedCorner(corner.path(f"seed{seed:02d}"), seed, cells), plan)
@@ -356,7 +373,7 @@ def main():
     nominal_figures = seed_figures(nominal_raw, plan, zero, nominal_raw["skew"])
     seeds = {seed: seed_figures(raw, plan, zero, nominal_raw["skew"]) for seed, raw in raws.items()}
 
-    print(f"note: band {BAND} only, threshold mismatch on the injector, tap buffers and edge gates; "
+    print(f"note: band {band} only, threshold mismatch on the injector, tap buffers and edge gates; "
           "the ring, divider, PFD and pump carry none")
     columns = ("dtau", "dtau_on", "x_null", "x_pfd", "null_gap", "gate_skew", "pfd_zero", "static_offset",
                "pulse_width", "drift")
@@ -369,7 +386,8 @@ def main():
               f"x_null {result['x_null'] * 1e12:.3f} ps, PFD zero {result['pfd_zero'] * 1e12:.3f} ps, "
               f"static offset {result['static_offset'] * 1e12:.3f} ps")
     figures = {
-        "band": BAND,
+        "band": band,
+        "band_f_error_pct": (frequencies[band] / TARGET_HZ - 1) * 100,
         "seeds": len(SEEDS),
         "f_ring_ghz": plan["f_ring"] / 1e9,
         "beta": plan["beta"],

@@ -49,6 +49,12 @@ class SimulationError(RuntimeError):
     pass
 
 
+def operating_point_failed(error):
+    """A run that stopped before its transient began: no operating point, or none at its first time point."""
+    text = str(error).lower()
+    return any(words in text for words in ("op failed", "operating point", "initial timepoint"))
+
+
 HEADER = """* {name}
 .include {pdk}/asap7/models/ngspice/7nm_{process}.pm
 .temp {temp}

@@ -11,6 +11,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import loop  # noqa: E402
 import measure  # noqa: E402
 import pfd  # noqa: E402
+import phases  # noqa: E402
 import spice  # noqa: E402
 
 TARGETS = (("3g2", 3.2e9), ("4g8", 4.8e9))
@@ -186,15 +187,10 @@ def check_count(t, tap0, win, fbg, fbdg, div_out, state1, level, settle=SETTLE):
 
 def ring_frequency(runs, code, vctrl):
     """The ring's frequency at the coarse step, or at 1 ps where the coarse step collapses."""
-    try:
-        return runs.ring_frequency(code, vctrl, loop.COARSE_STEP)
-    except spice.SimulationError as error:
-        if not pfd.collapsed(error):
-            raise
     # At ff band 11 collapsed at the 2 ps cap 2.5 ns in, after its operating point.
-    log(f"ring, band {code} at {vctrl * 1e3:.2f} mV: the step collapsed at {loop.COARSE_STEP * 1e12:g} ps, "
-        f"run again at {FINE_STEP * 1e12:g} ps")
-    return runs.ring_frequency(code, vctrl, FINE_STEP)
+    return pfd.again_if_collapsed(f"ring, band {code} at {vctrl * 1e3:.2f} mV",
+                                  lambda step: runs.ring_frequency(code, vctrl, step),
+                                  loop.COARSE_STEP, FINE_STEP, report=log)
 
 
 def choose(runs, target, line):
@@ -213,16 +209,13 @@ def choose(runs, target, line):
             break
         code = better[0]
 
+    # a fixed step toward the target, then secant steps, as the phases bench searches
     points = [(vmid, ring_frequency(runs, code, vmid))]
-    points.append((vmid + VCTRL_STEP, ring_frequency(runs, code, vmid + VCTRL_STEP)))
-    for _ in range(SECANT_LIMIT):
-        (v0, f0), (v1, f1) = points[-2:]
-        if f1 == f0:
-            raise ValueError(f"band {code} does not tune with vctrl")
-        vctrl = v1 + (target - f1) * (v1 - v0) / (f1 - f0)
-        if not VCTRL_RANGE[0] <= vctrl <= VCTRL_RANGE[1]:
-            raise ValueError(f"band {code} needs {vctrl * 1e3:.1f} mV for {target / 1e9:.2f} GHz, "
-                             f"outside {VCTRL_RANGE[0]} to {VCTRL_RANGE[1]} V")
+    for _ in range(1 + SECANT_LIMIT):
+        try:
+            vctrl = phases.next_vctrl(points, target, VCTRL_STEP, VCTRL_RANGE)
+        except ValueError as error:
+            raise ValueError(f"band {code} for {target / 1e9:.2f} GHz: {error}") from error
         points.append((vctrl, ring_frequency(runs, code, vctrl)))
         if abs(points[-1][1] / target - 1) < TOLERANCE:
             return code, vctrl

@@ -426,7 +426,7 @@ the loop's whole frequency plan and its hold over drift, and stand in
        footer is two 53-fin devices in series, and every tap buffer's input
        grows from 4:3 to 8:6 fins, with the replica nodes carrying the same
        growth.
-     - ``pfd_mc`` bench (``static_offset_mc`` row), in CI 3.85, 5.81 and 2.33 ps at tt, ss and ff, missed (listed). The sizing gave 3.10 ps at ss on its own branch, and the lane buffer pairs then moved ``refc`` against the pulse because the replica line carries none of their load (``doc/failures/pfd-lane-buffer-load.md``).
+     - ``pfd_mc`` bench (``static_offset_mc`` row). At band 16 on the first edge from rest it gave 3.85, 5.81 and 2.33 ps at tt, ss and ff in CI. It now measures at the band that serves 4 GHz with a priming edge, as the pfd bench does, and gives 2.09, 1.75 and 2.12 ps (``signoff sim ... pfd_mc --corner``, schematic, 0.15 fF, before the closing CI run); ``doc/failures/pfd-lane-buffer-load.md``.
    * - R39
      - high
      - A weak cross-coupled pair behind two inverters keeps 55% duty.

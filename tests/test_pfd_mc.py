@@ -1,3 +1,4 @@
+import concurrent.futures
 import math
 import os
 import re
@@ -7,6 +8,9 @@ import pytest
 import mismatch
 import pfd
 import pfd_mc
+
+# a band near 4 GHz at tt, for the decks the tests build
+BAND = 9
 
 CELLS = """* made-up cells
 .subckt inv vdd vss a y
@@ -162,8 +166,8 @@ def project_cells():
 
 def test_the_pfd_bench_decks_hold_exactly_the_chosen_instances():
     corner = StubCorner()
-    band = pfd.deck(corner, pfd_mc.BAND, True, 1e-9, 2e8, 2e-9)
-    gates = pfd.pfd_deck(corner, pfd_mc.BAND, 0.35, [3e-10], [3e-10], 6e-10)
+    band = pfd.deck(corner, BAND, True, 1e-9, 2e8, 2e-9)
+    gates = pfd.pfd_deck(corner, BAND, 0.35, [3e-10], [3e-10], 6e-10)
     cells = project_cells()
     _, band_draw = pfd_mc.with_mismatch(band, cells, 3, pfd_mc.BAND_INSTANCES)
     _, gate_draw = pfd_mc.with_mismatch(gates, cells, 3, pfd_mc.GATE_INSTANCES)
@@ -215,14 +219,14 @@ def test_other_failures_are_not_retried():
 
 
 def test_the_gate_deck_takes_a_finer_step_and_its_own_probes():
-    lines = pfd_mc.gate_deck(StubCorner()).splitlines()
+    lines = pfd_mc.gate_deck(StubCorner(), BAND).splitlines()
     assert f".tran 1e-12 {pfd_mc.GATE_STOP:.6e} 0 {pfd_mc.GATE_MAX_STEP:.3e}" in lines
     assert "wrdata gate_waves.txt v(tapc) v(tap0) v(refg) v(fbg)" in lines
     assert not any(line.startswith("wrdata pfd_waves.txt") for line in lines)
 
 
 def test_the_band_deck_takes_the_benchs_step():
-    text = pfd.deck(StubCorner(), pfd_mc.BAND, True, 1e-9, 2e8, 2e-9, step=pfd_mc.STEP)
+    text = pfd.deck(StubCorner(), BAND, True, 1e-9, 2e8, 2e-9, step=pfd_mc.STEP)
     assert f".tran {pfd_mc.STEP:.3e} {2e-9:.4e} 0 {pfd_mc.STEP:.3e}" in text.splitlines()
 
 
@@ -234,7 +238,7 @@ class SeedStub(StubCorner):
 
 
 def test_the_band_edit_adds_source_stepping_and_the_seeds_offsets():
-    text = pfd.deck(StubCorner(), pfd_mc.BAND, True, 1e-9, 2e8, 2e-9)
+    text = pfd.deck(StubCorner(), BAND, True, 1e-9, 2e8, 2e-9)
     corner = SeedStub(4)
     edited = pfd_mc.band_edit(corner, True)(text)
     assert f"{pfd.INJECTOR_SOLVER} gminsteps=0" in edited.splitlines()
@@ -245,7 +249,7 @@ def test_the_band_edit_adds_source_stepping_and_the_seeds_offsets():
 
 
 def test_the_nominal_band_edit_leaves_the_devices_alone():
-    text = pfd.deck(StubCorner(), pfd_mc.BAND, True, 1e-9, 2e8, 2e-9)
+    text = pfd.deck(StubCorner(), BAND, True, 1e-9, 2e8, 2e-9)
     assert pfd_mc.band_edit(SeedStub(None), False)(text) == text
 
 
@@ -253,8 +257,8 @@ def fake_band_runs(monkeypatch, failures):
     """pfd.simulate raising the given errors in turn, then returning the step it ran at."""
     calls = []
 
-    def simulate(corner, name, code, inject, ref_edge, fref, stop, step, edit, prime):
-        assert prime is False
+    def simulate(corner, name, code, inject, ref_edge, fref, stop, step, edit, **rest):
+        assert rest == {}, "the band runs take the pfd bench's priming pulse"
         calls.append(step)
         if len(calls) <= len(failures):
             raise pfd_mc.spice.SimulationError(failures[len(calls) - 1])
@@ -292,3 +296,19 @@ def test_a_band_run_that_collapses_at_both_steps_fails(monkeypatch):
     with pytest.raises(pfd_mc.spice.SimulationError):
         pfd_mc.simulate(FolderStub(8), "refc", 16, False, 1e-10, 1e8, 6e-10)
     assert calls == [pfd_mc.STEP, pfd.STEP]
+
+
+def test_the_band_is_the_one_nearest_4_ghz_from_the_anchors_and_its_neighbours(monkeypatch):
+    asked = []
+
+    def anchor_frequency(corner, code):
+        asked.append(code)
+        return 8e9 / (1 + 0.11 * code)
+
+    monkeypatch.setattr(pfd_mc.pfd, "anchor_frequency", anchor_frequency)
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        band, frequencies = pfd_mc.band_for_target(StubCorner(), pool)
+    best = min(range(32), key=lambda code: abs(8e9 / (1 + 0.11 * code) - 4e9))
+    assert band == best
+    assert sorted(asked[:3]) == sorted(pfd.ANCHORS)
+    assert band in frequencies and set(frequencies) == set(asked)

@@ -153,3 +153,9 @@ def test_read_log(tmp_path, capsys):
         spice.read_log(str(path), 0)
     with pytest.raises(spice.SimulationError, match="no log"):
         spice.read_log(str(tmp_path / "missing.log"), 0)
+
+
+def test_a_run_without_an_operating_point_is_told_from_a_collapse():
+    assert spice.operating_point_failed(spice.SimulationError("gates.log: Error: Transient op failed, timestep too small"))
+    assert spice.operating_point_failed("ring.log: doAnalyses: TRAN: Timestep too small; initial timepoint")
+    assert not spice.operating_point_failed("ring.log: doAnalyses: TRAN: Timestep too small; trouble with node")

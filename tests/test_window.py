@@ -210,3 +210,29 @@ def test_a_ring_run_without_an_operating_point_is_not_run_again():
     with pytest.raises(window.spice.SimulationError):
         window.ring_frequency(runs, 11, 0.35)
     assert runs.steps == [window.loop.COARSE_STEP]
+
+
+class LinearRuns:
+    """A ring whose frequency rises by 2 GHz/V with vctrl and falls by 0.1 GHz a band."""
+
+    def __init__(self):
+        self.corner = type("Corner", (), {"vdd": 0.7})()
+        self.asked = []
+
+    def ring_frequency(self, code, vctrl, max_step):
+        self.asked.append((code, vctrl))
+        return 5.5e9 - 0.1e9 * code + 2e9 * (vctrl - 0.35)
+
+
+def test_choose_takes_the_nearest_band_then_the_vctrl_for_the_target():
+    runs = LinearRuns()
+    code, vctrl = window.choose(runs, 4.0e9, (0.2e-12 / 15, 1 / 5.5e9))
+    assert code == 15
+    assert 5.5e9 - 0.1e9 * code + 2e9 * (vctrl - 0.35) == pytest.approx(4.0e9, rel=window.TOLERANCE)
+
+
+def test_choose_fails_where_the_band_needs_vctrl_outside_the_pumps_range():
+    runs = LinearRuns()
+    runs.ring_frequency = lambda code, vctrl, max_step: 5.5e9 - 0.1e9 * code + 0.05e9 * (vctrl - 0.35)
+    with pytest.raises(ValueError, match="band"):
+        window.choose(runs, 4.04e9, (0.2e-12 / 15, 1 / 5.5e9))

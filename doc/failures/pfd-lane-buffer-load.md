@@ -39,3 +39,28 @@ a longer pulse than every later edge (`doc/failures/pfd-injector-first-edge.md`)
 So part of the gap between the two benches is where and how pfd_mc measures, and
 pfd_mc should move to the band for 4.0 GHz with a priming edge before its row is
 judged again.
+
+## Where pfd_mc measures
+
+pfd_mc now measures where the product runs: at the band that serves 4.0 GHz, found
+as the pfd bench finds it (anchor bands, then neighbours), and with the pfd bench's
+priming reference pulse before the measured edge. First, the nominal alone was run
+outside signoff with the cells of commit 8674cf5 (schematic, 0.15 fF, not
+kept) with a scratch script outside the repository. With the measured edge 0.45 ns or 2.0 ns after the priming pulse's fall, the
+null gap moved by at most 0.1 ps (ss, band 5: 0.48 and 0.43 ps; tt, band 9: 0.58 and
+0.68 ps), so the bench puts its measured edges at 0.8 ns and after. Then
+`signoff sim signoff/gigainject.toml pfd_mc --corner C` was run at each corner
+(schematic, 0.15 fF, outputs in `build/signoff/mc_{tt,ss,ff}`):
+
+| Corner | band (ring GHz) | nominal static offset (ps) | sigma (ps) | worst of 20 seeds (ps) |
+|---|---|---|---|---|
+| tt | 9 (4.05) | 0.60 | 0.68 | 2.09 (seed 9) |
+| ss | 5 (4.00) | 0.15 | 0.71 | 1.75 (seed 9) |
+| ff | 19 (4.01) | 0.71 | 0.55 | 2.12 (seed 18) |
+
+So most of the earlier miss came from where pfd_mc measured: band 16 (2.2 GHz at
+ss) stretches each stage's delay and its mismatch, and the first edge from rest gave
+a wider pulse. The replica line still carries none of the lanes' load, and the pfd
+bench's dtau at the plan's bands (0.15 to 1.39 ps in CI) keeps the trace of it. A
+pair of lane-buffer inputs on each replica pair would move dtau by about -1.2 to
+-1.8 ps, past zero at most bands, and was not built.

@@ -43,19 +43,22 @@ logic-outside:
 	$(PYTHON) benches/logic_outside.py --out doc/logic_outside_tt.txt
 
 # each block's shortest bench outside the CI corners: ss cold, ff hot at the low supply,
-# and the passives against the transistors; signoff's whole output is kept, failures too
+# and the passives against the transistors; signoff's whole output is kept, failures too.
+# Each crossing is a target of its own, so make -j4 crossings runs them side by side.
 CROSS_BENCHES := osc pump pfd lockdet
-CROSS_JOBS ?= 4
-CROSSINGS := ss_cold:ss:"--at temp=-40" ff_hot:ff:"--at temp=125 --at vdd=0.665" \
-	ss_passives:ss:"--at rfac=0.8 --at cfac=0.8" ff_passives:ff:"--at rfac=1.2 --at cfac=1.2"
-crossings:
+CROSS_JOBS ?= 2
+CROSS_ss_cold := --corner ss --at temp=-40
+CROSS_ff_hot := --corner ff --at temp=125 --at vdd=0.665
+CROSS_ss_passives := --corner ss --at rfac=0.8 --at cfac=0.8
+CROSS_ff_passives := --corner ff --at rfac=1.2 --at cfac=1.2
+CROSSINGS := ss_cold ff_hot ss_passives ff_passives
+.PHONY: $(addprefix crossing-,$(CROSSINGS))
+crossings: $(addprefix crossing-,$(CROSSINGS))
+$(addprefix crossing-,$(CROSSINGS)): crossing-%:
 	mkdir -p doc/crossings
-	@set -e; for item in $(CROSSINGS); do \
-	  name=$${item%%:*}; rest=$${item#*:}; corner=$${rest%%:*}; at=$${rest#*:}; \
-	  echo "* make crossings: signoff sim $(CROSS_BENCHES) --corner $$corner $$at, $$(date -u +%F)" > doc/crossings/$$name.txt; \
-	  signoff sim $(CONFIG) $(CROSS_BENCHES) --corner $$corner $$at -j $(CROSS_JOBS) --out build/signoff/cross_$$name \
-	    >> doc/crossings/$$name.txt 2>&1 || echo "signoff sim exited with $$?" >> doc/crossings/$$name.txt; \
-	done
+	echo "* make crossings: signoff sim $(CROSS_BENCHES) $(CROSS_$*), $$(date -u +%F)" > doc/crossings/$*.txt
+	signoff sim $(CONFIG) $(CROSS_BENCHES) $(CROSS_$*) -j $(CROSS_JOBS) --out build/signoff/cross_$* \
+	  >> doc/crossings/$*.txt 2>&1 || echo "signoff sim exited with $$?" >> doc/crossings/$*.txt
 
 # the layout stand-in: every bench again with each local net at 0.30 fF; the whole output is kept
 BENCHES := osc pump pump_mc pfd lockdet phases pfd_mc noise window loop model logic

@@ -49,9 +49,9 @@ PRIMED_EDGE = 0.8e-9
 # The shift after the pulse is steady within 0.01 ps from its third edge on, so
 # the runs stop 2.75 periods after the pulse where the pfd bench gives 3 and 150 ps.
 STOP_PERIODS = 2.75
-# refc's lead over the reference edge comes out within 0.01 ps for an edge anywhere
-# from 0.25 to 1.9 ns without priming, so the run without injection that gives it
-# is short.
+# Measured edges 0.45 and 2.0 ns after the priming pulse's fall gave null gaps
+# within 0.1 ps of each other at tt and ss, so the run without injection that gives
+# refc's lead is short.
 REFC_EDGE = PRIMED_EDGE
 REFC_STOP = REFC_EDGE + 0.4e-9
 # the first run also finds the target crossing, and the free run then goes half a

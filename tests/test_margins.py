@@ -51,3 +51,50 @@ def test_figures_fill_rows_that_values_csv_left_out(tmp_path):
     figures = margins.read_figures([str(log)], spec_rows)
     assert figures == {("lock", "tt"): (1.0, ""), ("det_jitter", "tt"): (2.639, "ps")}
     assert margins.merged({("lock", "tt"): (0.0, "")}, figures)[("lock", "tt")] == (0.0, "")
+
+
+RESULT_ROWS = [
+    {"name": "jitter", "figure": "loop.dj_pp_ps", "max": 5, "unit": "ps"},
+    {"name": "lock_time", "figure": "model.lock_us", "max": 3, "unit": "us"},
+    {"name": "power", "figure": "loop.power_mw", "max": 12, "unit": "mW", "corners": ["tt"]},
+    {"name": "offset", "figure": "pfd_mc.static_offset_ps", "max": 3.5, "unit": "ps"},
+]
+
+
+def result_lines(table, name):
+    """The eight cells of one row of the results table."""
+    lines = table.splitlines()
+    start = lines.index(f"   * - {name}")
+    return [line.split("- ", 1)[1] if "- " in line else "" for line in lines[start:start + 8]]
+
+
+def test_results_table_gives_both_loads_the_worst_margin_and_the_run():
+    base = {("jitter", "tt"): (4.0, "ps"), ("jitter", "ss"): (2.0, "ps"), ("jitter", "ff"): (4.5, "ps"),
+            ("lock_time", "tt"): (2.0, "us"), ("power", "tt"): (3.0, "mW")}
+    doubled = {("jitter", "tt"): (5.5, "ps"), ("lock_time", "tt"): (2.1, "us"), ("power", "tt"): (2.0, "mW")}
+    table = margins.results_table(RESULT_ROWS, base, doubled, pending={"offset"})
+    assert result_lines(table, "jitter") == ["jitter", "at most 5 ps", "4 / 5.5", "2 / -", "4.5 / -", "-10",
+                                             "schematic", "met at 0.15 fF only"]
+    assert result_lines(table, "lock_time")[5:] == ["30", "model, fitted at the corner", "met"]
+    assert result_lines(table, "power")[2:6] == ["3 / 2", "", "", "75"]
+    assert result_lines(table, "offset")[2:] == ["- / -", "- / -", "- / -", "", "schematic", "listed as not met"]
+
+
+def test_a_figure_outside_its_limit_at_the_base_load_is_not_met():
+    table = margins.results_table(RESULT_ROWS[:1], {("jitter", "ss"): (6.0, "ps")}, {})
+    assert result_lines(table, "jitter")[-1] == "not met"
+
+
+def test_the_datasheet_table_goes_between_its_markers_only():
+    sheet = f"Results\n\n{margins.START}\nold\n{margins.END}\n\nAfter\n"
+    out = margins.with_results(sheet, f"{margins.START}\nnew\n{margins.END}\n")
+    assert out == f"Results\n\n{margins.START}\nnew\n{margins.END}\n\nAfter\n"
+    with pytest.raises(ValueError):
+        margins.with_results("no markers\n", "table\n")
+
+
+def test_pending_rows_are_the_spec_keys_only(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("gigainject:spec:flow_setup   not built\nlock_range   short at tt\n\n"
+                    "gigainject:faults   one missing\n")
+    assert margins.pending_rows(path) == {"flow_setup"}

@@ -1,0 +1,150 @@
+gigainject datasheet
+====================
+
+gigainject is an injection-locked clock multiplier for ASAP7 at 0.7 V. It takes a
+200 to 300 MHz reference, multiplies it by 16, and gives a quad of serial-link lanes
+eight phases of a 3.2 to 4.8 GHz clock, 45 degrees apart. A four-stage
+pseudo-differential ring is shorted across its first stage once every reference
+cycle, which resets the jitter it has gathered. A charge-pump tracking loop holds
+the ring's free-running frequency at 16 times the reference, so the injection
+never corrects a standing frequency error. A small controller, clocked by the
+reference, starts the macro, picks one of its 32 bands and watches the lock.
+
+The IP is a transistor-level macro (``cells/gigainject.sp``) and the controller's
+RTL (``rtl/``). This is a pre-layout design. Every figure below comes from the
+schematic with 0.15 fF of wire on every local net, from the same schematic with
+0.30 fF on every net as a stand-in for layout, or from the phase-domain model
+fitted to the schematic, as the results table says for each row.
+
+Block diagram
+-------------
+
+::
+
+    ref ─► injector (replica ring stages) ─ pulse ─► switch across ring stage 0
+              └─ refc, refd (dummy stage 0) ─► tap buffers ─► edge gates ─┐
+                                                                         PFD ─► pump ─► filter ─ vctrl ─► ring
+    ph0, ph1 ─► tap buffers ─┬──────────────────────► edge gates (win) ───┘        │
+                             └─► div16 (window retimed on tap1) ─► div_out, state  lockdet ─► phase_ok
+    bias ─ nbias ─► nbias filter (shorted in preset) ─► ring footers          vmon ─► vc_low, vc_high
+    ring ph_k against ph_k+4 ─► lane buffer ─► ph_k to the lanes
+
+    controller (ref clock): sequencer, band search, VCO counter, lock monitor,
+    APB registers ─► band[4:0], inj_en, preset, ring_en
+
+The ring runs from a bias current whose footers take the band code as a binary
+capacitor bank and vctrl as a tuning voltage. The injector copies the ring's
+stage delay in a line of replica stages, so its pulse lands on stage 0's crossing
+at every band and corner. The PFD compares the dummy copy of stage 0 (``refc``)
+with the ring's ``ph0`` inside a window from the divider, so the pump sees the
+phase error once every reference cycle.
+
+Pins
+----
+
+The macro's pins:
+
+============ ========= =========================================================
+Pin          Direction Description
+============ ========= =========================================================
+``vdd``      supply    0.7 V, plus or minus 5%
+``vss``      supply    ground
+``ref``      in        reference clock, 200 to 300 MHz, 50% duty
+``ring_en``  in        bias and ring enable, from the controller
+``preset``   in        holds vctrl at VDD/2 and shorts the nbias filter
+``inj_en``   in        injection enable
+``band4:0``  in        band code, a higher code is a lower frequency
+``ph0:7``    out       lane clocks, phase k at k times 45 degrees, 10 fF load each
+``div_out``  out       ring frequency divided by 16
+``state3:0`` out       divider state, VCO cycles since ``div_out`` rose
+``phase_ok`` out       UP and DN both low at ``refc`` plus T/8
+``vc_low``   out       vctrl below 0.4 VDD
+``vc_high``  out       vctrl above 0.6 VDD
+``vctrl``    out       tracking voltage, for test only, no load
+============ ========= =========================================================
+
+The controller's ports are listed in ``doc/controller.rst``. Its register
+interface is APB with zero wait states, clocked by the reference.
+
+Operating conditions
+--------------------
+
+================================ ======================================
+Condition                        Range
+================================ ======================================
+Supply                           0.665 to 0.735 V
+Junction temperature             -40 to 125 C
+Reference                        200 to 300 MHz
+Output                           16 times the reference, 3.2 to 4.8 GHz
+Load on each phase               10 fF
+Corner tt                        typical devices, 0.7 V, 25 C
+Corner ss                        slow devices, 0.665 V, 125 C, R and C 20% high
+Corner ff                        fast devices, 0.735 V, -40 C, R and C 20% low
+Wire on each local net           0.15 fF (0.30 fF as the layout stand-in)
+================================ ======================================
+
+Start-up and registers
+----------------------
+
+After reset the controller raises ``ring_en`` with ``preset`` held, which holds
+vctrl at VDD/2 and shorts the nbias filter's resistor. It waits 64 reference
+cycles for the bias and the filtered nbias, then searches the band by counting
+VCO cycles over windows of 32 reference cycles (a binary search and a check of
+the neighbour). It then releases ``preset`` with injection off and lets the
+tracking loop acquire for 100 reference cycles. If vmon flags vctrl outside 0.4
+to 0.6 VDD, the band steps once toward the centre and the loop acquires again.
+Injection is enabled after ``phase_ok`` has held for 16 reference cycles, and
+``locked`` follows the first clean count window. A loss of lock (a running count
+difference of two VCO cycles, ``phase_ok`` falling, or a vmon flag for 16 cycles)
+drops ``inj_en`` and restarts the sequence unless HOLD is set. The model gives a
+cold start of 2.2 to 2.3 us at 250 MHz (results table, ``lock_time``).
+
+====== ======== ======= ====== ======= ============================================
+Offset Register Bits    Access Reset   Field
+====== ======== ======= ====== ======= ============================================
+0x00   CONTROL  0       RW     0       OVERRIDE, use OVERRIDE_BAND without a search
+0x00   CONTROL  1       RW     0       INJ_OFF, injection forced off
+0x00   CONTROL  2       RW     0       HOLD, no restart on a loss of lock
+0x00   CONTROL  3       W      0       RESTART, write 1 to restart
+0x00   CONTROL  12:8    RW     16      OVERRIDE_BAND
+0x04   WINDOW   6:0     RW     32      M, count window in reference cycles, 32 to 64
+0x04   WINDOW   27:16   RW     100     SETTLE, acquisition time in reference cycles
+0x08   STATUS   3:0     R      0       STATE of the sequencer
+0x08   STATUS   12:8    R      16      BAND in use
+0x08   STATUS   16      R      0       LOCKED
+0x08   STATUS   17      R/W1C  0       LOSS, sticky loss of lock
+0x08   STATUS   18      R      0       CAL_FAILED
+0x0C   COUNT    15:0    R      0       last window's VCO cycles, four fractional bits
+0x0C   COUNT    27:16   R      0       running count difference, signed, 1/16 cycle
+====== ======== ======= ====== ======= ============================================
+
+Results
+-------
+
+Each cell gives the figure at 0.15 fF and at 0.30 fF of wire on every local net,
+with a dash where that run did not measure it. The worst margin is the distance
+inside the limit over both loads and every corner, in percent of the limit. The
+0.15 fF figures come from the fresh-clone CI run and the 0.30 fF figures from
+``make wires``, both named under the table. The run column says what kind of
+netlist gave the 0.15 fF figure: the transistor schematic, the phase-domain model
+fitted to the schematic benches at that corner, or the controller. The 0.30 fF
+column is the layout stand-in in every row.
+
+.. results table, generated by benches/margins.py --datasheet; edit the generator, not the table
+.. end of results table
+
+Plots
+-----
+
+.. image:: tuning_curves.png
+
+Tuning curves of every band at tt (``osc`` bench, schematic, 0.15 fF).
+
+.. image:: lock_transient.png
+
+Lock transient at tt (``loop`` bench, transistor run and fitted model).
+
+.. image:: phase_noise.png
+
+Phase noise by source at tt (``noise`` bench, schematic, an estimate from .noise
+and the impulse sensitivity).

@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/gigainject.toml
 CORNER ?= tt
 
-.PHONY: all deps model osc pump pfd lockdet loop logic window rtl loop-cells injection-off-step band-drift logic-outside crossings wires margins noise-plot plots tables test pytest signoff pending clean
+.PHONY: all deps model osc pump pfd lockdet loop logic window rtl loop-cells injection-off-step band-drift logic-outside crossings wires porting margins noise-plot plots tables test pytest signoff pending clean
 
 all: deps model osc loop noise-plot plots
 
@@ -63,6 +63,26 @@ wires:
 	echo "* make wires: signoff sim $(BENCHES) -D wire_ff=0.30, $$(date -u +%F)" > doc/wires_run.txt
 	signoff sim $(CONFIG) $(BENCHES) -D wire_ff=0.30 --out build/signoff/wires >> doc/wires_run.txt 2>&1 \
 	  || echo "signoff sim exited with $$?" >> doc/wires_run.txt
+
+# the pump bench on each earlier form of the pump in doc/porting/ and on the present cells,
+# each in its own copy under build/porting; the whole output is kept, failures too
+PORTING_FORMS := present sources inputs amp_load switches smoothing no_smoothing carried
+PORTING_CORNERS := tt ss ff
+porting:
+	echo "* make porting: signoff sim pump on each form, commit $$(git describe --always --dirty), $$(date -u +%F)" > doc/porting_run.txt
+	@for form in $(PORTING_FORMS); do \
+	  copy=build/porting/$$form; rm -rf $$copy; mkdir -p $$copy; \
+	  git ls-files -z cells benches signoff | xargs -0 cp --parents -t $$copy; \
+	  if [ $$form != present ] && ! patch -d $$copy -p1 --batch --quiet --no-backup-if-mismatch < doc/porting/$$form.patch >> doc/porting_run.txt 2>&1; then \
+	    echo "* form $$form: doc/porting/$$form.patch does not apply" >> doc/porting_run.txt; continue; \
+	  fi; \
+	  for corner in $(PORTING_CORNERS); do \
+	    echo "* form $$form, corner $$corner: signoff sim signoff/gigainject.toml pump --corner $$corner --out build/signoff/porting_$${form}_$$corner" >> doc/porting_run.txt; \
+	    (cd $$copy && signoff sim signoff/gigainject.toml pump --corner $$corner --out $(CURDIR)/build/signoff/porting_$${form}_$$corner) \
+	      >> doc/porting_run.txt 2>&1 || echo "signoff sim exited with $$?" >> doc/porting_run.txt; \
+	  done; \
+	done
+	$(PYTHON) benches/porting.py doc/porting_run.txt --out doc/porting_table.rst
 
 # margins of every row at both wire loads, from make test's run and make wires
 margins:

@@ -108,6 +108,10 @@ def number(value, digits=3):
     return f"{value:.{digits}g}"
 
 
+def decibels(value):
+    return "not printed" if value is None else f"{value:.1f}"
+
+
 def columns(figures):
     iup, idn = figures.get("iup_ua"), figures.get("idn_ua")
     currents = "not printed" if iup is None or idn is None else f"{iup:.1f} / {idn:.1f}"
@@ -119,8 +123,8 @@ def columns(figures):
         number(worst_magnitude(figures, [f"vrep_minus_vctrl_mv_{point}" for point in POINTS])),
         number(figures.get("qnet_worst_fc")),
         gm,
-        number(lowest(figures, [f"amp_gain_db_{point}" for point in GAIN_POINTS])),
-        number(lowest(figures, [f"buf_gain_db_{point}" for point in GAIN_POINTS])),
+        decibels(lowest(figures, [f"amp_gain_db_{point}" for point in GAIN_POINTS])),
+        decibels(lowest(figures, [f"buf_gain_db_{point}" for point in GAIN_POINTS])),
     ]
 
 

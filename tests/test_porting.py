@@ -68,7 +68,7 @@ def test_lowest_gain_in_either_order():
 def test_table_columns_known_answer():
     _, _, runs, _ = porting.parse(log(run_line("present", "tt"), f"pump tt: {FIGURES}"))
     cells = porting.columns(runs[0].figures)
-    assert cells == ["0.5", "100.0 / 99.5", "-2", "0.037", "18.7 / 16.3", "41", "46"]
+    assert cells == ["0.5", "100.0 / 99.5", "-2", "0.037", "18.7 / 16.3", "41.0", "46.0"]
 
 
 def test_table_pairs_each_form_with_present():

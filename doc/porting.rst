@@ -68,15 +68,15 @@ In the 65 nm design each source is a single long transistor, and the
 amplifier takes care of its channel-length modulation. We use one drawn length
 (20 nm), so a long device becomes a stack of devices on one gate, of which only
 the top drain moves when the switches steer. Both stacks started as the same
-eight-high column of 200-fin LVT devices (1600 fins), which is how the 1 V
-design would be proportioned, with the same room above and below vctrl.
+eight-high column of 200-fin LVT devices (1600 fins), as if there were the
+same room above and below vctrl.
 
 At 0.7 V that room is not the same. At ss and 0.45 V the up switch drops 37
 to 52 mV and leaves the up stack under 0.18 V (the failure note "Pump: up
 source out of headroom at ss and 0.45 V"), so an eight-high stack runs close
-to triode. We made the up stack six-high with 400 fins (2400 fins),
-which has the same matching at a lower saturation voltage. The down stack
-stayed eight-high.
+to triode. We made the up stack six-high with 400 fins (2400 fins), which
+has a lower saturation voltage and more fins. The down stack stayed
+eight-high.
 
 .. include:: porting_table.rst
    :start-after: .. begin sources
@@ -108,7 +108,8 @@ drain voltage stays under 0.25 V at every corner.
    :end-before: .. end inputs
 
 The regulating amplifier hardly notices LVT inputs (41.2 against 41.0 dB at
-ss), because its 32-fin pair runs at a low current density. The buffer's
+ss), because its 32-fin pair runs at a quarter of the current density of the
+buffer's pair. The buffer's
 8-fin pair does. Its gain at 0.25 V falls from 47.0 to 35.6 dB at tt, from
 40.8 to 31.0 dB at ss and from 47.8 to 34.3 dB at ff. The replica node then
 sits 0.76, 1.36 and 0.72 mV below vctrl at 0.25 V, where the present buffer
@@ -121,6 +122,9 @@ source. The bench's gm deck holds ``cp_core`` alone, which this form does not
 change, and its only difference from the present cells' deck is a source-gate
 voltage 0.6 uV lower. Its operating point landed on a solution in which the up
 stack carries 2.7 nA (``gm_up.txt`` of ``build/signoff/porting_inputs_ff``).
+A copy of the present cells' ff gm deck with only that voltage changed, run
+once outside ``make porting``, lands on the same 2.7 nA, so the
+figure shows a weakness of the deck and not of this form.
 
 Amplifier load and second stage
 -------------------------------
@@ -244,3 +248,5 @@ What was not run
   The front end came across as in the reference design, with LVT devices and
   3-fin drivers, and we have no record of a change there.
 - The loop, pfd and osc benches on the earlier forms.
+- A search for how often the gm deck lands on the false solution described
+  under the amplifier and buffer inputs.

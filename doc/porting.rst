@@ -245,8 +245,9 @@ What was not run
 - The mismatch run (``pump_mismatch_mc``), the crossings and the doubled wire
   on the earlier forms. Only the pump bench at tt, ss and ff was run.
 - A separately biased cascode source and an earlier form of the front end.
-  The front end came across as in the reference design, with LVT devices and
-  3-fin drivers, and we have no record of a change there.
+  The front end came across as in the reference design, with LVT devices. Its
+  drivers were cut to 3 fins for the net charge per overlap, not for
+  headroom, as the cell's own comment records.
 - The loop, pfd and osc benches on the earlier forms.
 - A search for how often the gm deck lands on the false solution described
   under the amplifier and buffer inputs.

@@ -161,6 +161,16 @@ def dc_deck(corner):
     return "\n".join(lines) + "\n"
 
 
+GM_POINT_TOLERANCE = 0.01
+
+
+def check_gm_point(side, stepped, swept):
+    """Fail where the gm deck's middle point does not carry the current of the pump's own sweep."""
+    if not abs(stepped - swept) <= GM_POINT_TOLERANCE * abs(swept):
+        raise ValueError(f"the gm deck's {side} source carries {stepped * 1e6:.4g} uA at the operating point, "
+                         f"against {swept * 1e6:.4g} uA in the pump's sweep")
+
+
 def gm_deck(corner, pgate, ngate):
     """The core alone with its gates on sources, stepped about the operating point.
 
@@ -323,6 +333,11 @@ def main():
     step_dn = -step_dn
     if step_up.size != 3 or step_dn.size != 3:
         raise ValueError("gate steps did not give three points")
+    # At ff a source gate 0.6 uV off the sweep's own left the up stack on a false
+    # solution of 2.67 nA, with no warning, so the middle step must carry the sweep's
+    # current.
+    check_gm_point("up", step_up[1], sample(sweep, iup, NOMINAL))
+    check_gm_point("down", step_dn[1], sample(sweep, idn, NOMINAL))
     # a dead source has no gm/ID; the mismatch figure already shows it
     for name, steps in (("gm_id_up", step_up), ("gm_id_dn", step_dn)):
         if steps[1] > 0:

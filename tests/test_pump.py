@@ -118,3 +118,11 @@ def test_charge_points_reuse_and_add():
     assert window["high"] == pytest.approx(0.407, abs=1e-4)
     assert len(points) == 5
     assert len({pump.tag(volts) for volts in points}) == len(points)
+
+
+def test_the_gm_point_must_carry_the_sweeps_current():
+    pump.check_gm_point("up", 103.5e-6, 103.6e-6)
+    with pytest.raises(ValueError, match="up source carries 0.00267 uA"):
+        pump.check_gm_point("up", 2.67e-9, 103.5e-6)
+    with pytest.raises(ValueError):
+        pump.check_gm_point("down", float("nan"), 100e-6)

@@ -12,4 +12,4 @@ Scratch copies of the present cells' ff gm deck (`build/gmcheck`, not kept) show
 
 In the 2.67 nA sweep the inner nodes of the up stack sit between 0.71 and 0.46 V with `sp` at 0.35 V. The device next to vdd then has 0.31 V of gate drive and 29 mV across it, while the device at `sp` has 35 mV of gate drive. That is not a solution of the circuit, because the device next to vdd would carry far more than 2.67 nA. The sweep ends on it without a warning, so the log check passes it.
 
-Fix: the pump bench now checks that the gm deck's middle point carries the current of its own DC sweep at 0.35 V, within 1%, and fails where it does not, so a false solution stops the bench instead of giving a figure. The present cells pass this check at tt, ss and ff (their gm/ID figures match the sweep's currents in the runs above). Why the DC sweep lands on a false solution for a gate 0.6 uV away was not traced.
+Fix: the pump bench now checks that the gm deck's middle point carries the current of its own DC sweep at 0.35 V, within 1%, and fails where it does not, so a false solution stops the bench instead of giving a figure. The check runs in the pump bench at every corner. Why the DC sweep lands on a false solution for a gate 0.6 uV away was not traced.

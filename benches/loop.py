@@ -88,6 +88,12 @@ SETTLED = 1e-12
 CHARGE_GATE = 0.2e-12
 PROBE_TOLERANCE = 2
 
+# In CI the probes' slope of charge against vctrl came out 1.4 to 2.7 times flatter
+# than Icp, Kvco and beta give. At tt with 0.30 fF two probes 0.04 mV apart read
+# -0.029 and -0.028 fC, 30 times flatter, and the secant stepped 1.27 mV past the
+# equilibrium, where the closed run settled 4.9 ps off.
+SLOPE_FLOOR = 0.25
+
 # injection-off step, outside CI: about 50 minutes at tt
 OFF_STEP_CYCLES = 60
 OFF_STEP_SETTLED = 0.1
@@ -267,9 +273,24 @@ def refuse_doubled_feedback(name, fb_edges):
                                     "window passes two ph0 edges a reference cycle")
 
 
-def secant(points):
-    """Next vctrl from (vctrl, charge) pairs, the last two used."""
+def slope_trusted(points, expected):
+    """Whether the last two (vctrl, charge) pairs give a slope of expected's sign, not under SLOPE_FLOOR of it."""
     (v0, q0), (v1, q1) = points[-2], points[-1]
+    if expected == 0:
+        raise ValueError("the expected slope must not be zero")
+    return v1 != v0 and (q1 - q0) / (v1 - v0) / expected >= SLOPE_FLOOR
+
+
+def secant(points, expected=None):
+    """Next vctrl from (vctrl, charge) pairs, the last two used.
+
+    expected is the slope of charge against vctrl that the pump, Kvco and beta give.
+    A measured slope of the other sign, or flatter than SLOPE_FLOOR of it, is taken
+    as a misreading, and the step is then made on the expected slope.
+    """
+    (v0, q0), (v1, q1) = points[-2], points[-1]
+    if expected is not None and not slope_trusted(points, expected):
+        return v1 - q1 / expected
     if q1 == q0:
         raise ValueError("flat charge: the secant cannot proceed")
     return v1 - q1 * (v1 - v0) / (q1 - q0)
@@ -696,7 +717,10 @@ def main():
         log(f"probe {index}: settled offset {settled * 1e12:.2f} ps, settled charge {charge * 1e15:+.3f} fC a cycle")
         probes.append((vhold, charge, settled, width, np.polyval(fine_fit, vhold)))
         points.append((vhold, charge))
-        following = secant(points)
+        if not slope_trusted(points, slope):
+            log(f"probe {index}: the charge moved by {(points[-1][1] - points[-2][1]) * 1e15:+.3f} fC over "
+                f"{(points[-1][0] - points[-2][0]) * 1e6:+.1f} uV, so the step follows Icp, Kvco and beta")
+        following = secant(points, slope)
         expected = settled - charge / icp
         step, vhold = following - vhold, following
         # the secant's next point is taken once the probe's own residual is small

@@ -243,3 +243,21 @@ def test_doubled_feedback_finds_a_second_edge_in_one_window():
     doubled = np.sort(np.append(single, single[1] + 229.3e-12))
     assert loop.doubled_feedback(doubled) == pytest.approx(229.3e-12)
     assert loop.doubled_feedback(doubled[::-1]) == pytest.approx(229.3e-12)
+
+
+def test_a_secant_on_a_slope_too_flat_steps_on_the_expected_slope():
+    expected = -0.67e-15 / 1e-3
+    flat = [(0.353547, -0.029e-15), (0.353503, -0.028e-15)]
+    assert not loop.slope_trusted(flat, expected)
+    assert loop.secant(flat, expected) == pytest.approx(0.353503 + 0.028e-15 / expected)
+    assert loop.secant(flat) == pytest.approx(0.35227, abs=1e-5)
+
+
+def test_a_secant_on_a_plausible_slope_is_kept():
+    expected = -0.67e-15 / 1e-3
+    line = lambda v: 0.4 * expected * (v - 0.3366)
+    points = [(0.3368, line(0.3368)), (0.3367, line(0.3367))]
+    assert loop.slope_trusted(points, expected)
+    assert loop.secant(points, expected) == pytest.approx(0.3366)
+    wrong_sign = [(0.3368, -line(0.3368)), (0.3367, -line(0.3367))]
+    assert not loop.slope_trusted(wrong_sign, expected)

@@ -90,7 +90,8 @@ porting:
 # margins of every row at both wire loads, from make test's run and make wires
 margins:
 	$(PYTHON) benches/margins.py --base build/signoff/gigainject/spec/values.csv \
-	  --doubled build/signoff/wires/spec/values.csv --doubled-log doc/wires_run.txt --out doc/margins.rst
+	  --doubled build/signoff/wires/spec/values.csv --doubled-log doc/wires_run.txt --out doc/margins.rst \
+	  --datasheet doc/datasheet.rst
 
 # phase noise by source at tt, from the noise bench's own spectra
 noise-plot:

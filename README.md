@@ -150,9 +150,10 @@ The plots `doc/tuning_curves.png` (osc bench at tt, schematic),
 | `make injection-off-step` | the tracking loop's 20 ps phase step with injection off, on transistors (36 minutes at tt); writes `doc/injection_off_step_tt.csv` |
 | `make logic-outside` | the controller's closed-loop cases kept out of CI, injection on at the second lock point and a temperature and supply ramp, on the model fitted at tt (about 17 minutes); writes `doc/logic_outside_tt.txt` |
 | `make band-drift CORNER=tt` | each band's drift from -40 to 125 C against its tuning reach (about 4 minutes); writes `doc/band_drift_tt.csv` |
-| `make crossings` | osc, pump, pfd and lockdet at ss cold, ff hot on 0.665 V and with the passives against the transistors (about 25 minutes); writes `doc/crossings/` |
+| `make -j4 crossings` | osc, pump, pfd and lockdet at ss cold, ff hot on 0.665 V and with the passives against the transistors, the four crossings side by side; writes `doc/crossings/` |
 | `make wires` | every bench with each local net at 0.30 fF, the layout stand-in (about 40 minutes); writes `doc/wires_run.txt` |
-| `make margins` | `doc/margins.rst` from `make test`'s run and `make wires` |
+| `make margins` | `doc/margins.rst` and the datasheet's results table from `make test`'s run and `make wires` |
+| `make porting` | the pump bench at tt, ss and ff on each earlier form of the pump in `doc/porting/` and on the present cells (about 15 minutes); writes `doc/porting_run.txt` and `doc/porting_table.rst` |
 
 The project needs the `signoff` command, which is installed on the design machines.
 It runs the benches at the tt, ss and ff corners and holds every figure to the

@@ -378,7 +378,8 @@ the loop's whole frequency plan and its hold over drift, and stand in
      - ``win`` is retimed on the falling edge of tap1 with the delay chain
        removed, and an idle clock inverter on tap0 keeps both taps equal.
      - ``window`` bench, margins at 3.2 and 4.8 GHz on the ring's own taps
-       (project row ``window_margin``, at least 10 ps), in CI 22.9, 32.0 and 17.0 ps at tt, ss and ff. The loop locks at every corner in CI.
+       (project row ``window_margin``, at least 10 ps), in CI 22.9, 32.0 and 17.0 ps at tt, ss and ff, and in
+       ``make wires`` (0.30 fF) 29.0, 22.2 and 20.5 ps. The loop locks at every corner in CI and in ``make wires``.
    * - R33
      - medium
      - With doubled wire at ss the pulse peaked at 619 mV, beta fell to
@@ -387,11 +388,10 @@ the loop's whole frequency plan and its hold over drift, and stand in
        switch drivers are matched SLVT devices with a high threshold. A pair
        of inverters as pre-driver reached the rail but moved the pulse
        centre 7 to 12 ps off ``refc``.
-     - ``pfd`` bench at ss with 0.30 fF: beta 0.36 to 0.43 and a 617 to
-       634 mV peak at the bands for 3.2 to 4.8 GHz (branch run before the
-       merge). The ``loop`` bench at ss with 0.30 fF was run only before
-       the new gate and drivers (probes passed, beta 0.21, no settling after
-       the step), and ``make wires`` was not repeated on the present cells.
+     - ``pfd`` bench in ``make wires`` (0.30 fF, present cells): at ss beta 0.33 to 0.41 with the
+       switch gate peaking at 615 mV or more at the bands for 3.2 to 4.8 GHz. The ``loop`` bench at ss
+       with 0.30 fF locks there with beta 0.41, 2.08 ps of deterministic jitter and a model error
+       of 6.5%.
    * - R34
      - medium
      - Random jitter 2.72 ps at ss, 93% of it nbias noise through the ring's
@@ -481,4 +481,9 @@ the loop's whole frequency plan and its hold over drift, and stand in
      - At 300 MHz at ff the probes' charges did not follow their offsets,
        and the closed run slipped.
      - Find a dead zone or a misread, and let the search probe again.
-     - Not built yet.
+     - In part. The loop bench's secant now steps on the slope that Icp,
+       Kvco and beta give where two probes' charges differ by less than a
+       quarter of it, which mended the same case at tt with 0.30 fF in
+       ``make wires`` (``doc/failures/loop-equilibrium-secant.md``). The
+       runs at 300 MHz and the cause of the flat readings are not built
+       yet (listed as ``loop_plan_ends``).

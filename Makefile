@@ -1,11 +1,12 @@
 # gigainject
 PYTHON ?= python3
+PYTHON_EXE ?= $(PYTHON)
 CONFIG := signoff/gigainject.toml
 CORNER ?= tt
 
-.PHONY: all deps model osc pump pfd lockdet loop logic window rtl loop-cells injection-off-step band-drift logic-outside crossings wires margins noise-plot plots tables test pytest signoff pending clean
+.PHONY: all deps model osc pump pfd lockdet loop logic window rtl loop-cells injection-off-step band-drift logic-outside crossings wires margins noise-plot plots flow layout-plot tables test pytest signoff pending clean
 
-all: deps model osc loop noise-plot plots
+all: deps model osc loop noise-plot plots flow layout-plot
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -20,6 +21,15 @@ osc pump pfd lockdet loop pump_mc phases pfd_mc noise window:
 # the controller's Icarus benches have no corners; the closed-loop cases fit the model at tt
 logic:
 	signoff sim $(CONFIG) logic --corner tt
+
+# the controller through the stock OpenROAD flow, one thread, in build/flow
+flow:
+	$(PYTHON) benches/flow.py --work build/flow
+
+# picture of the routed controller from the flow's GDS
+layout-plot:
+	$(PYTHON_EXE) benches/layout_plot.py --gds build/flow/results/asap7/gigainject_ctrl/base/6_final.gds \
+	  --out doc/controller_layout.png
 
 # lint and elaborate the controller
 rtl:

@@ -1,0 +1,32 @@
+# gigainject controller on ASAP7
+FLOW_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+
+export PLATFORM = asap7
+export DESIGN_NAME = gigainject_ctrl
+export DESIGN_NICKNAME = gigainject_ctrl
+
+export SYNTH_HDL_FRONTEND = slang
+export VERILOG_FILES = $(sort $(wildcard $(FLOW_DIR)/../rtl/*.sv))
+export SDC_FILE = $(FLOW_DIR)/gigainject_ctrl.sdc
+
+# RVT cells, with LVT and SLVT for repair to swap in on the divider-clock paths
+export ASAP7_USE_VT = RVT LVT SLVT
+
+# slow Liberty for synthesis, both corners for repair and sign-off
+export CORNER = WC
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
+export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
+
+# floorplan, in um
+export DIE_AREA = 0 0 30 30
+export CORE_AREA = 1.08 1.08 28.92 28.92
+export PLACE_DENSITY = 0.55
+
+export HOLD_SLACK_MARGIN = 15
+export SETUP_SLACK_MARGIN = 10
+
+export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/corners.tcl
+
+export NUM_CORES = 1
+export CTRL_SDC = $(FLOW_DIR)/gigainject_ctrl.sdc

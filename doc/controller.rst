@@ -351,5 +351,81 @@ fits at -40 C with 0.735 V and at 125 C with 0.665 V:
   the ring by more than ``phase_ok`` allows, and lock was lost 0.5 us into
   the ramp.
 
-Not run here: a gate-level simulation and the implementation flow, so the
-timing requirements above are not yet checked.
+Implementation flow
+-------------------
+
+The controller goes through the kit's stock OpenROAD flow with
+``flow/run.sh``, which runs the flow's make on ``flow/config.mk`` in a fresh
+work folder (``build/flow`` for ``make flow``, the run folder under signoff).
+Synthesis uses the slow Liberty, and repair and timing use both the slow and
+the fast corner. The flow runs on one thread. Cells are RVT, and repair may
+swap in LVT and SLVT cells, which it needs for the copies' enable (see the
+note on the copy enable in ``doc/failures``). The die is 30 by 30 um with the
+core 1.08 um in from each edge, so the cells fill about 43% of the core.
+
+The constraints (``flow/gigainject_ctrl.sdc``) are in ps and fF and cover
+every clock the RTL uses. T is the ring period at the corner being timed.
+
+============== ================ ========= ==========================================
+Clock          Port             Period    Notes
+============== ================ ========= ==========================================
+``clk``        ``clk``          3333 ps   reference at 300 MHz
+``div_state0`` ``div_state[0]`` 2 T       rises on odd ring edges
+``div_out``    ``div_out``      16 T      rises on ring edge 0, four stages after
+                                          bit 0 falls (source latency)
+============== ================ ========= ==========================================
+
+At the fast corner T is 102 ps, 15% below the shortest period the osc bench
+gives at ff (8.52 GHz), so bit 0 runs at 4.9 GHz. At the slow corner T is
+138 ps, on the same terms from 6.29 GHz at ss. Bits 3:1 are inputs timed from
+the fall of bit 0, one divider stage a bit. A stage is 22 ps at ff and 44 ps
+at ss, from a schematic run of four TSPC flops in ripple with 1 fF loads.
+
+The copies load only at the bit 0 rises into states 3, 7, 11 and 15. Bits 3:2
+and the ``div_out`` count last moved at least three ring periods before, so
+those paths get two bit 0 periods. Bit 1, the copies' enable, gets one ring
+period less a stage, and it is the tightest path in the controller.
+
+Each of the 30 bits that cross into the reference domain has a maximum delay
+to the first synchroniser stage, without the clock trees' latency. The Gray
+count and the copies get one bit 0 period, counted from after the source
+latency of ``div_out``. The divider bits get their own ripple, one stage and
+40 ps for the synchroniser's setup, which keeps their skew near one stage. The
+crossings have no hold check. The reset into the divider's domains is a false
+path, because it is released at any phase of the divider and the count's
+start value drops out of every count difference.
+
+The flow builds with the fast corner's numbers. Its final report
+(``flow/corners.tcl``) then times the routed design three ways: the slow
+Liberty against the fast ring, as built, the slow Liberty against the slow
+ring, and the fast Liberty against the fast ring. The bench prints as
+``setup_slack_ns`` the worse of the two slow-corner setup slacks, and as
+``hold_slack_ns`` the fast corner's hold slack, both with the 5% derate.
+
+The flow bench (``benches/flow.py``, signoff bench ``flow`` with no corners)
+runs the script and reads ``6_corners.rpt``, the detailed router's last
+violation count in its log, and the cell count, area and power of the finish
+report. In its run of 2026-12-23 (``python3 benches/flow.py --work
+build/flow``) it gave:
+
+=========================================== ==========
+Figure                                      Value
+=========================================== ==========
+setup slack, slow Liberty, fast ring        7.68 ps
+setup slack, slow Liberty, slow ring        30.68 ps
+setup slack, fast Liberty                   34.31 ps
+hold slack, fast Liberty                    13.30 ps
+hold slack, slow Liberty                    30.80 ps
+router violations                           0
+cells, with 258 tap cells                   2,885
+standard-cell area                          332.3 um2
+power, slow and fast Liberty                0.570 and 0.858 mW
+wall time and CPU time                      10.0 and 9.96 minutes
+=========================================== ==========
+
+The power is the flow's own estimate at the constrained clock rates, with
+bit 0 at 4.9 GHz at both corners and the flow's default switching activity.
+``make layout-plot`` draws ``doc/controller_layout.png`` from the final GDS.
+
+Not run here: a gate-level simulation, so the routed netlist's function is
+not checked against the RTL.

@@ -9,7 +9,7 @@ export SYNTH_HDL_FRONTEND = slang
 export VERILOG_FILES = $(sort $(wildcard $(FLOW_DIR)/../rtl/*.sv))
 export SDC_FILE = $(FLOW_DIR)/gigainject_ctrl.sdc
 
-# RVT cells, with LVT and SLVT for repair to swap in on the divider-clock paths
+# RVT cells, with LVT and SLVT where repair needs speed
 export ASAP7_USE_VT = RVT LVT SLVT
 
 # slow Liberty for synthesis, both corners for repair and sign-off

@@ -203,6 +203,7 @@ def run_flow(work, log):
         raise BenchError("FLOW_HOME is not set")
     start = time.monotonic()
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log.parent.mkdir(parents=True, exist_ok=True)
     with open(log, "w") as handle:
         result = subprocess.run([str(SCRIPT), str(work)], cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)

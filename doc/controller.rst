@@ -427,5 +427,10 @@ The power is the flow's own estimate at the constrained clock rates, with
 bit 0 at 4.9 GHz at both corners and the flow's default switching activity.
 ``make layout-plot`` draws ``doc/controller_layout.png`` from the final GDS.
 
+The layout fault (``tests/faults/flow_ring_period_in_ns.patch``) writes the
+slow ring period in ns, as 0.138, in the ps constraints. On a copy with the
+patch applied the bench gave a setup slack of -0.764 ns at the slow corner,
+so ``flow_setup`` fails, and everything else as above.
+
 Not run here: a gate-level simulation, so the routed netlist's function is
 not checked against the RTL.

@@ -92,7 +92,12 @@ means the covering run does not exist, and the item stands in
      - Running difference of counts, loss of lock at plus or minus 2.
      - ``logic`` bench: coincident ``div_out`` and divider edges with the first
        synchroniser stage randomised, loss at a difference of two and none at
-       one. The flow's skew bound on the crossing is not built yet (listed).
+       one. The ``flow`` bench (stock OpenROAD flow at tt, both Liberty
+       corners) holds each of the 30 crossing bits to a maximum delay to its
+       first synchroniser stage, one bit-0 period after ``div_out``'s
+       latency, and meets it (``doc/controller.rst``, implementation flow).
+       The skew between bits has no minimum-delay bound (listed as
+       ``controller_timing``).
    * - R9
      - high
      - Pump sources in weak inversion mismatch by 2.4 to 3.1% per pair.

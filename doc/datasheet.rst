@@ -118,6 +118,30 @@ Offset Register Bits    Access Reset   Field
 0x0C   COUNT    27:16   R      0       running count difference, signed, 1/16 cycle
 ====== ======== ======= ====== ======= ============================================
 
+Controller
+----------
+
+The controller goes through the kit's stock OpenROAD flow (``flow/``), timed at
+the slow and fast Liberty corners with a 5% derate. Its divider-side clocks are
+timed at a ring 15% faster than the fastest band reaches, so bit 0 of the
+divider runs at 4.9 GHz in the constraints. In the flow bench's run of
+2026-12-23 it routes with no violation in a 30 by 30 um die:
+
+=================================== ==========================
+Figure                              Value
+=================================== ==========================
+cells, with 258 tap cells           2,885
+standard-cell area                  332.3 um2
+setup slack, slow corner            7.7 ps
+hold slack, fast corner             13.3 ps
+power, slow and fast corner         0.57 and 0.86 mW
+=================================== ==========================
+
+The power is the flow's own estimate at the constrained clock rates and its
+default switching activity, so it is an upper figure for 4 GHz.
+
+.. image:: controller_layout.png
+
 Results
 -------
 

@@ -247,7 +247,9 @@ R29 are its findings. "Listed" means the item stands in ``signoff/pending``.
        switches refitted) met the pump bench at tt, ss and ff and at the
        temperature crossings (worst net charge 0.031 to 0.036 fC), and
        ``pump_mc`` (2.00, 2.19 and 2.52%). With it the pfd bench's PFD deck
-       lost its operating point at tt, so ``cp_core`` still has no
+       lost its operating point at tt. Put back on the present cells, it
+       passes the pfd bench at every corner but the loop bench's closed run
+       at ss finds no operating point, so ``cp_core`` still has no
        compensation devices (``doc/attempts/pump-charge-injection-caps.md``,
        listed as ``pump_charge_injection_caps``).
    * - R20

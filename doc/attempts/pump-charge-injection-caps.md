@@ -133,3 +133,26 @@ Half-size dummies drawn from the pump's own switches also make the overlap worse
 In the held-output decks of the o3 set, the running charge halfway through the overlap lies between +0.14 and +0.33 fC at 0.25 V and between -0.27 and -0.64 fC at 0.45 V. We read it as the up and down switches turning on at different times, a difference that changes sign across the vctrl range. A fixed capacitor from a switch drive can only shift it by one amount at every vctrl, and 0.1 fF per drive already moved the net charge per overlap by up to 0.024 fC. We left the spike as it is.
 
 The fitted dummies do not shrink the spike either. At tt the most negative running charge over the overlap is -0.53, -0.62 and -0.56 fC at 0.25, 0.35 and 0.45 V with them (scratch `f1r1`, 10 Ω return) against -0.34, -0.51 and -0.49 fC without (`base_copy`). Its shape, about -85 µA for 5 ps as the switches turn on, matches the down current flowing alone before the up current starts, which no dummy on `out` can take back.
+
+## The best form on the present cells
+
+The best form (cp_core as it was before the dummies were taken out) was put back on
+the cells of the present injector, lane buffers and nbias filter, with the pfd
+bench's PFD deck now running again under the band deck's 1 Gohm shunt where its
+operating point fails. Runs of 2026-12-23, `signoff sim signoff/gigainject.toml
+BENCH --corner C` on a scratch branch (schematic, 0.15 fF, outputs in
+`build/signoff/r19_*` of that branch, not kept):
+
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| pump, mismatch | 0.058% | 0.357% | 0.047% |
+| pump_mc, worst of 30 seeds | 2.00% | 2.19% | 2.52% |
+| pfd, worst static offset at the plan's bands | 1.23 ps | 1.34 ps | 0.86 ps |
+| pfd, PFD charge gain through zero, worst error | 2.9% | 10.4% | 4.8% |
+| loop | locked, 4.52 ps dj, model 17.4% | stopped: the closed run's operating point failed after every retry (trouble at `band1`) | locked, 4.71 ps dj, model 16.3% |
+
+Without the dummies the same benches gave 4.23 and 4.51 ps of deterministic jitter
+at tt and ff and a worst charge-gain error of 6.0% at ss (CI run of 2026-12-23).
+So the pfd deck's operating point no longer stops the form, but the loop bench's
+closed run at ss does, and the charge gain at ss leaves its 10% line. cp_core stays
+without the dummies.

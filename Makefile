@@ -97,10 +97,12 @@ porting:
 	done
 	$(PYTHON) benches/porting.py doc/porting_run.txt --out doc/porting_table.rst
 
-# margins of every row at both wire loads, from make test's run and make wires
+# margins of every row at both wire loads, from make test's run and make wires; a bench
+# run again at 0.30 fF after make wires goes to build/signoff/wires_NAME and comes first
+WIRES_RERUNS = $(wildcard build/signoff/wires_*/spec/values.csv)
 margins:
 	$(PYTHON) benches/margins.py --base build/signoff/gigainject/spec/values.csv \
-	  --doubled build/signoff/wires/spec/values.csv --doubled-log doc/wires_run.txt --out doc/margins.rst \
+	  --doubled $(WIRES_RERUNS) build/signoff/wires/spec/values.csv --doubled-log doc/wires_run.txt --out doc/margins.rst \
 	  --datasheet doc/datasheet.rst
 
 # phase noise by source at tt, from the noise bench's own spectra

@@ -98,3 +98,9 @@ def test_pending_rows_are_the_spec_keys_only(tmp_path):
     path.write_text("gigainject:spec:flow_setup   not built\nlock_range   short at tt\n\n"
                     "gigainject:faults   one missing\n")
     assert margins.pending_rows(path) == {"flow_setup"}
+
+
+def test_a_figure_with_its_own_run_kind_overrides_its_bench():
+    assert margins.run_kind({"figure": "model.lock_us"}) == "model, fitted at the corner"
+    assert margins.run_kind({"figure": "model.nbias_wait_margin_ns"}) == "schematic, start-up run"
+    assert margins.run_kind({"figure": "pfd_mc.static_offset_ps"}) == "schematic"

@@ -44,15 +44,23 @@ FIT_SPAN = 0.03
 # macro runs
 ALIGN_EDGE = 0.3e-9
 ALIGN_STOP = ALIGN_EDGE + REF_PERIOD + 0.5e-9
-FIRST_PROBE_CYCLES = 6
-PROBE_CYCLES = 3
-CHARGE_CYCLES = 2
-PROBE_LIMIT = 3
-FIRST_PROBE_ERROR = 8e-12
-# The pull is weaker near the pulse's edges than at its centre, so the first two
-# injected cycles of the first probe are left out of the beta fit.
-BETA_SKIP = 2
+# The equilibrium probe holds vctrl with injection on for HELD_CYCLES at the reference
+# period, then SHIFTED_CYCLES at a period longer by DRIFT_STEP. The settled offset moves
+# by about DRIFT_STEP / beta, so one run gives beta, both settled charges and their
+# slope against the ring's drift, in place of three probes with an operating point,
+# idle lead and priming edge each.
+HELD_CYCLES = 2
+SHIFTED_CYCLES = 3
+DRIFT_STEP = 1e-12
+CHARGE_CYCLES = 1
 LOCKED_STEP = 1.5e-12
+# the last gated edges come within a VCO period of their reference edges
+RECORD_TAIL = REF_PERIOD / 8
+# A probe or closed run idles from its operating point to the lead-in edge, which only
+# primes the injector, so it runs at the coarse step up to this share of a reference
+# period before the first counted edge: after the lead-in edge, before inj_en rises
+# and vctrl is released.
+FINE_LEAD = 0.75
 # closed run: after the lead-in edge, cycles 0 and 1 settle the release, cycles 2 to 5
 # are the jitter window at the equilibrium, and the reference steps at cycle 6
 # The closed run starts 1.5 to 3 ps from its settled offset, so with the window from
@@ -60,8 +68,11 @@ LOCKED_STEP = 1.5e-12
 WINDOW_START = 2
 WINDOW = 4
 STEP_CYCLE = 6
-STEP_CYCLES = 11
 SETTLED_CYCLES = 3
+# Cycles after the step that the recorded responses needed for the lock decision's
+# three settled ones. The pull saturates on a 20 ps step, most at ss, where the pulse
+# peaks lowest, so the small-signal beta of the probe gives too few there.
+AFTER_STEP = {"tt": 7, "ss": 9, "ff": 7}
 CLOSED_MAX_STEP = VCO_PERIOD / 200
 
 # Longer caps collapse with "timestep too small" (3 ps does at ff). A step of the cap
@@ -90,6 +101,13 @@ SOLVER = ".options noopiter rshunt=1e9"
 # a run whose operating point still fails is run once more with larger iteration limits
 OP_RETRY = ".options itl1=1000 itl2=500"
 
+# Both gmin stepping methods fail on the macro at tt and ss before source stepping
+# finds the operating point (27 s of the alignment deck's op at tt), and at ss the
+# source stepping that follows them failed too, where source stepping alone took 7.5 s.
+# At tt the two searches ended within 13 uV of each other on every node. So macro runs
+# try source stepping alone first, and the usual search where that fails.
+SOURCE_FIRST = ".options gminsteps=0"
+
 # The macro's operating point fails at isolated held voltages: at ss, 325.7825 mV failed
 # every search while 1 uV either side and a 100 Mohm shunt each converged, and with the
 # wire doubled 354.6435 mV failed from -1 to +2 uV but not 50 uV below. So the last
@@ -106,12 +124,10 @@ START_LEVEL = 0.9
 PHASE_STEP = 20e-12
 SETTLED = 1e-12
 CHARGE_GATE = 0.2e-12
-PROBE_TOLERANCE = 2
 
-# In CI the probes' slope of charge against vctrl came out 1.4 to 2.7 times flatter
-# than Icp, Kvco and beta give. At tt with 0.30 fF two probes 0.04 mV apart read
-# -0.029 and -0.028 fC, 30 times flatter, and the secant stepped 1.27 mV past the
-# equilibrium, where the closed run settled 4.9 ps off.
+# Pairs of probes read the slope of charge against vctrl 1.4 to 2.7 times flatter than
+# Icp, Kvco and beta give, and two probes 0.04 mV apart once 30 times flatter. A slope
+# under this share of the expected one is taken as a misreading.
 SLOPE_FLOOR = 0.25
 
 # injection-off step, outside CI: about 50 minutes at tt
@@ -137,11 +153,12 @@ def reference_mhz(text):
 
 def set_reference(mhz):
     """Set the reference frequency and every module constant that follows from it."""
-    global REF_HZ, REF_PERIOD, VCO_PERIOD, ALIGN_STOP, CLOSED_MAX_STEP, FINE_MARGIN
+    global REF_HZ, REF_PERIOD, VCO_PERIOD, ALIGN_STOP, RECORD_TAIL, CLOSED_MAX_STEP, FINE_MARGIN
     REF_HZ = reference_mhz(mhz) * 1e6
     REF_PERIOD = 1 / REF_HZ
     VCO_PERIOD = REF_PERIOD / DIVIDE
     ALIGN_STOP = ALIGN_EDGE + REF_PERIOD + 0.5e-9
+    RECORD_TAIL = REF_PERIOD / 8
     CLOSED_MAX_STEP = VCO_PERIOD / 200
     FINE_MARGIN = REF_PERIOD / 4
 
@@ -199,8 +216,8 @@ def macro_deck(corner, name, code, vhold, ref_edges, inject, stop, max_step, sig
 
     With inject, inj_en rises half a period after the first reference edge. That edge
     only primes the injector's replica line, whose first edge from its DC state runs
-    about 19 ps slower than the later ones. fine, as (step, until), caps the step
-    tighter than max_step up to a time.
+    about 19 ps slower than the later ones. fine, as (step, start, until), caps the
+    step tighter than max_step between two times.
     """
     vdd = corner.vdd
     lines = [corner.preamble(f"* gigainject loop at {corner.name}", PARENTS)]
@@ -228,7 +245,7 @@ def macro_deck(corner, name, code, vhold, ref_edges, inject, stop, max_step, sig
     lines.append(f".ic v(xgi.rph3)={START_LEVEL * vdd:.4f} v(xgi.rph4)={START_LEVEL * vdd:.4f}")
     if fine is not None:
         lines.append("nbound 0 step_bound")
-        lines.append(f".model step_bound step_bound fine={fine[0]:.4e} until={fine[1]:.6e}")
+        lines.append(f".model step_bound step_bound fine={fine[0]:.4e} start={fine[1]:.6e} until={fine[2]:.6e}")
     lines.append(f".tran {max_step:.4e} {stop:.6e} 0 {max_step:.4e}")
     control = control_block(name, signals)
     if fine is not None:
@@ -256,12 +273,13 @@ def phase_errors(ref_edges, fb_edges):
 def fit_decay(errors, beta=None):
     """Injection strength and settled offset from errors decaying by (1 - beta) a cycle.
 
-    A least-squares fit of e_k = settled + a (1 - beta)^k over a grid of beta, or
-    at the given beta.
+    A least-squares fit of e_k = settled + a (1 - beta)^k over a grid of beta from
+    four errors or more, or at the given beta from three or more.
     """
     errors = np.asarray(errors, dtype=float)
-    if errors.size < 4 or not np.all(np.isfinite(errors)):
-        raise ValueError("need at least four finite errors")
+    least = 4 if beta is None else 3
+    if errors.size < least or not np.all(np.isfinite(errors)):
+        raise ValueError(f"need at least {least} finite errors")
     k = np.arange(errors.size)
     best = None
     for beta in np.linspace(0.02, 0.98, 481) if beta is None else [beta]:
@@ -296,16 +314,20 @@ def settled_charge(errors, charges, icp, beta=None):
     return beta, settled, float(np.mean(charges) + icp * (settled - seen))
 
 
-def placed(first_edge, offset, frequency, aligned_hz):
+def placed(first_edge, offset, frequency, aligned_hz, coarse=None):
     """First counted reference edge that meets the gated feedback edge at the given offset.
 
     first_edge is the edge that met it in the alignment run, where the ring ran at
     aligned_hz. A ring running at another frequency has moved by the time of that
-    edge, and the reference follows it.
+    edge, and the reference follows it. coarse, as (until, frequency), is a lead
+    run at longer steps, where the ring runs at that frequency up to that time.
     """
-    if not (frequency > 0 and aligned_hz > 0):
+    until, lead_hz = (0.0, frequency) if coarse is None else coarse
+    if not (frequency > 0 and aligned_hz > 0 and lead_hz > 0):
         raise ValueError("frequencies must be positive")
-    return first_edge - offset - (frequency - aligned_hz) / frequency * first_edge
+    if not 0 <= until <= first_edge:
+        raise ValueError("the lead run must end before the edge")
+    return first_edge - offset - ((frequency - aligned_hz) * first_edge - (frequency - lead_hz) * until) / frequency
 
 
 def doubled_feedback(fb_edges):
@@ -328,41 +350,65 @@ def refuse_doubled_feedback(name, fb_edges):
                                     "window passes two ph0 edges a reference cycle")
 
 
-def slope_trusted(points, expected):
-    """Whether the last two (vctrl, charge) pairs give a slope of expected's sign, not under SLOPE_FLOOR of it."""
-    (v0, q0), (v1, q1) = points[-2], points[-1]
-    if expected == 0:
-        raise ValueError("the expected slope must not be zero")
-    return v1 != v0 and (q1 - q0) / (v1 - v0) / expected >= SLOPE_FLOOR
+def probe_edges(first_edge, period, drift_step):
+    """Reference edges of the equilibrium probe.
 
-
-def secant(points, expected=None):
-    """Next vctrl from (vctrl, charge) pairs, the last two used.
-
-    expected is the slope of charge against vctrl that the pump, Kvco and beta give.
-    A measured slope of the other sign, or flatter than SLOPE_FLOOR of it, is taken
-    as a misreading, and the step is then made on the expected slope.
+    The lead-in edge and HELD_CYCLES + 1 edges a period apart, then SHIFTED_CYCLES
+    edges a period plus drift_step apart.
     """
-    (v0, q0), (v1, q1) = points[-2], points[-1]
-    if expected is not None and not slope_trusted(points, expected):
-        return v1 - q1 / expected
-    if q1 == q0:
-        raise ValueError("flat charge: the secant cannot proceed")
-    return v1 - q1 * (v1 - v0) / (q1 - q0)
+    held = first_edge + period * np.arange(-1, HELD_CYCLES + 1)
+    shifted = held[-1] + (period + drift_step) * np.arange(1, SHIFTED_CYCLES + 1)
+    return np.concatenate([held, shifted])
 
 
-def search_step(points, expected, tolerance, aiming=1):
-    """Next vctrl of the equilibrium search from (vctrl, charge) pairs, and whether the search ends there.
+def equilibrium(errors, charges, icp, drift_step):
+    """Both segments of the equilibrium probe, and the drift that nulls the held segment's charge.
 
-    The search ends on a secant step once the last residual is within tolerance.
-    Two charges that do not differ as the expected slope says give no slope, so
-    the step then taken on the expected slope is always probed before the end.
-    The first aiming points only aim the next probe, so the search ends on a
-    secant through two points after them.
+    errors are fb - ref at the injected edges e0 to e(HELD + SHIFTED), charges those
+    of the pulses at e0 to e(HELD + SHIFTED - 1). The shifted segment decays from
+    e(HELD) to its own settled offset, which gives beta; the held segment is read at
+    that beta. The drift is the ring's (f / target - 1) times the reference period, so
+    the shifted segment's is larger by drift_step. A measured slope of the wrong sign,
+    or under SLOPE_FLOOR of the one that Icp and beta give, is replaced by that one.
     """
-    following = secant(points, expected)
-    ended = len(points) - aiming >= 2 and slope_trusted(points, expected) and abs(points[-1][1]) <= tolerance
-    return following, ended
+    errors = np.asarray(errors, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if errors.size != HELD_CYCLES + SHIFTED_CYCLES + 1 or charges.size != errors.size - 1:
+        raise ValueError(f"{errors.size} offsets and {charges.size} charges do not fit the probe's segments")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(charges))):
+        raise ValueError("an offset or charge of the probe is not finite")
+    if drift_step == 0:
+        raise ValueError("the drift step must not be zero")
+    held = slice(HELD_CYCLES - CHARGE_CYCLES, HELD_CYCLES)
+    shifted = slice(HELD_CYCLES + SHIFTED_CYCLES - CHARGE_CYCLES, HELD_CYCLES + SHIFTED_CYCLES)
+    beta, settled_shifted, charge_shifted = settled_charge(errors[HELD_CYCLES:], charges[shifted], icp)
+    if beta is None:
+        raise ValueError("the shifted segment's offsets do not decay, so beta is unknown")
+    _, settled_held, charge_held = settled_charge(errors[:HELD_CYCLES + 1], charges[held], icp, beta)
+    slope = (charge_shifted - charge_held) / drift_step
+    expected = -icp / beta
+    trusted = slope / expected >= SLOPE_FLOOR
+    used = slope if trusted else expected
+    shift = -charge_held / used
+    settled = settled_held + shift * (settled_shifted - settled_held) / drift_step
+    return {"beta": beta, "settled_held": settled_held, "charge_held": charge_held,
+            "settled_shifted": settled_shifted, "charge_shifted": charge_shifted,
+            "slope": slope, "expected_slope": expected, "trusted": bool(trusted),
+            "drift_shift": shift, "settled": settled}
+
+
+def after_step_cycles(beta, process):
+    """Closed cycles from the phase step on.
+
+    The step's decay to SETTLED at (1 - beta) a cycle, then SETTLED_CYCLES, and never
+    fewer than the recorded responses needed at the process.
+    """
+    if not 0 < beta < 1:
+        raise ValueError(f"beta {beta} is outside 0 to 1")
+    if process not in AFTER_STEP:
+        raise ValueError(f"no recorded step response at process {process!r}")
+    decay = int(np.ceil(np.log(SETTLED / PHASE_STEP) / np.log(1 - beta)))
+    return max(AFTER_STEP[process], decay + SETTLED_CYCLES)
 
 
 def cycle_charges(t, current, ref_edges, count):
@@ -402,21 +448,24 @@ def agreement_pct(transistor, model, step):
     large = np.abs(model) > AGREEMENT_FLOOR * abs(step)
     if not np.any(large):
         raise ValueError("the model's response never exceeds a tenth of the step")
+    if large[-1]:
+        raise ValueError("the model's response is still above a tenth of the step at the last recorded cycle, "
+                         "so the record is too short to compare")
     return float(np.max(np.abs(transistor[large] - model[large])) / abs(step) * 100)
 
 
-def lock_figures(t, ref_gated, fb_gated, phases, vctrl, c1, supply, vdd, c1_farad, c2_farad):
+def lock_figures(t, ref_gated, fb_gated, phases, vctrl, c1, supply, vdd, c1_farad, c2_farad, after):
     """Lock decision and figures of the closed run.
 
     Reference edge 0 is the lead-in. Cycles WINDOW_START to WINDOW_START + WINDOW - 1
-    give the jitter, net charge and power at the equilibrium, and the cycles from
-    STEP_CYCLE on the response to the phase step.
+    give the jitter, net charge and power at the equilibrium, and the after cycles
+    from STEP_CYCLE on the response to the phase step.
     """
     half = vdd / 2
     ref_edges = measure.crossings(t, ref_gated, half, "rise")
     fb_edges = measure.crossings(t, fb_gated, half, "rise")
-    if ref_edges.size != STEP_CYCLE + STEP_CYCLES + 1:
-        raise ValueError(f"{ref_edges.size} reference edges, not {STEP_CYCLE + STEP_CYCLES + 1}")
+    if ref_edges.size != STEP_CYCLE + after + 1:
+        raise ValueError(f"{ref_edges.size} reference edges, not {STEP_CYCLE + after + 1}")
     errors = phase_errors(ref_edges, fb_edges)[1:]
 
     # ph0 rises within picoseconds of the gated reference, so each count runs from
@@ -458,10 +507,13 @@ class Runs:
         self.steps = 0
         self.seconds = 0.0
 
-    def run(self, name, deck):
+    def run(self, name, deck, source_first=False):
         retry = deck.replace(SOLVER, SOLVER + "\n" + OP_RETRY, 1)
         tries = [deck, retry] + [nudged_hold(retry, volts) for volts in OP_NUDGES]
         labels = ["larger iteration limits"] + [f"the hold moved by {volts * 1e6:+.0f} uV" for volts in OP_NUDGES]
+        if source_first:
+            tries.insert(0, deck.replace(SOLVER, SOLVER + "\n" + SOURCE_FIRST, 1))
+            labels.insert(0, "gmin stepping before source stepping")
         for attempt, text in enumerate(tries):
             try:
                 text, seconds = spice.run(self.corner, name, text)
@@ -514,7 +566,7 @@ class Runs:
         signals = ("v(ref)", "v(xgi.refg)", "v(xgi.fbg)", "v(xgi.rph0)")
         edges = [ALIGN_EDGE, ALIGN_EDGE + REF_PERIOD]
         deck = macro_deck(self.corner, "align", code, vhold, edges, False, ALIGN_STOP, max_step, signals)
-        steps, seconds = self.run("align", deck)
+        steps, seconds = self.run("align", deck, source_first=True)
         t, (ref, ref_gated, fb_gated, rph0) = measure.read_wrdata(self.corner.path("align.txt"))
         half = self.corner.vdd / 2
         ref_rise = measure.crossings(t, ref, half, "rise")
@@ -533,20 +585,27 @@ class Runs:
                  f"({seconds:.0f} s, {steps} steps)")
         return delay, fb_rise[0], frequency
 
-    def probe(self, name, code, vhold, first_edge, cycles, max_step):
-        """vctrl held, injection on: per-cycle offsets, net charge and pulse width.
+    def probe(self, name, code, vhold, edges, fine_from):
+        """vctrl held, injection on: offsets at the injected edges, pulse charges and pulse width.
 
-        The offsets are those of the injected cycles, after the lead-in edge.
+        edges start with the lead-in edge. The run goes at the closed run's steps from
+        fine_from on, and at the coarse step before. The charges are those of the
+        pulses at every injected edge but the last.
         """
-        edges = first_edge + REF_PERIOD * np.arange(-1, cycles + 1)
-        stop = edges[-1] + 0.5 * REF_PERIOD
+        stop = edges[-1] + RECORD_TAIL
         signals = ("v(xgi.refg)", "v(xgi.fbg)", "i(vhold)", "v(xgi.pulse)")
-        deck = macro_deck(self.corner, name, code, vhold, edges, True, stop, max_step, signals)
-        steps, seconds = self.run(name, deck)
+        if fine_from > 0:
+            deck = macro_deck(self.corner, name, code, vhold, edges, True, stop, COARSE_STEP, signals,
+                              fine=(CLOSED_MAX_STEP, fine_from, stop + REF_PERIOD))
+        else:
+            deck = macro_deck(self.corner, name, code, vhold, edges, True, stop, CLOSED_MAX_STEP, signals)
+        steps, seconds = self.run(name, deck, source_first=True)
         t, (ref_gated, fb_gated, hold, pulse) = measure.read_wrdata(self.corner.path(name + ".txt"))
         half = self.corner.vdd / 2
         ref_edges = measure.crossings(t, ref_gated, half, "rise")
         fb_edges = measure.crossings(t, fb_gated, half, "rise")
+        if ref_edges.size != len(edges):
+            raise ValueError(f"{name}: {ref_edges.size} gated reference edges, not {len(edges)}")
         refuse_doubled_feedback(name, fb_edges)
         errors = phase_errors(ref_edges, fb_edges)[1:]
         if not np.all(np.isfinite(errors)):
@@ -554,12 +613,12 @@ class Runs:
         if np.any(np.abs(errors) > VCO_PERIOD / 4):
             raise spice.SimulationError(f"{name}: the gated feedback edge is a quarter VCO period or more "
                                         "from the reference, so the divider or the ring started elsewhere")
-        charges = cycle_charges(t, hold, ref_edges, CHARGE_CYCLES)
-        width = pulse_width(t, pulse, half, first_edge)
+        charges = cycle_charges(t, hold, ref_edges, errors.size - 1)
+        width = pulse_width(t, pulse, half, edges[1])
         self.log(f"{name}: vctrl {vhold * 1e3:.3f} mV, fb - ref per cycle "
                  + " ".join(f"{e * 1e12:.2f}" for e in errors)
-                 + f" ps, net charge {np.mean(charges) * 1e15:+.3f} fC a cycle, pulse {width * 1e12:.1f} ps"
-                 + f" ({seconds:.0f} s, {steps} steps)")
+                 + " ps, net charge " + " ".join(f"{q * 1e15:+.3f}" for q in charges)
+                 + f" fC, pulse {width * 1e12:.1f} ps ({seconds:.0f} s, {steps} steps)")
         return errors, charges, width
 
 
@@ -655,26 +714,6 @@ def first_guess(runs, cap):
             "vhold": vhold, "first_edge": first_edge, "aligned_hz": macro_hz}
 
 
-def coarse_start(runs, cap, up, down):
-    """First guess and the first probe, every run at one step cap."""
-    start = first_guess(runs, cap)
-    code, vhold, first_edge, macro_hz = start["code"], start["vhold"], start["first_edge"], start["aligned_hz"]
-
-    # first probe, started off the injection null to show beta
-    icp = (np.polyval(up[::-1], vhold) + np.polyval(down[::-1], vhold)) / 2
-    edge = placed(first_edge, -FIRST_PROBE_ERROR, np.polyval(start["freq_fit"], vhold), macro_hz)
-    errors, charges, width = runs.probe("probe0", code, vhold, edge, FIRST_PROBE_CYCLES, cap)
-    if abs(errors[-1] - errors[-2]) > LOCKED_STEP:
-        raise spice.SimulationError("the first probe did not lock to the injection")
-    beta, settled, charge = settled_charge(errors[BETA_SKIP:], charges, icp)
-    if beta is None:
-        raise spice.SimulationError("the first probe's offsets do not decay, so beta is unknown")
-    runs.log(f"injection strength beta {beta:.3f}, settled offset {settled * 1e12:.2f} ps, "
-             f"settled charge {charge * 1e15:+.3f} fC a cycle, from the first probe")
-    start.update(beta=beta, settled=settled, charge=charge, width=width, icp=icp)
-    return start
-
-
 def injection_off_step(runs, up, down, rfac, cfac, out):
     """The tracking loop alone, released with a phase error, against the model.
 
@@ -689,7 +728,7 @@ def injection_off_step(runs, up, down, rfac, cfac, out):
     signals = ["v(xgi.refg)", "v(xgi.fbg)", "v(vctrl)"]
     deck = macro_deck(corner, "off_step", code, vhold, edges, False, edges[-1] + REF_PERIOD / 2,
                       COARSE_STEP, signals, release=edges[1] - REF_PERIOD / 2)
-    steps, seconds = runs.run("off_step", deck)
+    steps, seconds = runs.run("off_step", deck, source_first=True)
     t, (ref_gated, fb_gated, vctrl) = measure.read_wrdata(corner.path("off_step.txt"))
     half = corner.vdd / 2
     ref_edges = measure.crossings(t, ref_gated, half, "rise")
@@ -775,71 +814,70 @@ def main():
     if args.injection_off_step:
         injection_off_step(runs, up, down, rfac, cfac, args.injection_off_step)
         return
-    start = coarse_start(runs, COARSE_STEP, up, down)
+    start = first_guess(runs, COARSE_STEP)
     code, freq_fit, kvco, scale = start["code"], start["freq_fit"], start["kvco"], start["scale"]
-    vhold, first_edge, beta, settled = start["vhold"], start["first_edge"], start["beta"], start["settled"]
-    charge, width, icp = start["charge"], start["width"], start["icp"]
-    probes = [(vhold, charge, settled, width, np.polyval(freq_fit, vhold))]
+    vhold, first_edge = start["vhold"], start["first_edge"]
 
     # The ring runs faster at the closed run's shorter steps (0.02% from 2 to 1.25 ps
     # at tt), which moves the equilibrium by about 0.25 mV. The shift is taken from
-    # the ring alone and the later probes run at the closed run's steps.
+    # the ring alone, and the probe runs at the closed run's steps.
     fine = runs.ring_frequency(code, vhold, CLOSED_MAX_STEP)
     coarse = runs.ring_frequency(code, vhold, start["cap"])
     shift = (fine - coarse) * scale
     log(f"shorter steps move the free-running frequency by {shift / 1e6:+.3f} MHz")
-    points = [(vhold - shift / kvco, charge)]
     fine_fit = np.array(freq_fit, dtype=float)
     fine_fit[-1] += shift
+    vhold -= shift / kvco
+    icp = (np.polyval(up[::-1], vhold) + np.polyval(down[::-1], vhold)) / 2
 
-    # secant on the net charge, each probe started near its expected offset
-    slope = -icp * REF_PERIOD * kvco / (target * beta)
-    vhold = points[0][0] - charge / slope
-    expected = settled - charge / icp
-    tolerance = PROBE_TOLERANCE * icp * CHARGE_GATE / beta
-    probed = [(points[0][0], settled, charge)]
-    ended = False
-    for index in range(1, PROBE_LIMIT):
-        edge = placed(first_edge, expected, np.polyval(fine_fit, vhold), start["aligned_hz"])
-        errors, charges, width = runs.probe(f"probe{index}", code, vhold, edge, PROBE_CYCLES, CLOSED_MAX_STEP)
-        if abs(errors[-1] - errors[-2]) > LOCKED_STEP:
-            raise spice.SimulationError(f"probe {index} did not lock to the injection")
-        _, settled, charge = settled_charge(errors, charges, icp, beta)
-        log(f"probe {index}: settled offset {settled * 1e12:.2f} ps, settled charge {charge * 1e15:+.3f} fC a cycle")
-        probes.append((vhold, charge, settled, width, np.polyval(fine_fit, vhold)))
-        points.append((vhold, charge))
-        probed.append((vhold, settled, charge))
-        if not slope_trusted(points, slope):
-            log(f"probe {index}: the charge moved by {(points[-1][1] - points[-2][1]) * 1e15:+.3f} fC over "
-                f"{(points[-1][0] - points[-2][0]) * 1e6:+.1f} uV, so the step follows Icp, Kvco and beta "
-                "and is probed")
-        # The first point is the coarse probe's (2 ps steps, six cycles from 8 ps off the null),
-        # shifted by the ring's step correction. A secant through it and the first probe ended
-        # the search at tt on -0.051 fC, and the closed run's window then carried +0.040 fC.
-        following, ended = search_step(points, slope, tolerance, aiming=1)
-        expected = settled - charge / icp
-        step, vhold = following - vhold, following
-        if ended:
-            break
-    if not ended and not slope_trusted(points, slope):
-        # out of probes on a step no slope supports, so the closed run starts at the probed
-        # point of least charge instead
-        vhold, settled, charge = min(probed, key=lambda point: abs(point[2]))
-        expected = settled - charge / icp
-        step = 0.0
-        log(f"no probe left for the step on the expected slope, so the search ends on the probe at "
-            f"{vhold * 1e3:.4f} mV")
-    log(f"equilibrium vctrl {vhold * 1e3:.4f} mV after {len(probes)} probes, "
-        f"last charge {charge * 1e15:+.4f} fC a cycle, last step {step * 1e6:+.1f} uV")
+    lead_until = first_edge - FINE_LEAD * REF_PERIOD
 
-    # static offsets for the model
-    settled = np.array([p[2] for p in probes])
-    charges = np.array([p[1] for p in probes])
-    offsets = settled - charges / icp
-    pfd_null = float(np.mean(offsets[1:]))
-    drifts = np.array([(p[4] / target - 1) * REF_PERIOD for p in probes])
+    def lead(step, vctrl, offset):
+        """First counted edge at an offset, and the time from which the run goes at the closed run's steps.
+
+        At the coarse step the run leads in at that step, and at the closed run's
+        steps it runs at them from the start.
+        """
+        fine_hz = np.polyval(fine_fit, vctrl)
+        if step <= CLOSED_MAX_STEP:
+            return placed(first_edge, offset, fine_hz, start["aligned_hz"]), 0.0
+        coarse = (lead_until, np.polyval(freq_fit, vctrl))
+        return placed(first_edge, offset, fine_hz, start["aligned_hz"], coarse=coarse), lead_until
+
+    # equilibrium probe
+    f_probe = np.polyval(fine_fit, vhold)
+
+    def probe_at(step):
+        edge, fine_from = lead(step, vhold, 0.0)
+        return runs.probe("probe", code, vhold, probe_edges(edge, REF_PERIOD, DRIFT_STEP), fine_from)
+
+    errors, charges, width = pfd.again_if_collapsed("probe", probe_at, COARSE_STEP, CLOSED_MAX_STEP, report=log)
+    for segment, end in (("held", HELD_CYCLES), ("shifted", HELD_CYCLES + SHIFTED_CYCLES)):
+        if abs(errors[end] - errors[end - 1]) > LOCKED_STEP:
+            raise spice.SimulationError(f"the probe's {segment} segment did not lock to the injection")
+    found = equilibrium(errors, charges, icp, DRIFT_STEP)
+    beta = found["beta"]
+    log(f"probe: beta {beta:.3f}; held segment settles at {found['settled_held'] * 1e12:.2f} ps with "
+        f"{found['charge_held'] * 1e15:+.4f} fC a cycle, shifted at {found['settled_shifted'] * 1e12:.2f} ps with "
+        f"{found['charge_shifted'] * 1e15:+.4f} fC; slope {found['slope'] * 1e3:.1f} against "
+        f"{found['expected_slope'] * 1e3:.1f} fC/ps from Icp and beta")
+    if not found["trusted"]:
+        log("the probe's slope is not trusted, so the step follows Icp and beta")
+
+    # the drift that nulls the charge, reached by vctrl on the macro's Kvco
+    step = found["drift_shift"] * target / (REF_PERIOD * np.polyval(np.polyder(fine_fit), vhold))
+    expected = found["settled"]
+    vhold += step
+    log(f"equilibrium vctrl {vhold * 1e3:.4f} mV, {step * 1e6:+.1f} uV from the probe, "
+        f"expected offset {expected * 1e12:.2f} ps")
+
+    # static offsets for the model, from both segments
+    settled = np.array([found["settled_held"], found["settled_shifted"]])
+    segment_charges = np.array([found["charge_held"], found["charge_shifted"]])
+    pfd_null = float(np.mean(settled - segment_charges / icp))
+    periods = np.array([REF_PERIOD, REF_PERIOD + DRIFT_STEP])
+    drifts = (f_probe * periods / DIVIDE - 1) * periods
     inj_null = float(np.mean(settled + drifts / beta))
-    width = float(np.mean([p[3] for p in probes]))
     r, c1, c2 = lpf_values(corner.netlist, rfac, cfac)
     # the model runs on the ring as the closed run sees it, at the short steps
     fit = loop_model.Fit(fref=REF_HZ, divide=DIVIDE, freq_coeffs=tuple(float(c) for c in fine_fit),
@@ -859,21 +897,28 @@ def main():
         + " ".join(f"{e * 1e12:.2f}" for e in settling["samples"][-4:]) + " ps")
 
     # closed transistor run from the equilibrium, then the phase step
-    shifts = np.where(np.arange(-1, STEP_CYCLE + STEP_CYCLES) >= STEP_CYCLE, PHASE_STEP, 0.0)
-    edge = placed(first_edge, expected, np.polyval(fine_fit, vhold), start["aligned_hz"])
-    edges = edge + REF_PERIOD * np.arange(-1, STEP_CYCLE + STEP_CYCLES) + shifts
-    stop = edges[-1] + 0.5 * REF_PERIOD
+    after = after_step_cycles(beta, corner.process)
+    shifts = np.where(np.arange(-1, STEP_CYCLE + after) >= STEP_CYCLE, PHASE_STEP, 0.0)
     signals = (["v(xgi.refg)", "v(xgi.fbg)", "v(vctrl)", "v(xgi.xlpf.c1)", "i(vsup)"]
                + [f"v(ph{k})" for k in range(8)])
-    fine_until = edges[1 + STEP_CYCLE] + FINE_MARGIN
-    deck = macro_deck(corner, "closed", code, vhold, edges, True, stop, COARSE_STEP, signals,
-                      release=edges[1] - REF_PERIOD / 2, fine=(CLOSED_MAX_STEP, fine_until))
-    steps, seconds = runs.run("closed", deck)
+
+    def closed_at(step):
+        edge, fine_from = lead(step, vhold, expected)
+        edges = edge + REF_PERIOD * np.arange(-1, STEP_CYCLE + after) + shifts
+        fine_until = edges[1 + STEP_CYCLE] + FINE_MARGIN
+        deck = macro_deck(corner, "closed", code, vhold, edges, True, edges[-1] + RECORD_TAIL, COARSE_STEP, signals,
+                          release=edges[1] - REF_PERIOD / 2, fine=(CLOSED_MAX_STEP, fine_from, fine_until))
+        return runs.run("closed", deck, source_first=True) + (fine_from, fine_until)
+
+    steps, seconds, fine_from, fine_until = pfd.again_if_collapsed("closed run", closed_at, COARSE_STEP,
+                                                                   CLOSED_MAX_STEP, report=log)
     t, columns = measure.read_wrdata(corner.path("closed.txt"))
-    log(f"closed run: {np.count_nonzero(t < fine_until)} steps at {CLOSED_MAX_STEP * 1e12:.2f} ps up to "
-        f"{fine_until * 1e9:.3f} ns, {np.count_nonzero(t >= fine_until)} at {COARSE_STEP * 1e12:.2f} ps after")
+    fine = (t >= fine_from) & (t < fine_until)
+    log(f"closed run: {np.count_nonzero(fine)} steps at {CLOSED_MAX_STEP * 1e12:.2f} ps from "
+        f"{fine_from * 1e9:.3f} to {fine_until * 1e9:.3f} ns, {np.count_nonzero(~fine)} at "
+        f"{COARSE_STEP * 1e12:.2f} ps outside")
     ref_gated, fb_gated, vctrl, c1_node, supply = columns[:5]
-    figures = lock_figures(t, ref_gated, fb_gated, columns[5:], vctrl, c1_node, supply, corner.vdd, c1, c2)
+    figures = lock_figures(t, ref_gated, fb_gated, columns[5:], vctrl, c1_node, supply, corner.vdd, c1, c2, after)
     log(f"closed run: {seconds:.0f} s, {steps} steps")
     log("VCO cycles per reference cycle: " + " ".join(str(c) for c in figures["counts"]))
     log("fb - ref per injected cycle, ps: " + " ".join(f"{e * 1e12:.2f}" for e in figures["errors"]))

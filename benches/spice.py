@@ -102,7 +102,7 @@ def outside_environment(folder, netlist, name="tt", wire_ff=0.15, temp=None, vdd
     environ = dict(os.environ)
     environ.update(SIGNOFF_DIR=os.path.abspath(folder), SIGNOFF_HEADER=header,
                    SIGNOFF_NETLIST=os.path.abspath(netlist), SIGNOFF_VDD=str(corner["vdd"]),
-                   SIGNOFF_CORNER=name, SIGNOFF_TEMP=str(corner["temp"]),
+                   SIGNOFF_CORNER=name, SIGNOFF_PROCESS=corner["process"], SIGNOFF_TEMP=str(corner["temp"]),
                    SIGNOFF_RFAC=str(params["rfac"]), SIGNOFF_CFAC=str(params["cfac"]))
     return environ
 
@@ -121,6 +121,7 @@ class Corner:
         self.netlist = environ["SIGNOFF_NETLIST"]
         self.vdd = float(environ["SIGNOFF_VDD"])
         self.name = environ["SIGNOFF_CORNER"]
+        self.process = environ.get("SIGNOFF_PROCESS", self.name).lower()
         self.temp = float(environ.get("SIGNOFF_TEMP", "25"))
         self.root = os.getcwd()
         self.pdk = environ.get("PDK_ROOT", "/opt/pdk")

@@ -36,14 +36,6 @@ def test_phase_errors_sign():
         loop.phase_errors(ref[:1], ref)
 
 
-def test_secant_finds_root_of_line():
-    line = lambda v: 2e-15 * (v - 0.3612)
-    points = [(0.35, line(0.35)), (0.355, line(0.355))]
-    assert loop.secant(points) == pytest.approx(0.3612)
-    with pytest.raises(ValueError):
-        loop.secant([(0.35, 1e-15), (0.36, 1e-15)])
-
-
 def test_cycle_charges():
     t = np.linspace(0, 10 * REF, 200001)
     ref_edges = np.arange(1, 10) * REF
@@ -73,6 +65,10 @@ def test_fit_decay_refuses_flat_short_and_missing():
         loop.fit_decay([10e-12, 5e-12, 2.5e-12])
     with pytest.raises(ValueError):
         loop.fit_decay([10e-12, np.nan, 5e-12, 2.5e-12, 1e-12])
+    # at a given beta three errors do, and two do not
+    assert loop.fit_decay([11e-12, 6e-12, 3.5e-12], 0.5) == (0.5, pytest.approx(1e-12))
+    with pytest.raises(ValueError):
+        loop.fit_decay([11e-12, 6e-12], 0.5)
 
 
 def test_pulse_width():
@@ -97,6 +93,16 @@ def test_agreement_pct():
         loop.agreement_pct(transistor, model * 0.01, 20e-12)
 
 
+def test_agreement_refuses_a_record_cut_while_the_model_is_above_its_floor():
+    model = np.array([20.0, 11.6, 6.7, 3.9, 2.3, 1.3]) * 1e-12
+    transistor = model + 0.5e-12
+    assert loop.agreement_pct(transistor, model, 20e-12) == pytest.approx(2.5)
+    with pytest.raises(ValueError, match="last recorded cycle"):
+        loop.agreement_pct(transistor[:5], model[:5], 20e-12)
+    with pytest.raises(ValueError, match="last recorded cycle"):
+        loop.agreement_pct(-transistor[:5], -model[:5], -20e-12)
+
+
 def test_lpf_values(tmp_path):
     netlist = tmp_path / "cells.sp"
     netlist.write_text(".subckt other a b\nR1 a b {9k*rfac}\n.ends\n"
@@ -111,12 +117,16 @@ def test_lpf_values(tmp_path):
         loop.lpf_values(str(netlist), 1.0, 1.0)
 
 
-def lock_case(fb_shift=0.0, jitter=0.0, missing=False, charge_ramp=0.0, response=None, straddle=False):
-    cycles = loop.STEP_CYCLE + loop.STEP_CYCLES
+AFTER = 11
+
+
+def lock_case(fb_shift=0.0, jitter=0.0, missing=False, charge_ramp=0.0, response=None, straddle=False,
+              declared=AFTER):
+    cycles = loop.STEP_CYCLE + AFTER
     t = np.linspace(0, (cycles + 2) * REF, 40000 * (cycles + 2) + 1)
     ref_edges = np.arange(1, cycles + 2) * REF
     if response is None:
-        response = np.zeros(loop.STEP_CYCLES)
+        response = np.zeros(AFTER)
     offsets = np.concatenate([np.full(1 + loop.STEP_CYCLE, fb_shift), fb_shift + np.asarray(response)])
     offsets = offsets + jitter * (np.arange(ref_edges.size) % 2)
     ref_gated = square(t, ref_edges, VCO / 2)
@@ -136,14 +146,14 @@ def lock_case(fb_shift=0.0, jitter=0.0, missing=False, charge_ramp=0.0, response
     vctrl = 0.35 + charge_ramp * t / REF
     c1 = 0.35 + 2 * charge_ramp * t / REF
     supply = np.full_like(t, -10e-3)
-    return loop.lock_figures(t, ref_gated, fb_gated, phases, vctrl, c1, supply, 0.7, 30e-12, 2.5e-12)
+    return loop.lock_figures(t, ref_gated, fb_gated, phases, vctrl, c1, supply, 0.7, 30e-12, 2.5e-12, declared)
 
 
 def test_lock_figures_locked_case():
     response = [-20e-12, -10e-12, -4e-12, -0.8e-12, -0.3e-12, -0.1e-12, 0.0, 0.0, 0.0, 0.0, 0.0]
     figures = lock_case(fb_shift=1.5e-12, response=response)
     assert figures["locked"] == 1
-    assert list(figures["counts"]) == [16] * (loop.STEP_CYCLE + loop.STEP_CYCLES)
+    assert list(figures["counts"]) == [16] * (loop.STEP_CYCLE + AFTER)
     assert figures["baseline"] == pytest.approx(1.5e-12, abs=1e-14)
     assert figures["response"] == pytest.approx(np.array(response), abs=1e-14)
     assert figures["dj"] == pytest.approx(2e-12, rel=0.05)
@@ -152,7 +162,7 @@ def test_lock_figures_locked_case():
 
 
 def test_lock_figures_counts_edges_that_straddle_the_reference():
-    assert list(lock_case(straddle=True)["counts"]) == [16] * (loop.STEP_CYCLE + loop.STEP_CYCLES)
+    assert list(lock_case(straddle=True)["counts"]) == [16] * (loop.STEP_CYCLE + AFTER)
 
 
 def test_lock_figures_unsettled_and_missing_edge():
@@ -161,6 +171,13 @@ def test_lock_figures_unsettled_and_missing_edge():
     figures = lock_case(missing=True)
     assert figures["locked"] == 0
     assert figures["dj"] is None
+
+
+def test_lock_figures_refuses_a_record_of_other_length():
+    with pytest.raises(ValueError, match="reference edges"):
+        lock_case(declared=AFTER + 1)
+    with pytest.raises(ValueError, match="reference edges"):
+        lock_case(declared=AFTER - 1)
 
 
 def test_lock_figures_charge_from_both_capacitors():
@@ -208,13 +225,14 @@ class FolderCorner(FakeCorner):
         return os.path.join(self.folder, name)
 
 
-def test_macro_deck_bounds_the_step_up_to_a_time(tmp_path):
+def test_macro_deck_bounds_the_step_between_two_times(tmp_path):
     edges = [1e-9, 1e-9 + REF]
     deck = loop.macro_deck(FolderCorner(str(tmp_path)), "closed", 11, 0.368, edges, True, 10e-9, 2e-12,
-                           ["v(vctrl)"], release=3e-9, fine=(1.25e-12, 7e-9))
+                           ["v(vctrl)"], release=3e-9, fine=(1.25e-12, 2e-9, 7e-9))
     assert re.search(r"^\.tran 2\.0000e-12 1\.000000e-08 0 2\.0000e-12$", deck, re.MULTILINE)
     assert "nbound 0 step_bound" in deck
-    assert re.search(r"^\.model step_bound step_bound fine=1\.2500e-12 until=7\.000000e-09$", deck, re.MULTILINE)
+    assert re.search(r"^\.model step_bound step_bound fine=1\.2500e-12 start=2\.000000e-09 until=7\.000000e-09$",
+                     deck, re.MULTILINE)
     control = deck[deck.index(".control"):].splitlines()
     assert control[1] == f"pre_osdi {tmp_path / 'step_bound.osdi'}" and control[2] == "run"
     assert os.path.exists(tmp_path / "step_bound.osdi")
@@ -222,12 +240,12 @@ def test_macro_deck_bounds_the_step_up_to_a_time(tmp_path):
     assert "step_bound" not in plain and "pre_osdi" not in plain
 
 
-def test_step_bound_holds_the_fine_step_only_up_to_its_time(tmp_path):
+def test_step_bound_holds_the_fine_step_only_between_its_times(tmp_path):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not installed")
     osdi = loop.step_bound_osdi(FolderCorner(str(tmp_path)))
     deck = ["* step bound, known answer", "vin in 0 sin(0 1 1g)", "r1 in out 1k", "c1 out 0 10f",
-            "nbound 0 step_bound", ".model step_bound step_bound fine=1.25e-12 until=2e-9",
+            "nbound 0 step_bound", ".model step_bound step_bound fine=1.25e-12 start=0.5e-9 until=2e-9",
             ".tran 5e-12 3e-9 0 5e-12", ".control", f"pre_osdi {osdi}", "set num_threads=1", "run",
             "wrdata known.txt v(out)", f"echo {spice.DONE_MARK}", ".endc", ".end"]
     (tmp_path / "known.sp").write_text("\n".join(deck) + "\n")
@@ -235,10 +253,13 @@ def test_step_bound_holds_the_fine_step_only_up_to_its_time(tmp_path):
     spice.check_log(result.stdout + result.stderr, result.returncode)
     t, _ = measure.read_wrdata(str(tmp_path / "known.txt"))
     steps = np.diff(t)
-    before, after = steps[t[1:] < 2e-9], steps[t[1:] > 2.01e-9]
-    assert before.max() == pytest.approx(1.25e-12, rel=1e-3)
+    lead = steps[t[1:] < 0.49e-9]
+    inside = steps[(t[1:] > 0.51e-9) & (t[1:] < 2e-9)]
+    after = steps[t[1:] > 2.01e-9]
+    assert lead.max() == pytest.approx(5e-12, rel=1e-3)
+    assert inside.max() == pytest.approx(1.25e-12, rel=1e-3)
     assert after.max() == pytest.approx(5e-12, rel=1e-3)
-    assert before.size == pytest.approx(1600, abs=10)
+    assert inside.size == pytest.approx(1200, abs=10)
 
 
 def test_step_bound_refuses_a_missing_source(tmp_path, monkeypatch):
@@ -272,6 +293,20 @@ def test_fit_decay_at_a_given_beta():
     assert loop.fit_decay(errors, 0.2)[1] < -1.5e-12
 
 
+def test_placed_with_a_coarse_lead_counts_each_part_at_its_own_frequency():
+    # the ring at 4.004 GHz after 2 ns at 4.0 GHz, where the alignment ran at 4.0 GHz: it
+    # gains 0.001 of a cycle on each ns after the lead, 3 ns in all by 5 ns
+    assert loop.placed(5e-9, 0.0, 4.004e9, 4.0e9, coarse=(2e-9, 4.0e9)) == pytest.approx(5e-9 - 3e-12, rel=1e-4)
+    assert loop.placed(5e-9, 0.0, 4.004e9, 4.0e9, coarse=(0.0, 4.0e9)) == pytest.approx(
+        loop.placed(5e-9, 0.0, 4.004e9, 4.0e9))
+    # the lead itself off the aligned frequency moves the edge the other way
+    assert loop.placed(5e-9, 0.0, 4.0e9, 4.0e9, coarse=(2e-9, 3.996e9)) == pytest.approx(5e-9 + 2e-12, rel=1e-4)
+    with pytest.raises(ValueError):
+        loop.placed(5e-9, 0.0, 4.0e9, 4.0e9, coarse=(6e-9, 4.0e9))
+    with pytest.raises(ValueError):
+        loop.placed(5e-9, 0.0, 4.0e9, 4.0e9, coarse=(2e-9, 0.0))
+
+
 def test_placed_follows_the_ring():
     # a ring 0.1% fast reaches the 5 ns edge 5 ps early, so the reference goes 5 ps early too
     assert loop.placed(5e-9, 0.0, 4.004e9, 4.0e9) == pytest.approx(5e-9 - 5e-12, rel=1e-4)
@@ -296,24 +331,6 @@ def test_doubled_feedback_finds_a_second_edge_in_one_window():
     doubled = np.sort(np.append(single, single[1] + 229.3e-12))
     assert loop.doubled_feedback(doubled) == pytest.approx(229.3e-12)
     assert loop.doubled_feedback(doubled[::-1]) == pytest.approx(229.3e-12)
-
-
-def test_a_secant_on_a_slope_too_flat_steps_on_the_expected_slope():
-    expected = -0.67e-15 / 1e-3
-    flat = [(0.353547, -0.029e-15), (0.353503, -0.028e-15)]
-    assert not loop.slope_trusted(flat, expected)
-    assert loop.secant(flat, expected) == pytest.approx(0.353503 + 0.028e-15 / expected)
-    assert loop.secant(flat) == pytest.approx(0.35227, abs=1e-5)
-
-
-def test_a_secant_on_a_plausible_slope_is_kept():
-    expected = -0.67e-15 / 1e-3
-    line = lambda v: 0.4 * expected * (v - 0.3366)
-    points = [(0.3368, line(0.3368)), (0.3367, line(0.3367))]
-    assert loop.slope_trusted(points, expected)
-    assert loop.secant(points, expected) == pytest.approx(0.3366)
-    wrong_sign = [(0.3368, -line(0.3368)), (0.3367, -line(0.3367))]
-    assert not loop.slope_trusted(wrong_sign, expected)
 
 
 @pytest.fixture
@@ -399,39 +416,6 @@ def test_band_search_operating_point_failure_fails(reference):
         runs.band_search(loop.COARSE_STEP)
 
 
-def test_search_step_ends_only_on_a_trusted_slope():
-    expected = -0.6e-15 / 1e-3
-    line = lambda v: expected * 0.5 * (v - 0.3700)
-    tolerance = 0.06e-15
-    # a measured slope half the expected: the secant's root, and the end once the residual is small
-    points = [(0.3720, line(0.3720)), (0.3702, line(0.3702))]
-    following, ended = loop.search_step(points, expected, tolerance, aiming=0)
-    assert following == pytest.approx(0.3700)
-    assert ended
-    far = [(0.3760, line(0.3760)), (0.3740, line(0.3740))]
-    assert loop.search_step(far, expected, tolerance, aiming=0) == (pytest.approx(0.3700), False)
-    # R45: +0.029 and +0.028 fC at 372.99 and 372.53 mV, inside the tolerance but no slope
-    flat = [(0.37299, 0.029e-15), (0.37253, 0.028e-15)]
-    following, ended = loop.search_step(flat, expected, tolerance, aiming=0)
-    assert not ended
-    assert following == pytest.approx(0.37253 - 0.028e-15 / expected)
-    # a slope of the wrong sign is no slope either
-    wrong = [(0.3702, line(0.3720)), (0.3720, line(0.3702))]
-    assert not loop.search_step(wrong, expected, 1e-12, aiming=0)[1]
-    assert not loop.search_step(wrong[::-1], expected, 1e-12, aiming=0)[1]
-
-
-def test_search_step_does_not_end_on_the_coarse_point():
-    # tt on 6f5dc47: the coarse probe's point and the first probe, -0.051 fC at 336.671 mV
-    expected = -0.656e-15 / 1e-3
-    points = [(0.336883, -0.051e-15 - 0.24e-12 * 0.000212), (0.336671, -0.051e-15)]
-    following, ended = loop.search_step(points, expected, 0.0725e-15)
-    assert not ended
-    assert following == pytest.approx(0.336671 - 0.000212, abs=1e-6)
-    third = points + [(following, 0.040e-15)]
-    assert loop.search_step(third, expected, 0.0725e-15)[1]
-
-
 class AligningRuns(CollapsingRuns):
     """A ring of 4.36 GHz/V about 368 mV at every band, and an alignment run that collapses at the coarse step."""
 
@@ -463,3 +447,123 @@ def test_first_guess_align_operating_point_failure_fails(reference):
     reference(300)
     with pytest.raises(spice.SimulationError):
         loop.first_guess(AligningRuns("no operating point: gmin stepping failed"), loop.COARSE_STEP)
+
+
+def probe_record(beta, settled_held, drift_step, x_pfd, icp, start):
+    """Offsets and pulse charges of a probe on the linear injection model, with the reference period stepped."""
+    errors = [start]
+    for k in range(loop.HELD_CYCLES + loop.SHIFTED_CYCLES):
+        target = settled_held if k < loop.HELD_CYCLES else settled_held - drift_step / beta
+        errors.append(target + (1 - beta) * (errors[-1] - target))
+    errors = np.array(errors)
+    return errors, icp * (errors[:-1] - x_pfd)
+
+
+@pytest.mark.parametrize("beta, settled_held, x_pfd", [(0.55, 0.8e-12, 0.3e-12), (0.42, -0.6e-12, 0.4e-12),
+                                                      (0.63, 0.2e-12, 0.9e-12)])
+def test_equilibrium_on_the_linear_model(beta, settled_held, x_pfd):
+    icp = 100e-6
+    errors, charges = probe_record(beta, settled_held, 1e-12, x_pfd, icp, settled_held + 1.5e-12)
+    found = loop.equilibrium(errors, charges, icp, 1e-12)
+    assert found["beta"] == pytest.approx(beta, abs=0.002)
+    assert found["settled_held"] == pytest.approx(settled_held, abs=1e-15)
+    assert found["settled_shifted"] == pytest.approx(settled_held - 1e-12 / beta, abs=5e-15)
+    assert found["charge_held"] == pytest.approx(icp * (settled_held - x_pfd), abs=1e-20)
+    assert found["trusted"]
+    # the drift that brings the settled offset onto the PFD null, and that offset
+    assert found["drift_shift"] == pytest.approx(beta * (x_pfd - settled_held), rel=0.01)
+    assert found["settled"] == pytest.approx(x_pfd, abs=5e-15)
+
+
+def test_equilibrium_with_a_flat_or_reversed_slope_steps_on_icp_and_beta():
+    icp, beta = 100e-6, 0.5
+    errors, _ = probe_record(beta, 1e-12, 1e-12, 0.0, icp, 1e-12)
+    # pulse charges that hardly follow the offset: the slope reads under a quarter of Icp / beta
+    flat = np.full(errors.size - 1, 0.05e-15)
+    found = loop.equilibrium(errors, flat, icp, 1e-12)
+    assert not found["trusted"]
+    assert found["drift_shift"] == pytest.approx(0.05e-15 * beta / icp, rel=1e-6)
+    reversed_charges = flat + np.where(np.arange(flat.size) >= loop.HELD_CYCLES, 0.2e-15, 0.0)
+    found = loop.equilibrium(errors, reversed_charges, icp, 1e-12)
+    assert found["slope"] > 0
+    assert not found["trusted"]
+
+
+def test_equilibrium_refuses_short_missing_and_flat_records():
+    icp = 100e-6
+    errors, charges = probe_record(0.5, 0.0, 1e-12, 0.0, icp, 0.0)
+    with pytest.raises(ValueError):
+        loop.equilibrium(errors[:-1], charges[:-1], icp, 1e-12)
+    with pytest.raises(ValueError):
+        loop.equilibrium(errors, charges[:-1], icp, 1e-12)
+    broken = errors.copy()
+    broken[5] = np.nan
+    with pytest.raises(ValueError):
+        loop.equilibrium(broken, charges, icp, 1e-12)
+    with pytest.raises(ValueError):
+        loop.equilibrium(errors, charges, icp, 0.0)
+    # no drift step seen in the offsets: the shifted segment does not decay
+    flat, flat_charges = probe_record(0.5, 0.0, 0.0, 0.0, icp, 0.0)
+    with pytest.raises(ValueError, match="beta"):
+        loop.equilibrium(flat, flat_charges, icp, 1e-12)
+
+
+def test_probe_edges():
+    edges = loop.probe_edges(5e-9, 4e-9, 1e-12)
+    assert edges.size == loop.HELD_CYCLES + loop.SHIFTED_CYCLES + 2
+    assert edges[1] == pytest.approx(5e-9)
+    gaps = np.diff(edges)
+    assert gaps[:loop.HELD_CYCLES + 1] == pytest.approx(np.full(loop.HELD_CYCLES + 1, 4e-9), abs=1e-18)
+    assert gaps[loop.HELD_CYCLES + 1:] == pytest.approx(np.full(loop.SHIFTED_CYCLES, 4.001e-9), abs=1e-18)
+
+
+@pytest.mark.parametrize("beta, process, after", [(0.642, "tt", 7), (0.592, "ff", 7), (0.592, "ss", 9),
+                                                   (0.8, "tt", 7), (0.526, "tt", 8), (0.42, "ff", 9),
+                                                   (0.30, "ss", 12)])
+def test_after_step_cycles(beta, process, after):
+    assert loop.after_step_cycles(beta, process) == after
+
+
+def test_after_step_cycles_refuses_beta_outside_zero_to_one_and_an_unknown_process():
+    for beta in (0.0, 1.0, -0.2, np.nan):
+        with pytest.raises(ValueError):
+            loop.after_step_cycles(beta, "tt")
+    with pytest.raises(ValueError):
+        loop.after_step_cycles(0.5, "nokit")
+
+
+def scripted_runs(monkeypatch, failures):
+    """Runs whose spice.run fails the operating point for the first decks, recording every deck tried."""
+    tried = []
+
+    def run(corner, name, deck):
+        tried.append(deck)
+        if len(tried) <= failures:
+            raise spice.SimulationError("doAnalyses: DC operating point: source stepping failed")
+        return "steps = 120\n", 1.5
+
+    monkeypatch.setattr(spice, "run", run)
+    return loop.Runs(types.SimpleNamespace(vdd=0.7), lambda text: None), tried
+
+
+def test_macro_runs_try_source_stepping_alone_first(monkeypatch):
+    deck = f"* loop\n{loop.SOLVER}\nvhold hold 0 0.3370000\n.tran 1e-12 1e-9\n"
+    runs, tried = scripted_runs(monkeypatch, 0)
+    assert runs.run("probe", deck, source_first=True) == (120, 1.5)
+    assert loop.SOURCE_FIRST in tried[0]
+    runs, tried = scripted_runs(monkeypatch, 1)
+    runs.run("probe", deck, source_first=True)
+    assert [loop.SOURCE_FIRST in text for text in tried] == [True, False]
+    assert tried[1] == deck
+    runs, tried = scripted_runs(monkeypatch, 0)
+    runs.run("ring", deck)
+    assert tried == [deck]
+
+
+def test_macro_runs_end_after_every_retry_fails(monkeypatch):
+    deck = f"* loop\n{loop.SOLVER}\nvhold hold 0 0.3370000\n.tran 1e-12 1e-9\n"
+    runs, tried = scripted_runs(monkeypatch, 99)
+    with pytest.raises(spice.SimulationError):
+        runs.run("closed", deck, source_first=True)
+    assert len(tried) == 3 + len(loop.OP_NUDGES)
+    assert "0.3370010" in tried[3] and "0.3369500" in tried[4]

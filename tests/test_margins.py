@@ -104,3 +104,58 @@ def test_a_figure_with_its_own_run_kind_overrides_its_bench():
     assert margins.run_kind({"figure": "model.lock_us"}) == "model, fitted at the corner"
     assert margins.run_kind({"figure": "model.nbias_wait_margin_ns"}) == "schematic, start-up run"
     assert margins.run_kind({"figure": "pfd_mc.static_offset_ps"}) == "schematic"
+
+
+def test_readme_table_names_the_worst_corner_at_each_load():
+    base = {("jitter", "tt"): (4.0, "ps"), ("jitter", "ss"): (2.0, "ps"), ("jitter", "ff"): (4.5, "ps"),
+            ("power", "tt"): (3.0, "mW")}
+    doubled = {("jitter", "tt"): (5.5, "ps"), ("jitter", "ff"): (4.2, "ps")}
+    table = margins.readme_table(RESULT_ROWS, base, doubled, pending={"offset"})
+    lines = {line.split(" | ")[0].lstrip("| "): line for line in table.splitlines() if line.startswith("| ")}
+    assert lines["jitter"] == "| jitter | at most 5 ps | 4.5 (ff) | 5.5 (tt) | schematic | not met |"
+    assert "| 3 (tt) |  |" in lines["power"]
+    assert lines["offset"].endswith("| listed as not met |")
+    assert table.startswith(margins.README_START) and table.rstrip().endswith(margins.README_END)
+
+
+def test_readme_table_worst_of_a_lower_limit_is_the_least():
+    row = {"name": "reach", "min": 4.8, "unit": "GHz", "figure": "osc.f_max_ghz"}
+    found = margins.worst(row, {("reach", "tt"): (6.0, "GHz"), ("reach", "ss"): (5.0, "GHz"),
+                                ("reach", "ff"): (7.0, "GHz")})
+    assert found == (5.0, "ss")
+    assert margins.worst(row, {}) is None
+
+
+def bench_folder(tmp_path, texts):
+    for (bench, corner), text in texts.items():
+        folder = tmp_path / bench / corner
+        folder.mkdir(parents=True)
+        if text is not None:
+            (folder / "bench_time.txt").write_text(text)
+    return str(tmp_path)
+
+
+def test_bench_times_read_wall_and_cpu_of_each_run(tmp_path):
+    folder = bench_folder(tmp_path, {("loop", "tt"): "wall_s 1200.50 cpu_s 1150.25 20.75\n",
+                                     ("loop", "ss"): "Command exited with non-zero status 1\nwall_s 60.00 cpu_s 30.00 6.00\n",
+                                     ("flow", "tt"): "wall_s 600.00 cpu_s 540.00 60.00\n"})
+    times = margins.bench_times(folder)
+    assert times["loop"]["tt"] == pytest.approx((1200.5, 1171.0))
+    assert times["loop"]["ss"] == pytest.approx((60.0, 36.0))
+    table = margins.times_table(times)
+    assert "| loop | 20.0 / 19.5 | 1.0 / 0.6 | 20.1 |" in table
+    assert "| flow | 10.0 / 10.0 |  | 10.0 |" in table
+    assert table.splitlines()[2].startswith("| Bench | tt, wall / CPU minutes | ss, wall / CPU minutes |")
+    assert "| all benches |  |  | 30.1 |" in table
+
+
+def test_bench_times_refuse_a_missing_or_garbled_record(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        margins.bench_times(bench_folder(tmp_path / "a", {("loop", "tt"): None}))
+    with pytest.raises(ValueError):
+        margins.bench_times(bench_folder(tmp_path / "b", {("loop", "tt"): "0:20.50elapsed 1.2user\n"}))
+    with pytest.raises(ValueError):
+        margins.bench_times(bench_folder(tmp_path / "c", {("loop", "tt"): ""}))
+    (tmp_path / "d").mkdir()
+    with pytest.raises(ValueError):
+        margins.bench_times(str(tmp_path / "d"))

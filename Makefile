@@ -26,10 +26,11 @@ logic:
 flow:
 	$(PYTHON) benches/flow.py --work build/flow
 
-# picture of the routed controller from the flow's GDS
+# picture of the routed controller from the flow's GDS, titled with the run
+FLOW_GDS := build/flow/results/asap7/gigainject_ctrl/base/6_final.gds
 layout-plot:
-	$(PYTHON_EXE) benches/layout_plot.py --gds build/flow/results/asap7/gigainject_ctrl/base/6_final.gds \
-	  --out doc/controller_layout.png
+	$(PYTHON_EXE) benches/layout_plot.py --gds $(FLOW_GDS) --out build/controller_layout.png
+	$(PYTHON) benches/plots.py --layout build/controller_layout.png $(FLOW_GDS)
 
 # lint and elaborate the controller
 rtl:
@@ -129,7 +130,7 @@ margins:
 # phase noise by source at tt, from the noise bench's own spectra
 noise-plot:
 	signoff sim $(CONFIG) noise --corner tt --out build/signoff/noise_tt
-	$(PYTHON) benches/noise.py --plot build/signoff/noise_tt/spec/noise/tt/phase_noise.csv doc/phase_noise.png
+	$(PYTHON) benches/plots.py --noise build/signoff/noise_tt/spec/noise/tt/phase_noise.csv
 
 plots:
 	$(PYTHON) benches/plots.py --out doc

@@ -61,10 +61,14 @@ RECORD_TAIL = REF_PERIOD / 8
 # period before the first counted edge: after the lead-in edge, before inj_en rises
 # and vctrl is released.
 FINE_LEAD = 0.75
-# closed run: after the lead-in edge, cycles 0 and 1 settle the release, cycles 2 to 5
-# are the jitter window at the equilibrium, and the reference steps at cycle 6
-# The closed run starts 1.5 to 3 ps from its settled offset, so with the window from
-# cycle 1 its decay alone put the net charge over the jitter gate at tt.
+# closed run: after the lead-in edge, cycles 0 and 1 settle the start with vctrl still
+# held, cycles 2 to 5 are the jitter window at the equilibrium, and the reference steps
+# at cycle 6
+# The closed run starts up to a picosecond or so off its settled offset. Released at
+# cycle 0, the pump's charge from that start moved vctrl by 30 to 40 uV, which the
+# first-order loop works off over microseconds, and the window then read -0.036 fC a
+# cycle at ss against a 0.038 fC gate. Released half a period before cycle 2, that
+# charge goes into the hold.
 WINDOW_START = 2
 WINDOW = 4
 STEP_CYCLE = 6
@@ -907,7 +911,8 @@ def main():
         edges = edge + REF_PERIOD * np.arange(-1, STEP_CYCLE + after) + shifts
         fine_until = edges[1 + STEP_CYCLE] + FINE_MARGIN
         deck = macro_deck(corner, "closed", code, vhold, edges, True, edges[-1] + RECORD_TAIL, COARSE_STEP, signals,
-                          release=edges[1] - REF_PERIOD / 2, fine=(CLOSED_MAX_STEP, fine_from, fine_until))
+                          release=edges[1 + WINDOW_START] - REF_PERIOD / 2,
+                          fine=(CLOSED_MAX_STEP, fine_from, fine_until))
         return runs.run("closed", deck, source_first=True) + (fine_from, fine_until)
 
     steps, seconds, fine_from, fine_until = pfd.again_if_collapsed("closed run", closed_at, COARSE_STEP,

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Logic bench: the controller's Icarus reset test, its logic-only cases, and its closed-loop cases on the fitted model."""
 
+import argparse
 import dataclasses
 import math
 import os
@@ -322,8 +323,8 @@ def fit_model(corner, log):
     r, c1, c2 = loop.lpf_values(corner.netlist, rfac, cfac)
     (switch_vctrl, switch_c1), _ = model_bench.preset_switches(corner)
 
-    runs = loop.Runs(corner, log)
-    ring, code, looked, _, _ = model_bench.ring_points(runs, vmid)
+    runs = model_bench.ShortRingRuns(corner, log)
+    ring, code, looked, _, _ = model_bench.ring_points(runs, vmid, check=False)
 
     # measured bands where the other cases lock
     def at_vmid(c):
@@ -425,6 +426,10 @@ def simulate(vvp, image, arguments):
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--cases-only", action="store_true",
+                        help="the reset test and the logic-only cases, without the closed-loop cases")
+    args = parser.parse_args()
     work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic"))
     work.mkdir(parents=True, exist_ok=True)
     try:
@@ -452,11 +457,16 @@ def main():
             for line in details(text):
                 print(f"# {name}: {line}")
 
-        outcomes, fit_minutes, model_minutes = closed_loop(work)
+        if not args.cases_only:
+            outcomes, fit_minutes, model_minutes = closed_loop(work)
     except (BenchError, spice.SimulationError, RuntimeError, ValueError, KeyError) as error:
         print(f"logic bench: {error}", file=sys.stderr)
         return 1
 
+    if args.cases_only:
+        for line in report(verdicts, unknown):
+            print(line)
+        return 0
     for line in report(verdicts, unknown, outcomes):
         print(line)
     print(f"transistor_minutes = {fit_minutes:.2f}")

@@ -165,7 +165,7 @@ def control_block(name, vectors):
             f"wrdata {name}.txt {' '.join(vectors)}", f"echo {spice.DONE_MARK}", ".endc", ".end"]
 
 
-def ring_deck(corner, name, code, vctrl, max_step):
+def ring_deck(corner, name, code, vctrl, max_step, stop=RING_STOP):
     """The ring with its lane and tap buffers and their loads, injection off."""
     vdd = corner.vdd
     lines = [corner.preamble(f"* gigainject ring free run at {corner.name}", ("ring", "lanes"))]
@@ -183,7 +183,7 @@ def ring_deck(corner, name, code, vctrl, max_step):
         lines.append(f"xtap{phase} vdd 0 rph{phase} tap{phase} phase_buf")
         lines.append(f"xload{phase} vdd 0 tap{phase} tap_load")
     lines.append(f".ic v(rph3)={START_LEVEL * vdd:.4f} v(rph4)={START_LEVEL * vdd:.4f}")
-    lines.append(f".tran {max_step:.4e} {RING_STOP:.4e} 0 {max_step:.4e}")
+    lines.append(f".tran {max_step:.4e} {stop:.4e} 0 {max_step:.4e}")
     lines += control_block(name, ["v(ph0)"])
     return "\n".join(lines) + "\n"
 
@@ -476,12 +476,23 @@ class Runs:
         self.seconds += seconds
         return steps, seconds
 
+    def ring_stop(self, code, vctrl):
+        """End of a ring run, and the rising edges it must hold to be read."""
+        return RING_STOP, RING_SKIP + 2
+
     def ring_frequency(self, code, vctrl, max_step):
         key = (code, round(vctrl, 7), max_step)
         if key not in self.ring_seen:
             name = f"ring_b{code:02d}_{vctrl * 1e3:.3f}mv_{max_step * 1e12:.2f}ps"
-            self.run(name, ring_deck(self.corner, name, code, vctrl, max_step))
+            stop, edges = self.ring_stop(code, vctrl)
+            self.run(name, ring_deck(self.corner, name, code, vctrl, max_step, stop))
             t, (ph0,) = measure.read_wrdata(self.corner.path(name + ".txt"))
+            seen = measure.crossings(t, ph0, self.corner.vdd / 2, "rise").size
+            if seen < edges and stop < RING_STOP:
+                self.log(f"ring, band {code} at {vctrl * 1e3:.2f} mV: {seen} rising edges by {stop * 1e9:.2f} ns, "
+                         f"run again to {RING_STOP * 1e9:.1f} ns")
+                self.run(name, ring_deck(self.corner, name, code, vctrl, max_step))
+                t, (ph0,) = measure.read_wrdata(self.corner.path(name + ".txt"))
             self.ring_seen[key] = measure.frequency(t, ph0, self.corner.vdd / 2, skip=RING_SKIP)
             self.log(f"ring, band {code:2d} at {vctrl * 1e3:.2f} mV: {self.ring_seen[key] / 1e9:.5f} GHz")
         return self.ring_seen[key]

@@ -29,6 +29,11 @@ FIT_BANDS = (0, 16, 31)
 TABLE_BANDS = (8, 24)
 VCTRL_LOW = 0.25
 VCTRL_HIGH = 0.45
+# A ring run stops three periods past the skipped edges. Those periods read within
+# 0.02% of a 3 ns run at tt, where the first edge came by 0.09 ns.
+RING_CYCLES = 3
+RING_LEAD = 0.1e-9
+RING_MARGIN = 1.1
 
 # preset switches, probed this far above vmid
 PRESET_PROBE = 0.01
@@ -50,11 +55,13 @@ STATES = {0: "OFF", 1: "STARTUP", 2: "SEARCH", 3: "ACQUIRE", 4: "PHASE", 5: "INJ
           8: "FAILED", 9: "RESTART"}
 
 # bias start-up with the ring's nbias filter, preset high
+# The final value is the mean of the last tenth of the run, so the run ends well
+# after the 173 ns that the filtered nbias took at ss.
 # A 0.3 ns edge on ring_en stopped this run on a time step too small at tt and ff,
 # so ring_en rises over 20 ns and the settling is read from the start of that ramp.
 STARTUP_DELAY = 5e-9
 STARTUP_RAMP = 20e-9
-STARTUP_STOP = 600e-9
+STARTUP_STOP = 350e-9
 STARTUP_STEP = 0.1e-9
 # A tenth of a count of the band search (1/512 of 4 GHz) at the ring's 12 GHz/V of nbias
 NBIAS_TOLERANCE = 65e-6
@@ -180,18 +187,58 @@ def run_with_solver_retry(corner, name, deck):
 
 
 def injector_runs(corner, code):
-    """The pfd bench's injector measurement at one band, with a second try at the operating point."""
-    return pfd.measure_band(corner, code, run_with_solver_retry)
+    """The pfd bench's injector measurement at one band, with its lead-in, and a second try at the
+    operating point."""
+    return pfd.measure_band_lead_in(corner, code, run_with_solver_retry)
 
 
-def ring_points(runs, vmid):
+def period_bound(seen, code, vctrl):
+    """Upper bound on a band's period at vctrl from the ring runs seen, or None.
+
+    seen maps (code, vctrl, step) to frequency. The bound is the period at the lowest
+    control voltage seen, linear between the nearest bands run on either side, or the
+    nearest band above where none was run below.
+    """
+    if not seen:
+        return None
+    lowest = min(key[1] for key in seen)
+    if lowest > vctrl + 1e-9:
+        return None
+    periods = {}
+    for (band, volts, _), frequency in seen.items():
+        if volts == lowest:
+            periods[band] = max(periods.get(band, 0.0), 1 / frequency)
+    above = [band for band in periods if band >= code]
+    if not above:
+        return None
+    upper = min(above)
+    below = [band for band in periods if band <= code]
+    if not below or max(below) == upper:
+        return periods[upper]
+    lower = max(below)
+    return periods[lower] + (code - lower) * (periods[upper] - periods[lower]) / (upper - lower)
+
+
+class ShortRingRuns(loop.Runs):
+    """Ring runs stopped RING_CYCLES periods after the skipped edges, from the bound on the period."""
+
+    def ring_stop(self, code, vctrl):
+        edges = loop.RING_SKIP + RING_CYCLES + 1
+        bound = period_bound(self.ring_seen, code, vctrl)
+        if bound is None:
+            return loop.RING_STOP, edges
+        return min(loop.RING_STOP, RING_LEAD + (edges - 0.5) * RING_MARGIN * bound), edges
+
+
+def ring_points(runs, vmid, check=True):
     """Ring runs for the fit, the search and its check.
 
     Returns the RingFit, the band picked, the bands looked at, the check band and
-    the check's larger error in percent.
+    the check's larger error in percent, the last two None without the check.
     """
+    # the outer bands first, so that they bound the periods of the runs between them
     points = []
-    for code in FIT_BANDS:
+    for code in sorted(FIT_BANDS, key=lambda c: (c not in (min(FIT_BANDS), max(FIT_BANDS)), c)):
         for vctrl in (VCTRL_LOW, vmid, VCTRL_HIGH):
             points.append((code, vctrl, 1 / runs.ring_frequency(code, vctrl, RING_STEP)))
     coeffs = cold_start.fit_period(*zip(*points))
@@ -202,6 +249,8 @@ def ring_points(runs, vmid):
     codes = set(looked) | set(FIT_BANDS) | set(TABLE_BANDS)
     measured = {c: 1 / runs.search_frequency(c, vmid, RING_STEP) for c in codes}
     ring = cold_start.ring_table(coeffs, vmid, measured)
+    if not check:
+        return ring, code, looked, None, None
 
     # The fit gives the shape against vctrl, so check it where it was not fitted.
     check = code if code not in FIT_BANDS else min(code + 1, cold_start.CODES - 1)
@@ -276,7 +325,7 @@ def main():
         f"at {REF_HIGHEST / 1e6:.0f} MHz")
 
     # ring over the bands
-    runs = loop.Runs(corner, log)
+    runs = ShortRingRuns(corner, log)
     ring, code, looked, check, check_error = ring_points(runs, vmid)
     transistor_seconds += runs.seconds
 

@@ -911,19 +911,24 @@ def bands_side_by_side(corner, pool, run_deck, targets=TARGETS_HZ):
     return bands
 
 
-def band_figures(corner, code, run_deck):
-    band = worker_corner(corner, band_folder(code))
+def measure_band_lead_in(corner, code, run_deck=spice.run):
+    """measure_band with the coarse lead-in and the shorter first free run."""
     # At ff band 13's first free run collapsed in the lead-in (0.66 ns, trouble at
     # xbias.enb). The whole band then goes again at STEP, because a shift read against
     # a free run whose lead-in differs from the injected run's carries the step's phase error.
     try:
-        figures = measure_band(band, code, run_deck, lead_in=LEAD_IN, free_stop=FREE_RUN_STOP)
+        return measure_band(corner, code, run_deck, lead_in=LEAD_IN, free_stop=FREE_RUN_STOP)
     except spice.SimulationError as error:
         if not collapsed(error):
             raise
         print(f"note: band {code}: a deck's step collapsed in the {LEAD_IN[0] * 1e12:g} ps lead-in, "
               f"the band runs again at {STEP * 1e12:g} ps", flush=True)
-        figures = measure_band(band, code, run_deck, free_stop=FREE_RUN_STOP)
+        return measure_band(corner, code, run_deck, free_stop=FREE_RUN_STOP)
+
+
+def band_figures(corner, code, run_deck):
+    band = worker_corner(corner, band_folder(code))
+    figures = measure_band_lead_in(band, code, run_deck)
     figures[f"pulse_peak_mv_b{code}"] = pulse_peak(band, code) * 1e3
     return figures
 

@@ -255,3 +255,38 @@ def test_case_line():
     assert line == "loop_a fail: locked ok (x); band FAILED (y)" and missed == 1
     assert logic.case_line("loop_b", [("locked", True, "x")]) == ("loop_b pass: locked ok (x)", 0)
     assert logic.case_line("loop_c", []) == ("loop_c fail: ", 1)
+
+
+def cases_only_run(monkeypatch, tmp_path, capsys, failing):
+    def simulate(vvp, image, arguments):
+        if not arguments:
+            return RESET_OUTPUT.replace("unknown_outputs 2", "unknown_outputs 0")
+        name = arguments[0].split("=", 1)[1]
+        verdict = "fail" if name in failing else "pass"
+        return f"RESULT case {name} {verdict}\nRESULT end {name}\n"
+
+    def closed_loop(work):
+        raise AssertionError("the closed-loop cases ran")
+
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(sys, "argv", ["logic.py", "--cases-only"])
+    monkeypatch.setattr(logic, "tool", lambda name: name)
+    monkeypatch.setattr(logic, "compile_image", lambda iverilog, image, sources: None)
+    monkeypatch.setattr(logic, "simulate", simulate)
+    monkeypatch.setattr(logic, "closed_loop", closed_loop)
+    code = logic.main()
+    return code, capsys.readouterr().out.splitlines()
+
+
+def test_cases_only_counts_the_logic_cases_alone(monkeypatch, tmp_path, capsys):
+    code, lines = cases_only_run(monkeypatch, tmp_path, capsys, {"no_loss_on_one_fast", "registers"})
+    assert code == 0
+    assert "failures = 2" in lines and "unknown_outputs = 0" in lines
+    assert "# no_loss_on_one_fast fail" in lines
+    assert not any(line.startswith(("transistor_minutes", "model_minutes")) for line in lines)
+
+
+def test_cases_only_passes_a_clean_run(monkeypatch, tmp_path, capsys):
+    _, lines = cases_only_run(monkeypatch, tmp_path, capsys, set())
+    assert "failures = 0" in lines
+    assert sum(1 for line in lines if line.startswith("# ") and line.endswith(" pass")) == len(logic.CASES)

@@ -92,8 +92,10 @@ def test_preset_switches_refuse_bad_runs(monkeypatch, text, error):
 
 def test_injector_runs_retry_only_a_failed_operating_point(monkeypatch):
     decks = []
+    spans = []
 
-    def measure_band(corner, code, run_deck):
+    def measure_band(corner, code, run_deck, lead_in=None, free_stop=None):
+        spans.append((lead_in, free_stop))
         return run_deck(corner, "free", ".options method=trap\nrest\n")
 
     def run(corner, name, deck):
@@ -107,6 +109,7 @@ def test_injector_runs_retry_only_a_failed_operating_point(monkeypatch):
     assert model.injector_runs(fake_corner(), 11) == ("done", 1.0)
     assert model.loop.SOLVER in decks[1] and model.loop.SOLVER not in decks[0]
     assert spice.run is run
+    assert spans == [(model.pfd.LEAD_IN, model.pfd.FREE_RUN_STOP)]
 
     decks.clear()
 
@@ -218,3 +221,89 @@ def test_set_reference_follows_loop(mhz):
     finally:
         model.set_reference(250)
     assert model.TARGET_HZ == pytest.approx(4e9)
+
+
+def test_ring_points_without_the_check_runs_no_check():
+    runs = FakeRuns()
+    ring, code, looked, check, error = model.ring_points(runs, 0.35, check=False)
+    assert check is None and error is None
+    assert (code, 0.25) not in runs.asked and (code, 0.45) not in runs.asked
+    assert ring.frequency(code, 0.35) == pytest.approx(1 / known_period(code, 0.35), rel=1e-6)
+
+
+def test_ring_points_run_the_outer_bands_first():
+    runs = FakeRuns()
+    model.ring_points(runs, 0.35)
+    outer = {min(model.FIT_BANDS), max(model.FIT_BANDS)}
+    first = [code for code, _ in runs.asked[:6]]
+    assert set(first) == outer
+
+
+def test_period_bound_between_bands_at_the_lowest_control():
+    seen = {(0, 0.25, 2e-12): 1 / 0.2e-9, (31, 0.25, 2e-12): 1 / 0.8e-9, (16, 0.45, 2e-12): 1 / 0.1e-9}
+    assert model.period_bound(seen, 16, 0.35) == pytest.approx(0.2e-9 + 16 / 31 * 0.6e-9)
+    assert model.period_bound(seen, 31, 0.45) == pytest.approx(0.8e-9)
+    assert model.period_bound(seen, 0, 0.25) == pytest.approx(0.2e-9)
+
+
+def test_period_bound_only_from_above():
+    seen = {(20, 0.25, 2e-12): 1 / 0.6e-9}
+    assert model.period_bound(seen, 10, 0.35) == pytest.approx(0.6e-9)
+    assert model.period_bound(seen, 21, 0.35) is None
+    assert model.period_bound(seen, 10, 0.2) is None
+    assert model.period_bound({}, 10, 0.35) is None
+
+
+class StoppedRuns(model.ShortRingRuns):
+    """Ring runs whose waves are a 4 GHz square wave up to the deck's stop."""
+
+    def __init__(self, period=0.25e-9):
+        self.corner = types.SimpleNamespace(vdd=0.7, path=lambda name: name)
+        self.log = lambda text: None
+        self.ring_seen = {}
+        self.steps = 0
+        self.seconds = 0.0
+        self.period = period
+        self.stops = []
+
+    def run(self, name, deck):
+        self.stops.append(float(deck))
+        return 1, 0.0
+
+
+def square_wave(stop, period, first=0.05e-9):
+    t = np.arange(0, stop, 1e-12)
+    return t, [np.where(((t - first) % period) < period / 2, 0.7, 0.0)]
+
+
+@pytest.fixture
+def stopped(monkeypatch):
+    runs = StoppedRuns()
+    monkeypatch.setattr(model.loop, "ring_deck", lambda corner, name, code, vctrl, step, stop=model.loop.RING_STOP:
+                        repr(stop))
+    monkeypatch.setattr(model.measure, "read_wrdata", lambda path: square_wave(runs.stops[-1], runs.period))
+    return runs
+
+
+def test_short_ring_run_stops_from_the_bound(stopped):
+    stopped.ring_seen[(0, 0.25, 2e-12)] = 1 / 0.2e-9
+    stopped.ring_seen[(31, 0.25, 2e-12)] = 1 / 0.3e-9
+    frequency = stopped.ring_frequency(10, 0.35, 2e-12)
+    bound = 0.2e-9 + 10 / 31 * 0.1e-9
+    assert stopped.stops == [pytest.approx(model.RING_LEAD + 5.5 * model.RING_MARGIN * bound)]
+    assert stopped.stops[0] < model.loop.RING_STOP
+    assert frequency == pytest.approx(4e9, rel=1e-3)
+
+
+def test_short_ring_run_without_a_bound_goes_the_whole_span(stopped):
+    stopped.ring_frequency(0, 0.25, 2e-12)
+    assert stopped.stops == [model.loop.RING_STOP]
+
+
+def test_short_ring_run_too_short_runs_again(stopped):
+    # a bound that is half the real period gives too few edges
+    stopped.ring_seen[(0, 0.25, 2e-12)] = 1 / 0.12e-9
+    stopped.ring_seen[(31, 0.25, 2e-12)] = 1 / 0.12e-9
+    frequency = stopped.ring_frequency(10, 0.35, 2e-12)
+    assert len(stopped.stops) == 2 and stopped.stops[1] == model.loop.RING_STOP
+    assert frequency == pytest.approx(4e9, rel=1e-3)

@@ -325,6 +325,12 @@ directly on each copy. The slips were the step's sign, no vmon check after the
 settle time, ``inj_en`` left on through the step, no stop at code 0, a step
 with HOLD set, STEP never set, and a STEP_COUNT that wraps. Each failed at
 least one of the five.
+
+The signoff bench ``logic_cases`` runs the reset test and these cases alone
+(``benches/logic.py --cases-only``), in a few seconds, and its row
+``logic_cases`` holds their failures at zero. The planted logic fault is aimed
+at that row, so it is caught without the model fit of the closed-loop cases.
+
 Verilator's ``--lint-only -Wall`` reports nothing but the unused bits of
 ``pwdata``, which are waived in the source, and Yosys reads and elaborates the
 design (``read_slang``, ``proc``, ``check -assert``) with no problem.
@@ -418,7 +424,11 @@ The controller goes through the kit's stock OpenROAD flow with
 ``flow/run.sh``, which runs the flow's make on ``flow/config.mk`` in a fresh
 work folder (``build/flow`` for ``make flow``, the run folder under signoff).
 Synthesis uses the slow Liberty, and repair and timing use both the slow and
-the fast corner. The flow runs on one thread. Cells are RVT, and repair may
+the fast corner. The flow runs on one thread. The detailed router takes the
+pin access points that the global route step has stored (``-no_pin_access``
+with the flow's other default arguments) instead of searching again, and the
+clock skew reports are off, which saves about 2 of 18 CPU-minutes and leaves
+the routed design as it was. Cells are RVT, and repair may
 swap in LVT and SLVT cells, which it needs for the copies' enable (see the
 note on the copy enable in ``doc/failures``). The die is 30 by 30 um with the
 core 1.08 um in from each edge, so the cells fill about 43% of the core.

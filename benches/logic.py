@@ -339,7 +339,7 @@ def fit_model(corner, log):
     ring = cold_start.ring_table(ring.coeffs, vmid, measured)
     log("ring measured at vmid for bands " + " ".join(str(c) for c in measured))
 
-    injection = model_bench.injector_runs(corner, code)
+    injection = model_bench.injector_runs(corner, code, lead_in=True)
     beta = float(injection[f"beta_b{code}"])
     width = float(injection[f"pulse_width_ps_b{code}"]) * 1e-12
     inj_null = (float(injection[f"x_null_ps_b{code}"]) - float(injection[f"x_pfd_ps_b{code}"])) * 1e-12

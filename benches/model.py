@@ -186,10 +186,12 @@ def run_with_solver_retry(corner, name, deck):
         return spice.run(corner, name, deck.replace(".options method=trap", ".options method=trap\n" + loop.SOLVER, 1))
 
 
-def injector_runs(corner, code):
-    """The pfd bench's injector measurement at one band, with its lead-in, and a second try at the
-    operating point."""
-    return pfd.measure_band_lead_in(corner, code, run_with_solver_retry)
+def injector_runs(corner, code, lead_in=False):
+    """The pfd bench's injector measurement at one band, with a second try at the operating point,
+    and with lead_in on that bench's coarse lead-in and shorter first free run."""
+    if lead_in:
+        return pfd.measure_band_lead_in(corner, code, run_with_solver_retry)
+    return pfd.measure_band(corner, code, run_with_solver_retry)
 
 
 def period_bound(seen, code, vctrl):
@@ -331,7 +333,7 @@ def main():
 
     # injection at the band the search picks
     start = time.monotonic()
-    injection = injector_runs(corner, code)
+    injection = injector_runs(corner, code, lead_in=True)
     transistor_seconds += time.monotonic() - start
     beta = float(injection[f"beta_b{code}"])
     width = float(injection[f"pulse_width_ps_b{code}"]) * 1e-12

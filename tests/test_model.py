@@ -109,6 +109,11 @@ def test_injector_runs_retry_only_a_failed_operating_point(monkeypatch):
     assert model.injector_runs(fake_corner(), 11) == ("done", 1.0)
     assert model.loop.SOLVER in decks[1] and model.loop.SOLVER not in decks[0]
     assert spice.run is run
+    assert spans == [(None, None)]
+
+    decks.clear()
+    spans.clear()
+    assert model.injector_runs(fake_corner(), 11, lead_in=True) == ("done", 1.0)
     assert spans == [(model.pfd.LEAD_IN, model.pfd.FREE_RUN_STOP)]
 
     decks.clear()

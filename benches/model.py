@@ -30,7 +30,7 @@ TABLE_BANDS = (8, 24)
 VCTRL_LOW = 0.25
 VCTRL_HIGH = 0.45
 # A ring run stops three periods past the skipped edges. Those periods read within
-# 0.02% of a 3 ns run at tt, where the first edge came by 0.09 ns.
+# 0.01% of a 3 ns run at tt, where the first edge came by 0.09 ns.
 RING_CYCLES = 3
 RING_LEAD = 0.1e-9
 RING_MARGIN = 1.1

@@ -78,3 +78,179 @@ group sharing the machine. The whole CI still took 66.1 minutes and 397.9 CPU-mi
 because the loop bench (44 to 52 minutes a corner) sets the spec group's wall time.
 Since that commit every bench reads "Transient solution failed" in an ngspice log as a
 failed operating point, where before only the pfd bench did.
+
+# CI budget: the flow, model and logic benches and the faults
+
+The plan gives the logic and flow benches 12 CPU-minutes together, the phases,
+noise and model benches 30, and the faults 20 of serial wall time after the spec
+group. This part covers the flow, model and logic benches and the four faults.
+Every run below is `signoff sim signoff/gigainject.toml BENCH --corner tt` on the
+schematic (the model bench also at ss and ff), from commit 7884a8c (before) and
+from the same commit with the changes here (after), on 2026-12-24. The flow and
+logic benches have no corners. The machine was shared with three other sessions'
+runs (load 6 to 8 on 8 cores) all through, so the minutes run high and vary by
+10 to 20% from run to run. The CPU minutes are user and system time of the whole
+`signoff sim` command (`/usr/bin/time -v`).
+
+| Bench | Before, wall / CPU minutes | After, wall / CPU minutes |
+|---|---|---|
+| flow | 18.5 / 17.9 | 14.8 / 14.8 |
+| model, tt | 8.0 / 7.8 | 6.8 / 6.6 |
+| model, ss | 7.9 / 7.8 | 6.2 / 6.2 |
+| logic | 10.4 / 10.2 | 7.7 / 7.5 |
+| logic_cases (new) | | 0.31 / 0.21 |
+
+## The flow bench
+
+The flow spent 11 of its 18 CPU-minutes in the detailed router and 2 in the
+global router. Each of the 16 OpenROAD steps also reads the slow and fast
+Liberty of three threshold flavours (30 files) before it starts, about 15 s a
+step, so the steps that do little (macro placement with no macros, the density
+fill with fill off, the fill cells) still cost 14 to 20 s each.
+
+| Step | Before, CPU s | After, CPU s |
+|---|---|---|
+| synthesis (three steps) | 34 | 30 |
+| floorplan (four steps) | 78 | 73 |
+| placement (five steps) | 102 | 103 |
+| CTS | 31 | 33 |
+| global route, with its pin access (83 and 76 s) | 115 | 103 |
+| detailed route | 611 | 462 |
+| fill cells, fill, GDS merge, final report | 77 | 58 |
+
+In the detailed router, before, pin access took 96 s of CPU, the first pass
+208 s (475 violations), the second 235 s (24), the third 42 s (1) and the
+guide-tile pass 1 s (0).
+
+| Change | Effect |
+|---|---|
+| `DETAILED_ROUTE_ARGS` with `-no_pin_access`, the other arguments as the flow gives them | the detailed router takes the access points that the global route step found and stored, in place of a second search of about 100 s. The violation counts of every pass came out the same (475, 24, 1, 0) |
+| `REPORT_CLOCK_SKEW = 0` | the skew reports of CTS, global route and the final report go, no figure reads them |
+
+| Figure | Before | After |
+|---|---|---|
+| setup_slack_ns | 0.011447 | 0.011447 |
+| setup_slack_slow_ring_ns | 0.02602 | 0.02602 |
+| hold_slack_ns | 0.016068 | 0.016068 |
+| setup_slack_fast_ns | 0.035259 | 0.035259 |
+| hold_slack_slow_ns | 0.027863 | 0.027863 |
+| route_violations | 0 | 0 |
+| cells, area_um2 | 2847, 334.03 | 2847, 334.03 |
+| power_slow_mw, power_fast_mw | 0.555, 0.828 | 0.555, 0.828 |
+| wall / CPU minutes | 18.5 / 17.9 | 14.8 / 14.8 |
+
+Every figure is the same to the printed digit, so the routed design did not
+change. Part of the drop from 17.9 to 14.8 CPU-minutes is the load, which
+slowed the detailed router's passes by different amounts in the two runs. The
+flow stays over the 12 CPU-minutes that it shares with the logic bench. The
+passes of the detailed router and the Liberty reads are what is left, and we
+found no flow setting that shortens them without changing the placement or the
+routes, and so the slacks.
+
+## The model bench
+
+At tt the bench spent 7.4 of its 7.8 CPU-minutes on transistor runs: the
+injector's five decks at the band picked (4.4 minutes of wall time, 14,564 time
+points), sixteen ring runs to 3 ns at a 2 ps cap (2.3 minutes, 24,128 points),
+the bias start-up run to 600 ns (0.7 minutes) and the pump and preset decks
+(1 s). The model's cold start took 0.5 minutes.
+
+| Change | Effect |
+|---|---|
+| The injector decks take the pfd bench's lead-in (2 ps cap to 1.4 ns, then 1 ps) and its first free run to 2.5 ns, with its fallback to 1 ps where a deck collapses in the lead-in (`pfd.measure_band_lead_in`, shared with the pfd bench) | 10,473 time points in place of 14,564 |
+| A ring run stops three periods after its two skipped edges, with 10% to spare on a period bound from the bands already run at the lowest control voltage, and runs again to 3 ns where it holds too few edges. The fit bands 0 and 31 go first, so that they bound the rest | 17,524 time points in place of 24,128. In the before run's waves, three periods after the skipped edges read within 0.01% of the whole 3 ns run |
+| The bias start-up run stops at 350 ns in place of 600 ns | the final value is read over the last tenth of the run, and the filtered nbias settled by 123 ns at tt and 173 ns at ss |
+
+| Figure | Before | After |
+|---|---|---|
+| lock_us | 2.2765 | 2.2765 |
+| nbias_settle_ns, nbias_wait_margin_ns | 123.45, 89.88 | 123.45, 89.88 |
+| crossover_mhz, phase_margin_deg | 4.177, 62.15 | 4.178, 62.15 |
+| band, ring_band | 9, 9 | 9, 9 |
+| beta, lock_range_ps | 0.5701, 9.145 | 0.5701, 9.146 |
+| injection null (log) | -1.012 ps | -1.007 ps |
+| drift_at_inj_ps | 1.2910 | 1.2930 |
+| vctrl_final_mv | 335.916 | 335.923 |
+| fit_check_pct | -0.138 | -0.141 |
+| transistor / wall / CPU minutes | 7.42 / 7.96 / 7.76 | 6.35 / 6.78 / 6.52 |
+
+At ss the before and after runs went side by side. No ring run needed its second
+try at 3 ns.
+
+| Figure at ss | Before | After |
+|---|---|---|
+| lock_us | 2.1845 | 2.1845 |
+| nbias_settle_ns, nbias_wait_margin_ns | 173.05, 40.28 | 173.05, 40.28 |
+| crossover_mhz, phase_margin_deg | 5.429, 60.46 | 5.439, 60.44 |
+| band, ring_band | 5, 5 | 5, 5 |
+| beta, lock_range_ps | 0.3870, 5.149 | 0.3869, 5.147 |
+| injection null (log) | -0.957 ps | -0.966 ps |
+| drift_at_inj_ps | 0.5590 | 0.5520 |
+| vctrl_final_mv | 332.596 | 332.606 |
+| fit_check_pct | -0.367 | -0.368 |
+| transistor / wall / CPU minutes | 7.45 / 7.86 / 7.75 | 5.79 / 6.20 / 6.12 |
+
+The rows lock_time and nbias_wait did not move at tt or ss. The largest moves
+are 0.009 ps in the injection null and 0.007 ps a cycle in the drift before
+inj_en, both at ss, and 0.2% in the crossover. The
+injector decks lost 28% of their time points but only 14% of their time,
+because the 2 ps steps of the lead-in take more Newton iterations each.
+
+## The logic bench
+
+The logic bench fits the model at tt as the model bench does, with more ring
+bands for its cases, and then runs nine closed-loop cases. Before, the fit took
+7.8 minutes (26 ring runs, the injector's five decks, pump and preset) and the
+cases 2.3.
+
+| Change | Effect |
+|---|---|
+| The ring runs and the injector decks as in the model bench | see above |
+| The fit's check runs (band picked at 0.25 and 0.45 V), whose figure the logic bench does not print, are left out | two ring runs |
+| The reset test and the logic-only cases also run alone as the bench `logic_cases` (`benches/logic.py --cases-only`, row `logic_cases`, 18 s with signoff's start) | the logic fault is caught there, see below |
+
+| Figure | Before | After |
+|---|---|---|
+| failures, unknown_outputs | 0, 0 | 0, 0 |
+| fitted beta, lock range, injection null | 0.5701, 9.145 ps, -1.012 ps | 0.5701, 9.146 ps, -1.007 ps |
+| fitted periods at vmid | | within 0.01 ps of before at every band |
+| loop_cold_start_200, _250, _300: locked from | 2.726, 2.272, 1.820 us | 2.726, 2.276, 1.820 us |
+| loop_half_step_below_9 | band 9, locked from 2.306 us | band 10, locked from 2.241 us |
+| loop_reference_hit, at the end | +0.70 ps from the null | +0.69 ps from the null |
+| transistor / model / wall / CPU minutes | 7.84 / 2.30 / 10.4 / 10.2 | 5.49 / 1.92 / 7.7 / 7.5 |
+
+All nine closed-loop cases and all 37 logic-only cases pass in both runs, with
+the same checks. The half-step case sits between bands 9 and 10 by design and
+accepts either, and the 0.0005% change in the fitted band 10 tipped it to the
+other one. The other cases ended on the same bands.
+
+## The faults
+
+Each fault was applied with `patch -p1` to a copy of the worktree with the
+changes here (`rsync` without build folders), and the bench of the row it names
+was run at tt in that copy. signoff reruns a row at every corner, so a fault on
+a bench with corners costs three runs of it.
+
+| Fault | Row | Before | After | Caught at tt |
+|---|---|---|---|---|
+| cp_amp_inputs_swapped | pump_mismatch | pump bench, unchanged | pump bench, unchanged | 0.75 minutes of wall time and 1.35 CPU-minutes (two workers), mismatch_pct 200 against 1% |
+| ctrl_loss_at_one_count | logic_bench, now logic_cases | whole logic bench, 10.4 minutes at tt | logic_cases, 0.35 minutes | failures 2 (no_loss_on_one_fast, no_loss_on_one_slow) |
+| ring_bank_bits_reversed | lock_time | model bench, 8.0 minutes at tt | model bench, 5.1 minutes at tt | no lock_us: the controller never held lock, ended on band 29 with vctrl at 700 mV, and the ring fit is off by -37 to +87% at the bands measured outside it |
+| flow_ring_period_in_ns | flow_setup | flow bench, 18.5 minutes | flow bench, 12.9 minutes | setup_slack_ns -0.755 ns |
+
+The before column is the clean bench's run at tt above, which a fault run
+repeats. Counted in series at three corners where the bench has them, the four
+faults come to about 31 minutes of wall time on this machine against about 55
+before, and about 32 CPU-minutes against 55. That is still over the plan's 20.
+The ring fault still moves the model's row, through the fitted ring and the
+controller's search on it. A guard on the fit (the fit is off by 37 to 87% at the
+bands measured outside it) would stop the bench after its ring runs, in about
+2 of the 5 minutes, but then no model run would show the fault, so it was not
+added. The flow fault changes only the slow-ring period that the final report
+times against, but no shorter bench reads the constraints.
+
+## Tried and left out
+
+| Attempt | Result | Run |
+|---|---|---|
+| Bias start-up run at a 0.2 ns cap in place of 0.1 ns | "Timestep too small" at 15.7 ns (node ring_en), during the ring_en ramp | the after run's startup.sp at tt with the cap changed, scratch |

@@ -97,6 +97,7 @@ runs (load 6 to 8 on 8 cores) all through, so the minutes run high and vary by
 | flow | 18.5 / 17.9 | 14.8 / 14.8 |
 | model, tt | 8.0 / 7.8 | 6.8 / 6.6 |
 | model, ss | 7.9 / 7.8 | 6.2 / 6.2 |
+| model, ff | 8.9 / 8.8 | 6.6 / 6.4 |
 | logic | 10.4 / 10.2 | 7.7 / 7.5 |
 | logic_cases (new) | | 0.31 / 0.21 |
 
@@ -174,8 +175,8 @@ the bias start-up run to 600 ns (0.7 minutes) and the pump and preset decks
 | fit_check_pct | -0.138 | -0.141 |
 | transistor / wall / CPU minutes | 7.42 / 7.96 / 7.76 | 6.35 / 6.78 / 6.52 |
 
-At ss the before and after runs went side by side. No ring run needed its second
-try at 3 ns.
+At ss and at ff the before and after runs went side by side. No ring run needed
+its second try at 3 ns at any corner.
 
 | Figure at ss | Before | After |
 |---|---|---|
@@ -190,9 +191,24 @@ try at 3 ns.
 | fit_check_pct | -0.367 | -0.368 |
 | transistor / wall / CPU minutes | 7.45 / 7.86 / 7.75 | 5.79 / 6.20 / 6.12 |
 
-The rows lock_time and nbias_wait did not move at tt or ss. The largest moves
-are 0.009 ps in the injection null and 0.007 ps a cycle in the drift before
-inj_en, both at ss, and 0.2% in the crossover. The
+| Figure at ff | Before | After |
+|---|---|---|
+| lock_us | 2.1845 | 2.1845 |
+| nbias_settle_ns, nbias_wait_margin_ns | 82.95, 130.38 | 82.95, 130.38 |
+| crossover_mhz, phase_margin_deg | 3.623, 55.51 | 3.621, 55.50 |
+| band, ring_band | 19, 19 | 19, 19 |
+| beta, lock_range_ps | 0.6017, 10.817 | 0.6016, 10.814 |
+| injection null (log) | -0.740 ps | -0.769 ps |
+| drift_at_inj_ps | 0.6866 | 0.6905 |
+| vctrl_final_mv | 364.899 | 364.876 |
+| fit_check_pct | -0.014 | 0.014 |
+| transistor / wall / CPU minutes | 8.42 / 8.84 / 8.77 | 5.96 / 6.61 / 6.40 |
+
+The rows lock_time and nbias_wait did not move at any corner. The largest
+moves are 0.029 ps in the injection null at ff, 0.007 ps a cycle in the drift
+before inj_en at ss and 0.2% in the crossover. fit_check_pct at ff is the larger
+of two errors of nearly equal size, -0.010% at 0.25 V and +0.014% at 0.45 V
+after against -0.014% and +0.010% before, so its sign changed. The
 injector decks lost 28% of their time points but only 14% of their time,
 because the 2 ps steps of the lead-in take more Newton iterations each.
 

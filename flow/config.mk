@@ -29,6 +29,7 @@ export SETUP_SLACK_MARGIN = 10
 export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/corners.tcl
 
 export NUM_CORES = 1
+export CTRL_SDC = $(FLOW_DIR)/gigainject_ctrl.sdc
 
 # The global route stage already finds the pin access points, and the detailed
 # router takes them from its database in place of a second search (about 100 s
@@ -37,4 +38,3 @@ export DETAILED_ROUTE_ARGS = -droute_end_iter 64 -verbose 1 -drc_report_iter_ste
 
 # clock skew is reported at every stage from CTS on, and no figure reads it
 export REPORT_CLOCK_SKEW = 0
-export CTRL_SDC = $(FLOW_DIR)/gigainject_ctrl.sdc

@@ -119,13 +119,14 @@ porting:
 	done
 	$(PYTHON) benches/porting.py doc/porting_run.txt --out doc/porting_table.rst
 
-# margins of every row at both wire loads, from make test's run and make wires; a bench
-# run again at 0.30 fF after make wires goes to build/signoff/wires_NAME and comes first
+# margins of every row at both wire loads, from make test's run and make wires, into
+# doc/margins.rst, the datasheet and the README with its bench times; a bench run again
+# at 0.30 fF after make wires goes to build/signoff/wires_NAME and comes first
 WIRES_RERUNS = $(wildcard build/signoff/wires_*/spec/values.csv)
 margins:
 	$(PYTHON) benches/margins.py --base build/signoff/gigainject/spec/values.csv \
-	  --doubled $(WIRES_RERUNS) build/signoff/wires/spec/values.csv --doubled-log doc/wires_run.txt --out doc/margins.rst \
-	  --datasheet doc/datasheet.rst
+	  --doubled $(WIRES_RERUNS) $(wildcard build/signoff/wires/spec/values.csv) --doubled-log doc/wires_run.txt \
+	  --out doc/margins.rst --datasheet doc/datasheet.rst --readme README.md --times build/signoff/gigainject/spec
 
 # phase noise by source at tt, from the noise bench's own spectra
 noise-plot:

@@ -64,12 +64,14 @@ FINE_LEAD = 0.75
 # closed run: after the lead-in edge, cycles 0 and 1 settle the start with vctrl still
 # held, cycles 2 to 5 are the jitter window at the equilibrium, and the reference steps
 # at cycle 6
-# The closed run starts up to a picosecond or so off its settled offset. Released at
-# cycle 0, the pump's charge from that start moved vctrl by 30 to 40 uV, which the
-# first-order loop works off over microseconds, and the window then read -0.036 fC a
-# cycle at ss against a 0.038 fC gate. Released half a period before cycle 2, that
-# charge goes into the hold.
+# Each falling reference edge kicks vctrl by about +0.2 fC that mostly returns within
+# 300 ps. A release on that edge, where it stood, kept up to 0.25 fC on the filter,
+# vctrl started the window 23 to 39 uV high, and the first-order loop works that off
+# over microseconds, so the window read -0.039 fC a cycle at ss against a 0.037 fC
+# gate. The release now comes a quarter period before the window, where the line is
+# quiet, and the start's own charge goes into the hold.
 WINDOW_START = 2
+RELEASE_LEAD = REF_PERIOD / 4
 WINDOW = 4
 STEP_CYCLE = 6
 SETTLED_CYCLES = 3
@@ -109,7 +111,9 @@ OP_RETRY = ".options itl1=1000 itl2=500"
 # finds the operating point (27 s of the alignment deck's op at tt), and at ss the
 # source stepping that follows them failed too, where source stepping alone took 7.5 s.
 # At tt the two searches ended within 13 uV of each other on every node. So macro runs
-# try source stepping alone first, and the usual search where that fails.
+# try source stepping alone first, then with larger iteration limits, which found the
+# ss probe's and closed run's operating points where both searches had failed (21 s
+# against 85 s for the usual search with those limits), and the usual search last.
 SOURCE_FIRST = ".options gminsteps=0"
 
 # The macro's operating point fails at isolated held voltages: at ss, 325.7825 mV failed
@@ -157,12 +161,13 @@ def reference_mhz(text):
 
 def set_reference(mhz):
     """Set the reference frequency and every module constant that follows from it."""
-    global REF_HZ, REF_PERIOD, VCO_PERIOD, ALIGN_STOP, RECORD_TAIL, CLOSED_MAX_STEP, FINE_MARGIN
+    global REF_HZ, REF_PERIOD, VCO_PERIOD, ALIGN_STOP, RECORD_TAIL, RELEASE_LEAD, CLOSED_MAX_STEP, FINE_MARGIN
     REF_HZ = reference_mhz(mhz) * 1e6
     REF_PERIOD = 1 / REF_HZ
     VCO_PERIOD = REF_PERIOD / DIVIDE
     ALIGN_STOP = ALIGN_EDGE + REF_PERIOD + 0.5e-9
     RECORD_TAIL = REF_PERIOD / 8
+    RELEASE_LEAD = REF_PERIOD / 4
     CLOSED_MAX_STEP = VCO_PERIOD / 200
     FINE_MARGIN = REF_PERIOD / 4
 
@@ -516,8 +521,9 @@ class Runs:
         tries = [deck, retry] + [nudged_hold(retry, volts) for volts in OP_NUDGES]
         labels = ["larger iteration limits"] + [f"the hold moved by {volts * 1e6:+.0f} uV" for volts in OP_NUDGES]
         if source_first:
-            tries.insert(0, deck.replace(SOLVER, SOLVER + "\n" + SOURCE_FIRST, 1))
-            labels.insert(0, "gmin stepping before source stepping")
+            tries[:0] = [deck.replace(SOLVER, SOLVER + "\n" + SOURCE_FIRST, 1),
+                         deck.replace(SOLVER, SOLVER + "\n" + SOURCE_FIRST + "\n" + OP_RETRY, 1)]
+            labels[:0] = ["source stepping alone with larger iteration limits", "gmin stepping before source stepping"]
         for attempt, text in enumerate(tries):
             try:
                 text, seconds = spice.run(self.corner, name, text)
@@ -922,7 +928,7 @@ def main():
         edges = edge + REF_PERIOD * np.arange(-1, STEP_CYCLE + after) + shifts
         fine_until = edges[1 + STEP_CYCLE] + FINE_MARGIN
         deck = macro_deck(corner, "closed", code, vhold, edges, True, edges[-1] + RECORD_TAIL, COARSE_STEP, signals,
-                          release=edges[1 + WINDOW_START] - REF_PERIOD / 2,
+                          release=edges[1 + WINDOW_START] - RELEASE_LEAD,
                           fine=(CLOSED_MAX_STEP, fine_from, fine_until))
         return runs.run("closed", deck, source_first=True) + (fine_from, fine_until)
 

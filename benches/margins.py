@@ -327,7 +327,7 @@ def times_table(times):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--base", nargs="+", required=True, help="values.csv files at 0.15 fF")
-    parser.add_argument("--doubled", nargs="+", required=True, help="values.csv files at 0.30 fF")
+    parser.add_argument("--doubled", nargs="*", default=[], help="values.csv files at 0.30 fF")
     parser.add_argument("--base-log", nargs="*", default=[], help="signoff sim output at 0.15 fF")
     parser.add_argument("--doubled-log", nargs="*", default=[], help="signoff sim output at 0.30 fF")
     parser.add_argument("--out", required=True)

@@ -551,10 +551,11 @@ def test_macro_runs_try_source_stepping_alone_first(monkeypatch):
     runs, tried = scripted_runs(monkeypatch, 0)
     assert runs.run("probe", deck, source_first=True) == (120, 1.5)
     assert loop.SOURCE_FIRST in tried[0]
-    runs, tried = scripted_runs(monkeypatch, 1)
+    runs, tried = scripted_runs(monkeypatch, 2)
     runs.run("probe", deck, source_first=True)
-    assert [loop.SOURCE_FIRST in text for text in tried] == [True, False]
-    assert tried[1] == deck
+    assert [loop.SOURCE_FIRST in text for text in tried] == [True, True, False]
+    assert [loop.OP_RETRY in text for text in tried] == [False, True, False]
+    assert tried[2] == deck
     runs, tried = scripted_runs(monkeypatch, 0)
     runs.run("ring", deck)
     assert tried == [deck]
@@ -565,5 +566,5 @@ def test_macro_runs_end_after_every_retry_fails(monkeypatch):
     runs, tried = scripted_runs(monkeypatch, 99)
     with pytest.raises(spice.SimulationError):
         runs.run("closed", deck, source_first=True)
-    assert len(tried) == 3 + len(loop.OP_NUDGES)
-    assert "0.3370010" in tried[3] and "0.3369500" in tried[4]
+    assert len(tried) == 4 + len(loop.OP_NUDGES)
+    assert "0.3370010" in tried[4] and "0.3369500" in tried[5]

@@ -22,7 +22,7 @@ osc pump pfd lockdet loop pump_mc phases pfd_mc noise window:
 logic:
 	signoff sim $(CONFIG) logic --corner tt
 
-# the controller through the stock OpenROAD flow, one thread, in build/flow
+# the controller through the stock OpenROAD flow, four threads, in build/flow
 flow:
 	$(PYTHON) benches/flow.py --work build/flow
 

@@ -28,7 +28,10 @@ export SETUP_SLACK_MARGIN = 10
 
 export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/corners.tcl
 
-export NUM_CORES = 1
+# Four threads take the flow from 14.8 to 6.9 minutes of wall time at the same CPU
+# time, with the same placement, routes and slacks (runs of 2026-12-24), and the flow
+# fault then no longer sets how long the faults take.
+export NUM_CORES = 4
 export CTRL_SDC = $(FLOW_DIR)/gigainject_ctrl.sdc
 
 # The global route stage already finds the pin access points, and the detailed

@@ -79,7 +79,7 @@ commit and the date of the run that drew it.
 | `make osc CORNER=ss` | one bench at one corner while designing (also `pump`, `pump_mc`, `pfd`, `pfd_mc`, `phases`, `noise`, `lockdet`, `window`, `loop`, `model`) |
 | `make logic` | the controller's Icarus reset test and logic cases, then its closed-loop cases on the model fitted at tt (about 5 minutes) |
 | `make rtl` | lints the controller in Verilator and elaborates it in Yosys |
-| `make flow` | the controller through the kit's stock OpenROAD flow in `build/flow` (about 10 minutes), printing its slacks, router violations, cells, area and power |
+| `make flow` | the controller through the kit's stock OpenROAD flow in `build/flow` on four threads (about 7 minutes), printing its slacks, router violations, cells, area and power |
 | `make layout-plot` | `doc/controller_layout.png` from the flow's final GDS |
 | `make loop-cells CORNER=ss` | the loop bench outside signoff, on the cells as they are in `cells/` |
 | `make injection-off-step` | the tracking loop's 20 ps phase step with injection off, on transistors (36 minutes at tt); writes `doc/injection_off_step_tt.csv` |

@@ -45,14 +45,16 @@ FIT_SPAN = 0.03
 ALIGN_EDGE = 0.3e-9
 ALIGN_STOP = ALIGN_EDGE + REF_PERIOD + 0.5e-9
 # The equilibrium probe holds vctrl with injection on for HELD_CYCLES at the reference
-# period, then SHIFTED_CYCLES at a period longer by DRIFT_STEP. The settled offset moves
-# by about DRIFT_STEP / beta, so one run gives beta, both settled charges and their
-# slope against the ring's drift, in place of three probes with an operating point,
-# idle lead and priming edge each.
+# period, releases it for RELEASED_CYCLES, holds it again and runs SHIFTED_CYCLES at a
+# period longer by DRIFT_STEP. The settled offset moves by about DRIFT_STEP / beta, so
+# one run gives beta, the settled charge and its slope against the ring's drift, in
+# place of three probes with an operating point, idle lead and priming edge each.
+# Held and closed, the pump's charge at the same offset differed by 0.035 to 0.044 fC
+# a cycle at ss, so the released cycles give the charge that the closed run will see.
 HELD_CYCLES = 2
+RELEASED_CYCLES = 2
 SHIFTED_CYCLES = 3
 DRIFT_STEP = 1e-12
-CHARGE_CYCLES = 1
 LOCKED_STEP = 1.5e-12
 # the last gated edges come within a VCO period of their reference edges
 RECORD_TAIL = REF_PERIOD / 8
@@ -223,6 +225,8 @@ def macro_deck(corner, name, code, vhold, ref_edges, inject, stop, max_step, sig
                fine=None):
     """The macro with its bench. vctrl is held through a bench switch until release.
 
+    release is a time, or a (release, hold again) pair.
+
     With inject, inj_en rises half a period after the first reference edge. That edge
     only primes the injector's replica line, whose first edge from its DC state runs
     about 19 ps slower than the later ones. fine, as (step, start, until), caps the
@@ -248,7 +252,11 @@ def macro_deck(corner, name, code, vhold, ref_edges, inject, stop, max_step, sig
     if release is None:
         lines.append("rhold hold vctrl 1m")
     else:
-        lines.append(f"vopen open 0 pwl(0 {vdd} {release:.6e} {vdd} {release + 10e-12:.6e} 0)")
+        opened, closed = (release, None) if np.isscalar(release) else release
+        levels = f"0 {vdd} {opened:.6e} {vdd} {opened + 10e-12:.6e} 0"
+        if closed is not None:
+            levels += f" {closed:.6e} 0 {closed + 10e-12:.6e} {vdd}"
+        lines.append(f"vopen open 0 pwl({levels})")
         lines.append("shold hold vctrl open 0 bench_switch")
         lines.append(f".model bench_switch sw vt={vdd / 2} vh=0.01 ron=1m roff=1e15")
     lines.append(f".ic v(xgi.rph3)={START_LEVEL * vdd:.4f} v(xgi.rph4)={START_LEVEL * vdd:.4f}")
@@ -362,45 +370,51 @@ def refuse_doubled_feedback(name, fb_edges):
 def probe_edges(first_edge, period, drift_step):
     """Reference edges of the equilibrium probe.
 
-    The lead-in edge and HELD_CYCLES + 1 edges a period apart, then SHIFTED_CYCLES
-    edges a period plus drift_step apart.
+    The lead-in edge and HELD_CYCLES + RELEASED_CYCLES + 1 edges a period apart, then
+    SHIFTED_CYCLES edges a period plus drift_step apart.
     """
-    held = first_edge + period * np.arange(-1, HELD_CYCLES + 1)
-    shifted = held[-1] + (period + drift_step) * np.arange(1, SHIFTED_CYCLES + 1)
-    return np.concatenate([held, shifted])
+    level = first_edge + period * np.arange(-1, HELD_CYCLES + RELEASED_CYCLES + 1)
+    shifted = level[-1] + (period + drift_step) * np.arange(1, SHIFTED_CYCLES + 1)
+    return np.concatenate([level, shifted])
 
 
-def equilibrium(errors, charges, icp, drift_step):
-    """Both segments of the equilibrium probe, and the drift that nulls the held segment's charge.
+def equilibrium(errors, charges, closed_charge, icp, drift_step):
+    """The probe's three segments, and the drift that nulls the charge of the closed loop.
 
-    errors are fb - ref at the injected edges e0 to e(HELD + SHIFTED), charges those
-    of the pulses at e0 to e(HELD + SHIFTED - 1). The shifted segment decays from
-    e(HELD) to its own settled offset, which gives beta; the held segment is read at
-    that beta. The drift is the ring's (f / target - 1) times the reference period, so
-    the shifted segment's is larger by drift_step. A measured slope of the wrong sign,
-    or under SLOPE_FLOOR of the one that Icp and beta give, is replaced by that one.
+    errors are fb - ref at the injected edges e0 to e(HELD + RELEASED + SHIFTED). charges
+    are those into the hold of the pulses at e0 up to the last edge but one, and
+    closed_charge the charge on the filter of the released segment's first pulse.
+    The shifted segment decays from its first edge to its own settled offset, which
+    gives beta, and the other two are read at that beta. The drift is the ring's
+    (f / target - 1) times the reference period, so the shifted segment's is larger by
+    drift_step. The slope of charge against drift comes from the two held segments; a
+    slope of the wrong sign, or under SLOPE_FLOOR of the one that Icp and beta give,
+    is replaced by that one. The step from the released segment along that slope
+    nulls its charge.
     """
     errors = np.asarray(errors, dtype=float)
     charges = np.asarray(charges, dtype=float)
-    if errors.size != HELD_CYCLES + SHIFTED_CYCLES + 1 or charges.size != errors.size - 1:
+    if errors.size != HELD_CYCLES + RELEASED_CYCLES + SHIFTED_CYCLES + 1 or charges.size != errors.size - 1:
         raise ValueError(f"{errors.size} offsets and {charges.size} charges do not fit the probe's segments")
-    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(charges))):
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(charges)) and np.isfinite(closed_charge)):
         raise ValueError("an offset or charge of the probe is not finite")
     if drift_step == 0:
         raise ValueError("the drift step must not be zero")
-    held = slice(HELD_CYCLES - CHARGE_CYCLES, HELD_CYCLES)
-    shifted = slice(HELD_CYCLES + SHIFTED_CYCLES - CHARGE_CYCLES, HELD_CYCLES + SHIFTED_CYCLES)
-    beta, settled_shifted, charge_shifted = settled_charge(errors[HELD_CYCLES:], charges[shifted], icp)
+    released = HELD_CYCLES + RELEASED_CYCLES
+    beta, settled_shifted, charge_shifted = settled_charge(errors[released:], charges[-1:], icp)
     if beta is None:
         raise ValueError("the shifted segment's offsets do not decay, so beta is unknown")
-    _, settled_held, charge_held = settled_charge(errors[:HELD_CYCLES + 1], charges[held], icp, beta)
+    _, settled_held, charge_held = settled_charge(errors[:HELD_CYCLES + 1], charges[HELD_CYCLES - 1:HELD_CYCLES],
+                                                  icp, beta)
+    _, settled_closed, charge_closed = settled_charge(errors[HELD_CYCLES:HELD_CYCLES + 3], [closed_charge], icp, beta)
     slope = (charge_shifted - charge_held) / drift_step
     expected = -icp / beta
     trusted = slope / expected >= SLOPE_FLOOR
     used = slope if trusted else expected
-    shift = -charge_held / used
-    settled = settled_held + shift * (settled_shifted - settled_held) / drift_step
+    shift = -charge_closed / used
+    settled = settled_closed + shift * (settled_shifted - settled_held) / drift_step
     return {"beta": beta, "settled_held": settled_held, "charge_held": charge_held,
+            "settled_closed": settled_closed, "charge_closed": charge_closed,
             "settled_shifted": settled_shifted, "charge_shifted": charge_shifted,
             "slope": slope, "expected_slope": expected, "trusted": bool(trusted),
             "drift_shift": shift, "settled": settled}
@@ -430,6 +444,13 @@ def cycle_charges(t, current, ref_edges, count):
     if edges.size < count + 1:
         raise ValueError("too few reference edges for the charge average")
     return np.array([measure.charge(t, current, edges[k], edges[k + 1]) for k in range(count)])
+
+
+def filter_charge(t, vctrl, c1, start, stop, filter_farad):
+    """Charge gained by the filter's C1 and C2 from start to stop."""
+    c1_farad, c2_farad = filter_farad
+    return float(c1_farad * (np.interp(stop, t, c1) - np.interp(start, t, c1))
+                 + c2_farad * (np.interp(stop, t, vctrl) - np.interp(start, t, vctrl)))
 
 
 def pulse_width(t, pulse, level, after):
@@ -495,8 +516,7 @@ def lock_figures(t, ref_gated, fb_gated, phases, vctrl, c1, supply, vdd, c1_fara
     except ValueError:
         dj = None
     # net pump charge a cycle, from the charge gained by C1 and C2
-    charge = (c1_farad * (np.interp(stop, t, c1) - np.interp(start, t, c1))
-              + c2_farad * (np.interp(stop, t, vctrl) - np.interp(start, t, vctrl))) / WINDOW
+    charge = filter_charge(t, vctrl, c1, start, stop, (c1_farad, c2_farad)) / WINDOW
     power = -vdd * measure.charge(t, supply, start, stop) / (stop - start)
     baseline = float(np.mean(errors[WINDOW_START:WINDOW_START + WINDOW]))
     return {"locked": int(locked), "counts": counts, "errors": errors, "dj": dj,
@@ -606,22 +626,27 @@ class Runs:
                  f"({seconds:.0f} s, {steps} steps)")
         return delay, fb_rise[0], frequency
 
-    def probe(self, name, code, vhold, edges, fine_from):
-        """vctrl held, injection on: offsets at the injected edges, pulse charges and pulse width.
+    def probe(self, name, code, vhold, edges, fine_from, filter_farad):
+        """Injection on: offsets at the injected edges, pulse charges and pulse width.
 
-        edges start with the lead-in edge. The run goes at the closed run's steps from
-        fine_from on, and at the coarse step before. The charges are those of the
-        pulses at every injected edge but the last.
+        edges start with the lead-in edge. vctrl is held but for RELEASED_CYCLES after
+        the first HELD_CYCLES, where the loop runs closed on its filter. The run goes
+        at the closed run's steps from fine_from on, and at the coarse step before.
+        Returns the offsets, the charges into the hold of the pulses at every injected
+        edge but the last, the charge on the filter (C1 and C2 of filter_farad) of the
+        first released pulse, C1's mean voltage over that cycle, and the pulse width.
         """
         stop = edges[-1] + RECORD_TAIL
-        signals = ("v(xgi.refg)", "v(xgi.fbg)", "i(vhold)", "v(xgi.pulse)")
+        signals = ("v(xgi.refg)", "v(xgi.fbg)", "i(vhold)", "v(xgi.pulse)", "v(vctrl)", "v(xgi.xlpf.c1)")
+        released = (edges[2 + HELD_CYCLES] - RELEASE_LEAD, edges[2 + HELD_CYCLES + RELEASED_CYCLES] - RELEASE_LEAD)
         if fine_from > 0:
             deck = macro_deck(self.corner, name, code, vhold, edges, True, stop, COARSE_STEP, signals,
-                              fine=(CLOSED_MAX_STEP, fine_from, stop + REF_PERIOD))
+                              release=released, fine=(CLOSED_MAX_STEP, fine_from, stop + REF_PERIOD))
         else:
-            deck = macro_deck(self.corner, name, code, vhold, edges, True, stop, CLOSED_MAX_STEP, signals)
+            deck = macro_deck(self.corner, name, code, vhold, edges, True, stop, CLOSED_MAX_STEP, signals,
+                              release=released)
         steps, seconds = self.run(name, deck, source_first=True)
-        t, (ref_gated, fb_gated, hold, pulse) = measure.read_wrdata(self.corner.path(name + ".txt"))
+        t, (ref_gated, fb_gated, hold, pulse, vctrl, c1) = measure.read_wrdata(self.corner.path(name + ".txt"))
         half = self.corner.vdd / 2
         ref_edges = measure.crossings(t, ref_gated, half, "rise")
         fb_edges = measure.crossings(t, fb_gated, half, "rise")
@@ -635,12 +660,17 @@ class Runs:
             raise spice.SimulationError(f"{name}: the gated feedback edge is a quarter VCO period or more "
                                         "from the reference, so the divider or the ring started elsewhere")
         charges = cycle_charges(t, hold, ref_edges, errors.size - 1)
+        start, stop = ref_edges[1 + HELD_CYCLES + 1], ref_edges[1 + HELD_CYCLES + 2]
+        closed = filter_charge(t, vctrl, c1, start, stop, filter_farad)
+        inside = (t >= start) & (t <= stop)
+        base = float(np.trapezoid(c1[inside], t[inside]) / (t[inside][-1] - t[inside][0]))
         width = pulse_width(t, pulse, half, edges[1])
         self.log(f"{name}: vctrl {vhold * 1e3:.3f} mV, fb - ref per cycle "
                  + " ".join(f"{e * 1e12:.2f}" for e in errors)
-                 + " ps, net charge " + " ".join(f"{q * 1e15:+.3f}" for q in charges)
-                 + f" fC, pulse {width * 1e12:.1f} ps ({seconds:.0f} s, {steps} steps)")
-        return errors, charges, width
+                 + " ps, charge into the hold " + " ".join(f"{q * 1e15:+.3f}" for q in charges)
+                 + f" fC, released {closed * 1e15:+.3f} fC at {base * 1e3:.4f} mV, pulse {width * 1e12:.1f} ps"
+                 + f" ({seconds:.0f} s, {steps} steps)")
+        return errors, charges, closed, base, width
 
 
 def nudged_hold(deck, volts):
@@ -867,39 +897,42 @@ def main():
 
     # equilibrium probe
     f_probe = np.polyval(fine_fit, vhold)
+    r, c1, c2 = lpf_values(corner.netlist, rfac, cfac)
 
     def probe_at(step):
         edge, fine_from = lead(step, vhold, 0.0)
-        return runs.probe("probe", code, vhold, probe_edges(edge, REF_PERIOD, DRIFT_STEP), fine_from)
+        return runs.probe("probe", code, vhold, probe_edges(edge, REF_PERIOD, DRIFT_STEP), fine_from, (c1, c2))
 
-    errors, charges, width = pfd.again_if_collapsed("probe", probe_at, COARSE_STEP, CLOSED_MAX_STEP, report=log)
-    for segment, end in (("held", HELD_CYCLES), ("shifted", HELD_CYCLES + SHIFTED_CYCLES)):
+    errors, charges, closed, closed_vctrl, width = pfd.again_if_collapsed("probe", probe_at, COARSE_STEP,
+                                                                          CLOSED_MAX_STEP, report=log)
+    ends = np.cumsum([HELD_CYCLES, RELEASED_CYCLES, SHIFTED_CYCLES])
+    for segment, end in zip(("held", "released", "shifted"), ends):
         if abs(errors[end] - errors[end - 1]) > LOCKED_STEP:
             raise spice.SimulationError(f"the probe's {segment} segment did not lock to the injection")
-    found = equilibrium(errors, charges, icp, DRIFT_STEP)
+    found = equilibrium(errors, charges, closed, icp, DRIFT_STEP)
     beta = found["beta"]
-    log(f"probe: beta {beta:.3f}; held segment settles at {found['settled_held'] * 1e12:.2f} ps with "
-        f"{found['charge_held'] * 1e15:+.4f} fC a cycle, shifted at {found['settled_shifted'] * 1e12:.2f} ps with "
-        f"{found['charge_shifted'] * 1e15:+.4f} fC; slope {found['slope'] * 1e3:.1f} against "
-        f"{found['expected_slope'] * 1e3:.1f} fC/ps from Icp and beta")
+    log(f"probe: beta {beta:.3f}; settled offset and charge a cycle held {found['settled_held'] * 1e12:.2f} ps, "
+        f"{found['charge_held'] * 1e15:+.4f} fC, released {found['settled_closed'] * 1e12:.2f} ps, "
+        f"{found['charge_closed'] * 1e15:+.4f} fC, shifted {found['settled_shifted'] * 1e12:.2f} ps, "
+        f"{found['charge_shifted'] * 1e15:+.4f} fC; slope {found['slope'] * 1e3:.3f} against "
+        f"{found['expected_slope'] * 1e3:.3f} fC/ps from Icp and beta")
     if not found["trusted"]:
         log("the probe's slope is not trusted, so the step follows Icp and beta")
 
-    # the drift that nulls the charge, reached by vctrl on the macro's Kvco
+    # the drift that nulls the closed loop's charge, reached by vctrl on the macro's Kvco
     step = found["drift_shift"] * target / (REF_PERIOD * np.polyval(np.polyder(fine_fit), vhold))
     expected = found["settled"]
-    vhold += step
-    log(f"equilibrium vctrl {vhold * 1e3:.4f} mV, {step * 1e6:+.1f} uV from the probe, "
+    vhold = closed_vctrl + step
+    log(f"equilibrium vctrl {vhold * 1e3:.4f} mV, {step * 1e6:+.1f} uV from the released cycle's, "
         f"expected offset {expected * 1e12:.2f} ps")
 
-    # static offsets for the model, from both segments
+    # static offsets for the model, from the held segments
     settled = np.array([found["settled_held"], found["settled_shifted"]])
     segment_charges = np.array([found["charge_held"], found["charge_shifted"]])
     pfd_null = float(np.mean(settled - segment_charges / icp))
     periods = np.array([REF_PERIOD, REF_PERIOD + DRIFT_STEP])
     drifts = (f_probe * periods / DIVIDE - 1) * periods
     inj_null = float(np.mean(settled + drifts / beta))
-    r, c1, c2 = lpf_values(corner.netlist, rfac, cfac)
     # the model runs on the ring as the closed run sees it, at the short steps
     fit = loop_model.Fit(fref=REF_HZ, divide=DIVIDE, freq_coeffs=tuple(float(c) for c in fine_fit),
                          beta=beta, lock_range=beta * width / 2, inj_null=inj_null, pfd_null=pfd_null,

@@ -548,5 +548,72 @@ the loop's whole frequency plan and its hold over drift, and stand in
        jitter and 15.4% model error
        (``doc/failures/loop-probe-slope-300mhz.md``). ``signoff sim`` loop
        at tt on dd1fd38: 0.0063 fC in the jitter window and 4.379 ps
-       (``doc/failures/loop-window-unsettled-tt.md``). Test
-       ``test_search_step_does_not_end_on_the_coarse_point``.
+       (``doc/failures/loop-window-unsettled-tt.md``). Since R55 one probe
+       steps the reference period by 1 ps, which gives the slope over a
+       drift of 1 ps instead of two probes a few tenths of a mV apart
+       (tests ``test_equilibrium_on_the_linear_model`` and
+       ``test_equilibrium_with_a_flat_or_reversed_slope_steps_on_icp_and_beta``).
+   * - R55
+     - high
+     - CI took 66.1 minutes and 397.9 CPU-minutes on 8 cores against the
+       aim of 30 minutes. The loop bench ran three probes and 17 closed
+       cycles, 40 to 52 minutes a corner, within about 10 minutes of its
+       60-minute time-out at ss.
+     - One equilibrium probe at the closed run's steps that steps the
+       reference period by 1 ps, the closed run sized to its rows (R61),
+       macro operating points by source stepping first, a coarse lead to
+       the first counted edge. pfd_mc, pfd, model, logic, noise, phases and
+       osc cut by their measured cost, the flow on four threads, the logic
+       fault aimed at a bench of its own. Each bench's time-out at least
+       twice its time.
+     - CI's wall and CPU minutes, and each bench's, in the README's table of
+       bench times (``make margins``). Attempts in
+       ``doc/attempts/ci-budget.md``; ``ci_budget`` stays listed while CI
+       is over 30 minutes or 200 CPU-minutes.
+   * - R57
+     - low
+     - The README's short results table carried figures of an older commit
+       than the datasheet beside it.
+     - ``benches/margins.py --readme`` writes the README's table from the
+       same runs as the datasheet, between marker lines, and its bench
+       times from the same ``make test`` run.
+     - ``make margins``; tests ``test_readme_table_names_the_worst_corner_at_each_load``
+       and ``test_bench_times_read_wall_and_cpu_of_each_run``.
+   * - R61
+     - high
+     - With about ten closed cycles only four follow the step, and the
+       lock decision's spread of the last three reads 6.9 to 9.7 ps in the
+       recorded plan-end runs.
+     - Six cycles before the step and seven after it at tt and ff, nine at
+       ss, or more where the probe's beta needs them
+       (``after_step_cycles``).
+     - ``loop`` bench at tt, ss and ff: the last three post-step cycles
+       spread 0.02, 0.10 and 0.01 ps in the runs of 2026-12-24 (loop3 in
+       ``doc/attempts/ci-budget.md``). Test ``test_after_step_cycles``.
+   * - R62
+     - high
+     - The plan's CI allocation summed to about 225 CPU-minutes before the
+       interpolators and 293 with two-worker benches counted twice, and
+       the loop's time was in its probes.
+     - The allocation was rebalanced to about 200, the loop's cut taken
+       from its probes, pfd_mc's from work shared across seeds.
+     - CI's figures against the allocation in the README's table of bench
+       times and in ``doc/attempts/ci-budget.md``.
+   * - R64
+     - medium
+     - A shorter closed run silently drops cycles from the model
+       comparison, because ``agreement_pct`` compares only the cycles it is
+       given.
+     - The comparison fails where the model is still above its tenth of
+       the step at the last recorded cycle.
+     - Test ``test_agreement_refuses_a_record_cut_while_the_model_is_above_its_floor``;
+       in the loop runs of 2026-12-24 the model's last cycle is at 0.3 to
+       0.5 ps against its 2 ps floor.
+   * - R65
+     - medium
+     - The committed plots predated the landed cells, while the README
+       said they came from ``make``.
+     - Each plot's title names the commit and the date of the run that
+       drew it (``benches/plots.py``), and the four plots were drawn
+       again from the landed cells.
+     - ``make``; test ``test_run_stamp_names_the_commit_and_the_newest_file_date``.

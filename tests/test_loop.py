@@ -449,72 +449,112 @@ def test_first_guess_align_operating_point_failure_fails(reference):
         loop.first_guess(AligningRuns("no operating point: gmin stepping failed"), loop.COARSE_STEP)
 
 
-def probe_record(beta, settled_held, drift_step, x_pfd, icp, start):
-    """Offsets and pulse charges of a probe on the linear injection model, with the reference period stepped."""
+def probe_record(beta, settled_held, drift_step, x_pfd, icp, start, closed_shift=0.0):
+    """Offsets, charges into the hold and the released pulse's charge of a probe on the linear injection model.
+
+    The reference period steps by drift_step for the shifted segment; closed_shift is
+    how much further the released cycles' charge sits than the held cycles' at the
+    same offset, as the closed loop's is at ss.
+    """
     errors = [start]
-    for k in range(loop.HELD_CYCLES + loop.SHIFTED_CYCLES):
-        target = settled_held if k < loop.HELD_CYCLES else settled_held - drift_step / beta
+    cycles = loop.HELD_CYCLES + loop.RELEASED_CYCLES + loop.SHIFTED_CYCLES
+    for k in range(cycles):
+        shifted = k >= loop.HELD_CYCLES + loop.RELEASED_CYCLES
+        target = settled_held - drift_step / beta if shifted else settled_held
         errors.append(target + (1 - beta) * (errors[-1] - target))
     errors = np.array(errors)
-    return errors, icp * (errors[:-1] - x_pfd)
+    charges = icp * (errors[:-1] - x_pfd)
+    # the hold opens a quarter period before the edge after the held cycles
+    released = range(loop.HELD_CYCLES + 1, loop.HELD_CYCLES + loop.RELEASED_CYCLES + 1)
+    closed = charges[loop.HELD_CYCLES + 1] + closed_shift
+    charges[list(released)] = 0.0
+    return errors, charges, closed
 
 
 @pytest.mark.parametrize("beta, settled_held, x_pfd", [(0.55, 0.8e-12, 0.3e-12), (0.42, -0.6e-12, 0.4e-12),
                                                       (0.63, 0.2e-12, 0.9e-12)])
 def test_equilibrium_on_the_linear_model(beta, settled_held, x_pfd):
     icp = 100e-6
-    errors, charges = probe_record(beta, settled_held, 1e-12, x_pfd, icp, settled_held + 1.5e-12)
-    found = loop.equilibrium(errors, charges, icp, 1e-12)
+    errors, charges, closed = probe_record(beta, settled_held, 1e-12, x_pfd, icp, settled_held + 1.5e-12)
+    found = loop.equilibrium(errors, charges, closed, icp, 1e-12)
     assert found["beta"] == pytest.approx(beta, abs=0.002)
     assert found["settled_held"] == pytest.approx(settled_held, abs=1e-15)
+    assert found["settled_closed"] == pytest.approx(settled_held, abs=1e-15)
     assert found["settled_shifted"] == pytest.approx(settled_held - 1e-12 / beta, abs=5e-15)
     assert found["charge_held"] == pytest.approx(icp * (settled_held - x_pfd), abs=1e-20)
+    assert found["charge_closed"] == pytest.approx(icp * (settled_held - x_pfd), abs=1e-20)
     assert found["trusted"]
     # the drift that brings the settled offset onto the PFD null, and that offset
     assert found["drift_shift"] == pytest.approx(beta * (x_pfd - settled_held), rel=0.01)
     assert found["settled"] == pytest.approx(x_pfd, abs=5e-15)
 
 
+def test_equilibrium_nulls_the_released_charge_not_the_held_one():
+    icp, beta = 100e-6, 0.6
+    # the closed loop's charge 0.04 fC a cycle below the hold's, as at ss
+    errors, charges, closed = probe_record(beta, 0.0, 1e-12, 0.0, icp, 0.5e-12, closed_shift=-0.04e-15)
+    found = loop.equilibrium(errors, charges, closed, icp, 1e-12)
+    assert found["charge_held"] == pytest.approx(0.0, abs=1e-20)
+    assert found["charge_closed"] == pytest.approx(-0.04e-15, abs=1e-20)
+    # slope -icp / beta, so the drift moves by -0.04 fC x beta / icp, and the offset by that over beta
+    assert found["drift_shift"] == pytest.approx(-0.04e-15 * beta / icp, rel=0.01)
+    assert found["settled"] == pytest.approx(-0.4e-12, rel=0.01)
+    held, _, _ = probe_record(beta, 0.0, 1e-12, 0.0, icp, 0.5e-12)
+    assert loop.equilibrium(held, charges, closed + 0.04e-15, icp, 1e-12)["drift_shift"] == pytest.approx(0.0, abs=1e-16)
+
+
 def test_equilibrium_with_a_flat_or_reversed_slope_steps_on_icp_and_beta():
     icp, beta = 100e-6, 0.5
-    errors, _ = probe_record(beta, 1e-12, 1e-12, 0.0, icp, 1e-12)
+    errors, _, _ = probe_record(beta, 1e-12, 1e-12, 0.0, icp, 1e-12)
     # pulse charges that hardly follow the offset: the slope reads under a quarter of Icp / beta
     flat = np.full(errors.size - 1, 0.05e-15)
-    found = loop.equilibrium(errors, flat, icp, 1e-12)
+    found = loop.equilibrium(errors, flat, 0.05e-15, icp, 1e-12)
     assert not found["trusted"]
     assert found["drift_shift"] == pytest.approx(0.05e-15 * beta / icp, rel=1e-6)
-    reversed_charges = flat + np.where(np.arange(flat.size) >= loop.HELD_CYCLES, 0.2e-15, 0.0)
-    found = loop.equilibrium(errors, reversed_charges, icp, 1e-12)
+    shifted = loop.HELD_CYCLES + loop.RELEASED_CYCLES
+    reversed_charges = flat + np.where(np.arange(flat.size) >= shifted, 0.2e-15, 0.0)
+    found = loop.equilibrium(errors, reversed_charges, 0.05e-15, icp, 1e-12)
     assert found["slope"] > 0
     assert not found["trusted"]
 
 
 def test_equilibrium_refuses_short_missing_and_flat_records():
     icp = 100e-6
-    errors, charges = probe_record(0.5, 0.0, 1e-12, 0.0, icp, 0.0)
+    errors, charges, closed = probe_record(0.5, 0.0, 1e-12, 0.0, icp, 0.0)
     with pytest.raises(ValueError):
-        loop.equilibrium(errors[:-1], charges[:-1], icp, 1e-12)
+        loop.equilibrium(errors[:-1], charges[:-1], closed, icp, 1e-12)
     with pytest.raises(ValueError):
-        loop.equilibrium(errors, charges[:-1], icp, 1e-12)
+        loop.equilibrium(errors, charges[:-1], closed, icp, 1e-12)
     broken = errors.copy()
     broken[5] = np.nan
     with pytest.raises(ValueError):
-        loop.equilibrium(broken, charges, icp, 1e-12)
+        loop.equilibrium(broken, charges, closed, icp, 1e-12)
     with pytest.raises(ValueError):
-        loop.equilibrium(errors, charges, icp, 0.0)
+        loop.equilibrium(errors, charges, np.nan, icp, 1e-12)
+    with pytest.raises(ValueError):
+        loop.equilibrium(errors, charges, closed, icp, 0.0)
     # no drift step seen in the offsets: the shifted segment does not decay
-    flat, flat_charges = probe_record(0.5, 0.0, 0.0, 0.0, icp, 0.0)
+    flat, flat_charges, flat_closed = probe_record(0.5, 0.0, 0.0, 0.0, icp, 0.0)
     with pytest.raises(ValueError, match="beta"):
-        loop.equilibrium(flat, flat_charges, icp, 1e-12)
+        loop.equilibrium(flat, flat_charges, flat_closed, icp, 1e-12)
 
 
 def test_probe_edges():
     edges = loop.probe_edges(5e-9, 4e-9, 1e-12)
-    assert edges.size == loop.HELD_CYCLES + loop.SHIFTED_CYCLES + 2
+    level = loop.HELD_CYCLES + loop.RELEASED_CYCLES + 1
+    assert edges.size == level + loop.SHIFTED_CYCLES + 1
     assert edges[1] == pytest.approx(5e-9)
     gaps = np.diff(edges)
-    assert gaps[:loop.HELD_CYCLES + 1] == pytest.approx(np.full(loop.HELD_CYCLES + 1, 4e-9), abs=1e-18)
-    assert gaps[loop.HELD_CYCLES + 1:] == pytest.approx(np.full(loop.SHIFTED_CYCLES, 4.001e-9), abs=1e-18)
+    assert gaps[:level] == pytest.approx(np.full(level, 4e-9), abs=1e-18)
+    assert gaps[level:] == pytest.approx(np.full(loop.SHIFTED_CYCLES, 4.001e-9), abs=1e-18)
+
+
+def test_filter_charge_counts_both_capacitors():
+    t = np.linspace(0, 4e-9, 401)
+    vctrl = 0.35 + 1e-6 * t / 4e-9
+    c1 = 0.35 + 2e-6 * t / 4e-9
+    assert loop.filter_charge(t, vctrl, c1, 1e-9, 3e-9, (30e-12, 2.5e-12)) == pytest.approx(31.25e-18)
+    assert loop.filter_charge(t, vctrl, c1, 3e-9, 1e-9, (30e-12, 2.5e-12)) == pytest.approx(-31.25e-18)
 
 
 @pytest.mark.parametrize("beta, process, after", [(0.642, "tt", 7), (0.592, "ff", 7), (0.592, "ss", 9),

@@ -270,3 +270,56 @@ times against, but no shorter bench reads the constraints.
 | Attempt | Result | Run |
 |---|---|---|
 | Bias start-up run at a 0.2 ns cap in place of 0.1 ns | "Timestep too small" at 15.7 ns (node ring_en), during the ring_en ramp | the after run's startup.sp at tt with the cap changed, scratch |
+
+# CI budget: the loop bench
+
+The plan gives the loop bench 60 CPU-minutes over three corners, about 20 a corner.
+In the fresh-clone CI run on commit 4159ac4 it took 44.0, 51.9 and 44.9 minutes at
+tt, ss and ff, and `make wires` on the same cells counted 107,580, 112,640 and 107,540
+transistor time steps. Its transistor part was a band search on the ring, an
+alignment run of the macro, a first probe at 2 ps steps (six cycles from 8 ps off the
+null, about 19,000 steps), two probes at the closed run's 1.25 ps (four cycles each,
+about 15,000 steps), and a closed run of 17 cycles (about 44,000 steps).
+
+Every run below is `signoff sim signoff/gigainject.toml loop --corner C` on the
+schematic on 2026-12-24, the three corners side by side on a machine shared with
+other benches (load 5 to 9 on 8 cores), so their minutes run high by about a third
+against an idle machine (a 1.25 ps step of the closed deck took 18.5 ms alone and
+27 to 30 ms in these runs).
+
+## What went in
+
+| Change | Effect |
+|---|---|
+| One equilibrium probe at the closed run's steps in place of three: two cycles at the reference period, then three at a period 1 ps longer. The shifted cycles' decay gives beta, the two settled charges give the slope of charge against the ring's drift, and the secant on that slope gives the equilibrium (`equilibrium`) | 19,600 to 20,500 probe steps in place of about 49,000. The slope is measured over a 1 ps drift, where two probes 0.04 to 0.3 mV apart had read it flat |
+| The closed run has six cycles before the step and seven after it at tt and ff, nine at ss, or more where beta says so (`after_step_cycles`) | 13 or 15 cycles in place of 17 |
+| Macro runs find their operating point by source stepping alone first, then with larger iteration limits, and only then by the usual search, whose two gmin stepping methods fail at tt and ss | the alignment run's operating point took 4 s in place of 27 s at tt; at ss the usual search failed on the probe and closed decks where source stepping with larger limits took 21 to 35 s |
+| Probe and closed run go at 2 ps from their operating point up to three quarters of a period before the first counted edge, and the placing of the reference counts the ring at each step's frequency (`placed`, `FINE_LEAD`) | about 1,000 steps a run at tt and 2,000 at ss |
+| The records stop an eighth of a period after the last reference edge in place of half a period | about 1,200 steps a run |
+| The closed run holds vctrl until a quarter period before the jitter window (`RELEASE_LEAD`) | the window starts at the probe's equilibrium; see `doc/failures/loop-release-kick.md` |
+
+The small-signal beta of the probe (0.67, 0.61 and 0.60 at tt, ss and ff) is higher
+than the old first probe's, which decayed from 8 ps at 2 ps steps (0.57, 0.42 and
+0.63 in CI), and it now sets the jitter gate (Icp times 0.2 ps over beta), which is
+0.037 fC at ss against 0.054 before.
+
+## Runs
+
+| Run | Change | tt, wall minutes / steps | ss | ff |
+|---|---|---|---|---|
+| loop1 | one probe of three and four cycles, seven cycles after the step everywhere, release at cycle 0 | 32.6 / 78,817 | 36.8 / 83,126 | 34.1 / 78,832 |
+| loop2 | probe of two and three cycles, operating point by source stepping first, coarse lead, nine cycles after the step at ss | 27.7 / 71,548 | 33.2 / 78,826 | 29.3 / 71,566 |
+| loop3 | closed run holds vctrl through cycles 0 and 1 | 23.7 / 71,548 | 27.9 / 78,826 | 24.7 / 71,564 |
+
+| Figure | CI on 4159ac4, tt / ss / ff | loop1 | loop2 | loop3 |
+|---|---|---|---|---|
+| locked | 1 / 1 / 1 | 1 / 1 / 1 | 1 / 1 / 1 | 1 / 1 / 1 |
+| dj_pp_ps | 4.379 / 2.382 / 4.494 | 4.424 / 2.397 / 4.514 | 4.387 / none / 4.493 | 4.371 / none / 4.495 |
+| net_charge_fc | 0.0063 / -0.0295 / -0.0038 | 0.0142 / -0.0355 / -0.0006 | 0.0075 / -0.0422 / -0.0045 | 0.0090 / -0.0385 / -0.0053 |
+| model_err_pct | 16.97 / 10.66 / 15.74 | 17.11 / 9.71 / 15.82 | 17.00 / 10.30 / 15.73 | 16.96 / 10.26 / 15.75 |
+| beta | 0.572 / 0.420 / 0.634 | 0.642 / 0.592 / 0.592 | 0.666 / 0.606 / 0.602 | 0.666 / 0.606 / 0.602 |
+
+"none" is a window over its charge gate, where the bench gives no jitter (2.42 and
+2.41 ps would have been read). loop3 at tt and ff moved only the release and, at
+the ops that failed at ss, the order of the searches, which is why its step counts
+equal loop2's. The time between loop2 and loop3 at tt and ff is the machine's load.

@@ -19,7 +19,7 @@ sys.path.insert(0, os.path.join(HERE, "..", "model"))
 import cold_start  # noqa: E402
 import loop  # noqa: E402
 import measure  # noqa: E402
-import model  # noqa: E402
+import pfd  # noqa: E402
 import spice  # noqa: E402
 
 DIVIDE = loop.DIVIDE
@@ -41,9 +41,10 @@ GRID_PER_DECADE = 40
 KICK_NODE = "rph0"
 KICK_CHARGE = 1e-15
 # The ISF's rising flank is about a tenth of a cycle wide, and 32 kicks put three or
-# four on it. Two cycles a kick keep each run near 50 s at tt.
+# four on it. The kicks come a cycle and a half apart, the least that leaves room to
+# read the settled shift between them.
 KICKS = 32
-KICK_SPACING = 2
+KICK_SPACING = 1.5
 # the ring settles from its .ic within a nanosecond
 KICK_START = 1.5e-9
 KICK_EDGE = 1e-12
@@ -716,8 +717,9 @@ def main():
     log("ring's filtered nbias with the ring on it, bias part, V^2/Hz: " + spot_values(nbias_noise))
     log("and its filter resistor's part, V^2/Hz: " + spot_values(nbias_resistor_noise))
 
-    # injection strength at the band
-    injection = model.injector_runs(corner, code)
+    # Injection strength at the band, from the pfd bench's decks. Beta needs no run at
+    # the null, so that run is left out.
+    injection = pfd.measure_band_lead_in(corner, code, pfd.BandSolver(), null=False)
     beta = float(injection[f"beta_b{code}"])
     log(f"injector at band {code}: beta {beta:.4f}, pulse {injection[f'pulse_width_ps_b{code}']:.1f} ps")
 

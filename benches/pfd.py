@@ -625,11 +625,13 @@ def injection_runs(corner, name, code, target, lead, fref, stop, free_edges, per
     return runs
 
 
-def measure_band(corner, code, run_deck=spice.run, lead_in=None, free_stop=FREE_STOP):
+def measure_band(corner, code, run_deck=spice.run, lead_in=None, free_stop=FREE_STOP, null=True):
     """Ring frequency, injection strength, null and reference timing at one band.
 
     lead_in goes to every deck. free_stop ends the first free run, which needs the
     ring's crossing nearest PULSE_TARGET and refc's and refd's first rise after it.
+    Without null the run at the line's null is left out, and with it x_null and the
+    null gap.
     """
     tag = f"b{code}"
 
@@ -676,27 +678,29 @@ def measure_band(corner, code, run_deck=spice.run, lead_in=None, free_stop=FREE_
 
     # The shift bends between the two offsets, so the null is read from a third
     # pulse placed at the line's null, on the line's slope.
-    near, = injection_runs(corner, f"null_{tag}", code, target, float(np.mean(leads)), fref, stop, free_edges,
-                           period, offsets=(x_line,), track_lead=False, run=band_run)
-    x_null = zero_from(near["offset"], near["shift"], beta)
+    if null:
+        near, = injection_runs(corner, f"null_{tag}", code, target, float(np.mean(leads)), fref, stop, free_edges,
+                               period, offsets=(x_line,), track_lead=False, run=band_run)
+        x_null = zero_from(near["offset"], near["shift"], beta)
     # ring offset at which the PFD sees ph0 and refc together
     x_pfd = zero_offset(offsets, [run["gap"] for run in runs])
     width = float(np.mean([run["width"] for run in runs]))
-    return {
+    figures = {
         f"f_ring_ghz_{tag}": f_ring / 1e9,
         f"fref_mhz_{tag}": fref / 1e6,
         f"beta_{tag}": beta,
         f"delta_ps_{tag}": delta * 1e12,
-        f"x_null_ps_{tag}": x_null * 1e12,
+        f"x_null_ps_{tag}": x_null * 1e12 if null else None,
         f"x_null_line_ps_{tag}": x_line * 1e12,
         f"dtau_ps_{tag}": (refc_lead - np.mean(leads)) * 1e12,
         f"dtau_on_ps_{tag}": float(np.mean(refc_on)) * 1e12,
         f"x_pfd_ps_{tag}": x_pfd * 1e12,
-        f"null_gap_ps_{tag}": (x_pfd - x_null) * 1e12,
+        f"null_gap_ps_{tag}": (x_pfd - x_null) * 1e12 if null else None,
         f"pulse_width_ps_{tag}": width * 1e12,
         f"pulse_width_slots_{tag}": width / slot,
         f"refd_lag_slots_{tag}": (refd_lead - refc_lead) / slot,
     }
+    return {name: value for name, value in figures.items() if value is not None}
 
 
 def target_tag(target):
@@ -911,19 +915,24 @@ def bands_side_by_side(corner, pool, run_deck, targets=TARGETS_HZ):
     return bands
 
 
-def band_figures(corner, code, run_deck):
-    band = worker_corner(corner, band_folder(code))
+def measure_band_lead_in(corner, code, run_deck, null=True):
+    """measure_band with the bench's lead-in and short first free run."""
     # At ff band 13's first free run collapsed in the lead-in (0.66 ns, trouble at
     # xbias.enb). The whole band then goes again at STEP, because a shift read against
     # a free run whose lead-in differs from the injected run's carries the step's phase error.
     try:
-        figures = measure_band(band, code, run_deck, lead_in=LEAD_IN, free_stop=FREE_RUN_STOP)
+        return measure_band(corner, code, run_deck, lead_in=LEAD_IN, free_stop=FREE_RUN_STOP, null=null)
     except spice.SimulationError as error:
         if not collapsed(error):
             raise
         print(f"note: band {code}: a deck's step collapsed in the {LEAD_IN[0] * 1e12:g} ps lead-in, "
               f"the band runs again at {STEP * 1e12:g} ps", flush=True)
-        figures = measure_band(band, code, run_deck, free_stop=FREE_RUN_STOP)
+        return measure_band(corner, code, run_deck, free_stop=FREE_RUN_STOP, null=null)
+
+
+def band_figures(corner, code, run_deck):
+    band = worker_corner(corner, band_folder(code))
+    figures = measure_band_lead_in(band, code, run_deck)
     figures[f"pulse_peak_mv_b{code}"] = pulse_peak(band, code) * 1e3
     return figures
 

@@ -685,3 +685,29 @@ def test_band_solver_goes_to_source_stepping_after_gmin_fails(monkeypatch, capsy
     solver(None, "third", text)
     assert "gminsteps=0" in decks[2] and decks[3] == text
     assert "third: source stepping alone found no operating point" in capsys.readouterr().out
+
+
+def test_measure_band_without_the_null_run_keeps_beta(monkeypatch):
+    model = BandModel()
+    monkeypatch.setattr(pfd, "simulate", model.simulate)
+    figures = pfd.measure_band(FakeCorner(), 16, null=False)
+    assert model.names == ["free_b16", "free_b16_placed", "inject_b16_0", "inject_b16_1"]
+    assert figures["beta_b16"] == pytest.approx(model.beta, abs=0.01)
+    assert "x_null_ps_b16" not in figures and "null_gap_ps_b16" not in figures
+    whole = pfd.measure_band(FakeCorner(), 16)
+    assert [name for name in whole if name in figures] == list(figures)
+    assert {name: whole[name] for name in figures} == figures
+
+
+def test_measure_band_lead_in_runs_the_band_again_at_the_fine_step_after_a_collapse(monkeypatch):
+    calls = []
+
+    def measure_band(corner, code, run_deck, lead_in=None, free_stop=None, null=True):
+        calls.append((lead_in, free_stop, null))
+        if lead_in is not None:
+            raise pfd.spice.SimulationError("free_b13.log: Error: Timestep too small")
+        return {"beta_b13": 0.5}
+
+    monkeypatch.setattr(pfd, "measure_band", measure_band)
+    assert pfd.measure_band_lead_in(None, 13, None, null=False) == {"beta_b13": 0.5}
+    assert calls == [(pfd.LEAD_IN, pfd.FREE_RUN_STOP, False), (None, pfd.FREE_RUN_STOP, False)]

@@ -2,7 +2,6 @@
 """Ring oscillator bench: band coverage, overlap, local Kvco and power."""
 
 import os
-import re
 import sys
 
 import numpy as np
@@ -35,6 +34,13 @@ PARENTS = ("ring", "lanes", "cp")
 # inner nodes under the usual 10 Gohm shunt (source stepping then found the point).
 # The loop bench's 1 Gohm shunt converges there at once, to within 10 uV of it.
 SOLVER = ".options noopiter rshunt=1e9"
+# Gmin stepping took about 750 Newton iterations for every run's operating point,
+# nearly half of each run at tt. The sweep's runs differ only in the band bits and
+# vctrl, so they start from every node of one held operating point and try Newton
+# first, which takes about five iterations. Gmin stepping remains the fallback.
+SWEEP_SOLVER = ".options rshunt=1e9"
+# nodes of the held operating point given to the sweep; the sources' own nodes are left out
+HELD_NODES = ("nbias", "pbias", "vmid", "ph", "lane", "tap", "x")
 PUMP_OUT = 0.35
 
 
@@ -144,7 +150,7 @@ BIAS_AND_PUMP = [
 ]
 
 
-def circuit(header, netlist, root, vdd, bias_state):
+def circuit(header, netlist, root, vdd, bias_state, solver=SOLVER):
     lines = [
         f".include {header}",
         f".include {netlist}",
@@ -194,7 +200,7 @@ def circuit(header, netlist, root, vdd, bias_state):
         "",
         ".nodeset " + " ".join(f"v({node})={volts:.6f}" for node, volts in sorted(bias_state.items())),
         ".options method=trap",
-        SOLVER,
+        solver,
     ]
     return lines
 
@@ -259,20 +265,16 @@ def bias_state(corner):
     lines += BIAS_AND_PUMP
     lines += [".control", "op", "print all", "echo deck_finished", ".endc", ".end", ""]
     text, _ = spice.run(corner, "bias", "\n".join(lines))
-    return node_voltages(text, ("nbias", "pbias", "vmid", "xbias.", "xcp.", "cp_out"))
+    return spice.node_voltages(text, ("nbias", "pbias", "vmid", "xbias.", "xcp.", "cp_out"))
 
 
-def node_voltages(text, prefixes):
-    """Node voltages that 'print all' listed, for nodes with one of the prefixes."""
-    found = {}
-    for name, number in re.findall(r"^\s*([a-z0-9_.#]+)\s*=\s*([-+0-9.e]+)\s*$", text, re.M | re.I):
-        name = name.lower()
-        if "#" in name or not name.startswith(prefixes):
-            continue
-        found[name] = float(number)
-    if "nbias" not in found or "pbias" not in found:
-        raise RuntimeError("nbias or pbias missing from the bias operating point")
-    return found
+def held_state(corner, bias):
+    """Operating point of the whole sweep circuit with the ring held, band 0 and vctrl high."""
+    lines = ["held ring"]
+    lines += circuit(corner.header, corner.netlist, corner.root, corner.vdd, bias)
+    lines += [".control", "op", "print all", "echo deck_finished", ".endc", ".end", ""]
+    text, _ = spice.run(corner, "held", "\n".join(lines))
+    return spice.node_voltages(text, HELD_NODES)
 
 
 class Record:
@@ -293,7 +295,7 @@ def main():
     corner = spice.Corner()
     root, folder, vdd = corner.root, corner.folder, corner.vdd
     header, netlist = corner.header, corner.netlist
-    state = bias_state(corner)
+    state = held_state(corner, bias_state(corner))
 
     # Tap buffers carry 10 fF like the lanes, not the macro's divider, flop and edge
     # gate inputs (about 0.55 fF). Into that light load their edges take 2 ps, and at
@@ -303,7 +305,7 @@ def main():
     print("note: tap buffers drive 10 fF in place of the divider, flop and edge-gate inputs")
     plan = sweep_plan()
     lines = ["osc sweep: ring with lane buffers and tap buffers"]
-    lines += circuit(header, netlist, root, vdd, state)
+    lines += circuit(header, netlist, root, vdd, state, SWEEP_SOLVER)
     lines += control(plan, vdd)
     spice.run(corner, "sweep", "\n".join(lines))
     records = {(band, vctrl): Record(folder, name, vdd) for name, band, vctrl, _, _ in plan}

@@ -218,6 +218,19 @@ def check_log(text, returncode, where="log"):
     return recovered
 
 
+def node_voltages(text, prefixes):
+    """Node voltages that 'print all' listed, for nodes with one of the prefixes; nbias and pbias must be there."""
+    found = {}
+    for name, number in re.findall(r"^\s*([a-z0-9_.#]+)\s*=\s*([-+0-9.e]+)\s*$", text, re.M | re.I):
+        name = name.lower()
+        if "#" in name or not name.startswith(prefixes):
+            continue
+        found[name] = float(number)
+    if "nbias" not in found or "pbias" not in found:
+        raise SimulationError("nbias or pbias missing from the operating point")
+    return found
+
+
 def value(text, name):
     """Last 'name = number' that ngspice printed."""
     found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)\s*$", text, re.MULTILINE)

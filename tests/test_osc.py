@@ -135,13 +135,47 @@ vbias#branch = -2.500000e-04
 
 
 def test_node_voltages_keeps_bias_and_pump_nodes():
-    found = osc.node_voltages(OP_PRINT, ("nbias", "pbias", "xbias.", "xcp."))
+    found = osc.spice.node_voltages(OP_PRINT, ("nbias", "pbias", "xbias.", "xcp."))
     assert found == {"nbias": 0.3112345, "pbias": 0.3804, "xbias.ng": 0.2945, "xcp.xcore.ps1": 0.6812}
 
 
 def test_node_voltages_needs_nbias_and_pbias():
     with pytest.raises(RuntimeError):
-        osc.node_voltages("xbias.ng = 2.9e-01\npbias = 3.8e-01\n", ("nbias", "pbias", "xbias."))
+        osc.spice.node_voltages("xbias.ng = 2.9e-01\npbias = 3.8e-01\n", ("nbias", "pbias", "xbias."))
     with pytest.raises(RuntimeError):
-        osc.node_voltages("", ("nbias", "pbias"))
+        osc.spice.node_voltages("", ("nbias", "pbias"))
 
+
+
+HELD_PRINT = """
+b0 = 0.000000e+00
+bsrc0 = 0.000000e+00
+cp_out = 3.500000e-01
+en = 0.000000e+00
+ensrc = 0.000000e+00
+lane3 = 7.000000e-01
+nbias = 3.112345e-01
+pbias = 3.804000e-01
+ph3 = 6.999000e-01
+pulse = 0.000000e+00
+tap3 = 1.000000e-05
+vcsrc = 4.500000e-01
+vctrl = 4.500000e-01
+vdd_ring = 7.000000e-01
+xring.xstage3.a = 1.200000e-01
+n.xring.xstage3.nm1#t = 1.000000e-01
+vring#branch = -2.500000e-04
+"""
+
+
+def test_held_nodes_leave_out_the_driven_nodes():
+    found = osc.spice.node_voltages(HELD_PRINT, osc.HELD_NODES)
+    assert found == {"lane3": 0.7, "nbias": 0.3112345, "pbias": 0.3804, "ph3": 0.6999, "tap3": 1e-05,
+                     "xring.xstage3.a": 0.12}
+
+
+def test_the_sweep_tries_newton_before_gmin_stepping():
+    assert "noopiter" in osc.SOLVER and "noopiter" not in osc.SWEEP_SOLVER
+    lines = osc.circuit("header.spice", "cells.spice", ".", 0.7, {"nbias": 0.31, "xring.a": 0.12}, osc.SWEEP_SOLVER)
+    assert osc.SWEEP_SOLVER in lines and osc.SOLVER not in lines
+    assert ".nodeset v(nbias)=0.310000 v(xring.a)=0.120000" in lines

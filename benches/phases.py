@@ -39,6 +39,13 @@ RELEASE = 40e-12
 
 # the 1 Gohm shunt of the pfd and loop benches, whose decks also carry the divider
 SOLVER = ".options noopiter rshunt=1e9"
+# Gmin stepping took about 770 Newton iterations for each seed's operating point, a
+# tenth of the run at tt. The seeds start from every node of the nominal operating
+# point instead and try Newton first, with gmin stepping as the fallback.
+SEED_SOLVER = ".options rshunt=1e9"
+# nodes of the nominal operating point given to the seeds; the sources' own nodes are left out
+HELD_NODES = ("nbias", "pbias", "vmid", "rph", "ph", "tap", "pulse", "win", "div_out", "state", "fbg", "fbdg",
+              "dummy", "x")
 
 # A TSPC flop leaves qbi floating while its clock stands still, and leakage then set
 # the divider's nodes near mid-rail. At ss the operating point failed for some seeds
@@ -48,14 +55,14 @@ FLOPS = ("xdiv.xbit0", "xdiv.xbit1", "xdiv.xbit2", "xdiv.xbit3", "xdummy_ff_1")
 # run plan
 # After the release the phases settle within 0.03 ps by the fourth cycle at ss (the
 # second at tt), and later cycles agree to 0.02 ps, so three cycles are skipped and
-# four measured. Against 0.5 ps steps a 2 ps cap moved the phases by 0.02 ps, but
+# two measured. Against 0.5 ps steps a 2 ps cap moved the phases by 0.02 ps, but
 # caps of 3 ps and more collapse at ff (doc/failures/loop-step-collapse.md), so the
-# runs take the loop bench's 1.25 ps: about 1,850 steps and 10 CPU-seconds a run at
-# tt. The tail leaves room for ph7's fall after the last measured cycle and for a
-# search band slower than the target.
+# runs take the loop bench's 1.25 ps: about 1,450 steps a run. The tail leaves room
+# for ph7's fall after the last measured cycle and for a search band slower than the
+# target.
 MAX_STEP = 1.25e-12
 SKIP = 3
-MEASURED_CYCLES = 4
+MEASURED_CYCLES = 2
 TAIL = 0.15e-9
 
 # Duty cycle without mismatch at the ends and middle of the band range, at vdd/2.
@@ -123,11 +130,15 @@ def bench_instances():
     return lines
 
 
-def deck(corner, name, code, vctrl, stop, instances, includes=()):
+def deck(corner, name, code, vctrl, stop, instances, includes=(), nodeset=None):
+    """The run at a band and vctrl; with nodeset, a dict of node voltages, it starts from them by Newton.
+
+    A stop of None gives the operating point alone, its node voltages printed.
+    """
     vdd = corner.vdd
     lines = [corner.preamble(f"* ring phases at {corner.name}, {name}", parents=PARENTS)]
     lines += [f".include {path}" for path in includes]
-    lines += [".options method=trap", SOLVER, f"vsup vdd 0 {vdd}"]
+    lines += [".options method=trap", SOLVER if nodeset is None else SEED_SOLVER, f"vsup vdd 0 {vdd}"]
     for bit, level in enumerate(pfd.band_bits(code)):
         spice.driven(lines, f"band{bit}", vdd * level, CONTROL_OHMS)
     release = f"pwl(0 0 {0.75 * RELEASE:.3e} 0 {RELEASE:.3e} {vdd})"
@@ -138,6 +149,11 @@ def deck(corner, name, code, vctrl, stop, instances, includes=()):
     for phase in range(PHASES):
         lines.append(f"clane{phase} ph{phase} 0 {LANE_LOAD}")
     lines.append(".ic " + " ".join(f"v({flop}.qbi)=0" for flop in FLOPS))
+    if nodeset:
+        lines.append(".nodeset " + " ".join(f"v({node})={volts:.6f}" for node, volts in sorted(nodeset.items())))
+    if stop is None:
+        lines += [".control", "op", "print all", f"echo {spice.DONE_MARK}", ".endc", ".end"]
+        return "\n".join(lines) + "\n"
     lines.append(f".tran {MAX_STEP:.4e} {stop:.6e} 0 {MAX_STEP:.4e}")
     lines += [".control", "run", "let steps = length(time)", "echo \"steps = $&steps\"",
               f"wrdata {name}.txt {' '.join(f'v(ph{phase})' for phase in range(PHASES))}",
@@ -269,9 +285,10 @@ class Runs:
     def stop(self, period=1 / TARGET_HZ):
         return (SKIP + MEASURED_CYCLES + 1.5) * period + TAIL
 
-    def simulate(self, name, code, vctrl, instances, includes, stop=None):
+    def simulate(self, name, code, vctrl, instances, includes, stop=None, nodeset=None):
         stop = self.stop() if stop is None else stop
-        text, _ = spice.run(self.corner, name, deck(self.corner, name, code, vctrl, stop, instances, includes))
+        text, _ = spice.run(self.corner, name, deck(self.corner, name, code, vctrl, stop, instances, includes,
+                                                     nodeset))
         with self.lock:
             self.steps += int(spice.value(text, "steps"))
         t, waves = measure.read_wrdata(self.corner.path(name + ".txt"))
@@ -296,13 +313,20 @@ class Runs:
             raise ValueError(f"{name}: only {starts.size} rising edges of ph0 after settling")
         return (starts.size - 1) / (starts[-1] - starts[0]), (t, waves)
 
-    def seed(self, seed, code, vctrl):
+    def held(self, code, vctrl):
+        """Node voltages of the nominal operating point, the ring held."""
+        text, _ = spice.run(self.corner, "held", deck(self.corner, "held", code, vctrl, None, bench_instances(),
+                                                      self.includes))
+        return spice.node_voltages(text, HELD_NODES)
+
+    def seed(self, seed, code, vctrl, nodeset=None):
         draw = mismatch.Draw(self.cells_text, seed)
         instances = draw.top(bench_instances()).splitlines()
         path = self.corner.path(f"mismatch_{seed:02d}.sp")
         with open(path, "w") as handle:
             handle.write(draw.netlist())
-        t, waves = self.simulate(f"seed_{seed:02d}", code, vctrl, instances, self.includes + [path])
+        t, waves = self.simulate(f"seed_{seed:02d}", code, vctrl, instances, self.includes + [path],
+                                 nodeset=nodeset)
         return draw.summary(), t, waves
 
 
@@ -368,7 +392,8 @@ def main():
 
         log(f"seeds {SEEDS[0]} to {SEEDS[-1]}, delvtrand sigma 12 mV/sqrt(fins) on every transistor of the "
             "ring, holds, lane and tap buffers, tap loads and switch driver, no trim")
-        results = list(pool.map(lambda seed: (seed, runs.seed(seed, code, vctrl)), SEEDS))
+        held = runs.held(code, vctrl)
+        results = list(pool.map(lambda seed: (seed, runs.seed(seed, code, vctrl, held)), SEEDS))
 
     rows = []
     for seed, (summary, seed_t, seed_waves) in results:

@@ -219,3 +219,35 @@ def test_the_macro_and_the_phases_bench_place_the_same_lanes():
     assert macro[0].replace("vss", "0").split()[1:] == bench[0].split()[1:]
     assert "phase_buf" not in " ".join(line for line in mismatch.logical_lines(read_cell("gigainject"))
                                        if line.lower().startswith("xlane"))
+
+
+class DeckCorner:
+    name = "tt"
+    vdd = 0.7
+
+    def preamble(self, title, parents=()):
+        return title + "\n"
+
+
+def test_seeds_start_from_the_nominal_nodes_by_newton():
+    held = {"nbias": 0.31, "xring.xs0.a": 0.12}
+    text = phases.deck(DeckCorner(), "seed_01", 9, 0.34, 1e-9, phases.bench_instances(), nodeset=held)
+    assert phases.SEED_SOLVER in text.splitlines() and phases.SOLVER not in text.splitlines()
+    assert ".nodeset v(nbias)=0.310000 v(xring.xs0.a)=0.120000" in text.splitlines()
+    plain = phases.deck(DeckCorner(), "nominal", 9, 0.34, 1e-9, phases.bench_instances())
+    assert phases.SOLVER in plain.splitlines() and ".nodeset" not in plain
+
+
+def test_the_held_deck_prints_its_operating_point_alone():
+    text = phases.deck(DeckCorner(), "held", 9, 0.34, None, phases.bench_instances())
+    assert "op" in text.splitlines() and "print all" in text.splitlines()
+    assert ".tran" not in text and "wrdata" not in text
+
+
+def test_held_nodes_leave_out_the_bench_sources():
+    printed = "\n".join(["vdd = 7.0e-01", "band0 = 7.0e-01", "band0_source = 7.0e-01", "ring_en = 0.0e+00",
+                         "ring_en_source = 0.0e+00", "vctrl = 3.4e-01", "nbias = 3.1e-01", "pbias = 3.8e-01",
+                         "rph3 = 7.0e-01", "ph3 = 7.0e-01", "tap3 = 0.0e+00", "state1 = 0.0e+00",
+                         "xdiv.xbit1.qbi = 0.0e+00"])
+    found = phases.spice.node_voltages(printed, phases.HELD_NODES)
+    assert sorted(found) == ["nbias", "pbias", "ph3", "rph3", "state1", "tap3", "xdiv.xbit1.qbi"]

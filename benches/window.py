@@ -30,11 +30,14 @@ FINE_STEP = 1e-12
 
 # window runs
 # The divider is held at count 0 through the operating point and released with the
-# ring, so its first window opens within two cycles, while the ring still settles.
-# Windows are measured from SETTLE on, two of them, each with both edges.
+# ring, so its first window opens within two cycles (2.1 to 2.3 periods at tt), while
+# the ring still settles. Windows are measured from SETTLE on, two of them, each with
+# both edges. The run ends two periods after the last of them opens, counted from a
+# first window at three periods.
 RELEASE = 40e-12
 SETTLE = 1e-9
 WINDOWS = 2
+FIRST_WINDOW = 3
 MAX_STEP = 1.25e-12
 FLOPS = ("xdiv.xbit0", "xdiv.xbit1", "xdiv.xbit2", "xdiv.xbit3", "xdummy_ff_1")
 EDGES = ("rise", "fall")
@@ -64,7 +67,7 @@ def instances():
 
 
 def run_stop(frequency):
-    return SETTLE + (WINDOWS + 1) * 16 / frequency + 2 / frequency
+    return (FIRST_WINDOW + 16 * WINDOWS + 2) / frequency
 
 
 def measure_lines(tag, vdd, frequency, settle=SETTLE):
@@ -199,15 +202,8 @@ def choose(runs, target, line):
     slope, intercept = line
     code = int(np.clip(np.rint((1 / target - intercept) / slope), 0, 2 ** BAND_BITS - 1))
 
-    def error(candidate):
-        return abs(ring_frequency(runs, candidate, vmid) - target)
-
-    # walk to the nearest band, since the period is not quite linear in the band
-    while True:
-        better = [n for n in (code - 1, code + 1) if 0 <= n < 2 ** BAND_BITS and error(n) < error(code)]
-        if not better:
-            break
-        code = better[0]
+    # step to the nearest band, since the period is not quite linear in the band
+    code = pfd.refine_band(lambda candidate: ring_frequency(runs, candidate, vmid), code, target)
 
     # a fixed step toward the target, then secant steps, as the phases bench searches
     points = [(vmid, ring_frequency(runs, code, vmid))]

@@ -10,6 +10,8 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
 import spice  # noqa: E402
 
+HERE = os.path.dirname(os.path.abspath(__file__))
+
 VCO_PERIOD = 250e-12
 REF_PERIOD = 4e-9
 DELAY = VCO_PERIOD / 8
@@ -21,6 +23,16 @@ LEAD_CYCLES = 1
 CASE_CYCLES = 2
 STEP = 2e-12
 BURST = 3
+
+# The decks stand still between the clock's active spans, so the step is held to
+# STEP only inside spans that come back every reference period, and may grow to
+# COARSE_STEP between them. Against STEP throughout, every decision and trip point
+# at tt came out the same and no output edge moved by 0.001 ps.
+COARSE_STEP = 20e-12
+STEP_WINDOW = os.path.join(HERE, "step_window.va")
+STEP_BOUND = os.path.join(HERE, "step_bound.va")
+# from each reference edge: the clock bursts, the window and the gated edges
+CASE_SPANS = ((-0.95e-9, 2.1e-9),)
 
 # case name and feedback offset in VCO periods
 CASES = [
@@ -48,6 +60,8 @@ VMON_SUPPLY_RAMP = 100e-12
 # vctrl moves to its next level this far into the cycle, in the precharge half
 VMON_LEVEL_AT = 0.6
 VMON_SAMPLE = (0.3, 0.95)
+# from each clock edge: the comparators' evaluation, then the precharge and vctrl's move
+VMON_SPANS = ((-0.05e-9, 0.5e-9), (REF_PERIOD / 2 - 0.05e-9, 0.65e-9))
 
 # ramp name, tap, direction and the output that must change
 VMON_RAMPS = (
@@ -91,6 +105,26 @@ def wrong_count(decisions, expectations):
         if value not in (0, 1):
             raise ValueError(f"not a logic value: {value!r}")
     return sum(int(d != e) for d, e in zip(decisions, expectations))
+
+
+def fine_spans(corner, first, spans, fine, start_up=None):
+    """Netlist and control lines that hold the step to fine inside spans every reference period.
+
+    spans are (offset from first, width) pairs. start_up, where given, holds the step
+    to fine from zero to that time as well.
+    """
+    lines = []
+    control = [f"pre_osdi {spice.compiled_osdi(corner, STEP_WINDOW)}"]
+    for index, (offset, width) in enumerate(spans):
+        if not 0 < width < REF_PERIOD:
+            raise ValueError(f"span {index} is {width:g} s wide, not inside a reference period")
+        lines.append(f"nspan{index} 0 span{index}")
+        lines.append(f".model span{index} step_window fine={fine:g} period={REF_PERIOD:g} "
+                     f"start={first + offset:.6e} width={width:.6e}")
+    if start_up is not None:
+        lines += ["nstart 0 start_up", f".model start_up step_bound fine={fine:g} until={start_up:.6e}"]
+        control.append(f"pre_osdi {spice.compiled_osdi(corner, STEP_BOUND)}")
+    return lines, control
 
 
 def pulse_points(rises, width, vdd):
@@ -156,8 +190,13 @@ def case_deck(corner, name, offsets):
 
     # The operating point of the cross-coupled latches does not converge at ff
     # (-40 C), so we start from zero and let the lead cycle settle them.
-    lines.append(f".tran {STEP:g} {stop:.6e} 0 {STEP:g} uic")
+    spans, control = fine_spans(corner, FIRST_EDGE, CASE_SPANS, STEP)
+    if FIRST_EDGE + CASE_SPANS[0][0] > 0:
+        raise ValueError("the first span does not cover the start from zero")
+    lines += spans
+    lines.append(f".tran {STEP:g} {stop:.6e} 0 {COARSE_STEP:g} uic")
     lines.append(".control")
+    lines += control
     lines.append("run")
     lines.append(f"wrdata {name}.txt v(phase_ok) v(fb_gated) v(ref_gated)")
     lines.append(f"echo {spice.DONE_MARK}")
@@ -247,8 +286,11 @@ def vmon_deck(corner, levels):
     lines.append(f"cload_high vc_high 0 {1e-15:g}")
 
     # uic for the same reason as the lockdet cases: the latches have no operating point at ff
-    lines.append(f".tran {VMON_MAX_STEP:g} {stop:.6e} 0 {VMON_MAX_STEP:g} uic")
+    spans, control = fine_spans(corner, FIRST_EDGE, VMON_SPANS, VMON_MAX_STEP, FIRST_EDGE + VMON_SPANS[0][0])
+    lines += spans
+    lines.append(f".tran {VMON_MAX_STEP:g} {stop:.6e} 0 {COARSE_STEP:g} uic")
     lines.append(".control")
+    lines += control
     lines.append("run")
     lines.append("wrdata vmon.txt v(vc_low) v(vc_high) v(vctrl)")
     lines.append(f"echo {spice.DONE_MARK}")

@@ -127,3 +127,51 @@ def test_trip_point_needs_exactly_one_change():
         lockdet.trip_point(levels, [1, 0, 1, 0])
     with pytest.raises(ValueError):
         lockdet.trip_point(levels, [1, 0])
+
+
+def test_fine_spans_repeat_every_reference_period(monkeypatch):
+    monkeypatch.setattr(lockdet.spice, "compiled_osdi", lambda corner, source: os.path.basename(source) + ".osdi")
+    lines, control = lockdet.fine_spans(None, 0.5e-9, ((-0.05e-9, 0.5e-9), (1.95e-9, 0.65e-9)), 2e-12, 0.45e-9)
+    assert lines == [
+        "nspan0 0 span0",
+        ".model span0 step_window fine=2e-12 period=4e-09 start=4.500000e-10 width=5.000000e-10",
+        "nspan1 0 span1",
+        ".model span1 step_window fine=2e-12 period=4e-09 start=2.450000e-09 width=6.500000e-10",
+        "nstart 0 start_up",
+        ".model start_up step_bound fine=2e-12 until=4.500000e-10",
+    ]
+    assert control == ["pre_osdi step_window.va.osdi", "pre_osdi step_bound.va.osdi"]
+    with pytest.raises(ValueError):
+        lockdet.fine_spans(None, 0.5e-9, ((0.0, lockdet.REF_PERIOD),), 2e-12)
+
+
+def inside(times, first, spans, period=lockdet.REF_PERIOD):
+    phases = [np.mod(np.asarray(times) - first - offset, period) for offset, _ in spans]
+    return np.any([phase < width for phase, (_, width) in zip(phases, spans)], axis=0)
+
+
+def case_edges(offset):
+    """Every source edge of a case: the clock bursts, their delayed copies and the window."""
+    offsets = [0.0, offset, offset]
+    stop = lockdet.FIRST_EDGE + len(offsets) * lockdet.REF_PERIOD
+    rises = np.array(lockdet.clock_rises(offsets, stop))
+    return np.concatenate([rises, rises + T / 2, rises + lockdet.DELAY + T / 2 + lockdet.EDGE,
+                           np.array(lockdet.window_rises(offsets)) + T + lockdet.EDGE])
+
+
+def test_every_case_edge_lies_in_a_fine_span():
+    (start, width), = lockdet.CASE_SPANS
+    for offset in (0.5, -0.5):
+        assert np.all(inside(case_edges(offset), lockdet.FIRST_EDGE, lockdet.CASE_SPANS))
+    # a span 0.15 ns shorter at either end leaves an edge outside
+    assert not np.all(inside(case_edges(0.5), lockdet.FIRST_EDGE, [(start, width - 0.15e-9)]))
+    assert not np.all(inside(case_edges(-0.5), lockdet.FIRST_EDGE, [(start + 0.15e-9, width - 0.15e-9)]))
+
+
+def test_every_vmon_edge_lies_in_a_fine_span():
+    period = lockdet.REF_PERIOD
+    rises = lockdet.FIRST_EDGE + period * np.arange(5)
+    edges = np.concatenate([rises, rises + lockdet.EDGE, rises + period / 2 + lockdet.EDGE,
+                            rises + lockdet.VMON_LEVEL_AT * period + lockdet.EDGE])
+    assert np.all(inside(edges, lockdet.FIRST_EDGE, lockdet.VMON_SPANS))
+    assert not np.any(inside(rises + period / 4, lockdet.FIRST_EDGE, lockdet.VMON_SPANS))

@@ -89,8 +89,9 @@ branch (after), one bench at a time, with `/usr/bin/time -v signoff sim ... BENC
 --corner C`. Other sessions' runs shared the machine throughout, at a load of about 9
 on 8 cores for the tt runs before and about 6 for the rest, so the minutes run high
 against CI's and the tt savings come out larger than they are. At ss each bench's run
-before and after went back to back, and those pairs are the better measure. ff was not
-run. Every figure is from the schematic.
+before and after went back to back, and those pairs are the better measure. At ff the
+osc, window and lockdet benches were run before and after, and phases and noise after
+only. Every figure is from the schematic.
 
 | Bench | Corner | Before, wall / CPU minutes | After, wall / CPU minutes | CPU |
 |---|---|---|---|---|
@@ -104,6 +105,11 @@ run. Every figure is from the schematic.
 | window | ss | 4.8 / 4.8 | 3.4 / 3.4 | -29% |
 | lockdet | tt | 4.1 / 4.1 | 1.7 / 1.7 | -60% |
 | lockdet | ss | 3.4 / 3.4 | 1.7 / 1.7 | -50% |
+| osc | ff | 3.4 / 3.4 | 2.5 / 2.5 | -27% |
+| window | ff | 5.5 / 5.5 | 3.6 / 3.6 | -34% |
+| lockdet | ff | 3.1 / 3.1 | 1.5 / 1.5 | -50% |
+| phases | ff | not run | 2.6 / 4.5 | |
+| noise | ff | not run | 3.9 / 4.6 | |
 
 CPU minutes are the user and system time of signoff and its children. The noise and
 phases benches run two decks at a time, so their CPU time exceeds their wall time. At
@@ -138,6 +144,7 @@ sampling of the flanks, not the settling. The flicker corner moved by -16% at tt
 +20% at ss, which shows the size of that sampling error. rj_ps moved by 1.1% at tt and
 1.0% at ss, against the 3.5 ps limit (2.5 ps stretch), and no share moved by more than
 1.3 points. The band, vctrl, Kvco, Kbias, Icp and the kick runs' frequency did not move.
+At ff, run after only, rj_ps read 0.5474 ps and beta 0.6016.
 
 | Figure | tt before | tt after | ss before | ss after |
 |---|---|---|---|---|
@@ -174,7 +181,8 @@ The 20 seeds stay. The search's runs are shorter too, so at tt the secant ended 
 from the run before. The row phase_spacing (ss) moved from 1.2649 to 1.2696 ps against
 2 ps, and duty_cycle from 0.648 to 0.652% at ss against 2%. The seeds' figures at ss
 are the ones the records of the run before give for two cycles, to four digits, so the
-Newton start moved nothing.
+Newton start moved nothing. At ff, run after only, phase_err_ps read 1.1252 ps and
+duty_err_pct 0.505%.
 
 | Figure | tt before | tt after | ss before | ss after |
 |---|---|---|---|---|
@@ -205,11 +213,12 @@ Newton iterations of gmin stepping, 1.4 s of a 3.2 s run. The runs differ only i
 band bits and vctrl, so the bench now finds the operating point of the whole sweep
 circuit once (ring held, band 0, 0.45 V, `held.sp`, by the old path), gives every node
 of it to the sweep as `.nodeset`, and lets Newton try first. Each run's operating point
-then takes about five iterations. Three runs at tt and none at ss went on to gmin
-stepping. The transients are the same: every printed figure, sim_steps_total included,
+then takes about five iterations. Three runs at tt, none at ss and three at ff went on
+to gmin stepping. The transients are the same: every printed figure, sim_steps_total included,
 came out the same at tt, and at ss overlap_pct read 51.586 against 51.587%, the largest
-move of the 83 frequencies being 1.2e-8 of itself. So the rows tuning_low and tuning_high
-did not move, and band_overlap moved by 0.001 points at ss.
+move of the 83 frequencies being 1.2e-8 of itself. At ff every figure came out the same.
+So the rows tuning_low and tuning_high did not move, and band_overlap moved by 0.001
+points at ss.
 
 ## window
 
@@ -223,8 +232,8 @@ periods (the first window at 2.1 to 2.3 periods at tt and ss), while the run wen
 | The run ends 37 periods after the start, two periods after the second measured window opens, counted from a first window at three periods | 9,264 and 6,181 steps at 3.2 and 4.8 GHz in place of 13,314 and 9,148 |
 | The band is found by stepping from the line's guess toward the target only (`pfd.refine_band`), in place of trying both neighbours of each band | ten ring runs in place of fourteen at tt and thirteen at ss |
 
-Every figure but window_minutes, the window deck's own time, came out the same at tt and
-ss, and so did the row window_margin.
+Every figure but window_minutes, the window deck's own time, came out the same at tt, ss
+and ff, and so did the row window_margin.
 
 | Figure | tt before | tt after | ss before | ss after |
 |---|---|---|---|---|
@@ -245,7 +254,7 @@ that come back every reference period (`benches/step_window.va`): in a case from
 the window and the gated edges, and in the vmon deck around the clock's rise, its fall
 and vctrl's move. Between them the step may grow to 20 ps. The vmon deck then takes
 102,872 steps and 57 s at tt, and a case deck about 4,300 steps and 8 s. Every decision,
-trip point and count came out the same at tt and ss, so the rows lockdet_decisions and
+trip point and count came out the same at tt, ss and ff, so the rows lockdet_decisions and
 vmon_decisions did not move, and at tt no output edge of the vmon deck or of the +T/4
 case moved by 0.001 ps.
 

@@ -94,7 +94,7 @@ def test_injector_runs_retry_only_a_failed_operating_point(monkeypatch):
     decks = []
     spans = []
 
-    def measure_band(corner, code, run_deck, lead_in=None, free_stop=None):
+    def measure_band(corner, code, run_deck, lead_in=None, free_stop=None, null=True):
         spans.append((lead_in, free_stop))
         return run_deck(corner, "free", ".options method=trap\nrest\n")
 

@@ -1,4 +1,4 @@
-# Loop bench: the release of vctrl kicked the filter, and the window missed its gate at ss
+# Loop bench: the jitter window missed its charge gate at ss
 
 With the single equilibrium probe, the loop bench at ss (`signoff sim ... loop --corner
 ss`, schematic, 2026-12-24, on a machine shared with other runs) locked, but its
@@ -24,8 +24,24 @@ With the hold opening on that edge, the part that would have returned through th
 hold stayed on the filter. Which devices couple the falling edge onto vctrl was not
 traced.
 
+Releasing a quarter period before the window (loop4) moved the charge at ss only to
+-0.037 fC, so the falling edge was not the cause either. Most of the 0.12 to 0.26 fC
+in the release cycle is the first half-pulse of the window's first edge, which the
+charge read at each gated reference edge counts there.
+
+What the runs do show is that the probe's held charge at ss moved by 0.09 fC a cycle
+at the same vctrl and nearly the same offsets (+0.135 fC in loop4, +0.047 fC in loop5
+at 332.458 mV) when only the hold changed from a 1 mOhm resistor to the bench switch
+that the closed run uses. Source stepping ramps the switch's control too, so the two
+decks reach their operating points by different paths, and the pump's nearly floating
+stack nodes can settle differently (the subject of the pump's charge-injection item in
+`signoff/pending`). The probe then measured a pump in another state than the closed
+run's. This was not traced to a node.
+
 ## Fix
 
-The closed run now holds vctrl through the first two cycles and releases it a
-quarter period before the window, 1 ns after the falling edge, where vctrl is
-quiet to its 0.7 uV ripple.
+The probe now holds vctrl through the same bench switch as the closed run, opens it for
+two cycles to read the closed loop's own charge on C1 and C2, and steps from there
+(loop5). The closed run holds vctrl through its first two cycles and opens a quarter
+period before the window. In loop5 the window carried 0.0012, 0.0107 and -0.0106 fC a
+cycle at tt, ss and ff against gates of 0.034, 0.040 and 0.038 fC.

@@ -230,8 +230,15 @@ def ring_source(lines, side, positive, negative, vdd, edges, width):
     lines.append(f"xload_{negative} vdd 0 tap_{negative} tap_load")
 
 
-def run_pfd_deck(corner, name, text):
-    """Run a PFD deck, and once more under the second shunt where its operating point fails."""
+def run_pfd_deck(corner, name, text, start=None):
+    """Run a PFD deck, and once more under the second shunt where its operating point fails.
+
+    start, where given, holds the node voltages of a PFD deck's operating point, and
+    the first run searches from them.
+    """
+    if start is not None:
+        return spice.run_from(corner, name, text, spice.SOLVER_OPTIONS, start,
+                              lambda corner, name, text: run_pfd_deck(corner, name, text))
     try:
         return spice.run(corner, name, text)
     except spice.SimulationError as error:
@@ -517,10 +524,11 @@ def source_band(frequencies, target):
     return int(np.clip(np.rint((1 / target - intercept) / slope), 0, 2 ** BAND_BITS - 1))
 
 
-def measure_pfd(corner, code, plan=PFD_OFFSETS, vco_hz=PFD_VCO_HZ, name="pfd", pump=None):
+def measure_pfd(corner, code, plan=PFD_OFFSETS, vco_hz=PFD_VCO_HZ, name="pfd", pump=None, start=None):
     """Net charge against the offset of the plan (ps) with the source band's edges.
 
-    pump, where given, takes the place of pump_current as a function of vhold.
+    pump, where given, takes the place of pump_current as a function of vhold, and
+    start goes to run_pfd_deck.
     """
     pump = pump or (lambda vhold: pump_current(corner, vhold))
     vdd = corner.vdd
@@ -529,7 +537,8 @@ def measure_pfd(corner, code, plan=PFD_OFFSETS, vco_hz=PFD_VCO_HZ, name="pfd", p
     ref_edges = PFD_FIRST_EDGE + period * np.arange(len(plan))
     fb_edges = ref_edges + np.array(plan) * 1e-12
     stop = ref_edges[-1] + period
-    text, seconds = run_pfd_deck(corner, name, pfd_deck(corner, code, vhold, ref_edges, fb_edges, stop, vco_hz))
+    text, seconds = run_pfd_deck(corner, name, pfd_deck(corner, code, vhold, ref_edges, fb_edges, stop, vco_hz),
+                                 start)
     t, (refc, refcn, rph0, rph4, tapc, tap0, up, dn, hold) = measure.read_wrdata(corner.path("pfd_waves.txt"))
 
     # offsets at the tap-buffer inputs and outputs, charge into the held vctrl
@@ -732,9 +741,13 @@ def again_if_collapsed(label, job, coarse, fine=STEP, report=None):
     return job(fine)
 
 
+def anchor_name(code):
+    return f"anchor_b{code}"
+
+
 def anchor_frequency(corner, code, run_deck=spice.run):
     """Free-running ring frequency at one band, vctrl at mid-rail."""
-    name = f"anchor_b{code}"
+    name = anchor_name(code)
 
     def run(step):
         return simulate(corner, name, code, False, PULSE_TARGET, 250e6, ANCHOR_STOP, step=step, run_deck=run_deck)
@@ -790,14 +803,14 @@ def plan_bands(frequencies, targets=TARGETS_HZ, frequency=None):
     return bands
 
 
-def bands_for(corner, frequencies, targets=TARGETS_HZ):
+def bands_for(corner, frequencies, targets=TARGETS_HZ, run_deck=spice.run):
     """Band for each target from the anchor frequencies, with neighbours run as needed.
 
     Every band run on the way is added to frequencies.
     """
     def frequency(code):
         if code not in frequencies:
-            frequencies[code] = anchor_frequency(corner, code)
+            frequencies[code] = anchor_frequency(corner, code, run_deck)
         return frequencies[code]
 
     return plan_bands({code: frequencies[code] for code in ANCHORS}, targets, frequency)
@@ -911,8 +924,23 @@ def bands_side_by_side(corner, pool, run_deck, targets=TARGETS_HZ):
     return bands
 
 
+def from_anchor(band, code, run_deck):
+    """run_deck with each deck's search started from the band's anchor operating point.
+
+    Every band deck has the anchor run's circuit and sources up to the priming edge,
+    so they share its operating point, and Newton from it takes about 10 iterations.
+    """
+    start = spice.logged_operating_point(band, anchor_name(code))
+
+    def run(corner, name, text):
+        return spice.run_from(corner, name, text, INJECTOR_SOLVER, start, run_deck)
+
+    return run
+
+
 def band_figures(corner, code, run_deck):
     band = worker_corner(corner, band_folder(code))
+    run_deck = from_anchor(band, code, run_deck)
     # At ff band 13's first free run collapsed in the lead-in (0.66 ns, trouble at
     # xbias.enb). The whole band then goes again at STEP, because a shift read against
     # a free run whose lead-in differs from the injected run's carries the step's phase error.

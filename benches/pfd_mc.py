@@ -51,12 +51,14 @@ PRIMED_EDGE = 0.8e-9
 STOP_PERIODS = 2.75
 # Measured edges 0.45 and 2.0 ns after the priming pulse's fall gave null gaps
 # within 0.1 ps of each other at tt and ss, so the run without injection that gives
-# refc's lead is short.
+# refc's lead is short. refc rises 141 ps (tt) and 147 ps (ss) after the edge, and
+# the first run also finds the target crossing, a ring period after that at most.
+# The step control looks no further than the present step, so a run that stops
+# earlier gives the same waves up to its stop.
 REFC_EDGE = PRIMED_EDGE
-REFC_STOP = REFC_EDGE + 0.4e-9
-# the first run also finds the target crossing, and the free run then goes half a
-# period past the injected runs
-PLACE_STOP = REFC_EDGE + 0.95e-9
+REFC_STOP = REFC_EDGE + 0.25e-9
+PLACE_STOP = REFC_EDGE + 0.5e-9
+# the free run goes half a period past the injected runs
 FREE_MARGIN = 0.5
 # keeps the falling reference edge out of the runs without injection
 QUIET_FREF = 100e6
@@ -68,8 +70,9 @@ PFD_OFFSETS = (0, 0, 0, 2, -2, 5, -5, 0)
 # The gate skew comes from one edge pair at zero offset. At the PFD deck's 10 ps cap
 # it moved by up to 0.13 ps with the time of the edge. At 1 ps it held within
 # 0.002 ps for edges from 0.15 to 0.8 ns at ss, and 0.5 ps moved it by 0.01 ps.
+# fbg, the last of its crossings, comes 82 ps (tt) and 92 ps (ss) after the edge.
 GATE_EDGE = 0.15e-9
-GATE_STOP = 0.35e-9
+GATE_STOP = 0.28e-9
 GATE_MAX_STEP = 1e-12
 GATE_PROBES = ("v(tapc)", "v(tap0)", "v(refg)", "v(fbg)")
 
@@ -125,9 +128,13 @@ def with_mismatch(text, cells, seed, expected):
 
 
 class SeedCorner(spice.Corner):
-    """The bench's corner in a folder of its own, for one seed or for the nominal (seed None)."""
+    """The bench's corner in a folder of its own, for one seed or for the nominal (seed None).
 
-    def __init__(self, folder, seed, cells):
+    band_start and gate_start, where given, are the nominal operating points of the
+    band deck and the gate deck, under the names this corner's decks give the nodes.
+    """
+
+    def __init__(self, folder, seed, cells, band_start=None, gate_start=None):
         os.makedirs(folder, exist_ok=True)
         environ = dict(os.environ)
         environ["SIGNOFF_DIR"] = folder
@@ -135,6 +142,17 @@ class SeedCorner(spice.Corner):
         self.seed = seed
         self.cells = cells
         self.summary = "nominal"
+        self.band_start = band_start
+        self.gate_start = gate_start
+
+
+def macro_nodes(voltages):
+    """Node voltages with the reference taps under the macro's names, as the seeds' band decks have them."""
+    renamed = {}
+    for node, volts in voltages.items():
+        head, dot, rest = node.partition(".")
+        renamed[MACRO_NAMES.get(head, head) + dot + rest] = volts
+    return renamed
 
 
 def source_stepping(text, options):
@@ -144,26 +162,42 @@ def source_stepping(text, options):
     return text.replace(options, f"{options} gminsteps=0", 1)
 
 
-# Both gmin stepping methods fail on the band deck at ss before source stepping finds
-# the operating point, which cost 12 s of a 20 s run, and the same holds for the gate
-# deck at tt and ss. Going to source stepping at once moved no crossing by more than
-# 0.1 fs in the band deck and the gate skew by 0.004 ps. Source stepping alone fails
-# on some gate decks at ss and ff, and those runs go again with the deck's own search.
-def with_fallback(name, job):
-    """job(True) with source stepping alone, or job(False) with the deck's own search where that fails."""
-    try:
-        return job(True)
-    except spice.SimulationError as error:
-        if not spice.operating_point_failed(error):
-            raise
-        print(f"note: {name}: source stepping alone failed ({error}), run again with gmin stepping", flush=True)
-    return job(False)
+# Every band deck of the corner has the anchor run's operating point at its band, up to
+# the seed's offsets, and every gate deck the nominal gate deck's. A search by Newton
+# from those nodesets takes about 10 iterations where source stepping took 700 (0.3 s
+# against 3 s at tt). Without a nodeset, both gmin stepping methods fail on the band
+# deck at ss before source stepping finds the operating point, which cost 12 s of a
+# 20 s run, and the same holds for the gate deck at tt and ss, so source stepping
+# alone comes next. It fails on some gate decks at ss and ff, and the deck's own
+# search comes last.
+NODESET = "the nominal operating point"
+SOURCE_STEPPING = "source stepping alone"
+OWN_SEARCH = "gmin stepping"
 
 
-def band_edit(corner, fast):
-    """The deck edit of one run: source stepping where fast, and the seed's offsets."""
+def searches(start):
+    return (NODESET, SOURCE_STEPPING, OWN_SEARCH) if start is not None else (SOURCE_STEPPING, OWN_SEARCH)
+
+
+def with_fallback(name, job, order):
+    """job(search) for each search of order in turn, until one finds the operating point."""
+    for index, search in enumerate(order):
+        try:
+            return job(search)
+        except spice.SimulationError as error:
+            if index + 1 == len(order) or not spice.operating_point_failed(error):
+                raise
+            print(f"note: {name}: no operating point from {search} ({error}), run again with "
+                  f"{order[index + 1]}", flush=True)
+    raise ValueError("no search to run")
+
+
+def band_edit(corner, search):
+    """The deck edit of one run: the operating point search, and the seed's offsets."""
     def edit(text):
-        if fast:
+        if search == NODESET:
+            text = spice.with_nodeset(text, pfd.INJECTOR_SOLVER, corner.band_start)
+        elif search == SOURCE_STEPPING:
             text = source_stepping(text, pfd.INJECTOR_SOLVER)
         if corner.seed is None:
             return text
@@ -175,15 +209,17 @@ def band_edit(corner, fast):
 
 
 def simulate(corner, name, code, inject, ref_edge, fref, stop):
-    def job(fast, step):
+    def job(search, step):
         return pfd.simulate(corner, name, code, inject, ref_edge, fref, stop, step=step,
-                            edit=band_edit(corner, fast))
+                            edit=band_edit(corner, search))
 
     # At ff seed 8's run without injection collapsed at the 2 ps cap 0.16 ns after the
     # reference edge (trouble at xbias.enb) and ran through at the pfd bench's 1 ps.
     label = f"{os.path.basename(corner.folder)}/{name}"
+    order = searches(corner.band_start)
     return pfd.again_if_collapsed(label,
-                                  lambda step: with_fallback(label, lambda fast: job(fast, step)), STEP)
+                                  lambda step: with_fallback(label, lambda search: job(search, step), order),
+                                  STEP)
 
 
 # reductions
@@ -240,13 +276,15 @@ def gate_skew(corner, band):
     half = corner.vdd / 2
     text = gate_deck(corner, band)
 
-    def job(fast):
-        if fast:
+    def job(search):
+        if search == NODESET:
+            spice.run(corner, "gates", spice.with_nodeset(text, spice.SOLVER_OPTIONS, corner.gate_start))
+        elif search == SOURCE_STEPPING:
             spice.run(corner, "gates", source_stepping(text, spice.SOLVER_OPTIONS))
         else:
             pfd.run_pfd_deck(corner, "gates", text)
 
-    with_fallback(f"{os.path.basename(corner.folder)}/gates", job)
+    with_fallback(f"{os.path.basename(corner.folder)}/gates", job, searches(corner.gate_start))
     t, waves = measure.read_wrdata(corner.path("gate_waves.txt"))
     tapc, tap0, refg, fbg = (pfd.first_after(measure.crossings(t, wave, half, "rise"), GATE_EDGE)
                              for wave in waves)
@@ -292,12 +330,23 @@ def nominal_plan(corner, band):
     return plan
 
 
-def measure_seed(corner, plan, lead=None):
-    """One run without and one with injection, and the gate skew."""
-    if lead is None:
-        lead = refc_lead(corner, plan["band"])
+def lead_and_skew(corner, band):
+    """The runs of a seed that need no plan: refc's lead without injection, and the gate skew."""
+    return {"refc_lead": refc_lead(corner, band), "skew": gate_skew(corner, band)}
+
+
+def measure_seed(corner, plan, before):
+    """The injected run at the nominal null, with the lead and skew of lead_and_skew."""
     run, = injected(corner, "inject", plan, plan["lead"], (0.0,))
-    return dict(run, refc_lead=lead, skew=gate_skew(corner, plan["band"]), summary=corner.summary)
+    return dict(run, **before, summary=corner.summary)
+
+
+def measure_seed_after(corner, plan, early):
+    """measure_seed once the seed's lead_and_skew job is done.
+
+    The injected run waits for it because the seed's band runs share one wave file.
+    """
+    return measure_seed(corner, plan, early.result())
 
 
 def seed_figures(raw, plan, pfd_zero, nominal_skew):
@@ -332,14 +381,18 @@ def seed_figures(raw, plan, pfd_zero, nominal_skew):
 
 
 def pfd_zero(corner, band):
-    return pfd.measure_pfd(corner, band, PFD_OFFSETS, TARGET_HZ)["pfd_offset_tap_ps"] * 1e-12
+    return pfd.measure_pfd(corner, band, PFD_OFFSETS, TARGET_HZ, start=corner.gate_start)["pfd_offset_tap_ps"] * 1e-12
 
 
 def band_for_target(corner, pool):
     """The band nearest TARGET_HZ, from the anchor bands run side by side and then its neighbours."""
-    jobs = {code: pool.submit(pfd.anchor_frequency, corner, code) for code in pfd.ANCHORS}
+    # At ss both gmin stepping methods fail on the anchor decks before source stepping
+    # finds the operating point, and the BandSolver sends each deck after the first
+    # such failure to source stepping at once, as the pfd bench does.
+    solver = pfd.BandSolver()
+    jobs = {code: pool.submit(pfd.anchor_frequency, corner, code, solver) for code in pfd.ANCHORS}
     frequencies = {code: job.result() for code, job in jobs.items()}
-    band = pfd.bands_for(corner, frequencies, (TARGET_HZ,))[pfd.target_tag(TARGET_HZ)]
+    band = pfd.bands_for(corner, frequencies, (TARGET_HZ,), solver)[pfd.target_tag(TARGET_HZ)]
     return band, frequencies
 
 
@@ -349,20 +402,33 @@ def main():
     with open(corner.netlist) as handle:
         cells = handle.read()
 
-    # The anchor runs go two at a time. The PFD zero then takes one worker while the
-    # nominal runs here, and the seeds are queued only after that, so no more than
-    # two runs go at once.
-    nominal = SeedCorner(corner.path("nominal"), None, cells)
-    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-        band, frequencies = band_for_target(SeedCorner(corner.path("bands"), None, cells), pool)
-        zero_job = pool.submit(pfd_zero, SeedCorner(corner.path("pfd"), None, cells), band)
-        plan = nominal_plan(nominal, band)
-        # the placing run is the nominal's run without injection up to REFC_STOP
-        nominal_raw = measure_seed(nominal, plan, lead=plan["refc_lead"])
-        jobs = {seed: pool.submit(measure_seed, SeedCorner(corner.path(f"seed{seed:02d}"), seed, cells), plan)
-                for seed in SEEDS}
+    # Every run goes into the two workers, except the nominal gate deck, which runs
+    # alone after the anchors because its operating point starts the other gate decks
+    # and the PFD zero. The runs of the seeds that need no plan are queued behind the
+    # nominal plan and the PFD zero.
+    pool = concurrent.futures.ThreadPoolExecutor(WORKERS)
+    try:
+        bands = SeedCorner(corner.path("bands"), None, cells)
+        band, frequencies = band_for_target(bands, pool)
+        band_start = spice.logged_operating_point(bands, pfd.anchor_name(band))
+        nominal = SeedCorner(corner.path("nominal"), None, cells, band_start)
+        nominal_skew = gate_skew(nominal, band)
+        gate_start = spice.logged_operating_point(nominal, "gates")
+        plan_job = pool.submit(nominal_plan, nominal, band)
+        zero_job = pool.submit(pfd_zero, SeedCorner(corner.path("pfd"), None, cells, gate_start=gate_start), band)
+        seed_start = macro_nodes(band_start)
+        seed_corners = {seed: SeedCorner(corner.path(f"seed{seed:02d}"), seed, cells, seed_start, gate_start)
+                        for seed in SEEDS}
+        early = {seed: pool.submit(lead_and_skew, seed_corners[seed], band) for seed in SEEDS}
+        plan = plan_job.result()
+        # the nominal's lead comes from its placing run
+        nominal_job = pool.submit(measure_seed, nominal, plan, {"refc_lead": plan["refc_lead"], "skew": nominal_skew})
+        jobs = {seed: pool.submit(measure_seed_after, seed_corners[seed], plan, early[seed]) for seed in SEEDS}
         zero = zero_job.result()
+        nominal_raw = nominal_job.result()
         raws = {seed: job.result() for seed, job in jobs.items()}
+    finally:
+        pool.shutdown(wait=True, cancel_futures=True)
     nominal_figures = seed_figures(nominal_raw, plan, zero, nominal_raw["skew"])
     seeds = {seed: seed_figures(raw, plan, zero, nominal_raw["skew"]) for seed, raw in raws.items()}
 

@@ -218,6 +218,76 @@ def check_log(text, returncode, where="log"):
     return recovered
 
 
+OPERATING_POINT_TITLE = "Initial Transient Solution"
+
+
+def operating_point(text):
+    """Node voltages of the operating point that a transient started from, from its log."""
+    lines = text.splitlines()
+    try:
+        start = next(k for k, line in enumerate(lines) if line.strip() == OPERATING_POINT_TITLE)
+    except StopIteration:
+        raise SimulationError(f"no {OPERATING_POINT_TITLE!r} table in the log")
+    voltages = {}
+    for line in lines[start + 1:]:
+        fields = line.split()
+        if not fields:
+            if voltages:
+                break
+            continue
+        if fields[0] in ("Node", "----") or set(fields[0]) == {"-"}:
+            continue
+        if len(fields) != 2:
+            raise SimulationError(f"operating point line not read: {line.strip()!r}")
+        try:
+            number = float(fields[1])
+        except ValueError:
+            raise SimulationError(f"operating point line not read: {line.strip()!r}")
+        if "#" not in fields[0]:
+            voltages[fields[0].lower()] = number
+    if not voltages:
+        raise SimulationError(f"empty {OPERATING_POINT_TITLE!r} table in the log")
+    return voltages
+
+
+def logged_operating_point(corner, name):
+    """operating_point of the run name in the corner's folder."""
+    path = corner.path(name + ".log")
+    try:
+        with open(path) as handle:
+            return operating_point(handle.read())
+    except OSError as error:
+        raise SimulationError(f"{path}: no log ({error.strerror})")
+
+
+def with_nodeset(text, options, voltages):
+    """The deck with its operating point searched from the given node voltages.
+
+    noopiter goes from the options line, because it skips the Newton try from the
+    nodeset that makes this search cheap. Where Newton fails, ngspice still goes on
+    to gmin and source stepping.
+    """
+    if options not in text.splitlines():
+        raise ValueError(f"the deck has no line {options!r}")
+    if not voltages:
+        raise ValueError("no node voltages for the nodeset")
+    kept = " ".join(word for word in options.split() if word.lower() != "noopiter")
+    nodeset = "\n".join(f".nodeset v({node})={volts:.6g}" for node, volts in sorted(voltages.items()))
+    return text.replace(options, f"{kept}\n{nodeset}", 1)
+
+
+def run_from(corner, name, text, options, start, otherwise):
+    """Run the deck from the nodeset start, or hand it to otherwise(corner, name, text) where that finds no operating point."""
+    try:
+        return run(corner, name, with_nodeset(text, options, start))
+    except SimulationError as error:
+        if not operating_point_failed(error):
+            raise
+        print(f"note: {name}: no operating point from the nodeset ({error}), run again with the deck's own search",
+              flush=True)
+    return otherwise(corner, name, text)
+
+
 def value(text, name):
     """Last 'name = number' that ngspice printed."""
     found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)\s*$", text, re.MULTILINE)

@@ -461,6 +461,30 @@ def test_a_pfd_deck_that_fails_otherwise_is_not_run_again(monkeypatch):
     assert len(decks) == 1
 
 
+def test_a_pfd_deck_from_a_nodeset_falls_back_to_its_own_searches(monkeypatch, capsys):
+    decks = []
+
+    def run(corner, name, text):
+        decks.append(text)
+        if len(decks) < 3:
+            raise pfd.spice.SimulationError("pfd.log: Error: Transient op failed, timestep too small")
+        return "done", 1.0
+
+    monkeypatch.setattr(pfd.spice, "run", run)
+    deck = f"* deck\n{pfd.spice.SOLVER_OPTIONS}\nvsup vdd 0 0.7\n"
+    assert pfd.run_pfd_deck(None, "pfd", deck, start={"xpfd.qu": 0.07}) == ("done", 1.0)
+    assert ".nodeset v(xpfd.qu)=0.07" in decks[0].splitlines() and "noopiter" not in decks[0]
+    assert decks[1] == deck and decks[2].splitlines()[1] == pfd.PFD_SOLVER_AGAIN
+    assert capsys.readouterr().out.startswith("note: pfd: no operating point from the nodeset")
+
+
+def test_a_pfd_deck_that_starts_from_its_nodeset_runs_once(monkeypatch):
+    decks = []
+    monkeypatch.setattr(pfd.spice, "run", lambda corner, name, text: decks.append(text) or ("done", 1.0))
+    pfd.run_pfd_deck(None, "pfd", f"* deck\n{pfd.spice.SOLVER_OPTIONS}\n", start={"xpfd.qu": 0.07})
+    assert len(decks) == 1 and ".nodeset v(xpfd.qu)=0.07" in decks[0]
+
+
 def test_a_pfd_deck_without_the_shunt_line_fails(monkeypatch):
     def run(corner, name, text):
         raise pfd.spice.SimulationError("pfd.log: Error: Transient op failed")
@@ -600,7 +624,8 @@ def test_bands_for_runs_only_the_neighbours_it_needs(monkeypatch):
 
     runs = []
 
-    def anchor_frequency(corner, code):
+    def anchor_frequency(corner, code, run_deck):
+        assert run_deck is pfd.spice.run
         runs.append(code)
         return frequency(code)
 
@@ -685,3 +710,47 @@ def test_band_solver_goes_to_source_stepping_after_gmin_fails(monkeypatch, capsy
     solver(None, "third", text)
     assert "gminsteps=0" in decks[2] and decks[3] == text
     assert "third: source stepping alone found no operating point" in capsys.readouterr().out
+
+
+class FolderCorner:
+    def __init__(self, folder):
+        self.folder = str(folder)
+
+    def path(self, name):
+        return f"{self.folder}/{name}"
+
+
+ANCHOR_LOG = """Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+xinj.q1                               0.262284
+vsup#branch                        -0.00152407
+
+"""
+
+
+def test_band_decks_start_from_their_anchors_operating_point(tmp_path, monkeypatch, capsys):
+    (tmp_path / "anchor_b9.log").write_text(ANCHOR_LOG)
+    decks, fallbacks = [], []
+
+    def run(corner, name, text):
+        decks.append(text)
+        if name == "stuck":
+            raise pfd.spice.SimulationError("stuck.log: Error: Transient op failed, timestep too small")
+        return "done", 1.0
+
+    monkeypatch.setattr(pfd.spice, "run", run)
+    run_deck = pfd.from_anchor(FolderCorner(tmp_path), 9, lambda corner, name, text: fallbacks.append(text) or "own")
+    text = f"* deck\n{pfd.INJECTOR_SOLVER}\n.end\n"
+    assert run_deck(None, "free_b9", text) == ("done", 1.0)
+    assert decks[0].splitlines()[1:3] == [".options rshunt=1e9", ".nodeset v(xinj.q1)=0.262284"]
+    assert fallbacks == []
+    assert run_deck(None, "stuck", text) == "own" and fallbacks == [text]
+    assert "note: stuck: no operating point from the nodeset" in capsys.readouterr().out
+
+
+def test_a_band_without_its_anchor_log_fails(tmp_path):
+    with pytest.raises(pfd.spice.SimulationError, match="no log"):
+        pfd.from_anchor(FolderCorner(tmp_path), 9, None)

@@ -186,36 +186,60 @@ def test_source_stepping_edits_exactly_the_solver_line():
         pfd_mc.source_stepping(deck, ".options noopiter rshunt=1e10")
 
 
-def test_a_failed_operating_point_runs_again_with_the_decks_own_search(capsys):
+NO_OP_GATES = "gates.log: Error: Transient op failed, timestep too small"
+WITH_NODESET = pfd_mc.searches({"vdd": 0.7})
+
+
+def test_the_nodeset_comes_first_where_there_is_one():
+    assert WITH_NODESET == (pfd_mc.NODESET, pfd_mc.SOURCE_STEPPING, pfd_mc.OWN_SEARCH)
+    assert pfd_mc.searches(None) == (pfd_mc.SOURCE_STEPPING, pfd_mc.OWN_SEARCH)
+
+
+def test_a_failed_operating_point_runs_again_with_each_search_in_turn(capsys):
     tries = []
 
-    def job(fast):
-        tries.append(fast)
-        if fast:
-            raise pfd_mc.spice.SimulationError("gates.log: Error: Transient op failed, timestep too small")
+    def job(search):
+        tries.append(search)
+        if search != pfd_mc.OWN_SEARCH:
+            raise pfd_mc.spice.SimulationError(NO_OP_GATES)
         return "done"
 
-    assert pfd_mc.with_fallback("gates", job) == "done"
-    assert tries == [True, False]
-    assert capsys.readouterr().out.startswith("note: gates: ")
+    assert pfd_mc.with_fallback("gates", job, WITH_NODESET) == "done"
+    assert tries == list(WITH_NODESET)
+    notes = capsys.readouterr().out.splitlines()
+    assert len(notes) == 2 and all(note.startswith("note: gates: no operating point from ") for note in notes)
 
 
-def test_source_stepping_that_works_is_kept():
+def test_the_first_search_that_works_is_kept():
     tries = []
-    assert pfd_mc.with_fallback("band", lambda fast: tries.append(fast) or "done") == "done"
-    assert tries == [True]
+    assert pfd_mc.with_fallback("band", lambda search: tries.append(search) or "done", WITH_NODESET) == "done"
+    assert tries == [pfd_mc.NODESET]
+
+
+def test_the_last_search_failing_fails_the_run():
+    def job(search):
+        raise pfd_mc.spice.SimulationError(NO_OP_GATES)
+
+    with pytest.raises(pfd_mc.spice.SimulationError):
+        pfd_mc.with_fallback("gates", job, pfd_mc.searches(None))
 
 
 def test_other_failures_are_not_retried():
     tries = []
 
-    def job(fast):
-        tries.append(fast)
+    def job(search):
+        tries.append(search)
         raise pfd_mc.spice.SimulationError("inject.log: Error: timestep too small")
 
     with pytest.raises(pfd_mc.spice.SimulationError):
-        pfd_mc.with_fallback("band", job)
-    assert tries == [True]
+        pfd_mc.with_fallback("band", job, WITH_NODESET)
+    assert tries == [pfd_mc.NODESET]
+
+
+def test_the_seeds_take_the_nominal_nodes_under_the_macros_tap_names():
+    nominal = {"xtap_refc.mid": 0.1, "xtap_refd.mid": 0.2, "tap_refc": 0.3, "xtap0.mid": 0.4, "xinj.q1": 0.5}
+    assert pfd_mc.macro_nodes(nominal) == {"xtapc.mid": 0.1, "xtapd.mid": 0.2, "tap_refc": 0.3,
+                                           "xtap0.mid": 0.4, "xinj.q1": 0.5}
 
 
 def test_the_gate_deck_takes_a_finer_step_and_its_own_probes():
@@ -231,26 +255,30 @@ def test_the_band_deck_takes_the_benchs_step():
 
 
 class SeedStub(StubCorner):
-    def __init__(self, seed):
+    def __init__(self, seed, band_start=None):
         self.seed = seed
         self.cells = project_cells()
         self.summary = "nominal"
+        self.band_start = band_start
 
 
-def test_the_band_edit_adds_source_stepping_and_the_seeds_offsets():
+def test_the_band_edit_adds_the_search_and_the_seeds_offsets():
     text = pfd.deck(StubCorner(), BAND, True, 1e-9, 2e8, 2e-9)
-    corner = SeedStub(4)
-    edited = pfd_mc.band_edit(corner, True)(text)
+    corner = SeedStub(4, {"xinj.q1": 0.35, "pulse": 0.0})
+    edited = pfd_mc.band_edit(corner, pfd_mc.SOURCE_STEPPING)(text)
     assert f"{pfd.INJECTOR_SOLVER} gminsteps=0" in edited.splitlines()
     assert "delvtrand=" in edited
     assert corner.summary.startswith("seed 4: ")
-    slow = pfd_mc.band_edit(corner, False)(text)
-    assert pfd.INJECTOR_SOLVER in slow.splitlines() and "gminsteps" not in slow
+    started = pfd_mc.band_edit(corner, pfd_mc.NODESET)(text).splitlines()
+    assert ".nodeset v(xinj.q1)=0.35" in started and "delvtrand=" in "\n".join(started)
+    assert ".options rshunt=1e9" in started and not any("noopiter" in line for line in started)
+    slow = pfd_mc.band_edit(corner, pfd_mc.OWN_SEARCH)(text)
+    assert pfd.INJECTOR_SOLVER in slow.splitlines() and "gminsteps" not in slow and ".nodeset" not in slow
 
 
 def test_the_nominal_band_edit_leaves_the_devices_alone():
     text = pfd.deck(StubCorner(), BAND, True, 1e-9, 2e8, 2e-9)
-    assert pfd_mc.band_edit(SeedStub(None), False)(text) == text
+    assert pfd_mc.band_edit(SeedStub(None), pfd_mc.OWN_SEARCH)(text) == text
 
 
 def fake_band_runs(monkeypatch, failures):
@@ -291,6 +319,13 @@ def test_a_band_run_without_an_operating_point_is_not_taken_for_a_collapse(monke
     assert calls == [pfd_mc.STEP, pfd_mc.STEP]
 
 
+def test_a_band_run_from_the_nominal_point_falls_back_to_both_searches(monkeypatch):
+    calls = fake_band_runs(monkeypatch, [NO_OP, NO_OP])
+    corner = FolderStub(8, {"xinj.q1": 0.35})
+    assert pfd_mc.simulate(corner, "refc", 16, False, 1e-10, 1e8, 6e-10) == pfd_mc.STEP
+    assert calls == [pfd_mc.STEP] * 3
+
+
 def test_a_band_run_that_collapses_at_both_steps_fails(monkeypatch):
     calls = fake_band_runs(monkeypatch, [COLLAPSE, COLLAPSE])
     with pytest.raises(pfd_mc.spice.SimulationError):
@@ -301,7 +336,8 @@ def test_a_band_run_that_collapses_at_both_steps_fails(monkeypatch):
 def test_the_band_is_the_one_nearest_4_ghz_from_the_anchors_and_its_neighbours(monkeypatch):
     asked = []
 
-    def anchor_frequency(corner, code):
+    def anchor_frequency(corner, code, run_deck):
+        assert isinstance(run_deck, pfd_mc.pfd.BandSolver)
         asked.append(code)
         return 8e9 / (1 + 0.11 * code)
 

@@ -168,3 +168,48 @@ def test_a_run_without_an_operating_point_is_told_from_a_collapse():
     assert spice.operating_point_failed(spice.SimulationError("gates.log: Error: Transient op failed, timestep too small"))
     assert spice.operating_point_failed("ring.log: doAnalyses: TRAN: Timestep too small; initial timepoint")
     assert not spice.operating_point_failed("ring.log: doAnalyses: TRAN: Timestep too small; trouble with node")
+
+
+OPERATING_POINT_LOG = """Note: Starting source stepping
+Note: Source stepping completed
+
+Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+vdd                                        0.7
+xbias.enb                          1.03971e-06
+XInj.Q1                               0.262284
+vsup#branch                        -0.00152407
+
+
+No. of Data Rows : 461
+"""
+
+
+def test_the_operating_point_is_read_from_the_log():
+    voltages = spice.operating_point(OPERATING_POINT_LOG)
+    assert voltages == {"vdd": 0.7, "xbias.enb": 1.03971e-06, "xinj.q1": 0.262284}
+
+
+@pytest.mark.parametrize("text", [
+    "No. of Data Rows : 461\n",
+    OPERATING_POINT_LOG.replace("0.262284", "0.26x"),
+    OPERATING_POINT_LOG.replace("xbias.enb                          1.03971e-06", "xbias.enb"),
+    "Initial Transient Solution\n--------------------------\n\n",
+])
+def test_a_missing_or_garbled_operating_point_fails(text):
+    with pytest.raises(spice.SimulationError):
+        spice.operating_point(text)
+
+
+def test_the_nodeset_replaces_noopiter_on_the_solver_line_only():
+    deck = f"* deck\n{spice.SOLVER_OPTIONS}\nvsup vdd 0 0.7\n.tran 1e-12 1e-9\n"
+    lines = spice.with_nodeset(deck, spice.SOLVER_OPTIONS, {"xinj.q1": 0.262284, "vdd": 0.7}).splitlines()
+    assert lines[:4] == ["* deck", ".options rshunt=1e10", ".nodeset v(vdd)=0.7", ".nodeset v(xinj.q1)=0.262284"]
+    assert lines[4:] == ["vsup vdd 0 0.7", ".tran 1e-12 1e-9"]
+    with pytest.raises(ValueError):
+        spice.with_nodeset(deck, ".options noopiter rshunt=1e9", {"vdd": 0.7})
+    with pytest.raises(ValueError):
+        spice.with_nodeset(deck, spice.SOLVER_OPTIONS, {})

@@ -75,7 +75,9 @@ PFD_OPTIONS = ".options chgtol=1e-18"
 # The PFD deck's operating point at ss fails under one shunt or the other as cells
 # change (10 Gohm with 8:6-fin tap inputs, 1 Gohm with 4:3), with "trouble with node
 # xbias.enb". A deck whose search fails runs again under the band deck's 1 Gohm,
-# whose 0.35 nA out of the held vctrl moves the charge zero by about 0.014 ps.
+# whose 0.35 nA out of the held vctrl moved the charge zero by about 0.014 ps. The
+# pfd_mc bench's 8-cycle deck at ss (band 5) read its tap zero 0.11 ps higher under
+# 1 Gohm than under 10 Gohm, the latter found by Newton from a nodeset.
 PFD_SOLVER_AGAIN = INJECTOR_SOLVER
 PFD_MAX_STEP = 10e-12
 SOURCE_EDGE = 20e-12
@@ -230,15 +232,8 @@ def ring_source(lines, side, positive, negative, vdd, edges, width):
     lines.append(f"xload_{negative} vdd 0 tap_{negative} tap_load")
 
 
-def run_pfd_deck(corner, name, text, start=None):
-    """Run a PFD deck, and once more under the second shunt where its operating point fails.
-
-    start, where given, holds the node voltages of a PFD deck's operating point, and
-    the first run searches from them.
-    """
-    if start is not None:
-        return spice.run_from(corner, name, text, spice.SOLVER_OPTIONS, start,
-                              lambda corner, name, text: run_pfd_deck(corner, name, text))
+def run_pfd_deck(corner, name, text):
+    """Run a PFD deck, and once more under the second shunt where its operating point fails."""
     try:
         return spice.run(corner, name, text)
     except spice.SimulationError as error:
@@ -524,11 +519,10 @@ def source_band(frequencies, target):
     return int(np.clip(np.rint((1 / target - intercept) / slope), 0, 2 ** BAND_BITS - 1))
 
 
-def measure_pfd(corner, code, plan=PFD_OFFSETS, vco_hz=PFD_VCO_HZ, name="pfd", pump=None, start=None):
+def measure_pfd(corner, code, plan=PFD_OFFSETS, vco_hz=PFD_VCO_HZ, name="pfd", pump=None):
     """Net charge against the offset of the plan (ps) with the source band's edges.
 
-    pump, where given, takes the place of pump_current as a function of vhold, and
-    start goes to run_pfd_deck.
+    pump, where given, takes the place of pump_current as a function of vhold.
     """
     pump = pump or (lambda vhold: pump_current(corner, vhold))
     vdd = corner.vdd
@@ -537,8 +531,7 @@ def measure_pfd(corner, code, plan=PFD_OFFSETS, vco_hz=PFD_VCO_HZ, name="pfd", p
     ref_edges = PFD_FIRST_EDGE + period * np.arange(len(plan))
     fb_edges = ref_edges + np.array(plan) * 1e-12
     stop = ref_edges[-1] + period
-    text, seconds = run_pfd_deck(corner, name, pfd_deck(corner, code, vhold, ref_edges, fb_edges, stop, vco_hz),
-                                 start)
+    text, seconds = run_pfd_deck(corner, name, pfd_deck(corner, code, vhold, ref_edges, fb_edges, stop, vco_hz))
     t, (refc, refcn, rph0, rph4, tapc, tap0, up, dn, hold) = measure.read_wrdata(corner.path("pfd_waves.txt"))
 
     # offsets at the tap-buffer inputs and outputs, charge into the held vctrl

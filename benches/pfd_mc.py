@@ -380,8 +380,11 @@ def seed_figures(raw, plan, pfd_zero, nominal_skew):
     }
 
 
+# The PFD zero keeps its own search. At ss that search fails under the 10 Gohm shunt
+# and finds the point under 1 Gohm, while Newton from the gate deck's nodeset finds
+# it under 10 Gohm, and the zero then read 0.11 ps lower (-0.442 against -0.330 ps).
 def pfd_zero(corner, band):
-    return pfd.measure_pfd(corner, band, PFD_OFFSETS, TARGET_HZ, start=corner.gate_start)["pfd_offset_tap_ps"] * 1e-12
+    return pfd.measure_pfd(corner, band, PFD_OFFSETS, TARGET_HZ)["pfd_offset_tap_ps"] * 1e-12
 
 
 def band_for_target(corner, pool):
@@ -403,8 +406,7 @@ def main():
         cells = handle.read()
 
     # Every run goes into the two workers, except the nominal gate deck, which runs
-    # alone after the anchors because its operating point starts the other gate decks
-    # and the PFD zero. The runs of the seeds that need no plan are queued behind the
+    # alone after the anchors because its operating point starts the seeds' gate decks. The runs of the seeds that need no plan are queued behind the
     # nominal plan and the PFD zero.
     pool = concurrent.futures.ThreadPoolExecutor(WORKERS)
     try:
@@ -415,7 +417,7 @@ def main():
         nominal_skew = gate_skew(nominal, band)
         gate_start = spice.logged_operating_point(nominal, "gates")
         plan_job = pool.submit(nominal_plan, nominal, band)
-        zero_job = pool.submit(pfd_zero, SeedCorner(corner.path("pfd"), None, cells, gate_start=gate_start), band)
+        zero_job = pool.submit(pfd_zero, SeedCorner(corner.path("pfd"), None, cells), band)
         seed_start = macro_nodes(band_start)
         seed_corners = {seed: SeedCorner(corner.path(f"seed{seed:02d}"), seed, cells, seed_start, gate_start)
                         for seed in SEEDS}

@@ -461,30 +461,6 @@ def test_a_pfd_deck_that_fails_otherwise_is_not_run_again(monkeypatch):
     assert len(decks) == 1
 
 
-def test_a_pfd_deck_from_a_nodeset_falls_back_to_its_own_searches(monkeypatch, capsys):
-    decks = []
-
-    def run(corner, name, text):
-        decks.append(text)
-        if len(decks) < 3:
-            raise pfd.spice.SimulationError("pfd.log: Error: Transient op failed, timestep too small")
-        return "done", 1.0
-
-    monkeypatch.setattr(pfd.spice, "run", run)
-    deck = f"* deck\n{pfd.spice.SOLVER_OPTIONS}\nvsup vdd 0 0.7\n"
-    assert pfd.run_pfd_deck(None, "pfd", deck, start={"xpfd.qu": 0.07}) == ("done", 1.0)
-    assert ".nodeset v(xpfd.qu)=0.07" in decks[0].splitlines() and "noopiter" not in decks[0]
-    assert decks[1] == deck and decks[2].splitlines()[1] == pfd.PFD_SOLVER_AGAIN
-    assert capsys.readouterr().out.startswith("note: pfd: no operating point from the nodeset")
-
-
-def test_a_pfd_deck_that_starts_from_its_nodeset_runs_once(monkeypatch):
-    decks = []
-    monkeypatch.setattr(pfd.spice, "run", lambda corner, name, text: decks.append(text) or ("done", 1.0))
-    pfd.run_pfd_deck(None, "pfd", f"* deck\n{pfd.spice.SOLVER_OPTIONS}\n", start={"xpfd.qu": 0.07})
-    assert len(decks) == 1 and ".nodeset v(xpfd.qu)=0.07" in decks[0]
-
-
 def test_a_pfd_deck_without_the_shunt_line_fails(monkeypatch):
     def run(corner, name, text):
         raise pfd.spice.SimulationError("pfd.log: Error: Transient op failed")

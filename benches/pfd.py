@@ -19,6 +19,8 @@ TARGETS_HZ = (3.2e9, 4.0e9, 4.8e9)
 ANCHORS = (4, 16, 30)
 ANCHOR_STOP = 2.0e-9
 ANCHOR_STEP = 2e-12
+START_BAND = ANCHORS[1]
+START_STOP = 10e-12
 BAND_BITS = 5
 DIVIDE = 16
 PHASES = 8
@@ -917,18 +919,33 @@ def bands_side_by_side(corner, pool, run_deck, targets=TARGETS_HZ):
     return bands
 
 
+def started(run_deck, start):
+    """run_deck with each band deck's search started from the node voltages start."""
+    def run(corner, name, text):
+        return spice.run_from(corner, name, text, INJECTOR_SOLVER, start, run_deck)
+
+    return run
+
+
+def operating_start(corner, run_deck=spice.run):
+    """The band deck's operating point at the middle anchor band, from a run that stops almost at once.
+
+    The bands differ in their band lines and bank switches only, and Newton from band
+    4's point found band 16's in 6 iterations, where the deck's own search takes about
+    700 at tt, and at ss goes through two failing gmin methods first.
+    """
+    simulate(corner, "start", START_BAND, False, PULSE_TARGET, 250e6, START_STOP, step=ANCHOR_STEP,
+             run_deck=run_deck)
+    return spice.logged_operating_point(corner, "start")
+
+
 def from_anchor(band, code, run_deck):
     """run_deck with each deck's search started from the band's anchor operating point.
 
     Every band deck has the anchor run's circuit and sources up to the priming edge,
     so they share its operating point, and Newton from it takes about 10 iterations.
     """
-    start = spice.logged_operating_point(band, anchor_name(code))
-
-    def run(corner, name, text):
-        return spice.run_from(corner, name, text, INJECTOR_SOLVER, start, run_deck)
-
-    return run
+    return started(run_deck, spice.logged_operating_point(band, anchor_name(code)))
 
 
 def band_figures(corner, code, run_deck):
@@ -965,7 +982,8 @@ def main():
         # The parabola can miss by a band near band 4 at ss, so each pick is checked
         # against its neighbours with the same short runs.
         band_solver = BandSolver()
-        bands = bands_side_by_side(corner, pool, band_solver)
+        start = operating_start(worker_corner(corner, "start"), band_solver)
+        bands = bands_side_by_side(corner, pool, started(band_solver, start))
 
         # Every PFD deck holds vctrl at mid-rail, so the pump's DC sweep runs once.
         vmid = corner.vdd / 2

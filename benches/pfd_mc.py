@@ -389,13 +389,12 @@ def pfd_zero(corner, band):
 
 def band_for_target(corner, pool):
     """The band nearest TARGET_HZ, from the anchor bands run side by side and then its neighbours."""
-    # At ss both gmin stepping methods fail on the anchor decks before source stepping
-    # finds the operating point, and the BandSolver sends each deck after the first
-    # such failure to source stepping at once, as the pfd bench does.
+    # The anchors start from one operating point, as in the pfd bench.
     solver = pfd.BandSolver()
-    jobs = {code: pool.submit(pfd.anchor_frequency, corner, code, solver) for code in pfd.ANCHORS}
+    run_deck = pfd.started(solver, pfd.operating_start(corner, solver))
+    jobs = {code: pool.submit(pfd.anchor_frequency, corner, code, run_deck) for code in pfd.ANCHORS}
     frequencies = {code: job.result() for code, job in jobs.items()}
-    band = pfd.bands_for(corner, frequencies, (TARGET_HZ,), solver)[pfd.target_tag(TARGET_HZ)]
+    band = pfd.bands_for(corner, frequencies, (TARGET_HZ,), run_deck)[pfd.target_tag(TARGET_HZ)]
     return band, frequencies
 
 

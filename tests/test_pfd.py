@@ -730,3 +730,17 @@ def test_band_decks_start_from_their_anchors_operating_point(tmp_path, monkeypat
 def test_a_band_without_its_anchor_log_fails(tmp_path):
     with pytest.raises(pfd.spice.SimulationError, match="no log"):
         pfd.from_anchor(FolderCorner(tmp_path), 9, None)
+
+
+def test_the_start_run_is_the_middle_anchor_stopped_at_once(tmp_path, monkeypatch):
+    runs = []
+
+    def simulate(corner, name, code, inject, ref_edge, fref, stop, step, run_deck):
+        runs.append((name, code, inject, stop, step, run_deck))
+        (tmp_path / f"{name}.log").write_text(ANCHOR_LOG)
+
+    monkeypatch.setattr(pfd, "simulate", simulate)
+    solver = pfd.BandSolver()
+    assert pfd.operating_start(FolderCorner(tmp_path), solver) == {"xinj.q1": 0.262284}
+    assert runs == [("start", 16, False, pfd.START_STOP, pfd.ANCHOR_STEP, solver)]
+    assert pfd.START_STOP < pfd.RING_RELEASE

@@ -337,11 +337,12 @@ def test_the_band_is_the_one_nearest_4_ghz_from_the_anchors_and_its_neighbours(m
     asked = []
 
     def anchor_frequency(corner, code, run_deck):
-        assert isinstance(run_deck, pfd_mc.pfd.BandSolver)
+        assert run_deck.__qualname__ == "started.<locals>.run"
         asked.append(code)
         return 8e9 / (1 + 0.11 * code)
 
     monkeypatch.setattr(pfd_mc.pfd, "anchor_frequency", anchor_frequency)
+    monkeypatch.setattr(pfd_mc.pfd, "operating_start", lambda corner, run_deck: {"vdd": 0.7})
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
         band, frequencies = pfd_mc.band_for_target(StubCorner(), pool)
     best = min(range(32), key=lambda code: abs(8e9 / (1 + 0.11 * code) - 4e9))

@@ -1,9 +1,10 @@
-# CI budget: the pfd bench
+# CI budget: the pfd and pfd_mc benches
 
 CI took 62.9 minutes and 424.7 CPU-minutes in the fresh-clone run of 2026-12-23, against
 30 minutes and 200 CPU-minutes. The pfd bench was one of its larger parts at 14 to 18
-minutes a corner, all of it one ngspice run after another. This note covers what was
-done to the pfd bench alone. The loop, lockdet and pfd_mc benches were not touched.
+minutes a corner, all of it one ngspice run after another. The first cut below was
+made to the pfd bench alone. The second, further down, shares operating points across
+the decks of both benches.
 
 ## Where the time went
 
@@ -78,3 +79,125 @@ group sharing the machine. The whole CI still took 66.1 minutes and 397.9 CPU-mi
 because the loop bench (44 to 52 minutes a corner) sets the spec group's wall time.
 Since that commit every bench reads "Transient solution failed" in an ngspice log as a
 failed operating point, where before only the pfd bench did.
+
+## Second cut: pfd_mc
+
+The plan gives the pfd and pfd_mc benches 40 CPU-minutes together over three corners.
+pfd_mc took about 75 of them in CI, 11.6 to 14.0 minutes a corner on two workers. The
+design review's finding asks for its cut from the work that does not depend on the seed.
+
+### Where the time went
+
+The runs before the cut were made on commit 7884a8c (`signoff sim ... pfd_mc`,
+schematic, 2026-12-24) with the machine shared with other runs. They took 11.0 minutes
+of wall time and 20.3 CPU-minutes at tt, and 11.6 and 21.0 at ss. The seconds per deck
+come from the file times in the run folders.
+
+| Decks | Seed | Count | Time points each | Seconds each, tt | Seconds each, ss |
+|---|---|---|---|---|---|
+| anchor runs, 2 ns at 2 ps | no | 5 (tt), 4 (ss) | 1,032 | 20.4 | 41.1 |
+| nominal placing, free, two plan and one injected run | no | 5 | 907 to 989 | 18 to 23 | 19 to 23 |
+| nominal gate deck | no | 1 | 460 (tt), 403 (ss) | 5.6 | 20.0 |
+| PFD zero, 8 reference cycles | no | 1 | 6,908 (tt), 5,938 (ss) | 87 | 102 |
+| refc run without injection, to 1.2 ns | yes | 20 | 632 | 16.0 | 14.4 |
+| injected run at the nominal null, to 1.76 ns | yes | 20 | 920 (tt), 932 (ss) | 22.0 | 18.8 |
+| gate deck, one edge pair to 0.35 ns at 1 ps | yes | 20 | 459 (tt), 405 (ss) | 8.3 | 7.8 |
+
+The seeds' decks took three quarters of the CPU time (930 of 1,226 s at tt). Seed 1's
+three decks at tt were run again with an operating point of their own ahead of the
+transient. Source stepping alone took 723 to 777 Newton iterations and 2.6 to 3.2 s,
+against 8.5 s (gate deck) to 20.3 s (injected run) for the transient, and the start and
+parse of ngspice took 0.1 s. Newton from the nominal run's operating point as a
+nodeset took 9 and 8 iterations (0.30 and 0.12 s) and landed on the same point within
+0.6 mV. At ss the nominal gate deck and the PFD zero went through both gmin methods,
+and then the 1 Gohm shunt, before their points were found, and every anchor run lost
+about 20 s in gmin stepping that failed.
+
+### What went in
+
+| Change | Saving | Effect on the figures |
+|---|---|---|
+| Every band deck, nominal and seeds, searches from the anchor run's operating point at its band by nodeset, and every seed's gate deck from the nominal gate deck's. Source stepping alone and then the deck's own search follow where Newton fails | about 3 s a deck, 60 decks a corner, and no gate deck falls back at ss or ff | see below |
+| One run of 10 ps at band 16 finds the operating point that every anchor run starts from. Newton went from band 4's point to band 16's in 6 iterations | at ss the anchors took 21 s each against 41 s, for a 23 s start run | the same band at both corners |
+| The refc run stops 0.25 ns after its edge (was 0.4 ns), the placing run 0.5 ns (was 0.95 ns) and the gate deck at 0.28 ns (was 0.35 ns) | a tenth to a fifth of those runs | none. refc rises 141 ps (tt) and 147 ps (ss) after the edge, fbg 82 and 92 ps. Each seed's figures recomputed from the waves of the runs before, cut at the new stops, moved by at most 0.0001 ps |
+| The seeds' refc runs and gate decks, which need no plan, are queued while the nominal plan runs | wall time only | none |
+
+### Figures before and after
+
+Every seed's figures were compared with the run before, seed by seed
+(`pfd_mc_seeds.csv` in the run folders). The after runs are on this branch's last
+commit, except where noted.
+
+| Corner | dtau | x_null | gate skew | PFD zero | static offset | static_offset_mc, before / after |
+|---|---|---|---|---|---|---|
+| tt | TT_DTAU | TT_XNULL | TT_SKEW | TT_ZERO | TT_STATIC | 2.094 / TT_ROW ps |
+| ss | 0.0001 | 0.0001 | 0.0011 | 0.0011 | 0.0012 | 1.753 / 1.753 ps |
+
+The table gives the largest move of any seed in ps. Against the row's 3.5 ps the
+largest move is under a thousandth. The seeds' gate decks now all take the nominal
+gate deck's state of the lock detector's latches, where before three states turned up
+among the seeds at tt. That moved seed 1's skew by 0.0008 ps. ff was not run.
+
+| Corner | Before, wall / CPU minutes | After, wall / CPU minutes |
+|---|---|---|
+| tt | 11.0 / 20.3 | TT_AFTER |
+| ss | 11.6 / 21.0 | 9.1 / 16.0 |
+
+The machine ran at a load of 5 to 8 from other runs throughout, and the same deck
+took up to a quarter more or less time from one run to the next (the seeds' injected
+runs, unchanged but for their operating point, took 14.0 s each in one ss run after
+the cut and 17.3 s in the other). The first form of the cut, which also gave the PFD
+zero a nodeset, took 7.8 minutes and 14.3 CPU-minutes at tt and 7.0 and 12.6 at ss.
+The cut is short of the plan's share, which would need pfd_mc at about 5 CPU-minutes a
+corner.
+
+### Tried and left out
+
+| Attempt | Result | Run |
+|---|---|---|
+| Injected runs stopped 2.25 periods after the pulse in place of 2.75 | about 7% of each injected run. x_null and the static offset moved by up to 0.021 ps at tt and 0.033 ps at ss (the row's worst seed at ss 1.753 to 1.721 ps), and by 0.045 and 0.060 ps at 2.0 periods. Left out, because the shift is not settled to better than 0.03 ps that early | the waves of the runs before, cut at the stop and read again |
+| The PFD zero from the nominal gate deck's nodeset | moved the zero by 0.11 ps at ss, because Newton found the point under the 10 Gohm shunt where the deck's own search ends under 1 Gohm. Left out (doc/failures/pfd-mc-nodeset-shunt.md) | after run at ss, first form |
+| The PFD zero without the ±5 ps cycles, or without its last zero cycle | the zero moved by 0.09 and 0.025 ps at tt. Left out | the charges of the run before, fitted again |
+| Fewer ngspice starts by merging decks | the start and parse take 0.1 s of a 4 to 20 s deck. Not done | seed 1's decks at tt |
+
+Not tried: a seed's refc run and injected run have the same sources up to inj_en at
+0.55 ns, about half of the refc run. ngspice-45 lists `snsave` and `snload` for a
+transient snapshot, which could carry that shared start into both runs and save about
+5 s a seed, if a snapshot can be resumed with its reference and enable sources
+changed.
+
+## Second cut: pfd
+
+### Where the time went
+
+The run before the cut was made on commit 7884a8c at tt and ss (`signoff sim ... pfd`,
+schematic, 2026-12-24, machine shared with other runs).
+
+| Decks | Count | Time points each | Seconds, tt | Seconds, ss |
+|---|---|---|---|---|
+| anchor runs, 2 ns at 2 ps | 9 | 1,032 | 185 | SS_ANCH |
+| band decks, 2 ps lead-in then 1 ps, to 2.5 to 2.8 ns | 15 | 1,833 to 2,494 | 540 | SS_BAND |
+| PFD decks, 10 or 14 reference cycles | 3 | 8,563 to 12,189 | 401 | SS_PFD |
+| pump DC sweep | 1 | 21 | 1 | 1 |
+
+The five decks of a band and its anchor run share their circuit and sources up to the
+priming edge, so they share one operating point, and the bands differ only in their
+band lines. The PFD decks do not share one (see the failure note above).
+
+### What went in
+
+The anchor runs start from the start run's operating point, as in pfd_mc, and every
+band deck from its band's anchor run. The BandSolver stays behind them for a deck
+whose Newton search fails.
+
+| Corner | Before, wall / CPU minutes | After, wall / CPU minutes | static_err_ps | Largest static offset |
+|---|---|---|---|---|
+| tt | 10.1 / 18.7 | 10.9 / 20.7 | 0.09138 / 0.09138 | TT_PFD_SO |
+| ss | SS_PFD_BEFORE | SS_PFD_AFTER | SS_ERR | SS_PFD_SO |
+
+At tt every figure the bench printed came out the same to the printed digits. The CPU
+time rose because the machine was busier: the three PFD decks, which are the same in
+both runs, took 465 s against 401 s, and the anchor and band decks 773 s against 725 s.
+The operating points saved are about 2.5 s a deck at tt, 25 decks, which is inside that
+spread. SS_TEXT ff was not run. The window figures come from the window bench, which
+this cut does not touch.

@@ -405,8 +405,9 @@ def main():
         cells = handle.read()
 
     # Every run goes into the two workers, except the nominal gate deck, which runs
-    # alone after the anchors because its operating point starts the seeds' gate decks. The runs of the seeds that need no plan are queued behind the
-    # nominal plan and the PFD zero.
+    # alone after the anchors because its operating point starts the seeds' gate
+    # decks. The runs of the seeds that need no plan are queued behind the nominal
+    # plan and the PFD zero.
     pool = concurrent.futures.ThreadPoolExecutor(WORKERS)
     try:
         bands = SeedCorner(corner.path("bands"), None, cells)
@@ -423,7 +424,8 @@ def main():
         early = {seed: pool.submit(lead_and_skew, seed_corners[seed], band) for seed in SEEDS}
         plan = plan_job.result()
         # the nominal's lead comes from its placing run
-        nominal_job = pool.submit(measure_seed, nominal, plan, {"refc_lead": plan["refc_lead"], "skew": nominal_skew})
+        nominal_job = pool.submit(measure_seed, nominal, plan,
+                                  {"refc_lead": plan["refc_lead"], "skew": nominal_skew})
         jobs = {seed: pool.submit(measure_seed_after, seed_corners[seed], plan, early[seed]) for seed in SEEDS}
         zero = zero_job.result()
         nominal_raw = nominal_job.result()

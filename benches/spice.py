@@ -277,7 +277,10 @@ def with_nodeset(text, options, voltages):
 
 
 def run_from(corner, name, text, options, start, otherwise):
-    """Run the deck from the nodeset start, or hand it to otherwise(corner, name, text) where that finds no operating point."""
+    """Run the deck from the nodeset start.
+
+    Where that finds no operating point, the deck as it was goes to otherwise(corner, name, text).
+    """
     try:
         return run(corner, name, with_nodeset(text, options, start))
     except SimulationError as error:

@@ -84,7 +84,7 @@ failed operating point, where before only the pfd bench did.
 
 The plan gives the pfd and pfd_mc benches 40 CPU-minutes together over three corners.
 pfd_mc took about 75 of them in CI, 11.6 to 14.0 minutes a corner on two workers. The
-design review's finding asks for its cut from the work that does not depend on the seed.
+design review (R62) asks for its cut from the work that does not depend on the seed.
 
 ### Where the time went
 
@@ -126,11 +126,11 @@ about 20 s in gmin stepping that failed.
 
 Every seed's figures were compared with the run before, seed by seed
 (`pfd_mc_seeds.csv` in the run folders). The after runs are on this branch's last
-commit, except where noted.
+commit.
 
 | Corner | dtau | x_null | gate skew | PFD zero | static offset | static_offset_mc, before / after |
 |---|---|---|---|---|---|---|
-| tt | TT_DTAU | TT_XNULL | TT_SKEW | TT_ZERO | TT_STATIC | 2.094 / TT_ROW ps |
+| tt | 0.0001 | 0.0005 | 0.0009 | 0.0009 | 0.0009 | 2.094 / 2.094 ps |
 | ss | 0.0001 | 0.0001 | 0.0011 | 0.0011 | 0.0012 | 1.753 / 1.753 ps |
 
 The table gives the largest move of any seed in ps. Against the row's 3.5 ps the
@@ -140,16 +140,28 @@ among the seeds at tt. That moved seed 1's skew by 0.0008 ps. ff was not run.
 
 | Corner | Before, wall / CPU minutes | After, wall / CPU minutes |
 |---|---|---|
-| tt | 11.0 / 20.3 | TT_AFTER |
+| tt | 11.0 / 20.3 | 6.4 / 11.8 |
 | ss | 11.6 / 21.0 | 9.1 / 16.0 |
 
-The machine ran at a load of 5 to 8 from other runs throughout, and the same deck
-took up to a quarter more or less time from one run to the next (the seeds' injected
-runs, unchanged but for their operating point, took 14.0 s each in one ss run after
-the cut and 17.3 s in the other). The first form of the cut, which also gave the PFD
+The machine ran at a load of 4 to 8 from other runs throughout, and the same deck
+took up to a quarter more or less time from one run to the next. The PFD zero, the
+same deck before and after, ran 16% (tt) and 22% (ss) faster in the after runs, so
+part of the fall comes from a lighter load. The seconds by deck, from file times:
+
+| Decks | tt before | tt after | ss before | ss after |
+|---|---|---|---|---|
+| start run and anchor runs | 102 | 79 | 164 | 107 |
+| nominal band decks | 103 | 62 | 101 | 89 |
+| nominal gate deck | 6 | 5 | 20 | 16 |
+| PFD zero | 87 | 73 | 102 | 80 |
+| seeds' refc runs | 320 | 157 | 288 | 200 |
+| seeds' injected runs | 440 | 262 | 376 | 345 |
+| seeds' gate decks | 167 | 63 | 157 | 68 |
+| all decks | 1,226 | 702 | 1,210 | 907 |
+ The first form of the cut, which also gave the PFD
 zero a nodeset, took 7.8 minutes and 14.3 CPU-minutes at tt and 7.0 and 12.6 at ss.
-The cut is short of the plan's share, which would need pfd_mc at about 5 CPU-minutes a
-corner.
+With the pfd bench below, the two benches still take about 30 CPU-minutes a corner in
+these runs (38 to 39 before), where the plan gives them 40 over three corners.
 
 ### Tried and left out
 
@@ -175,14 +187,16 @@ schematic, 2026-12-24, machine shared with other runs).
 
 | Decks | Count | Time points each | Seconds, tt | Seconds, ss |
 |---|---|---|---|---|
-| anchor runs, 2 ns at 2 ps | 9 | 1,032 | 185 | SS_ANCH |
-| band decks, 2 ps lead-in then 1 ps, to 2.5 to 2.8 ns | 15 | 1,833 to 2,494 | 540 | SS_BAND |
-| PFD decks, 10 or 14 reference cycles | 3 | 8,563 to 12,189 | 401 | SS_PFD |
-| pump DC sweep | 1 | 21 | 1 | 1 |
+| anchor runs, 2 ns at 2 ps | 9 (tt), 8 (ss) | 1,032 | 185 | 203 |
+| band decks, 2 ps lead-in then 1 ps, to 2.5 to 2.8 ns | 15 | 1,833 to 2,494 | 540 | 472 |
+| PFD decks, 10 or 14 reference cycles | 3 | 8,563 to 12,189 | 401 | 291 |
+| pump DC sweep | 1 | 21 | 1 | 2 |
 
 The five decks of a band and its anchor run share their circuit and sources up to the
 priming edge, so they share one operating point, and the bands differ only in their
-band lines. The PFD decks do not share one (see the failure note above).
+band lines. The PFD decks keep their own searches, for the reason given under pfd_mc
+above, and because the band 30 deck's own search put the pump's internal switch nodes
+at the other rail from the band 9 point.
 
 ### What went in
 
@@ -190,14 +204,17 @@ The anchor runs start from the start run's operating point, as in pfd_mc, and ev
 band deck from its band's anchor run. The BandSolver stays behind them for a deck
 whose Newton search fails.
 
+### Figures before and after
+
 | Corner | Before, wall / CPU minutes | After, wall / CPU minutes | static_err_ps | Largest static offset |
 |---|---|---|---|---|
-| tt | 10.1 / 18.7 | 10.9 / 20.7 | 0.09138 / 0.09138 | TT_PFD_SO |
-| ss | SS_PFD_BEFORE | SS_PFD_AFTER | SS_ERR | SS_PFD_SO |
+| tt | 10.1 / 18.7 | 10.9 / 20.7 | 0.09138 / 0.09138 | 1.245 / 1.245 ps |
+| ss | 8.9 / 16.7 | 7.5 / 14.2 | 0.5457 / 0.5457 | 1.16 / 1.16 ps |
 
-At tt every figure the bench printed came out the same to the printed digits. The CPU
-time rose because the machine was busier: the three PFD decks, which are the same in
-both runs, took 465 s against 401 s, and the anchor and band decks 773 s against 725 s.
-The operating points saved are about 2.5 s a deck at tt, 25 decks, which is inside that
-spread. SS_TEXT ff was not run. The window figures come from the window bench, which
-this cut does not touch.
+At tt and ss every figure the bench printed came out the same to the printed digits.
+The CPU time at tt rose because the machine was busier. The three PFD decks, which are
+the same in both runs, took 465 s against 401 s, and the anchor and band decks 773 s
+against 725 s, while the operating points saved come to about 2.5 s a deck over 25
+decks. At ss, where the PFD decks took 293 s against 291 s, the anchor runs took 118 s
+with the start run against 203 s, and the band decks 402 s against 472 s. ff was not
+run. The window figures come from the window bench, which this cut does not touch.

@@ -229,7 +229,7 @@ def test_other_failures_are_not_retried():
 
     def job(search):
         tries.append(search)
-        raise pfd_mc.spice.SimulationError("inject.log: Error: timestep too small")
+        raise pfd_mc.spice.SimulationError("inject.log: Error: no such vector v(refc)")
 
     with pytest.raises(pfd_mc.spice.SimulationError):
         pfd_mc.with_fallback("band", job, WITH_NODESET)
@@ -349,3 +349,19 @@ def test_the_band_is_the_one_nearest_4_ghz_from_the_anchors_and_its_neighbours(m
     assert band == best
     assert sorted(asked[:3]) == sorted(pfd.ANCHORS)
     assert band in frequencies and set(frequencies) == set(asked)
+
+
+def test_a_collapse_from_the_nodeset_goes_on_to_source_stepping_at_the_same_step(monkeypatch, capsys):
+    calls = fake_band_runs(monkeypatch, [COLLAPSE])
+    corner = FolderStub(8, {"xinj.q1": 0.35})
+    assert pfd_mc.simulate(corner, "refc", 16, False, 1e-10, 1e8, 6e-10) == pfd_mc.STEP
+    assert calls == [pfd_mc.STEP, pfd_mc.STEP]
+    out = capsys.readouterr().out
+    assert out.startswith("note: seed08/refc: the step collapsed after the operating point from the nominal")
+    assert "Timestep" not in out
+
+
+def test_a_collapse_with_every_search_goes_to_the_finer_step(monkeypatch):
+    calls = fake_band_runs(monkeypatch, [COLLAPSE, COLLAPSE])
+    assert pfd_mc.simulate(FolderStub(8, {"xinj.q1": 0.35}), "refc", 16, False, 1e-10, 1e8, 6e-10) == pfd.STEP
+    assert calls == [pfd_mc.STEP, pfd_mc.STEP, pfd.STEP]

@@ -132,32 +132,37 @@ commit.
 |---|---|---|---|---|---|---|
 | tt | 0.0001 | 0.0005 | 0.0009 | 0.0009 | 0.0009 | 2.094 / 2.094 ps |
 | ss | 0.0001 | 0.0001 | 0.0011 | 0.0011 | 0.0012 | 1.753 / 1.753 ps |
+| ff | 0.0001 | 0.0000 | 0.0001 | 0.0000 | 0.0001 | 2.119 / 2.119 ps |
 
 The table gives the largest move of any seed in ps. Against the row's 3.5 ps the
 largest move is under a thousandth. The seeds' gate decks now all take the nominal
 gate deck's state of the lock detector's latches, where before three states turned up
-among the seeds at tt. That moved seed 1's skew by 0.0008 ps. ff was not run.
+among the seeds at tt. That moved seed 1's skew by 0.0008 ps. At ff a first run after
+the cut read 2.312 ps, because two seeds' runs from the nodeset collapsed at the 2 ps
+cap and went to 1 ps (doc/failures/pfd-mc-nodeset-collapse-ff.md). Such a run now goes
+again at 2 ps with source stepping alone first, and the ff row above is from that.
 
 | Corner | Before, wall / CPU minutes | After, wall / CPU minutes |
 |---|---|---|
 | tt | 11.0 / 20.3 | 6.4 / 11.8 |
 | ss | 11.6 / 21.0 | 9.1 / 16.0 |
+| ff | 9.1 / 16.7 | 7.6 / 14.4 |
 
 The machine ran at a load of 4 to 8 from other runs throughout, and the same deck
 took up to a quarter more or less time from one run to the next. The PFD zero, the
-same deck before and after, ran 16% (tt) and 22% (ss) faster in the after runs, so
+same deck before and after, ran 16% (tt), 22% (ss) and 16% (ff) faster in the after runs, so
 part of the fall comes from a lighter load. The seconds by deck, from file times:
 
-| Decks | tt before | tt after | ss before | ss after |
-|---|---|---|---|---|
-| start run and anchor runs | 102 | 79 | 164 | 107 |
-| nominal band decks | 103 | 62 | 101 | 89 |
-| nominal gate deck | 6 | 5 | 20 | 16 |
-| PFD zero | 87 | 73 | 102 | 80 |
-| seeds' refc runs | 320 | 157 | 288 | 200 |
-| seeds' injected runs | 440 | 262 | 376 | 345 |
-| seeds' gate decks | 167 | 63 | 157 | 68 |
-| all decks | 1,226 | 702 | 1,210 | 907 |
+| Decks | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| start run and anchor runs | 102 | 79 | 164 | 107 | 92 | 68 |
+| nominal band decks | 103 | 62 | 101 | 89 | 81 | 56 |
+| nominal gate deck | 6 | 5 | 20 | 16 | 5 | 4 |
+| PFD zero | 87 | 73 | 102 | 80 | 77 | 65 |
+| seeds' refc runs | 320 | 157 | 288 | 200 | 245 | 172 |
+| seeds' injected runs | 440 | 262 | 376 | 345 | 311 | 292 |
+| seeds' gate decks | 167 | 63 | 157 | 68 | 111 | 67 |
+| all decks | 1,226 | 702 | 1,210 | 907 | 923 | 725 |
  The first form of the cut, which also gave the PFD
 zero a nodeset, took 7.8 minutes and 14.3 CPU-minutes at tt and 7.0 and 12.6 at ss.
 With the pfd bench below, the two benches still take about 30 CPU-minutes a corner in

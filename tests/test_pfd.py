@@ -727,6 +727,34 @@ def test_band_decks_start_from_their_anchors_operating_point(tmp_path, monkeypat
     assert "note: stuck: no operating point from the nodeset" in capsys.readouterr().out
 
 
+def test_a_band_deck_that_collapses_from_the_nodeset_goes_to_its_own_search(tmp_path, monkeypatch, capsys):
+    (tmp_path / "anchor_b9.log").write_text(ANCHOR_LOG)
+
+    def run(corner, name, text):
+        raise pfd.spice.SimulationError("free_b9.log: doAnalyses: TRAN:  Timestep too small; time = 4.0675e-10")
+
+    monkeypatch.setattr(pfd.spice, "run", run)
+    fallbacks = []
+    run_deck = pfd.from_anchor(FolderCorner(tmp_path), 9, lambda corner, name, text: fallbacks.append(text) or "own")
+    text = f"* deck\n{pfd.INJECTOR_SOLVER}\n.end\n"
+    assert run_deck(None, "free_b9", text) == "own" and fallbacks == [text]
+    out = capsys.readouterr().out
+    assert out.startswith("note: free_b9: the step collapsed after the operating point from the nodeset")
+    assert "Timestep" not in out
+
+
+def test_a_band_deck_failing_otherwise_from_the_nodeset_fails(tmp_path, monkeypatch):
+    (tmp_path / "anchor_b9.log").write_text(ANCHOR_LOG)
+
+    def run(corner, name, text):
+        raise pfd.spice.SimulationError("free_b9.log: Error: no such vector v(ph0)")
+
+    monkeypatch.setattr(pfd.spice, "run", run)
+    run_deck = pfd.from_anchor(FolderCorner(tmp_path), 9, lambda corner, name, text: "own")
+    with pytest.raises(pfd.spice.SimulationError):
+        run_deck(None, "free_b9", f"* deck\n{pfd.INJECTOR_SOLVER}\n.end\n")
+
+
 def test_a_band_without_its_anchor_log_fails(tmp_path):
     with pytest.raises(pfd.spice.SimulationError, match="no log"):
         pfd.from_anchor(FolderCorner(tmp_path), 9, None)

@@ -207,7 +207,8 @@ at the other rail from the band 9 point.
 
 The anchor runs start from the start run's operating point, as in pfd_mc, and every
 band deck from its band's anchor run. The BandSolver stays behind them for a deck
-whose Newton search fails.
+whose Newton search fails, and for one whose step collapses after it, so that such a
+deck meets the band's 1 ps rerun only where its own search would have.
 
 ### Figures before and after
 
@@ -221,5 +222,8 @@ The CPU time at tt rose because the machine was busier. The three PFD decks, whi
 the same in both runs, took 465 s against 401 s, and the anchor and band decks 773 s
 against 725 s, while the operating points saved come to about 2.5 s a deck over 25
 decks. At ss, where the PFD decks took 293 s against 291 s, the anchor runs took 118 s
-with the start run against 203 s, and the band decks 402 s against 472 s. ff was not
-run. The window figures come from the window bench, which this cut does not touch.
+with the start run against 203 s, and the band decks 402 s against 472 s. At ff only
+the run after the cut was made (7.9 minutes, 14.6 CPU-minutes). It met the row at
+0.0517 ps, and anchor band 29 collapsed at 2 ps from the nodeset and from its own
+search, then ran at 1 ps, as it did before the first cut. No run before this cut was
+made at ff, so its figures there are not compared. The window figures come from the window bench, which this cut does not touch.

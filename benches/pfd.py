@@ -19,6 +19,8 @@ TARGETS_HZ = (3.2e9, 4.0e9, 4.8e9)
 ANCHORS = (4, 16, 30)
 ANCHOR_STOP = 2.0e-9
 ANCHOR_STEP = 2e-12
+START_BAND = ANCHORS[1]
+START_STOP = 10e-12
 BAND_BITS = 5
 DIVIDE = 16
 PHASES = 8
@@ -75,7 +77,9 @@ PFD_OPTIONS = ".options chgtol=1e-18"
 # The PFD deck's operating point at ss fails under one shunt or the other as cells
 # change (10 Gohm with 8:6-fin tap inputs, 1 Gohm with 4:3), with "trouble with node
 # xbias.enb". A deck whose search fails runs again under the band deck's 1 Gohm,
-# whose 0.35 nA out of the held vctrl moves the charge zero by about 0.014 ps.
+# whose 0.35 nA out of the held vctrl moved the charge zero by about 0.014 ps. The
+# pfd_mc bench's 8-cycle deck at ss (band 5) read its tap zero 0.11 ps higher under
+# 1 Gohm than under 10 Gohm, the latter found by Newton from a nodeset.
 PFD_SOLVER_AGAIN = INJECTOR_SOLVER
 PFD_MAX_STEP = 10e-12
 SOURCE_EDGE = 20e-12
@@ -736,9 +740,13 @@ def again_if_collapsed(label, job, coarse, fine=STEP, report=None):
     return job(fine)
 
 
+def anchor_name(code):
+    return f"anchor_b{code}"
+
+
 def anchor_frequency(corner, code, run_deck=spice.run):
     """Free-running ring frequency at one band, vctrl at mid-rail."""
-    name = f"anchor_b{code}"
+    name = anchor_name(code)
 
     def run(step):
         return simulate(corner, name, code, False, PULSE_TARGET, 250e6, ANCHOR_STOP, step=step, run_deck=run_deck)
@@ -794,14 +802,14 @@ def plan_bands(frequencies, targets=TARGETS_HZ, frequency=None):
     return bands
 
 
-def bands_for(corner, frequencies, targets=TARGETS_HZ):
+def bands_for(corner, frequencies, targets=TARGETS_HZ, run_deck=spice.run):
     """Band for each target from the anchor frequencies, with neighbours run as needed.
 
     Every band run on the way is added to frequencies.
     """
     def frequency(code):
         if code not in frequencies:
-            frequencies[code] = anchor_frequency(corner, code)
+            frequencies[code] = anchor_frequency(corner, code, run_deck)
         return frequencies[code]
 
     return plan_bands({code: frequencies[code] for code in ANCHORS}, targets, frequency)
@@ -915,6 +923,35 @@ def bands_side_by_side(corner, pool, run_deck, targets=TARGETS_HZ):
     return bands
 
 
+def started(run_deck, start):
+    """run_deck with each band deck's search started from the node voltages start."""
+    def run(corner, name, text):
+        return spice.run_from(corner, name, text, INJECTOR_SOLVER, start, run_deck)
+
+    return run
+
+
+def operating_start(corner, run_deck=spice.run):
+    """The band deck's operating point at the middle anchor band, from a run that stops almost at once.
+
+    The bands differ in their band lines and bank switches only, and Newton from band
+    4's point found band 16's in 6 iterations, where the deck's own search takes about
+    700 at tt, and at ss goes through two failing gmin methods first.
+    """
+    simulate(corner, "start", START_BAND, False, PULSE_TARGET, 250e6, START_STOP, step=ANCHOR_STEP,
+             run_deck=run_deck)
+    return spice.logged_operating_point(corner, "start")
+
+
+def from_anchor(band, code, run_deck):
+    """run_deck with each deck's search started from the band's anchor operating point.
+
+    Every band deck has the anchor run's circuit and sources up to the priming edge,
+    so they share its operating point, and Newton from it takes about 10 iterations.
+    """
+    return started(run_deck, spice.logged_operating_point(band, anchor_name(code)))
+
+
 def measure_band_lead_in(corner, code, run_deck=spice.run, null=True):
     """measure_band with the coarse lead-in and the shorter first free run."""
     # At ff band 13's first free run collapsed in the lead-in (0.66 ns, trouble at
@@ -932,7 +969,7 @@ def measure_band_lead_in(corner, code, run_deck=spice.run, null=True):
 
 def band_figures(corner, code, run_deck):
     band = worker_corner(corner, band_folder(code))
-    figures = measure_band_lead_in(band, code, run_deck)
+    figures = measure_band_lead_in(band, code, from_anchor(band, code, run_deck))
     figures[f"pulse_peak_mv_b{code}"] = pulse_peak(band, code) * 1e3
     return figures
 
@@ -953,7 +990,8 @@ def main():
         # The parabola can miss by a band near band 4 at ss, so each pick is checked
         # against its neighbours with the same short runs.
         band_solver = BandSolver()
-        bands = bands_side_by_side(corner, pool, band_solver)
+        start = operating_start(worker_corner(corner, "start"), band_solver)
+        bands = bands_side_by_side(corner, pool, started(band_solver, start))
 
         # Every PFD deck holds vctrl at mid-rail, so the pump's DC sweep runs once.
         vmid = corner.vdd / 2

@@ -600,7 +600,8 @@ def test_bands_for_runs_only_the_neighbours_it_needs(monkeypatch):
 
     runs = []
 
-    def anchor_frequency(corner, code):
+    def anchor_frequency(corner, code, run_deck):
+        assert run_deck is pfd.spice.run
         runs.append(code)
         return frequency(code)
 
@@ -711,3 +712,89 @@ def test_measure_band_lead_in_runs_the_band_again_at_the_fine_step_after_a_colla
     monkeypatch.setattr(pfd, "measure_band", measure_band)
     assert pfd.measure_band_lead_in(None, 13, None, null=False) == {"beta_b13": 0.5}
     assert calls == [(pfd.LEAD_IN, pfd.FREE_RUN_STOP, False), (None, pfd.FREE_RUN_STOP, False)]
+
+
+class FolderCorner:
+    def __init__(self, folder):
+        self.folder = str(folder)
+
+    def path(self, name):
+        return f"{self.folder}/{name}"
+
+
+ANCHOR_LOG = """Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+xinj.q1                               0.262284
+vsup#branch                        -0.00152407
+
+"""
+
+
+def test_band_decks_start_from_their_anchors_operating_point(tmp_path, monkeypatch, capsys):
+    (tmp_path / "anchor_b9.log").write_text(ANCHOR_LOG)
+    decks, fallbacks = [], []
+
+    def run(corner, name, text):
+        decks.append(text)
+        if name == "stuck":
+            raise pfd.spice.SimulationError("stuck.log: Error: Transient op failed, timestep too small")
+        return "done", 1.0
+
+    monkeypatch.setattr(pfd.spice, "run", run)
+    run_deck = pfd.from_anchor(FolderCorner(tmp_path), 9, lambda corner, name, text: fallbacks.append(text) or "own")
+    text = f"* deck\n{pfd.INJECTOR_SOLVER}\n.end\n"
+    assert run_deck(None, "free_b9", text) == ("done", 1.0)
+    assert decks[0].splitlines()[1:3] == [".options rshunt=1e9", ".nodeset v(xinj.q1)=0.262284"]
+    assert fallbacks == []
+    assert run_deck(None, "stuck", text) == "own" and fallbacks == [text]
+    assert "note: stuck: no operating point from the nodeset" in capsys.readouterr().out
+
+
+def test_a_band_deck_that_collapses_from_the_nodeset_goes_to_its_own_search(tmp_path, monkeypatch, capsys):
+    (tmp_path / "anchor_b9.log").write_text(ANCHOR_LOG)
+
+    def run(corner, name, text):
+        raise pfd.spice.SimulationError("free_b9.log: doAnalyses: TRAN:  Timestep too small; time = 4.0675e-10")
+
+    monkeypatch.setattr(pfd.spice, "run", run)
+    fallbacks = []
+    run_deck = pfd.from_anchor(FolderCorner(tmp_path), 9, lambda corner, name, text: fallbacks.append(text) or "own")
+    text = f"* deck\n{pfd.INJECTOR_SOLVER}\n.end\n"
+    assert run_deck(None, "free_b9", text) == "own" and fallbacks == [text]
+    out = capsys.readouterr().out
+    assert out.startswith("note: free_b9: the step collapsed after the operating point from the nodeset")
+    assert "Timestep" not in out
+
+
+def test_a_band_deck_failing_otherwise_from_the_nodeset_fails(tmp_path, monkeypatch):
+    (tmp_path / "anchor_b9.log").write_text(ANCHOR_LOG)
+
+    def run(corner, name, text):
+        raise pfd.spice.SimulationError("free_b9.log: Error: no such vector v(ph0)")
+
+    monkeypatch.setattr(pfd.spice, "run", run)
+    run_deck = pfd.from_anchor(FolderCorner(tmp_path), 9, lambda corner, name, text: "own")
+    with pytest.raises(pfd.spice.SimulationError):
+        run_deck(None, "free_b9", f"* deck\n{pfd.INJECTOR_SOLVER}\n.end\n")
+
+
+def test_a_band_without_its_anchor_log_fails(tmp_path):
+    with pytest.raises(pfd.spice.SimulationError, match="no log"):
+        pfd.from_anchor(FolderCorner(tmp_path), 9, None)
+
+
+def test_the_start_run_is_the_middle_anchor_stopped_at_once(tmp_path, monkeypatch):
+    runs = []
+
+    def simulate(corner, name, code, inject, ref_edge, fref, stop, step, run_deck):
+        runs.append((name, code, inject, stop, step, run_deck))
+        (tmp_path / f"{name}.log").write_text(ANCHOR_LOG)
+
+    monkeypatch.setattr(pfd, "simulate", simulate)
+    solver = pfd.BandSolver()
+    assert pfd.operating_start(FolderCorner(tmp_path), solver) == {"xinj.q1": 0.262284}
+    assert runs == [("start", 16, False, pfd.START_STOP, pfd.ANCHOR_STEP, solver)]
+    assert pfd.START_STOP < pfd.RING_RELEASE

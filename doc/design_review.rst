@@ -588,7 +588,7 @@ the loop's whole frequency plan and its hold over drift, and stand in
        ss, or more where the probe's beta needs them
        (``after_step_cycles``).
      - ``loop`` bench at tt, ss and ff: the last three post-step cycles
-       spread 0.02, 0.10 and 0.01 ps in the runs of 2026-12-24 (loop3 in
+       spread 0.15, 0.11 and 0.14 ps in the runs of 2026-12-24 (loop5 in
        ``doc/attempts/ci-budget.md``). Test ``test_after_step_cycles``.
    * - R62
      - high
@@ -607,8 +607,8 @@ the loop's whole frequency plan and its hold over drift, and stand in
      - The comparison fails where the model is still above its tenth of
        the step at the last recorded cycle.
      - Test ``test_agreement_refuses_a_record_cut_while_the_model_is_above_its_floor``;
-       in the loop runs of 2026-12-24 the model's last cycle is at 0.3 to
-       0.5 ps against its 2 ps floor.
+       in the loop runs of 2026-12-24 (loop5) the model's last cycle is at
+       0.53, 0.54 and 0.54 ps against its 2 ps floor.
    * - R65
      - medium
      - The committed plots predated the landed cells, while the README

@@ -36,11 +36,12 @@ The loop bench uses the specification's two-run form. Its settling run is the
 phase-domain model of `model/`, fitted at the corner from the bench's own
 transistor runs, and started from the preset with a 20 ps phase error. Its
 transistor run is the whole macro: a band search on the ring alone, a
-free-running run, one equilibrium probe with vctrl held, then the closed run of six
+free-running run, one equilibrium probe, then the closed run of six
 reference cycles before a 20 ps reference step and seven (tt, ff) or nine (ss)
-after it, at 200 steps a VCO cycle up to just past the step. The probe runs two
-reference cycles at the reference period and three at a period 1 ps longer, so
-that one run gives beta, the settled charge and its slope against the ring's drift.
+after it, at 200 steps a VCO cycle up to just past the step. The probe holds vctrl
+for two reference cycles, lets the loop run closed for two, and holds it again for
+three at a reference period 1 ps longer, so that one run gives beta, the closed
+loop's charge and its slope against the ring's drift.
 
 The mismatch benches give every transistor a threshold offset drawn from
 12 mV/sqrt(fins) with fixed seeds (`benches/mismatch.py`), and name their worst

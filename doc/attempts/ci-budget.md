@@ -292,17 +292,17 @@ against an idle machine (a 1.25 ps step of the closed deck took 18.5 ms alone an
 
 | Change | Effect |
 |---|---|
-| One equilibrium probe at the closed run's steps in place of three: two cycles at the reference period, then three at a period 1 ps longer. The shifted cycles' decay gives beta, the two settled charges give the slope of charge against the ring's drift, and the secant on that slope gives the equilibrium (`equilibrium`) | 19,600 to 20,500 probe steps in place of about 49,000. The slope is measured over a 1 ps drift, where two probes 0.04 to 0.3 mV apart had read it flat |
+| One equilibrium probe at the closed run's steps in place of three: two cycles held at the reference period, two with vctrl released on the filter, then three held at a period 1 ps longer. The shifted cycles' decay gives beta, the two held segments give the slope of charge against the ring's drift, and the secant on that slope from the released cycles' charge gives the equilibrium (`equilibrium`) | about 26,000 probe steps in place of about 49,000. The slope is measured over a 1 ps drift, where two probes 0.04 to 0.3 mV apart had read it flat |
 | The closed run has six cycles before the step and seven after it at tt and ff, nine at ss, or more where beta says so (`after_step_cycles`) | 13 or 15 cycles in place of 17 |
 | Macro runs find their operating point by source stepping alone first, then with larger iteration limits, and only then by the usual search, whose two gmin stepping methods fail at tt and ss | the alignment run's operating point took 4 s in place of 27 s at tt; at ss the usual search failed on the probe and closed decks where source stepping with larger limits took 21 to 35 s |
 | Probe and closed run go at 2 ps from their operating point up to three quarters of a period before the first counted edge, and the placing of the reference counts the ring at each step's frequency (`placed`, `FINE_LEAD`) | about 1,000 steps a run at tt and 2,000 at ss |
 | The records stop an eighth of a period after the last reference edge in place of half a period | about 1,200 steps a run |
 | The closed run holds vctrl until a quarter period before the jitter window (`RELEASE_LEAD`) | the window starts at the probe's equilibrium; see `doc/failures/loop-release-kick.md` |
 
-The small-signal beta of the probe (0.67, 0.61 and 0.60 at tt, ss and ff) is higher
-than the old first probe's, which decayed from 8 ps at 2 ps steps (0.57, 0.42 and
-0.63 in CI), and it now sets the jitter gate (Icp times 0.2 ps over beta), which is
-0.037 fC at ss against 0.054 before.
+The probe's beta comes from a decay of about 1 ps at 1.25 ps steps (0.59, 0.56 and
+0.54 at tt, ss and ff in loop5), where the old first probe's decayed from 8 ps at
+2 ps steps (0.57, 0.42 and 0.63 in CI). It also sets the jitter gate (Icp times
+0.2 ps over beta), which is 0.040 fC at ss against 0.054 before.
 
 ## Runs
 
@@ -311,19 +311,25 @@ than the old first probe's, which decayed from 8 ps at 2 ps steps (0.57, 0.42 an
 | loop1 | one probe of three and four cycles, seven cycles after the step everywhere, release at cycle 0 | 32.6 / 78,817 | 36.8 / 83,126 | 34.1 / 78,832 |
 | loop2 | probe of two and three cycles, operating point by source stepping first, coarse lead, nine cycles after the step at ss | 27.7 / 71,548 | 33.2 / 78,826 | 29.3 / 71,566 |
 | loop3 | closed run holds vctrl through cycles 0 and 1 | 23.7 / 71,548 | 27.9 / 78,826 | 24.7 / 71,564 |
+| loop4 | release a quarter period before the window, op by source stepping with larger limits second | 19.5 / 71,551 | 21.4 / 78,829 | 21.1 / 71,565 |
+| loop5 | probe on the closed run's bench switch, with two released cycles | 20.2 / 77,987 | 21.9 / 85,265 | 21.5 / 78,001 |
 
-| Figure | CI on 4159ac4, tt / ss / ff | loop1 | loop2 | loop3 |
-|---|---|---|---|---|
-| locked | 1 / 1 / 1 | 1 / 1 / 1 | 1 / 1 / 1 | 1 / 1 / 1 |
-| dj_pp_ps | 4.379 / 2.382 / 4.494 | 4.424 / 2.397 / 4.514 | 4.387 / none / 4.493 | 4.371 / none / 4.495 |
-| net_charge_fc | 0.0063 / -0.0295 / -0.0038 | 0.0142 / -0.0355 / -0.0006 | 0.0075 / -0.0422 / -0.0045 | 0.0090 / -0.0385 / -0.0053 |
-| model_err_pct | 16.97 / 10.66 / 15.74 | 17.11 / 9.71 / 15.82 | 17.00 / 10.30 / 15.73 | 16.96 / 10.26 / 15.75 |
-| beta | 0.572 / 0.420 / 0.634 | 0.642 / 0.592 / 0.592 | 0.666 / 0.606 / 0.602 | 0.666 / 0.606 / 0.602 |
+| Figure | CI on 4159ac4, tt / ss / ff | loop1 | loop2 | loop3 | loop4 | loop5 |
+|---|---|---|---|---|---|---|
+| locked | 1 / 1 / 1 | 1 / 1 / 1 | 1 / 1 / 1 | 1 / 1 / 1 | 1 / 1 / 1 | 1 / 1 / 1 |
+| dj_pp_ps | 4.379 / 2.382 / 4.494 | 4.424 / 2.397 / 4.514 | 4.387 / none / 4.493 | 4.371 / none / 4.495 | 4.370 / 2.399 / 4.488 | 4.325 / 2.352 / 4.439 |
+| net_charge_fc | 0.0063 / -0.0295 / -0.0038 | 0.0142 / -0.0355 / -0.0006 | 0.0075 / -0.0422 / -0.0045 | 0.0090 / -0.0385 / -0.0053 | 0.0106 / -0.0366 / -0.0034 | 0.0012 / 0.0107 / -0.0106 |
+| model_err_pct | 16.97 / 10.66 / 15.74 | 17.11 / 9.71 / 15.82 | 17.00 / 10.30 / 15.73 | 16.96 / 10.26 / 15.75 | 16.94 / 10.20 / 15.72 | 16.77 / 10.48 / 15.51 |
+| beta | 0.572 / 0.420 / 0.634 | 0.642 / 0.592 / 0.592 | 0.666 / 0.606 / 0.602 | 0.666 / 0.606 / 0.602 | 0.666 / 0.606 / 0.602 | 0.590 / 0.558 / 0.544 |
 
 "none" is a window over its charge gate, where the bench gives no jitter (2.42 and
-2.41 ps would have been read). loop3 at tt and ff moved only the release and, at
-the ops that failed at ss, the order of the searches, which is why its step counts
-equal loop2's. The time between loop2 and loop3 at tt and ff is the machine's load.
+2.41 ps would have been read). loop3 moved only the release, so its step counts equal
+loop2's, and the time between them is the machine's load. loop4's ss window (-0.0366
+against a 0.0373 fC gate) passed by 2% only, and loop5 found why: the probe had held
+vctrl through a resistor and the closed run through a switch, so their operating
+points were found by different paths (`doc/failures/loop-release-kick.md`). loop5 is
+the bench as it stands, at about 20 to 22 minutes a corner on the shared machine,
+against 44 to 52 in CI before, and still over the plan's 20.
 
 # CI budget: the phases, noise, osc, window and lockdet benches
 

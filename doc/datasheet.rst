@@ -168,7 +168,7 @@ column is the layout stand-in in every row.
      - Status
    * - tuning_low
      - at most 3.2 GHz
-     - 1.785 / 1.781
+     - 1.785 / 1.782
      - 1.254 / 1.251
      - 2.731 / 2.726
      - 14.66
@@ -209,16 +209,16 @@ column is the layout stand-in in every row.
    * - phase_spacing
      - at most 2 ps
      - 
-     - 1.265 / 1.329
+     - 1.27 / 1.329
      - 
      - 33.56
      - schematic
      - met
    * - duty_cycle
      - at most 2 %
-     - 0.4913 / 0.4787
-     - 0.6483 / 0.7123
-     - 0.5006 / 0.4971
+     - 0.4918 / 0.4787
+     - 0.6516 / 0.7123
+     - 0.5049 / 0.4971
      - 64.39
      - schematic
      - met
@@ -240,10 +240,10 @@ column is the layout stand-in in every row.
      - met
    * - det_jitter
      - at most 5 ps
-     - 4.379 / 3.735
-     - 2.382 / 2.15
-     - 4.494 / 4.173
-     - 10.13
+     - 4.325 / 3.735
+     - 2.352 / 2.15
+     - 4.439 / 4.173
+     - 11.22
      - schematic
      - met
    * - power
@@ -256,25 +256,25 @@ column is the layout stand-in in every row.
      - met
    * - model_agreement
      - at most 20 %
-     - 16.97 / 14.64
-     - 10.66 / 6.57
-     - 15.74 / 14.52
-     - 15.15
+     - 16.77 / 14.64
+     - 10.48 / 6.57
+     - 15.51 / 14.52
+     - 16.15
      - schematic
      - met
    * - random_jitter
      - at most 3.5 ps
-     - 0.7041 / 0.6943
-     - 1.149 / 1.15
-     - 0.5476 / 0.5433
+     - 0.6962 / 0.6943
+     - 1.138 / 1.15
+     - 0.5474 / 0.5433
      - 67.15
      - schematic, .noise and ISF estimate
      - met
    * - random_jitter_stretch (stretch)
      - at most 2.5 ps
-     - 0.7041 / 0.6943
-     - 1.149 / 1.15
-     - 0.5476 / 0.5433
+     - 0.6962 / 0.6943
+     - 1.138 / 1.15
+     - 0.5474 / 0.5433
      - 54
      - schematic, .noise and ISF estimate
      - met
@@ -288,9 +288,9 @@ column is the layout stand-in in every row.
      - met
    * - static_phase_error (stretch)
      - at most 5 ps
-     - 0.09138 / 0.1129
-     - 0.5457 / 0.5216
-     - 0.0517 / 0.07337
+     - 0.09138 / -
+     - 0.5457 / -
+     - 0.0517 / -
      - 89.09
      - schematic
      - met
@@ -374,6 +374,14 @@ column is the layout stand-in in every row.
      - 
      - schematic, start-up run
      - met
+   * - logic_cases
+     - at most 0
+     - 0 / -
+     - 
+     - 
+     - 
+     - schematic
+     - met
    * - window_margin
      - at least 10 ps
      - 22.94 / 28.95
@@ -385,9 +393,10 @@ column is the layout stand-in in every row.
 
 .. end of results table
 
-The 0.15 fF figures come from the fresh-clone CI run of 2026-12-23 (commit 4159ac4,
+The 0.15 fF figures come from the fresh-clone CI run of 2026-12-24 (commit 6b14f8f,
 ``signoff run``). The 0.30 fF figures come from ``make wires`` of 2026-12-24 on the
-same cells (``doc/wires_run.txt``). The flow rows have no 0.30 fF figure,
+same cells, run with the benches of commit 4159ac4 (``doc/wires_run.txt``); the
+benches have been cut in time since, and ``make wires`` was not run again. The flow rows have no 0.30 fF figure,
 because the controller is timed on its own routed layout. ``doc/margins.rst``
 gives each margin at each corner and load.
 

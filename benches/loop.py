@@ -660,9 +660,9 @@ class Runs:
             raise spice.SimulationError(f"{name}: the gated feedback edge is a quarter VCO period or more "
                                         "from the reference, so the divider or the ring started elsewhere")
         charges = cycle_charges(t, hold, ref_edges, errors.size - 1)
-        start, stop = ref_edges[1 + HELD_CYCLES + 1], ref_edges[1 + HELD_CYCLES + 2]
-        closed = filter_charge(t, vctrl, c1, start, stop, filter_farad)
-        inside = (t >= start) & (t <= stop)
+        opened, next_edge = ref_edges[1 + HELD_CYCLES + 1], ref_edges[1 + HELD_CYCLES + 2]
+        closed = filter_charge(t, vctrl, c1, opened, next_edge, filter_farad)
+        inside = (t >= opened) & (t <= next_edge)
         base = float(np.trapezoid(c1[inside], t[inside]) / (t[inside][-1] - t[inside][0]))
         width = pulse_width(t, pulse, half, edges[1])
         self.log(f"{name}: vctrl {vhold * 1e3:.3f} mV, fb - ref per cycle "

@@ -484,6 +484,34 @@ def agreement_pct(transistor, model, step):
     return float(np.max(np.abs(transistor[large] - model[large])) / abs(step) * 100)
 
 
+def lane_figures(t, phases, half, window_edges):
+    """Each lane's own jitter over the window, and the edge at the injected crossing.
+
+    Each lane's rising and falling edges between the first and last window edges
+    give a peak-to-peak TIE each. ph0 rises, and ph4 falls, within picoseconds of
+    each gated reference edge, where the injection acts, so that edge of each
+    window cycle is set against the line through the cycle's other edges, and the
+    largest offset is kept. None when an output missed or gained an edge.
+    """
+    start, stop = window_edges[0], window_edges[-1]
+    cycle_starts = window_edges[:-1] - VCO_PERIOD / 2
+    rise_pp, fall_pp, edges = [], [], {}
+    try:
+        for k, wave in enumerate(phases):
+            for edge, pp in (("rise", rise_pp), ("fall", fall_pp)):
+                found = measure.crossings(t, wave, half, edge)
+                edges[k, edge] = found
+                pp.append(float(np.ptp(measure.tie(found[(found >= start) & (found < stop)], VCO_PERIOD))))
+        injected = {
+            "ph0_rise": measure.worst_line_offset(edges[0, "rise"], VCO_PERIOD, cycle_starts, DIVIDE),
+            "ph4_fall": measure.worst_line_offset(edges[4, "fall"], VCO_PERIOD, cycle_starts, DIVIDE),
+        }
+    except ValueError:
+        return None
+    return {"rise_pp": rise_pp, "fall_pp": fall_pp, "injected": injected,
+            "lane_jitter": max(rise_pp + fall_pp)}
+
+
 def lock_figures(t, ref_gated, fb_gated, phases, vctrl, c1, supply, vdd, c1_farad, c2_farad, after):
     """Lock decision and figures of the closed run.
 
@@ -507,19 +535,13 @@ def lock_figures(t, ref_gated, fb_gated, phases, vctrl, c1, supply, vdd, c1_fara
     locked = bool(np.all(counts == DIVIDE) and settled)
 
     start, stop = ref_edges[1 + WINDOW_START], ref_edges[1 + WINDOW_START + WINDOW]
-    sets = []
-    for wave in phases:
-        edges = measure.crossings(t, wave, half, "rise")
-        sets.append(edges[(edges >= start) & (edges < stop)])
-    try:
-        dj = measure.worst_tie_pp(sets, VCO_PERIOD)
-    except ValueError:
-        dj = None
+    lanes = lane_figures(t, phases, half, ref_edges[1 + WINDOW_START:1 + WINDOW_START + WINDOW + 1])
+    dj = None if lanes is None else max(lanes["rise_pp"])
     # net pump charge a cycle, from the charge gained by C1 and C2
     charge = filter_charge(t, vctrl, c1, start, stop, (c1_farad, c2_farad)) / WINDOW
     power = -vdd * measure.charge(t, supply, start, stop) / (stop - start)
     baseline = float(np.mean(errors[WINDOW_START:WINDOW_START + WINDOW]))
-    return {"locked": int(locked), "counts": counts, "errors": errors, "dj": dj,
+    return {"locked": int(locked), "counts": counts, "errors": errors, "dj": dj, "lanes": lanes,
             "charge": float(charge), "power": power, "baseline": baseline,
             "response": response - baseline}
 
@@ -1014,7 +1036,16 @@ def main():
             f"so the offset has not settled and no deterministic jitter is given "
             f"(the jitter read would be {figures['dj'] * 1e12:.3f} ps)")
     else:
+        lanes = figures["lanes"]
+        log("each lane's TIE over the window, rising edges, ps: "
+            + " ".join(f"ph{k} {pp * 1e12:.3f}" for k, pp in enumerate(lanes["rise_pp"])))
+        log("each lane's TIE over the window, falling edges, ps: "
+            + " ".join(f"ph{k} {pp * 1e12:.3f}" for k, pp in enumerate(lanes["fall_pp"])))
+        log("edge at the injected crossing against its cycle's line, worst of the window, ps: "
+            + ", ".join(f"{name.replace('_', ' ')} {offset * 1e12:+.3f}"
+                        for name, offset in lanes["injected"].items()))
         print(f"dj_pp_ps = {figures['dj'] * 1e12:.4f}")
+        print(f"lane_jitter_ps = {lanes['lane_jitter'] * 1e12:.4f}")
     print(f"transistor_steps = {runs.steps}")
     print(f"transistor_minutes = {runs.seconds / 60:.2f}")
     print(f"wall_minutes = {(time.monotonic() - started) / 60:.2f}")

@@ -132,3 +132,42 @@ def worst_tie_pp(edge_sets, period):
     if not edge_sets:
         raise ValueError("no outputs")
     return max(np.ptp(tie(edges, period)) for edges in edge_sets)
+
+
+def line_offset(edges, period, at):
+    """Offset of edges[at] from the least-squares line through the other edges.
+
+    The edges must come one a period, so the line is fitted against their index.
+    A negative offset is an early edge.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 4:
+        raise ValueError("fewer than four edges")
+    if not 0 <= at < edges.size:
+        raise ValueError("no such edge")
+    index = np.round((edges - edges[0]) / period)
+    if np.any(np.diff(index) != 1):
+        raise ValueError("edges are not one a period")
+    others = np.arange(edges.size) != at
+    slope, intercept = np.polyfit(index[others], edges[others], 1)
+    return float(edges[at] - (slope * index[at] + intercept))
+
+
+def worst_line_offset(edges, period, cycle_starts, per_cycle):
+    """Largest offset, by size and with its sign, of the first edge of each cycle.
+
+    Each cycle holds the per_cycle edges from its start; its first edge is set
+    against the line through the others.
+    """
+    edges = np.asarray(edges, dtype=float)
+    worst = None
+    for start in cycle_starts:
+        cycle = edges[edges >= start][:per_cycle]
+        if cycle.size != per_cycle:
+            raise ValueError(f"{cycle.size} edges in the cycle from {start:.4e} s, not {per_cycle}")
+        offset = line_offset(cycle, period, 0)
+        if worst is None or abs(offset) > abs(worst):
+            worst = offset
+    if worst is None:
+        raise ValueError("no cycles")
+    return worst

@@ -157,6 +157,16 @@ def test_lock_figures_locked_case():
     assert figures["baseline"] == pytest.approx(1.5e-12, abs=1e-14)
     assert figures["response"] == pytest.approx(np.array(response), abs=1e-14)
     assert figures["dj"] == pytest.approx(2e-12, rel=0.05)
+    lanes = figures["lanes"]
+    # each phase has one edge a reference cycle 2 ps late; ph0's is the one at the reference
+    assert lanes["rise_pp"] == pytest.approx([2e-12] * 8, rel=0.05)
+    assert lanes["fall_pp"] == pytest.approx([2e-12] * 8, rel=0.05)
+    assert lanes["lane_jitter"] == pytest.approx(2e-12, rel=0.05)
+    assert lanes["injected"]["ph0_rise"] == pytest.approx(2e-12, rel=0.05)
+    # ph4's late edge is the second of its cycle, which tilts the line through the others:
+    # a least-squares line over indices 1 to 15 with index 1 up 2 ps passes 0.533 ps
+    # above index 0
+    assert lanes["injected"]["ph4_fall"] == pytest.approx(-0.5333e-12, rel=0.01)
     assert figures["power"] == pytest.approx(7e-3, rel=1e-6)
     assert abs(figures["charge"]) < 1e-20
 
@@ -171,6 +181,7 @@ def test_lock_figures_unsettled_and_missing_edge():
     figures = lock_case(missing=True)
     assert figures["locked"] == 0
     assert figures["dj"] is None
+    assert figures["lanes"] is None
 
 
 def test_lock_figures_refuses_a_record_of_other_length():

@@ -109,3 +109,44 @@ def test_read_named(tmp_path):
             measure.read_named(path, ["time", "v(e)", "v(vctrl)"])
     with pytest.raises(OSError):
         measure.read_named(tmp_path / "missing.txt", ["time", "v(e)", "v(vctrl)"])
+
+
+def test_line_offset_finds_an_early_edge():
+    period = 250e-12
+    edges = 1e-9 + np.arange(16) * period
+    edges[0] -= 3e-12
+    assert measure.line_offset(edges, period, 0) == pytest.approx(-3e-12, abs=1e-16)
+    late = 1e-9 + np.arange(16) * period
+    late[5] += 2e-12
+    assert measure.line_offset(late, period, 5) == pytest.approx(2e-12, abs=1e-15)
+    # a slow clock is a line, not an offset
+    slow = 1e-9 + np.arange(16) * period * 1.001
+    assert abs(measure.line_offset(slow, period, 0)) < 1e-16
+    with pytest.raises(ValueError):
+        measure.line_offset(np.delete(edges, 3), period, 0)
+    with pytest.raises(ValueError):
+        measure.line_offset(edges[:3], period, 0)
+    with pytest.raises(ValueError):
+        measure.line_offset(edges, period, 16)
+
+
+def test_worst_line_offset_either_order():
+    period = 250e-12
+    first = 1e-9 + np.arange(16) * period
+    second = first + 16 * period
+    early, lateish = first.copy(), second.copy()
+    early[0] -= 3e-12
+    lateish[0] += 1e-12
+    edges = np.concatenate([early, lateish])
+    assert measure.worst_line_offset(edges, period, [first[0] - 10e-12, second[0] - 10e-12], 16) == \
+        pytest.approx(-3e-12, abs=1e-15)
+    early, lateish = first.copy(), second.copy()
+    early[0] += 1e-12
+    lateish[0] -= 3e-12
+    edges = np.concatenate([early, lateish])
+    assert measure.worst_line_offset(edges, period, [first[0] - 10e-12, second[0] - 10e-12], 16) == \
+        pytest.approx(-3e-12, abs=1e-15)
+    with pytest.raises(ValueError):
+        measure.worst_line_offset(edges[:20], period, [first[0], second[0]], 16)
+    with pytest.raises(ValueError):
+        measure.worst_line_offset(edges, period, [], 16)

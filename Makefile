@@ -4,7 +4,7 @@ PYTHON_EXE ?= $(PYTHON)
 CONFIG := signoff/gigainject.toml
 CORNER ?= tt
 
-.PHONY: all deps model osc pump pfd lockdet loop logic window rtl loop-cells injection-off-step band-drift logic-outside crossings wires porting margins noise-plot plots flow layout-plot tables test pytest signoff pending clean
+.PHONY: all deps model osc pump pfd lockdet loop logic window rtl loop-cells injection-off-step band-drift logic-outside crossings loop-crossings wires porting margins noise-plot plots flow layout-plot tables test pytest signoff pending clean
 
 all: deps model osc loop noise-plot plots flow layout-plot
 
@@ -76,6 +76,19 @@ $(addprefix crossing-,$(CROSSINGS)): crossing-%:
 	echo "* make crossings: signoff sim $(CROSS_BENCHES) $(CROSS_$*), $$(date -u +%F)" > doc/crossings/$*.txt
 	signoff sim $(CONFIG) $(CROSS_BENCHES) $(CROSS_$*) -j $(CROSS_JOBS) --out build/signoff/cross_$* \
 	  >> doc/crossings/$*.txt 2>&1 || echo "signoff sim exited with $$?" >> doc/crossings/$*.txt
+
+# the loop bench at the two crossings of temperature and supply, each a target of its own
+LOOP_CROSS_ss_cold := --corner ss --at temp=-40 --at vdd=0.735
+LOOP_CROSS_ff_hot := --corner ff --at temp=125 --at vdd=0.665
+LOOP_CROSSINGS := ss_cold ff_hot
+.PHONY: loop-crossings $(addprefix loop-crossing-,$(LOOP_CROSSINGS))
+loop-crossings: $(addprefix loop-crossing-,$(LOOP_CROSSINGS))
+$(addprefix loop-crossing-,$(LOOP_CROSSINGS)): loop-crossing-%: model
+	mkdir -p doc/crossings
+	echo "* make loop-crossings: signoff sim loop $(LOOP_CROSS_$*), $$(date -u +%F), commit $$(git rev-parse --short HEAD)" \
+	  > doc/crossings/loop_$*.txt
+	signoff sim $(CONFIG) loop $(LOOP_CROSS_$*) --out build/signoff/loop_cross_$* \
+	  >> doc/crossings/loop_$*.txt 2>&1 || echo "signoff sim exited with $$?" >> doc/crossings/loop_$*.txt
 
 # the loop and model benches at both ends of the reference range at every corner, each run
 # a target of its own, so make -j4 loop-ends runs them side by side (a loop run takes

@@ -25,9 +25,10 @@ SEEDS = tuple(range(1, 21))
 WORKERS = 2
 
 # band search at vdd/2, then a secant on vctrl
-# Band 16 runs at 2.3 GHz at ss, so its run shows few cycles and its frequency is
-# read after one edge. That is good to 0.1%, plenty for the line through the bands.
-SEARCH_BANDS = (4, 16)
+# The slow search band shows few cycles at ss, so its frequency is read after one
+# edge. That is good to 0.1%, plenty for the line through the bands. Band 16 fell to
+# three edges in the run once the lane front ends loaded the ring.
+SEARCH_BANDS = (4, 14)
 VCTRL_STEP = 0.02
 VCTRL_RANGE = (0.2, 0.5)
 TOLERANCE = 1e-3
@@ -113,10 +114,11 @@ def switch_driver(netlist_text):
 def bench_instances():
     """The ring and what it drives in the macro; every device here gets mismatch."""
     nodes = " ".join(f"rph{phase}" for phase in range(PHASES))
-    lines = [f"xring vdd 0 ring_en 0 vctrl nbias band0 band1 band2 band3 band4 pulse {nodes} ring",
+    fronts = " ".join(f"front{phase}" for phase in range(PHASES))
+    lines = [f"xring vdd 0 ring_en 0 vctrl nbias band0 band1 band2 band3 band4 pulse {nodes} {fronts} ring",
              f"xdriver vdd 0 vdd pulse {DRIVER}"]
     lanes = " ".join(f"ph{phase}" for phase in range(PHASES))
-    lines.append(f"xlanes vdd 0 {nodes} {lanes} lanes")
+    lines.append(f"xlanes vdd 0 {fronts} {lanes} lanes")
     for phase in range(PHASES):
         lines.append(f"xtap{phase} vdd 0 rph{phase} tap{phase} phase_buf")
 

@@ -13,11 +13,11 @@ xpfd vdd vss refg fbg up dn pfd
 
 * ring and injection
 xring vdd vss ring_en preset vctrl nbias band0 band1 band2 band3 band4 pulse
-+ rph0 rph1 rph2 rph3 rph4 rph5 rph6 rph7 ring
++ rph0 rph1 rph2 rph3 rph4 rph5 rph6 rph7 front0 front1 front2 front3 front4 front5 front6 front7 ring
 xinj vdd vss ref inj_en vctrl nbias band0 band1 band2 band3 band4 pulse refc refd injector
 
 * lane buffers
-xlanes vdd vss rph0 rph1 rph2 rph3 rph4 rph5 rph6 rph7 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 lanes
+xlanes vdd vss front0 front1 front2 front3 front4 front5 front6 front7 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 lanes
 
 * tap buffers, reference side
 xtapc vdd vss refc tapc phase_buf

@@ -55,6 +55,30 @@ Mtn_c3 tl_c3 c3 vss vss nmos_lvt l=20n nfin=3
 Mtp_cn3 tl_cn3 cn3 vdd vdd pmos_lvt l=20n nfin=4
 Mtn_cn3 tl_cn3 cn3 vss vss nmos_lvt l=20n nfin=3
 
+* lane front-end inputs on the replica nodes
+* Every ring node drives one input of a lane front end, and the replica stages carry
+* the same gate load so that refc stays on the pulse centre.
+Mfp_q1 fl_q1 q1 vdd vdd pmos_slvt l=40n nfin=28
+Mfn_q1 fl_q1 q1 vss vss nmos_slvt l=40n nfin=28
+Mfp_qn1 fl_qn1 qn1 vdd vdd pmos_slvt l=40n nfin=28
+Mfn_qn1 fl_qn1 qn1 vss vss nmos_slvt l=40n nfin=28
+Mfp_q2 fl_q2 q2 vdd vdd pmos_slvt l=40n nfin=28
+Mfn_q2 fl_q2 q2 vss vss nmos_slvt l=40n nfin=28
+Mfp_qn2 fl_qn2 qn2 vdd vdd pmos_slvt l=40n nfin=28
+Mfn_qn2 fl_qn2 qn2 vss vss nmos_slvt l=40n nfin=28
+Mfp_q3 fl_q3 q3 vdd vdd pmos_slvt l=40n nfin=28
+Mfn_q3 fl_q3 q3 vss vss nmos_slvt l=40n nfin=28
+Mfp_qn3 fl_qn3 qn3 vdd vdd pmos_slvt l=40n nfin=28
+Mfn_qn3 fl_qn3 qn3 vss vss nmos_slvt l=40n nfin=28
+Mfp_q4 fl_q4 q4 vdd vdd pmos_slvt l=40n nfin=28
+Mfn_q4 fl_q4 q4 vss vss nmos_slvt l=40n nfin=28
+Mfp_qn4 fl_qn4 qn4 vdd vdd pmos_slvt l=40n nfin=28
+Mfn_qn4 fl_qn4 qn4 vss vss nmos_slvt l=40n nfin=28
+Mfp_c3 fl_c3 c3 vdd vdd pmos_slvt l=40n nfin=28
+Mfn_c3 fl_c3 c3 vss vss nmos_slvt l=40n nfin=28
+Mfp_cn3 fl_cn3 cn3 vdd vdd pmos_slvt l=40n nfin=28
+Mfn_cn3 fl_cn3 cn3 vss vss nmos_slvt l=40n nfin=28
+
 * pulse gate, high from q3 rising to qn4 falling
 * The ring's fast rise crosses mid-rail before the differential crossing and its slow fall after it,
 * so the gate threshold is set high (28-fin pull-ups against a three-high stack of 16 fins).
@@ -99,9 +123,11 @@ Mnd1 pulse pulse_n vss vss nmos_slvt l=20n nfin=5
 Mpd2 dummy_inj pulse_n vdd vdd pmos_slvt l=20n nfin=10
 Mnd2 dummy_inj pulse_n vss vss nmos_slvt l=20n nfin=5
 
-* dummy stage loads as on ring stage 0: lane and tap buffers, start-up hold devices
-Xlane_p vdd vss refc refcn lane_p lane_buf
-Xlane_n vdd vss refcn refc lane_n lane_buf
+* dummy stage loads as on ring stage 0: lane front end with its lane buffers, tap
+* buffer, start-up hold devices
+Xfront vdd vss refc refcn front_p front_n vctrl nbias_f b0 b1 b2 b3 b4 lane_front
+Xlane_p vdd vss front_p front_n lane_p lane_buf
+Xlane_n vdd vss front_n front_p lane_n lane_buf
 Xtap_n vdd vss refcn tap_n phase_buf
 Clane_p lane_p vss {10f*cfac}
 Clane_n lane_n vss {10f*cfac}
@@ -134,4 +160,14 @@ Cw_tl_q4 tl_q4 vss {cwire*cfac}
 Cw_tl_qn4 tl_qn4 vss {cwire*cfac}
 Cw_tl_c3 tl_c3 vss {cwire*cfac}
 Cw_tl_cn3 tl_cn3 vss {cwire*cfac}
+Cw_fl_q1 fl_q1 vss {cwire*cfac}
+Cw_fl_qn1 fl_qn1 vss {cwire*cfac}
+Cw_fl_q2 fl_q2 vss {cwire*cfac}
+Cw_fl_qn2 fl_qn2 vss {cwire*cfac}
+Cw_fl_q3 fl_q3 vss {cwire*cfac}
+Cw_fl_qn3 fl_qn3 vss {cwire*cfac}
+Cw_fl_q4 fl_q4 vss {cwire*cfac}
+Cw_fl_qn4 fl_qn4 vss {cwire*cfac}
+Cw_fl_c3 fl_c3 vss {cwire*cfac}
+Cw_fl_cn3 fl_cn3 vss {cwire*cfac}
 .ends injector

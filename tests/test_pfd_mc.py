@@ -158,7 +158,8 @@ class StubCorner:
 def project_cells():
     root = os.path.join(os.path.dirname(__file__), "..", "cells")
     parts = []
-    for cell in ("ring_stage", "branch_stage", "ring_start", "phase_buf", "lane_buf", "edge_gate", "injector"):
+    for cell in ("ring_stage", "branch_stage", "ring_start", "phase_buf", "lane_front", "lane_buf", "edge_gate",
+                 "injector"):
         with open(os.path.join(root, cell + ".sp")) as handle:
             parts.append(re.sub(r"^M", "NM", handle.read(), flags=re.MULTILINE))
     return "\n".join(parts)

@@ -201,15 +201,32 @@ def read_cell(name):
         return handle.read()
 
 
-def test_every_ring_node_carries_two_lane_inputs_in_opposite_roles():
+def test_every_front_end_output_carries_two_lane_inputs_in_opposite_roles():
     pairs = lane_inputs(read_cell("lanes"))
-    assert sorted(pairs) == sorted((f"rph{k}", f"rph{(k + 4) % 8}") for k in range(8))
+    assert sorted(pairs) == sorted((f"front{k}", f"front{(k + 4) % 8}") for k in range(8))
     for k in range(8):
-        assert [pair.index(f"rph{k}") for pair in pairs if f"rph{k}" in pair] in ([0, 1], [1, 0])
+        assert [pair.index(f"front{k}") for pair in pairs if f"front{k}" in pair] in ([0, 1], [1, 0])
 
 
-def test_the_dummy_stage_carries_the_same_lane_inputs():
-    assert sorted(lane_inputs(read_cell("injector"))) == [("refc", "refcn"), ("refcn", "refc")]
+def test_every_front_end_is_fed_like_the_ring_stage_of_its_phase():
+    ring = read_cell("ring")
+    stages = {}
+    for line in mismatch.logical_lines(ring):
+        if line[0] in "xX":
+            name, nodes, found, _ = mismatch.split_instance(line)
+            if found in ("ring_stage", "lane_front"):
+                stages.setdefault(found, []).append(tuple(node.lower() for node in nodes[2:6]))
+    fronts = {outputs: inputs for *inputs, outputs in
+              ((inputs[0], inputs[1], (inputs[2], inputs[3])) for inputs in stages["lane_front"])}
+    assert len(stages["lane_front"]) == len(stages["ring_stage"]) == 4
+    for stage in stages["ring_stage"]:
+        k = int(stage[2][2:])
+        assert tuple(fronts[(f"front{k}", f"front{k + 4}")]) == stage[:2]
+
+
+def test_the_dummy_stage_carries_the_same_lane_front_end():
+    assert lane_inputs(read_cell("injector"), cell="lane_front") == [("refc", "refcn")]
+    assert sorted(lane_inputs(read_cell("injector"))) == [("front_n", "front_p"), ("front_p", "front_n")]
 
 
 def test_the_macro_and_the_phases_bench_place_the_same_lanes():

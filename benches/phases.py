@@ -26,9 +26,9 @@ WORKERS = 2
 
 # band search at vdd/2, then a secant on vctrl
 # The slow search band shows few cycles at ss, so its frequency is read after one
-# edge. That is good to 0.1%, plenty for the line through the bands. Band 16 fell to
-# three edges in the run once the lane front ends loaded the ring.
-SEARCH_BANDS = (4, 14)
+# edge. That is good to 0.1%, plenty for the line through the bands. Bands 16 and 14
+# gave three edges in the run, one too few, once the lane front ends loaded the ring.
+SEARCH_BANDS = (4, 12)
 VCTRL_STEP = 0.02
 VCTRL_RANGE = (0.2, 0.5)
 TOLERANCE = 1e-3

@@ -13,10 +13,12 @@ Mpp outp inn vdd vdd pmos_slvt l=40n nfin=28
 Mnp outp inn foot vss nmos_slvt l=40n nfin=28
 
 * keepers
-Mkpn outn outp vdd vdd pmos_slvt l=40n nfin=10
-Mknn outn outp vss vss nmos_slvt l=40n nfin=10
-Mkpp outp outn vdd vdd pmos_slvt l=40n nfin=10
-Mknp outp outn vss vss nmos_slvt l=40n nfin=10
+* Weaker than the ring stage's share, because their offset moves the crossing like a
+* latch's. At 10 fins phase_spacing at ss was 1.97 ps, at 6 fins 1.71 ps.
+Mkpn outn outp vdd vdd pmos_slvt l=40n nfin=6
+Mknn outn outp vss vss nmos_slvt l=40n nfin=6
+Mkpp outp outn vdd vdd pmos_slvt l=40n nfin=6
+Mknp outp outn vss vss nmos_slvt l=40n nfin=6
 
 * footers, half the ring stage's
 Mfix foot nbias vss vss nmos_lvt l=20n nfin=14

@@ -2,6 +2,7 @@
 """Loop bench: the fitted model's settling run and the transistor loop at the corner."""
 
 import argparse
+import dataclasses
 import os
 import re
 import sys
@@ -467,6 +468,62 @@ def pulse_width(t, pulse, level, after):
     return float(np.mean(widths))
 
 
+def pulse_leads(t, pulse, ring, level, fb_edges):
+    """Time from each injection pulse's rise to the ph0 rise that the PFD samples, one for each feedback edge.
+
+    The tap buffer switches where ph0 crosses mid-rail, and it and the edge gate
+    carry that crossing to the gated feedback edge. So the sampled edge is the last
+    ph0 rise before each feedback edge, and its pulse the nearest pulse rise.
+    """
+    pulse_rises = measure.crossings(t, pulse, level, "rise")
+    ring_rises = measure.crossings(t, ring, level, "rise")
+    leads = []
+    for fb_edge in np.asarray(fb_edges, dtype=float):
+        before = ring_rises[ring_rises <= fb_edge]
+        if before.size == 0 or fb_edge - before[-1] > VCO_PERIOD / 2:
+            raise ValueError(f"no ph0 rise within half a VCO period before the feedback edge at {fb_edge:.4e} s")
+        if pulse_rises.size == 0:
+            raise ValueError("no injection pulse in the record")
+        nearest = pulse_rises[np.argmin(np.abs(pulse_rises - before[-1]))]
+        if abs(before[-1] - nearest) > VCO_PERIOD / 4:
+            raise ValueError(f"no injection pulse within a quarter VCO period of the ph0 rise at {before[-1]:.4e} s")
+        leads.append(before[-1] - nearest)
+    return np.array(leads)
+
+
+def lead_share(before, after, beta, drift_step):
+    """Share of the injection's small-signal pull that acts ahead of the PFD's sample.
+
+    before and after are the offsets at the last edge of one period and the first
+    edge a period longer by drift_step. The pulse follows the reference, so it moves
+    drift_step later against the ring, and the sample moves with it less what the
+    pulse's part ahead of the edge no longer pulls.
+    """
+    if not all(np.isfinite(x) for x in (before, after, beta, drift_step)) or drift_step == 0:
+        raise ValueError("offsets, beta and the drift step must be finite, and the step not zero")
+    if not 0 < beta < 1:
+        raise ValueError(f"beta {beta} is outside 0 to 1")
+    share = (1 + (after - before) / drift_step) / beta
+    if not 0 < share < 1:
+        raise ValueError(f"the pull ahead of the sample comes out at {share:.3f} of beta, outside 0 to 1")
+    return float(share)
+
+
+def kick_gain(step_charge, window_charge, step_error, icp):
+    """Charge on the filter in the step's cycle against what the pump's DC current gives for its error.
+
+    step_error is the step cycle's offset less the one before the step, and
+    window_charge the mean charge a cycle before it, which is taken off.
+    """
+    values = (step_charge, window_charge, step_error, icp)
+    if not all(np.isfinite(x) for x in values) or icp <= 0 or step_error == 0:
+        raise ValueError("charges, the step's error and the pump current must be finite, the current positive")
+    gain = (step_charge - window_charge) / (step_error * icp)
+    if not 0.5 < gain < 1.5:
+        raise ValueError(f"the step cycle's charge is {gain:.3f} of the pump's DC current times its error")
+    return float(gain)
+
+
 def agreement_pct(transistor, model, step):
     """Largest difference of two step responses over the cycles above a tenth of the step."""
     transistor = np.asarray(transistor, dtype=float)
@@ -517,7 +574,9 @@ def lock_figures(t, ref_gated, fb_gated, phases, vctrl, c1, supply, vdd, c1_fara
 
     Reference edge 0 is the lead-in. Cycles WINDOW_START to WINDOW_START + WINDOW - 1
     give the jitter, net charge and power at the equilibrium, and the after cycles
-    from STEP_CYCLE on the response to the phase step.
+    from STEP_CYCLE on the response to the phase step. The step's cycle also gives
+    the charge on the filter from half a period before its edge to half a period
+    before the next.
     """
     half = vdd / 2
     ref_edges = measure.crossings(t, ref_gated, half, "rise")
@@ -541,9 +600,11 @@ def lock_figures(t, ref_gated, fb_gated, phases, vctrl, c1, supply, vdd, c1_fara
     charge = filter_charge(t, vctrl, c1, start, stop, (c1_farad, c2_farad)) / WINDOW
     power = -vdd * measure.charge(t, supply, start, stop) / (stop - start)
     baseline = float(np.mean(errors[WINDOW_START:WINDOW_START + WINDOW]))
+    step_edges = ref_edges[1 + STEP_CYCLE:3 + STEP_CYCLE] - REF_PERIOD / 2
+    step_charge = filter_charge(t, vctrl, c1, step_edges[0], step_edges[1], (c1_farad, c2_farad))
     return {"locked": int(locked), "counts": counts, "errors": errors, "dj": dj, "lanes": lanes,
             "charge": float(charge), "power": power, "baseline": baseline,
-            "response": response - baseline}
+            "response": response - baseline, "step_charge": step_charge}
 
 
 # transistor runs
@@ -656,10 +717,12 @@ class Runs:
         at the closed run's steps from fine_from on, and at the coarse step before.
         Returns the offsets, the charges into the hold of the pulses at every injected
         edge but the last, the charge on the filter (C1 and C2 of filter_farad) of the
-        first released pulse, C1's mean voltage over that cycle, and the pulse width.
+        first released pulse, C1's mean voltage over that cycle, the pulse width, and
+        each injected edge's pulse lead over its sampled ring edge.
         """
         stop = edges[-1] + RECORD_TAIL
-        signals = ("v(xgi.refg)", "v(xgi.fbg)", "i(vhold)", "v(xgi.pulse)", "v(vctrl)", "v(xgi.xlpf.c1)")
+        signals = ("v(xgi.refg)", "v(xgi.fbg)", "i(vhold)", "v(xgi.pulse)", "v(vctrl)", "v(xgi.xlpf.c1)",
+                   "v(xgi.rph0)")
         released = (edges[2 + HELD_CYCLES] - RELEASE_LEAD, edges[2 + HELD_CYCLES + RELEASED_CYCLES] - RELEASE_LEAD)
         if fine_from > 0:
             deck = macro_deck(self.corner, name, code, vhold, edges, True, stop, COARSE_STEP, signals,
@@ -668,7 +731,7 @@ class Runs:
             deck = macro_deck(self.corner, name, code, vhold, edges, True, stop, CLOSED_MAX_STEP, signals,
                               release=released)
         steps, seconds = self.run(name, deck, source_first=True)
-        t, (ref_gated, fb_gated, hold, pulse, vctrl, c1) = measure.read_wrdata(self.corner.path(name + ".txt"))
+        t, (ref_gated, fb_gated, hold, pulse, vctrl, c1, ring) = measure.read_wrdata(self.corner.path(name + ".txt"))
         half = self.corner.vdd / 2
         ref_edges = measure.crossings(t, ref_gated, half, "rise")
         fb_edges = measure.crossings(t, fb_gated, half, "rise")
@@ -687,12 +750,14 @@ class Runs:
         inside = (t >= opened) & (t <= next_edge)
         base = float(np.trapezoid(c1[inside], t[inside]) / (t[inside][-1] - t[inside][0]))
         width = pulse_width(t, pulse, half, edges[1])
+        leads = pulse_leads(t, pulse, ring, half, ref_edges[1:] + errors)
         self.log(f"{name}: vctrl {vhold * 1e3:.3f} mV, fb - ref per cycle "
                  + " ".join(f"{e * 1e12:.2f}" for e in errors)
                  + " ps, charge into the hold " + " ".join(f"{q * 1e15:+.3f}" for q in charges)
-                 + f" fC, released {closed * 1e15:+.3f} fC at {base * 1e3:.4f} mV, pulse {width * 1e12:.1f} ps"
-                 + f" ({seconds:.0f} s, {steps} steps)")
-        return errors, charges, closed, base, width
+                 + f" fC, released {closed * 1e15:+.3f} fC at {base * 1e3:.4f} mV, pulse {width * 1e12:.1f} ps,"
+                 + " pulse ahead of the ring edge " + " ".join(f"{x * 1e12:.2f}" for x in leads)
+                 + f" ps ({seconds:.0f} s, {steps} steps)")
+        return errors, charges, closed, base, width, leads
 
 
 def nudged_hold(deck, volts):
@@ -818,8 +883,8 @@ def injection_off_step(runs, up, down, rfac, cfac, out):
                          beta=0.5, lock_range=10e-12, inj_null=0.0, pfd_null=0.0,
                          icp_up=up, icp_dn=down, r=r, c1=c1, c2=c2, vdd=corner.vdd)
     stop = OFF_STEP_CYCLES * REF_PERIOD
-    model_t, model_e, _ = loop_model.run(fit, corner.path("model"), "off_step", vctrl0=vhold, v_c1_0=vhold,
-                                         e0=errors[0], inj_on_at=2 * stop, t_stop=stop)
+    model_t, model_e, _, _ = loop_model.run(fit, corner.path("model"), "off_step", vctrl0=vhold, v_c1_0=vhold,
+                                            e0=errors[0], inj_on_at=2 * stop, t_stop=stop)
     model = loop_model.per_cycle(model_t, model_e, 0.0, OFF_STEP_CYCLES, REF_HZ)
     agreement = agreement_pct(errors, model, PHASE_STEP)
 
@@ -925,8 +990,8 @@ def main():
         edge, fine_from = lead(step, vhold, 0.0)
         return runs.probe("probe", code, vhold, probe_edges(edge, REF_PERIOD, DRIFT_STEP), fine_from, (c1, c2))
 
-    errors, charges, closed, closed_vctrl, width = pfd.again_if_collapsed("probe", probe_at, COARSE_STEP,
-                                                                          CLOSED_MAX_STEP, report=log)
+    errors, charges, closed, closed_vctrl, width, leads = pfd.again_if_collapsed("probe", probe_at, COARSE_STEP,
+                                                                                 CLOSED_MAX_STEP, report=log)
     ends = np.cumsum([HELD_CYCLES, RELEASED_CYCLES, SHIFTED_CYCLES])
     for segment, end in zip(("held", "released", "shifted"), ends):
         if abs(errors[end] - errors[end - 1]) > LOCKED_STEP:
@@ -955,22 +1020,24 @@ def main():
     periods = np.array([REF_PERIOD, REF_PERIOD + DRIFT_STEP])
     drifts = (f_probe * periods / DIVIDE - 1) * periods
     inj_null = float(np.mean(settled + drifts / beta))
+
+    # The pulse's part ahead of the sampled ring edge, at the injection null, from the
+    # probe's cycles at one period, and its share of the pull from the first longer one.
+    level = slice(1, HELD_CYCLES + RELEASED_CYCLES + 1)
+    pulse_lead = float(np.mean(leads[level] - errors[level])) + inj_null
+    last = HELD_CYCLES + RELEASED_CYCLES
+    share = lead_share(errors[last], errors[last + 1], beta, DRIFT_STEP)
+
     # the model runs on the ring as the closed run sees it, at the short steps
     fit = loop_model.Fit(fref=REF_HZ, divide=DIVIDE, freq_coeffs=tuple(float(c) for c in fine_fit),
                          beta=beta, lock_range=beta * width / 2, inj_null=inj_null, pfd_null=pfd_null,
-                         icp_up=up, icp_dn=down, r=r, c1=c1, c2=c2, vdd=corner.vdd)
+                         icp_up=up, icp_dn=down, r=r, c1=c1, c2=c2, vdd=corner.vdd,
+                         pulse_lead=pulse_lead, lead_share=share)
     log(f"model fit: beta {beta:.3f}, lock range {fit.lock_range * 1e12:.2f} ps a cycle, injection null "
         f"{inj_null * 1e12:.2f} ps, PFD null {pfd_null * 1e12:.2f} ps, R {r:.0f} ohm, C1 {c1 * 1e12:.1f} pF, "
-        f"C2 {c2 * 1e12:.2f} pF")
-
-    # settling run on the model
-    model_folder = corner.path("model")
-    os.makedirs(model_folder, exist_ok=True)
-    settling = loop_model.settling_run(fit, model_folder, vmid=vmid, inj_on_at=MODEL_INJECTION_ON,
-                                       t_stop=MODEL_STOP, phase_error=PHASE_STEP)
-    log(f"model settling run from vmid: locked {int(settling['locked'])}, final vctrl "
-        f"{settling['vctrl'] * 1e3:.3f} mV, last offsets "
-        + " ".join(f"{e * 1e12:.2f}" for e in settling["samples"][-4:]) + " ps")
+        f"C2 {c2 * 1e12:.2f} pF; pulse {pulse_lead * 1e12:.2f} of {fit.pulse_width * 1e12:.2f} ps ahead of the "
+        f"sampled ring edge at the injection null, with {share:.3f} of the pull, so the pull on a ring early by "
+        f"the whole pulse stops at {fit.early_window * fit.pull_rate * REF_PERIOD * 1e12:.2f} ps a cycle")
 
     # closed transistor run from the equilibrium, then the phase step
     after = after_step_cycles(beta, corner.process)
@@ -1000,11 +1067,30 @@ def main():
     log("VCO cycles per reference cycle: " + " ".join(str(c) for c in figures["counts"]))
     log("fb - ref per injected cycle, ps: " + " ".join(f"{e * 1e12:.2f}" for e in figures["errors"]))
 
-    # the step's response against the model's, both from the offset before the step
+    # the pump's kick in the step's cycle, against its DC current at the equilibrium
     response = figures["response"]
+    side = down if response[0] < 0 else up
+    gain = kick_gain(figures["step_charge"], figures["charge"], response[0], np.polyval(side[::-1], vhold))
+    fit = dataclasses.replace(fit, pump_gain=gain)
+    log(f"step cycle: {(figures['step_charge'] - figures['charge']) * 1e15:+.3f} fC on the filter for "
+        f"{response[0] * 1e12:+.2f} ps, {gain:.3f} of the pump's DC current; the model's pump takes that gain")
+
+    # settling run on the model
+    model_folder = corner.path("model")
+    os.makedirs(model_folder, exist_ok=True)
+    settling = loop_model.settling_run(fit, model_folder, vmid=vmid, inj_on_at=MODEL_INJECTION_ON,
+                                       t_stop=MODEL_STOP, phase_error=PHASE_STEP)
+    log(f"model settling run from vmid: locked {int(settling['locked'])}, final vctrl "
+        f"{settling['vctrl'] * 1e3:.3f} mV, last offsets "
+        + " ".join(f"{e * 1e12:.2f}" for e in settling["samples"][-4:]) + " ps")
+
+    # The step's response against the model's, each from its own equilibrium. The
+    # closed run goes to the coarse step FINE_MARGIN after the step's edge, where the
+    # ring runs slower by the shift measured on the ring alone, and so does the model.
     falls = bool(abs(response[1]) < abs(response[0]) and np.sign(response[0]) == np.sign(-PHASE_STEP))
-    model = loop_model.step_response(fit, model_folder, vctrl_eq=vhold, e_eq=figures["baseline"],
-                                     step=-PHASE_STEP, cycles=response.size)
+    model_vctrl, model_e = loop_model.equilibrium(fit)
+    model = loop_model.step_response(fit, model_folder, vctrl_eq=model_vctrl, e_eq=model_e, step=-PHASE_STEP,
+                                     cycles=response.size, ring_step=(FINE_MARGIN, -shift))
     agreement = agreement_pct(response, model, PHASE_STEP)
     log("response to the step, ps: " + " ".join(f"{e * 1e12:.2f}" for e in response))
     log("model response, ps: " + " ".join(f"{e * 1e12:.2f}" for e in model))

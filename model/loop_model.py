@@ -24,7 +24,13 @@ STEPS_PER_CYCLE = 32
 RUN_SECONDS_LIMIT = 300
 
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\n"
-COLUMNS = ["time", "v(e)", "v(vctrl)"]
+COLUMNS = ["time", "v(e)", "v(s)", "v(vctrl)"]
+
+# The PFD holds its sample from SAMPLE_EDGE after each reference edge for SAMPLE_HOLD,
+# and the pump puts that cycle's charge in the PUMP_SLOT after it. Shares of the period.
+SAMPLE_EDGE = 1 / 2000
+SAMPLE_HOLD = 1 / 250
+PUMP_SLOT = 1 / 32
 
 
 @dataclasses.dataclass(frozen=True, kw_only=True)
@@ -42,23 +48,32 @@ class Fit:
     c1: float
     c2: float
     vdd: float = 0.7
+    pulse_lead: float | None = None
+    lead_share: float = 0.5
+    pump_gain: float = 1.0
 
     def __post_init__(self):
         object.__setattr__(self, "freq_coeffs", tuple(float(c) for c in self.freq_coeffs))
         object.__setattr__(self, "icp_up", tuple(float(c) for c in self.icp_up))
         object.__setattr__(self, "icp_dn", tuple(float(c) for c in self.icp_dn))
 
-        scalars = ("fref", "beta", "lock_range", "inj_null", "pfd_null", "r", "c1", "c2", "vdd")
+        scalars = ("fref", "beta", "lock_range", "inj_null", "pfd_null", "r", "c1", "c2", "vdd", "pump_gain")
         for name in scalars:
             if not math.isfinite(getattr(self, name)):
                 raise ValueError(f"{name} is not a finite number")
-        for name in ("fref", "lock_range", "r", "c1", "c2", "vdd"):
+        for name in ("fref", "lock_range", "r", "c1", "c2", "vdd", "pump_gain"):
             if getattr(self, name) <= 0:
                 raise ValueError(f"{name} must be positive")
         if not 0 < self.beta < 1:
             raise ValueError("beta must lie strictly between 0 and 1")
         if isinstance(self.divide, bool) or not isinstance(self.divide, int) or self.divide < 1:
             raise ValueError("divide must be a positive integer")
+        if self.pulse_lead is not None:
+            object.__setattr__(self, "pulse_lead", float(self.pulse_lead))
+            if not 0 <= self.pulse_lead <= self.pulse_width:
+                raise ValueError(f"pulse_lead {self.pulse_lead:.4g} s lies outside the {self.pulse_width:.4g} s pulse")
+        if not 0 < self.lead_share < 1:
+            raise ValueError("lead_share must lie strictly between 0 and 1")
 
         if not 1 <= len(self.freq_coeffs) <= 4:
             raise ValueError("freq_coeffs needs one to four coefficients")
@@ -89,6 +104,19 @@ class Fit:
     def window(self):
         return self.lock_range / (self.pull_rate * self.period)
 
+    @property
+    def early_window(self):
+        return 2 * (1 - self.lead_share) * self.window
+
+    @property
+    def late_window(self):
+        return 2 * self.lead_share * self.window
+
+    @property
+    def pulse_width(self):
+        """The pulse whose whole pull is the lock range at beta / 2 a unit of width."""
+        return 2 * self.lock_range / self.beta
+
     def frequency(self, vctrl):
         return np.polyval(self.freq_coeffs, vctrl)
 
@@ -97,11 +125,45 @@ def wrap(x, period):
     return x - period * np.floor(x / period + 0.5)
 
 
+def early_pull(fit, e):
+    """How far the pulse has moved the ring edge by the time the PFD samples it, less that at the null.
+
+    Only the part of the pulse ahead of the sampled edge has acted by then. That part
+    is pulse_lead long at the injection null and grows with e, within the pulse, and
+    it pulls at lead_share of beta a unit of its length.
+    """
+    if fit.pulse_lead is None:
+        return np.zeros_like(np.asarray(e, dtype=float))
+    offset = wrap(np.asarray(e, dtype=float) - fit.inj_null, fit.vco_period)
+    ahead = np.clip(fit.pulse_lead + offset, 0.0, fit.pulse_width)
+    return fit.lead_share * fit.beta * (ahead - fit.pulse_lead)
+
+
+def pfd_sample(fit, e):
+    """e as the PFD samples it with injection on."""
+    return np.asarray(e, dtype=float) - early_pull(fit, e)
+
+
+def ring_phase(fit, sample):
+    """The e whose PFD sample is the given one, near the injection null."""
+    if fit.pulse_lead is None:
+        return float(sample)
+    offset = sample - fit.inj_null
+    lead, width, rate = fit.pulse_lead, fit.pulse_width, fit.lead_share * fit.beta
+    # The sample is e less the early pull, which is flat before and after the pulse.
+    for ring, low, high in ((offset - rate * lead, -np.inf, -lead),
+                            (offset / (1 - rate), -lead, width - lead),
+                            (offset + rate * (width - lead), width - lead, np.inf)):
+        if low <= ring <= high:
+            return fit.inj_null + ring
+    raise ValueError(f"no ring phase gives the sample {sample:.4g} s")
+
+
 def equilibrium(fit):
     """vctrl and e where the pump nets zero and the injection holds the drift."""
-    e_eq = fit.pfd_null
+    e_eq = ring_phase(fit, fit.pfd_null)
     offset = wrap(e_eq - fit.inj_null, fit.vco_period / 2)
-    pull = fit.pull_rate * min(max(offset, -fit.window), fit.window)
+    pull = fit.pull_rate * min(max(offset, -fit.early_window), fit.late_window)
     target = fit.divide * fit.fref * (1 - pull)
 
     coeffs = np.array(fit.freq_coeffs, dtype=float)
@@ -141,7 +203,27 @@ def number(x):
     return f"{x:.12g}"
 
 
-def write_deck(fit, folder, name, *, vctrl0, v_c1_0, e0, inj_on_at, t_stop, osdi_dir):
+def sample_source(fit):
+    """B-source line of node s, e as the PFD samples it, in ps."""
+    if fit.pulse_lead is None:
+        return "bsample s 0 v=v(e)"
+    null, period = fit.inj_null / PS, fit.vco_period / PS
+    lead, width = fit.pulse_lead / PS, fit.pulse_width / PS
+    offset = f"(v(e)-{number(null)})"
+    wrapped = f"({offset}-{number(period)}*floor({offset}/{number(period)}+0.5))"
+    ahead = f"min(max({number(lead)}+{wrapped}, 0), {number(width)})"
+    return f"bsample s 0 v=v(e)-v(inj_en)*{number(fit.lead_share * fit.beta)}*({ahead}-{number(lead)})"
+
+
+def write_deck(fit, folder, name, *, vctrl0, v_c1_0, e0, inj_on_at, t_stop, osdi_dir, ring_step=None,
+               held_pfd=True):
+    """ring_step, as (time, hertz), moves the ring's frequency by that much from that time on.
+
+    The PFD holds its sample for the cycle and the pump puts the cycle's charge into
+    one slot after the edge, as the transistor pump's short pulse does. held_pfd false
+    gives the cold start's detector instead, which follows e with a current of the
+    same mean.
+    """
     os.makedirs(folder, exist_ok=True)
     coeffs = (0.0,) * (4 - len(fit.freq_coeffs)) + fit.freq_coeffs
     step = fit.period / STEPS_PER_CYCLE
@@ -150,6 +232,10 @@ def write_deck(fit, folder, name, *, vctrl0, v_c1_0, e0, inj_on_at, t_stop, osdi
         inj_source = f"pwl(0 0 {number(inj_on_at)} 0 {number(inj_on_at + rise)} 1)"
     else:
         inj_source = "dc 1"
+    icp = (f"(v(d) > 0 ? {number(fit.icp_up[0])}+{number(fit.icp_up[1])}*v(vctrl)"
+           f" : {number(fit.icp_dn[0])}+{number(fit.icp_dn[1])}*v(vctrl))")
+    limit = number(fit.period / PS)
+    edge, hold, slot = (share * fit.period for share in (SAMPLE_EDGE, SAMPLE_HOLD, PUMP_SLOT))
 
     lines = [
         f"gigainject phase-domain loop, {name}",
@@ -160,7 +246,8 @@ def write_deck(fit, folder, name, *, vctrl0, v_c1_0, e0, inj_on_at, t_stop, osdi
         f" freq3={number(coeffs[0])} freq2={number(coeffs[1])}"
         f" freq1={number(coeffs[2])} freq0={number(coeffs[3])}"
         f" beta={number(fit.beta)} lock_range={number(fit.lock_range)}"
-        f" inj_null={number(fit.inj_null)}",
+        f" inj_null={number(fit.inj_null)}"
+        f" share={number(fit.lead_share)}",
         "nring e vctrl inj_en ring",
         f"vinj inj_en 0 {inj_source}",
         "",
@@ -169,14 +256,40 @@ def write_deck(fit, folder, name, *, vctrl0, v_c1_0, e0, inj_on_at, t_stop, osdi
         "nfilter vctrl c1 filter",
         "",
         "* detector and pump",
-        "* Node d is e past the pump null in ps, held within one reference period as a PFD does.",
-        f"bdetect d 0 v=min(max(v(e)-{number(fit.pfd_null / PS)}, {number(-fit.period / PS)}),"
-        f" {number(fit.period / PS)})",
-        f"bpump 0 vctrl i={number(fit.fref * PS)}*v(d)*(v(d) > 0"
-        f" ? {number(fit.icp_up[0])}+{number(fit.icp_up[1])}*v(vctrl)"
-        f" : {number(fit.icp_dn[0])}+{number(fit.icp_dn[1])}*v(vctrl))",
+    ]
+    if held_pfd:
+        lines += [
+            "* The PFD follows node s while the clock is high and holds it for the rest of the cycle.",
+            sample_source(fit),
+            f"vclock clock 0 pulse(0 1 0 {number(edge)} {number(edge)} {number(hold)} {number(fit.period)})",
+            "bhold 0 held i=1e-3*v(clock)*(v(s)-v(held))",
+            "chold held 0 1e-15",
+            "rleak held 0 1e15",
+            "* Node d is the held sample past the pump null in ps, within one reference period as a PFD holds it.",
+            f"bdetect d 0 v=min(max(v(held)-{number(fit.pfd_null / PS)}, -{limit}), {limit})",
+            f"vslot slot 0 pulse(0 1 {number(hold + 2 * edge)} {number(edge)} {number(edge)} {number(slot)}"
+            f" {number(fit.period)})",
+            f"bpump 0 vctrl i={number(PS * fit.pump_gain / (slot + edge))}*v(slot)*v(d)*{icp}",
+        ]
+    else:
+        lines += [
+            sample_source(fit),
+            "* Node d is s past the pump null in ps, within one reference period as a PFD holds it.",
+            f"bdetect d 0 v=min(max(v(s)-{number(fit.pfd_null / PS)}, -{limit}), {limit})",
+            f"bpump 0 vctrl i={number(fit.fref * PS * fit.pump_gain)}*v(d)*{icp}",
+        ]
+    if ring_step is not None:
+        # A current out of node e adds to the ring's drift, f / (divide fref) - 1.
+        at, hertz = ring_step
+        drift = hertz / (fit.divide * fit.fref)
+        lines += ["", "* ring frequency step",
+                  f"iring e 0 pwl(0 0 {number(at)} 0 {number(at + rise)} {number(drift)})"]
+    initial = f".ic v(vctrl)={number(vctrl0)} v(c1)={number(v_c1_0)} v(e)={number(e0 / PS)}"
+    if held_pfd:
+        initial += f" v(held)={number(e0 / PS)}"
+    lines += [
         "",
-        f".ic v(vctrl)={number(vctrl0)} v(c1)={number(v_c1_0)} v(e)={number(e0 / PS)}",
+        initial,
         f".tran {number(step)} {number(t_stop)} 0 {number(step)}",
         "",
         ".control",
@@ -185,7 +298,7 @@ def write_deck(fit, folder, name, *, vctrl0, v_c1_0, e0, inj_on_at, t_stop, osdi
         "run",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"wrdata {name}.txt v(e) v(vctrl)",
+        f"wrdata {name}.txt v(e) v(s) v(vctrl)",
         f"echo {DONE_MARK}",
         ".endc",
         ".end",
@@ -197,7 +310,7 @@ def write_deck(fit, folder, name, *, vctrl0, v_c1_0, e0, inj_on_at, t_stop, osdi
 
 
 def run(fit, folder, name, **deck_args):
-    """Write and run one deck in folder; return time, e in seconds and vctrl."""
+    """Write and run one deck in folder; return time, e in seconds, vctrl and the PFD's sample of e."""
     os.makedirs(folder, exist_ok=True)
     deck_args.setdefault("osdi_dir", OSDI_DIR)
     build_osdi(deck_args["osdi_dir"])
@@ -213,8 +326,8 @@ def run(fit, folder, name, **deck_args):
                                 stdout=log, stderr=subprocess.STDOUT,
                                 timeout=RUN_SECONDS_LIMIT)
     spice.read_log(log_path, result.returncode)
-    t, e, vctrl = measure.read_named(os.path.join(folder, name + ".txt"), COLUMNS)
-    return t, e * PS, vctrl
+    t, e, sample, vctrl = measure.read_named(os.path.join(folder, name + ".txt"), COLUMNS)
+    return t, e * PS, vctrl, sample * PS
 
 
 def per_cycle(t, e, first_edge, cycles, fref):
@@ -253,7 +366,7 @@ def in_lock_basin(e, fit):
 def settling_run(fit, folder, *, vmid, inj_on_at, t_stop, phase_error=20e-12):
     """From the preset with a phase error; injection joins the tracking at inj_on_at."""
     start = time.monotonic()
-    t, e, vctrl = run(fit, folder, "settle", vctrl0=vmid, v_c1_0=vmid,
+    t, e, vctrl, _ = run(fit, folder, "settle", vctrl0=vmid, v_c1_0=vmid,
                       e0=fit.pfd_null + phase_error, inj_on_at=inj_on_at, t_stop=t_stop)
     seconds = time.monotonic() - start
 
@@ -271,11 +384,11 @@ def settling_run(fit, folder, *, vmid, inj_on_at, t_stop, phase_error=20e-12):
     }
 
 
-def step_response(fit, folder, *, vctrl_eq, e_eq, step=20e-12, cycles=10):
-    """Per-cycle e minus e_eq after a phase step at t = 0, injection on throughout."""
-    t, e, _ = run(fit, folder, "step", vctrl0=vctrl_eq, v_c1_0=vctrl_eq, e0=e_eq + step,
-                  inj_on_at=0.0, t_stop=cycles * fit.period)
-    return per_cycle(t, e, 0.0, cycles, fit.fref) - e_eq
+def step_response(fit, folder, *, vctrl_eq, e_eq, step=20e-12, cycles=10, ring_step=None):
+    """Per-cycle PFD sample less that at e_eq, after a phase step at t = 0, injection on throughout."""
+    t, _, _, sample = run(fit, folder, "step", vctrl0=vctrl_eq, v_c1_0=vctrl_eq, e0=e_eq + step,
+                          inj_on_at=0.0, t_stop=cycles * fit.period, ring_step=ring_step)
+    return per_cycle(t, sample, 0.0, cycles, fit.fref) - float(pfd_sample(fit, e_eq))
 
 
 def example_fit():

@@ -387,15 +387,15 @@ def test_tracking_agrees_with_the_loop_bench_model(tmp_path):
     release = np.floor(cold_start.edges(t, trace["preset"])[1][0] * fit.fref) / fit.fref + 2e-12
     start = np.interp(release, t, trace["p"]) * PS
 
-    # the same loop in the loop bench's model, from the PFD phase at the release
+    # the same loop in the loop bench's model, from the PFD phase at the release, with the cold start's detector
     vctrls = np.linspace(0.2, 0.5, 31)
     coeffs = np.polyfit(vctrls, [ring.frequency(11, v) for v in vctrls], 3)
     other = loop_model.Fit(fref=fit.fref, freq_coeffs=tuple(coeffs), beta=fit.beta, lock_range=fit.lock_range,
                            inj_null=fit.inj_null, pfd_null=0.0, icp_up=fit.icp_up, icp_dn=fit.icp_dn,
                            r=fit.r, c1=fit.c1, c2=fit.c2, vdd=fit.vdd)
-    other_t, other_e, other_vctrl = loop_model.run(other, str(tmp_path / "loop_model"), "release",
-                                                   vctrl0=0.35, v_c1_0=0.35, e0=start, inj_on_at=1e-5,
-                                                   t_stop=0.6e-6)
+    other_t, other_e, other_vctrl, _ = loop_model.run(other, str(tmp_path / "loop_model"), "release",
+                                                      vctrl0=0.35, v_c1_0=0.35, e0=start, inj_on_at=1e-5,
+                                                      t_stop=0.6e-6, held_pfd=False)
     assert abs(start) > 1e-9
     for after in (20e-9, 50e-9, 100e-9, 200e-9, 400e-9):
         ours = np.interp(release + after, t, trace["p"]) * PS

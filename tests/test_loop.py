@@ -121,7 +121,8 @@ AFTER = 11
 
 
 def lock_case(fb_shift=0.0, jitter=0.0, missing=False, charge_ramp=0.0, response=None, straddle=False,
-              declared=AFTER):
+              declared=AFTER, kicks=()):
+    """kicks, as (cycle after the step, volts), raise C1 a quarter period into that cycle."""
     cycles = loop.STEP_CYCLE + AFTER
     t = np.linspace(0, (cycles + 2) * REF, 40000 * (cycles + 2) + 1)
     ref_edges = np.arange(1, cycles + 2) * REF
@@ -145,6 +146,8 @@ def lock_case(fb_shift=0.0, jitter=0.0, missing=False, charge_ramp=0.0, response
         phases.append(square(t, edges[edges > 0], VCO / 2))
     vctrl = 0.35 + charge_ramp * t / REF
     c1 = 0.35 + 2 * charge_ramp * t / REF
+    for cycle, volts in kicks:
+        c1 = c1 + volts * (t > ref_edges[1 + loop.STEP_CYCLE + cycle] + REF / 4)
     supply = np.full_like(t, -10e-3)
     return loop.lock_figures(t, ref_gated, fb_gated, phases, vctrl, c1, supply, 0.7, 30e-12, 2.5e-12, declared)
 
@@ -195,6 +198,15 @@ def test_lock_figures_charge_from_both_capacitors():
     # 1 uV a cycle on vctrl and 2 uV on C1: 2.5 pF x 1 uV + 30 pF x 2 uV a cycle
     assert lock_case(charge_ramp=1e-6)["charge"] == pytest.approx(62.5e-18, rel=1e-3)
     assert lock_case(charge_ramp=-1e-6)["charge"] == pytest.approx(-62.5e-18, rel=1e-3)
+    assert lock_case(charge_ramp=-1e-6)["step_charge"] == pytest.approx(-62.5e-18, rel=1e-3)
+
+
+def test_lock_figures_step_charge_is_the_step_cycles_alone():
+    # 50 uV on C1 in the step's cycle is 1.5 fC, and the kicks before and after it stay
+    # out; the one before falls in the window's last cycle, 0.6 fC over four cycles
+    figures = lock_case(kicks=[(-1, 20e-6), (0, -50e-6), (1, 30e-6)])
+    assert figures["step_charge"] == pytest.approx(-1.5e-15, rel=1e-3)
+    assert figures["charge"] == pytest.approx(0.15e-15, rel=1e-3)
 
 
 def test_ref_pwl_edges():
@@ -619,3 +631,45 @@ def test_macro_runs_end_after_every_retry_fails(monkeypatch):
         runs.run("closed", deck, source_first=True)
     assert len(tried) == 4 + len(loop.OP_NUDGES)
     assert "0.3370010" in tried[4] and "0.3369500" in tried[5]
+
+
+# where the PFD samples against the pulse, and the pump's kick
+
+def test_pulse_leads():
+    t = np.linspace(0, 3 * REF, 600001)
+    ring_edges = np.arange(VCO / 4, 3 * REF, VCO)
+    ring = square(t, ring_edges, VCO / 2)
+    # a pulse 9 ps ahead of the ring edge at each reference edge, and the gated edge 17 ps after it
+    sampled = ring_edges[[8, 24, 40]]
+    pulse = square(t, sampled - 9e-12, 36e-12)
+    leads = loop.pulse_leads(t, pulse, ring, 0.35, sampled + 17e-12)
+    assert leads == pytest.approx([9e-12] * 3, abs=0.02e-12)
+
+    with pytest.raises(ValueError, match="injection pulse"):
+        loop.pulse_leads(t, np.zeros_like(t), ring, 0.35, sampled + 17e-12)
+    with pytest.raises(ValueError, match="quarter VCO period"):
+        loop.pulse_leads(t, square(t, sampled - VCO / 2, 36e-12), ring, 0.35, sampled + 17e-12)
+    with pytest.raises(ValueError, match="ph0 rise"):
+        loop.pulse_leads(t, pulse, np.zeros_like(t), 0.35, sampled + 17e-12)
+
+
+def test_lead_share():
+    # The tt probe of the fresh-clone run: -0.40 ps, then -1.03 ps a picosecond later.
+    assert loop.lead_share(-0.40e-12, -1.03e-12, 0.59, 1e-12) == pytest.approx(0.37 / 0.59)
+    assert loop.lead_share(0.3e-12, -0.2e-12, 0.8, 1e-12) == pytest.approx(0.625)
+    for before, after, beta, step in [(-0.40e-12, -1.03e-12, 0.59, -1e-12), (0.0, 0.0, 0.5, 1e-12),
+                                      (0.0, -1e-12, 0.5, 1e-12), (float("nan"), 0.0, 0.5, 1e-12),
+                                      (0.0, -0.6e-12, 1.2, 1e-12), (0.0, -0.6e-12, 0.5, 0.0)]:
+        with pytest.raises(ValueError):
+            loop.lead_share(before, after, beta, step)
+
+
+def test_kick_gain():
+    # 1.535 fC for -16.65 ps at 99.7 uA, with 0.001 fC a cycle before the step
+    assert loop.kick_gain(-1.535e-15, 0.001e-15, -16.65e-12, 99.7e-6) == pytest.approx(1.536 / (16.65 * 99.7e-3))
+    assert loop.kick_gain(0.8e-15, 0.0, 10e-12, 100e-6) == pytest.approx(0.8)
+    for values in [(1.535e-15, 0.0, -16.65e-12, 99.7e-6), (-1.535e-15, 0.0, -16.65e-12, 0.0),
+                   (-1.535e-15, 0.0, 0.0, 99.7e-6), (float("nan"), 0.0, -16.65e-12, 99.7e-6),
+                   (-3.4e-15, 0.0, -16.65e-12, 99.7e-6)]:
+        with pytest.raises(ValueError):
+            loop.kick_gain(*values)

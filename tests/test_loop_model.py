@@ -27,7 +27,7 @@ def quiet_fit(drift=0.0, **changes):
 
 def cycles_of(fit, folder, cycles, e0, inject=True, vctrl0=0.35):
     t_stop = cycles * T
-    t, e, vctrl = loop_model.run(fit, str(folder), "case", vctrl0=vctrl0, v_c1_0=vctrl0,
+    t, e, vctrl, _ = loop_model.run(fit, str(folder), "case", vctrl0=vctrl0, v_c1_0=vctrl0,
                                  e0=e0, inj_on_at=0.0 if inject else 2 * t_stop,
                                  t_stop=t_stop)
     return loop_model.per_cycle(t, e, 0.0, cycles + 1, FREF), t, vctrl
@@ -92,23 +92,28 @@ def test_lock_basin():
 
 # pump
 
-def pump_rise(fit, current, t):
+def pump_rise(fit, charge, t):
+    """vctrl's rise at t from one charge a cycle, each put on C2 in the pump slot and shared with C1 through R."""
     ctotal = fit.c1 + fit.c2
     tau = fit.r * fit.c1 * fit.c2 / ctotal
-    return current * t / ctotal + current * fit.r * (fit.c1 / ctotal) ** 2 * (1 - np.exp(-t / tau))
+    middle = (loop_model.SAMPLE_HOLD + 2 * loop_model.SAMPLE_EDGE + loop_model.PUMP_SLOT / 2) * T
+    kicks = np.arange(0.0, t, T) + middle
+    kicks = kicks[kicks < t]
+    return charge * (kicks.size / ctotal + fit.c1 / (fit.c2 * ctotal) * np.sum(np.exp(-(t - kicks) / tau)))
 
 
+@pytest.mark.parametrize("gain", [1.0, 0.5])
 @pytest.mark.parametrize("offset", [10e-12, -10e-12])
-def test_pump_direction_and_edges(tmp_path, offset):
+def test_pump_direction_and_edges(tmp_path, offset, gain):
     # Kvco of 1 MHz/V keeps e within 0.3% of its start while the pump runs.
     v0 = 0.35
     fit = quiet_fit(freq_coeffs=(1e6, 16 * FREF - 1e6 * v0), pfd_null=3e-12,
-                    icp_up=(80e-6, 40e-6), icp_dn=(50e-6, -20e-6))
+                    icp_up=(80e-6, 40e-6), icp_dn=(50e-6, -20e-6), pump_gain=gain)
     _, t, vctrl = cycles_of(fit, tmp_path, 25, fit.pfd_null + offset, inject=False,
                             vctrl0=v0)
     assert t[0] == 0 and vctrl[0] == pytest.approx(v0, abs=1e-9)
     icp = 94e-6 if offset > 0 else 43e-6
-    expected = pump_rise(fit, FREF * icp * offset, t[-1])
+    expected = pump_rise(fit, gain * icp * offset, t[-1])
     assert vctrl[-1] - v0 == pytest.approx(expected, rel=0.02)
 
 
@@ -117,8 +122,8 @@ def test_pump_saturates_past_a_period(tmp_path, offset):
     fit = quiet_fit(freq_coeffs=(1e6, 16 * FREF - 1e6 * 0.35), pfd_null=3e-12,
                     icp_up=(90e-6, 0.0), icp_dn=(60e-6, 0.0))
     _, t, vctrl = cycles_of(fit, tmp_path, 2, fit.pfd_null + offset, inject=False)
-    current = 90e-6 if offset > 0 else -60e-6
-    assert vctrl[-1] - 0.35 == pytest.approx(pump_rise(fit, current, t[-1]), rel=0.02)
+    charge = (90e-6 if offset > 0 else -60e-6) * T
+    assert vctrl[-1] - 0.35 == pytest.approx(pump_rise(fit, charge, t[-1]), rel=0.02)
 
 
 # step response and equilibrium
@@ -147,6 +152,69 @@ def test_example_settles_in_the_right_basin(tmp_path):
     assert result["vctrl"] == pytest.approx(loop_model.equilibrium(fit)[0], abs=1e-3)
 
 
+# the PFD's sample against the pulse
+
+def sampled_fit(**changes):
+    """A 40 ps pulse, 10 ps of it ahead of the sampled edge at the null, with 0.6 of the pull."""
+    fields = dict(beta=0.5, lock_range=10e-12, inj_null=-1e-12, pulse_lead=10e-12, lead_share=0.6)
+    fields.update(changes)
+    return quiet_fit(**fields)
+
+
+def test_early_pull():
+    fit = sampled_fit()
+    assert fit.pulse_width == pytest.approx(40e-12)
+    null = fit.inj_null
+    # 0.3 ps a ps of the pulse ahead of the edge, which is none 10 ps early and all 30 ps late
+    for offset, pull in [(0.0, 0.0), (5e-12, 1.5e-12), (-5e-12, -1.5e-12), (-20e-12, -3e-12),
+                         (-10e-12, -3e-12), (30e-12, 9e-12), (45e-12, 9e-12), (TV - 20e-12, -3e-12)]:
+        assert loop_model.early_pull(fit, null + offset) == pytest.approx(pull, abs=1e-18), offset
+        assert loop_model.pfd_sample(fit, null + offset) == pytest.approx(null + offset - pull, abs=1e-18)
+    plain = dataclasses.replace(fit, pulse_lead=None)
+    assert loop_model.pfd_sample(plain, np.array([3e-12, -20e-12])) == pytest.approx([3e-12, -20e-12])
+
+
+def test_ring_phase_undoes_the_sample():
+    fit = sampled_fit()
+    for offset in (-25e-12, -10e-12, -3e-12, 0.0, 4e-12, 30e-12, 40e-12):
+        e = fit.inj_null + offset
+        assert loop_model.ring_phase(fit, loop_model.pfd_sample(fit, e)) == pytest.approx(e, abs=1e-18)
+
+
+def test_step_response_carries_the_early_pull(tmp_path):
+    # Ring and null as in test_step_response. The pulse is 10 ps ahead of the edge at the
+    # null and more at the equilibrium, 2.86 ps late of it, and a 20 ps early step leaves
+    # all of it behind, so the first sample is short by 0.3 ps a ps of that.
+    fit = sampled_fit(freq_coeffs=(1e9, 16 * FREF - 1e9 * 0.35), pfd_null=1e-12)
+    vctrl_eq, e_eq = loop_model.equilibrium(fit)
+    assert loop_model.pfd_sample(fit, e_eq) == pytest.approx(fit.pfd_null, abs=1e-18)
+    response = loop_model.step_response(fit, str(tmp_path), vctrl_eq=vctrl_eq, e_eq=e_eq,
+                                        step=-20e-12, cycles=12)
+    assert e_eq - fit.inj_null == pytest.approx(2e-12 / 0.7)
+    assert response[0] == pytest.approx(-20e-12 + 0.3 * (10e-12 + e_eq - fit.inj_null), abs=0.01 * PS)
+    assert abs(response[-1]) < 0.02 * PS
+
+
+@pytest.mark.parametrize("share, slips", [(0.75, True), (0.25, False)])
+def test_early_ring_meets_the_later_part_of_the_pulse_alone(tmp_path, share, slips):
+    # A ring 5 ps a cycle fast against a lock range of 7 ps that splits 3.5 and 10.5 or 10.5 and 3.5
+    fit = quiet_fit(5e-12 / T, inj_null=0.0, lead_share=share)
+    samples, _, _ = cycles_of(fit, tmp_path, 40, 0.0)
+    if slips:
+        assert np.min(-np.diff(samples)) == pytest.approx(5e-12 - 3.5e-12, rel=0.02)
+    else:
+        assert samples[-1] == pytest.approx(-5e-12 / (fit.pull_rate * T), rel=0.02)
+
+
+def test_ring_step_moves_the_drift(tmp_path):
+    # 1 MHz slower from the third cycle on is 1 ps a cycle later
+    fit = quiet_fit()
+    t, e, _, _ = loop_model.run(fit, str(tmp_path), "case", vctrl0=0.35, v_c1_0=0.35, e0=0.0, inj_on_at=1e-6,
+                                t_stop=6 * T, ring_step=(2 * T, -1e6))
+    samples = loop_model.per_cycle(t, e, 0.0, 7, FREF)
+    assert np.diff(samples) == pytest.approx([0, 0, 1e-12, 1e-12, 1e-12, 1e-12], abs=0.03e-12)
+
+
 # fit checks
 
 VALID = dict(fref=FREF, freq_coeffs=(3e9, 3e9), beta=0.5, lock_range=7e-12, inj_null=0.0,
@@ -168,6 +236,9 @@ def test_valid_fit():
     dict(icp_dn=(100e-6,)), dict(freq_coeffs=()), dict(freq_coeffs=(1, 2, 3, 4, 5)),
     dict(freq_coeffs=(float("inf"), 1.0)), dict(divide=0), dict(divide=16.0),
     dict(inj_null=float("nan")),
+    dict(pulse_lead=-1e-12), dict(pulse_lead=30e-12), dict(pulse_lead=float("nan")),
+    dict(lead_share=0.0), dict(lead_share=1.0), dict(lead_share=float("nan")),
+    dict(pump_gain=0.0), dict(pump_gain=-1.0), dict(pump_gain=float("inf")),
 ])
 def test_invalid_fit(change):
     with pytest.raises(ValueError):

@@ -26,8 +26,9 @@ run goes back to 2 ps steps a quarter period after the step's edge, where the ri
 0.87 MHz slower.
 
 The model now has each of these. Every new parameter comes from the bench's own
-transistor runs, and none from the samples that the agreement compares. The pump's gain
-is the only one taken from the closed run, as the filter's charge in the step's cycle.
+transistor runs. The pump's gain is the only one taken from the closed run, as the
+filter's charge in the step's cycle over that cycle's error, against the pump's DC
+current.
 
 | Model part | Taken from |
 |---|---|

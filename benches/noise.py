@@ -83,7 +83,21 @@ INJECTOR_PERIODS = 1.0
 # alias sum of the sampled phase, enough for spectra falling as 1/f^2 to within 0.05%
 ALIASES = 2000
 
-SOURCES = ("ring", "pump", "filter", "injector", "bias", "nbias_filter", "divider")
+# Lane path. The front ends are alike, and each moves only its own lane, so one pair
+# of runs steps the footer current of front end 0 and the current out of front1 by
+# +-2 uA, while lane 2, left alone, gives the slopes and the instant for .noise.
+FOOT_STEP_NODE = "xring.xf0.foot"
+OUTPUT_STEP_NODE = "front1"
+LANE_CURRENT = 2e-6
+LANE_PERIODS = 8
+QUIET_LANE = 2
+QUIET_FOOT = f"xring.xf{QUIET_LANE}.foot"
+FOOTER_DEVICES = tuple(f"{kind}.xring.xf{QUIET_LANE}.{name}" for kind, name in (("n", "nmfix"), ("n", "nmtune"),
+                                                                                 ("r", "rtune")))
+# fine enough to integrate the buffer's first stage, which rolls off near 10 GHz at tt
+LANE_SWEEP = "dec 10 1k 100g"
+
+SOURCES = ("ring", "pump", "filter", "injector", "bias", "nbias_filter", "divider", "lanes")
 
 # the ring's nbias low-pass resistor, whose noise .noise reports on its own
 NBIAS_RESISTOR = "r.xring.xnbf.rf"
@@ -142,11 +156,13 @@ def kick_deck(corner, name, code, vctrl, times, charge):
     return "\n".join(lines) + "\n"
 
 
-def noise_control(output, source, name, sweep=NOISE_SWEEP, devices=()):
-    """A noise analysis writing the whole output density and, after it, that of each device given."""
+def noise_control(output, source, name, sweep=NOISE_SWEEP, devices=(), referred=False):
+    """A noise analysis writing the whole output density, the input-referred one if asked, and
+    after them that of each device given."""
     # each noise analysis leaves two plots; dropping them keeps the spectrum in noise1
     summary = " 1" if devices else ""
-    vectors = " ".join(["onoise_spectrum"] + [f"onoise_{device}" for device in devices])
+    vectors = " ".join(["onoise_spectrum"] + (["inoise_spectrum"] if referred else [])
+                       + [f"onoise_{device}" for device in devices])
     return [f"noise v({output}) {source} {sweep}{summary}", "setplot noise1",
             f"wrdata {name}.txt {vectors}", "destroy all"]
 
@@ -209,6 +225,57 @@ def bias_noise_deck(corner, code, vctrl, volts):
         lines.append(f"vnode{node} rph{node} 0 dc {volts[node]:.6f}" + (" ac 1" if node == 0 else ""))
     lines.append(".control")
     lines += noise_control("xring.nbias_f", "vnode0", "bias_noise", WIDE_SWEEP, devices=(NBIAS_RESISTOR,))
+    lines += [f"echo {spice.DONE_MARK}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def lane_nodes(lane):
+    """Nodes of a lane: its front end's inputs, as the ring stage of its phase has them, its outputs
+    and the lane pin."""
+    return (f"rph{(lane - 1) % PHASES}", f"rph{(lane + 3) % PHASES}", f"front{lane}", f"front{lane + PHASES // 2}",
+            f"ph{lane}")
+
+
+LANE_VECTORS = ([f"rph{node}" for node in range(PHASES)] + [f"front{node}" for node in range(PHASES)]
+                + [f"ph{lane}" for lane in range(PHASES // 2)] + [QUIET_FOOT])
+
+
+def lane_step_deck(corner, name, code, vctrl, current):
+    """The ring with current drawn out of front end 0's footer node and out of front1."""
+    stop = KICK_START + LANE_PERIODS / TARGET_HZ
+    lines = [ring_body(corner, code, vctrl, KICK_STEP), f"ifoot {FOOT_STEP_NODE} 0 dc {current:.4e}",
+             f"ioutput {OUTPUT_STEP_NODE} 0 dc {current:.4e}", f".tran {KICK_STEP:.4e} {stop:.6e} 0 {KICK_STEP:.4e}"]
+    lines += loop.control_block(name, [f"v({node})" for node in LANE_VECTORS])
+    return "\n".join(lines) + "\n"
+
+
+def lane_noise_deck(corner, code, vctrl, volts):
+    """The ring's nodes, the quiet lane's front-end outputs and its footer node held at one instant:
+    the noise currents into the rising output, the falling output and, by device, the footer."""
+    body = ring_body(corner, code, vctrl, RING_STEP)
+    lines = [line for line in body.splitlines() if not line.lower().startswith(".ic")]
+    _, _, rising, falling, _ = lane_nodes(QUIET_LANE)
+    held = [f"rph{node}" for node in range(PHASES)] + [rising, falling, QUIET_FOOT]
+    for index, node in enumerate(held):
+        lines.append(f"vlane{index} {node} 0 dc {volts[node]:.6f}" + (" ac 1" if node == rising else ""))
+    source = f"vlane{held.index(rising)}"
+    analyses = [("rise", rising, ()), ("fall", falling, ()), ("foot", QUIET_FOOT, FOOTER_DEVICES)]
+    for part, node, _ in analyses:
+        lines.append(f"hsense_{part} sense_{part} 0 vlane{held.index(node)} 1")
+    lines.append(".control")
+    for part, _, devices in analyses:
+        lines += noise_control(f"sense_{part}", source, f"lane_noise_{part}", devices=devices)
+    lines += [f"echo {spice.DONE_MARK}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def lane_buffer_deck(corner, level):
+    """A lane buffer with both inputs at the crossing level: the noise at its first stage's output."""
+    lines = [corner.preamble(f"* lane buffer noise at balance at {corner.name}")]
+    lines += [spice.SOLVER_OPTIONS, f"vsup vdd 0 {corner.vdd}", f"vinp inp 0 dc {level:.6f} ac 1",
+              f"vinn inn 0 dc {level:.6f}", "xlane vdd 0 inp inn out lane_buf", f"cout out 0 {loop.LANE_LOAD}",
+              ".control"]
+    lines += noise_control("xlane.d2", "vinp", "lane_buffer_noise", LANE_SWEEP, referred=True)
     lines += [f"echo {spice.DONE_MARK}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -530,6 +597,110 @@ def integrate(f, psd):
     return total
 
 
+# lane path
+
+def edge_delays(inputs, outputs):
+    """Time from the latest input edge to each output edge; output edges before the first input edge are dropped."""
+    inputs = np.asarray(inputs, dtype=float)
+    outputs = np.asarray(outputs, dtype=float)
+    if inputs.size == 0 or np.any(np.diff(inputs) <= 0) or np.any(np.diff(outputs) <= 0):
+        raise ValueError("edge times must be increasing, with at least one input edge")
+    outputs = outputs[outputs > inputs[0]]
+    if outputs.size == 0:
+        raise ValueError("no output edge after the first input edge")
+    latest = inputs[np.searchsorted(inputs, outputs) - 1]
+    return outputs - latest
+
+
+def step_sensitivity(plus, minus, current):
+    """Change of the mean delay per ampere between runs with +current and -current drawn."""
+    plus = np.asarray(plus, dtype=float)
+    minus = np.asarray(minus, dtype=float)
+    if plus.size < 2 or minus.size < 2 or not current > 0:
+        raise ValueError("need two delays or more from each run and a positive current")
+    return float((plus.mean() - minus.mean()) / (2 * current))
+
+
+def crossing_slopes(t, v, edge):
+    """Slope of v where it crosses zero in the given direction, from the two samples either side."""
+    t = measure.check_time(t)
+    v = np.asarray(v, dtype=float)
+    after = np.searchsorted(t, measure.crossings(t, v, 0.0, edge))
+    return (v[after] - v[after - 1]) / (t[after] - t[after - 1])
+
+
+def window_variance(sensitivity, white, window):
+    """Variance of an edge moved by a white noise current of one-sided density white.
+
+    The edge is taken to integrate the current evenly over the window, with
+    sensitivity in s/A to a steady current, so h = sensitivity / window and the
+    variance is white / 2 times the integral of h^2.
+    """
+    if not window > 0 or white < 0:
+        raise ValueError("the window must be positive and the density not negative")
+    return white / 2 * sensitivity ** 2 / window
+
+
+def balance_noise(frequencies, output, referred, band=(10e3, 100e6)):
+    """A comparator's input-referred noise at balance: white variance (V^2) and flicker B (V^2).
+
+    output and referred are the output and input-referred one-sided densities.
+    A + B / f is fitted to the input-referred density inside the band. The output
+    density less the flicker part, integrated over the whole sweep and divided by
+    the squared gain of the lowest frequency, is the white variance.
+    """
+    frequencies = np.asarray(frequencies, dtype=float)
+    output = np.asarray(output, dtype=float)
+    referred = np.asarray(referred, dtype=float)
+    if not (frequencies.shape == output.shape == referred.shape) or np.any(referred <= 0) or np.any(output <= 0):
+        raise ValueError("need positive densities, one of each for each frequency")
+    inside = (frequencies >= band[0]) & (frequencies <= band[1])
+    if np.count_nonzero(inside) < 2 or frequencies[-1] < 100 * band[1]:
+        raise ValueError("the sweep must cover the fit band and reach far above it")
+    _, flicker = white_flicker(frequencies[inside], referred[inside])
+    power_gain = output / referred
+    white = np.clip(output - power_gain * flicker / frequencies, 0.0, None)
+    return integrate(frequencies, white) / power_gain[0], flicker
+
+
+def lane_parts(sensitivity, currents, window, buffer, slope):
+    """Per-edge white variance and flicker coefficient, both in s^2, of a lane's footer, outputs and buffer.
+
+    sensitivity is the edge shift per ampere drawn, keyed by ("foot" or "output",
+    "rise" or "fall"). currents holds the (white, flicker) fits of the footer's
+    noise current and of the rising and falling outputs' at the middle of a rising
+    edge, buffer the lane buffer's input white variance and flicker B in V^2, and
+    slope the differential slope at its inputs. The two outputs are alike up to the
+    sign of the edge, so the falling output moves a rising edge as an output moves
+    its own falling edge.
+    """
+    edges = ("rise", "fall")
+    if not slope > 0:
+        raise ValueError("the crossing slope must be positive")
+    foot_white, foot_flicker = currents["foot"]
+    return {
+        "footer": (float(np.mean([window_variance(sensitivity["foot", edge], foot_white, window) for edge in edges])),
+                   foot_flicker * float(np.mean([sensitivity["foot", edge] ** 2 for edge in edges]))),
+        "outputs": (sum(window_variance(sensitivity["output", edge], currents[edge][0], window) for edge in edges),
+                    sum(currents[edge][1] * sensitivity["output", edge] ** 2 for edge in edges)),
+        "buffer": (buffer[0] / slope ** 2, buffer[1] / slope ** 2),
+    }
+
+
+def lane_phase(f, carrier, edge_variance, flicker):
+    """Output phase density of a lane's own timing noise.
+
+    Each edge has a white part of edge_variance (s^2), one sample a period, and a
+    slow part of density flicker / f (s^2/Hz), which the edges follow at offsets far
+    below the carrier.
+    """
+    f = np.asarray(f, dtype=float)
+    if edge_variance < 0 or flicker < 0:
+        raise ValueError("variances must not be negative")
+    omega = 2 * np.pi * carrier
+    return held_sequence(f, omega ** 2 * edge_variance, carrier) + omega ** 2 * flicker / f
+
+
 def jitter_seconds(f, psd, carrier):
     """rms jitter: sqrt of the integrated one-sided S_phi over 2 pi f0."""
     return math.sqrt(integrate(f, psd)) / (2 * np.pi * carrier)
@@ -620,18 +791,124 @@ def bias_sensitivity(runs, code, vmid):
     return (stepped - runs.ring_frequency(code, vmid, RING_STEP)) / NBIAS_STEP
 
 
+def run_pair(corner, jobs):
+    """Two (name, deck) runs side by side: their waves, their steps together and the longer wall time."""
+    with ThreadPoolExecutor(2) as pool:
+        results = list(pool.map(lambda job: spice.run(corner, *job), jobs))
+    waves = [measure.read_wrdata(corner.path(name + ".txt")) for name, _ in jobs]
+    steps = sum(int(spice.value(text, "steps")) for text, _ in results)
+    return waves, steps, max(seconds for _, seconds in results)
+
+
 def kick_runs(corner, code, vctrl):
     times = kick_times(1 / TARGET_HZ)
-    jobs = [("kick_plus", KICK_CHARGE), ("kick_minus", -KICK_CHARGE)]
-    with ThreadPoolExecutor(2) as pool:
-        results = list(pool.map(lambda job: spice.run(corner, job[0], kick_deck(corner, job[0], code, vctrl,
-                                                                              times, job[1])), jobs))
-    waves = []
-    for name, _ in jobs:
-        t, columns = measure.read_wrdata(corner.path(name + ".txt"))
-        waves.append((t, columns))
-    steps = sum(int(spice.value(text, "steps")) for text, _ in results)
-    return times, waves, steps, max(seconds for _, seconds in results)
+    jobs = [(name, kick_deck(corner, name, code, vctrl, times, charge))
+            for name, charge in (("kick_plus", KICK_CHARGE), ("kick_minus", -KICK_CHARGE))]
+    return (times,) + run_pair(corner, jobs)
+
+
+def lane_edges(t, columns, lane, level):
+    """Rising and falling edges of one lane after the ring has settled: its inputs' crossings, its
+    front end's crossings and its pin's."""
+    if len(columns) != len(LANE_VECTORS):
+        raise ValueError(f"the lane runs wrote {len(columns)} vectors, not {len(LANE_VECTORS)}")
+    wave = dict(zip(LANE_VECTORS, columns))
+    plus_input, minus_input, rising, falling, pin = lane_nodes(lane)
+    edges = {}
+    for edge in ("rise", "fall"):
+        inputs = measure.crossings(t, wave[plus_input] - wave[minus_input], 0.0, edge)
+        fronts = measure.crossings(t, wave[rising] - wave[falling], 0.0, edge)
+        pins = measure.crossings(t, wave[pin], level, edge)
+        edges[edge] = (inputs, fronts[fronts > KICK_START], pins[pins > KICK_START])
+    return edges
+
+
+def lane_timing(waves, level):
+    """Edge shifts per ampere drawn and the quiet lane's timing, from the lane runs, +current first.
+
+    Returns the shifts keyed by ("foot" or "output", "rise" or "fall"), the quiet
+    lane's front-end delay, the slope and level of its front end's crossing, and its
+    node voltages at the middle of its last rising edge.
+    """
+    if len(waves) != 2:
+        raise ValueError("need the two lane runs")
+    edges = [[lane_edges(t, columns, lane, level) for lane in range(PHASES // 2)] for t, columns in waves]
+
+    sensitivity = {}
+    for part, lane in (("foot", 0), ("output", 1)):
+        for edge in ("rise", "fall"):
+            delays = [edge_delays(run[lane][edge][0], run[lane][edge][2]) for run in edges]
+            sensitivity[part, edge] = step_sensitivity(*delays, LANE_CURRENT)
+
+    windows, slopes, levels = [], [], []
+    _, _, rising, falling, _ = lane_nodes(QUIET_LANE)
+    for (t, columns), run in zip(waves, edges):
+        wave = dict(zip(LANE_VECTORS, columns))
+        settled = t > KICK_START
+        difference = wave[rising] - wave[falling]
+        for edge, (inputs, fronts, _) in run[QUIET_LANE].items():
+            windows.append(edge_delays(inputs, fronts))
+            slopes.append(np.abs(crossing_slopes(t[settled], difference[settled], edge)))
+            levels.append(np.interp(fronts, t, (wave[rising] + wave[falling]) / 2))
+
+    t, columns = waves[0]
+    inputs, fronts, _ = edges[0][QUIET_LANE]["rise"]
+    middle = fronts[-1] - edge_delays(inputs, fronts)[-1] / 2
+    volts = {node: float(np.interp(middle, t, wave)) for node, wave in zip(LANE_VECTORS, columns)}
+    return (sensitivity, float(np.mean(np.concatenate(windows))), float(np.mean(np.concatenate(slopes))),
+            float(np.mean(np.concatenate(levels))), volts)
+
+
+def lane_budget(corner, code, vctrl):
+    """Per-edge white variance (s^2) and slow timing density times f (s^2) of one lane's own noise.
+
+    A steady current drawn from a front end's footer node or from an output moves
+    the lane's edges by an amount per ampere that two short runs give, and slow
+    noise currents move them the same way. We take white currents as acting evenly
+    over the front end's delay, from its input crossing to its own. The lane buffer
+    adds its input noise at balance over the crossing slope.
+    """
+    jobs = [(name, lane_step_deck(corner, name, code, vctrl, current))
+            for name, current in (("lane_plus", LANE_CURRENT), ("lane_minus", -LANE_CURRENT))]
+    waves, steps, seconds = run_pair(corner, jobs)
+    sensitivity, window, slope, crossing, volts = lane_timing(waves, corner.vdd / 2)
+    log(f"lane runs: {steps} steps, {seconds:.0f} s; per uA drawn, front end 0's footer moves lane 0's edges by "
+        f"{sensitivity['foot', 'rise'] * 1e6:+.4f} ps rising and {sensitivity['foot', 'fall'] * 1e6:+.4f} ps "
+        f"falling, front1 moves lane 1's by {sensitivity['output', 'rise'] * 1e6:+.4f} and "
+        f"{sensitivity['output', 'fall'] * 1e6:+.4f} ps")
+    log(f"lane {QUIET_LANE}: front end delay {window * 1e12:.2f} ps, crossing at {crossing * 1e3:.1f} mV "
+        f"with slope {slope * 1e-9:.2f} mV/ps")
+
+    # noise currents at the middle of a rising edge
+    run_noise(corner, "lane_noise", lane_noise_deck(corner, code, vctrl, volts))
+    fits, misfit = {}, 0.0
+    for part in ("rise", "fall"):
+        frequencies, psd = read_spectrum(corner, f"lane_noise_{part}")
+        fits[part] = white_flicker(frequencies, psd)
+        misfit = max(misfit, fit_error(frequencies, psd, *fits[part]))
+    frequencies, vectors = measure.read_wrdata(corner.path("lane_noise_foot.txt"))
+    if len(vectors) != 1 + len(FOOTER_DEVICES):
+        raise ValueError("lane_noise_foot: the footer's devices are missing")
+    _, footer = remove_part(vectors[0] ** 2, sum(vector ** 2 for vector in vectors[1:]), "lane_noise_foot")
+    fits["foot"] = white_flicker(frequencies, footer)
+    misfit = max(misfit, fit_error(frequencies, footer, *fits["foot"]))
+    log("lane noise currents, white A^2/Hz and flicker corner: " + ", ".join(
+        f"{part} {white:.3g} and {flicker / white / 1e6:.2f} MHz" for part, (white, flicker) in fits.items())
+        + f"; worst A + B/f misfit {misfit * 100:.1f}%")
+
+    # the lane buffer at its balance point
+    run_noise(corner, "lane_buffer_noise", lane_buffer_deck(corner, crossing))
+    frequencies, (output, referred) = measure.read_wrdata(corner.path("lane_buffer_noise.txt"))
+    buffer_white, buffer_flicker = balance_noise(frequencies, output ** 2, referred ** 2)
+    log(f"lane buffer at balance: {math.sqrt(buffer_white) * 1e3:.3f} mV rms white at its input, flicker "
+        f"{buffer_flicker:.3g} V^2")
+
+    parts = lane_parts(sensitivity, fits, window, (buffer_white, buffer_flicker), slope)
+    span = math.log(BAND_HIGH / BAND_LOW)
+    log("lane per edge, white rms and flicker rms in the band: " + ", ".join(
+        f"{part} {math.sqrt(white) * 1e15:.1f} and {math.sqrt(flicker * span) * 1e15:.1f} fs"
+        for part, (white, flicker) in parts.items()))
+    return sum(white for white, _ in parts.values()), sum(flicker for _, flicker in parts.values())
 
 
 def bias_instants(t, columns, phases, period, first_kick):
@@ -723,6 +1000,9 @@ def main():
     beta = float(injection[f"beta_b{code}"])
     log(f"injector at band {code}: beta {beta:.4f}, pulse {injection[f'pulse_width_ps_b{code}']:.1f} ps")
 
+    # the lanes come after the injection, so nothing shapes their noise
+    lane_variance, lane_flicker = lane_budget(corner, code, vctrl)
+
     # free-running phase of each source, then the tracking loop and the injection
     def closed(spectrum):
         return lambda f: spectrum(f) / np.abs(1 + tracking_gain(f, icp, kvco, r, c1, c2, beta, REF_HZ)) ** 2
@@ -768,6 +1048,7 @@ def main():
         "bias": injected_output(grid, closed(bias_free), beta, REF_HZ),
         "nbias_filter": injected_output(grid, closed(nbias_filter_free), beta, REF_HZ),
         "divider": injected_output(grid, divider_free, beta, REF_HZ),
+        "lanes": lane_phase(grid, TARGET_HZ, lane_variance, lane_flicker),
     }
     free = ring_free(grid)
     total = sum(spectra.values())
@@ -785,11 +1066,15 @@ def main():
           "not simulated")
     print(f"note: injector taken as the ring's own white diffusion over {INJECTOR_PERIODS:g} VCO period, "
           "a bound on the replica line, not simulated as a line")
-    print("note: the reference is taken as ideal and the lane buffers' own jitter is left out")
+    print("note: the reference is taken as ideal")
+    print("note: lanes estimated from a front end's edge shift per uA drawn from its footer and an output (two "
+          "short runs) times the noise currents there from .noise mid-edge, white noise spread evenly over the "
+          "front end's delay, and the lane buffer's input noise at balance over the crossing slope; schematic")
     print(f"rj_ps = {rj * 1e12:.4f}")
     for name in SOURCES:
         print(f"share_{name}_pct = {share[name]:.3f}")
     print(f"rj_free_ring_ps = {rj_free * 1e12:.3f}")
+    print(f"lane_edge_white_fs = {math.sqrt(lane_variance) * 1e15:.2f}")
     print(f"l_1mhz_dbc = {dbc(ring_free(np.array(1e6))):.2f}")
     print(f"l_10mhz_dbc = {dbc(ring_free(np.array(10e6))):.2f}")
     print(f"l_total_1mhz_dbc = {float(np.interp(6.0, np.log10(grid), dbc(total))):.2f}")

@@ -1,4 +1,5 @@
 import math
+import types
 
 import numpy as np
 import pytest
@@ -239,3 +240,182 @@ def test_noise_control_writes_the_device_after_the_whole():
     assert lines[0] == "noise v(out) vin dec 2 1k 1meg 1"
     assert lines[2] == "wrdata name.txt onoise_spectrum onoise_r.x1.rf"
     assert noise.noise_control("out", "vin", "name")[0].endswith("100meg")
+
+
+# lane path
+
+def test_edge_delays_from_the_latest_input_edge():
+    inputs = np.array([1.0, 2.0, 3.0]) * 1e-9
+    outputs = np.array([0.5, 1.2, 2.3, 3.05]) * 1e-9
+    np.testing.assert_allclose(noise.edge_delays(inputs, outputs), [0.2e-9, 0.3e-9, 0.05e-9], rtol=1e-9)
+    with pytest.raises(ValueError):
+        noise.edge_delays([], outputs)
+    with pytest.raises(ValueError):
+        noise.edge_delays(inputs, [0.1e-9, 0.2e-9])
+
+
+def test_step_sensitivity_keeps_its_sign():
+    # drawing current makes the edges early
+    plus = np.full(6, 49.0e-12)
+    minus = np.full(6, 49.4e-12)
+    assert noise.step_sensitivity(plus, minus, 2e-6) == pytest.approx(-0.1e-6, rel=1e-9, abs=0)
+    assert noise.step_sensitivity(minus, plus, 2e-6) == pytest.approx(0.1e-6, rel=1e-9, abs=0)
+    with pytest.raises(ValueError):
+        noise.step_sensitivity(plus[:1], minus, 2e-6)
+    with pytest.raises(ValueError):
+        noise.step_sensitivity(plus, minus, -2e-6)
+
+
+def test_crossing_slopes_of_a_triangle():
+    t = np.arange(0, 100e-12, 1e-12)
+    v = np.where(t < 50e-12, -0.3 + 0.02e12 * t, 0.7 - 0.03e12 * (t - 50e-12))
+    np.testing.assert_allclose(noise.crossing_slopes(t, v, "rise"), [0.02e12], rtol=1e-6)
+    np.testing.assert_allclose(noise.crossing_slopes(t, v, "fall"), [-0.03e12], rtol=1e-6)
+    with pytest.raises(ValueError):
+        noise.crossing_slopes(t, v[:-1], "rise")
+    with pytest.raises(ValueError):
+        noise.crossing_slopes(t, v, "up")
+
+
+def test_window_variance_of_an_even_window():
+    # h = H / T over T: variance S / 2 * H^2 / T
+    assert noise.window_variance(-7e-8, 2e-23, 30e-12) == pytest.approx(1e-23 * 49e-16 / 30e-12, rel=1e-9, abs=0)
+    with pytest.raises(ValueError):
+        noise.window_variance(7e-8, 2e-23, 0.0)
+
+
+def first_order_comparator(white=3e-17, flicker=1e-11, gain=10.0, pole=10e9):
+    f = np.logspace(3, 11, 161)
+    referred = white + flicker / f
+    output = gain ** 2 / (1 + (f / pole) ** 2) * referred
+    return f, output, referred
+
+
+def test_balance_noise_of_a_first_order_stage():
+    # White variance A times the noise bandwidth, pi / 2 times the pole less the tail
+    # above 100 GHz. The flicker corner is set high so that leaving the flicker in
+    # would add a third.
+    f, output, referred = first_order_comparator(flicker=1e-8)
+    white, flicker = noise.balance_noise(f, output, referred)
+    bandwidth = 10e9 * math.atan(100e9 / 10e9)
+    assert white == pytest.approx(3e-17 * bandwidth, rel=0.01, abs=0)
+    assert flicker == pytest.approx(1e-8, rel=1e-6, abs=0)
+
+
+def test_balance_noise_rejects_a_short_sweep_or_a_bad_density():
+    f, output, referred = first_order_comparator()
+    keep = f <= 1e9
+    with pytest.raises(ValueError):
+        noise.balance_noise(f[keep], output[keep], referred[keep])
+    referred[5] = 0.0
+    with pytest.raises(ValueError):
+        noise.balance_noise(f, output, referred)
+    with pytest.raises(ValueError):
+        noise.balance_noise(f, output[:-1], referred[:-1] + 1)
+
+
+def test_lane_parts_known_answer():
+    sensitivity = {("foot", "rise"): -6e-8, ("foot", "fall"): -8e-8,
+                   ("output", "rise"): 4e-8, ("output", "fall"): -8e-8}
+    currents = {"foot": (2e-23, 2e-17), "rise": (6e-23, 2e-16), "fall": (4e-23, 2e-17)}
+    parts = noise.lane_parts(sensitivity, currents, 30e-12, (4e-7, 2e-11), 3e10)
+    footer_white = 1e-23 * (36e-16 + 64e-16) / 2 / 30e-12
+    assert parts["footer"][0] == pytest.approx(footer_white, rel=1e-9, abs=0)
+    assert parts["footer"][1] == pytest.approx(2e-17 * 50e-16, rel=1e-9, abs=0)
+    assert parts["outputs"][0] == pytest.approx((3e-23 * 16e-16 + 2e-23 * 64e-16) / 30e-12, rel=1e-9, abs=0)
+    assert parts["outputs"][1] == pytest.approx(2e-16 * 16e-16 + 2e-17 * 64e-16, rel=1e-9, abs=0)
+    assert parts["buffer"] == pytest.approx((4e-7 / 9e20, 2e-11 / 9e20), rel=1e-9, abs=0)
+    with pytest.raises(ValueError):
+        noise.lane_parts(sensitivity, currents, 30e-12, (4e-7, 2e-11), 0.0)
+
+
+def test_lane_phase_white_edges_and_flicker():
+    carrier = 4e9
+    omega = 2 * math.pi * carrier
+    # white: 2 sigma^2 / f0 in phase far below the carrier
+    white = 2 * omega ** 2 * 1e-26 / carrier
+    assert noise.lane_phase(1e4, carrier, 1e-26, 0.0) == pytest.approx(white, rel=1e-6, abs=0)
+    assert noise.lane_phase(1e6, carrier, 0.0, 1e-30) == pytest.approx(omega ** 2 * 1e-30 / 1e6, rel=1e-9, abs=0)
+    f = noise.offset_grid()
+    rms = noise.jitter_seconds(f, noise.lane_phase(f, carrier, 1e-26, 0.0), carrier)
+    assert rms == pytest.approx(1e-13 * math.sqrt(2 * (125e6 - 10e3) / carrier), rel=0.01, abs=0)
+    with pytest.raises(ValueError):
+        noise.lane_phase(f, carrier, -1e-26, 0.0)
+
+
+def test_lane_nodes_follow_the_ring_stages():
+    assert noise.lane_nodes(0) == ("rph7", "rph3", "front0", "front4", "ph0")
+    assert noise.lane_nodes(2) == ("rph1", "rph5", "front2", "front6", "ph2")
+
+
+def test_noise_control_can_write_the_input_referred_density():
+    lines = noise.noise_control("xlane.d2", "vinp", "buffer", "dec 10 1k 100g", referred=True)
+    assert lines[2] == "wrdata buffer.txt onoise_spectrum inoise_spectrum"
+
+
+def fake_corner():
+    return types.SimpleNamespace(vdd=0.7, name="tt", preamble=lambda title, parents=(): title + "\n")
+
+
+def test_lane_step_deck_draws_the_current_from_both_nodes():
+    deck = noise.lane_step_deck(fake_corner(), "lane_minus", 8, 0.352, -2e-6)
+    assert "ifoot xring.xf0.foot 0 dc -2.0000e-06" in deck
+    assert "ioutput front1 0 dc -2.0000e-06" in deck
+    assert "v(xring.xf2.foot)" in deck and "v(ph2)" in deck
+
+
+def test_lane_noise_deck_holds_the_quiet_lane():
+    volts = {node: 0.1 + 0.01 * index for index, node in enumerate(noise.LANE_VECTORS)}
+    deck = noise.lane_noise_deck(fake_corner(), 8, 0.352, volts)
+    assert f"front2 0 dc {volts['front2']:.6f} ac 1" in deck
+    assert f"xring.xf2.foot 0 dc {volts['xring.xf2.foot']:.6f}" in deck
+    assert "onoise_n.xring.xf2.nmfix onoise_n.xring.xf2.nmtune onoise_r.xring.xf2.rtune" in deck
+    assert ".ic" not in deck
+    with pytest.raises(KeyError):
+        noise.lane_noise_deck(fake_corner(), 8, 0.352, {"front2": 0.3})
+
+
+def synthetic_lane_waves(pin_delays=(50e-12,) * 4, front_delay=30e-12, stop=4e-9):
+    """Sine waves in which every lane's front end and pin follow its inputs by fixed delays."""
+    t = np.arange(0, stop, 1e-12)
+    wave = {f"rph{node}": 0.35 + 0.35 * np.sin(2 * np.pi * (t / PERIOD - node / 8)) for node in range(8)}
+    for lane in range(4):
+        plus, minus, rising, falling, pin = noise.lane_nodes(lane)
+        difference = wave[plus] - wave[minus]
+        wave[rising] = 0.35 + np.interp(t - front_delay, t, difference) / 2
+        wave[falling] = 0.35 - np.interp(t - front_delay, t, difference) / 2
+        wave[pin] = 0.35 + np.interp(t - pin_delays[lane], t, difference)
+    wave["xring.xf2.foot"] = np.full_like(t, 0.3)
+    return t, [wave[name] for name in noise.LANE_VECTORS]
+
+
+def test_lane_edges_give_the_front_end_and_pin_delays():
+    t, columns = synthetic_lane_waves()
+    edges = noise.lane_edges(t, columns, 1, 0.35)
+    for edge in ("rise", "fall"):
+        inputs, fronts, pins = edges[edge]
+        assert fronts.min() > noise.KICK_START and pins.min() > noise.KICK_START
+        np.testing.assert_allclose(noise.edge_delays(inputs, fronts), 30e-12, atol=0.05e-12)
+        np.testing.assert_allclose(noise.edge_delays(inputs, pins), 50e-12, atol=0.05e-12)
+    with pytest.raises(ValueError):
+        noise.lane_edges(t, columns[:-1], 1, 0.35)
+
+
+def test_lane_timing_from_two_synthetic_runs():
+    # drawing 2 uA makes lane 0's edges 0.2 ps early and lane 1's 0.1 ps late
+    plus = synthetic_lane_waves((49.8e-12, 50.1e-12, 50e-12, 50e-12))
+    minus = synthetic_lane_waves((50.0e-12, 50.0e-12, 50e-12, 50e-12))
+    sensitivity, window, slope, level, volts = noise.lane_timing([plus, minus], 0.35)
+    for edge in ("rise", "fall"):
+        assert sensitivity["foot", edge] == pytest.approx(-0.05e-6, rel=0.01, abs=0)
+        assert sensitivity["output", edge] == pytest.approx(0.025e-6, rel=0.01, abs=0)
+    assert window == pytest.approx(30e-12, rel=1e-3, abs=0)
+    # the difference of two 0.35 V sines in antiphase crosses at 0.7 * 2 pi / T
+    assert slope == pytest.approx(0.7 * 2 * math.pi / PERIOD, rel=1e-3, abs=0)
+    assert level == pytest.approx(0.35, abs=1e-6)
+    # the middle of a rising edge, 15 ps after rph1 crosses rph5 upwards
+    assert volts["front2"] < 0.35 < volts["front6"]
+    assert volts["rph1"] > volts["rph5"]
+    assert volts["xring.xf2.foot"] == pytest.approx(0.3)
+    with pytest.raises(ValueError):
+        noise.lane_timing([plus], 0.35)

@@ -16,13 +16,13 @@ def test_flat_phase_noise_known_jitter():
     f = noise.offset_grid()
     flat = np.full_like(f, 2 * 10 ** (-100 / 10))
     expected = math.sqrt(2 * 1e-10 * (125e6 - 10e3)) / (2 * math.pi * 4e9)
-    assert noise.jitter_seconds(f, flat, 4e9) == pytest.approx(expected, rel=1e-9)
+    assert noise.jitter_seconds(f, flat, 4e9) == pytest.approx(expected, rel=1e-9, abs=0)
     assert expected == pytest.approx(6.29e-12, abs=0.01e-12)
 
 
 def test_integration_exact_for_power_laws():
     f = np.logspace(4, 8, 9)
-    assert noise.integrate(f, 1e-4 / f ** 2) == pytest.approx(1e-4 * (1 / 1e4 - 1 / 1e8), rel=1e-9)
+    assert noise.integrate(f, 1e-4 / f ** 2) == pytest.approx(1e-4 * (1 / 1e4 - 1 / 1e8), rel=1e-9, abs=0)
     assert noise.integrate(f, 3e-6 / f) == pytest.approx(3e-6 * math.log(1e4), rel=1e-9)
 
 
@@ -64,7 +64,7 @@ def test_isf_recovered_from_synthetic_edges():
     first = synthetic_edges(times, signs, 1e-15, stop)
     second = synthetic_edges(times, -signs, 1e-15, stop)
     phases, isf, period, spread = noise.isf_from_edges(first, second, times, signs, 1e-15)
-    assert period == pytest.approx(PERIOD, rel=1e-9)
+    assert period == pytest.approx(PERIOD, rel=1e-9, abs=0)
     assert spread < 1e-6
     np.testing.assert_allclose(phases, (times / PERIOD) % 1, atol=1e-9)
     np.testing.assert_allclose(isf, true_isf(phases), rtol=1e-6, atol=1e6)
@@ -97,15 +97,15 @@ def test_cycle_mean_of_a_sine_squared():
 def test_white_flicker_fit_known_parts():
     f = np.logspace(4, 8, 9)
     white, flicker = noise.white_flicker(f, 1e-22 + 5e-16 / f)
-    assert white == pytest.approx(1e-22, rel=1e-6)
-    assert flicker == pytest.approx(5e-16, rel=1e-6)
+    assert white == pytest.approx(1e-22, rel=1e-6, abs=0)
+    assert flicker == pytest.approx(5e-16, rel=1e-6, abs=0)
     assert noise.fit_error(f, 1e-22 + 5e-16 / f, white, flicker) < 1e-6
 
 
 def test_white_flicker_fit_without_flicker():
     f = np.logspace(4, 8, 9)
     white, flicker = noise.white_flicker(f, np.full_like(f, 3e-23))
-    assert white == pytest.approx(3e-23, rel=1e-9)
+    assert white == pytest.approx(3e-23, rel=1e-9, abs=0)
     assert flicker == pytest.approx(0.0, abs=1e-30)
 
 
@@ -188,10 +188,10 @@ def test_plot_from_csv(tmp_path):
 def test_spectrum_function_interpolates_and_extends():
     f = np.array([1e3, 1e5, 1e7])
     density = noise.spectrum_function(f, np.array([1e-12, 1e-14, 1e-14]))
-    assert density(1e4) == pytest.approx(1e-13, rel=1e-9)
-    assert density(1e6) == pytest.approx(1e-14, rel=1e-9)
-    assert density(1e2) == pytest.approx(1e-11, rel=1e-9)
-    assert density(1e8) == pytest.approx(1e-16, rel=1e-9)
+    assert density(1e4) == pytest.approx(1e-13, rel=1e-9, abs=0)
+    assert density(1e6) == pytest.approx(1e-14, rel=1e-9, abs=0)
+    assert density(1e2) == pytest.approx(1e-11, rel=1e-9, abs=0)
+    assert density(1e8) == pytest.approx(1e-16, rel=1e-9, abs=0)
     with pytest.raises(ValueError):
         noise.spectrum_function(f, np.array([1e-12, 0.0, 1e-14]))
 
@@ -200,8 +200,8 @@ def test_spectrum_function_interpolates_and_extends():
 
 def test_remove_part_known_answer():
     rest, part = noise.remove_part([4e-16, 2e-16], [1e-16, 0.5e-16])
-    assert rest == pytest.approx([3e-16, 1.5e-16])
-    assert part == pytest.approx([1e-16, 0.5e-16])
+    assert rest == pytest.approx([3e-16, 1.5e-16], rel=1e-9, abs=0)
+    assert part == pytest.approx([1e-16, 0.5e-16], rel=1e-9, abs=0)
 
 
 def test_remove_part_rejects_a_part_at_or_above_the_whole():
@@ -228,8 +228,8 @@ def test_split_spectrum_reads_densities_and_squares_them(tmp_path):
     (tmp_path / "two.txt").write_text("1e3 2e-8 1e3 1e-8\n1e4 4e-8 1e4 2e-8\n")
     frequencies, rest, part = noise.split_spectrum(Folder(), "two")
     assert frequencies == pytest.approx([1e3, 1e4])
-    assert part == pytest.approx([1e-16, 4e-16])
-    assert rest == pytest.approx([3e-16, 12e-16])
+    assert part == pytest.approx([1e-16, 4e-16], rel=1e-9, abs=0)
+    assert rest == pytest.approx([3e-16, 12e-16], rel=1e-9, abs=0)
     (tmp_path / "one.txt").write_text("1e3 2e-8\n1e4 4e-8\n")
     with pytest.raises(ValueError):
         noise.split_spectrum(Folder(), "one")

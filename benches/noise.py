@@ -749,8 +749,10 @@ def plot(csv_path, out, title=None):
     axes.semilogx(f, [float(row["l_total_dbc"]) for row in rows], color="0.7", linewidth=5, label="total")
     axes.semilogx(f, [float(row["l_free_ring_dbc"]) for row in rows], ":", color="0.3",
                   label="ring, free running")
-    for name in SOURCES:
-        axes.semilogx(f, [float(row[f"l_{name}_dbc"]) for row in rows], label=name)
+    # the default cycle's grey (C7) would sit on the total
+    colours = [f"C{index}" for index in range(10) if index != 7]
+    for name, colour in zip(SOURCES, colours):
+        axes.semilogx(f, [float(row[f"l_{name}_dbc"]) for row in rows], color=colour, label=name)
     axes.set_xlabel("offset from 4 GHz (Hz)")
     axes.set_ylabel("L (dBc/Hz)")
     axes.set_ylim(bottom=-180)

@@ -27,7 +27,7 @@ Block diagram
     ph0, ph1 ─► tap buffers ─┬──────────────────────► edge gates (win) ───┘        │
                              └─► div16 (window retimed on tap1) ─► div_out, state  lockdet ─► phase_ok
     bias ─ nbias ─► nbias filter (shorted in preset) ─► ring footers          vmon ─► vc_low, vc_high
-    ring ph_k against ph_k+4 ─► lane buffer ─► ph_k to the lanes
+    ring ph_k-1, ph_k+3 ─► lane front end ─► front_k against front_k+4 ─► lane buffer ─► ph_k
 
     controller (ref clock): sequencer, band search, VCO counter, lock monitor,
     APB registers ─► band[4:0], inj_en, preset, ring_en
@@ -38,6 +38,14 @@ stage delay in a line of replica stages, so its pulse lands on stage 0's crossin
 at every band and corner. The PFD compares the dummy copy of stage 0 (``refc``)
 with the ring's ``ph0`` inside a window from the divider, so the pump sees the
 phase error once every reference cycle.
+
+The injection switch pulls stage 0's two outputs together, so their crossing in the
+injected cycle is set by the short and comes 3 to 4 ps early. The lanes therefore
+never read the ring nodes. Each lane buffer compares the outputs of a lane front end,
+a half-size copy of the ring stage that drives its phase, fed by the same pair and
+biased and banked like it. Like ring stage 1, the copy integrates through the pulse
+and crosses after it, so the edge at the injected crossing carries only the ring's
+small drift between pulses, as every other edge does.
 
 Pins
 ----

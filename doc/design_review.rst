@@ -553,6 +553,39 @@ the loop's whole frequency plan and its hold over drift, and stand in
        drift of 1 ps instead of two probes a few tenths of a mV apart
        (tests ``test_equilibrium_on_the_linear_model`` and
        ``test_equilibrium_with_a_flat_or_reversed_slope_steps_on_icp_and_beta``).
+   * - R53
+     - high
+     - Nearly all of det_jitter (4.3 to 4.4 ps at tt and ff) was one edge a
+       reference cycle: lanes 0 and 4 read rph0 and rph4, the pair the
+       injection switch shorts, and their crossing in the injected cycle
+       came 3.4 to 3.8 ps early against the line through the cycle's other
+       edges.
+     - Every lane reads a lane front end, a half-size copy of the ring stage
+       of its phase with the same bias and bank, which crosses after the
+       pulse as ring stage 1 does (``doc/failures/lanes-injected-pair.md``).
+       The loop bench prints each lane's TIE and the offset of the edge at
+       the injected crossing, and the row ``lane_jitter`` holds every lane
+       to 2.5 ps. Series resistors, filters and a smaller switch left 1.5
+       ps or more (``doc/attempts/lane-jitter.md``).
+     - ``signoff sim`` loop on commit 72432d5 (schematic, 2026-12-24):
+       lane_jitter 1.409 ps (tt) and 1.522 ps (ff), the injected edge +0.80
+       and +0.99 ps, which is the drift between pulses; the CI run's
+       figures are in the datasheet.
+   * - R54
+     - medium
+     - The noise bench left the lanes' own noise out, though it reaches the
+       pins after the injection.
+     - The noise bench counts a source ``lanes``: each front end's edge
+       shift per uA drawn from its footer and an output, times the noise
+       currents there from ``.noise`` mid-edge, and the lane buffer's input
+       noise at balance over the crossing slope, with no injection or loop
+       shaping. It is an estimate.
+     - ``noise`` bench via ``signoff sim`` on 86327e6 (schematic,
+       2026-12-24): share_lanes_pct 0.097, 0.112 and 0.060 at tt, ss and
+       ff, random_jitter 0.657, 0.959 and 0.548 ps; tests
+       ``test_lane_timing_from_two_synthetic_runs``,
+       ``test_balance_noise_of_a_first_order_stage`` and
+       ``test_lane_parts_known_answer``.
    * - R55
      - high
      - CI took 66.1 minutes and 397.9 CPU-minutes on 8 cores against the
@@ -579,6 +612,43 @@ the loop's whole frequency plan and its hold over drift, and stand in
        times from the same ``make test`` run.
      - ``make margins``; tests ``test_readme_table_names_the_worst_corner_at_each_load``
        and ``test_bench_times_read_wall_and_cpu_of_each_run``.
+   * - R58
+     - high
+     - model_agreement was set by the first cycle after the step: the
+       transistor's first sample already carried 2 to 4 ps of correction
+       where the model's was the whole step.
+     - In lock 8 to 10 ps of the pulse comes before the ph0 crossing that
+       the PFD samples and advances it by 2 to 3 ps; the step moves the
+       pulse past that edge. The model's PFD now samples the ring edge
+       against the pulse, with the lead and its share of the pull measured
+       by the loop bench's probe, the pump's gain on the step from the
+       filter's charge in the step cycle, and the ring slower after the
+       fine-step span by the bench's measured shift
+       (``doc/failures/model-first-cycle.md``).
+     - ``signoff sim`` loop on the cells before the lane front ends
+       (branch model-first-cycle, 2026-12-24): model_agreement 8.34, 4.40
+       and 7.39 % against 16.77, 10.48 and 15.51 in CI; the CI run's
+       figures on the landed cells are in the datasheet.
+   * - R59
+     - high
+     - The loop had never run at the specification's crossings of
+       temperature and supply.
+     - ``make loop-crossings`` runs the loop bench at ss with -40 C and
+       0.735 V and at ff with 125 C and 0.665 V and keeps the whole output
+       in ``doc/crossings/``.
+     - CROSSINGS_RESULT
+   * - R60
+     - high
+     - A ring-stage copy ahead of each lane adds its own delay error to its
+       lane, and near full size its input load takes band 0 under 4.8 GHz.
+     - The front end is a half-size copy with keepers weaker than the ring
+       stage's share (6 fins), since the keepers' offset moves its crossing
+       like a latch's. Passive integration was tried first and left 1.5 to
+       2.3 ps at the injected edge.
+     - Phases bench at ss on 72432d5's cells: phase_spacing 1.713 ps (1.966
+       with 10-fin keepers, 1.270 before the front ends); osc bench at tt:
+       tuning_high 6.69 GHz (7.31 before); both wire loads in the
+       datasheet.
    * - R61
      - high
      - With about ten closed cycles only four follow the step, and the
@@ -599,6 +669,18 @@ the loop's whole frequency plan and its hold over drift, and stand in
        from its probes, pfd_mc's from work shared across seeds.
      - CI's figures against the allocation in the README's table of bench
        times and in ``doc/attempts/ci-budget.md``.
+   * - R63
+     - high
+     - The dummy stage 0 carried the lanes' load on ``refc`` and ``refcn``,
+       but the replica line carried only the tap growth, so ``refc`` lagged
+       the pulse centre by 1.2 to 1.8 ps of the loaded stage's delay.
+     - The dummy stage carries a whole lane front end with its lane
+       buffers, and each replica node of the pulse branch (q1 to q4, c3)
+       carries a front-end input.
+     - pfd bench at tt on a0eb9fa (schematic, 2026-12-24): null gap 0.55,
+       0.44 and 0.32 ps at the bands serving 3.2, 4.0 and 4.8 GHz against
+       1.20, 1.01 and 0.94 ps in CI, dtau 0.70 to 0.35 ps against 1.39 to
+       0.91; pfd_mc at tt: static_offset_mc 1.703 ps against 2.094 in CI.
    * - R64
      - medium
      - A shorter closed run silently drops cycles from the model

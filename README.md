@@ -16,7 +16,7 @@ ref ─► injector (replica ring stages) ─ pulse ─► switch across ring st
 ph0, ph1 ─► tap buffers ─┬──────────────────────────► edge gates (win) ───┘        │
                          └─► div16 (win retimed on tap1) ─► div_out, state lockdet ─► phase_ok
 bias ─ nbias ─► nbias filter (shorted in preset) ─► ring footers           vmon ─► vc_low, vc_high
-ring ph_k and ph_k+4 ─► lane buffer pair ─► lanes (10 fF each)
+ring ph_k-1, ph_k+3 ─► lane front end (half-size stage copy) ─► lane buffer pair ─► lanes (10 fF each)
 ```
 
 ## Results

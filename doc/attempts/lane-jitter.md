@@ -37,3 +37,24 @@ crossing carries only the drift, as every other lane does.
 | none (CI run on commit b580513) | 1.270 ps | 0.578 ps |
 | half-size copy | 1.966 ps | 0.780 ps |
 | half-size copy, footer at 40 nm | 1.969 ps | 0.783 ps |
+| half-size copy, keepers at 6 fins | 1.713 ps | 0.695 ps |
+| whole-size copy | the phases bench's band search failed: band 12 too slow at ss | |
+
+The whole-size copy doubles the front end's load on each ring node, and the ring at
+ss no longer gave the band search three edges at band 12, so it was not pursued.
+
+## Loop bench
+
+`signoff sim` loop, schematic, 2026-12-24:
+
+| Cells | Corner | det_jitter | lane_jitter | ph0 rise at the injected crossing | Worst lane |
+|---|---|---|---|---|---|
+| lanes on the ring (CI, b580513) | tt | 4.325 ps | 4.431 ps | -3.43 ps | ph4 falling |
+| half-size front end, 10-fin keepers (a0eb9fa) | tt | 0.889 ps | 0.889 ps | +0.83 ps | ph0 rising |
+| half-size front end, 6-fin keepers (72432d5) | tt | 1.408 ps | 1.409 ps | +0.80 ps | ph1 rising |
+| half-size front end, 6-fin keepers (72432d5) | ff | 1.522 ps | 1.522 ps | +0.99 ps | ph1 rising |
+
+The weaker keepers let the front end fed by stage 0 follow a little of the short
+(ph1's rising edge 1.41 ps against 0.75 ps), which leaves 1.1 ps to the row, while
+they take 0.25 ps off phase_spacing, which had 0.03 ps to its limit. The front end's
+footer at 40 nm changed nothing, so the inverters and keepers set its mismatch.

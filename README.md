@@ -144,6 +144,7 @@ commit and the date of the run that drew it.
 | `make band-drift CORNER=tt` | each band's drift over -40 to 125 C and 0.665 to 0.735 V against its reach inside vmon's window, and the band steps that hold the clock (about 12 minutes); writes `doc/band_drift_tt.csv` |
 | `make -j4 loop-ends` | the loop and model benches at 200 and 300 MHz at tt, ss and ff, side by side; writes `doc/loop_ends.txt` |
 | `make -j4 crossings` | osc, pump, pfd and lockdet at ss cold, ff hot on 0.665 V and with the passives against the transistors, the four crossings side by side; writes `doc/crossings/` |
+| `make -j2 loop-crossings` | the loop bench at ss with -40 C and 0.735 V and at ff with 125 C and 0.665 V, side by side; writes `doc/crossings/loop_ss_cold.txt` and `doc/crossings/loop_ff_hot.txt` |
 | `make wires` | every bench with each local net at 0.30 fF, the layout stand-in (about 40 minutes); writes `doc/wires_run.txt` |
 | `make margins` | `doc/margins.rst`, the datasheet's results table and the README's tables of results and bench times from `make test`'s run and `make wires` |
 | `make porting` | the pump bench at tt, ss and ff on each earlier form of the pump in `doc/porting/` and on the present cells (about 15 minutes); writes `doc/porting_run.txt` and `doc/porting_table.rst` |

@@ -636,7 +636,11 @@ the loop's whole frequency plan and its hold over drift, and stand in
      - ``make loop-crossings`` runs the loop bench at ss with -40 C and
        0.735 V and at ff with 125 C and 0.665 V and keeps the whole output
        in ``doc/crossings/``.
-     - CROSSINGS_RESULT
+     - ``make loop-crossings`` on commit 9da2618 (schematic, 2026-12-24,
+       ``doc/crossings/loop_ss_cold.txt`` and ``loop_ff_hot.txt``): locked at
+       both; det_jitter and lane_jitter 1.778 and 1.778 ps at ss cold, 0.560
+       and 0.584 ps at ff hot; model_agreement 5.10 and 15.92 %; power 3.12
+       and 3.80 mW.
    * - R60
      - high
      - A ring-stage copy ahead of each lane adds its own delay error to its

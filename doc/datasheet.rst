@@ -402,22 +402,28 @@ column is the layout stand-in in every row.
 .. end of results table
 
 The 0.15 fF figures come from the fresh-clone CI run of 2026-12-24 (commit 6b14f8f,
-``signoff run``). The 0.30 fF figures come from ``make wires`` of 2026-12-24 on the
-same cells, run with the benches of commit 4159ac4 (``doc/wires_run.txt``); the
-benches have been cut in time since, and ``make wires`` was not run again. The flow rows have no 0.30 fF figure,
+``signoff run``). The 0.30 fF figures come from ``make wires`` of 2026-12-24, run
+with the benches and cells of commit 4159ac4 (``doc/wires_run.txt``), before the lane
+front ends were added; ``make wires`` has not been run on the present cells, and
+``lane_jitter`` has no 0.30 fF figure. The flow rows have no 0.30 fF figure,
 because the controller is timed on its own routed layout. ``doc/margins.rst``
 gives each margin at each corner and load.
 
 Open items
 ----------
 
-Every binding row of the specification is met at tt, ss and ff with 0.15 fF and
-with 0.30 fF of wire. What the integrator should still know:
+Every binding row of the specification is met at tt, ss and ff with 0.15 fF of
+wire, and was met with 0.30 fF on the cells before the lane front ends. What the
+integrator should still know:
 
 - CI runs the closed transistor loop at a 250 MHz reference. ``make loop-ends``
-  ran it at 200 and 300 MHz at every corner (``doc/loop_ends.txt``, schematic,
-  0.15 fF). It locks in all six runs, and at 200 MHz its deterministic jitter is
-  5.06 ps at tt and 5.50 ps at ff against the 5 ps limit.
+  ran it at 200 and 300 MHz at every corner before the lane front ends
+  (``doc/loop_ends.txt``, schematic, 0.15 fF). It locked in all six runs, and at
+  200 MHz its deterministic jitter was 5.06 ps at tt and 5.50 ps at ff against the
+  5 ps limit, nearly all of it the injected edge that the front ends removed. It
+  has not been run again on the present cells. ``make loop-crossings`` ran the
+  loop at ss with -40 C and 0.735 V and at ff with 125 C and 0.665 V on the present
+  cells, and every loop row was met (``doc/crossings/``).
 - No band holds its frequency over the whole range of temperature and supply
   (``make band-drift``). When vctrl leaves vmon's window in lock, the controller
   moves the band one code with injection off and injects again without a

@@ -316,6 +316,24 @@ def remove_part(total, part, name="spectrum"):
 
 # edges and the impulse sensitivity
 
+# A kick that lands on a crossing can push the pair back across it for a picosecond
+# or two (at ss, 1.6 ps at 10.69 ns in the CI run of 2026-12-24), which adds a rise
+# and a fall that the other run lacks.
+GLITCH_SPAN = 10e-12
+
+
+def without_glitches(rises, falls, span=GLITCH_SPAN):
+    """Rises and falls less each opposite pair that comes within span, earliest pair first."""
+    marked = sorted([(x, 1) for x in rises] + [(x, -1) for x in falls])
+    kept = []
+    for moment, direction in marked:
+        if kept and kept[-1][1] != direction and moment - kept[-1][0] < span:
+            kept.pop()
+            continue
+        kept.append((moment, direction))
+    return (np.array([x for x, d in kept if d > 0]), np.array([x for x, d in kept if d < 0]))
+
+
 def differential_edges(t, waves):
     """Zero crossings of ph_k - ph_k+4 for k = 0..3, rising and falling: eight lists.
 
@@ -326,8 +344,8 @@ def differential_edges(t, waves):
     lists = []
     for node in range(PHASES // 2):
         difference = np.asarray(waves[node]) - np.asarray(waves[node + PHASES // 2])
-        for edge in ("rise", "fall"):
-            lists.append(measure.crossings(t, difference, 0.0, edge))
+        lists += without_glitches(measure.crossings(t, difference, 0.0, "rise"),
+                                  measure.crossings(t, difference, 0.0, "fall"))
     return lists
 
 

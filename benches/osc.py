@@ -26,8 +26,9 @@ RELEASE = 40e-12
 FIRST_TMAX = 1.6e-12
 # Longer steps leave the buffer edges unresolved, and the solver then stalls with
 # "timestep too small" (reported at nbias, vctrl or xbias.enb) in the slow bands.
-# With the differential lane buffers 6 ps stalled in ten runs at ff.
-TMAX_CAP = 4e-12
+# With the differential lane buffers 6 ps stalled in ten runs at ff, and with the
+# lane front ends 4 ps stalled in three (CI run of 2026-12-24 on ffadd0a).
+TMAX_CAP = 2e-12
 FIRST_PERIOD = 200e-12
 PARENTS = ("ring", "lanes", "cp")
 # At ff, band 31 and 0.24 V, gmin stepping met a singular matrix at the lane buffers'

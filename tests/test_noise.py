@@ -419,3 +419,19 @@ def test_lane_timing_from_two_synthetic_runs():
     assert volts["xring.xf2.foot"] == pytest.approx(0.3)
     with pytest.raises(ValueError):
         noise.lane_timing([plus], 0.35)
+
+
+def test_a_kick_on_a_crossing_leaves_one_edge():
+    rises = [100e-12, 350e-12]
+    falls = [225e-12, 225.7e-12 + 0.9e-12]
+    glitch_rise = 225.7e-12
+    kept_rises, kept_falls = noise.without_glitches(rises + [glitch_rise], falls)
+    assert list(kept_rises) == rises
+    assert list(kept_falls) == [226.6e-12]
+    # the same in a falling-then-rising glitch on a rise
+    kept_rises, kept_falls = noise.without_glitches([100e-12, 101e-12 + 0.5e-12], [101e-12, 225e-12])
+    assert list(kept_rises) == [101.5e-12]
+    assert list(kept_falls) == [225e-12]
+    # edges half a period apart are kept
+    kept_rises, kept_falls = noise.without_glitches([0.0, 250e-12], [125e-12])
+    assert list(kept_rises) == [0.0, 250e-12] and list(kept_falls) == [125e-12]

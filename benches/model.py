@@ -240,10 +240,12 @@ def ring_points(runs, vmid, check=True):
     the check's larger error in percent, the last two None without the check.
     """
     # the outer bands first, so that they bound the periods of the runs between them
+    # Band 0 at 450 mV collapsed at the coarse step at ff once the lane front ends were
+    # in (CI run of 2026-12-24 on ad8e2fe), so a collapsed fit run is read at 1 ps too.
     points = []
     for code in sorted(FIT_BANDS, key=lambda c: (c not in (min(FIT_BANDS), max(FIT_BANDS)), c)):
         for vctrl in (VCTRL_LOW, vmid, VCTRL_HIGH):
-            points.append((code, vctrl, 1 / runs.ring_frequency(code, vctrl, RING_STEP)))
+            points.append((code, vctrl, 1 / runs.search_frequency(code, vctrl, RING_STEP)))
     coeffs = cold_start.fit_period(*zip(*points))
 
     # the search on the ring itself, measured band by band at vmid
@@ -261,7 +263,7 @@ def ring_points(runs, vmid, check=True):
         check = code - 1
     errors = []
     for vctrl in (VCTRL_LOW, VCTRL_HIGH):
-        seen = runs.ring_frequency(check, vctrl, RING_STEP)
+        seen = runs.search_frequency(check, vctrl, RING_STEP)
         fitted = ring.frequency(check, vctrl)
         errors.append((fitted / seen - 1) * 100)
         log(f"check at band {check}, {vctrl * 1e3:.1f} mV: ring {seen / 1e9:.5f} GHz, fit {fitted / 1e9:.5f} GHz "

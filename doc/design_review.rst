@@ -703,6 +703,7 @@ the loop's whole frequency plan and its hold over drift, and stand in
        drew it (``benches/plots.py``), and the four plots were drawn
        again from the landed cells: from the osc, loop, noise and flow
        benches' tt folders of the fresh-clone CI run of 2026-12-24 on
-       commit b580513 (schematic; the layout from the flow's final GDS).
+       commit ad8e2fe, with the lane front ends (schematic; the layout from
+       the flow's final GDS).
      - ``make``; ``benches/plots.py`` on that CI run's folders; test
        ``test_run_stamp_names_the_commit_and_the_newest_file_date``.

@@ -121,7 +121,9 @@ less loaded machine).
 
 <!-- end of bench times -->
 
-The plots `doc/tuning_curves.png` (osc bench at tt, schematic),
+The results table and the table of bench times above are still those of the CI run
+on commit 6b14f8f, before the lane front ends; the CI run on ad8e2fe had not finished
+when they were last written. The plots `doc/tuning_curves.png` (osc bench at tt, schematic),
 `doc/lock_transient.png` (loop bench at tt, schematic and model),
 `doc/phase_noise.png` (noise bench at tt, schematic, an estimate) and
 `doc/controller_layout.png` (flow bench) come from `make`, and each names the

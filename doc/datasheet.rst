@@ -40,7 +40,8 @@ with the ring's ``ph0`` inside a window from the divider, so the pump sees the
 phase error once every reference cycle.
 
 The injection switch pulls stage 0's two outputs together, so their crossing in the
-injected cycle is set by the short and comes 3 to 4 ps early. The lanes therefore
+injected cycle is set by the short and came 3.4 to 3.8 ps early at tt (loop bench
+and a copy of its closed deck, CI run on commit b580513, schematic). The lanes therefore
 never read the ring nodes. Each lane buffer compares the outputs of a lane front end,
 a half-size copy of the ring stage that drives its phase, fed by the same pair and
 biased and banked like it. Like ring stage 1, the copy integrates through the pulse

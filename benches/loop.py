@@ -205,8 +205,8 @@ def ring_deck(corner, name, code, vctrl, max_step, stop=RING_STOP):
     lines.append("xbias vdd 0 ring_en nbias pbias vmid bias")
     lines.append(f"vhold vctrl 0 {vctrl:.7f}")
     lines.append("xring vdd 0 ring_en 0 vctrl nbias band0 band1 band2 band3 band4 0"
-                 " rph0 rph1 rph2 rph3 rph4 rph5 rph6 rph7 front0 front1 front2 front3 front4 front5 front6 front7 ring")
-    lines.append("xlanes vdd 0 front0 front1 front2 front3 front4 front5 front6 front7 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 lanes")
+                 f" rph0 rph1 rph2 rph3 rph4 rph5 rph6 rph7 {spice.FRONTS} ring")
+    lines.append(f"xlanes vdd 0 {spice.FRONTS} ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 lanes")
     for phase in range(8):
         lines.append(f"clane{phase} ph{phase} 0 {LANE_LOAD}")
         lines.append(f"xtap{phase} vdd 0 rph{phase} tap{phase} phase_buf")

@@ -137,7 +137,7 @@ def startup_deck(corner):
         "xinj vdd 0 0 0 vctrl nbias 0 0 0 0 vdd pulse refc refd injector",
         # The ring is held by its own start-up devices, so it loads nbias_f without running.
         "xring vdd 0 0 preset vctrl nbias 0 0 0 0 vdd pulse rph0 rph1 rph2 rph3 rph4 rph5 rph6 rph7"
-        " front0 front1 front2 front3 front4 front5 front6 front7 ring",
+        f" {spice.FRONTS} ring",
         f".tran {STARTUP_STEP:.4e} {STARTUP_STOP:.4e} 0 {STARTUP_STEP:.4e}",
     ]
     lines += loop.control_block("startup", ["v(nbias)", "v(xring.nbias_f)"])

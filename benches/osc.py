@@ -187,11 +187,11 @@ def circuit(header, netlist, root, vdd, bias_state, solver=SOLVER):
         "Ren ensrc en {1k*rfac}",
         "Rpulse pulse 0 {10k*rfac}",
         "",
-        "Xring vdd_ring 0 en 0 vctrl nbias b0 b1 b2 b3 b4 pulse ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 front0 front1 front2 front3 front4 front5 front6 front7 ring",
+        f"Xring vdd_ring 0 en 0 vctrl nbias b0 b1 b2 b3 b4 pulse ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 {spice.FRONTS} ring",
         "",
         "* lane buffers and tap buffers",
     ]
-    lines.append("Xlanes vdd_lane 0 front0 front1 front2 front3 front4 front5 front6 front7 lane0 lane1 lane2 lane3 lane4 lane5 lane6 lane7"
+    lines.append(f"Xlanes vdd_lane 0 {spice.FRONTS} lane0 lane1 lane2 lane3 lane4 lane5 lane6 lane7"
                  " lanes")
     for k in range(8):
         lines.append(f"Clane{k} lane{k} 0 {{10f*cfac}}")

@@ -24,7 +24,6 @@ START_STOP = 10e-12
 BAND_BITS = 5
 DIVIDE = 16
 PHASES = 8
-FRONTS = " ".join(f"front{phase}" for phase in range(PHASES))
 # Decks that need no result of each other run two at a time, each band and each PFD
 # deck in a folder of its own.
 WORKERS = 2
@@ -140,10 +139,10 @@ def deck(corner, code, inject, ref_edge, fref, stop, step=STEP, prime=True, lead
     release = f"pwl(0 0 {0.75 * RING_RELEASE:.3e} 0 {RING_RELEASE:.3e} {vdd})"
     spice.driven(lines, "ring_en", release, CONTROL_OHMS)
     lines.append("xring vdd 0 ring_en 0 vctrl nbias b0 b1 b2 b3 b4 pulse"
-                 f" {' '.join(f'ph{phase}' for phase in range(PHASES))} {FRONTS} ring")
+                 f" {' '.join(f'ph{phase}' for phase in range(PHASES))} {spice.FRONTS} ring")
 
     # lane buffers and tap buffers
-    lines.append(f"xlanes vdd 0 {FRONTS}"
+    lines.append(f"xlanes vdd 0 {spice.FRONTS}"
                  f" {' '.join(f'lane{phase}' for phase in range(PHASES))} lanes")
     for phase in range(PHASES):
         lines.append(f"clane{phase} lane{phase} 0 {LANE_LOAD}")

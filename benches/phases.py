@@ -114,11 +114,10 @@ def switch_driver(netlist_text):
 def bench_instances():
     """The ring and what it drives in the macro; every device here gets mismatch."""
     nodes = " ".join(f"rph{phase}" for phase in range(PHASES))
-    fronts = " ".join(f"front{phase}" for phase in range(PHASES))
-    lines = [f"xring vdd 0 ring_en 0 vctrl nbias band0 band1 band2 band3 band4 pulse {nodes} {fronts} ring",
+    lines = [f"xring vdd 0 ring_en 0 vctrl nbias band0 band1 band2 band3 band4 pulse {nodes} {spice.FRONTS} ring",
              f"xdriver vdd 0 vdd pulse {DRIVER}"]
     lanes = " ".join(f"ph{phase}" for phase in range(PHASES))
-    lines.append(f"xlanes vdd 0 {fronts} {lanes} lanes")
+    lines.append(f"xlanes vdd 0 {spice.FRONTS} {lanes} lanes")
     for phase in range(PHASES):
         lines.append(f"xtap{phase} vdd 0 rph{phase} tap{phase} phase_buf")
 

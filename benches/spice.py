@@ -8,6 +8,9 @@ import tomllib
 
 DONE_MARK = "deck_finished"
 
+# the ring cell's lane front-end outputs, which the lanes cell reads
+FRONTS = " ".join(f"front{phase}" for phase in range(8))
+
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue

@@ -48,9 +48,8 @@ def instances():
     """The ring, its buffers and every tap load of the macro, with the edge gates' own loads."""
     nodes = " ".join(f"rph{phase}" for phase in range(PHASES))
     lanes = " ".join(f"ph{phase}" for phase in range(PHASES))
-    fronts = " ".join(f"front{phase}" for phase in range(PHASES))
-    lines = [f"xring vdd 0 ring_en 0 vctrl nbias band0 band1 band2 band3 band4 0 {nodes} {fronts} ring",
-             f"xlanes vdd 0 {fronts} {lanes} lanes"]
+    lines = [f"xring vdd 0 ring_en 0 vctrl nbias band0 band1 band2 band3 band4 0 {nodes} {spice.FRONTS} ring",
+             f"xlanes vdd 0 {spice.FRONTS} {lanes} lanes"]
     for phase in range(PHASES):
         lines.append(f"clane{phase} ph{phase} 0 {LANE_LOAD}")
         lines.append(f"xtap{phase} vdd 0 rph{phase} tap{phase} phase_buf")

@@ -177,25 +177,25 @@ column is the layout stand-in in every row.
      - Status
    * - tuning_low
      - at most 3.2 GHz
-     - 1.785 / 1.782
-     - 1.254 / 1.251
-     - 2.731 / 2.726
-     - 14.66
+     - 1.738 / 1.782
+     - 1.23 / 1.251
+     - 2.623 / 2.726
+     - 14.81
      - schematic
      - met
    * - tuning_high
      - at least 4.8 GHz
-     - 7.313 / 7.052
-     - 6.285 / 5.989
-     - 8.518 / 8.312
-     - 24.77
+     - 6.673 / 7.052
+     - 5.803 / 5.989
+     - 7.666 / 8.312
+     - 20.9
      - schematic
      - met
    * - band_overlap
      - at least 10 %
-     - 64.14 / 62.89
-     - 51.59 / 49.65
-     - 74.1 / 72.89
+     - 66.63 / 62.89
+     - 54.25 / 49.65
+     - 76.25 / 72.89
      - 396.5
      - schematic
      - met
@@ -218,17 +218,17 @@ column is the layout stand-in in every row.
    * - phase_spacing
      - at most 2 ps
      - 
-     - 1.27 / 1.329
+     - 1.713 / 1.329
      - 
-     - 33.56
+     - 14.33
      - schematic
      - met
    * - duty_cycle
      - at most 2 %
-     - 0.4918 / 0.4787
-     - 0.6516 / 0.7123
-     - 0.5049 / 0.4971
-     - 64.39
+     - 0.6323 / 0.4787
+     - 0.7703 / 0.7123
+     - 0.6183 / 0.4971
+     - 61.49
      - schematic
      - met
    * - lock_typical
@@ -249,58 +249,58 @@ column is the layout stand-in in every row.
      - met
    * - det_jitter
      - at most 5 ps
-     - 4.325 / 3.735
-     - 2.352 / 2.15
-     - 4.439 / 4.173
-     - 11.22
+     - 1.408 / 3.735
+     - 0.5748 / 2.15
+     - 1.522 / 4.173
+     - 16.53
      - schematic
      - met
    * - power
      - at most 12 mW
-     - 2.742 / 2.772
+     - 3.267 / 2.772
      - 
      - 
-     - 76.9
+     - 72.78
      - schematic
      - met
    * - model_agreement
      - at most 20 %
-     - 16.77 / 14.64
-     - 10.48 / 6.57
-     - 15.51 / 14.52
-     - 16.15
+     - 10.34 / 14.64
+     - 12 / 6.57
+     - 8.59 / 14.52
+     - 26.8
      - schematic
      - met
    * - random_jitter
      - at most 3.5 ps
-     - 0.6962 / 0.6943
-     - 1.138 / 1.15
-     - 0.5474 / 0.5433
+     - 0.6556 / 0.6943
+     - 0.9568 / 1.15
+     - 0.5457 / 0.5433
      - 67.15
      - schematic, .noise and ISF estimate
      - met
    * - random_jitter_stretch (stretch)
      - at most 2.5 ps
-     - 0.6962 / 0.6943
-     - 1.138 / 1.15
-     - 0.5474 / 0.5433
+     - 0.6556 / 0.6943
+     - 0.9568 / 1.15
+     - 0.5457 / 0.5433
      - 54
      - schematic, .noise and ISF estimate
      - met
    * - lock_time
      - at most 3 us
-     - 2.276 / 2.208
+     - 2.212 / 2.208
      - 2.184 / 2.489
-     - 2.184 / 2.184
+     - 2.256 / 2.184
      - 17.05
      - model, fitted at the corner
      - met
    * - static_phase_error (stretch)
      - at most 5 ps
-     - 0.09138 / -
-     - 0.5457 / -
-     - 0.0517 / -
-     - 89.09
+     - 0.09015 / -
+     - 0.5407 / -
+     - 0.05043 / -
+     - 89.19
      - schematic
      - met
    * - logic_bench
@@ -369,17 +369,17 @@ column is the layout stand-in in every row.
      - met
    * - static_offset_mc
      - at most 3.5 ps
-     - 2.094 / 1.417
-     - 1.753 / 1.885
-     - 2.119 / 1.814
-     - 39.46
+     - 1.703 / 1.417
+     - 1.342 / 1.885
+     - 2.235 / 1.814
+     - 36.14
      - schematic
      - met
    * - nbias_wait
      - at least 0 ns
-     - 89.88 / 89.88
-     - 40.28 / 40.18
-     - 130.4 / 130.3
+     - 89.78 / 89.88
+     - 40.18 / 40.18
+     - 130.3 / 130.3
      - 
      - schematic, start-up run
      - met
@@ -391,18 +391,26 @@ column is the layout stand-in in every row.
      - 
      - schematic
      - met
+   * - lane_jitter
+     - at most 2.5 ps
+     - 1.409 / -
+     - 0.6143 / -
+     - 1.522 / -
+     - 39.12
+     - schematic
+     - met
    * - window_margin
      - at least 10 ps
      - 22.94 / 28.95
-     - 32 / 22.22
-     - 17.01 / 20.51
-     - 70.1
+     - 32.01 / 22.22
+     - 17 / 20.51
+     - 70
      - schematic
      - met
 
 .. end of results table
 
-The 0.15 fF figures come from the fresh-clone CI run of 2026-12-24 (commit 6b14f8f,
+The 0.15 fF figures come from the fresh-clone CI run of 2026-12-24 (commit 27c534f,
 ``signoff run``). The 0.30 fF figures come from ``make wires`` of 2026-12-24, run
 with the benches and cells of commit 4159ac4 (``doc/wires_run.txt``), before the lane
 front ends were added; ``make wires`` has not been run on the present cells, and

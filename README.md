@@ -26,7 +26,7 @@ ss and ff with 0.15 and 0.30 fF of wire on every local net, its limit, its margi
 and the kind of run that gave it, together with the pins, operating conditions,
 start-up sequence and registers. The table below gives each row's worst corner. It
 is written by `make margins` (`benches/margins.py`) from the same runs as the
-datasheet: for 0.15 fF the fresh-clone CI run of 2026-12-24 on commit 6b14f8f, and
+datasheet: for 0.15 fF the fresh-clone CI run of 2026-12-24 on commit 27c534f, and
 for 0.30 fF `make wires` of 2026-12-24, run with the benches and cells of commit
 4159ac4, before the lane front ends (`doc/margins.rst` names both).
 
@@ -34,22 +34,22 @@ for 0.30 fF `make wires` of 2026-12-24, run with the benches and cells of commit
 
 | Row | Limit | Worst at 0.15 fF | Worst at 0.30 fF | Run | Status |
 |---|---|---|---|---|---|
-| tuning_low | at most 3.2 GHz | 2.731 (ff) | 2.726 (ff) | schematic | met |
-| tuning_high | at least 4.8 GHz | 6.285 (ss) | 5.989 (ss) | schematic | met |
-| band_overlap | at least 10 % | 51.59 (ss) | 49.65 (ss) | schematic | met |
+| tuning_low | at most 3.2 GHz | 2.623 (ff) | 2.726 (ff) | schematic | met |
+| tuning_high | at least 4.8 GHz | 5.803 (ss) | 5.989 (ss) | schematic | met |
+| band_overlap | at least 10 % | 54.25 (ss) | 49.65 (ss) | schematic | met |
 | pump_mismatch | at most 1 % | 0.3839 (ss) | 0.3839 (ss) | schematic | met |
 | pump_mismatch_mc | at most 3 % | 2.547 (ff) | 2.547 (ff) | schematic | met |
-| phase_spacing | at most 2 ps | 1.27 (ss) | 1.329 (ss) | schematic | met |
-| duty_cycle | at most 2 % | 0.6516 (ss) | 0.7123 (ss) | schematic | met |
+| phase_spacing | at most 2 ps | 1.713 (ss) | 1.329 (ss) | schematic | met |
+| duty_cycle | at most 2 % | 0.7703 (ss) | 0.7123 (ss) | schematic | met |
 | lock_typical | at least 1 | 1 (tt) | 1 (tt) | schematic | met |
 | lock | at least 1 | 1 (tt) | 1 (tt) | schematic | met |
-| det_jitter | at most 5 ps | 4.439 (ff) | 4.173 (ff) | schematic | met |
-| power | at most 12 mW | 2.742 (tt) | 2.772 (tt) | schematic | met |
-| model_agreement | at most 20 % | 16.77 (tt) | 14.64 (tt) | schematic | met |
-| random_jitter | at most 3.5 ps | 1.138 (ss) | 1.15 (ss) | schematic, .noise and ISF estimate | met |
-| random_jitter_stretch (stretch) | at most 2.5 ps | 1.138 (ss) | 1.15 (ss) | schematic, .noise and ISF estimate | met |
-| lock_time | at most 3 us | 2.276 (tt) | 2.489 (ss) | model, fitted at the corner | met |
-| static_phase_error (stretch) | at most 5 ps | 0.5457 (ss) |  | schematic | met |
+| det_jitter | at most 5 ps | 1.522 (ff) | 4.173 (ff) | schematic | met |
+| power | at most 12 mW | 3.267 (tt) | 2.772 (tt) | schematic | met |
+| model_agreement | at most 20 % | 12 (ss) | 14.64 (tt) | schematic | met |
+| random_jitter | at most 3.5 ps | 0.9568 (ss) | 1.15 (ss) | schematic, .noise and ISF estimate | met |
+| random_jitter_stretch (stretch) | at most 2.5 ps | 0.9568 (ss) | 1.15 (ss) | schematic, .noise and ISF estimate | met |
+| lock_time | at most 3 us | 2.256 (ff) | 2.489 (ss) | model, fitted at the corner | met |
+| static_phase_error (stretch) | at most 5 ps | 0.5407 (ss) |  | schematic | met |
 | logic_bench | at most 0 | 0 (tt) | 0 (tt) | controller in Icarus and the model at tt | met |
 | logic_reset | at most 0 | 0 (tt) | 0 (tt) | controller in Icarus and the model at tt | met |
 | flow_setup | at least 0 ns | 0.01145 (tt) |  | controller layout | met |
@@ -58,10 +58,11 @@ for 0.30 fF `make wires` of 2026-12-24, run with the benches and cells of commit
 | lockdet_decisions | at most 0 | 0 (tt) | 0 (tt) | schematic | met |
 | vmon_decisions | at most 0 | 0 (tt) | 0 (tt) | schematic | met |
 | preset_hold | at least -1, at most 1 mV | -0.007535 (ss) | -0.007535 (ss) | schematic | met |
-| static_offset_mc | at most 3.5 ps | 2.119 (ff) | 1.885 (ss) | schematic | met |
-| nbias_wait | at least 0 ns | 130.4 (ff) | 130.3 (ff) | schematic, start-up run | met |
+| static_offset_mc | at most 3.5 ps | 2.235 (ff) | 1.885 (ss) | schematic | met |
+| nbias_wait | at least 0 ns | 130.3 (ff) | 130.3 (ff) | schematic, start-up run | met |
 | logic_cases | at most 0 | 0 (tt) |  | schematic | met |
-| window_margin | at least 10 ps | 17.01 (ff) | 20.51 (ff) | schematic | met |
+| lane_jitter | at most 2.5 ps | 1.522 (ff) |  | schematic | met |
+| window_margin | at least 10 ps | 17 (ff) | 20.51 (ff) | schematic | met |
 
 <!-- end of results table -->
 
@@ -91,39 +92,42 @@ prints, and summarised in the datasheet.
 
 ### CI time
 
-CI is `bash .ci/run` in a fresh clone with an empty HOME. Every bench writes its
-wall and CPU time beside its run (`bench_time.txt`, from GNU time), and
-`make margins` collects them into the table below from the same `make test` run,
-here the fresh-clone CI run of 2026-12-24 on commit 6b14f8f on this 8-core machine,
-with nothing else running. Every bench and corner runs at once there, so each figure
-is its time under that load (the loop alone at one corner took about 20 minutes on a
-less loaded machine).
+CI is `bash .ci/run` in a fresh clone with an empty HOME. The fresh-clone run of
+2026-12-24 on commit 27c534f, on this 8-core machine with nothing else running, ended
+SIGNOFF PASS in 63.0 minutes of wall time and 389.4 CPU-minutes (GNU time, user
+385.9 and system 3.5 minutes), against the aim of 30 minutes and about 200
+CPU-minutes. That is over budget: on a 2-core machine it would need about 195
+minutes, beyond CI's 120-minute stop. The lane front ends made every deck that holds
+the ring larger, and the loop alone takes 36 to 41 minutes a corner; `ci_budget` in
+`signoff/pending` keeps the figures and the attempts.
+
+Every bench writes its wall and CPU time beside its run (`bench_time.txt`, from GNU
+time), and `make margins` collects them into the table below from that run. Every
+bench and corner runs at once there, so each figure is its time under that load.
 
 <!-- bench times, generated by benches/margins.py --times; edit the generator, not the table -->
 
 | Bench | tt, wall / CPU minutes | ss, wall / CPU minutes | ff, wall / CPU minutes | CPU minutes |
 |---|---|---|---|---|
-| flow | 13.5 / 16.7 |  |  | 16.7 |
-| lockdet | 2.3 / 1.9 | 2.7 / 2.1 | 2.8 / 2.1 | 6.1 |
-| logic | 12.4 / 8.7 |  |  | 8.7 |
-| logic_cases | 0.3 / 0.2 |  |  | 0.2 |
-| loop | 38.8 / 30.6 | 41.2 / 33.0 | 39.8 / 32.1 | 95.6 |
-| model | 6.2 / 5.8 | 8.6 / 7.4 | 8.4 / 6.6 | 19.8 |
-| noise | 6.1 / 6.6 | 5.8 / 6.4 | 6.4 / 7.0 | 20.0 |
-| osc | 5.3 / 3.8 | 5.9 / 4.6 | 4.2 / 3.2 | 11.6 |
-| pfd | 14.7 / 21.1 | 13.6 / 19.2 | 16.9 / 23.3 | 63.6 |
-| pfd_mc | 11.9 / 16.2 | 11.6 / 15.7 | 14.5 / 21.8 | 53.7 |
-| phases | 4.8 / 6.5 | 4.6 / 6.2 | 4.9 / 6.7 | 19.3 |
-| pump | 1.1 / 1.5 | 1.3 / 1.6 | 1.4 / 1.6 | 4.7 |
-| pump_mc | 0.5 / 0.6 | 0.5 / 0.6 | 0.5 / 0.6 | 1.8 |
-| window | 7.2 / 5.1 | 5.8 / 4.2 | 5.0 / 4.3 | 13.6 |
-| all benches |  |  |  | 335.5 |
+| flow | 9.9 / 12.4 |  |  | 12.4 |
+| lockdet | 1.9 / 1.4 | 2.1 / 1.5 | 2.4 / 1.6 | 4.5 |
+| logic | 11.1 / 7.8 |  |  | 7.8 |
+| logic_cases | 0.2 / 0.2 |  |  | 0.2 |
+| loop | 39.0 / 31.5 | 41.2 / 34.1 | 36.1 / 29.6 | 95.2 |
+| model | 7.0 / 6.0 | 8.1 / 6.8 | 8.9 / 7.4 | 20.1 |
+| noise | 7.2 / 8.3 | 7.1 / 8.2 | 8.4 / 8.7 | 25.2 |
+| osc | 13.0 / 11.0 | 14.6 / 12.4 | 12.8 / 10.9 | 34.3 |
+| pfd | 10.3 / 16.1 | 10.8 / 15.1 | 14.4 / 20.6 | 51.7 |
+| pfd_mc | 10.7 / 15.1 | 10.2 / 14.1 | 16.9 / 28.0 | 57.2 |
+| phases | 6.2 / 8.4 | 6.0 / 8.0 | 6.1 / 8.2 | 24.6 |
+| pump | 1.1 / 1.3 | 1.1 / 1.4 | 1.1 / 1.4 | 4.0 |
+| pump_mc | 0.4 / 0.5 | 0.4 / 0.5 | 0.5 / 0.6 | 1.6 |
+| window | 6.5 / 4.6 | 6.2 / 4.7 | 6.0 / 5.7 | 15.0 |
+| all benches |  |  |  | 353.9 |
 
 <!-- end of bench times -->
 
-The results table and the table of bench times above are still those of the CI run
-on commit 6b14f8f, before the lane front ends; the CI run on ad8e2fe had not finished
-when they were last written. The plots `doc/tuning_curves.png` (osc bench at tt, schematic),
+The plots `doc/tuning_curves.png` (osc bench at tt, schematic),
 `doc/lock_transient.png` (loop bench at tt, schematic and model),
 `doc/phase_noise.png` (noise bench at tt, schematic, an estimate) and
 `doc/controller_layout.png` (flow bench) come from `make`, and each names the

@@ -298,6 +298,10 @@ def write_deck(fit, folder, name, *, vctrl0, v_c1_0, e0, inj_on_at, t_stop, osdi
         "run",
         "set wr_singlescale",
         "set wr_vecnames",
+        # At inj_en's corner the solver takes steps of 1e-19 s, which wrdata's default
+        # nine digits print as one time (the loop bench's settling run at 300 MHz, make
+        # loop-ends of 2026-12-24); sixteen digits tell them apart.
+        "set numdgt=15",
         f"wrdata {name}.txt v(e) v(s) v(vctrl)",
         f"echo {DONE_MARK}",
         ".endc",

@@ -174,6 +174,22 @@ def test_early_pull():
     assert loop_model.pfd_sample(plain, np.array([3e-12, -20e-12])) == pytest.approx([3e-12, -20e-12])
 
 
+def test_the_deck_sample_source_gives_the_early_pull_of_the_python_model():
+    # sample_source writes early_pull again as a B-source expression; evaluate it here
+    fit = sampled_fit()
+    line = loop_model.sample_source(fit)
+    prefix = "bsample s 0 v="
+    assert line.startswith(prefix)
+    expression = line[len(prefix):]
+    for offset in (-45e-12, -25e-12, -10e-12, -3e-12, 0.0, 4e-12, 30e-12, 40e-12, TV - 20e-12):
+        e = fit.inj_null + offset
+        for inj_en in (0.0, 1.0):
+            text = expression.replace("v(e)", repr(e / PS)).replace("v(inj_en)", repr(inj_en))
+            value = eval(text, {"__builtins__": {}}, {"floor": np.floor, "min": min, "max": max})
+            expected = (e - inj_en * float(loop_model.early_pull(fit, e))) / PS
+            assert value == pytest.approx(expected, abs=1e-9), (offset, inj_en)
+
+
 def test_ring_phase_undoes_the_sample():
     fit = sampled_fit()
     for offset in (-25e-12, -10e-12, -3e-12, 0.0, 4e-12, 30e-12, 40e-12):
@@ -280,3 +296,13 @@ def test_settled():
         loop_model.settled(np.zeros(7))
     with pytest.raises(ValueError):
         loop_model.settled(np.r_[np.zeros(7), np.nan])
+
+
+def test_a_trace_through_the_injection_corner_at_300_mhz_reads_in_order(tmp_path):
+    # At 300 MHz inj_en's corner at 2 us falls on the step grid, and the solver's
+    # 1e-19 s steps there printed as one time with wrdata's default digits
+    fref = 300e6
+    fit = quiet_fit(fref=fref, freq_coeffs=(16 * fref,))
+    t, e, vctrl, _ = loop_model.run(fit, str(tmp_path), "corner", vctrl0=0.35, v_c1_0=0.35, e0=20e-12,
+                                    inj_on_at=2e-6, t_stop=2.02e-6)
+    assert np.all(np.diff(t) > 0) and t[-1] == pytest.approx(2.02e-6)

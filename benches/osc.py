@@ -27,8 +27,12 @@ FIRST_TMAX = 1.6e-12
 # Longer steps leave the buffer edges unresolved, and the solver then stalls with
 # "timestep too small" (reported at nbias, vctrl or xbias.enb) in the slow bands.
 # With the differential lane buffers 6 ps stalled in ten runs at ff, and with the
-# lane front ends 4 ps stalled in three (CI run of 2026-12-24 on ffadd0a).
-TMAX_CAP = 2e-12
+# lane front ends 4 ps stalled in three (CI run of 2026-12-24 on ffadd0a), each
+# within 0.75 ns of its start. A 2 ps cap on every run tripled the bench's time
+# (34.3 CPU-minutes over three corners in CI on 27c534f, against 11.6 at 4 ps
+# before the front ends), so the cap stays 4 ps and a run that stalls goes again
+# at half its step inside the deck (spice.retry_lines).
+TMAX_CAP = 4e-12
 FIRST_PERIOD = 200e-12
 PARENTS = ("ring", "lanes", "cp")
 # At ff, band 31 and 0.24 V, gmin stepping met a singular matrix at the lane buffers'
@@ -218,9 +222,9 @@ def control(plan, vdd):
     lines = [".control", "let period = 0", "let period_high = vector(32)",
              "let period_low = vector(32)"]
     for name, band, vctrl, estimate, margin in plan:
-        for bit in range(5):
-            lines.append(f"alter vb{bit} dc={vdd if band >> bit & 1 else 0}")
-        lines.append(f"alter vvc dc={vctrl}")
+        setup = [f"alter vb{bit} dc={vdd if band >> bit & 1 else 0}" for bit in range(5)]
+        setup.append(f"alter vvc dc={vctrl}")
+        lines += setup
         if estimate == "first":
             lines.append(f"let estimate = {FIRST_PERIOD:.3e}")
             lines.append(f"let tmax = {FIRST_TMAX:.3e}")
@@ -240,6 +244,7 @@ def control(plan, vdd):
         # ph0 rises within a stage delay of the release, so edge n comes near (n - 1) periods
         lines.append(f"let tstop = {RELEASE:.3e} + {last - 0.6:.1f} * estimate * {margin}")
         lines.append("tran $&tmax $&tstop 0 $&tmax")
+        lines += spice.retry_lines(name, setup)
         lines.append(f"wrdata {name}.txt v(ph0) i(vring) i(vlane)")
         lines.append(f"meas tran edge_a when v(ph0)={half:.4f} rise={first}")
         lines.append(f"meas tran edge_b when v(ph0)={half:.4f} rise={last}")
@@ -308,7 +313,7 @@ def main():
     lines = ["osc sweep: ring with lane buffers and tap buffers"]
     lines += circuit(header, netlist, root, vdd, state, SWEEP_SOLVER)
     lines += control(plan, vdd)
-    spice.run(corner, "sweep", "\n".join(lines))
+    spice.run(corner, "sweep", "\n".join(lines), retries=True)
     records = {(band, vctrl): Record(folder, name, vdd) for name, band, vctrl, _, _ in plan}
     for name, value in figures(records, folder):
         print(f"{name} = {value:.6g}")

@@ -179,10 +179,11 @@ def searches(start):
     return (NODESET, SOURCE_STEPPING, OWN_SEARCH) if start is not None else (SOURCE_STEPPING, OWN_SEARCH)
 
 
-def with_fallback(name, job, order):
+def with_fallback(name, job, order, after_collapse=True):
     """job(search) for each search of order in turn, until one finds the operating point.
 
-    A run from the nodeset whose step collapses goes on to the next search as well.
+    A run from the nodeset whose step collapses goes on to the next search as well,
+    unless after_collapse is false, when the collapse is raised for the caller.
     """
     for index, search in enumerate(order):
         try:
@@ -191,6 +192,8 @@ def with_fallback(name, job, order):
             if index + 1 == len(order):
                 raise
             if search == NODESET and pfd.collapsed(error):
+                if not after_collapse:
+                    raise
                 # ngspice's message stays out of the note, which signoff would read as a failed run
                 print(f"note: {name}: the step collapsed after the operating point from {search}, run again "
                       f"with {order[index + 1]}", flush=True)
@@ -225,10 +228,15 @@ def simulate(corner, name, code, inject, ref_edge, fref, stop):
 
     # At ff seed 8's run without injection collapsed at the 2 ps cap 0.16 ns after the
     # reference edge (trouble at xbias.enb) and ran through at the pfd bench's 1 ps.
+    # In the fresh-clone CI run of 2026-12-24 on 27c534f all 20 band runs at ff that
+    # collapsed from the nominal point collapsed again under source stepping at the
+    # same step (seed 3's no-injection run at 0.275 ns, 7.6 s of a 16.8 s run), so a
+    # collapse goes straight to the finer step, from the nominal point again.
     label = f"{os.path.basename(corner.folder)}/{name}"
     order = searches(corner.band_start)
     return pfd.again_if_collapsed(label,
-                                  lambda step: with_fallback(label, lambda search: job(search, step), order),
+                                  lambda step: with_fallback(label, lambda search: job(search, step), order,
+                                                             after_collapse=False),
                                   STEP)
 
 

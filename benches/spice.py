@@ -140,8 +140,11 @@ class Corner:
         return os.path.join(self.folder, name)
 
 
-def run(corner, name, deck):
-    """Run one deck; return the log text and the wall time in seconds."""
+def run(corner, name, deck, retries=False):
+    """Run one deck; return the log text and the wall time in seconds.
+
+    retries passes collapses that the deck ran again itself (read_log).
+    """
     deck_path = corner.path(name + ".sp")
     log_path = corner.path(name + ".log")
     with open(deck_path, "w") as handle:
@@ -151,22 +154,82 @@ def run(corner, name, deck):
         result = subprocess.run(["ngspice", "-b", deck_path], cwd=corner.folder,
                                 stdout=log, stderr=subprocess.STDOUT)
     seconds = time.monotonic() - start
-    return read_log(log_path, result.returncode), seconds
+    return read_log(log_path, result.returncode, retries), seconds
 
 
-def read_log(path, returncode):
-    """The text of a run's log, once check_log has passed it."""
+def read_log(path, returncode, retries=False):
+    """The text of a run's log, once check_log has passed it.
+
+    With retries, a collapse that the deck itself ran again (see retried_collapses)
+    is noted and left out of the check.
+    """
     try:
         with open(path) as handle:
             text = handle.read()
     except OSError as error:
         raise SimulationError(f"{path}: no log ({error.strerror})")
-    recovered = check_log(text, returncode, path)
+    name = os.path.splitext(os.path.basename(path))[0]
+    checked = text
+    if retries:
+        checked, runs = retried_collapses(text)
+        for run_name in runs:
+            # ngspice's message stays out of the note, which signoff would read as a failed run
+            print(f"note: {name}: run {run_name}'s step collapsed, and the deck ran it again at half "
+                  "the step", flush=True)
+    recovered = check_log(checked, returncode, path)
     if recovered:
-        name = os.path.splitext(os.path.basename(path))[0]
         print(f"note: {name}: {len(recovered)} singular-matrix warning(s) inside an operating-point search "
               f"that completed (first: {recovered[0]})", flush=True)
     return text
+
+
+RETRY_MARK = "step_collapse_retry"
+COLLAPSE = re.compile(r"timestep too small", re.IGNORECASE)
+AFTER_COLLAPSE = re.compile(r"^\s*$|^\s*tran simulation\(s\) aborted\s*$|^\s*no\. of data rows\s*:", re.IGNORECASE)
+
+
+def retry_lines(name, setup, tmax="tmax", tstop="tstop"):
+    """Control lines that run a transient again at half its step where it stopped short of tstop.
+
+    A transient that stops on "timestep too small" leaves its plot ending early;
+    the lines echo RETRY_MARK and the run's name, reset the circuit, give it the run's
+    setup lines again (reset drops every alter), halve the step and run it again.
+    """
+    return ([f"if time[length(time) - 1] < {tstop} - {tmax}",
+             f"echo {RETRY_MARK} {name}",
+             "reset"]
+            + list(setup)
+            + [f"let {tmax} = {tmax} / 2",
+               f"tran ${tmax} ${tstop} 0 ${tmax}".replace("$", "$&"),
+               "end"])
+
+
+def retried_collapses(text):
+    """The log with each collapse that its deck ran again taken out, and the names of those runs.
+
+    A collapse is the "timestep too small" line, the abort and row-count lines and blank
+    lines after it. It is taken out only where RETRY_MARK and a run name come next;
+    any other collapse stays in the text for check_log.
+    """
+    kept, names, held = [], [], []
+    for line in text.splitlines():
+        if held:
+            words = line.split()
+            if len(words) == 2 and words[0] == RETRY_MARK:
+                names.append(words[1])
+                held = []
+                continue
+            if AFTER_COLLAPSE.search(line):
+                held.append(line)
+                continue
+            kept += held
+            held = []
+        if COLLAPSE.search(line):
+            held = [line]
+            continue
+        kept.append(line)
+    kept += held
+    return "\n".join(kept), names
 
 
 STEPPING_START = re.compile(r"starting (dynamic gmin|true gmin|source) stepping", re.IGNORECASE)

@@ -179,3 +179,16 @@ def test_the_sweep_tries_newton_before_gmin_stepping():
     lines = osc.circuit("header.spice", "cells.spice", ".", 0.7, {"nbias": 0.31, "xring.a": 0.12}, osc.SWEEP_SOLVER)
     assert osc.SWEEP_SOLVER in lines and osc.SOLVER not in lines
     assert ".nodeset v(nbias)=0.310000 v(xring.a)=0.120000" in lines
+
+
+def test_a_run_that_stalls_goes_again_with_its_own_band_and_vctrl():
+    plan = [("b14_v450", 14, 0.45, "previous", 1.15), ("b15_v450", 15, 0.45, "previous", 1.15)]
+    lines = osc.control(plan, 0.7)
+    first = lines.index("echo step_collapse_retry b14_v450")
+    retry = lines[first:lines.index("end", first)]
+    assert retry[1] == "reset"
+    assert retry[2:8] == ["alter vb0 dc=0", "alter vb1 dc=0.7", "alter vb2 dc=0.7", "alter vb3 dc=0.7",
+                          "alter vb4 dc=0", "alter vvc dc=0.45"]
+    assert retry[-1] == "tran $&tmax $&tstop 0 $&tmax"
+    assert "echo step_collapse_retry b15_v450" in lines
+    assert f"let tmax = {osc.TMAX_CAP:.2e}" in lines and osc.TMAX_CAP == 4e-12

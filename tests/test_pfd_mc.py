@@ -352,17 +352,32 @@ def test_the_band_is_the_one_nearest_4_ghz_from_the_anchors_and_its_neighbours(m
     assert band in frequencies and set(frequencies) == set(asked)
 
 
-def test_a_collapse_from_the_nodeset_goes_on_to_source_stepping_at_the_same_step(monkeypatch, capsys):
+def test_a_collapse_from_the_nodeset_goes_straight_to_the_finer_step(monkeypatch, capsys):
     calls = fake_band_runs(monkeypatch, [COLLAPSE])
     corner = FolderStub(8, {"xinj.q1": 0.35})
-    assert pfd_mc.simulate(corner, "refc", 16, False, 1e-10, 1e8, 6e-10) == pfd_mc.STEP
-    assert calls == [pfd_mc.STEP, pfd_mc.STEP]
+    assert pfd_mc.simulate(corner, "refc", 16, False, 1e-10, 1e8, 6e-10) == pfd.STEP
+    assert calls == [pfd_mc.STEP, pfd.STEP]
     out = capsys.readouterr().out
-    assert out.startswith("note: seed08/refc: the step collapsed after the operating point from the nominal")
-    assert "Timestep" not in out
+    assert out.startswith("note: seed08/refc: the step collapsed at the 2 ps cap")
+    assert "source stepping" not in out and "Timestep" not in out
 
 
-def test_a_collapse_with_every_search_goes_to_the_finer_step(monkeypatch):
+def test_a_collapse_at_both_steps_from_the_nodeset_fails(monkeypatch):
     calls = fake_band_runs(monkeypatch, [COLLAPSE, COLLAPSE])
-    assert pfd_mc.simulate(FolderStub(8, {"xinj.q1": 0.35}), "refc", 16, False, 1e-10, 1e8, 6e-10) == pfd.STEP
-    assert calls == [pfd_mc.STEP, pfd_mc.STEP, pfd.STEP]
+    with pytest.raises(pfd_mc.spice.SimulationError):
+        pfd_mc.simulate(FolderStub(8, {"xinj.q1": 0.35}), "refc", 16, False, 1e-10, 1e8, 6e-10)
+    assert calls == [pfd_mc.STEP, pfd.STEP]
+
+
+def test_the_gate_deck_still_tries_source_stepping_after_a_collapse(capsys):
+    tries = []
+
+    def job(search):
+        tries.append(search)
+        if search == pfd_mc.NODESET:
+            raise pfd_mc.spice.SimulationError(COLLAPSE)
+        return "done"
+
+    assert pfd_mc.with_fallback("gates", job, WITH_NODESET) == "done"
+    assert tries == [pfd_mc.NODESET, pfd_mc.SOURCE_STEPPING]
+    assert capsys.readouterr().out.startswith("note: gates: the step collapsed after the operating point")

@@ -213,3 +213,47 @@ def test_the_nodeset_replaces_noopiter_on_the_solver_line_only():
         spice.with_nodeset(deck, ".options noopiter rshunt=1e9", {"vdd": 0.7})
     with pytest.raises(ValueError):
         spice.with_nodeset(deck, spice.SOLVER_OPTIONS, {})
+
+
+COLLAPSED_RUN = """vring#branch                       -0.00341997
+
+doAnalyses: TRAN:  Timestep too small; time = 3.7e-10, timestep = 5e-24: trouble with node "xbias.enb"
+
+
+tran simulation(s) aborted
+No. of Data Rows : 125
+"""
+
+
+def test_a_collapse_the_deck_ran_again_is_noted_and_left_out_of_the_check(tmp_path, capsys):
+    path = tmp_path / "sweep.log"
+    path.write_text(COLLAPSED_RUN + f"{spice.RETRY_MARK} b29_v450\n" + CLEAN_LOG)
+    assert spice.read_log(str(path), 0, retries=True).startswith(COLLAPSED_RUN)
+    out = capsys.readouterr().out
+    assert out.startswith("note: sweep: run b29_v450's step collapsed, and the deck ran it again")
+    assert "Timestep" not in out
+    text, names = spice.retried_collapses(COLLAPSED_RUN + f"{spice.RETRY_MARK} b29_v450\n" + CLEAN_LOG)
+    assert names == ["b29_v450"] and "too small" not in text and "aborted" not in text
+    assert "vring#branch" in text
+
+
+def test_a_collapse_is_an_error_without_the_retry_or_its_mark(tmp_path):
+    path = tmp_path / "sweep.log"
+    path.write_text(COLLAPSED_RUN + f"{spice.RETRY_MARK} b29_v450\n" + CLEAN_LOG)
+    with pytest.raises(spice.SimulationError, match="Timestep too small"):
+        spice.read_log(str(path), 0)
+    for log in (COLLAPSED_RUN + CLEAN_LOG,
+                COLLAPSED_RUN + "edge_a = 1e-10\n" + f"{spice.RETRY_MARK} b29_v450\n" + CLEAN_LOG,
+                COLLAPSED_RUN + f"{spice.RETRY_MARK} b29_v450\n" + COLLAPSED_RUN + CLEAN_LOG):
+        path.write_text(log)
+        with pytest.raises(spice.SimulationError, match="Timestep too small|aborted"):
+            spice.read_log(str(path), 0, retries=True)
+
+
+def test_the_retry_lines_halve_the_step_and_run_again():
+    lines = spice.retry_lines("b29_v450", ["alter vb0 dc=0.7", "alter vvc dc=0.45"])
+    assert lines[0] == "if time[length(time) - 1] < tstop - tmax" and lines[-1] == "end"
+    assert f"echo {spice.RETRY_MARK} b29_v450" in lines and "let tmax = tmax / 2" in lines
+    # reset drops every alter, so the run's own come again before the second transient
+    assert lines.index("reset") < lines.index("alter vb0 dc=0.7") < lines.index("alter vvc dc=0.45") \
+        < lines.index("tran $&tmax $&tstop 0 $&tmax")

@@ -507,8 +507,9 @@ def test_equilibrium_on_the_linear_model(beta, settled_held, x_pfd):
     assert found["charge_held"] == pytest.approx(icp * (settled_held - x_pfd), abs=1e-20)
     assert found["charge_closed"] == pytest.approx(icp * (settled_held - x_pfd), abs=1e-20)
     assert found["trusted"]
-    # the drift that brings the settled offset onto the PFD null, and that offset
-    assert found["drift_shift"] == pytest.approx(beta * (x_pfd - settled_held), rel=0.01)
+    # the drift that brings the settled offset onto the PFD null, and that offset: a longer
+    # reference period (more drift) moves the settled offset down by drift over beta
+    assert found["drift_shift"] == pytest.approx(beta * (settled_held - x_pfd), rel=0.01)
     assert found["settled"] == pytest.approx(x_pfd, abs=5e-15)
 
 
@@ -519,9 +520,10 @@ def test_equilibrium_nulls_the_released_charge_not_the_held_one():
     found = loop.equilibrium(errors, charges, closed, icp, 1e-12)
     assert found["charge_held"] == pytest.approx(0.0, abs=1e-20)
     assert found["charge_closed"] == pytest.approx(-0.04e-15, abs=1e-20)
-    # slope -icp / beta, so the drift moves by -0.04 fC x beta / icp, and the offset by that over beta
+    # slope -icp / beta, so the drift moves by -0.04 fC x beta / icp, and the offset by minus
+    # that over beta: up by 0.4 ps, where icp x 0.4 ps makes up the 0.04 fC
     assert found["drift_shift"] == pytest.approx(-0.04e-15 * beta / icp, rel=0.01)
-    assert found["settled"] == pytest.approx(-0.4e-12, rel=0.01)
+    assert found["settled"] == pytest.approx(0.4e-12, rel=0.01)
     held, _, _ = probe_record(beta, 0.0, 1e-12, 0.0, icp, 0.5e-12)
     assert loop.equilibrium(held, charges, closed + 0.04e-15, icp, 1e-12)["drift_shift"] == pytest.approx(0.0, abs=1e-16)
 

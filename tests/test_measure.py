@@ -150,3 +150,11 @@ def test_worst_line_offset_either_order():
         measure.worst_line_offset(edges[:20], period, [first[0], second[0]], 16)
     with pytest.raises(ValueError):
         measure.worst_line_offset(edges, period, [], 16)
+
+
+def test_approx_has_no_absolute_floor_here():
+    # tests/conftest.py takes away pytest's default 1e-12 absolute tolerance
+    assert 2e-13 != pytest.approx(1e-13)
+    assert -4e-13 != pytest.approx(4e-13, rel=0.01)
+    assert 1e-13 == pytest.approx(1e-13 * (1 + 1e-7))
+    assert 1e-20 == pytest.approx(0.0, abs=1e-19)

@@ -14,7 +14,8 @@ BENCHES = ("loop", "model")
 
 # figures of each bench's summary, in the order of the table
 COLUMNS = {
-    "loop": ("locked", "transistor_locked", "band", "dj_pp_ps", "lock_range_ps", "drift_ps", "static_offset_ps",
+    "loop": ("locked", "transistor_locked", "band", "dj_pp_ps", "lane_jitter_ps", "lock_range_ps", "drift_ps",
+             "static_offset_ps",
              "model_err_pct", "beta", "net_charge_fc", "wall_minutes"),
     "model": ("lock_us", "band", "beta", "lock_range_ps", "drift_at_inj_ps", "wall_minutes"),
 }
@@ -27,10 +28,12 @@ def run_name(bench, mhz, corner):
 def figures(text, bench, corner):
     """Figures of the line signoff sim prints for one bench at one corner, or None where it has none.
 
-    A line that starts like the bench's but does not read as name=value pairs is an error.
+    signoff sim's line for a bench whose command failed names the failure in place of
+    the figures, and gives None too. Any other line that starts like the bench's but
+    does not read as name=value pairs is an error.
     """
     found = re.search(rf"(?m)^{bench} {corner}: (.*)$", text)
-    if not found:
+    if not found or found.group(1).startswith(f"the command of bench {bench} exited with "):
         return None
     values = {}
     for pair in found.group(1).split(", "):

@@ -62,3 +62,18 @@ def test_collect_empty_output_has_no_figures(tmp_path):
     text, missing = loop_ends.collect(runs, str(tmp_path / "signoff"))
     assert missing == ["loop_200_ff"]
     assert "loop_200_ff.txt is empty" in text
+
+
+def test_a_failed_bench_is_a_run_without_figures(tmp_path):
+    failed = ("loop tt: the command of bench loop exited with 1: loop bench failed: settle.txt: time does not "
+              "increase; see command.log\nrow det_jitter, not measured: 1 of 1 runs gave no value\n")
+    assert loop_ends.figures(failed, "loop", "tt") is None
+    runs = str(tmp_path / "runs")
+    fill(runs)
+    with open(os.path.join(runs, "loop_300_tt.txt"), "w") as handle:
+        handle.write(failed)
+    text, missing = loop_ends.collect(runs, str(tmp_path / "signoff"))
+    assert missing == ["loop_300_tt"] and "time does not increase" in text
+    # a failure of another bench's command is not this bench's
+    with pytest.raises(ValueError):
+        loop_ends.figures("loop tt: the command of bench model exited with 1\n", "loop", "tt")

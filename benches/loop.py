@@ -618,19 +618,8 @@ class Runs:
         self.ring_seen = {}
         self.steps = 0
         self.seconds = 0.0
-        # the alignment run's operating point, once it has run
-        self.macro_start = None
 
     def run(self, name, deck, source_first=False):
-        """Run a deck, trying one operating-point search after another until one finds it.
-
-        A macro deck (source_first) after the alignment run first tries Newton from the
-        alignment run's operating point. With the lane front ends, source stepping alone
-        failed on the probe and closed decks at tt and ss with both iteration limits, and
-        those two failures cost about 95 s of the probe at tt in CI on 27c534f, where
-        Newton from the alignment run's point took 0.6 s and ended within 6 uV of the
-        usual search on every node (the tt probe deck of that run, 2026-12-24).
-        """
         retry = deck.replace(SOLVER, SOLVER + "\n" + OP_RETRY, 1)
         tries = [deck, retry] + [nudged_hold(retry, volts) for volts in OP_NUDGES]
         labels = ["larger iteration limits"] + [f"the hold moved by {volts * 1e6:+.0f} uV" for volts in OP_NUDGES]
@@ -638,9 +627,6 @@ class Runs:
             tries[:0] = [deck.replace(SOLVER, SOLVER + "\n" + SOURCE_FIRST, 1),
                          deck.replace(SOLVER, SOLVER + "\n" + SOURCE_FIRST + "\n" + OP_RETRY, 1)]
             labels[:0] = ["source stepping alone with larger iteration limits", "gmin stepping before source stepping"]
-            if self.macro_start is not None:
-                tries[:0] = [spice.with_nodeset(deck, SOLVER, self.macro_start)]
-                labels[:0] = ["source stepping alone"]
         for attempt, text in enumerate(tries):
             try:
                 text, seconds = spice.run(self.corner, name, text)
@@ -705,7 +691,6 @@ class Runs:
         edges = [ALIGN_EDGE, ALIGN_EDGE + REF_PERIOD]
         deck = macro_deck(self.corner, "align", code, vhold, edges, False, ALIGN_STOP, max_step, signals)
         steps, seconds = self.run("align", deck, source_first=True)
-        self.macro_start = spice.logged_operating_point(self.corner, "align")
         t, (ref, ref_gated, fb_gated, rph0) = measure.read_wrdata(self.corner.path("align.txt"))
         half = self.corner.vdd / 2
         ref_rise = measure.crossings(t, ref, half, "rise")

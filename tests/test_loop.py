@@ -626,28 +626,6 @@ def test_macro_runs_try_source_stepping_alone_first(monkeypatch):
     assert tried == [deck]
 
 
-def test_macro_runs_after_the_alignment_run_start_from_its_operating_point(monkeypatch):
-    deck = f"* loop\n{loop.SOLVER}\nvhold hold 0 0.3370000\n.tran 1e-12 1e-9\n"
-    runs, tried = scripted_runs(monkeypatch, 0)
-    runs.macro_start = {"vctrl": 0.354, "xgi.rph0": 0.7}
-    runs.run("probe", deck, source_first=True)
-    assert len(tried) == 1 and ".nodeset v(vctrl)=0.354" in tried[0] and "noopiter" not in tried[0]
-    runs, tried = scripted_runs(monkeypatch, 1)
-    runs.macro_start = {"vctrl": 0.354}
-    runs.run("closed", deck, source_first=True)
-    assert ".nodeset" not in tried[1] and loop.SOURCE_FIRST in tried[1]
-    # the ring decks take no nodeset
-    runs, tried = scripted_runs(monkeypatch, 0)
-    runs.macro_start = {"vctrl": 0.354}
-    runs.run("ring", deck)
-    assert tried == [deck]
-    runs, tried = scripted_runs(monkeypatch, 99)
-    runs.macro_start = {"vctrl": 0.354}
-    with pytest.raises(spice.SimulationError):
-        runs.run("closed", deck, source_first=True)
-    assert len(tried) == 5 + len(loop.OP_NUDGES)
-
-
 def test_macro_runs_end_after_every_retry_fails(monkeypatch):
     deck = f"* loop\n{loop.SOLVER}\nvhold hold 0 0.3370000\n.tran 1e-12 1e-9\n"
     runs, tried = scripted_runs(monkeypatch, 99)

@@ -113,11 +113,12 @@ def main():
     parser.add_argument("--runs", default="build/loop_ends", help="folder of the signoff sim outputs")
     parser.add_argument("--signoff", default="build/signoff", help="folder of the signoff sim run folders")
     parser.add_argument("--out", default="doc/loop_ends.txt")
+    parser.add_argument("--commit", help="the commits the runs were made on, where not this tree's")
     args = parser.parse_args()
     body, missing = collect(args.runs, args.signoff)
     stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     with open(args.out, "w") as handle:
-        handle.write(f"# written by benches/loop_ends.py (make loop-ends), commit {commit()}, {stamp}\n")
+        handle.write(f"# written by benches/loop_ends.py (make loop-ends), commit {args.commit or commit()}, {stamp}\n")
         handle.write("# loop and model benches on the schematic at 0.15 fF, reference at 200 and 300 MHz\n\n")
         handle.write(body)
     if missing:

@@ -426,11 +426,12 @@ wire, and was met with 0.30 fF on the cells before the lane front ends. What the
 integrator should still know:
 
 - CI runs the closed transistor loop at a 250 MHz reference. ``make loop-ends``
-  ran it at 200 and 300 MHz at every corner before the lane front ends
-  (``doc/loop_ends.txt``, schematic, 0.15 fF). It locked in all six runs, and at
-  200 MHz its deterministic jitter was 5.06 ps at tt and 5.50 ps at ff against the
-  5 ps limit, nearly all of it the injected edge that the front ends removed. It
-  has not been run again on the present cells. ``make loop-crossings`` ran the
+  ran it at 200 and 300 MHz at every corner on the present cells
+  (``doc/loop_ends.txt``, schematic, 0.15 fF, runs of 2026-12-24). It locked in
+  all six runs with deterministic jitter of 0.52 to 1.80 ps (5.06 and 5.50 ps at
+  200 MHz before the lane front ends), and every loop row was met but one: at
+  300 MHz at ss the model's step response differs from the transistors' by 21.04%
+  of the step against 20% (``loop_plan_ends``). ``make loop-crossings`` ran the
   loop at ss with -40 C and 0.735 V and at ff with 125 C and 0.665 V on the present
   cells, and every loop row was met (``doc/crossings/``).
 - No band holds its frequency over the whole range of temperature and supply

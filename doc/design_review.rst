@@ -417,10 +417,12 @@ the loop's whole frequency plan and its hold over drift, and stand in
        ``make loop-ends`` runs both at 200 and 300 MHz at every corner. The
        search and alignment runs that collapse at 2 ps at ff go again at
        1 ps.
-     - ``make loop-ends`` (``doc/loop_ends.txt``). All six loop runs lock, and every row is met except the deterministic
-       jitter at 200 MHz at tt and ff (5.06 and 5.50 ps against 5). The model's
-       cold start locks within 2.73 us in all six (listed as
-       ``loop_plan_ends``).
+     - ``make loop-ends`` (``doc/loop_ends.txt``, rerun on the cells with the lane
+       front ends, 2026-12-24). All six loop runs lock, and every row is met except
+       model_agreement at 300 MHz at ss (21.04% against 20); deterministic jitter
+       is 0.52 to 1.80 ps, where the runs before the front ends missed it at
+       200 MHz at tt and ff (5.06 and 5.50 ps). The model's cold start locks
+       within 2.80 us in all six (listed as ``loop_plan_ends``).
    * - R36
      - medium
      - Calibrated cold at high supply, the model loses lock twice on a ramp
@@ -570,7 +572,9 @@ the loop's whole frequency plan and its hold over drift, and stand in
      - ``signoff sim`` loop on commit 72432d5 (schematic, 2026-12-24):
        lane_jitter 1.409 ps (tt) and 1.522 ps (ff), the injected edge +0.80
        and +0.99 ps, which is the drift between pulses; the CI run's
-       figures are in the datasheet.
+       figures are in the datasheet. ``make loop-ends`` on the same cells:
+       lane_jitter 0.54 to 1.80 ps at 200 and 300 MHz at tt, ss and ff
+       (``doc/loop_ends.txt``).
    * - R54
      - medium
      - The noise bench left the lanes' own noise out, though it reaches the

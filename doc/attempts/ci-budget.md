@@ -665,3 +665,36 @@ the run after the cut was made (7.9 minutes, 14.6 CPU-minutes). It met the row a
 0.0517 ps, and anchor band 29 collapsed at 2 ps from the nodeset and from its own
 search, then ran at 1 ps, as it did before the first cut. No run before this cut was
 made at ff, so its figures there are not compared. The window figures come from the window bench, which this cut does not touch.
+
+# CI budget: after the lane front ends
+
+The fresh-clone CI run of 2026-12-24 on commit 27c534f, the first with the lane front
+ends, took 63.0 minutes and 389.4 CPU-minutes, against 46.8 and 314 in the run on
+b580513 before them. The front ends add devices to every deck that holds the ring, and
+a transient's cost follows the devices; beyond that, three benches spent time on runs
+that gave nothing.
+
+## Where the time went
+
+| Bench | CPU minutes, run on 6b14f8f | CPU minutes, run on 27c534f | What grew |
+|---|---|---|---|
+| osc | 11.6 | 34.3 | the step cap went from 4 to 2 ps for every run, because three slow-band runs at ff stalled at 4 ps (`doc/failures/front-end-step-collapse.md`) |
+| pfd_mc | 53.7 | 57.2 | at ff 28.0 against 15.1 at tt: 20 band runs collapsed at 2 ps from the nodeset, ran again at 2 ps with source stepping, collapsed again, and only then ran at 1 ps |
+| phases, noise, window | 52.9 | 64.8 | the larger decks |
+| loop | 95.6 | 95.2 | at tt and ss the probe and closed run each failed two operating-point searches before the third found it, about 95 and 70 s of the probe and closed run at tt |
+
+The faults took 34 CPU-minutes (pump_mc 3.7, logic_cases 0.2, flow 11.2, model at
+three corners 18.8).
+
+## What went in
+
+| Change | Run | Effect |
+|---|---|---|
+| The osc sweep keeps 4 ps and runs a stalled run again at half its step inside the deck (`spice.retry_lines`) | osc at ff alone, 800d0d8: 7.8 minutes, 466 CPU-s and 23,176 steps, with b14_v450, b8_v250 and b9_v250 run again at 2 ps; the CI run's 2 ps deck alone beside it 10.3 minutes and 601 CPU-s | figures within 0.6% of the 2 ps deck (`doc/failures/front-end-step-collapse.md`) |
+| A pfd_mc band run that collapses from the nodeset goes straight to 1 ps | the CI run on 27c534f: none of the 20 reruns under source stepping ran through | the same final decks at ff, so the same figures (`doc/failures/pfd-mc-nodeset-collapse-ff.md`) |
+
+## Tried and left out
+
+| Attempt | Result | Run |
+|---|---|---|
+| The probe and closed run try Newton from the alignment run's operating point first | at tt the probe deck's operating point took 0.6 s against 6.6 s for the usual search and matched it within 6 uV on every node (the CI run's tt probe deck, alone), and the loop at tt and ff gave the CI figures again (tt: dj_pp_ps 1.4074, model_err_pct 10.34). At ss the probe's first cycles put +0.268 fC into the hold against +0.187 fC from the point that source stepping found, the equilibrium came 35 uV lower, and the closed run's net charge, 0.0371 fC a cycle, was over the 0.0331 fC gate, so no jitter was given and det_jitter and lane_jitter were not measured. Taken out again; the loop's operating points belong to the issue on sturdy operating points | `signoff sim loop` at tt, ss and ff on 3556d83, 2026-12-24 |

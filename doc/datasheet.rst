@@ -177,9 +177,9 @@ column is the layout stand-in in every row.
      - Status
    * - tuning_low
      - at most 3.2 GHz
-     - 1.738 / 1.782
+     - 1.737 / 1.782
      - 1.23 / 1.251
-     - 2.623 / 2.726
+     - 2.621 / 2.726
      - 14.81
      - schematic
      - met
@@ -193,9 +193,9 @@ column is the layout stand-in in every row.
      - met
    * - band_overlap
      - at least 10 %
-     - 66.63 / 62.89
-     - 54.25 / 49.65
-     - 76.25 / 72.89
+     - 66.7 / 62.89
+     - 54.46 / 49.65
+     - 76.33 / 72.89
      - 396.5
      - schematic
      - met
@@ -410,7 +410,7 @@ column is the layout stand-in in every row.
 
 .. end of results table
 
-The 0.15 fF figures come from the fresh-clone CI run of 2026-12-24 (commit 27c534f,
+The 0.15 fF figures come from the fresh-clone CI run of 2026-12-24 (commit 71f7da2,
 ``signoff run``). The 0.30 fF figures come from ``make wires`` of 2026-12-24, run
 with the benches and cells of commit 4159ac4 (``doc/wires_run.txt``), before the lane
 front ends were added; ``make wires`` has not been run on the present cells, and

@@ -26,7 +26,7 @@ ss and ff with 0.15 and 0.30 fF of wire on every local net, its limit, its margi
 and the kind of run that gave it, together with the pins, operating conditions,
 start-up sequence and registers. The table below gives each row's worst corner. It
 is written by `make margins` (`benches/margins.py`) from the same runs as the
-datasheet: for 0.15 fF the fresh-clone CI run of 2026-12-24 on commit 27c534f, and
+datasheet: for 0.15 fF the fresh-clone CI run of 2026-12-24 on commit 71f7da2, and
 for 0.30 fF `make wires` of 2026-12-24, run with the benches and cells of commit
 4159ac4, before the lane front ends (`doc/margins.rst` names both).
 
@@ -34,9 +34,9 @@ for 0.30 fF `make wires` of 2026-12-24, run with the benches and cells of commit
 
 | Row | Limit | Worst at 0.15 fF | Worst at 0.30 fF | Run | Status |
 |---|---|---|---|---|---|
-| tuning_low | at most 3.2 GHz | 2.623 (ff) | 2.726 (ff) | schematic | met |
+| tuning_low | at most 3.2 GHz | 2.621 (ff) | 2.726 (ff) | schematic | met |
 | tuning_high | at least 4.8 GHz | 5.803 (ss) | 5.989 (ss) | schematic | met |
-| band_overlap | at least 10 % | 54.25 (ss) | 49.65 (ss) | schematic | met |
+| band_overlap | at least 10 % | 54.46 (ss) | 49.65 (ss) | schematic | met |
 | pump_mismatch | at most 1 % | 0.3839 (ss) | 0.3839 (ss) | schematic | met |
 | pump_mismatch_mc | at most 3 % | 2.547 (ff) | 2.547 (ff) | schematic | met |
 | phase_spacing | at most 2 ps | 1.713 (ss) | 1.329 (ss) | schematic | met |
@@ -93,13 +93,17 @@ prints, and summarised in the datasheet.
 ### CI time
 
 CI is `bash .ci/run` in a fresh clone with an empty HOME. The fresh-clone run of
-2026-12-24 on commit 27c534f, on this 8-core machine with nothing else running, ended
-SIGNOFF PASS in 63.0 minutes of wall time and 389.4 CPU-minutes (GNU time, user
-385.9 and system 3.5 minutes), against the aim of 30 minutes and about 200
-CPU-minutes. That is over budget: on a 2-core machine it would need about 195
+2026-12-24 on commit 71f7da2, on this 8-core machine with nothing else of ours
+running, ended SIGNOFF PASS in 67.4 minutes of wall time and 414.3 CPU-minutes (GNU
+time, user 410.5 and system 3.9 minutes), against the aim of 30 minutes and about
+200 CPU-minutes. That is over budget: on a 2-core machine it would need about 207
 minutes, beyond CI's 120-minute stop. The lane front ends made every deck that holds
-the ring larger, and the loop alone takes 36 to 41 minutes a corner; `ci_budget` in
-`signoff/pending` keeps the figures and the attempts.
+the ring larger, and the loop alone takes 40 to 45 minutes a corner. Against the
+run on 27c534f (389.4 CPU-minutes) the benches whose code did not change moved by
+-12 to +13% in the spec group (phases -12%, flow +13%) and the faults' runs by +28
+to +41% (model, flow, pump), so the machine's speed moves these figures by that
+much from run to run; `ci_budget` in `signoff/pending` keeps the figures and the
+attempts.
 
 Every bench writes its wall and CPU time beside its run (`bench_time.txt`, from GNU
 time), and `make margins` collects them into the table below from that run. Every
@@ -109,21 +113,21 @@ bench and corner runs at once there, so each figure is its time under that load.
 
 | Bench | tt, wall / CPU minutes | ss, wall / CPU minutes | ff, wall / CPU minutes | CPU minutes |
 |---|---|---|---|---|
-| flow | 9.9 / 12.4 |  |  | 12.4 |
-| lockdet | 1.9 / 1.4 | 2.1 / 1.5 | 2.4 / 1.6 | 4.5 |
-| logic | 11.1 / 7.8 |  |  | 7.8 |
+| flow | 11.3 / 14.0 |  |  | 14.0 |
+| lockdet | 2.2 / 1.7 | 2.0 / 1.6 | 2.2 / 1.6 | 4.9 |
+| logic | 11.7 / 8.5 |  |  | 8.5 |
 | logic_cases | 0.2 / 0.2 |  |  | 0.2 |
-| loop | 39.0 / 31.5 | 41.2 / 34.1 | 36.1 / 29.6 | 95.2 |
-| model | 7.0 / 6.0 | 8.1 / 6.8 | 8.9 / 7.4 | 20.1 |
-| noise | 7.2 / 8.3 | 7.1 / 8.2 | 8.4 / 8.7 | 25.2 |
-| osc | 13.0 / 11.0 | 14.6 / 12.4 | 12.8 / 10.9 | 34.3 |
-| pfd | 10.3 / 16.1 | 10.8 / 15.1 | 14.4 / 20.6 | 51.7 |
-| pfd_mc | 10.7 / 15.1 | 10.2 / 14.1 | 16.9 / 28.0 | 57.2 |
-| phases | 6.2 / 8.4 | 6.0 / 8.0 | 6.1 / 8.2 | 24.6 |
-| pump | 1.1 / 1.3 | 1.1 / 1.4 | 1.1 / 1.4 | 4.0 |
-| pump_mc | 0.4 / 0.5 | 0.4 / 0.5 | 0.5 / 0.6 | 1.6 |
-| window | 6.5 / 4.6 | 6.2 / 4.7 | 6.0 / 5.7 | 15.0 |
-| all benches |  |  |  | 353.9 |
+| loop | 40.1 / 32.2 | 44.9 / 36.4 | 40.6 / 33.1 | 101.7 |
+| model | 6.4 / 5.9 | 7.6 / 6.7 | 9.3 / 7.5 | 20.1 |
+| noise | 6.5 / 7.4 | 6.5 / 7.3 | 7.8 / 8.6 | 23.2 |
+| osc | 9.1 / 7.5 | 9.9 / 8.1 | 9.8 / 8.0 | 23.6 |
+| pfd | 11.2 / 16.5 | 11.6 / 16.7 | 16.1 / 22.8 | 56.0 |
+| pfd_mc | 14.2 / 19.1 | 13.3 / 17.8 | 20.3 / 32.1 | 69.1 |
+| phases | 5.5 / 7.2 | 5.3 / 7.1 | 5.4 / 7.3 | 21.6 |
+| pump | 1.1 / 1.4 | 1.2 / 1.5 | 1.3 / 1.6 | 4.4 |
+| pump_mc | 0.5 / 0.6 | 0.4 / 0.5 | 0.5 / 0.6 | 1.7 |
+| window | 8.4 / 6.1 | 8.6 / 6.1 | 7.2 / 6.9 | 19.1 |
+| all benches |  |  |  | 368.0 |
 
 <!-- end of bench times -->
 

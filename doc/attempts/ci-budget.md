@@ -698,3 +698,15 @@ three corners 18.8).
 | Attempt | Result | Run |
 |---|---|---|
 | The probe and closed run try Newton from the alignment run's operating point first | at tt the probe deck's operating point took 0.6 s against 6.6 s for the usual search and matched it within 6 uV on every node (the CI run's tt probe deck, alone), and the loop at tt and ff gave the CI figures again (tt: dj_pp_ps 1.4074, model_err_pct 10.34). At ss the probe's first cycles put +0.268 fC into the hold against +0.187 fC from the point that source stepping found, the equilibrium came 35 uV lower, and the closed run's net charge, 0.0371 fC a cycle, was over the 0.0331 fC gate, so no jitter was given and det_jitter and lane_jitter were not measured. Taken out again; the loop's operating points belong to the issue on sturdy operating points | `signoff sim loop` at tt, ss and ff on 3556d83, 2026-12-24 |
+
+## In CI
+
+The fresh-clone CI run of 2026-12-24 on commit 71f7da2 ended SIGNOFF PASS in 67.4
+minutes and 414.3 CPU-minutes, against 63.0 and 389.4 on 27c534f. The osc bench took
+23.6 CPU-minutes against 34.3, with the same three runs at ff going again at 2 ps, and
+pfd_mc at ff ran no band run twice at 2 ps. The benches whose code did not change moved
+by -12% (phases) to +13% (flow) against the run on 27c534f, and the faults' runs by +28
+to +41% (flow 856 against 669 CPU-s, the model bench 1,467 against 1,126, the pump
+308 against 219), so the machine ran slower in this run's second half, and the cuts
+do not show in the total. pfd_mc at ff took 32.1 CPU-minutes against 28.0 while
+running fewer decks.

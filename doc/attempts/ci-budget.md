@@ -697,7 +697,7 @@ three corners 18.8).
 
 | Attempt | Result | Run |
 |---|---|---|
-| The probe and closed run try Newton from the alignment run's operating point first | at tt the probe deck's operating point took 0.6 s against 6.6 s for the usual search and matched it within 6 uV on every node (the CI run's tt probe deck, alone), and the loop at tt and ff gave the CI figures again (tt: dj_pp_ps 1.4074, model_err_pct 10.34). At ss the probe's first cycles put +0.268 fC into the hold against +0.187 fC from the point that source stepping found, the equilibrium came 35 uV lower, and the closed run's net charge, 0.0371 fC a cycle, was over the 0.0331 fC gate, so no jitter was given and det_jitter and lane_jitter were not measured. Taken out again; the loop's operating points belong to the issue on sturdy operating points | `signoff sim loop` at tt, ss and ff on 3556d83, 2026-12-24 |
+| The probe and closed run try Newton from the alignment run's operating point first | at tt the probe deck's operating point took 0.6 s against 6.6 s for the usual search and matched it within 6 uV on every node (the CI run's tt probe deck, alone), and the loop at tt and ff gave the CI figures again (tt: dj_pp_ps 1.4074, model_err_pct 10.34). At ss the probe's first cycles put +0.268 fC into the hold against +0.187 fC from the point that source stepping found, the equilibrium came 35 uV lower, and the closed run's net charge, 0.0371 fC a cycle, was over the 0.0331 fC gate, so no jitter was given and det_jitter and lane_jitter were not measured. Taken out again. The two starting points differ in the PFD's state (`doc/failures/loop-pfd-start-state.md`), which belongs to the issue on sturdy operating points | `signoff sim loop` at tt, ss and ff on 3556d83, 2026-12-24 |
 
 ## In CI
 

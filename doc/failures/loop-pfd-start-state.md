@@ -1,0 +1,40 @@
+# Loop bench: the PFD's state at the operating point sets the ss equilibrium
+
+Found while trying to shorten the loop's operating-point searches (the attempt under
+"CI budget: after the lane front ends" in `doc/attempts/ci-budget.md`). Nothing is
+mended yet; the item is listed as `loop_pfd_start_state` in `signoff/pending`.
+
+## What was seen
+
+The probe and closed runs of the loop bench at ss, started by Newton from the
+alignment run's operating point (`signoff sim loop --corner ss` on 3556d83,
+2026-12-24), put +0.268, +0.200 and +0.137 fC into the hold in their first three
+cycles where the CI run on 71f7da2 put +0.187, +0.154 and +0.113 fC. The held
+segment's settled charge came out +0.186 fC against +0.140, the equilibrium 35 uV
+lower, and the closed run's net charge over the jitter window was 0.0371 fC a cycle,
+over the 0.0331 fC gate, so the bench gave no deterministic jitter.
+
+## Where
+
+The two operating points differ at the PFD and the pump (node voltages read from
+the two probe logs):
+
+| Node | From the alignment run's point | CI run, source stepping with larger limits |
+|---|---|---|
+| `xgi.xpfd.qu`, `xgi.xpfd.qd` | 0.665, 0.000 V | 0.368, 0.368 V |
+| `xgi.dn` | 0.000 V | 0.665 V |
+| `xgi.xcp.rep` | 0.3284 V | 0.3309 V |
+| `xgi.xcp.xbuf.cz` | 0.5061 V | 0.5352 V |
+
+In the CI run's operating points the PFD's two flops sit near mid-rail with DN on,
+at tt and ff as well as ss, for the alignment, probe and closed runs alike (qu = qd
+= 0.372 V at tt, 0.382 V at ff); at ss the alignment run has UP set instead. So each
+run starts with a pump pulse whose sign and length come from the solver's path, and
+the replica buffer's node `cz`, settled at DC under that pulse, takes several cycles
+to recover. The probe reads its held segment inside that recovery.
+
+## What it needs
+
+An operating point with the PFD in reset and both pump switches off, as the macro
+is before injection starts, found the same way at every corner. That belongs to the
+issue on sturdy operating points for the decks that hold the pump.

@@ -38,3 +38,15 @@ to recover. The probe reads its held segment inside that recovery.
 An operating point with the PFD in reset and both pump switches off, as the macro
 is before injection starts, found the same way at every corner. That belongs to the
 issue on sturdy operating points for the decks that hold the pump.
+
+## A first look at the reset state
+
+Operating points only (the CI run's probe decks on 71f7da2, cut to 20 ps, run alone,
+2026-12-24, not committed as a bench): with `.ic` holding the PFD's qu and qd at 0 and
+qbu and qbd at the supply, source stepping alone found the ss point in about the same
+time as without, with UP and DN both at 0 V, and `xgi.xcp.rep` and `xgi.xcp.xbuf.cz`
+within 0.1 mV of the CI run's point, where UP and DN were both at the supply. So at ss
+the pump settles the same with both switches on as with both off, and it was the
+alignment run's point, with UP alone on, that moved `cz`. At tt source stepping alone
+failed with and without the `.ic` ("trouble with node ref" at the initial time point),
+as it does in CI before the bench's third search finds the point.

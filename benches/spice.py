@@ -188,20 +188,17 @@ COLLAPSE = re.compile(r"timestep too small", re.IGNORECASE)
 AFTER_COLLAPSE = re.compile(r"^\s*$|^\s*tran simulation\(s\) aborted\s*$|^\s*no\. of data rows\s*:", re.IGNORECASE)
 
 
-def retry_lines(name, setup, tmax="tmax", tstop="tstop"):
+def retry_lines(name, setup):
     """Control lines that run a transient again at half its step where it stopped short of tstop.
 
-    A transient that stops on "timestep too small" leaves its plot ending early;
-    the lines echo RETRY_MARK and the run's name, reset the circuit, give it the run's
+    The deck keeps the run's step and stop time in the vectors tmax and tstop. A
+    transient that stops on "timestep too small" leaves its plot ending early; the
+    lines echo RETRY_MARK and the run's name, reset the circuit, give it the run's
     setup lines again (reset drops every alter), halve the step and run it again.
     """
-    return ([f"if time[length(time) - 1] < {tstop} - {tmax}",
-             f"echo {RETRY_MARK} {name}",
-             "reset"]
+    return (["if time[length(time) - 1] < tstop - tmax", f"echo {RETRY_MARK} {name}", "reset"]
             + list(setup)
-            + [f"let {tmax} = {tmax} / 2",
-               f"tran ${tmax} ${tstop} 0 ${tmax}".replace("$", "$&"),
-               "end"])
+            + ["let tmax = tmax / 2", "tran $&tmax $&tstop 0 $&tmax", "end"])
 
 
 def retried_collapses(text):

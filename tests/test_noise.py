@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 import noise
+import test_phases
 
 PERIOD = 250e-12
 FREF = 250e6
@@ -439,20 +440,11 @@ def test_a_kick_on_a_crossing_leaves_one_edge():
 
 def test_lane_nodes_name_the_front_end_wiring_of_the_ring_cell():
     # noise.lane_nodes writes the front ends' inputs again; read them from cells/ring.sp
-    import os
-    import mismatch
-    with open(os.path.join(os.path.dirname(__file__), "..", "cells", "ring.sp")) as handle:
-        ring = handle.read()
-    fronts = {}
-    for line in mismatch.logical_lines(ring):
-        if line[0] in "xX":
-            _, nodes, found, _ = mismatch.split_instance(line)
-            if found == "lane_front":
-                nodes = [node.lower() for node in nodes]
-                fronts[(nodes[4], nodes[5])] = (nodes[2], nodes[3])
+    fronts = test_phases.front_end_inputs()
     assert len(fronts) == 4
     for lane in range(4):
         inp, inn, rising, falling, pin = noise.lane_nodes(lane)
         # the macro names the ring cell's ph ports rph, as the noise deck does
-        assert fronts[(rising, falling)] == (inp[1:], inn[1:]) and inp.startswith("r") and inn.startswith("r"), lane
+        assert inp.startswith("r") and inn.startswith("r"), lane
+        assert fronts[(rising, falling)] == (inp[1:], inn[1:]), lane
         assert pin == f"ph{lane}"

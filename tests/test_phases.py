@@ -208,20 +208,29 @@ def test_every_front_end_output_carries_two_lane_inputs_in_opposite_roles():
         assert [pair.index(f"front{k}") for pair in pairs if f"front{k}" in pair] in ([0, 1], [1, 0])
 
 
-def test_every_front_end_is_fed_like_the_ring_stage_of_its_phase():
-    ring = read_cell("ring")
-    stages = {}
-    for line in mismatch.logical_lines(ring):
+def ring_instances(cell):
+    """(inp, inn, outp, outn) of every instance of cell in cells/ring.sp, in the file's order."""
+    found_nodes = []
+    for line in mismatch.logical_lines(read_cell("ring")):
         if line[0] in "xX":
-            name, nodes, found, _ = mismatch.split_instance(line)
-            if found in ("ring_stage", "lane_front"):
-                stages.setdefault(found, []).append(tuple(node.lower() for node in nodes[2:6]))
-    fronts = {outputs: inputs for *inputs, outputs in
-              ((inputs[0], inputs[1], (inputs[2], inputs[3])) for inputs in stages["lane_front"])}
-    assert len(stages["lane_front"]) == len(stages["ring_stage"]) == 4
-    for stage in stages["ring_stage"]:
+            _, nodes, found, _ = mismatch.split_instance(line)
+            if found == cell:
+                found_nodes.append(tuple(node.lower() for node in nodes[2:6]))
+    return found_nodes
+
+
+def front_end_inputs():
+    """{(outp, outn): (inp, inn)} of the ring cell's lane front ends."""
+    return {(outp, outn): (inp, inn) for inp, inn, outp, outn in ring_instances("lane_front")}
+
+
+def test_every_front_end_is_fed_like_the_ring_stage_of_its_phase():
+    fronts = front_end_inputs()
+    stages = ring_instances("ring_stage")
+    assert len(fronts) == len(stages) == 4
+    for stage in stages:
         k = int(stage[2][2:])
-        assert tuple(fronts[(f"front{k}", f"front{k + 4}")]) == stage[:2]
+        assert fronts[(f"front{k}", f"front{k + 4}")] == stage[:2]
 
 
 def test_the_dummy_stage_carries_the_same_lane_front_end():

@@ -26,7 +26,7 @@ ss and ff with 0.15 and 0.30 fF of wire on every local net, its limit, its margi
 and the kind of run that gave it, together with the pins, operating conditions,
 start-up sequence and registers. The table below gives each row's worst corner. It
 is written by `make margins` (`benches/margins.py`) from the same runs as the
-datasheet: for 0.15 fF the fresh-clone CI run of 2026-12-24 on commit 71f7da2, and
+datasheet: for 0.15 fF the fresh-clone CI run of 2026-12-25 on commit f1641cc, and
 for 0.30 fF `make wires` of 2026-12-24, run with the benches and cells of commit
 4159ac4, before the lane front ends (`doc/margins.rst` names both).
 
@@ -93,17 +93,17 @@ prints, and summarised in the datasheet.
 ### CI time
 
 CI is `bash .ci/run` in a fresh clone with an empty HOME. The fresh-clone run of
-2026-12-24 on commit 71f7da2, on this 8-core machine with nothing else of ours
-running, ended SIGNOFF PASS in 67.4 minutes of wall time and 414.3 CPU-minutes (GNU
-time, user 410.5 and system 3.9 minutes), against the aim of 30 minutes and about
-200 CPU-minutes. That is over budget: on a 2-core machine it would need about 207
+2026-12-25 on commit f1641cc (in ../clean-ci, beside the project, on this 8-core
+machine with nothing else of ours running) ended SIGNOFF PASS in 58.7 minutes of wall
+time and 370.5 CPU-minutes (user 367.0 and system 3.6 minutes), against the aim of 30
+minutes and about 200 CPU-minutes: 331.3 in the benches of the spec group (44.4
+minutes of wall time), 37.2 in the faults (13.7 minutes) and the rest in pytest and
+the builds. That is over budget: on a 2-core machine it would need about 185
 minutes, beyond CI's 120-minute stop. The lane front ends made every deck that holds
-the ring larger, and the loop alone takes 40 to 45 minutes a corner. Against the
-run on 27c534f (389.4 CPU-minutes) the benches whose code did not change moved by
--12 to +13% in the spec group (phases -12%, flow +13%) and the faults' runs by +28
-to +41% (model, flow, pump), so the machine's speed moves these figures by that
-much from run to run; `ci_budget` in `signoff/pending` keeps the figures and the
-attempts.
+the ring larger, and the loop alone takes 36 to 40 minutes a corner. The same code
+ran in 67.4 minutes and 414.3 CPU-minutes on 71f7da2 a few hours before, so the
+machine's speed moves these figures by a tenth or more from run to run; `ci_budget`
+in `signoff/pending` keeps the figures and the attempts.
 
 Every bench writes its wall and CPU time beside its run (`bench_time.txt`, from GNU
 time), and `make margins` collects them into the table below from that run. Every
@@ -113,21 +113,21 @@ bench and corner runs at once there, so each figure is its time under that load.
 
 | Bench | tt, wall / CPU minutes | ss, wall / CPU minutes | ff, wall / CPU minutes | CPU minutes |
 |---|---|---|---|---|
-| flow | 11.3 / 14.0 |  |  | 14.0 |
-| lockdet | 2.2 / 1.7 | 2.0 / 1.6 | 2.2 / 1.6 | 4.9 |
-| logic | 11.7 / 8.5 |  |  | 8.5 |
+| flow | 10.2 / 12.7 |  |  | 12.7 |
+| lockdet | 1.9 / 1.5 | 2.1 / 1.7 | 2.4 / 1.6 | 4.7 |
+| logic | 11.7 / 8.3 |  |  | 8.3 |
 | logic_cases | 0.2 / 0.2 |  |  | 0.2 |
-| loop | 40.1 / 32.2 | 44.9 / 36.4 | 40.6 / 33.1 | 101.7 |
-| model | 6.4 / 5.9 | 7.6 / 6.7 | 9.3 / 7.5 | 20.1 |
-| noise | 6.5 / 7.4 | 6.5 / 7.3 | 7.8 / 8.6 | 23.2 |
-| osc | 9.1 / 7.5 | 9.9 / 8.1 | 9.8 / 8.0 | 23.6 |
-| pfd | 11.2 / 16.5 | 11.6 / 16.7 | 16.1 / 22.8 | 56.0 |
-| pfd_mc | 14.2 / 19.1 | 13.3 / 17.8 | 20.3 / 32.1 | 69.1 |
-| phases | 5.5 / 7.2 | 5.3 / 7.1 | 5.4 / 7.3 | 21.6 |
-| pump | 1.1 / 1.4 | 1.2 / 1.5 | 1.3 / 1.6 | 4.4 |
-| pump_mc | 0.5 / 0.6 | 0.4 / 0.5 | 0.5 / 0.6 | 1.7 |
-| window | 8.4 / 6.1 | 8.6 / 6.1 | 7.2 / 6.9 | 19.1 |
-| all benches |  |  |  | 368.0 |
+| loop | 36.9 / 30.0 | 39.8 / 32.6 | 35.9 / 29.4 | 92.1 |
+| model | 6.9 / 6.2 | 8.0 / 7.1 | 9.7 / 7.8 | 21.1 |
+| noise | 7.0 / 7.8 | 6.7 / 7.5 | 8.2 / 9.0 | 24.2 |
+| osc | 9.7 / 7.9 | 10.3 / 8.5 | 10.5 / 8.4 | 24.7 |
+| pfd | 11.4 / 17.2 | 11.6 / 16.2 | 15.3 / 21.5 | 55.0 |
+| pfd_mc | 10.6 / 13.9 | 9.3 / 12.5 | 13.2 / 21.1 | 47.5 |
+| phases | 5.5 / 7.4 | 5.4 / 7.3 | 5.6 / 7.6 | 22.2 |
+| pump | 1.1 / 1.4 | 1.2 / 1.5 | 1.2 / 1.5 | 4.3 |
+| pump_mc | 0.5 / 0.6 | 0.5 / 0.6 | 0.5 / 0.6 | 1.8 |
+| window | 5.8 / 4.1 | 5.6 / 4.0 | 4.7 / 4.4 | 12.6 |
+| all benches |  |  |  | 331.3 |
 
 <!-- end of bench times -->
 

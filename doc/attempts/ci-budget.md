@@ -710,3 +710,10 @@ to +41% (flow 856 against 669 CPU-s, the model bench 1,467 against 1,126, the pu
 308 against 219), so the machine ran slower in this run's second half, and the cuts
 do not show in the total. pfd_mc at ff took 32.1 CPU-minutes against 28.0 while
 running fewer decks.
+
+The same code, on commit f1641cc (only documents and pending rows changed since
+71f7da2), ran again in a fresh clone beside the project on 2026-12-25: SIGNOFF PASS in
+58.7 minutes and 370.5 CPU-minutes, the benches 331.3 (osc 24.7, pfd_mc 47.5, loop
+92.1) and the faults 37.2. Against the run on 27c534f (389.4) that is 19 CPU-minutes
+less, but the two runs of one commit differ by 44, so the cut is within the run-to-run
+spread.

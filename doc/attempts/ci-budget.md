@@ -715,5 +715,5 @@ The same code, on commit f1641cc (only documents and pending rows changed since
 71f7da2), ran again in a fresh clone beside the project on 2026-12-25: SIGNOFF PASS in
 58.7 minutes and 370.5 CPU-minutes, the benches 331.3 (osc 24.7, pfd_mc 47.5, loop
 92.1) and the faults 37.2. Against the run on 27c534f (389.4) that is 19 CPU-minutes
-less, but the two runs of one commit differ by 44, so the cut is within the run-to-run
+less, but two runs of the same code (71f7da2 and f1641cc) differ by 44, so the cut is within the run-to-run
 spread.

@@ -618,24 +618,35 @@ class Runs:
         self.ring_seen = {}
         self.steps = 0
         self.seconds = 0.0
+        self.macro_search = 0
 
     def run(self, name, deck, source_first=False):
         retry = deck.replace(SOLVER, SOLVER + "\n" + OP_RETRY, 1)
-        tries = [deck, retry] + [nudged_hold(retry, volts) for volts in OP_NUDGES]
-        labels = ["larger iteration limits"] + [f"the hold moved by {volts * 1e6:+.0f} uV" for volts in OP_NUDGES]
+        tries = [("gmin stepping before source stepping", deck), ("larger iteration limits", retry)]
+        tries += [(f"the hold moved by {volts * 1e6:+.0f} uV", nudged_hold(retry, volts)) for volts in OP_NUDGES]
         if source_first:
-            tries[:0] = [deck.replace(SOLVER, SOLVER + "\n" + SOURCE_FIRST, 1),
-                         deck.replace(SOLVER, SOLVER + "\n" + SOURCE_FIRST + "\n" + OP_RETRY, 1)]
-            labels[:0] = ["source stepping alone with larger iteration limits", "gmin stepping before source stepping"]
-        for attempt, text in enumerate(tries):
+            tries[:0] = [("source stepping alone", deck.replace(SOLVER, SOLVER + "\n" + SOURCE_FIRST, 1)),
+                         ("source stepping alone with larger iteration limits",
+                          deck.replace(SOLVER, SOLVER + "\n" + SOURCE_FIRST + "\n" + OP_RETRY, 1))]
+            # The macro decks of one corner fail and pass the same searches, so each
+            # starts from the search that found the last one's point; the probe's two
+            # failed searches cost about 110 s at tt.
+            first = min(self.macro_search, len(tries) - 1)
+            order = list(range(first, len(tries))) + list(range(first))
+        else:
+            order = list(range(len(tries)))
+        for place, attempt in enumerate(order):
+            label, text = tries[attempt]
             try:
                 text, seconds = spice.run(self.corner, name, text)
                 break
             except spice.SimulationError as error:
-                if attempt < len(tries) - 1 and spice.operating_point_failed(error):
-                    self.log(f"{name}: no operating point, run again with {labels[attempt]}")
+                if place < len(order) - 1 and spice.operating_point_failed(error):
+                    self.log(f"{name}: no operating point, run again with {tries[order[place + 1]][0]}")
                     continue
                 raise
+        if source_first:
+            self.macro_search = attempt
         steps = int(spice.value(text, "steps"))
         self.steps += steps
         self.seconds += seconds

@@ -626,6 +626,28 @@ def test_macro_runs_try_source_stepping_alone_first(monkeypatch):
     assert tried == [deck]
 
 
+def test_macro_runs_start_from_the_last_search_that_worked(monkeypatch):
+    deck = f"* loop\n{loop.SOLVER}\nvhold hold 0 0.3370000\n.tran 1e-12 1e-9\n"
+    runs, tried = scripted_runs(monkeypatch, 2)
+    runs.run("probe", deck, source_first=True)
+    runs.run("closed", deck, source_first=True)
+    assert len(tried) == 4
+    assert tried[3] == deck
+    runs.run("ring", deck)
+    assert tried[4] == deck
+
+
+def test_macro_runs_go_back_to_earlier_searches(monkeypatch):
+    deck = f"* loop\n{loop.SOLVER}\nvhold hold 0 0.3370000\n.tran 1e-12 1e-9\n"
+    runs, tried = scripted_runs(monkeypatch, 3)
+    runs.macro_search = 4
+    runs.run("closed", deck, source_first=True)
+    assert "0.3370010" in tried[0] and "0.3369500" in tried[1]
+    assert loop.SOURCE_FIRST in tried[2] and loop.OP_RETRY not in tried[2]
+    assert loop.SOURCE_FIRST in tried[3] and loop.OP_RETRY in tried[3]
+    assert runs.macro_search == 1
+
+
 def test_macro_runs_end_after_every_retry_fails(monkeypatch):
     deck = f"* loop\n{loop.SOLVER}\nvhold hold 0 0.3370000\n.tran 1e-12 1e-9\n"
     runs, tried = scripted_runs(monkeypatch, 99)

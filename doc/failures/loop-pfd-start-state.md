@@ -50,3 +50,31 @@ the pump settles the same with both switches on as with both off, and it was the
 alignment run's point, with UP alone on, that moved `cz`. At tt source stepping alone
 failed with and without the `.ic` ("trouble with node ref" at the initial time point),
 as it does in CI before the bench's third search finds the point.
+
+## Searches on the landed probe decks
+
+Operating points only, on the probe decks of `signoff sim loop` at tt, ss and ff of
+2026-12-25 (commit 9f1b17e), each cut to a 4 ps transient at 1 ps, run alone outside the
+bench (scratch decks, not kept). "Reset" adds `.ic` holding the PFD's qu and qd at 0 and
+qbu and qbd at the supply. "Source alone" adds `.options gminsteps=0`.
+
+| Corner | Search | Seconds | Result | qu | up | `xgi.xcp.xbuf.cz` |
+|---|---|---|---|---|---|---|
+| tt | usual | 9.5 | dynamic gmin | 0.372 V | 0.700 V | 0.52345 V |
+| tt | usual with reset | 7.6 | dynamic gmin | 0 | 0 | 0.52345 V |
+| tt | usual with the reset as `.nodeset` | 8.0 | dynamic gmin | 0.372 V | 0.700 V | 0.52345 V |
+| tt | source alone, with or without reset | 20 to 27 | source stepping fails, then ngspice's transient operating point fails with NaN on every node | | | |
+| ss | usual, or source alone | 20 to 25 | source stepping | 0.368 V | 0.665 V | 0.53516 V |
+| ss | either, with reset | 33 to 35 | source stepping | 0 | 0 | 0.53515 V |
+| ff | usual | 4.1 | source stepping | 0.382 V | 0.735 V | 0.52714 V |
+| ff | usual with reset | 32 | source stepping fails, then the transient operating point fails with NaN | | | |
+
+The "trouble with node ref" that ngspice prints after a failed search names only the
+first node of a solution that is NaN everywhere. The `.nodeset` is overridden by gmin
+stepping. The reset state moves the pump's replica buffer by under 0.02 mV at tt and
+ss, so the pump settles the same whichever state the PFD is in, but at ff the reset
+alone loses the point. In the bench the same probe deck found its point only at the
+third search at tt and the second at ss, and the closed run at the third (tt) and
+fourth (ss), while at ff the first search served both; the source-alone search at ss
+that succeeds here on a 1 ps start failed in the bench, where the transient starts at
+2 ps, so some of these failures are at the first time point and not in the search.

@@ -76,6 +76,6 @@ ss, so the pump settles the same whichever state the PFD is in, but at ff the re
 alone loses the point. In the bench the same probe deck found its point only at the
 third search at tt and the second at ss, and the closed run at the third (tt) and
 fourth (ss), while at ff the first search served both; the source-alone search at ss
-that succeeds here failed in the bench's own deck, which differs only in its transient
-line, so a failure there also depends on the transient's first steps and not only on
+that succeeds here failed in the bench's own deck, which differs only in its transient and output
+lines, so a failure there also depends on the transient's first steps and not only on
 the search.

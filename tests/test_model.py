@@ -105,6 +105,7 @@ def test_injector_runs_retry_only_a_failed_operating_point(monkeypatch):
         return "done", 1.0
 
     monkeypatch.setattr(spice, "run", run)
+    monkeypatch.setattr(spice, "logged_operating_point", lambda corner, name: {"nbias": 0.3, "pbias": 0.4})
     monkeypatch.setattr(model.pfd, "measure_band", measure_band)
     assert model.injector_runs(fake_corner(), 11) == ("done", 1.0)
     assert model.loop.SOLVER in decks[1] and model.loop.SOLVER not in decks[0]
@@ -312,3 +313,113 @@ def test_short_ring_run_too_short_runs_again(stopped):
     frequency = stopped.ring_frequency(10, 0.35, 2e-12)
     assert len(stopped.stops) == 2 and stopped.stops[1] == model.loop.RING_STOP
     assert frequency == pytest.approx(4e9, rel=1e-3)
+
+
+OPERATING_LOG = """Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+vdd                                        0.7
+nbias                                 0.327528
+xbias.enb                          1.03973e-06
+
+"""
+
+
+def test_later_injector_decks_start_from_the_first(monkeypatch, tmp_path):
+    corner = types.SimpleNamespace(path=lambda name: str(tmp_path / name))
+    own = []
+    started = []
+
+    def run_deck(corner, name, text):
+        own.append(name)
+        (tmp_path / (name + ".log")).write_text(OPERATING_LOG)
+        return "own", 1.0
+
+    def run(corner, name, text):
+        started.append(text)
+        if name == "null_b8_0":
+            raise spice.SimulationError("null_b8_0.log: Error: Transient op failed")
+        return "from the nodeset", 0.5
+
+    monkeypatch.setattr(spice, "run", run)
+    deck = ".options method=trap\n" + model.pfd.INJECTOR_SOLVER + "\n.tran 1e-12 1e-9\n"
+    shared = model.from_first_deck(run_deck)
+    assert shared(corner, "free_b8", deck) == ("own", 1.0)
+    assert shared(corner, "inject_b8_0", deck) == ("from the nodeset", 0.5)
+    assert shared(corner, "null_b8_0", deck) == ("own", 1.0)
+    assert own == ["free_b8", "null_b8_0"]
+    assert ".nodeset v(nbias)=0.327528" in started[0] and ".nodeset v(xbias.enb)=1.03973e-06" in started[0]
+    assert "noopiter" not in started[0]
+
+
+def test_injector_decks_need_the_first_deck_operating_point(tmp_path):
+    corner = types.SimpleNamespace(path=lambda name: str(tmp_path / name))
+
+    def run_deck(corner, name, text):
+        (tmp_path / (name + ".log")).write_text("Doing analysis at TEMP = 25\nNo. of Data Rows : 1833\n")
+        return "own", 1.0
+
+    with pytest.raises(spice.SimulationError):
+        model.from_first_deck(run_deck)(corner, "free_b8", model.pfd.INJECTOR_SOLVER + "\n")
+
+
+def test_nearest_start_by_band_then_control():
+    starts = {(0, 0.25): "b0 low", (0, 0.35): "b0 mid", (16, 0.45): "b16 high", (31, 0.25): "b31 low"}
+    assert model.nearest_start(starts, 0, 0.45) == "b0 mid"
+    assert model.nearest_start(starts, 4, 0.25) == "b0 low"
+    assert model.nearest_start(starts, 12, 0.35) == "b16 high"
+    assert model.nearest_start(starts, 30, 0.35) == "b31 low"
+    assert model.nearest_start({}, 8, 0.35) is None
+
+
+@pytest.fixture
+def ring_runs(monkeypatch, tmp_path):
+    corner = types.SimpleNamespace(vdd=0.7, name="tt", path=lambda name: str(tmp_path / name))
+    runs = model.ShortRingRuns(corner, lambda text: None)
+    runs.decks = []
+    runs.refuse = set()
+
+    def run(corner, name, text):
+        runs.decks.append((name, text))
+        if name in runs.refuse and ".nodeset" in text:
+            raise spice.SimulationError(f"{name}.log: Error: Transient op failed")
+        level = 0.3 + 0.01 * len(runs.decks)
+        (tmp_path / (name + ".log")).write_text(OPERATING_LOG.replace("0.327528", f"{level:.6f}") + "steps = 10\n")
+        return "steps = 10\n", 1.0
+
+    monkeypatch.setattr(spice, "run", run)
+    monkeypatch.setattr(model.loop, "ring_deck", lambda corner, name, code, vctrl, step, stop=3e-9:
+                        f".options method=trap\n{model.loop.SOLVER}\n* band {code}\n")
+    monkeypatch.setattr(model.measure, "read_wrdata", lambda path: square_wave(3e-9, 0.25e-9))
+    return runs
+
+
+def test_ring_runs_start_from_the_nearest_run(ring_runs):
+    ring_runs.ring_frequency(0, 0.25, 2e-12)
+    ring_runs.ring_frequency(31, 0.25, 2e-12)
+    ring_runs.ring_frequency(24, 0.35, 2e-12)
+    first, far, near = (text for _, text in ring_runs.decks)
+    assert ".nodeset" not in first and "noopiter" in first
+    assert ".nodeset v(nbias)=0.31" in far and "noopiter" not in far
+    # band 24 is nearer band 31, whose run gave nbias 0.32
+    assert ".nodeset v(nbias)=0.32" in near
+    assert ring_runs.steps == 30 and ring_runs.seconds == 3.0
+
+
+def test_ring_run_without_a_point_from_the_nodeset_searches_its_own(ring_runs):
+    ring_runs.ring_frequency(0, 0.25, 2e-12)
+    ring_runs.refuse.add("ring_b16_350.000mv_2.00ps")
+    ring_runs.ring_frequency(16, 0.35, 2e-12)
+    names = [name for name, _ in ring_runs.decks]
+    assert names == ["ring_b00_250.000mv_2.00ps"] + ["ring_b16_350.000mv_2.00ps"] * 2
+    assert ".nodeset" not in ring_runs.decks[-1][1]
+    assert ring_runs.steps == 20
+
+
+def test_ring_run_needs_its_operating_point_in_the_log(ring_runs, tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "run", lambda corner, name, text: ("steps = 10\n", 1.0))
+    (tmp_path / "ring_b00_250.000mv_2.00ps.log").write_text("No. of Data Rows : 1500\n")
+    with pytest.raises(spice.SimulationError):
+        ring_runs.ring_frequency(0, 0.25, 2e-12)

@@ -56,12 +56,14 @@ STATES = {0: "OFF", 1: "STARTUP", 2: "SEARCH", 3: "ACQUIRE", 4: "PHASE", 5: "INJ
 
 # bias start-up with the ring's nbias filter, preset high
 # The final value is the mean of the last tenth of the run, so the run ends well
-# after the 173 ns that the filtered nbias took at ss.
+# after the 173 ns that the filtered nbias took at ss. Cut at 300 ns, the waves of
+# the 350 ns runs gave the same settling times at tt, ss and ff, and at 275 ns the
+# one at ss came 0.2 ns earlier.
 # A 0.3 ns edge on ring_en stopped this run on a time step too small at tt and ff,
 # so ring_en rises over 20 ns and the settling is read from the start of that ramp.
 STARTUP_DELAY = 5e-9
 STARTUP_RAMP = 20e-9
-STARTUP_STOP = 350e-9
+STARTUP_STOP = 300e-9
 STARTUP_STEP = 0.1e-9
 # A tenth of a count of the band search (1/512 of 4 GHz) at the ring's 12 GHz/V of nbias
 NBIAS_TOLERANCE = 65e-6

@@ -244,28 +244,8 @@ def period_bound(seen, code, vctrl):
     return periods[lower] + (code - lower) * (periods[upper] - periods[lower]) / (upper - lower)
 
 
-def nearest_start(starts, code, vctrl):
-    """Operating point of the ring run nearest in band, then in control voltage, or None.
-
-    starts maps (code, vctrl) to node voltages.
-    """
-    if not starts:
-        return None
-    return starts[min(starts, key=lambda key: (abs(key[0] - code), abs(key[1] - vctrl)))]
-
-
 class ShortRingRuns(loop.Runs):
-    """Ring runs stopped RING_CYCLES periods after the skipped edges, from the bound on the period.
-
-    Every ring run after the first searches its operating point from the nearest run's.
-    The runs differ in their band lines and held vctrl only, and Newton from another
-    band's point took 0.1 s where the deck's own search took 1.1 s at tt.
-    """
-
-    def __init__(self, corner, log):
-        super().__init__(corner, log)
-        self.starts = {}
-        self.point = None
+    """Ring runs stopped RING_CYCLES periods after the skipped edges, from the bound on the period."""
 
     def ring_stop(self, code, vctrl):
         edges = loop.RING_SKIP + RING_CYCLES + 1
@@ -273,31 +253,6 @@ class ShortRingRuns(loop.Runs):
         if bound is None:
             return loop.RING_STOP, edges
         return min(loop.RING_STOP, RING_LEAD + (edges - 0.5) * RING_MARGIN * bound), edges
-
-    def ring_frequency(self, code, vctrl, max_step):
-        self.point = (code, round(vctrl, 7))
-        return super().ring_frequency(code, vctrl, max_step)
-
-    def run(self, name, deck, source_first=False):
-        start = nearest_start(self.starts, *self.point) if self.point else None
-        if start is None:
-            result = super().run(name, deck, source_first)
-        else:
-            try:
-                text, seconds = spice.run(self.corner, name, spice.with_nodeset(deck, loop.SOLVER, start))
-                result = int(spice.value(text, "steps")), seconds
-                self.steps += result[0]
-                self.seconds += seconds
-            except spice.SimulationError as error:
-                if not (spice.operating_point_failed(error) or pfd.collapsed(error)):
-                    raise
-                # A run that collapses from the nodeset goes again from its own search,
-                # which is where the coarse step's collapses were seen before.
-                self.log(f"{name}: no run from the nearest ring run's operating point, run again with its own search")
-                result = super().run(name, deck, source_first)
-        if self.point:
-            self.starts[self.point] = spice.logged_operating_point(self.corner, name)
-        return result
 
 
 def ring_points(runs, vmid, check=True):

@@ -363,3 +363,21 @@ def test_injector_decks_need_the_first_deck_operating_point(tmp_path):
 
     with pytest.raises(spice.SimulationError):
         model.from_first_deck(run_deck)(corner, "free_b8", model.pfd.INJECTOR_SOLVER + "\n")
+
+
+def test_a_first_deck_that_fails_leaves_the_next_on_its_own_search(tmp_path):
+    corner = types.SimpleNamespace(path=lambda name: str(tmp_path / name))
+    own = []
+
+    def run_deck(corner, name, text):
+        own.append(name)
+        if len(own) == 1:
+            raise spice.SimulationError("free_b17.log: Warning: timestep too small")
+        (tmp_path / (name + ".log")).write_text(OPERATING_LOG)
+        return "own", 1.0
+
+    shared = model.from_first_deck(run_deck)
+    with pytest.raises(spice.SimulationError):
+        shared(corner, "free_b17", model.pfd.INJECTOR_SOLVER + "\n")
+    assert shared(corner, "free_b17", model.pfd.INJECTOR_SOLVER + "\n") == ("own", 1.0)
+    assert own == ["free_b17", "free_b17"]

@@ -469,6 +469,9 @@ def write_deck(fit, folder, name, *, vvp, t_stop, max_step, print_step, reset_re
         # The held ring starts half a VCO cycle into state 0, because at a whole cycle
         # the rounding of time less e would flip the divider state between 0 and 15.
         f".ic v(vctrl)={number(fit.vdd / 2)} v(c1)={number(fit.vdd / 2)} v(e)={number(-vco_ps / 2)}",
+        # Only the traced vectors are kept. Keeping every node over the 8 us cold
+        # start's 370,000 steps took a quarter of its CPU time, for the same trace.
+        ".save " + " ".join(TRACE.values()),
         f".tran {number(print_step)} {number(t_stop)} 0 {number(max_step)}",
         "",
         ".control",

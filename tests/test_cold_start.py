@@ -476,3 +476,11 @@ def test_startup_cycles_read_from_the_sequencer(tmp_path):
     path.write_text("    localparam logic [11:0] STARTUP_CYCLES = 12'd0;\n")
     with pytest.raises(ValueError):
         cold_start.startup_cycles(str(path))
+
+
+def test_cold_start_keeps_only_the_traced_vectors(tmp_path):
+    stub_run(tmp_path, "ctrl_stub_count.sv", 0.1e-6, stub_fit())
+    lines = (tmp_path / "stub.sp").read_text().splitlines()
+    saved = next(k for k, line in enumerate(lines) if line.startswith(".save "))
+    assert lines[saved].split()[1:] == list(cold_start.TRACE.values())
+    assert saved < next(k for k, line in enumerate(lines) if line.startswith(".tran "))

@@ -717,3 +717,142 @@ The same code, on commit f1641cc (only documents and pending rows changed since
 92.1) and the faults 37.2. Against the run on 27c534f (389.4) that is 19 CPU-minutes
 less, but two runs of the same code (71f7da2 and f1641cc) differ by 44, so the cut is within the run-to-run
 spread.
+
+# Third cut: model
+
+The model bench spends almost all of its CPU time in ngspice: the ring runs over the
+bands, the injector's five decks at the band that the search picks, the bias start-up
+run and the model's cold start in d_cosim. The fault ring_bank_bits_reversed runs the
+bench again at every corner, so each minute cut here counts about twice in CI, and the
+logic bench fits its model and runs its closed-loop cases through the same code.
+
+## Where the time went
+
+The runs before the cut were made on commit 9f1b17e on 2026-12-25 (`signoff sim
+signoff/gigainject.toml model --corner C`, schematic, run folders model_before_tt,
+model_before_ss and model_before_ff), two at a time, with other sessions' runs on the
+machine (load 5 to 8 on 8 cores). The seconds of each deck run from its deck file to
+its log.
+
+| Decks | tt, s | ss, s | ff, s | Time points, tt / ss / ff |
+|---|---|---|---|---|
+| ring runs (16, 17 and 18 of them) | 126.6 | 143.6 | 159.7 | 17,474 / 19,982 / 17,035 |
+| injector decks at the band picked (5) | 216.6 | 259.9 | 253.2 | 10,522 / 10,505 / 14,007 |
+| bias start-up, 350 ns at a 0.1 ns cap | 30.2 | 36.9 | 30.4 | 3,514 each |
+| pump DC sweep and preset switches | 1.2 | 1.3 | 0.8 | |
+| model cold start | 24 | 29 | 24 | about 368,000 model steps |
+| whole bench, CPU | 392 | 462 | 473 | |
+
+Each injector deck searched its own operating point. We ran that search alone (the
+inject_b*_0 deck of each before run, stopped after two steps) and against a nodeset
+from the first deck's point:
+
+| Corner | Own search, CPU s | From the first deck's point, CPU s | How the own search gets there |
+|---|---|---|---|
+| tt | 3.5 | 0.27 | dynamic gmin stepping |
+| ss | 13.3 | 0.29 | both gmin methods fail, then source stepping |
+| ff | 3.1 | 0.29 | dynamic gmin stepping |
+
+The five decks hold the same circuit and sources up to the priming edge, so the search
+gave the same point five times over. The rest of each deck is transient steps. At ff
+band 17's first free run collapsed in the 2 ps lead-in, and the whole band then ran at
+1 ps, as in the pfd bench (14,007 time points against about 10,500). The ring run of
+band 0 at 450 mV collapsed at 2 ps there and ran again at 1 ps.
+
+The cold-start deck had no `.save`, so ngspice kept every node of the model and its
+bridges at each of about 368,000 steps. The tt deck of the before run took 29.9 CPU
+seconds as it was and 22.1 with only the eleven traced vectors saved, the two running
+side by side, and both wrote the same trace byte for byte.
+
+## What went in
+
+| Change | Saving | Effect on the figures |
+|---|---|---|
+| The injector decks after the first at a band search their operating point from the first deck's by nodeset (`from_first_deck` in `benches/model.py`). Where Newton fails from it, or the step collapses after it, the deck goes to its own search, as the pfd bench's band decks do from their anchor run | four searches a corner, about 13 s at tt, 52 s at ss and 11 s at ff | none, see below |
+| The bias start-up run stops at 300 ns in place of 350 ns | 500 of its 3,514 time points, about 5 s a corner | none. The waves of the before runs, cut at 300 ns, gave the same settling times at every corner. Cut at 275 ns, the one at ss came 0.2 ns early |
+| The cold-start deck saves only the vectors it writes (`model/cold_start.py`) | about a quarter of each model run, 6 to 8 s in this bench and about 0.5 minutes over the logic bench's cases | none, the same trace |
+
+The logic bench shares the first and the third change.
+
+## Figures before and after
+
+The after runs were made on commit 76af47a (model_after3_tt, model_after3_ss and
+model_after3_ff). Every figure the bench printed came out the same at tt, ss and ff,
+so no row moved.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| lock_us | 2.2125 | 2.1845 | 2.2565 |
+| nbias_settle_ns, nbias_wait_margin_ns | 123.55, 89.78 | 173.15, 40.18 | 83.05, 130.28 |
+| crossover_mhz, phase_margin_deg | 4.103, 62.06 | 5.413, 60.49 | 3.601, 55.4 |
+| band, ring_band | 8, 8 | 4, 4 | 17, 17 |
+| beta, lock_range_ps | 0.602, 11.429 | 0.4822, 7.803 | 0.6003, 12.16 |
+| drift_at_inj_ps | 1.2786 | 0.164 | 1.1985 |
+| vctrl_final_mv | 354.37 | 330.41 | 369.62 |
+| fit_check_pct | -0.127 | -0.302 | -0.008 |
+
+The comment lines of the log also match, ring frequencies, fit and injection null
+included, except the offsets of e over the last eight reference cycles, which moved by
+up to 0.004 ps at ss. Those are read from the model run and feed no figure. In the
+cold-start decks the ring table and shape are the same to every digit, and beta, the
+lock range and the injection null agree to six digits (beta 0.4821604 against 0.4821612
+at ss).
+
+## CPU time
+
+| Corner | Before, CPU minutes | After, CPU minutes | Ring runs (the same decks), before / after, s | Injector decks, before / after, s |
+|---|---|---|---|---|
+| tt | 6.53 | 5.40 | 126.6 / 109.6 | 216.6 / 171.4 |
+| ss | 7.70 | 5.11 | 143.6 / 119.8 | 259.9 / 142.4 |
+| ff | 7.89 | 6.02 | 159.7 / 123.3 | 253.2 / 190.1 |
+
+The CPU minutes are user and system time from `bench_time.txt`. The ring runs, the
+same decks before and after, took 13 to 23% less time in the after runs, so the
+machine was that much less loaded, and most of the fall in the totals is the load.
+From the operating points and the cold start measured alone, and the start-up run's
+time points, the cut comes to about 0.4 CPU-minutes at tt and ff and 1.1 at ss, and
+about as much again in the faulted runs. An earlier form with the first two changes
+only (commit 193d287, model_after2_tt, model_after2_ss and model_after2_ff) gave the
+same figures at every corner too, and took 6.73, 6.57 and 8.43 CPU-minutes, on a
+machine that ran the ring runs 17% slower at tt, 2% faster at ss and 11% slower at ff
+than the before runs.
+
+## The faulted run
+
+The fault was applied with `patch -p1` to copies of the worktree at 9f1b17e and at
+76af47a (`rsync` without build folders), and the model bench ran at tt in each
+(model_fault_before_tt and model_fault_after3_tt). Both logs are the same line for
+line but for times. The controller never held lock, ended on band 29 with vctrl at
+700 mV, and no lock_us was printed, so the row lock_time still fails. The bench took
+4.83 CPU-minutes and 4.9 minutes of wall time against 6.37 and 6.5. Its ring runs,
+the same 17 decks in both, took 116.3 s against 144.3 s, so the machine ran about a
+fifth faster in the after run and most of the fall is the load. Its injector decks at
+band 28 took 133.9 s against 185.2 s.
+
+## The logic bench
+
+The logic bench at tt ran before (from a copy of commit 9f1b17e, model_logic_before_tt)
+and after (on 76af47a, model_logic_after3_tt). Its log came out the same line for line
+but for its minutes: failures 0, every case with the same checks and bands, and beta
+0.6020, lock range 11.429 ps and injection null -0.454 ps at band 8. It took 7.21
+CPU-minutes against 8.91. Its ring runs, the same decks, took 142.4 s against 169.0 s,
+so part of that is the load again. Its injector decks took 159.7 s against 205.1 s,
+and its model cases 2.04 minutes of wall time against 2.42.
+
+## Tried and left out
+
+| Attempt | Result | Run |
+|---|---|---|
+| Every ring run after the first searched from the operating point of the nearest run so far, by band and then by vctrl | the search alone took 0.17 s against 1.1 s at tt, about 15 s a corner. At ff band 0 at 450 mV then ran through at 2 ps, where from its own search it collapsed and went to 1 ps, and read 7.65948 GHz against 7.67182 GHz. Band 15 at 367.5 mV, from a point that matched its own to six digits, took 856 steps against 853 and moved by 0.004%. At tt and ss no printed ring frequency moved, but drift_at_inj_ps moved from 1.2786 to 1.2784 and from 0.164 to 0.163. Taken out | model_after_tt, model_after_ss and model_after_ff (stopped in its injector decks) on 38332a1 |
+
+Not tried: the first ring run (band 0 at 250 mV) goes the whole 3 ns because no band
+run before it bounds its period, and takes about 900 time points more than a bounded
+run would. A shorter first run would read its frequency over fewer periods, so the fit
+would change. The collapse of band 17 in the lead-in at ff costs about a minute, but
+the band's figures at ff come from its 1 ps decks.
+
+We ran the model bench at tt, ss and ff before and after, the faulted bench at tt
+before and after, and the logic bench at tt before and after. We did not run `signoff
+run`, `make test` or CI. The bench's tests and every test that imports the files
+changed (`tests/test_model.py`, `tests/test_cold_start.py`, `tests/test_logic.py` and
+`tests/test_logic_outside.py`) pass.

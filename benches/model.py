@@ -193,8 +193,8 @@ def from_first_deck(run_deck):
     """run_deck with every deck after the first searched from the first deck's operating point.
 
     The injector's decks at one band hold the same circuit and sources up to the
-    priming edge, so they share one operating point. Their own search takes about 5 s
-    at tt, and at ss goes through both gmin methods before source stepping, about 13 s.
+    priming edge, so they share one operating point. Their own search takes about 3 s
+    at tt and ff, and at ss goes through both gmin methods before source stepping, 13 s.
     """
     start = {}
 

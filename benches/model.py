@@ -56,12 +56,14 @@ STATES = {0: "OFF", 1: "STARTUP", 2: "SEARCH", 3: "ACQUIRE", 4: "PHASE", 5: "INJ
 
 # bias start-up with the ring's nbias filter, preset high
 # The final value is the mean of the last tenth of the run, so the run ends well
-# after the 173 ns that the filtered nbias took at ss.
+# after the 173 ns that the filtered nbias took at ss. Cut at 300 ns, the waves of
+# the 350 ns runs gave the same settling times at tt, ss and ff, and at 275 ns the
+# one at ss came 0.2 ns earlier.
 # A 0.3 ns edge on ring_en stopped this run on a time step too small at tt and ff,
 # so ring_en rises over 20 ns and the settling is read from the start of that ramp.
 STARTUP_DELAY = 5e-9
 STARTUP_RAMP = 20e-9
-STARTUP_STOP = 350e-9
+STARTUP_STOP = 300e-9
 STARTUP_STEP = 0.1e-9
 # A tenth of a count of the band search (1/512 of 4 GHz) at the ring's 12 GHz/V of nbias
 NBIAS_TOLERANCE = 65e-6
@@ -187,12 +189,32 @@ def run_with_solver_retry(corner, name, deck):
         return spice.run(corner, name, deck.replace(".options method=trap", ".options method=trap\n" + loop.SOLVER, 1))
 
 
+def from_first_deck(run_deck):
+    """run_deck with every deck after the first searched from the first deck's operating point.
+
+    The injector's decks at one band hold the same circuit and sources up to the
+    priming edge, so they share one operating point. Their own search takes about 3 s
+    at tt and ff, and at ss goes through both gmin methods before source stepping, 13 s.
+    """
+    start = {}
+
+    def run(corner, name, text):
+        if start:
+            return spice.run_from(corner, name, text, pfd.INJECTOR_SOLVER, start, run_deck)
+        result = run_deck(corner, name, text)
+        start.update(spice.logged_operating_point(corner, name))
+        return result
+
+    return run
+
+
 def injector_runs(corner, code, lead_in=False):
     """The pfd bench's injector measurement at one band, with a second try at the operating point,
     and with lead_in on that bench's coarse lead-in and shorter first free run."""
+    run_deck = from_first_deck(run_with_solver_retry)
     if lead_in:
-        return pfd.measure_band_lead_in(corner, code, run_with_solver_retry)
-    return pfd.measure_band(corner, code, run_with_solver_retry)
+        return pfd.measure_band_lead_in(corner, code, run_deck)
+    return pfd.measure_band(corner, code, run_deck)
 
 
 def period_bound(seen, code, vctrl):

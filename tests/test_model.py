@@ -105,6 +105,7 @@ def test_injector_runs_retry_only_a_failed_operating_point(monkeypatch):
         return "done", 1.0
 
     monkeypatch.setattr(spice, "run", run)
+    monkeypatch.setattr(spice, "logged_operating_point", lambda corner, name: {"nbias": 0.3, "pbias": 0.4})
     monkeypatch.setattr(model.pfd, "measure_band", measure_band)
     assert model.injector_runs(fake_corner(), 11) == ("done", 1.0)
     assert model.loop.SOLVER in decks[1] and model.loop.SOLVER not in decks[0]
@@ -312,3 +313,71 @@ def test_short_ring_run_too_short_runs_again(stopped):
     frequency = stopped.ring_frequency(10, 0.35, 2e-12)
     assert len(stopped.stops) == 2 and stopped.stops[1] == model.loop.RING_STOP
     assert frequency == pytest.approx(4e9, rel=1e-3)
+
+
+OPERATING_LOG = """Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+vdd                                        0.7
+nbias                                 0.327528
+xbias.enb                          1.03973e-06
+
+"""
+
+
+def test_later_injector_decks_start_from_the_first(monkeypatch, tmp_path):
+    corner = types.SimpleNamespace(path=lambda name: str(tmp_path / name))
+    own = []
+    started = []
+
+    def run_deck(corner, name, text):
+        own.append(name)
+        (tmp_path / (name + ".log")).write_text(OPERATING_LOG)
+        return "own", 1.0
+
+    def run(corner, name, text):
+        started.append(text)
+        if name == "null_b8_0":
+            raise spice.SimulationError("null_b8_0.log: Error: Transient op failed")
+        return "from the nodeset", 0.5
+
+    monkeypatch.setattr(spice, "run", run)
+    deck = ".options method=trap\n" + model.pfd.INJECTOR_SOLVER + "\n.tran 1e-12 1e-9\n"
+    shared = model.from_first_deck(run_deck)
+    assert shared(corner, "free_b8", deck) == ("own", 1.0)
+    assert shared(corner, "inject_b8_0", deck) == ("from the nodeset", 0.5)
+    assert shared(corner, "null_b8_0", deck) == ("own", 1.0)
+    assert own == ["free_b8", "null_b8_0"]
+    assert ".nodeset v(nbias)=0.327528" in started[0] and ".nodeset v(xbias.enb)=1.03973e-06" in started[0]
+    assert "noopiter" not in started[0]
+
+
+def test_injector_decks_need_the_first_deck_operating_point(tmp_path):
+    corner = types.SimpleNamespace(path=lambda name: str(tmp_path / name))
+
+    def run_deck(corner, name, text):
+        (tmp_path / (name + ".log")).write_text("Doing analysis at TEMP = 25\nNo. of Data Rows : 1833\n")
+        return "own", 1.0
+
+    with pytest.raises(spice.SimulationError):
+        model.from_first_deck(run_deck)(corner, "free_b8", model.pfd.INJECTOR_SOLVER + "\n")
+
+
+def test_a_first_deck_that_fails_leaves_the_next_on_its_own_search(tmp_path):
+    corner = types.SimpleNamespace(path=lambda name: str(tmp_path / name))
+    own = []
+
+    def run_deck(corner, name, text):
+        own.append(name)
+        if len(own) == 1:
+            raise spice.SimulationError("free_b17.log: Warning: timestep too small")
+        (tmp_path / (name + ".log")).write_text(OPERATING_LOG)
+        return "own", 1.0
+
+    shared = model.from_first_deck(run_deck)
+    with pytest.raises(spice.SimulationError):
+        shared(corner, "free_b17", model.pfd.INJECTOR_SOLVER + "\n")
+    assert shared(corner, "free_b17", model.pfd.INJECTOR_SOLVER + "\n") == ("own", 1.0)
+    assert own == ["free_b17", "free_b17"]

@@ -3,7 +3,9 @@
 
 import concurrent.futures
 import os
+import re
 import sys
+import threading
 
 import numpy as np
 
@@ -738,6 +740,129 @@ def again_if_collapsed(label, job, coarse, fine=STEP, report=None):
     else:
         report(note)
     return job(fine)
+
+
+COLLAPSE_TIME = re.compile(r"timestep too small; time = ([-+0-9.e]+)", re.IGNORECASE)
+# A breakpoint can shorten the steps up to ten step caps ahead of it (ngspice limits the
+# first step after a breakpoint to a tenth of the gap to the next one), so a repeated
+# collapse must lie well clear of the first difference.
+SHARED_MARGIN_CAPS = 20
+
+
+def collapse_time(error):
+    """Time at which a collapsed run stopped, from ngspice's message; None for any other failure."""
+    if not collapsed(error):
+        return None
+    found = COLLAPSE_TIME.search(str(error))
+    if found is None:
+        raise ValueError(f"no time in the collapse message: {error}")
+    return float(found.group(1))
+
+
+def wave_points(value):
+    """Corners of a source's wave, one (0, level) for a constant level."""
+    value = value.strip()
+    if value.lower().startswith("pwl(") and value.endswith(")"):
+        numbers = [float(word) for word in value[4:-1].split()]
+        if not numbers or len(numbers) % 2:
+            raise ValueError(f"odd pwl: {value}")
+        return list(zip(numbers[0::2], numbers[1::2]))
+    return [(0.0, float(value))]
+
+
+def waves_agree_until(points, other):
+    """Time up to which two source waves have the same level and the same corners."""
+    common = 0
+    while common < min(len(points), len(other)) and points[common] == other[common]:
+        common += 1
+    if common == len(points) == len(other):
+        return float("inf")
+    if common == 0:
+        return 0.0
+    level = points[common - 1][1]
+    nexts = [wave[common] for wave in (points, other) if common < len(wave)]
+    if any(corner[1] != level for corner in nexts):
+        return points[common - 1][0]
+    return min(corner[0] for corner in nexts)
+
+
+def shared_until(text, other):
+    """Time up to which two decks run the same circuit from the same sources at the same step.
+
+    The decks may differ only in source waves and the transient's stop time; any other
+    difference, or a stop short enough to set the first step, shares nothing.
+    """
+    lines, others = text.splitlines(), other.splitlines()
+    if len(lines) != len(others):
+        return 0.0
+    until = float("inf")
+    for line, theirs in zip(lines, others):
+        if line == theirs:
+            continue
+        words, their_words = line.split(), theirs.split()
+        if len(words) < 4 or len(their_words) < 4 or words[0] != their_words[0]:
+            return 0.0
+        if words[0].lower() == ".tran":
+            step = float(words[1])
+            if (len(words) != len(their_words) or words[1:2] + words[3:] != their_words[1:2] + their_words[3:]
+                    or min(float(words[2]), float(their_words[2])) < 100 * step):
+                return 0.0
+            continue
+        if not words[0].lower().startswith("v") or words[:3] != their_words[:3]:
+            return 0.0
+        try:
+            agree = waves_agree_until(wave_points(" ".join(words[3:])), wave_points(" ".join(their_words[3:])))
+        except ValueError:
+            return 0.0
+        until = min(until, agree)
+    return until
+
+
+def step_cap(text):
+    """The largest step that a deck's .tran line allows."""
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".tran":
+            return float(words[4] if len(words) > 4 else words[1])
+    raise ValueError("the deck has no .tran line")
+
+
+class KnownCollapses:
+    """run_deck that does not run a deck whose step must collapse where an earlier deck's did.
+
+    Two decks that share their circuit, sources and step up to some time take the same
+    time points up to it. So where an earlier deck of this run collapsed well before
+    that time, the later deck would collapse at the same point, and the earlier error
+    is raised again without running it.
+    """
+
+    def __init__(self, run_deck=spice.run):
+        self.run_deck = run_deck
+        self.collapses = []
+        self.lock = threading.Lock()
+
+    def __call__(self, corner, name, text):
+        margin = SHARED_MARGIN_CAPS * step_cap(text)
+        with self.lock:
+            known = list(self.collapses)
+        for earlier, stopped, error in known:
+            shared = shared_until(earlier["text"], text)
+            if stopped < shared - margin:
+                print(f"note: {name}: not run at this step, because its sources match {earlier['name']}'s "
+                      f"up to {shared * 1e9:.3f} ns and {earlier['name']}'s step collapsed at "
+                      f"{stopped * 1e9:.3f} ns", flush=True)
+                raise spice.SimulationError(f"{corner.path(name + '.log')}: as {earlier['name']}: {error}")
+        try:
+            return self.run_deck(corner, name, text)
+        except spice.SimulationError as error:
+            try:
+                stopped = collapse_time(error)
+            except ValueError:
+                stopped = None
+            if stopped is not None:
+                with self.lock:
+                    self.collapses.append(({"name": name, "text": text}, stopped, str(error)))
+            raise
 
 
 def anchor_name(code):

@@ -144,6 +144,7 @@ class SeedCorner(spice.Corner):
         self.summary = "nominal"
         self.band_start = band_start
         self.gate_start = gate_start
+        self.collapses = pfd.KnownCollapses()
 
 
 def macro_nodes(voltages):
@@ -224,14 +225,17 @@ def band_edit(corner, search):
 def simulate(corner, name, code, inject, ref_edge, fref, stop):
     def job(search, step):
         return pfd.simulate(corner, name, code, inject, ref_edge, fref, stop, step=step,
-                            edit=band_edit(corner, search))
+                            edit=band_edit(corner, search), run_deck=corner.collapses)
 
     # At ff seed 8's run without injection collapsed at the 2 ps cap 0.16 ns after the
     # reference edge (trouble at xbias.enb) and ran through at the pfd bench's 1 ps.
     # In the fresh-clone CI run of 2026-12-24 on 27c534f all 20 band runs at ff that
     # collapsed from the nominal point collapsed again under source stepping at the
     # same step (seed 3's no-injection run at 0.275 ns, 7.6 s of a 16.8 s run), so a
-    # collapse goes straight to the finer step, from the nominal point again.
+    # collapse goes straight to the finer step, from the nominal point again. The
+    # runs of a folder share their sources up to inj_en at 0.55 ns, and at ff they
+    # collapse near 0.27 ns, so after the first collapse the others go straight to
+    # the finer step as well (pfd.KnownCollapses).
     label = f"{os.path.basename(corner.folder)}/{name}"
     order = searches(corner.band_start)
     return pfd.again_if_collapsed(label,

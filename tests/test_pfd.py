@@ -798,3 +798,79 @@ def test_the_start_run_is_the_middle_anchor_stopped_at_once(tmp_path, monkeypatc
     assert pfd.operating_start(FolderCorner(tmp_path), solver) == {"xinj.q1": 0.262284}
     assert runs == [("start", 16, False, pfd.START_STOP, pfd.ANCHOR_STEP, solver)]
     assert pfd.START_STOP < pfd.RING_RELEASE
+
+
+class DeckCorner(FolderCorner):
+    vdd = 0.7
+    name = "tt"
+
+    def preamble(self, title, parents=()):
+        return f"{title}\n.include header.spice\n"
+
+
+REFC_DECK = dict(code=16, inject=False, ref_edge=0.8e-9, fref=1e8, stop=1.05e-9, step=2e-12)
+INJECTED_DECK = dict(code=16, inject=True, ref_edge=0.93e-9, fref=2.5e8, stop=1.77e-9, step=2e-12)
+
+
+def test_a_refc_run_and_an_injected_run_share_their_start_up_to_inj_en(tmp_path):
+    corner = DeckCorner(tmp_path)
+    refc, injected = pfd.deck(corner, **REFC_DECK), pfd.deck(corner, **INJECTED_DECK)
+    enable = pfd.PRIME_FALL + pfd.ENABLE_AFTER
+    assert pfd.shared_until(refc, injected) == pytest.approx(enable, rel=1e-9)
+    assert pfd.shared_until(injected, refc) == pytest.approx(enable, rel=1e-9)
+    assert pfd.shared_until(refc, refc) == float("inf")
+    assert pfd.step_cap(refc) == pytest.approx(2e-12)
+
+
+def test_decks_at_other_bands_or_steps_share_nothing(tmp_path):
+    corner = DeckCorner(tmp_path)
+    refc = pfd.deck(corner, **REFC_DECK)
+    assert pfd.shared_until(refc, pfd.deck(corner, **dict(REFC_DECK, code=17))) == 0.0
+    assert pfd.shared_until(refc, pfd.deck(corner, **dict(REFC_DECK, step=1e-12))) == 0.0
+    assert pfd.shared_until(refc, pfd.deck(corner, **dict(REFC_DECK, stop=0.1e-9))) == 0.0
+
+
+def test_source_waves_agree_until_one_leaves_the_common_level():
+    held = [(0.0, 0.0), (1e-9, 0.0), (3e-9, 0.0)]
+    assert pfd.waves_agree_until(held, [(0.0, 0.0), (2e-9, 0.0), (2.1e-9, 0.7)]) == pytest.approx(1e-9)
+    assert pfd.waves_agree_until(held, [(0.0, 0.7)]) == 0.0
+    assert pfd.waves_agree_until(held[:2] + [(2e-9, 0.7)], held) == pytest.approx(1e-9)
+    assert pfd.waves_agree_until(held[:2] + [(2e-9, 0.0)], held) == pytest.approx(2e-9)
+    assert pfd.waves_agree_until([(0.0, 0.0)], held[:2] + [(1.5e-9, 0.7)]) == pytest.approx(1e-9)
+    with pytest.raises(ValueError):
+        pfd.wave_points("pwl(0 0 1e-9)")
+
+
+STEP_COLLAPSE = 'refc.log: doAnalyses: TRAN:  Timestep too small; time = 2.73e-10, timestep = 2.5e-24: trouble with node "xbias.enb"'
+
+
+def test_the_collapse_time_comes_from_ngspices_message():
+    assert pfd.collapse_time(pfd.spice.SimulationError(STEP_COLLAPSE)) == pytest.approx(2.73e-10)
+    assert pfd.collapse_time(pfd.spice.SimulationError("refc.log: Error: Transient op failed")) is None
+    with pytest.raises(ValueError):
+        pfd.collapse_time(pfd.spice.SimulationError("refc.log: Timestep too small; trouble with node"))
+
+
+def test_a_deck_that_repeats_an_earlier_collapse_is_not_run(tmp_path, capsys):
+    corner = DeckCorner(tmp_path)
+    ran = []
+
+    def run(corner, name, text):
+        ran.append(name)
+        raise pfd.spice.SimulationError(STEP_COLLAPSE)
+
+    collapses = pfd.KnownCollapses(run)
+    for name, deck in (("refc", REFC_DECK), ("inject_0", INJECTED_DECK)):
+        with pytest.raises(pfd.spice.SimulationError) as caught:
+            collapses(corner, name, pfd.deck(corner, **deck))
+        assert pfd.collapsed(caught.value) and pfd.collapse_time(caught.value) == pytest.approx(2.73e-10)
+    assert ran == ["refc"]
+    assert "note: inject_0: not run at this step" in capsys.readouterr().out
+
+    # a collapse too near the first difference proves nothing, and another band shares nothing
+    late = pfd.KnownCollapses(run)
+    late.collapses.append(({"name": "refc", "text": pfd.deck(corner, **REFC_DECK)}, 0.53e-9, STEP_COLLAPSE))
+    for deck in (INJECTED_DECK, dict(INJECTED_DECK, code=17)):
+        with pytest.raises(pfd.spice.SimulationError):
+            late(corner, "inject_0", pfd.deck(corner, **deck))
+    assert ran == ["refc", "inject_0", "inject_0"]

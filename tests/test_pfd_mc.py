@@ -261,6 +261,7 @@ class SeedStub(StubCorner):
         self.cells = project_cells()
         self.summary = "nominal"
         self.band_start = band_start
+        self.collapses = pfd.KnownCollapses()
 
 
 def test_the_band_edit_adds_the_search_and_the_seeds_offsets():
@@ -287,7 +288,7 @@ def fake_band_runs(monkeypatch, failures):
     calls = []
 
     def simulate(corner, name, code, inject, ref_edge, fref, stop, step, edit, **rest):
-        assert rest == {}, "the band runs take the pfd bench's priming pulse"
+        assert rest == {"run_deck": corner.collapses}, "the band runs take the pfd bench's priming pulse"
         calls.append(step)
         if len(calls) <= len(failures):
             raise pfd_mc.spice.SimulationError(failures[len(calls) - 1])

@@ -1092,9 +1092,28 @@ def measure_band_lead_in(corner, code, run_deck=spice.run, null=True):
         return measure_band(corner, code, run_deck, free_stop=FREE_RUN_STOP, null=null)
 
 
+def anchor_collapsed(band, code):
+    """Whether the band's anchor run went to the finer step, from the deck it left in the band's folder."""
+    path = band.path(anchor_name(code) + ".sp")
+    try:
+        with open(path) as handle:
+            return step_cap(handle.read()) < ANCHOR_STEP
+    except OSError as error:
+        raise spice.SimulationError(f"{path}: no anchor deck ({error.strerror})")
+
+
 def band_figures(corner, code, run_deck):
     band = worker_corner(corner, band_folder(code))
-    figures = measure_band_lead_in(band, code, from_anchor(band, code, run_deck))
+    run = from_anchor(band, code, run_deck)
+    # At ff band 17's anchor run collapsed at 2 ps under both searches, and so did the
+    # band's first free run in the 2 ps lead-in, which cost two runs before the band
+    # went to 1 ps. A band whose anchor went to 1 ps now starts there.
+    if anchor_collapsed(band, code):
+        print(f"note: band {code}: its anchor run went to {STEP * 1e12:g} ps, so the band runs at "
+              f"{STEP * 1e12:g} ps without the {LEAD_IN[0] * 1e12:g} ps lead-in", flush=True)
+        figures = measure_band(band, code, run, free_stop=FREE_RUN_STOP)
+    else:
+        figures = measure_band_lead_in(band, code, run)
     figures[f"pulse_peak_mv_b{code}"] = pulse_peak(band, code) * 1e3
     return figures
 

@@ -874,3 +874,24 @@ def test_a_deck_that_repeats_an_earlier_collapse_is_not_run(tmp_path, capsys):
         with pytest.raises(pfd.spice.SimulationError):
             late(corner, "inject_0", pfd.deck(corner, **deck))
     assert ran == ["refc", "inject_0", "inject_0"]
+
+
+def test_a_band_whose_anchor_went_to_the_finer_step_skips_the_lead_in(tmp_path, monkeypatch):
+    for code, step in ((17, pfd.STEP), (26, pfd.ANCHOR_STEP)):
+        (tmp_path / f"b{code}").mkdir()
+        (tmp_path / f"b{code}" / f"anchor_b{code}.sp").write_text(
+            f"* anchor\n.tran {step:.3e} 2.0000e-09 0 {step:.3e}\n.end\n")
+    assert pfd.anchor_collapsed(FolderCorner(tmp_path / "b17"), 17)
+    assert not pfd.anchor_collapsed(FolderCorner(tmp_path / "b26"), 26)
+    with pytest.raises(pfd.spice.SimulationError, match="no anchor deck"):
+        pfd.anchor_collapsed(FolderCorner(tmp_path), 11)
+
+    calls = []
+    monkeypatch.setattr(pfd, "worker_corner", lambda corner, name: FolderCorner(tmp_path / name))
+    monkeypatch.setattr(pfd, "from_anchor", lambda band, code, run_deck: "from the anchor")
+    monkeypatch.setattr(pfd, "pulse_peak", lambda band, code: 0.5)
+    monkeypatch.setattr(pfd, "measure_band", lambda band, code, run, free_stop: calls.append(("1 ps", code)) or {})
+    monkeypatch.setattr(pfd, "measure_band_lead_in", lambda band, code, run: calls.append(("lead-in", code)) or {})
+    assert pfd.band_figures(None, 17, None) == {"pulse_peak_mv_b17": 500.0}
+    pfd.band_figures(None, 26, None)
+    assert calls == [("1 ps", 17), ("lead-in", 26)]

@@ -848,7 +848,8 @@ class KnownCollapses:
         for earlier, stopped, error in known:
             shared = shared_until(earlier["text"], text)
             if stopped < shared - margin:
-                print(f"note: {name}: not run at this step, because its sources match {earlier['name']}'s "
+                label = f"{os.path.basename(corner.folder)}/{name}"
+                print(f"note: {label}: not run at this step, because its sources match {earlier['name']}'s "
                       f"up to {shared * 1e9:.3f} ns and {earlier['name']}'s step collapsed at "
                       f"{stopped * 1e9:.3f} ns", flush=True)
                 raise spice.SimulationError(f"{corner.path(name + '.log')}: as {earlier['name']}: {error}")

@@ -865,7 +865,7 @@ def test_a_deck_that_repeats_an_earlier_collapse_is_not_run(tmp_path, capsys):
             collapses(corner, name, pfd.deck(corner, **deck))
         assert pfd.collapsed(caught.value) and pfd.collapse_time(caught.value) == pytest.approx(2.73e-10)
     assert ran == ["refc"]
-    assert "note: inject_0: not run at this step" in capsys.readouterr().out
+    assert f"note: {tmp_path.name}/inject_0: not run at this step" in capsys.readouterr().out
 
     # a collapse too near the first difference proves nothing, and another band shares nothing
     late = pfd.KnownCollapses(run)

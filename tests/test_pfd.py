@@ -820,6 +820,8 @@ def test_a_refc_run_and_an_injected_run_share_their_start_up_to_inj_en(tmp_path)
     assert pfd.shared_until(injected, refc) == pytest.approx(enable, rel=1e-9)
     assert pfd.shared_until(refc, refc) == float("inf")
     assert pfd.step_cap(refc) == pytest.approx(2e-12)
+    with pytest.raises(ValueError):
+        pfd.step_cap("* no transient\n.end\n")
 
 
 def test_decks_at_other_bands_or_steps_share_nothing(tmp_path):

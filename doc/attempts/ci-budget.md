@@ -717,3 +717,104 @@ The same code, on commit f1641cc (only documents and pending rows changed since
 92.1) and the faults 37.2. Against the run on 27c534f (389.4) that is 19 CPU-minutes
 less, but two runs of the same code (71f7da2 and f1641cc) differ by 44, so the cut is within the run-to-run
 spread.
+
+## Third cut: pfd and pfd_mc
+
+Both benches cost most at ff, where many band runs collapse at the 2 ps cap and run
+again at 1 ps. The collapses come at about 0.27 ns, with "trouble at xbias.enb",
+during the priming reference pulse. The 1 ps runs that follow give the figures and
+stay. What this cut removes is the 2 ps runs that were bound to collapse.
+
+### Where the time went
+
+The runs before the cut were made at ff on commit 9f1b17e (`signoff sim ... --corner
+ff`, schematic, 2026-12-25), with the machine shared with about six other runs. pfd_mc
+took 13.0 minutes of wall time and 24.4 CPU-minutes (`pfd_mc_before_ff`), and pfd 12.5
+and 22.8 (`pfd_before_ff`). The seconds per deck come from file times and count the
+last try of each deck only.
+
+| pfd_mc decks at ff | Count | Time points | Seconds | Collapsed at 2 ps before it |
+|---|---|---|---|---|
+| start run and anchor runs | 5 | 6,145 | 125 | anchors 4 and 17, under both searches |
+| nominal band decks, all at 1 ps | 5 | 8,695 | 169 | all five |
+| nominal gate deck | 1 | 427 | 6 | |
+| PFD zero and pump sweep | 2 | 7,752 | 96 | |
+| seeds' refc runs | 20 | 15,869 | 316 | 9 |
+| seeds' injected runs | 20 | 23,828 | 461 | 6 |
+| seeds' gate decks | 20 | 8,498 | 90 | |
+
+| pfd decks at ff | Count | Time points | Seconds | Collapsed at 2 ps before it |
+|---|---|---|---|---|
+| start run and anchor runs | 9 | 11,273 | 219 | anchors 4, 10 and 17, under both searches |
+| band decks (bands 11 and 26 with the lead-in, band 17 at 1 ps) | 15 | 35,288 | 680 | band 17's first free run, under both searches |
+| PFD decks | 3 | 32,832 | 391 | |
+| pump sweep | 1 | 21 | 1 | |
+
+A run that collapses costs about 10 s of CPU at ff: about 150 time points up to
+0.27 ns, and then about 1,400 Newton iterations at the last time point while ngspice
+cuts the step down to 2.5e-24 s (the nominal placing run alone, with `rusage`). pfd_mc
+lost 24 such runs at ff and pfd 8.
+
+### What went in
+
+| Change | Bench | Saving at ff |
+|---|---|---|
+| A band run whose circuit, nodeset, step and sources match a run of the same folder that collapsed, up to well after that collapse, raises the earlier error in place of running (`pfd.KnownCollapses`), and goes on to 1 ps as before | pfd_mc | 10 runs (the nominal's free, plan and injected runs after its placing run, and six seeds' injected runs after their refc runs), 99 CPU-s |
+| A band whose anchor run went to 1 ps runs at 1 ps at once, without the 2 ps lead-in (`pfd.band_figures`) | pfd | band 17's first free run, twice |
+
+The band runs of one pfd_mc folder share everything at least up to inj_en at 0.55 ns,
+except for the stop time, which does not set the step while it is at least 100 time
+steps long. Up to that time they take the same time
+points, so a collapse at 0.27 ns comes again exactly. ngspice shortens the steps ahead
+of a breakpoint by at most a tenth of the gap to the next one, so the first difference
+between the decks must lie at least 20 step caps after the collapse. At ff seed 3's refc
+run and a copy of it with the injected run's sources both collapsed at 0.275 ns, and
+their waves up to that point were the same to the last digit. Three seeds' refc runs (8,
+11 and 14) collapsed later than 0.51 ns, so their injected runs were still run at 2 ps,
+and they ran through, before and after the cut. Each of the ten runs left
+out was run alone afterwards, at 2 ps, to measure its cost. Every one collapsed after
+156 or 157 time points, as its earlier run did, in 7.0 to 14.1 s of CPU.
+
+The pfd bench's change rests on one observation at ff, band 17, where the anchor and
+the first free run both collapsed under both searches. The lead-in decks and the anchor
+run share sources and the 2 ps cap up to 1.4 ns, but not their first step, so a band
+whose anchor collapsed could in principle run through the lead-in. It would then run at
+1 ps throughout. The first cut measured that change at ff as at most 0.029 ps in the
+null gap, and no row reads the band figures.
+
+### Figures before and after
+
+At ff every figure that pfd_mc printed came out the same, and `pfd_mc_seeds.csv` was
+the same in every digit for the nominal and all 20 seeds (static_offset_mc 2.235 ps
+both times). The pfd bench printed 108 figures at ff, and all but the three PFD decks'
+wall times (pfd_minutes) came out the same, as did the three charge tables.
+
+| Corner and bench | Before, wall / CPU minutes | After, wall / CPU minutes | Runs |
+|---|---|---|---|
+| pfd_mc, ff | 13.0 / 24.4 | 13.3 / 24.9 | `pfd_mc_before_ff` on 9f1b17e, `pfd_mc_after_ff` on 00f34fc |
+| pfd, ff | 12.5 / 22.8 | 11.5 / 21.3 | `pfd_before_ff` on 9f1b17e, `pfd_after_ff` on 54cf958 |
+
+Both after runs were made on 2026-12-25 on the schematic, on the same machine and
+under the same kind of load. The minutes above move with that load more than with the
+cut. pfd_mc's final decks, the same in both runs, took 1,323 s of file time after
+against 1,263 s before, so the 99 s that the cut removes do not show in its total.
+pfd's three PFD decks, also the same, took 291 s after against 391 s before, so most
+of its fall is load as well. The saving is the CPU of the runs left out, each run alone
+on one core afterwards: 99 s for pfd_mc and 23 s for pfd (11.0 and 11.9 s for band
+17's two lead-in tries), together 2.0 CPU-minutes at ff.
+
+At tt and ss the change acts only where a band run collapses. The after runs there
+(RUNS_TT_SS) printed no collapse and no failed operating point, so every deck ran as
+on 9f1b17e, and the rows came out as in the CI run on f1641cc, whose bench code is the
+same. No run before the cut was made at tt or ss here.
+
+| Corner and bench | CI run on f1641cc, CPU minutes | After, wall / CPU minutes | Row |
+|---|---|---|---|
+TABLE_TT_SS
+
+### Tried and left out
+
+| Attempt | Result | Run |
+|---|---|---|
+| Resuming a seed's injected run from a `snsave` snapshot of its refc run at the shared start | a snapshot carries the breakpoint list of the deck that made it. In a small RC deck resumed with a changed pwl source, the waves differed from the whole run by up to 2.3e-7 V, and in the band decks the snapshot would lack the injected run's inj_en corner at 0.55 ns and hold the refc run's edge at 0.8 ns. So the waves would not be the same, and it was not taken further | scratch RC decks |
+| A seed's band runs at 1 ps at once where the nominal's collapsed | seeds 1 and 2 at ff ran through at 2 ps, so their figures would move | `pfd_mc_before_ff` |

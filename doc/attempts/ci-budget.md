@@ -729,7 +729,7 @@ stay. What this cut removes is the 2 ps runs that were bound to collapse.
 
 The runs before the cut were made at ff on commit 9f1b17e (`signoff sim ... --corner
 ff`, schematic, 2026-12-25), with the machine shared with about six other runs. pfd_mc
-took 13.0 minutes of wall time and 24.4 CPU-minutes (`pfd_mc_before_ff`), and pfd 12.5
+took 13.0 minutes of wall time and 24.2 CPU-minutes (`pfd_mc_before_ff`), and pfd 12.5
 and 22.8 (`pfd_before_ff`). The seconds per deck come from file times and count the
 last try of each deck only.
 
@@ -764,16 +764,17 @@ lost 24 such runs at ff and pfd 8.
 
 The band runs of one pfd_mc folder share everything at least up to inj_en at 0.55 ns,
 except for the stop time, which does not set the step while it is at least 100 time
-steps long. Up to that time they take the same time
-points, so a collapse at 0.27 ns comes again exactly. ngspice shortens the steps ahead
-of a breakpoint by at most a tenth of the gap to the next one, so the first difference
-between the decks must lie at least 20 step caps after the collapse. At ff seed 3's refc
-run and a copy of it with the injected run's sources both collapsed at 0.275 ns, and
-their waves up to that point were the same to the last digit. Three seeds' refc runs (8,
-11 and 14) collapsed later than 0.51 ns, so their injected runs were still run at 2 ps,
-and they ran through, before and after the cut. Each of the ten runs left
-out was run alone afterwards, at 2 ps, to measure its cost. Every one collapsed after
-156 or 157 time points, as its earlier run did, in 7.0 to 14.1 s of CPU.
+steps long. Up to that time they take the same time points, so a collapse at 0.27 ns
+comes again exactly. A breakpoint can shorten ngspice's steps up to ten step caps ahead
+of it, because the first step after a breakpoint is held to a tenth of the gap to the
+next one, so the collapse must lie at least 20 step caps before the first difference
+between the decks. At ff seed 3's refc run and a copy of it with the injected run's
+sources both collapsed at 0.275 ns, and their waves up to that point were the same to
+the last digit. Three seeds' refc runs (8, 11 and 14) collapsed later than 0.51 ns, so
+their injected runs were still run at 2 ps, and they ran through, before and after the
+cut. Each of the ten runs left out was run alone afterwards, at 2 ps, to measure its
+cost. Every one collapsed after 156 or 157 time points, as its earlier run did, in 7.0
+to 14.1 s of CPU.
 
 The pfd bench's change rests on one observation at ff, band 17, where the anchor and
 the first free run both collapsed under both searches. The lead-in decks and the anchor
@@ -791,7 +792,7 @@ wall times (pfd_minutes) came out the same, as did the three charge tables.
 
 | Corner and bench | Before, wall / CPU minutes | After, wall / CPU minutes | Runs |
 |---|---|---|---|
-| pfd_mc, ff | 13.0 / 24.4 | 13.3 / 24.9 | `pfd_mc_before_ff` on 9f1b17e, `pfd_mc_after_ff` on 00f34fc |
+| pfd_mc, ff | 13.0 / 24.2 | 13.3 / 24.9 | `pfd_mc_before_ff` on 9f1b17e, `pfd_mc_after_ff` on 00f34fc |
 | pfd, ff | 12.5 / 22.8 | 11.5 / 21.3 | `pfd_before_ff` on 9f1b17e, `pfd_after_ff` on 54cf958 |
 
 Both after runs were made on 2026-12-25 on the schematic, on the same machine and
@@ -804,13 +805,26 @@ on one core afterwards: 99 s for pfd_mc and 23 s for pfd (11.0 and 11.9 s for ba
 17's two lead-in tries), together 2.0 CPU-minutes at ff.
 
 At tt and ss the change acts only where a band run collapses. The after runs there
-(RUNS_TT_SS) printed no collapse and no failed operating point, so every deck ran as
-on 9f1b17e, and the rows came out as in the CI run on f1641cc, whose bench code is the
-same. No run before the cut was made at tt or ss here.
+(`pfd_mc_after_tt`, `pfd_after_tt`, `pfd_mc_after_ss` and `pfd_after_ss`, 2026-12-25,
+schematic, on 54cf958 and 36cfba9, whose benches are the same) printed no collapse, so
+every deck ran as on 9f1b17e. At ss the nominal gate deck and the PFD decks at 3.2 and
+4.8 GHz went on after a failed operating-point search, by the fallbacks they had before.
+The rows came out as in the CI run on f1641cc, whose bench code is the same as on
+9f1b17e. No run before the cut was made at tt or ss here, so the other figures there are
+not compared, and the CI minutes below come from a run under a different load.
 
-| Corner and bench | CI run on f1641cc, CPU minutes | After, wall / CPU minutes | Row |
+| Corner and bench | CI run on f1641cc, CPU minutes | After, wall / CPU minutes | Row, CI / after |
 |---|---|---|---|
-TABLE_TT_SS
+| pfd_mc, tt | 13.9 | 7.4 / 13.6 | static_offset_mc 1.703 / 1.703 ps |
+| pfd_mc, ss | 12.5 | 6.5 / 12.1 | static_offset_mc 1.342 / 1.342 ps |
+| pfd, tt | 17.2 | 7.3 / 13.6 | static_phase_error 0.09015 / 0.09015 ps |
+| pfd, ss | 16.2 | 7.4 / 13.8 | static_phase_error 0.5407 / 0.5407 ps |
+
+In a CI run the cut should save about 2 CPU-minutes at ff and nothing at tt or ss,
+within the run-to-run spread of the whole CI. The functions that the loop, model,
+noise and window benches take from the pfd bench (again_if_collapsed, measure_band,
+measure_band_lead_in, BandSolver, refine_band) did not change, and those benches were
+not run here.
 
 ### Tried and left out
 

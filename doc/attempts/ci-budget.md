@@ -857,14 +857,14 @@ run`, `make test` or CI. The bench's tests and every test that imports the files
 changed (`tests/test_model.py`, `tests/test_cold_start.py`, `tests/test_logic.py` and
 `tests/test_logic_outside.py`) pass.
 
-## Third cut: pfd and pfd_mc
+# Third cut: pfd and pfd_mc
 
 Both benches cost most at ff, where many band runs collapse at the 2 ps cap and run
 again at 1 ps. The collapses come at about 0.27 ns, with "trouble at xbias.enb",
 during the priming reference pulse. The 1 ps runs that follow give the figures and
 stay. What this cut removes is the 2 ps runs that were bound to collapse.
 
-### Where the time went
+## Where the time went
 
 The runs before the cut were made at ff on commit 9f1b17e (`signoff sim ... --corner
 ff`, schematic, 2026-12-25), with the machine shared with about six other runs. pfd_mc
@@ -894,7 +894,7 @@ A run that collapses costs about 10 s of CPU at ff: about 150 time points up to
 cuts the step down to 2.5e-24 s (the nominal placing run alone, with `rusage`). pfd_mc
 lost 24 such runs at ff and pfd 8.
 
-### What went in
+## What went in
 
 | Change | Bench | Saving at ff |
 |---|---|---|
@@ -922,7 +922,7 @@ whose anchor collapsed could in principle run through the lead-in. It would then
 1 ps throughout. The first cut measured that change at ff as at most 0.029 ps in the
 null gap, and no row reads the band figures.
 
-### Figures before and after
+## Figures before and after
 
 At ff every figure that pfd_mc printed came out the same, and `pfd_mc_seeds.csv` was
 the same in every digit for the nominal and all 20 seeds (static_offset_mc 2.235 ps
@@ -965,7 +965,7 @@ noise and window benches take from the pfd bench (again_if_collapsed, measure_ba
 measure_band_lead_in, BandSolver, refine_band) did not change, and those benches were
 not run here.
 
-### Tried and left out
+## Tried and left out
 
 | Attempt | Result | Run |
 |---|---|---|

@@ -971,3 +971,37 @@ not run here.
 |---|---|---|
 | Resuming a seed's injected run from a `snsave` snapshot of its refc run at the shared start | a snapshot carries the breakpoint list of the deck that made it. In a small RC deck resumed with a changed pwl source, the waves differed from the whole run by up to 2.3e-7 V, and in the band decks the snapshot would lack the injected run's inj_en corner at 0.55 ns and hold the refc run's edge at 0.8 ns. So the waves would not be the same, and it was not taken further | scratch RC decks |
 | A seed's band runs at 1 ps at once where the nominal's collapsed | seeds 1 and 2 at ff ran through at 2 ps, so their figures would move | `pfd_mc_before_ff` |
+
+# Third cut: loop
+
+The loop bench tries its macro decks' operating-point searches in a fixed order:
+source stepping alone, the same with larger iteration limits, the usual search (gmin
+stepping before source stepping), the usual search with larger limits, and then the
+hold moved by 1 uV and by -50 uV. In `signoff sim loop` at tt, ss and ff on commit
+9f1b17e (2026-12-25, schematic, machine shared with three other benches) the searches
+that found each deck's point were:
+
+| Corner | Alignment run | Probe | Closed run |
+|---|---|---|---|
+| tt | first | third | third |
+| ss | first | second | fourth |
+| ff | first | first | first |
+
+Each failed search costs a whole ngspice start and its search, 20 to 50 s. The closed
+run never found its point at an earlier search than the probe, so each macro deck now
+starts from the search that found the last macro deck's point and goes back to the
+earlier ones only after the later ones fail (`Runs.run` in `benches/loop.py`). The
+closed run then skips the probe's failed searches, two at tt and one at ss.
+
+| Corner | Before, wall / transistor minutes | After, wall / transistor minutes | Wall less transistor minutes |
+|---|---|---|---|
+| tt | 33.50 / 30.82 | 25.11 / 24.06 | 2.68 before, 1.05 after |
+| ss | 36.75 / 33.81 | 28.42 / 26.67 | 2.94 before, 1.75 after |
+
+The after runs (`signoff sim loop` at tt and ss on commit 682bbd5) ran on a machine
+less loaded than the before runs, so the drop in transistor minutes is load. The time
+outside the transistor runs that the bench counts is mostly the failed searches, and it
+fell by 1.6 minutes at tt and 1.2 at ss. Every line of the bench's log and every figure
+came out the same at both corners, because the closed run's deck and search are the
+same as before. At ff nothing changes. The operating points themselves are left for the
+work on sturdy operating points (`doc/failures/loop-pfd-start-state.md`).

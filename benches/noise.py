@@ -61,6 +61,15 @@ FREQUENCY_TOLERANCE = 0.005
 NOISE_SWEEP = "dec 2 10k 100meg"
 WIDE_SWEEP = "dec 2 1k 100g"
 
+# The band search only compares each band with the target, so its runs stop at
+# SEARCH_STOP. Two periods after the skipped edges read within 0.04% of the whole
+# 3 ns run at tt. A band whose reading lies within SEARCH_GUARD of the target, or
+# whose choice against a neighbour is that close, is read from the whole run again,
+# so the search takes the same path as on whole runs.
+SEARCH_STOP = 1.8e-9
+SEARCH_GUARD = 2e-3
+SEARCH_PERIODS = 2
+
 # tracking loop and bias sensitivity
 NBIAS_STEP = 5e-3
 BIAS_LINE = "xbias vdd 0 ring_en nbias pbias vmid bias"
@@ -785,9 +794,94 @@ def plot(csv_path, out, title=None):
 
 # transistor runs
 
+def close_calls(frequencies, target, guard=SEARCH_GUARD):
+    """Bands whose short reading could turn a step of cold_start.search_band.
+
+    That is a band within guard of the target, since the binary search compares it
+    with the target, and both bands of a neighbouring pair whose distances from the
+    target differ by less than guard times the target.
+    """
+    if not (0 < guard < 1 and target > 0):
+        raise ValueError("the guard must lie in (0, 1) and the target be positive")
+    for code, value in frequencies.items():
+        if not (math.isfinite(value) and value > 0):
+            raise ValueError(f"band {code} has no positive frequency")
+    close = {code for code, value in frequencies.items() if abs(value / target - 1) < guard}
+    for code, value in frequencies.items():
+        neighbour = code + 1
+        if neighbour in frequencies and abs(abs(frequencies[neighbour] - target) - abs(value - target)) < guard * target:
+            close |= {code, neighbour}
+    return close
+
+
+class HeldRuns(loop.Runs):
+    """loop.Runs whose ring decks after the first start from the first one's operating point by Newton.
+
+    The decks differ in their band lines, vctrl and sources that are zero or small
+    at the start, and Newton from the held point takes about six iterations where
+    gmin stepping takes about 500 at tt. A deck whose search from there fails, or
+    whose step then collapses, goes through the usual ladder of loop.Runs.
+    """
+
+    def __init__(self, corner, log):
+        super().__init__(corner, log)
+        self.held = None
+        self.short = {}
+
+    def run(self, name, deck, source_first=False):
+        if self.held is None:
+            result = super().run(name, deck, source_first)
+            self.held = spice.logged_operating_point(self.corner, name)
+            return result
+        try:
+            text, seconds = spice.run(self.corner, name, spice.with_nodeset(deck, loop.SOLVER, self.held))
+        except spice.SimulationError as error:
+            if not (spice.operating_point_failed(error) or pfd.collapsed(error)):
+                raise
+            self.log(f"{name}: no run from the held operating point, run again with its own search")
+            return super().run(name, deck, source_first)
+        steps = int(spice.value(text, "steps"))
+        self.steps += steps
+        self.seconds += seconds
+        return steps, seconds
+
+    def short_frequency(self, code, vctrl):
+        """The ring's frequency from a run to SEARCH_STOP, or None where it holds too few edges."""
+        key = (code, round(vctrl, 7))
+        if key not in self.short:
+            name = f"search_b{code:02d}_{vctrl * 1e3:.3f}mv"
+            self.run(name, loop.ring_deck(self.corner, name, code, vctrl, RING_STEP, SEARCH_STOP))
+            t, (ph0,) = measure.read_wrdata(self.corner.path(name + ".txt"))
+            level = self.corner.vdd / 2
+            edges = measure.crossings(t, ph0, level, "rise").size
+            self.short[key] = (measure.frequency(t, ph0, level, skip=loop.RING_SKIP)
+                               if edges > loop.RING_SKIP + SEARCH_PERIODS else None)
+            if self.short[key] is None:
+                self.log(f"ring, band {code} at {vctrl * 1e3:.2f} mV: {edges} rising edges by "
+                         f"{SEARCH_STOP * 1e9:.1f} ns, read from the whole run")
+        return self.short[key]
+
+    def search(self, vctrl, target):
+        """cold_start.search_band on short runs, with every close call read from the whole run."""
+        whole = set()
+        while True:
+            read = {}
+
+            def frequency(code):
+                quick = None if code in whole else self.short_frequency(code, vctrl)
+                read[code] = self.ring_frequency(code, vctrl, RING_STEP) if quick is None else quick
+                return read[code]
+
+            code, looked = cold_start.search_band(frequency, target)
+            close = close_calls(read, target) - whole
+            if not close:
+                return code, looked
+            whole |= close
+
+
 def operating_point(runs, vmid):
     """Band by the controller's search at vmid, then vctrl for 4.00 GHz from a fit over three runs."""
-    code, looked = cold_start.search_band(lambda c: runs.ring_frequency(c, vmid, RING_STEP), TARGET_HZ)
+    code, looked = runs.search(vmid, TARGET_HZ)
     points = [vmid - loop.FIT_SPAN, vmid, vmid + loop.FIT_SPAN]
     fit = np.polyfit(points, [runs.ring_frequency(code, v, RING_STEP) for v in points], 2)
     roots = np.roots(fit - np.array([0.0, 0.0, TARGET_HZ]))
@@ -811,20 +905,43 @@ def bias_sensitivity(runs, code, vmid):
     return (stepped - runs.ring_frequency(code, vmid, RING_STEP)) / NBIAS_STEP
 
 
-def run_pair(corner, jobs):
-    """Two (name, deck) runs side by side: their waves, their steps together and the longer wall time."""
+def run_pair(corner, jobs, held):
+    """Two (name, deck) runs side by side from the held operating point: their waves, their steps together
+    and the longer wall time."""
+    def run(job):
+        return spice.run_from(corner, *job, loop.SOLVER, held, spice.run)
+
     with ThreadPoolExecutor(2) as pool:
-        results = list(pool.map(lambda job: spice.run(corner, *job), jobs))
+        results = list(pool.map(run, jobs))
     waves = [measure.read_wrdata(corner.path(name + ".txt")) for name, _ in jobs]
     steps = sum(int(spice.value(text, "steps")) for text, _ in results)
     return waves, steps, max(seconds for _, seconds in results)
 
 
-def kick_runs(corner, code, vctrl):
+def injector_solver():
+    """run_deck for the injector decks: the first through pfd.BandSolver, the rest from its operating point.
+
+    The decks share their circuit and sources up to the priming edge, as the pfd
+    bench's band decks share their anchor run's point.
+    """
+    solver = pfd.BandSolver()
+    held = {}
+
+    def run(corner, name, text):
+        if held:
+            return spice.run_from(corner, name, text, pfd.INJECTOR_SOLVER, held, solver)
+        result = solver(corner, name, text)
+        held.update(spice.logged_operating_point(corner, name))
+        return result
+
+    return run
+
+
+def kick_runs(corner, code, vctrl, held):
     times = kick_times(1 / TARGET_HZ)
     jobs = [(name, kick_deck(corner, name, code, vctrl, times, charge))
             for name, charge in (("kick_plus", KICK_CHARGE), ("kick_minus", -KICK_CHARGE))]
-    return (times,) + run_pair(corner, jobs)
+    return (times,) + run_pair(corner, jobs, held)
 
 
 def lane_edges(t, columns, lane, level):
@@ -879,7 +996,7 @@ def lane_timing(waves, level):
             float(np.mean(np.concatenate(levels))), volts)
 
 
-def lane_budget(corner, code, vctrl):
+def lane_budget(corner, code, vctrl, held):
     """Per-edge white variance (s^2) and slow timing density times f (s^2) of one lane's own noise.
 
     A steady current drawn from a front end's footer node or from an output moves
@@ -890,7 +1007,7 @@ def lane_budget(corner, code, vctrl):
     """
     jobs = [(name, lane_step_deck(corner, name, code, vctrl, current))
             for name, current in (("lane_plus", LANE_CURRENT), ("lane_minus", -LANE_CURRENT))]
-    waves, steps, seconds = run_pair(corner, jobs)
+    waves, steps, seconds = run_pair(corner, jobs, held)
     sensitivity, window, slope, crossing, volts = lane_timing(waves, corner.vdd / 2)
     log(f"lane runs: {steps} steps, {seconds:.0f} s; per uA drawn, front end 0's footer moves lane 0's edges by "
         f"{sensitivity['foot', 'rise'] * 1e6:+.4f} ps rising and {sensitivity['foot', 'fall'] * 1e6:+.4f} ps "
@@ -953,7 +1070,7 @@ def main():
             "at its bias points, schematic; not a periodic noise analysis, which ngspice lacks")
 
     # operating point, pump and filter
-    runs = loop.Runs(corner, log)
+    runs = HeldRuns(corner, log)
     up, down = loop.pump_fit(corner, log)
     code, vctrl, kvco = operating_point(runs, vmid)
     icp = (np.polyval(up[::-1], vctrl) + np.polyval(down[::-1], vctrl)) / 2
@@ -962,7 +1079,7 @@ def main():
     log(f"ring against nbias at band {code}, vmid: {kbias / 1e9:.3f} GHz/V")
 
     # impulse sensitivity of rph0
-    times, waves, kick_steps, kick_seconds = kick_runs(corner, code, vctrl)
+    times, waves, kick_steps, kick_seconds = kick_runs(corner, code, vctrl, runs.held)
     (t_plus, plus), (t_minus, minus) = waves
     phases, isf, period, spread = isf_from_edges(differential_edges(t_plus, plus),
                                                  differential_edges(t_minus, minus),
@@ -1016,12 +1133,12 @@ def main():
 
     # Injection strength at the band, from the pfd bench's decks. Beta needs no run at
     # the null, so that run is left out.
-    injection = pfd.measure_band_lead_in(corner, code, pfd.BandSolver(), null=False)
+    injection = pfd.measure_band_lead_in(corner, code, injector_solver(), null=False)
     beta = float(injection[f"beta_b{code}"])
     log(f"injector at band {code}: beta {beta:.4f}, pulse {injection[f'pulse_width_ps_b{code}']:.1f} ps")
 
     # the lanes come after the injection, so nothing shapes their noise
-    lane_variance, lane_flicker = lane_budget(corner, code, vctrl)
+    lane_variance, lane_flicker = lane_budget(corner, code, vctrl, runs.held)
 
     # free-running phase of each source, then the tracking loop and the injection
     def closed(spectrum):

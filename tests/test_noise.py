@@ -448,3 +448,59 @@ def test_lane_nodes_name_the_front_end_wiring_of_the_ring_cell():
         assert inp.startswith("r") and inn.startswith("r"), lane
         assert fronts[(rising, falling)] == (inp[1:], inn[1:]), lane
         assert pin == f"ph{lane}"
+
+
+# band search on short runs
+
+def test_close_calls_known_answer():
+    target = 4e9
+    assert noise.close_calls({6: 4.41e9, 7: 4.214e9, 8: 3.984e9}, target) == set()
+    # within 0.2% of the target
+    assert noise.close_calls({8: 3.984e9, 9: 4.005e9}, target) == {9}
+    # a neighbour choice decided by 5 MHz, under 0.2% of 4 GHz
+    assert noise.close_calls({3: 4.1e9, 4: 3.905e9}, target) == {3, 4}
+    # bands two codes apart are never compared
+    assert noise.close_calls({3: 4.1e9, 5: 3.905e9}, target) == set()
+
+
+def test_close_calls_rejects_bad_input():
+    with pytest.raises(ValueError):
+        noise.close_calls({3: -4.1e9}, 4e9)
+    with pytest.raises(ValueError):
+        noise.close_calls({3: float("nan")}, 4e9)
+    with pytest.raises(ValueError):
+        noise.close_calls({3: 4.1e9}, 4e9, guard=0)
+
+
+class FakeRuns(noise.HeldRuns):
+    """Whole runs from a table, short runs off by a fixed relative error."""
+
+    def __init__(self, whole, error):
+        super().__init__(None, lambda text: None)
+        self.whole = whole
+        self.error = error
+        self.read_whole = []
+
+    def short_frequency(self, code, vctrl):
+        return self.whole[code] * (1 + self.error)
+
+    def ring_frequency(self, code, vctrl, max_step):
+        self.read_whole.append(code)
+        return self.whole[code]
+
+
+def test_search_on_short_runs_takes_the_whole_runs_path():
+    target = 4e9
+    whole = {code: 5.5e9 / (1 + 0.04 * code) for code in range(32)}
+    # bands 9 and 10 are 50 and 49.5 MHz from the target, and readings 0.1% low turn the choice
+    whole[9], whole[10] = 4.05e9, 3.9505e9
+    expected = noise.cold_start.search_band(lambda code: whole[code], target)
+    assert expected[0] == 10
+    assert noise.cold_start.search_band(lambda code: whole[code] * (1 - 1e-3), target)[0] == 9
+    runs = FakeRuns(whole, -1e-3)
+    assert runs.search(0.35, target) == expected
+    assert {9, 10} <= set(runs.read_whole)
+    # far from every close call, no whole run is read
+    far = FakeRuns({code: 5.5e9 / (1 + 0.04 * code) for code in range(32)}, -1e-3)
+    assert far.search(0.35, target) == noise.cold_start.search_band(lambda code: far.whole[code], target)
+    assert far.read_whole == []

@@ -504,3 +504,21 @@ def test_search_on_short_runs_takes_the_whole_runs_path():
     far = FakeRuns({code: 5.5e9 / (1 + 0.04 * code) for code in range(32)}, -1e-3)
     assert far.search(0.35, target) == noise.cold_start.search_band(lambda code: far.whole[code], target)
     assert far.read_whole == []
+
+
+def test_run_noise_tries_source_stepping_alone_first(monkeypatch):
+    decks = []
+
+    def run(corner, name, deck):
+        decks.append(deck)
+        if len(decks) == 1:
+            raise noise.spice.SimulationError(f"{name}: source stepping failed")
+        return "Using SPARSE 1.3 as Direct Linear Solver\n", 2.0
+
+    monkeypatch.setattr(noise.spice, "run", run)
+    deck = f"* ring\n{noise.loop.SOLVER}\nvsup vdd 0 0.7\n"
+    assert noise.run_noise(None, "ring_noise", deck, source_only=True) == 2.0
+    assert noise.loop.SOURCE_FIRST in decks[0].splitlines()
+    assert decks[1] == deck
+    with pytest.raises(ValueError):
+        noise.run_noise(None, "ring_noise", "* no solver line\n", source_only=True)

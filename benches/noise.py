@@ -65,8 +65,9 @@ WIDE_SWEEP = "dec 2 1k 100g"
 # SEARCH_STOP. Two periods after the skipped edges read within 0.04% of the whole
 # 3 ns run at tt. A band whose reading lies within SEARCH_GUARD of the target, or
 # whose choice against a neighbour is that close, is read from the whole run again,
-# so the search takes the same path as on whole runs.
-SEARCH_STOP = 1.8e-9
+# so the search takes the same path as on whole runs. Band 16 at ss (2.11 GHz)
+# gives its fifth rising edge at 1.93 ns.
+SEARCH_STOP = 2.0e-9
 SEARCH_GUARD = 2e-3
 SEARCH_PERIODS = 2
 

@@ -66,8 +66,8 @@ WIDE_SWEEP = "dec 2 1k 100g"
 # 3 ns run at tt. A band whose reading lies within SEARCH_GUARD of the target, or
 # whose choice against a neighbour is that close, is read from the whole run again,
 # so the search takes the same path as on whole runs. Band 16 at ss (2.11 GHz)
-# gives its fifth rising edge at 1.93 ns.
-SEARCH_STOP = 2.0e-9
+# gives its fifth rising edge at 2.00 ns.
+SEARCH_STOP = 2.2e-9
 SEARCH_GUARD = 2e-3
 SEARCH_PERIODS = 2
 

@@ -61,15 +61,21 @@ FREQUENCY_TOLERANCE = 0.005
 NOISE_SWEEP = "dec 2 10k 100meg"
 WIDE_SWEEP = "dec 2 1k 100g"
 
-# The band search only compares each band with the target, so its runs stop at
-# SEARCH_STOP. Two periods after the skipped edges read within 0.04% of the whole
-# 3 ns run at tt. A band whose reading lies within SEARCH_GUARD of the target, or
-# whose choice against a neighbour is that close, is read from the whole run again,
-# so the search takes the same path as on whole runs. Band 16 at ss (2.11 GHz)
-# gives its fifth rising edge at 2.00 ns.
-SEARCH_STOP = 2.2e-9
+# The band search only compares each band with the target, so its runs stop once
+# they hold two periods after the skipped edges, which read within 0.04% of the
+# whole 3 ns run at tt. A band whose reading lies within SEARCH_GUARD of the target,
+# or whose choice against a neighbour is that close, is read from the whole run
+# again, so the search takes the same path as on whole runs.
 SEARCH_GUARD = 2e-3
 SEARCH_PERIODS = 2
+# A band with no slower band read yet stops at SEARCH_STOP (band 16 at ss, 2.11 GHz,
+# rises for the fifth time at 2.00 ns). Any other stops SEARCH_LEAD plus
+# SEARCH_SPAN periods of the nearest slower band after the start, because a higher
+# code only adds capacitance. The ring's first rise comes within 0.05 ns, and its
+# first period is up to a fifth longer than the rest.
+SEARCH_STOP = 2.2e-9
+SEARCH_LEAD = 0.1e-9
+SEARCH_SPAN = loop.RING_SKIP + SEARCH_PERIODS + 0.5
 
 # tracking loop and bias sensitivity
 NBIAS_STEP = 5e-3
@@ -824,10 +830,20 @@ def close_calls(frequencies, target, guard=SEARCH_GUARD):
             raise ValueError(f"band {code} has no positive frequency")
     close = {code for code, value in frequencies.items() if abs(value / target - 1) < guard}
     for code, value in frequencies.items():
-        neighbour = code + 1
-        if neighbour in frequencies and abs(abs(frequencies[neighbour] - target) - abs(value - target)) < guard * target:
-            close |= {code, neighbour}
+        neighbour = frequencies.get(code + 1)
+        if neighbour is not None and abs(abs(neighbour - target) - abs(value - target)) < guard * target:
+            close |= {code, code + 1}
     return close
+
+
+def search_stop(code, frequencies):
+    """End of a search run at band code, from the frequencies of bands already read at its vctrl."""
+    slower = [value for other, value in frequencies.items() if other > code]
+    if any(not (math.isfinite(value) and value > 0) for value in slower):
+        raise ValueError("a band read before has no positive frequency")
+    if not slower:
+        return SEARCH_STOP
+    return min(SEARCH_STOP, SEARCH_LEAD + SEARCH_SPAN / max(slower))
 
 
 class HeldRuns(loop.Runs):
@@ -862,11 +878,14 @@ class HeldRuns(loop.Runs):
         return steps, seconds
 
     def short_frequency(self, code, vctrl):
-        """The ring's frequency from a run to SEARCH_STOP, or None where it holds too few edges."""
+        """The ring's frequency from a short run, or None where it holds too few edges."""
         key = (code, round(vctrl, 7))
         if key not in self.short:
+            slower = {other: value for (other, volts), value in self.short.items()
+                      if volts == key[1] and value is not None}
+            stop = search_stop(code, slower)
             name = f"search_b{code:02d}_{vctrl * 1e3:.3f}mv"
-            self.run(name, loop.ring_deck(self.corner, name, code, vctrl, RING_STEP, SEARCH_STOP))
+            self.run(name, loop.ring_deck(self.corner, name, code, vctrl, RING_STEP, stop))
             t, (ph0,) = measure.read_wrdata(self.corner.path(name + ".txt"))
             level = self.corner.vdd / 2
             edges = measure.crossings(t, ph0, level, "rise").size
@@ -874,9 +893,9 @@ class HeldRuns(loop.Runs):
                                if edges > loop.RING_SKIP + SEARCH_PERIODS else None)
             if self.short[key] is None:
                 self.log(f"ring, band {code} at {vctrl * 1e3:.2f} mV: {edges} rising edges by "
-                         f"{SEARCH_STOP * 1e9:.1f} ns, read from the whole run")
+                         f"{stop * 1e9:.2f} ns, read from the whole run")
             else:
-                self.log(f"ring, band {code:2d} at {vctrl * 1e3:.2f} mV to {SEARCH_STOP * 1e9:.1f} ns: "
+                self.log(f"ring, band {code:2d} at {vctrl * 1e3:.2f} mV to {stop * 1e9:.2f} ns: "
                          f"{self.short[key] / 1e9:.5f} GHz")
         return self.short[key]
 
@@ -925,8 +944,10 @@ def bias_sensitivity(runs, code, vmid):
 
 
 def run_pair(corner, jobs, held):
-    """Two (name, deck) runs side by side from the held operating point: their waves, their steps together
-    and the longer wall time."""
+    """Two (name, deck) runs side by side, each from the held operating point.
+
+    Returns their waves, their steps together and the longer wall time.
+    """
     def run(job):
         return spice.run_from(corner, *job, loop.SOLVER, held, spice.run)
 

@@ -522,3 +522,15 @@ def test_run_noise_tries_source_stepping_alone_first(monkeypatch):
     assert decks[1] == deck
     with pytest.raises(ValueError):
         noise.run_noise(None, "ring_noise", "* no solver line\n", source_only=True)
+
+
+def test_search_stop_from_the_nearest_slower_band():
+    # band 8 after band 16 at 2.88 GHz: 0.1 ns and 4.5 periods of 347 ps
+    assert noise.search_stop(8, {16: 2.88e9}) == pytest.approx(0.1e-9 + 4.5 / 2.88e9)
+    # the fastest band above the code bounds it, faster bands below do not
+    assert noise.search_stop(6, {16: 2.88e9, 8: 3.98e9, 4: 4.88e9}) == pytest.approx(0.1e-9 + 4.5 / 3.98e9)
+    # nothing slower read yet, or a bound past the fixed stop
+    assert noise.search_stop(16, {8: 3.98e9}) == noise.SEARCH_STOP
+    assert noise.search_stop(8, {16: 1.5e9}) == noise.SEARCH_STOP
+    with pytest.raises(ValueError):
+        noise.search_stop(8, {16: -2.88e9})

@@ -296,23 +296,8 @@ def lane_buffer_deck(corner, level):
     return "\n".join(lines) + "\n"
 
 
-def run_noise(corner, name, deck, source_only=False):
-    """Run a noise deck; KLU gives wrong .noise results, so the sparse solver is checked for.
-
-    With source_only the deck's operating points are searched by source stepping alone
-    first, and where that fails the deck runs again with the usual search.
-    """
-    if source_only:
-        if loop.SOLVER not in deck.splitlines():
-            raise ValueError(f"{name}: the deck has no line {loop.SOLVER!r}")
-        try:
-            return noise_run(corner, name, deck.replace(loop.SOLVER, f"{loop.SOLVER}\n{loop.SOURCE_FIRST}", 1))
-        except spice.SimulationError:
-            log(f"{name}: source stepping alone did not get through, run again with the usual search")
-    return noise_run(corner, name, deck)
-
-
-def noise_run(corner, name, deck):
+def run_noise(corner, name, deck):
+    """Run a noise deck; KLU gives wrong .noise results, so the sparse solver is checked for."""
     text, seconds = spice.run(corner, name, deck)
     if re.search(r"using\s+klu", text, re.IGNORECASE):
         raise spice.SimulationError(f"{name}: the deck ran on KLU, which breaks .noise")
@@ -1137,9 +1122,7 @@ def main():
 
     # noise currents at the kick phases
     instants = bias_instants(t_plus, plus, phases, period, times[0])
-    # Gmin stepping took about 500 Newton iterations for each instant's point at tt and
-    # source stepping alone about 80, with densities equal to 1e-7.
-    seconds = run_noise(corner, "ring_noise", ring_noise_deck(corner, code, vctrl, instants), source_only=True)
+    seconds = run_noise(corner, "ring_noise", ring_noise_deck(corner, code, vctrl, instants))
     white, flicker, misfit = [], [], 0.0
     for index in range(len(instants)):
         frequencies, psd, _ = split_spectrum(corner, f"ring_noise_{index:02d}")

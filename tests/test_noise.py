@@ -506,24 +506,6 @@ def test_search_on_short_runs_takes_the_whole_runs_path():
     assert far.read_whole == []
 
 
-def test_run_noise_tries_source_stepping_alone_first(monkeypatch):
-    decks = []
-
-    def run(corner, name, deck):
-        decks.append(deck)
-        if len(decks) == 1:
-            raise noise.spice.SimulationError(f"{name}: source stepping failed")
-        return "Using SPARSE 1.3 as Direct Linear Solver\n", 2.0
-
-    monkeypatch.setattr(noise.spice, "run", run)
-    deck = f"* ring\n{noise.loop.SOLVER}\nvsup vdd 0 0.7\n"
-    assert noise.run_noise(None, "ring_noise", deck, source_only=True) == 2.0
-    assert noise.loop.SOURCE_FIRST in decks[0].splitlines()
-    assert decks[1] == deck
-    with pytest.raises(ValueError):
-        noise.run_noise(None, "ring_noise", "* no solver line\n", source_only=True)
-
-
 def test_search_stop_from_the_nearest_slower_band():
     # band 8 after band 16 at 2.88 GHz: 0.1 ns and 4.5 periods of 347 ps
     assert noise.search_stop(8, {16: 2.88e9}) == pytest.approx(0.1e-9 + 4.5 / 2.88e9)

@@ -831,36 +831,12 @@ def search_stop(code, frequencies):
     return min(SEARCH_STOP, SEARCH_LEAD + SEARCH_SPAN / max(slower))
 
 
-class HeldRuns(loop.Runs):
-    """loop.Runs whose ring decks after the first start from the first one's operating point by Newton.
-
-    The decks differ in their band lines, vctrl and sources that are zero or small
-    at the start, and Newton from the held point takes about six iterations where
-    gmin stepping takes about 500 at tt. A deck whose search from there fails, or
-    whose step then collapses, goes through the usual ladder of loop.Runs.
-    """
+class SearchRuns(loop.Runs):
+    """loop.Runs with the band search on short runs."""
 
     def __init__(self, corner, log):
         super().__init__(corner, log)
-        self.held = None
         self.short = {}
-
-    def run(self, name, deck, source_first=False):
-        if self.held is None:
-            result = super().run(name, deck, source_first)
-            self.held = spice.logged_operating_point(self.corner, name)
-            return result
-        try:
-            text, seconds = spice.run(self.corner, name, spice.with_nodeset(deck, loop.SOLVER, self.held))
-        except spice.SimulationError as error:
-            if not (spice.operating_point_failed(error) or pfd.collapsed(error)):
-                raise
-            self.log(f"{name}: no run from the held operating point, run again with its own search")
-            return super().run(name, deck, source_first)
-        steps = int(spice.value(text, "steps"))
-        self.steps += steps
-        self.seconds += seconds
-        return steps, seconds
 
     def short_frequency(self, code, vctrl):
         """The ring's frequency from a short run, or None where it holds too few edges."""
@@ -928,45 +904,20 @@ def bias_sensitivity(runs, code, vmid):
     return (stepped - runs.ring_frequency(code, vmid, RING_STEP)) / NBIAS_STEP
 
 
-def run_pair(corner, jobs, held):
-    """Two (name, deck) runs side by side, each from the held operating point.
-
-    Returns their waves, their steps together and the longer wall time.
-    """
-    def run(job):
-        return spice.run_from(corner, *job, loop.SOLVER, held, spice.run)
-
+def run_pair(corner, jobs):
+    """Two (name, deck) runs side by side: their waves, their steps together and the longer wall time."""
     with ThreadPoolExecutor(2) as pool:
-        results = list(pool.map(run, jobs))
+        results = list(pool.map(lambda job: spice.run(corner, *job), jobs))
     waves = [measure.read_wrdata(corner.path(name + ".txt")) for name, _ in jobs]
     steps = sum(int(spice.value(text, "steps")) for text, _ in results)
     return waves, steps, max(seconds for _, seconds in results)
 
 
-def injector_solver():
-    """run_deck for the injector decks: the first through pfd.BandSolver, the rest from its operating point.
-
-    The decks share their circuit and sources up to the priming edge, as the pfd
-    bench's band decks share their anchor run's point.
-    """
-    solver = pfd.BandSolver()
-    held = {}
-
-    def run(corner, name, text):
-        if held:
-            return spice.run_from(corner, name, text, pfd.INJECTOR_SOLVER, held, solver)
-        result = solver(corner, name, text)
-        held.update(spice.logged_operating_point(corner, name))
-        return result
-
-    return run
-
-
-def kick_runs(corner, code, vctrl, held):
+def kick_runs(corner, code, vctrl):
     times = kick_times(1 / TARGET_HZ)
     jobs = [(name, kick_deck(corner, name, code, vctrl, times, charge))
             for name, charge in (("kick_plus", KICK_CHARGE), ("kick_minus", -KICK_CHARGE))]
-    return (times,) + run_pair(corner, jobs, held)
+    return (times,) + run_pair(corner, jobs)
 
 
 def lane_edges(t, columns, lane, level):
@@ -1021,7 +972,7 @@ def lane_timing(waves, level):
             float(np.mean(np.concatenate(levels))), volts)
 
 
-def lane_budget(corner, code, vctrl, held):
+def lane_budget(corner, code, vctrl):
     """Per-edge white variance (s^2) and slow timing density times f (s^2) of one lane's own noise.
 
     A steady current drawn from a front end's footer node or from an output moves
@@ -1032,7 +983,7 @@ def lane_budget(corner, code, vctrl, held):
     """
     jobs = [(name, lane_step_deck(corner, name, code, vctrl, current))
             for name, current in (("lane_plus", LANE_CURRENT), ("lane_minus", -LANE_CURRENT))]
-    waves, steps, seconds = run_pair(corner, jobs, held)
+    waves, steps, seconds = run_pair(corner, jobs)
     sensitivity, window, slope, crossing, volts = lane_timing(waves, corner.vdd / 2)
     log(f"lane runs: {steps} steps, {seconds:.0f} s; per uA drawn, front end 0's footer moves lane 0's edges by "
         f"{sensitivity['foot', 'rise'] * 1e6:+.4f} ps rising and {sensitivity['foot', 'fall'] * 1e6:+.4f} ps "
@@ -1095,7 +1046,7 @@ def main():
             "at its bias points, schematic; not a periodic noise analysis, which ngspice lacks")
 
     # operating point, pump and filter
-    runs = HeldRuns(corner, log)
+    runs = SearchRuns(corner, log)
     up, down = loop.pump_fit(corner, log)
     code, vctrl, kvco = operating_point(runs, vmid)
     icp = (np.polyval(up[::-1], vctrl) + np.polyval(down[::-1], vctrl)) / 2
@@ -1104,7 +1055,7 @@ def main():
     log(f"ring against nbias at band {code}, vmid: {kbias / 1e9:.3f} GHz/V")
 
     # impulse sensitivity of rph0
-    times, waves, kick_steps, kick_seconds = kick_runs(corner, code, vctrl, runs.held)
+    times, waves, kick_steps, kick_seconds = kick_runs(corner, code, vctrl)
     (t_plus, plus), (t_minus, minus) = waves
     phases, isf, period, spread = isf_from_edges(differential_edges(t_plus, plus),
                                                  differential_edges(t_minus, minus),
@@ -1158,12 +1109,12 @@ def main():
 
     # Injection strength at the band, from the pfd bench's decks. Beta needs no run at
     # the null, so that run is left out.
-    injection = pfd.measure_band_lead_in(corner, code, injector_solver(), null=False)
+    injection = pfd.measure_band_lead_in(corner, code, pfd.BandSolver(), null=False)
     beta = float(injection[f"beta_b{code}"])
     log(f"injector at band {code}: beta {beta:.4f}, pulse {injection[f'pulse_width_ps_b{code}']:.1f} ps")
 
     # the lanes come after the injection, so nothing shapes their noise
-    lane_variance, lane_flicker = lane_budget(corner, code, vctrl, runs.held)
+    lane_variance, lane_flicker = lane_budget(corner, code, vctrl)
 
     # free-running phase of each source, then the tracking loop and the injection
     def closed(spectrum):

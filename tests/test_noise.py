@@ -472,7 +472,7 @@ def test_close_calls_rejects_bad_input():
         noise.close_calls({3: 4.1e9}, 4e9, guard=0)
 
 
-class FakeRuns(noise.HeldRuns):
+class FakeRuns(noise.SearchRuns):
     """Whole runs from a table, short runs off by a fixed relative error."""
 
     def __init__(self, whole, error):

@@ -717,3 +717,113 @@ The same code, on commit f1641cc (only documents and pending rows changed since
 92.1) and the faults 37.2. Against the run on 27c534f (389.4) that is 19 CPU-minutes
 less, but two runs of the same code (71f7da2 and f1641cc) differ by 44, so the cut is within the run-to-run
 spread.
+
+# Third cut: noise
+
+The noise bench took 7.8, 7.5 and 9.0 CPU-minutes at tt, ss and ff in the fresh-clone
+CI run of 2026-12-25 on f1641cc. This cut keeps every deck that feeds a figure exactly
+as it was and leaves out work that fed none.
+
+## Where the time went
+
+The runs before the cut were made on commit 9f1b17e on 2026-12-25 (`signoff sim ...
+noise --corner C`, schematic), at tt and ff in this branch's work tree and at ss in an
+export of the same commit. They took 8.07, 8.51 and 8.78 CPU-minutes at tt, ss and ff
+(user and system time from `bench_time.txt`). Other sessions' runs kept the machine at
+a load of 5 to 8 throughout. The seconds per deck below are wall seconds from the file
+times in the run folders. The kick and lane runs go two at a time, so their seconds
+are the two decks added up, which is close to their CPU time.
+
+| Decks | Count | Time points each | tt | ss | ff |
+|---|---|---|---|---|---|
+| ring runs of the band search, 3 ns at 2 ps | 5 (tt), 6 (ss, ff) | 1,508 | 66 | 67 | 73 |
+| ring runs of the fit at vmid -+30 mV and the nbias step | 3 | 1,508 | 34 | 37 | 36 |
+| kick runs, 32 kicks each | 2 | 11,392 | 147 | 167 | 192 |
+| ring .noise deck, 32 instants | 1 | | 37 | 22 | 22 |
+| injector decks (free, placed free, two pulses) | 4 | 1,833 to 2,262 | 160 | 167 | 193 |
+| lane runs | 2 | 2,808 | 47 | 45 | 34 |
+| pump DC sweep, the other .noise decks | 6 | | 5 | 5 | 4 |
+
+Every deck ran once, except at ff, where the first injector deck collapsed in its 2 ps
+lead-in after 11 s and the band ran again at 1 ps, as the pfd bench's handling does
+(that lost run is not in the table). At ss the first injector deck went through both
+gmin stepping methods before source stepping found its point, and the `BandSolver`
+then sent the other three straight to source stepping. A ring run's operating point
+took about 500 of its 6,800 Newton iterations (the band 8 run at tt, run again alone
+with `rusage`), and each instant of the ring's .noise deck about 540, 17,169 in all.
+
+The band search runs every band it looks at for the whole 3 ns, although it only
+compares each reading with 4 GHz and with its neighbour's. The band it picks is run
+again anyway as the middle point of the fit.
+
+## What went in
+
+| Change | Saving | Effect on the figures |
+|---|---|---|
+| A search run stops once it holds two periods after its two skipped edges: at 2.2 ns where no slower band has been read at that vctrl, otherwise 0.1 ns plus 4.5 periods of the nearest slower band read, since a higher code only adds capacitance | at tt the five search runs take 3,816 time points against 7,540, and the band picked then runs whole as the fit's middle point, so the ring runs take 9,848 against 12,064 | none, see below |
+| A reading within 0.2% of 4 GHz, or a choice between neighbours whose distances to 4 GHz differ by less than 0.2% of it, is read again from the whole 3 ns run (`close_calls`), so the search takes the path it took on whole runs. A run that holds too few edges is read from the whole run too | one whole run where it triggers: band 4 at ss and band 17 at ff, both the band picked, whose whole run the fit needs anyway | none |
+
+The short readings lay within 0.022% of the whole runs' at every corner, against the
+0.2% guard. Band 16 at ss (2.11 GHz) gives its fifth rising edge at 2.00 ns, which
+sets the 2.2 ns stop. At tt the search read bands 16, 8, 4, 6 and 7 to 2.20, 1.66,
+1.23, 1.23 and 1.23 ns.
+
+## Figures before and after
+
+At tt every printed figure came out the same, and so did `phase_noise.csv` and the
+waves of the fit, kick, injector and lane runs and of the .noise decks, byte for byte.
+The table gives the row figure and a few of the others at each corner.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| rj_ps (row random_jitter) | 0.6556 | 0.9568 | 0.5457 |
+| band, vctrl_mv | 8, 354.304 | 4, 330.719 | 17, 369.697 |
+| beta | 0.6020 | 0.4822 | 0.6003 |
+| f_ring_ghz | 4.00132 | 4.00134 | 4.00124 |
+| isf_rms_rad_per_pc | 12.8889 | 18.7929 | 8.5685 |
+| flicker_corner_khz | 11.506 | 6.856 | 31.032 |
+| share_ring_pct | 42.141 | 49.608 | 31.451 |
+
+Each value is the same before and after. At ss and ff too every printed figure, the
+spectra and every wave file of the fit, kick, injector, lane and .noise decks came out
+the same byte for byte, and the search looked at the same bands in the same order
+(16 8 4 6 5 3 at ss, 16 24 20 18 17 15 at ff). No figure moved, so there is no table
+of moves. The short readings lay within 0.017% (tt), 0.022% (ss) and 0.010% (ff) of
+the whole runs before.
+
+The runs after the cut were made on commit 1bccb89 on 2026-12-25 (`signoff sim ...
+noise --corner C`, schematic), one corner after the other.
+
+| Corner | Before, wall / CPU minutes | After, wall / CPU minutes | Ring time points, before / after | Search and fit runs, seconds before / after |
+|---|---|---|---|---|
+| tt | 6.74 / 8.07 | 5.67 / 7.14 | 12,064 / 9,848 | 100 / 89 |
+| ss | 7.00 / 8.51 | 5.25 / 6.47 | 13,572 / 11,128 | 103 / 76 |
+| ff | 7.55 / 8.78 | 5.91 / 7.13 | 13,580 / 10,898 | 109 / 83 |
+
+Over the three corners that is 25.4 CPU-minutes before and 20.7 after.
+
+The decks that did not change ran faster or slower with the load by more than the cut
+saves, so most of the fall in CPU minutes comes from a lighter machine. At tt the kick
+runs took 147 s both times, but the injector decks 129 s against 160 s and the ring's
+.noise deck 23 s against 37 s, the same decks with the same results. The saving that
+the load does not blur is in the ring time points: 2,216 to 2,682 fewer a corner, at
+about 7 ms each 15 to 19 s, or 3 to 4% of the bench, about 0.9 CPU-minutes over the
+three corners.
+
+Only `signoff sim` runs of the noise bench and the tests of `tests/test_noise.py` and
+`tests/test_plots.py` were run for this cut. `signoff run`, `make test` and the faults
+were not run, and the osc and phases benches were not changed.
+
+## Tried and left out
+
+| Attempt | Result | Run |
+|---|---|---|
+| Every ring deck after the first search run, and the fit, kick and lane runs, start by Newton from the first run's operating point given as `.nodeset` (6 iterations against about 500), and the injector decks after the first from its point, as in the pfd bench | at tt every printed figure came out the same. At ss share_ring_pct read 49.607 against 49.608, the others the same, because the waves moved below the printed digits (the kick runs' waves differ from the run before). Left out, since that share feeds no row and two runs of one deck here give the same bytes, so the run-to-run spread is zero. The saving was about 1 s a ring deck, and at ss no injector deck ran measurably faster | `signoff sim noise` at tt on 0b4007d and at ss on 8bf79f0, 2026-12-25 |
+| The ring's .noise deck with source stepping alone first (`gminsteps=0`), the usual search where that fails | at tt 2,451 Newton iterations for the 32 instants against 17,169 (6.9 against 31.5 CPU-s, the deck alone), with densities within 1e-7. At ss the deck took 116 CPU-s before source stepping failed, and then 25 s the usual way. Left out | the tt deck of the run before, alone; `signoff sim noise` at ss on 8bf79f0 |
+| The ring's .noise deck with Newton tried first, from the previous instant or from a `.nodeset` of the free-running point | most instants met a singular matrix at the tap buffers and went on to gmin stepping, 16,690 and 15,816 iterations against 17,169. Left out | the tt deck of the run before, alone |
+| The fit runs stopped three to six periods after the skipped edges, as in the model bench | vctrl moved by 0.05 to 0.10 mV and Kvco by up to 0.006 GHz/V at tt, so vctrl_mv, kvco_ghz_per_v and the kick runs would move. Left out | the tt waves of the run before, read again |
+
+Not tried: the two kick runs are the same deck up to the first kick at 1.5 ns, about
+1,200 of their 11,392 time points each. ngspice-45 has `snsave` and `snload`, which
+might carry that start into both runs, if a resumed run gives the same bytes as one
+run through.

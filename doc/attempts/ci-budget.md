@@ -753,8 +753,8 @@ took about 500 of its 6,800 Newton iterations (the band 8 run at tt, run again a
 with `rusage`), and each instant of the ring's .noise deck about 540, 17,169 in all.
 
 The band search runs every band it looks at for the whole 3 ns, although it only
-compares each reading with 4 GHz and with its neighbour's. The band it picks is run
-again anyway as the middle point of the fit.
+compares each reading with 4 GHz and with its neighbour's. Only the band it picks needs
+the whole run at vmid, because that run is also the middle point of the fit.
 
 ## What went in
 
@@ -763,8 +763,8 @@ again anyway as the middle point of the fit.
 | A search run stops once it holds two periods after its two skipped edges: at 2.2 ns where no slower band has been read at that vctrl, otherwise 0.1 ns plus 4.5 periods of the nearest slower band read, since a higher code only adds capacitance | at tt the five search runs take 3,816 time points against 7,540, and the band picked then runs whole as the fit's middle point, so the ring runs take 9,848 against 12,064 | none, see below |
 | A reading within 0.2% of 4 GHz, or a choice between neighbours whose distances to 4 GHz differ by less than 0.2% of it, is read again from the whole 3 ns run (`close_calls`), so the search takes the path it took on whole runs. A run that holds too few edges is read from the whole run too | one whole run where it triggers: band 4 at ss and band 17 at ff, both the band picked, whose whole run the fit needs anyway | none |
 
-The short readings lay within 0.022% of the whole runs' at every corner, against the
-0.2% guard. Band 16 at ss (2.11 GHz) gives its fifth rising edge at 2.00 ns, which
+The short readings lay within 0.017% (tt), 0.022% (ss) and 0.010% (ff) of the whole
+runs before, against the 0.2% guard. Band 16 at ss (2.11 GHz) gives its fifth rising edge at 2.00 ns, which
 sets the 2.2 ns stop. At tt the search read bands 16, 8, 4, 6 and 7 to 2.20, 1.66,
 1.23, 1.23 and 1.23 ns.
 
@@ -788,8 +788,7 @@ Each value is the same before and after. At ss and ff too every printed figure, 
 spectra and every wave file of the fit, kick, injector, lane and .noise decks came out
 the same byte for byte, and the search looked at the same bands in the same order
 (16 8 4 6 5 3 at ss, 16 24 20 18 17 15 at ff). No figure moved, so there is no table
-of moves. The short readings lay within 0.017% (tt), 0.022% (ss) and 0.010% (ff) of
-the whole runs before.
+of moves.
 
 The runs after the cut were made on commit 1bccb89 on 2026-12-25 (`signoff sim ...
 noise --corner C`, schematic), one corner after the other.

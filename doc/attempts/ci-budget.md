@@ -826,3 +826,25 @@ Not tried: the two kick runs are the same deck up to the first kick at 1.5 ns, a
 1,200 of their 11,392 time points each. ngspice-45 has `snsave` and `snload`, which
 might carry that start into both runs, if a resumed run gives the same bytes as one
 run through.
+
+## The osc and phases benches at tt
+
+Both were run once at tt on commit 9f1b17e on 2026-12-25 (schematic, from an export of
+the commit) to see where their time goes. Neither was changed.
+
+The phases bench took 5.47 CPU-minutes. The 20 seeds took 223 of its 330 CPU-s
+(1,434 time points each), the five search runs 54 s, the three duty-cycle runs 51 s
+(band 31 alone 3,638 time points) and the held operating point 1 s. The seeds already
+start from the nominal point, and the search runs feed vctrl, so we found nothing to
+leave out there.
+
+The osc bench took 6.54 CPU-minutes for its 83 runs in one deck. Every one of the 83
+operating points went through dynamic gmin stepping, where the sweep's `.nodeset` was
+meant to let Newton find each in about five iterations. The held nodes (`HELD_NODES`
+in `benches/osc.py`) leave out the lane front ends' outputs `front0` to `front7`, which
+the front ends brought in. With those eight nodes added to the nodeset from `held.log`,
+the first run of a cut-down sweep deck found its point by Newton with no gmin stepping
+and took 6.1 CPU-s against 9.1 s, but its waves differ from the run before in the
+last digits. That looks like the larger saving left in these three benches, about a
+quarter of the osc bench if every run saves a second or more, but the osc figures are
+printed to six digits and would have to be compared at three corners first.

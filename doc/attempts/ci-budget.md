@@ -811,7 +811,7 @@ three corners.
 
 Only `signoff sim` runs of the noise bench and the tests of `tests/test_noise.py` and
 `tests/test_plots.py` were run for this cut. `signoff run`, `make test` and the faults
-were not run, and the osc and phases benches were not changed.
+were not run.
 
 ## Tried and left out
 
@@ -827,24 +827,54 @@ Not tried: the two kick runs are the same deck up to the first kick at 1.5 ns, a
 might carry that start into both runs, if a resumed run gives the same bytes as one
 run through.
 
-## The osc and phases benches at tt
+## The phases bench at tt
 
-Both were run once at tt on commit 9f1b17e on 2026-12-25 (schematic, from an export of
-the commit) to see where their time goes. Neither was changed.
+The phases bench was run once at tt on commit 9f1b17e on 2026-12-25 (schematic, from
+an export of the commit) to see where its time goes, and was not changed. It took 5.47
+CPU-minutes. The 20 seeds took 223 of its 330 CPU-s (1,434 time points each), the five
+search runs 54 s, the three duty-cycle runs 51 s (band 31 alone 3,638 time points) and
+the held operating point 1 s. The seeds already start from the nominal point, and the
+search runs feed vctrl, so we found nothing to leave out there.
 
-The phases bench took 5.47 CPU-minutes. The 20 seeds took 223 of its 330 CPU-s
-(1,434 time points each), the five search runs 54 s, the three duty-cycle runs 51 s
-(band 31 alone 3,638 time points) and the held operating point 1 s. The seeds already
-start from the nominal point, and the search runs feed vctrl, so we found nothing to
-leave out there.
+# Third cut: osc
 
-The osc bench took 6.54 CPU-minutes for its 83 runs in one deck. Every one of the 83
-operating points went through dynamic gmin stepping, where the sweep's `.nodeset` was
-meant to let Newton find each in about five iterations. The held nodes (`HELD_NODES`
-in `benches/osc.py`) leave out the lane front ends' outputs `front0` to `front7`, which
-the front ends brought in. With those eight nodes added to the nodeset from `held.log`,
-the first run of a cut-down sweep deck found its point by Newton with no gmin stepping
-and took 6.1 CPU-s against 9.1 s, but its waves differ from the run before in the
-last digits. That looks like the larger saving left in these three benches, about a
-quarter of the osc bench if every run saves a second or more, but the osc figures are
-printed to six digits and would have to be compared at three corners first.
+The osc bench took 7.9, 8.5 and 8.4 CPU-minutes at tt, ss and ff in the fresh-clone CI
+run of 2026-12-25 on f1641cc. Its 83 runs go in one deck, each from the operating
+point of the held sweep circuit given as `.nodeset`, so that Newton finds each run's
+point in about five iterations (see the osc part of the first cut above). No change
+to the osc bench went in, for the reason given below.
+
+## Where the time went
+
+In a run at tt on commit 9f1b17e ( 2026-12-25, schematic, from an export
+of the commit) every one of the 83 operating points went through dynamic gmin stepping,
+and so did every one at ss. The held nodes (`HELD_NODES` in `benches/osc.py`) leave out
+the lane front ends' outputs `front0` to `front7`, which came in with the front ends,
+so the nodeset leaves those eight nets at zero and Newton fails from there. In a
+cut-down sweep deck with the first run alone, the eight nets added to the nodeset from
+`held.log` let Newton find the point with no gmin stepping, in 6.1 CPU-s against 9.1 s.
+
+## Tried and left out
+
+The held nodes took the front-end outputs too (`"front"` added to `HELD_NODES`), in a
+scratch copy of commit 9f1b17e. No run went to gmin stepping at tt, ss or ff after
+that, against 83, 83 and 86 starts of dynamic gmin stepping before. The runs before and
+after at ss and at ff went side by side and shared the load. At tt the run after came
+later, on a lighter machine (load 2 against about 5).
+
+| Corner | Before, CPU minutes | After, CPU minutes | Printed figures |
+|---|---|---|---|
+| tt | 6.54 | 3.69 | all 21 the same, and `tuning.csv` |
+| ss | 6.43 | 3.92 | all 21 the same, and `tuning.csv` |
+| ff | 5.91 | 2.88 | kvco_b0_v350_ghz_per_v 6.23026 against 6.23027, the other 20 the same, and `tuning.csv` |
+
+Every other figure, sim_steps_total (29,380, 38,088 and 23,176) and the three runs at
+ff that went again at half the step came out the same. The one move at ff is in the
+sixth digit of a Kvco that feeds no row, and two runs of one deck here give the same
+bytes, so it is over the run-to-run spread and the change was left out. It would save
+about 2.5 to 3 CPU-minutes a corner, about 8 over the three, so it is worth a decision
+on whether a sixth-digit move in a figure without a row may pass.
+
+Runs: `signoff sim signoff/gigainject.toml osc --corner C` on 2026-12-25, schematic,
+before from the export of 9f1b17e and after from the same export with the one line
+changed.

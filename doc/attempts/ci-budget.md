@@ -846,8 +846,8 @@ to the osc bench went in, for the reason given below.
 
 ## Where the time went
 
-In a run at tt on commit 9f1b17e ( 2026-12-25, schematic, from an export
-of the commit) every one of the 83 operating points went through dynamic gmin stepping,
+In a run at tt on commit 9f1b17e (2026-12-25, schematic, from an export of the
+commit) every one of the 83 operating points went through dynamic gmin stepping,
 and so did every one at ss. The held nodes (`HELD_NODES` in `benches/osc.py`) leave out
 the lane front ends' outputs `front0` to `front7`, which came in with the front ends,
 so the nodeset leaves those eight nets at zero and Newton fails from there. In a

@@ -818,7 +818,7 @@ were not run.
 | Attempt | Result | Run |
 |---|---|---|
 | Every ring deck after the first search run, and the fit, kick and lane runs, start by Newton from the first run's operating point given as `.nodeset` (6 iterations against about 500), and the injector decks after the first from its point, as in the pfd bench | at tt every printed figure came out the same. At ss share_ring_pct read 49.607 against 49.608, the others the same, because the waves moved below the printed digits (the kick runs' waves differ from the run before). Left out, since that share feeds no row and two runs of one deck here give the same bytes, so the run-to-run spread is zero. The saving was about 1 s a ring deck, and at ss no injector deck ran measurably faster | `signoff sim noise` at tt on 0b4007d and at ss on 8bf79f0, 2026-12-25 |
-| The ring's .noise deck with source stepping alone first (`gminsteps=0`), the usual search where that fails | at tt 2,451 Newton iterations for the 32 instants against 17,169 (6.9 against 31.5 CPU-s, the deck alone), with densities within 1e-7. At ss the deck took 116 CPU-s before source stepping failed, and then 25 s the usual way. Left out | the tt deck of the run before, alone; `signoff sim noise` at ss on 8bf79f0 |
+| The ring's .noise deck with source stepping alone first (`gminsteps=0`), the usual search where that fails | at tt 2,451 Newton iterations for the 32 instants against 17,169 (6.9 against 31.5 CPU-s, the deck alone), with densities within 1e-7. At ss the deck took 116 CPU-s before source stepping failed, and then 25 s the usual way. Left out | the tt deck of the run before, alone, and `signoff sim noise` at ss on 8bf79f0 |
 | The ring's .noise deck with Newton tried first, from the previous instant or from a `.nodeset` of the free-running point | most instants met a singular matrix at the tap buffers and went on to gmin stepping, 16,690 and 15,816 iterations against 17,169. Left out | the tt deck of the run before, alone |
 | The fit runs stopped three to six periods after the skipped edges, as in the model bench | vctrl moved by 0.05 to 0.10 mV and Kvco by up to 0.006 GHz/V at tt, so vctrl_mv, kvco_ghz_per_v and the kick runs would move. Left out | the tt waves of the run before, read again |
 

@@ -61,6 +61,22 @@ FREQUENCY_TOLERANCE = 0.005
 NOISE_SWEEP = "dec 2 10k 100meg"
 WIDE_SWEEP = "dec 2 1k 100g"
 
+# The band search only compares each band with the target, so its runs stop once
+# they hold two periods after the skipped edges, which read within 0.04% of the
+# whole 3 ns run at tt. A band whose reading lies within SEARCH_GUARD of the target,
+# or whose choice against a neighbour is that close, is read from the whole run
+# again, so the search takes the same path as on whole runs.
+SEARCH_GUARD = 2e-3
+SEARCH_PERIODS = 2
+# A band with no slower band read yet stops at SEARCH_STOP (band 16 at ss, 2.11 GHz,
+# rises for the fifth time at 2.00 ns). Any other stops SEARCH_LEAD plus
+# SEARCH_SPAN periods of the nearest slower band after the start, because a higher
+# code only adds capacitance. The ring's first rise comes within 0.05 ns, and its
+# first period is up to a fifth longer than the rest.
+SEARCH_STOP = 2.2e-9
+SEARCH_LEAD = 0.1e-9
+SEARCH_SPAN = loop.RING_SKIP + SEARCH_PERIODS + 0.5
+
 # tracking loop and bias sensitivity
 NBIAS_STEP = 5e-3
 BIAS_LINE = "xbias vdd 0 ring_en nbias pbias vmid bias"
@@ -785,9 +801,86 @@ def plot(csv_path, out, title=None):
 
 # transistor runs
 
+def close_calls(frequencies, target, guard=SEARCH_GUARD):
+    """Bands whose short reading could turn a step of cold_start.search_band.
+
+    That is a band within guard of the target, since the binary search compares it
+    with the target, and both bands of a neighbouring pair whose distances from the
+    target differ by less than guard times the target.
+    """
+    if not (0 < guard < 1 and target > 0):
+        raise ValueError("the guard must lie in (0, 1) and the target be positive")
+    for code, value in frequencies.items():
+        if not (math.isfinite(value) and value > 0):
+            raise ValueError(f"band {code} has no positive frequency")
+    close = {code for code, value in frequencies.items() if abs(value / target - 1) < guard}
+    for code, value in frequencies.items():
+        neighbour = frequencies.get(code + 1)
+        if neighbour is not None and abs(abs(neighbour - target) - abs(value - target)) < guard * target:
+            close |= {code, code + 1}
+    return close
+
+
+def search_stop(code, frequencies):
+    """End of a search run at band code, from the frequencies of bands already read at its vctrl."""
+    slower = [value for other, value in frequencies.items() if other > code]
+    if any(not (math.isfinite(value) and value > 0) for value in slower):
+        raise ValueError("a band read before has no positive frequency")
+    if not slower:
+        return SEARCH_STOP
+    return min(SEARCH_STOP, SEARCH_LEAD + SEARCH_SPAN / max(slower))
+
+
+class SearchRuns(loop.Runs):
+    """loop.Runs with the band search on short runs."""
+
+    def __init__(self, corner, log):
+        super().__init__(corner, log)
+        self.short = {}
+
+    def short_frequency(self, code, vctrl):
+        """The ring's frequency from a short run, or None where it holds too few edges."""
+        key = (code, round(vctrl, 7))
+        if key not in self.short:
+            slower = {other: value for (other, volts), value in self.short.items()
+                      if volts == key[1] and value is not None}
+            stop = search_stop(code, slower)
+            name = f"search_b{code:02d}_{vctrl * 1e3:.3f}mv"
+            self.run(name, loop.ring_deck(self.corner, name, code, vctrl, RING_STEP, stop))
+            t, (ph0,) = measure.read_wrdata(self.corner.path(name + ".txt"))
+            level = self.corner.vdd / 2
+            edges = measure.crossings(t, ph0, level, "rise").size
+            self.short[key] = (measure.frequency(t, ph0, level, skip=loop.RING_SKIP)
+                               if edges > loop.RING_SKIP + SEARCH_PERIODS else None)
+            if self.short[key] is None:
+                self.log(f"ring, band {code} at {vctrl * 1e3:.2f} mV: {edges} rising edges by "
+                         f"{stop * 1e9:.2f} ns, read from the whole run")
+            else:
+                self.log(f"ring, band {code:2d} at {vctrl * 1e3:.2f} mV to {stop * 1e9:.2f} ns: "
+                         f"{self.short[key] / 1e9:.5f} GHz")
+        return self.short[key]
+
+    def search(self, vctrl, target):
+        """cold_start.search_band on short runs, with every close call read from the whole run."""
+        whole = set()
+        while True:
+            read = {}
+
+            def frequency(code):
+                quick = None if code in whole else self.short_frequency(code, vctrl)
+                read[code] = self.ring_frequency(code, vctrl, RING_STEP) if quick is None else quick
+                return read[code]
+
+            code, looked = cold_start.search_band(frequency, target)
+            close = close_calls(read, target) - whole
+            if not close:
+                return code, looked
+            whole |= close
+
+
 def operating_point(runs, vmid):
     """Band by the controller's search at vmid, then vctrl for 4.00 GHz from a fit over three runs."""
-    code, looked = cold_start.search_band(lambda c: runs.ring_frequency(c, vmid, RING_STEP), TARGET_HZ)
+    code, looked = runs.search(vmid, TARGET_HZ)
     points = [vmid - loop.FIT_SPAN, vmid, vmid + loop.FIT_SPAN]
     fit = np.polyfit(points, [runs.ring_frequency(code, v, RING_STEP) for v in points], 2)
     roots = np.roots(fit - np.array([0.0, 0.0, TARGET_HZ]))
@@ -953,7 +1046,7 @@ def main():
             "at its bias points, schematic; not a periodic noise analysis, which ngspice lacks")
 
     # operating point, pump and filter
-    runs = loop.Runs(corner, log)
+    runs = SearchRuns(corner, log)
     up, down = loop.pump_fit(corner, log)
     code, vctrl, kvco = operating_point(runs, vmid)
     icp = (np.polyval(up[::-1], vctrl) + np.polyval(down[::-1], vctrl)) / 2

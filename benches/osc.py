@@ -45,7 +45,7 @@ SOLVER = ".options noopiter rshunt=1e9"
 # first, which takes about five iterations. Gmin stepping remains the fallback.
 SWEEP_SOLVER = ".options rshunt=1e9"
 # nodes of the held operating point given to the sweep; the sources' own nodes are left out
-HELD_NODES = ("nbias", "pbias", "vmid", "ph", "lane", "tap", "x")
+HELD_NODES = ("nbias", "pbias", "vmid", "ph", "lane", "front", "tap", "x")
 PUMP_OUT = 0.35
 
 

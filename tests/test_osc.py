@@ -174,6 +174,19 @@ def test_held_nodes_leave_out_the_driven_nodes():
                      "xring.xstage3.a": 0.12}
 
 
+def test_held_nodes_hold_every_net_between_the_sweep_blocks():
+    lines = osc.circuit("header.spice", "cells.spice", ".", 0.7, {"nbias": 0.31}, osc.SWEEP_SOLVER)
+    driven = {"0", "vctrl", "en", "pulse", "cp_out"} | {f"b{bit}" for bit in range(5)}
+    nets = set()
+    for line in lines:
+        if line[:1].lower() == "x":
+            nets.update(net.lower() for net in line.split()[1:-1])
+    nets = {net for net in nets if net not in driven and not net.startswith("vdd")}
+    assert {net for net in nets if net.startswith("front")}
+    printed = "\n".join(f"{net} = 1.0e-01" for net in sorted(nets | {"nbias", "pbias"}))
+    assert set(osc.spice.node_voltages(printed, osc.HELD_NODES)) == nets | {"nbias", "pbias"}
+
+
 def test_the_sweep_tries_newton_before_gmin_stepping():
     assert "noopiter" in osc.SOLVER and "noopiter" not in osc.SWEEP_SOLVER
     lines = osc.circuit("header.spice", "cells.spice", ".", 0.7, {"nbias": 0.31, "xring.a": 0.12}, osc.SWEEP_SOLVER)

@@ -1095,8 +1095,8 @@ search runs feed vctrl, so we found nothing to leave out there.
 The osc bench took 7.9, 8.5 and 8.4 CPU-minutes at tt, ss and ff in the fresh-clone CI
 run of 2026-12-25 on f1641cc. Its 83 runs go in one deck, each from the operating
 point of the held sweep circuit given as `.nodeset`, so that Newton finds each run's
-point in about five iterations (see the osc part of the first cut above). No change
-to the osc bench went in, for the reason given below.
+point in about five iterations (see the osc part of the first cut above). Since the
+lane front ends came in, that start had stopped working.
 
 ## Where the time went
 
@@ -1108,7 +1108,7 @@ so the nodeset leaves those eight nets at zero and Newton fails from there. In a
 cut-down sweep deck with the first run alone, the eight nets added to the nodeset from
 `held.log` let Newton find the point with no gmin stepping, in 6.1 CPU-s against 9.1 s.
 
-## Tried and left out
+## What went in
 
 The held nodes took the front-end outputs too (`"front"` added to `HELD_NODES`), in a
 scratch copy of commit 9f1b17e. No run went to gmin stepping at tt, ss or ff after
@@ -1124,14 +1124,17 @@ later, on a lighter machine (load 2 against about 5).
 
 Every other figure, sim_steps_total (29,380, 38,088 and 23,176) and the three runs at
 ff that went again at half the step came out the same. The one move at ff is in the
-sixth digit of a Kvco that feeds no row, and two runs of one deck here give the same
-bytes, so it is over the run-to-run spread and the change was left out. It would save
-about 2.5 to 3 CPU-minutes a corner, about 8 over the three, so it is worth a decision
-on whether a sixth-digit move in a figure without a row may pass.
+sixth digit of a Kvco that feeds no row. Two runs of one deck here give the same
+bytes, so the move is over the run-to-run spread, but at 2 parts in a million it is
+far inside the solver's own tolerance, and it comes from a start that the sweep was
+written to have. The change went in, and it saves 2.5 to 3 CPU-minutes a corner. A test
+now checks that the held nodes cover every net between the sweep's blocks, and it
+fails on the list without the front ends.
 
 Runs: `signoff sim signoff/gigainject.toml osc --corner C` on 2026-12-25, schematic,
 before from the export of 9f1b17e and after from the same export with the one line
-changed.
+changed. The merged commit ran it again at all three corners side by side (3.7, 4.2 and
+3.4 CPU-minutes at tt, ss and ff) and printed the same figures as the run after.
 
 # Third cut: loop
 

@@ -45,7 +45,7 @@ SOLVER = ".options noopiter rshunt=1e9"
 # point instead and try Newton first, with gmin stepping as the fallback.
 SEED_SOLVER = ".options rshunt=1e9"
 # nodes of the nominal operating point given to the seeds; the sources' own nodes are left out
-HELD_NODES = ("nbias", "pbias", "vmid", "rph", "ph", "tap", "pulse", "win", "div_out", "state", "fbg", "fbdg",
+HELD_NODES = ("nbias", "pbias", "vmid", "rph", "ph", "front", "tap", "pulse", "win", "div_out", "state", "fbg", "fbdg",
               "dummy", "x")
 
 # A TSPC flop leaves qbi floating while its clock stands still, and leakage then set

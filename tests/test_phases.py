@@ -270,6 +270,19 @@ def test_the_held_deck_prints_its_operating_point_alone():
     assert ".tran" not in text and "wrdata" not in text
 
 
+def test_held_nodes_hold_every_net_between_the_bench_instances():
+    text = phases.deck(DeckCorner(), "held", 9, 0.34, None, phases.bench_instances())
+    driven = {"0", "vdd", "vctrl", "ring_en"} | {f"band{bit}" for bit in range(5)}
+    nets = set()
+    for line in text.splitlines():
+        if line[:1].lower() == "x":
+            nets.update(net.lower() for net in line.split()[1:-1])
+    nets -= driven
+    assert {net for net in nets if net.startswith("front")}
+    printed = "\n".join(f"{net} = 1.0e-01" for net in sorted(nets))
+    assert set(phases.spice.node_voltages(printed, phases.HELD_NODES)) == nets
+
+
 def test_held_nodes_leave_out_the_bench_sources():
     printed = "\n".join(["vdd = 7.0e-01", "band0 = 7.0e-01", "band0_source = 7.0e-01", "ring_en = 0.0e+00",
                          "ring_en_source = 0.0e+00", "vctrl = 3.4e-01", "nbias = 3.1e-01", "pbias = 3.8e-01",

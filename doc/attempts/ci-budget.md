@@ -1169,3 +1169,23 @@ fell by 1.6 minutes at tt and 1.2 at ss. Every line of the bench's log and every
 came out the same at both corners, because the closed run's deck and search are the
 same as before. At ff nothing changes. The operating points themselves are left for the
 work on sturdy operating points (`doc/failures/loop-pfd-start-state.md`).
+
+# Third cut: phases
+
+The phases bench has the osc bench's fault: its held nodes (`HELD_NODES` in
+`benches/phases.py`) left out the lane front ends' outputs, so each seed's Newton start
+from the nominal point failed and went to dynamic gmin stepping, with a recovered
+singular-matrix warning in six seeds at tt and four at ff. With `"front"` added no seed
+went to gmin stepping at any corner, and the warnings are gone.
+
+| Corner | Before, wall / CPU seconds | After, wall / CPU seconds |
+|---|---|---|
+| tt | 259 / 343 | 252 / 319 |
+| ss | 260 / 337 | 254 / 330 |
+| ff | 271 / 353 | 254 / 319 |
+
+Runs: `signoff sim signoff/gigainject.toml phases --corner C` on 2026-12-25, schematic,
+before on commit 27f8ed0 and after with the one line changed, all six side by side.
+Every printed figure came out the same but phase_sigma_own_ps at tt, 0.448079 against
+0.44808, which feeds no row. The saving is about a minute over three corners, since
+the seeds' gmin stepping was a tenth of their runs.

@@ -1189,3 +1189,31 @@ before on commit 27f8ed0 and after with the one line changed, all six side by si
 Every printed figure came out the same but phase_sigma_own_ps at tt, 0.448079 against
 0.44808, which feeds no row. The saving is about a minute over three corners, since
 the seeds' gmin stepping was a tenth of their runs.
+
+# Third cut in CI
+
+The fresh-clone CI run of 2026-12-25 on commit 60123a3, with every third cut above,
+ended SIGNOFF PASS in 44.8 minutes of wall time and 293.9 CPU-minutes, against 58.7
+and 370.5 on f1641cc. The spec group took 34.7 minutes, the faults 9.6 minutes and
+26.7 CPU-minutes, and every row came out with the same worst figure as before.
+
+| Bench | CPU minutes on f1641cc | CPU minutes on 60123a3 |
+|---|---|---|
+| loop | 92.1 | 76.9 |
+| pfd | 55.0 | 45.3 |
+| pfd_mc | 47.5 | 43.1 |
+| osc | 24.7 | 10.4 |
+| noise | 24.2 | 20.3 |
+| phases | 22.2 | 15.4 |
+| model | 21.1 | 17.4 |
+| flow, unchanged | 12.7 | 10.1 |
+| window, unchanged | 12.6 | 11.8 |
+| lockdet, unchanged | 4.7 | 3.9 |
+| pump, unchanged | 4.3 | 3.3 |
+| all benches | 331.3 | 266.4 |
+
+The benches whose code did not change ran 6 to 23% faster, so the machine gave a good
+part of the drop. The cuts measured side by side above come to about 20 CPU-minutes:
+osc about 8, the loop about 3, the model bench about 2 in the spec group and 1.5 in its
+fault, pfd and pfd_mc about 2, phases and noise about 1 each. A 2-core machine would
+still need about 150 minutes against CI's 120, so `ci_budget` stays listed.

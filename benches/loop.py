@@ -628,9 +628,9 @@ class Runs:
             tries[:0] = [("source stepping alone", deck.replace(SOLVER, SOLVER + "\n" + SOURCE_FIRST, 1)),
                          ("source stepping alone with larger iteration limits",
                           deck.replace(SOLVER, SOLVER + "\n" + SOURCE_FIRST + "\n" + OP_RETRY, 1))]
-            # The macro decks of one corner fail and pass the same searches, so each
-            # starts from the search that found the last one's point; the probe's two
-            # failed searches cost about 110 s at tt.
+            # The closed run has needed its probe's search or a later one, so each
+            # macro deck starts from the search that found the last one's point. At tt
+            # that skips two failed searches, about 80 s.
             first = min(self.macro_search, len(tries) - 1)
             order = list(range(first, len(tries))) + list(range(first))
         else:

@@ -628,13 +628,11 @@ class Runs:
             tries[:0] = [("source stepping alone", deck.replace(SOLVER, SOLVER + "\n" + SOURCE_FIRST, 1)),
                          ("source stepping alone with larger iteration limits",
                           deck.replace(SOLVER, SOLVER + "\n" + SOURCE_FIRST + "\n" + OP_RETRY, 1))]
-            # The closed run has needed its probe's search or a later one, so each
-            # macro deck starts from the search that found the last one's point. At tt
-            # that skips two failed searches, about 80 s.
-            first = min(self.macro_search, len(tries) - 1)
-            order = list(range(first, len(tries))) + list(range(first))
-        else:
-            order = list(range(len(tries)))
+        # The closed run has needed its probe's search or a later one, so each macro
+        # deck starts from the search that found the last one's point. At tt that
+        # skips two failed searches, about 80 s.
+        first = self.macro_search if source_first else 0
+        order = list(range(first, len(tries))) + list(range(first))
         for place, attempt in enumerate(order):
             label, text = tries[attempt]
             try:

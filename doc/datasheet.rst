@@ -410,7 +410,7 @@ column is the layout stand-in in every row.
 
 .. end of results table
 
-The 0.15 fF figures come from the fresh-clone CI run of 2026-12-25 (commit 60123a3,
+The 0.15 fF figures come from the fresh-clone CI run of 2026-12-25 (commit 44d3c08,
 ``signoff run``). The 0.30 fF figures come from ``make wires`` of 2026-12-24, run
 with the benches and cells of commit 4159ac4 (``doc/wires_run.txt``), before the lane
 front ends were added; ``make wires`` has not been run on the present cells, and

@@ -26,7 +26,7 @@ ss and ff with 0.15 and 0.30 fF of wire on every local net, its limit, its margi
 and the kind of run that gave it, together with the pins, operating conditions,
 start-up sequence and registers. The table below gives each row's worst corner. It
 is written by `make margins` (`benches/margins.py`) from the same runs as the
-datasheet: for 0.15 fF the fresh-clone CI run of 2026-12-25 on commit 60123a3, and
+datasheet: for 0.15 fF the fresh-clone CI run of 2026-12-25 on commit 44d3c08, and
 for 0.30 fF `make wires` of 2026-12-24, run with the benches and cells of commit
 4159ac4, before the lane front ends (`doc/margins.rst` names both).
 
@@ -93,20 +93,22 @@ prints, and summarised in the datasheet.
 ### CI time
 
 CI is `bash .ci/run` in a fresh clone with an empty HOME. The fresh-clone run of
-2026-12-25 on commit 60123a3 (in ../clean-ci, beside the project, on this 8-core
-machine with nothing else of ours running) ended SIGNOFF PASS in 44.8 minutes of wall
-time and 293.9 CPU-minutes (user 290.3 and system 3.7 minutes), against the aim of 30
-minutes and about 200 CPU-minutes: 266.4 in the benches of the spec group (34.7
-minutes of wall time), 26.7 in the faults (9.6 minutes) and the rest in pytest and the
-builds. The run before, on f1641cc, took 58.7 minutes and 370.5 CPU-minutes. The osc
-and phases benches had lost their Newton start from a held operating point when the
-lane front ends came in, and have it back. The loop's closed run no longer repeats the
-operating-point searches that its probe failed, and the pfd, pfd_mc, model and noise
-benches drop runs that gave nothing (`doc/attempts/ci-budget.md`). Benches whose code
-did not change also ran 6 to 23% faster than in the run on f1641cc, so part of the drop
-is the machine. That is still over budget: on a 2-core machine it would need about
-150 minutes, beyond CI's 120-minute stop, and the loop alone takes 30 to 34 minutes a
-corner. `ci_budget` in `signoff/pending` keeps the figures and the attempts.
+2026-12-25 on commit 44d3c08 (in ../clean-ci, beside the project, on this 8-core
+machine with nothing else of ours running) ended SIGNOFF PASS in 55.5 minutes of wall
+time and 341.6 CPU-minutes (user 337.4 and system 4.2 minutes), against the aim of 30
+minutes and about 200 CPU-minutes: 301.7 in the benches of the spec group (41.0
+minutes of wall time), 38.9 in the faults (14.1 minutes) and the rest in pytest and the
+builds. A run of the same benches two hours earlier, on 60123a3, took 44.8 minutes and
+293.9 CPU-minutes, and the run on f1641cc before this work 58.7 minutes and 370.5, so
+the machine's speed moves these figures by a sixth from run to run. The osc and phases
+benches had lost their Newton start from a held operating point when the lane front
+ends came in, and have it back (`doc/failures/held-nodes-front-ends.md`). The loop's
+closed run no longer repeats the operating-point searches that its probe failed, and
+the pfd, pfd_mc, model and noise benches drop runs that gave nothing. Measured side by
+side, these cuts come to about 20 CPU-minutes (`doc/attempts/ci-budget.md`). CI is
+still over budget: on a 2-core machine it would need about 150 to 170 minutes, beyond
+CI's 120-minute stop, and the loop alone takes 35 to 39 minutes a corner in this run.
+`ci_budget` in `signoff/pending` keeps the figures and the attempts.
 
 Every bench writes its wall and CPU time beside its run (`bench_time.txt`, from GNU
 time), and `make margins` collects them into the table below from that run. Every
@@ -116,21 +118,21 @@ bench and corner runs at once there, so each figure is its time under that load.
 
 | Bench | tt, wall / CPU minutes | ss, wall / CPU minutes | ff, wall / CPU minutes | CPU minutes |
 |---|---|---|---|---|
-| flow | 8.5 / 10.1 |  |  | 10.1 |
-| lockdet | 1.5 / 1.3 | 1.7 / 1.4 | 1.5 / 1.3 | 3.9 |
-| logic | 8.8 / 6.8 |  |  | 6.8 |
+| flow | 9.1 / 11.0 |  |  | 11.0 |
+| lockdet | 1.6 / 1.4 | 1.7 / 1.4 | 1.6 / 1.4 | 4.2 |
+| logic | 10.4 / 7.8 |  |  | 7.8 |
 | logic_cases | 0.2 / 0.1 |  |  | 0.1 |
-| loop | 32.1 / 25.0 | 33.6 / 26.9 | 30.4 / 25.0 | 76.9 |
-| model | 6.0 / 5.4 | 6.1 / 5.6 | 7.9 / 6.4 | 17.4 |
-| noise | 5.5 / 6.4 | 5.3 / 6.1 | 7.2 / 7.7 | 20.3 |
-| osc | 4.3 / 3.4 | 4.8 / 3.9 | 4.3 / 3.1 | 10.4 |
-| pfd | 10.5 / 14.5 | 9.7 / 13.4 | 12.2 / 17.5 | 45.3 |
-| pfd_mc | 9.6 / 12.8 | 9.4 / 12.0 | 12.3 / 18.3 | 43.1 |
-| phases | 3.9 / 5.1 | 3.9 / 5.3 | 3.7 / 5.1 | 15.4 |
-| pump | 0.9 / 1.1 | 0.9 / 1.1 | 0.9 / 1.1 | 3.3 |
-| pump_mc | 0.4 / 0.4 | 0.4 / 0.4 | 0.4 / 0.5 | 1.4 |
-| window | 5.4 / 4.0 | 5.2 / 3.8 | 4.8 / 4.1 | 11.8 |
-| all benches |  |  |  | 266.4 |
+| loop | 35.2 / 27.9 | 38.8 / 31.4 | 37.0 / 30.2 | 89.5 |
+| model | 6.1 / 5.6 | 5.9 / 5.4 | 9.2 / 7.0 | 18.0 |
+| noise | 5.9 / 6.7 | 5.7 / 6.4 | 7.0 / 7.7 | 20.8 |
+| osc | 4.3 / 3.3 | 4.8 / 3.8 | 4.0 / 3.0 | 10.1 |
+| pfd | 11.3 / 16.3 | 11.0 / 15.2 | 13.4 / 19.5 | 51.0 |
+| pfd_mc | 11.6 / 15.7 | 11.2 / 14.6 | 15.8 / 24.1 | 54.4 |
+| phases | 3.7 / 4.9 | 3.8 / 5.1 | 3.7 / 5.0 | 15.0 |
+| pump | 0.9 / 1.0 | 0.8 / 1.0 | 0.9 / 1.1 | 3.1 |
+| pump_mc | 0.3 / 0.4 | 0.3 / 0.4 | 0.4 / 0.5 | 1.2 |
+| window | 6.7 / 4.7 | 6.6 / 4.8 | 7.1 / 6.0 | 15.5 |
+| all benches |  |  |  | 301.7 |
 
 <!-- end of bench times -->
 

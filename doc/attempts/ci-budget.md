@@ -1217,3 +1217,12 @@ part of the drop. The cuts measured side by side above come to about 20 CPU-minu
 osc about 8, the loop about 3, the model bench about 2 in the spec group and 1.5 in its
 fault, pfd and pfd_mc about 2, phases and noise about 1 each. A 2-core machine would
 still need about 150 minutes against CI's 120, so `ci_budget` stays listed.
+
+A second fresh-clone CI run of 2026-12-25, on commit 44d3c08 (only a comment and the
+order-building code of the loop's searches changed, with the same order), ended
+SIGNOFF PASS in 55.5 minutes and 341.6 CPU-minutes: 301.7 in the benches (loop 89.5,
+pfd_mc 54.4, pfd 51.0) and 38.9 in the faults. Its loop, osc and phases logs show the
+same searches as the run on 60123a3, and its closed runs took 1,171, 1,348 and 1,236 s
+at tt, ss and ff against 965, 1,167 and 1,057 s for the same decks in the runs by
+`signoff sim` above, so the machine ran about a sixth slower. Two runs of the same
+benches thus differ by 48 CPU-minutes, more than the cuts.

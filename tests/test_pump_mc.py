@@ -46,3 +46,61 @@ def test_renamed_moves_every_data_file():
 
 def test_worst_is_the_largest_figure():
     assert pump_mc.worst([0.5, 2.5, 1.0]) == (1, 2.5)
+
+
+def test_stats_names_the_worst_seed_in_either_order():
+    assert pump_mc.stats([0.5, 3.5, 1.0], (7, 8, 9))[:2] == (8, 3.5)
+    assert pump_mc.stats([3.5, 0.5, 1.0], (7, 8, 9))[:2] == (7, 3.5)
+    seed, largest, mean, sigma = pump_mc.stats([1.0, 3.0], (1, 2))
+    assert mean == pytest.approx(2.0) and sigma == pytest.approx(2 ** 0.5)
+
+
+def test_stats_fails_without_a_figure_for_every_seed():
+    with pytest.raises(ValueError):
+        pump_mc.stats([1.0, 2.0], (1, 2, 3))
+    with pytest.raises(ValueError):
+        pump_mc.stats([1.0], (1,))
+
+
+class Runs:
+    """A stand-in for spice.run that fails the first `failures` decks it is given."""
+
+    def __init__(self, failures):
+        self.failures = failures
+        self.decks = []
+
+    def __call__(self, corner, name, deck):
+        self.decks.append(deck)
+        if len(self.decks) <= self.failures:
+            raise pump_mc.spice.SimulationError(f"{name}: Error: Transient op failed, timestep too small")
+
+
+SEEDED = DECK.replace("vsup vdd", pump_mc.spice.SOLVER_OPTIONS + "\nvsup vdd")
+
+
+def test_run_seed_keeps_the_first_deck_that_converges(capsys):
+    runs = Runs(0)
+    pump_mc.run_seed(None, "seed_1", SEEDED, runs)
+    assert runs.decks == [SEEDED]
+    assert capsys.readouterr().out == ""
+
+
+def test_run_seed_tries_each_retry_in_turn_and_notes_it(capsys):
+    runs = Runs(2)
+    pump_mc.run_seed(None, "seed_2", SEEDED, runs)
+    assert len(runs.decks) == 3
+    assert pump_mc.RETRY_OPTIONS[0] in runs.decks[1] and pump_mc.spice.SOLVER_OPTIONS not in runs.decks[1]
+    assert pump_mc.RETRY_OPTIONS[1] in runs.decks[2]
+    assert capsys.readouterr().out.count("note: seed_2 runs again") == 2
+
+
+def test_run_seed_fails_once_every_retry_has_failed():
+    runs = Runs(3)
+    with pytest.raises(pump_mc.spice.SimulationError):
+        pump_mc.run_seed(None, "seed_3", SEEDED, runs)
+    assert len(runs.decks) == 3
+
+
+def test_run_seed_fails_on_a_deck_without_the_solver_options():
+    with pytest.raises(pump_mc.spice.SimulationError):
+        pump_mc.run_seed(None, "seed_4", DECK, Runs(0))

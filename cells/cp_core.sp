@@ -2,41 +2,60 @@
 .subckt cp_core vdd vss up upb dn dnb pgate ngate rep out
 
 * up source
-* Six-high stack, only the top drain moves when the switches steer. At ss and 0.45 V the
-* stack has about 0.18 V left, so it is shorter and wider than the down stack (2400 fins).
-Mpu6 ps1 pgate vdd vdd pmos_lvt l=20n nfin=400
-Mpu5 ps2 pgate ps1 vdd pmos_lvt l=20n nfin=400
-Mpu4 ps3 pgate ps2 vdd pmos_lvt l=20n nfin=400
-Mpu3 ps4 pgate ps3 vdd pmos_lvt l=20n nfin=400
-Mpu2 ps5 pgate ps4 vdd pmos_lvt l=20n nfin=400
-Mpu1 sp pgate ps5 vdd pmos_lvt l=20n nfin=400
+* Twelve-high, 800 fins each (9600 fins). Only the top drain moves when the switches steer.
+* The gate area is set by matching against the reference branch's copy, about 0.3% sigma a
+* stack at ff from threshold offsets. Height and width grow together, which keeps W/L and so
+* Icp. At ss and 0.45 V the stack has about 0.18 V left, so it is shorter and wider than the
+* down stack.
+Mpu12 ps1 pgate vdd vdd pmos_lvt l=20n nfin=800
+Mpu11 ps2 pgate ps1 vdd pmos_lvt l=20n nfin=800
+Mpu10 ps3 pgate ps2 vdd pmos_lvt l=20n nfin=800
+Mpu9 ps4 pgate ps3 vdd pmos_lvt l=20n nfin=800
+Mpu8 ps5 pgate ps4 vdd pmos_lvt l=20n nfin=800
+Mpu7 ps6 pgate ps5 vdd pmos_lvt l=20n nfin=800
+Mpu6 ps7 pgate ps6 vdd pmos_lvt l=20n nfin=800
+Mpu5 ps8 pgate ps7 vdd pmos_lvt l=20n nfin=800
+Mpu4 ps9 pgate ps8 vdd pmos_lvt l=20n nfin=800
+Mpu3 ps10 pgate ps9 vdd pmos_lvt l=20n nfin=800
+Mpu2 ps11 pgate ps10 vdd pmos_lvt l=20n nfin=800
+Mpu1 sp pgate ps11 vdd pmos_lvt l=20n nfin=800
 
-* down source, eight-high, 1600 fins on nbias
-Mnd1 sn ngate ns1 vss nmos_lvt l=20n nfin=200
-Mnd2 ns1 ngate ns2 vss nmos_lvt l=20n nfin=200
-Mnd3 ns2 ngate ns3 vss nmos_lvt l=20n nfin=200
-Mnd4 ns3 ngate ns4 vss nmos_lvt l=20n nfin=200
-Mnd5 ns4 ngate ns5 vss nmos_lvt l=20n nfin=200
-Mnd6 ns5 ngate ns6 vss nmos_lvt l=20n nfin=200
-Mnd7 ns6 ngate ns7 vss nmos_lvt l=20n nfin=200
-Mnd8 ns7 ngate vss vss nmos_lvt l=20n nfin=200
+* down source
+* Sixteen-high, 400 fins each (6400 fins) on nbias, sized for matching as the up stack is.
+Mnd1 sn ngate ns1 vss nmos_lvt l=20n nfin=400
+Mnd2 ns1 ngate ns2 vss nmos_lvt l=20n nfin=400
+Mnd3 ns2 ngate ns3 vss nmos_lvt l=20n nfin=400
+Mnd4 ns3 ngate ns4 vss nmos_lvt l=20n nfin=400
+Mnd5 ns4 ngate ns5 vss nmos_lvt l=20n nfin=400
+Mnd6 ns5 ngate ns6 vss nmos_lvt l=20n nfin=400
+Mnd7 ns6 ngate ns7 vss nmos_lvt l=20n nfin=400
+Mnd8 ns7 ngate ns8 vss nmos_lvt l=20n nfin=400
+Mnd9 ns8 ngate ns9 vss nmos_lvt l=20n nfin=400
+Mnd10 ns9 ngate ns10 vss nmos_lvt l=20n nfin=400
+Mnd11 ns10 ngate ns11 vss nmos_lvt l=20n nfin=400
+Mnd12 ns11 ngate ns12 vss nmos_lvt l=20n nfin=400
+Mnd13 ns12 ngate ns13 vss nmos_lvt l=20n nfin=400
+Mnd14 ns13 ngate ns14 vss nmos_lvt l=20n nfin=400
+Mnd15 ns14 ngate ns15 vss nmos_lvt l=20n nfin=400
+Mnd16 ns15 ngate vss vss nmos_lvt l=20n nfin=400
 
 * steering switches
 * The NMOS switches to out are SLVT. With LVT on every gate, all four devices of a pair
 * are nearly off as the gates cross mid-rail, sp and sn swing by up to 0.18 V, and at ss
 * that swing starves the down source at 0.25 V and the up source at 0.45 V. The fins were
-* trimmed on the pump bench's charge decks, where one fin moves the net charge per overlap
-* by up to 0.035 fC, so keep them as a set. There are no charge-injection dummies on out
-* or rep, because every MOS form we tried gave singular matrices in the pump bench
+* fitted on the pump bench's charge decks together with its mismatch at ss. One fin moves the
+* net charge per overlap by up to 0.035 fC, so keep them as a set and refit them whenever the
+* sources change. There are no charge-injection dummies on out or rep, because every MOS
+* form we tried gave singular matrices in the pump bench
 * (doc/attempts/pump-charge-injection-caps.md).
-Msun sp up out vss nmos_slvt l=20n nfin=27
-Msup sp upb out vdd pmos_lvt l=20n nfin=40
-Mrun sp upb rep vss nmos_lvt l=20n nfin=26
-Mrup sp up rep vdd pmos_lvt l=20n nfin=39
-Msdn out dn sn vss nmos_slvt l=20n nfin=27
-Msdp out dnb sn vdd pmos_lvt l=20n nfin=24
-Mrdn rep dnb sn vss nmos_lvt l=20n nfin=36
-Mrdp rep dn sn vdd pmos_lvt l=20n nfin=28
+Msun sp up out vss nmos_slvt l=20n nfin=26
+Msup sp upb out vdd pmos_lvt l=20n nfin=48
+Mrun sp upb rep vss nmos_lvt l=20n nfin=24
+Mrup sp up rep vdd pmos_lvt l=20n nfin=44
+Msdn out dn sn vss nmos_slvt l=20n nfin=32
+Msdp out dnb sn vdd pmos_lvt l=20n nfin=22
+Mrdn rep dnb sn vss nmos_lvt l=20n nfin=43
+Mrdp rep dn sn vdd pmos_lvt l=20n nfin=25
 
 * smoothing capacitor
 * The series resistor puts a zero in the source-gate loop when this core serves as the reference branch.
@@ -49,6 +68,12 @@ Cw_ps2 ps2 vss {cwire*cfac}
 Cw_ps3 ps3 vss {cwire*cfac}
 Cw_ps4 ps4 vss {cwire*cfac}
 Cw_ps5 ps5 vss {cwire*cfac}
+Cw_ps6 ps6 vss {cwire*cfac}
+Cw_ps7 ps7 vss {cwire*cfac}
+Cw_ps8 ps8 vss {cwire*cfac}
+Cw_ps9 ps9 vss {cwire*cfac}
+Cw_ps10 ps10 vss {cwire*cfac}
+Cw_ps11 ps11 vss {cwire*cfac}
 Cw_sp sp vss {cwire*cfac}
 Cw_ns1 ns1 vss {cwire*cfac}
 Cw_ns2 ns2 vss {cwire*cfac}
@@ -57,6 +82,14 @@ Cw_ns4 ns4 vss {cwire*cfac}
 Cw_ns5 ns5 vss {cwire*cfac}
 Cw_ns6 ns6 vss {cwire*cfac}
 Cw_ns7 ns7 vss {cwire*cfac}
+Cw_ns8 ns8 vss {cwire*cfac}
+Cw_ns9 ns9 vss {cwire*cfac}
+Cw_ns10 ns10 vss {cwire*cfac}
+Cw_ns11 ns11 vss {cwire*cfac}
+Cw_ns12 ns12 vss {cwire*cfac}
+Cw_ns13 ns13 vss {cwire*cfac}
+Cw_ns14 ns14 vss {cwire*cfac}
+Cw_ns15 ns15 vss {cwire*cfac}
 Cw_sn sn vss {cwire*cfac}
 Cw_sm sm vss {cwire*cfac}
 Cw_out out vss {cwire*cfac}

@@ -114,7 +114,7 @@ wires:
 
 # the pump bench on each earlier form of the pump in doc/porting/ and on the present cells,
 # each in its own copy under build/porting; the whole output is kept, failures too
-PORTING_FORMS := present sources inputs amp_load switches smoothing no_smoothing carried
+PORTING_FORMS := present sources matching inputs amp_load switches smoothing no_smoothing carried
 PORTING_CORNERS := tt ss ff
 porting:
 	echo "* make porting: signoff sim pump on each form, commit $$(git describe --always --dirty), $$(date -u +%F)" > doc/porting_run.txt

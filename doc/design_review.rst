@@ -102,8 +102,8 @@ means the covering run does not exist, and the item stands in
      - high
      - Pump sources in weak inversion mismatch by 2.4 to 3.1% per pair.
      - Sources at gm/ID 12 to 15 per volt as series-parallel stacks.
-     - ``pump`` bench prints the gm/ID of the sources. The mismatch run is
-       not built yet.
+     - ``pump`` bench prints the gm/ID of the sources, and ``pump_mc``
+       holds 200 mismatch seeds to 3% (R66).
    * - R10
      - high
      - The replica node leaves vctrl at the window edges when an amplifier
@@ -711,3 +711,9 @@ the loop's whole frequency plan and its hold over drift, and stand in
        the flow's final GDS).
      - ``make``; ``benches/plots.py`` on that CI run's folders; test
        ``test_run_stamp_names_the_commit_and_the_newest_file_date``.
+   * - R66
+     - high
+     - The mismatch run's 30 seeds missed a tail: over 200 seeds the pump
+       reached 4.03% at ff against 3%, about one pump in 60.
+     - Source stacks at four times the gate area, switches refitted.
+     - ``pump_mc`` over 200 seeds (row ``pump_mismatch_mc_wide``).

@@ -119,14 +119,6 @@ OP_RETRY = ".options itl1=1000 itl2=500"
 # against 85 s for the usual search with those limits), and the usual search last.
 SOURCE_FIRST = ".options gminsteps=0"
 
-# With the pump's sources at four times their gate area, the tt probe failed every search
-# above and both nudges, while the same deck converged in dynamic gmin stepping with the
-# sparse solver's relative pivot threshold at 1e-2 (default 1e-3), and with KLU. Nodesets
-# of the pump's stack nodes and a 100 Mohm shunt did not help, so the failure is taken as
-# one of pivoting. That try comes after the usual searches and before the nudges, which
-# move the hold.
-PIVOT_RETRY = ".options pivrel=1e-2"
-
 # The macro's operating point fails at isolated held voltages: at ss, 325.7825 mV failed
 # every search while 1 uV either side and a 100 Mohm shunt each converged, and with the
 # wire doubled 354.6435 mV failed from -1 to +2 uV but not 50 uV below. So the last
@@ -630,8 +622,7 @@ class Runs:
 
     def run(self, name, deck, source_first=False):
         retry = deck.replace(SOLVER, SOLVER + "\n" + OP_RETRY, 1)
-        tries = [("gmin stepping before source stepping", deck), ("larger iteration limits", retry),
-                 ("a larger pivot threshold", retry.replace(OP_RETRY, OP_RETRY + "\n" + PIVOT_RETRY, 1))]
+        tries = [("gmin stepping before source stepping", deck), ("larger iteration limits", retry)]
         tries += [(f"the hold moved by {volts * 1e6:+.0f} uV", nudged_hold(retry, volts)) for volts in OP_NUDGES]
         if source_first:
             tries[:0] = [("source stepping alone", deck.replace(SOLVER, SOLVER + "\n" + SOURCE_FIRST, 1)),

@@ -38,7 +38,7 @@ ERROR_PATTERNS = [
 
 
 # Start the op from gmin stepping with a 10 Gohm shunt on every node. The inner nodes of
-# the pump's eight-high stacks are almost floating when cold, and either option alone
+# the pump's source stacks are almost floating when cold, and either option alone
 # still left singular matrices at some corner. The shunt adds 35 pA at 0.35 V.
 SOLVER_OPTIONS = ".options noopiter rshunt=1e10"
 

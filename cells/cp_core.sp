@@ -2,26 +2,25 @@
 .subckt cp_core vdd vss up upb dn dnb pgate ngate rep out
 
 * up source
-* Twelve-high, 800 fins each (9600 fins). Only the top drain moves when the switches steer.
-* The gate area is set by matching against the reference branch's copy, about 0.3% sigma a
-* stack at ff from threshold offsets. Height and width grow together, which keeps W/L and so
-* Icp. At ss and 0.45 V the stack has about 0.18 V left, so it is shorter and wider than the
-* down stack.
-Mpu12 ps1 pgate vdd vdd pmos_lvt l=20n nfin=800
-Mpu11 ps2 pgate ps1 vdd pmos_lvt l=20n nfin=800
-Mpu10 ps3 pgate ps2 vdd pmos_lvt l=20n nfin=800
-Mpu9 ps4 pgate ps3 vdd pmos_lvt l=20n nfin=800
-Mpu8 ps5 pgate ps4 vdd pmos_lvt l=20n nfin=800
-Mpu7 ps6 pgate ps5 vdd pmos_lvt l=20n nfin=800
-Mpu6 ps7 pgate ps6 vdd pmos_lvt l=20n nfin=800
-Mpu5 ps8 pgate ps7 vdd pmos_lvt l=20n nfin=800
-Mpu4 ps9 pgate ps8 vdd pmos_lvt l=20n nfin=800
-Mpu3 ps10 pgate ps9 vdd pmos_lvt l=20n nfin=800
-Mpu2 ps11 pgate ps10 vdd pmos_lvt l=20n nfin=800
-Mpu1 sp pgate ps11 vdd pmos_lvt l=20n nfin=800
+* Nine-high, 600 fins each (5400 fins). Only the top drain moves when the switches steer.
+* The gate area is set by matching against the reference branch's copy, as in the down
+* stack, and height and width grow together to keep W/L. A twelve-high 800-fin stack
+* matched better but left the closed loop at tt without an operating point. At ss and 0.45 V
+* the stack has about 0.18 V left, so it is shorter and wider than the down stack.
+Mpu9 ps1 pgate vdd vdd pmos_lvt l=20n nfin=600
+Mpu8 ps2 pgate ps1 vdd pmos_lvt l=20n nfin=600
+Mpu7 ps3 pgate ps2 vdd pmos_lvt l=20n nfin=600
+Mpu6 ps4 pgate ps3 vdd pmos_lvt l=20n nfin=600
+Mpu5 ps5 pgate ps4 vdd pmos_lvt l=20n nfin=600
+Mpu4 ps6 pgate ps5 vdd pmos_lvt l=20n nfin=600
+Mpu3 ps7 pgate ps6 vdd pmos_lvt l=20n nfin=600
+Mpu2 ps8 pgate ps7 vdd pmos_lvt l=20n nfin=600
+Mpu1 sp pgate ps8 vdd pmos_lvt l=20n nfin=600
 
 * down source
-* Sixteen-high, 400 fins each (6400 fins) on nbias, sized for matching as the up stack is.
+* Sixteen-high, 400 fins each (6400 fins) on nbias. Each stack's threshold offsets against
+* its copy in the reference branch set the up/down mismatch under mismatch, about 0.3% sigma
+* a stack at ff, and gm/ID is already near 20 there, so only gate area lowers it.
 Mnd1 sn ngate ns1 vss nmos_lvt l=20n nfin=400
 Mnd2 ns1 ngate ns2 vss nmos_lvt l=20n nfin=400
 Mnd3 ns2 ngate ns3 vss nmos_lvt l=20n nfin=400
@@ -48,14 +47,14 @@ Mnd16 ns15 ngate vss vss nmos_lvt l=20n nfin=400
 * sources change. There are no charge-injection dummies on out or rep, because every MOS
 * form we tried gave singular matrices in the pump bench
 * (doc/attempts/pump-charge-injection-caps.md).
-Msun sp up out vss nmos_slvt l=20n nfin=26
-Msup sp upb out vdd pmos_lvt l=20n nfin=48
-Mrun sp upb rep vss nmos_lvt l=20n nfin=24
-Mrup sp up rep vdd pmos_lvt l=20n nfin=44
-Msdn out dn sn vss nmos_slvt l=20n nfin=32
+Msun sp up out vss nmos_slvt l=20n nfin=25
+Msup sp upb out vdd pmos_lvt l=20n nfin=42
+Mrun sp upb rep vss nmos_lvt l=20n nfin=25
+Mrup sp up rep vdd pmos_lvt l=20n nfin=41
+Msdn out dn sn vss nmos_slvt l=20n nfin=28
 Msdp out dnb sn vdd pmos_lvt l=20n nfin=22
-Mrdn rep dnb sn vss nmos_lvt l=20n nfin=43
-Mrdp rep dn sn vdd pmos_lvt l=20n nfin=25
+Mrdn rep dnb sn vss nmos_lvt l=20n nfin=39
+Mrdp rep dn sn vdd pmos_lvt l=20n nfin=27
 
 * smoothing capacitor
 * The series resistor puts a zero in the source-gate loop when this core serves as the reference branch.
@@ -71,9 +70,6 @@ Cw_ps5 ps5 vss {cwire*cfac}
 Cw_ps6 ps6 vss {cwire*cfac}
 Cw_ps7 ps7 vss {cwire*cfac}
 Cw_ps8 ps8 vss {cwire*cfac}
-Cw_ps9 ps9 vss {cwire*cfac}
-Cw_ps10 ps10 vss {cwire*cfac}
-Cw_ps11 ps11 vss {cwire*cfac}
 Cw_sp sp vss {cwire*cfac}
 Cw_ns1 ns1 vss {cwire*cfac}
 Cw_ns2 ns2 vss {cwire*cfac}

@@ -3,10 +3,10 @@
 
 * up source
 * Nine-high, 600 fins each (5400 fins). Only the top drain moves when the switches steer.
-* The gate area is set by matching against the reference branch's copy, as in the down
-* stack, and height and width grow together to keep W/L. A twelve-high 800-fin stack
-* matched better but left the closed loop at tt without an operating point. At ss and 0.45 V
-* the stack has about 0.18 V left, so it is shorter and wider than the down stack.
+* Its gate area is set by matching against the reference branch's copy (0.41% sigma at ff).
+* A twelve-high 800-fin stack matched better but left the closed loop at tt without an
+* operating point. At ss and 0.45 V the stack has about 0.18 V left, so it is shorter and
+* wider than the down stack.
 Mpu9 ps1 pgate vdd vdd pmos_lvt l=20n nfin=600
 Mpu8 ps2 pgate ps1 vdd pmos_lvt l=20n nfin=600
 Mpu7 ps3 pgate ps2 vdd pmos_lvt l=20n nfin=600
@@ -18,9 +18,10 @@ Mpu2 ps8 pgate ps7 vdd pmos_lvt l=20n nfin=600
 Mpu1 sp pgate ps8 vdd pmos_lvt l=20n nfin=600
 
 * down source
-* Sixteen-high, 400 fins each (6400 fins) on nbias. Each stack's threshold offsets against
-* its copy in the reference branch set the up/down mismatch under mismatch, about 0.3% sigma
-* a stack at ff, and gm/ID is already near 20 there, so only gate area lowers it.
+* Sixteen-high, 400 fins each (6400 fins) on nbias, 0.32% sigma against its copy at ff.
+* The stacks' offsets against the reference branch set the up/down mismatch under mismatch,
+* and gm/ID is already near 20 at ff, so only gate area lowers it. Height and width grow
+* together to keep W/L, and so Icp.
 Mnd1 sn ngate ns1 vss nmos_lvt l=20n nfin=400
 Mnd2 ns1 ngate ns2 vss nmos_lvt l=20n nfin=400
 Mnd3 ns2 ngate ns3 vss nmos_lvt l=20n nfin=400

@@ -715,5 +715,6 @@ the loop's whole frequency plan and its hold over drift, and stand in
      - high
      - The mismatch run's 30 seeds missed a tail: over 200 seeds the pump
        reached 4.03% at ff against 3%, about one pump in 60.
-     - Source stacks at four times the gate area, switches refitted.
+     - Down stack at four times and up stack at 2.25 times the gate
+       area, switches refitted.
      - ``pump_mc`` over 200 seeds (row ``pump_mismatch_mc_wide``).

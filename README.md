@@ -79,7 +79,10 @@ loop's charge and its slope against the ring's drift.
 
 The mismatch benches give every transistor a threshold offset drawn from
 12 mV/sqrt(fins) with fixed seeds (`benches/mismatch.py`), and name their worst
-seed. The noise bench is an estimate from impulse sensitivity and `.noise`, since
+seed. The pump's run takes 200 seeds. The specification's row holds the first 30,
+the short run, and the project's row `pump_mismatch_mc_wide` holds all 200, because
+the short run once missed a tail over 3% (failure note "Pump: the mismatch run's 30
+seeds hid a tail over 3%"). The noise bench is an estimate from impulse sensitivity and `.noise`, since
 ngspice has no periodic noise analysis.
 
 `make -j4 crossings` ran osc, pump, pfd and lockdet on the cells at ss -40 C, at ff

@@ -119,6 +119,14 @@ OP_RETRY = ".options itl1=1000 itl2=500"
 # against 85 s for the usual search with those limits), and the usual search last.
 SOURCE_FIRST = ".options gminsteps=0"
 
+# Each search above depends on the sparse solver's pivoting, and with the pump's sources
+# at 2.25 and four times their first gate area the ff probe failed all of them and both
+# nudges (fresh-clone CI run on d94e72d). Its deck, cut to the operating point, converged
+# with KLU in 44 s. On other decks a relative pivot threshold of 1e-2 (default 1e-3)
+# served where KLU did not. Both come after the usual searches and before the nudges,
+# because they leave the hold where it is.
+SOLVER_RETRIES = (("a larger pivot threshold", ".options pivrel=1e-2"), ("the KLU solver", ".options klu"))
+
 # The macro's operating point fails at isolated held voltages: at ss, 325.7825 mV failed
 # every search while 1 uV either side and a 100 Mohm shunt each converged, and with the
 # wire doubled 354.6435 mV failed from -1 to +2 uV but not 50 uV below. So the last
@@ -623,6 +631,7 @@ class Runs:
     def run(self, name, deck, source_first=False):
         retry = deck.replace(SOLVER, SOLVER + "\n" + OP_RETRY, 1)
         tries = [("gmin stepping before source stepping", deck), ("larger iteration limits", retry)]
+        tries += [(label, retry.replace(OP_RETRY, OP_RETRY + "\n" + options, 1)) for label, options in SOLVER_RETRIES]
         tries += [(f"the hold moved by {volts * 1e6:+.0f} uV", nudged_hold(retry, volts)) for volts in OP_NUDGES]
         if source_first:
             tries[:0] = [("source stepping alone", deck.replace(SOLVER, SOLVER + "\n" + SOURCE_FIRST, 1)),

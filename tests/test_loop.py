@@ -640,7 +640,7 @@ def test_macro_runs_start_from_the_last_search_that_worked(monkeypatch):
 def test_macro_runs_go_back_to_earlier_searches(monkeypatch):
     deck = f"* loop\n{loop.SOLVER}\nvhold hold 0 0.3370000\n.tran 1e-12 1e-9\n"
     runs, tried = scripted_runs(monkeypatch, 3)
-    runs.macro_search = 4
+    runs.macro_search = 4 + len(loop.SOLVER_RETRIES)
     runs.run("closed", deck, source_first=True)
     assert "0.3370010" in tried[0] and "0.3369500" in tried[1]
     assert loop.SOURCE_FIRST in tried[2] and loop.OP_RETRY not in tried[2]
@@ -653,8 +653,21 @@ def test_macro_runs_end_after_every_retry_fails(monkeypatch):
     runs, tried = scripted_runs(monkeypatch, 99)
     with pytest.raises(spice.SimulationError):
         runs.run("closed", deck, source_first=True)
-    assert len(tried) == 4 + len(loop.OP_NUDGES)
-    assert "0.3370010" in tried[4] and "0.3369500" in tried[5]
+    nudged = 4 + len(loop.SOLVER_RETRIES)
+    assert len(tried) == nudged + len(loop.OP_NUDGES)
+    assert "0.3370010" in tried[nudged] and "0.3369500" in tried[nudged + 1]
+
+
+def test_macro_runs_try_other_solver_settings_before_moving_the_hold(monkeypatch):
+    deck = f"* loop\n{loop.SOLVER}\nvhold hold 0 0.3370000\n.tran 1e-12 1e-9\n"
+    runs, tried = scripted_runs(monkeypatch, 5)
+    runs.run("probe", deck, source_first=True)
+    assert len(tried) == 6
+    for text, (_, options) in zip(tried[4:], loop.SOLVER_RETRIES):
+        assert options in text and loop.OP_RETRY in text and loop.SOURCE_FIRST not in text
+        assert "0.3370000" in text
+    assert loop.SOLVER_RETRIES[1][1] not in tried[4]
+    assert runs.macro_search == 5
 
 
 # where the PFD samples against the pulse, and the pump's kick

@@ -12,7 +12,7 @@ A stack of equal devices on one gate behaves as one long device, so its current 
 
 The down stack went to four times its gate area and the up stack to 2.25 times, each at the same W/L, which keeps Icp (102.5 against 103.6 uA at ff). The down stack is now sixteen-high at 400 fins and the up stack nine-high at 600 fins. The sensitivity run then gives 0.59, 0.53 and 0.74% at tt, ss and ff. At ff the up stacks give 0.41% each and the down stacks 0.32%. At ss and 0.45 V the amplifier's offset is now the largest share (0.31%), because the up source's output conductance is highest there.
 
-The first form grew the up stack four times as well, to twelve-high at 800 fins, for 0.63% at ff and a worst seed of 2.08%. Every row of the fresh-clone CI run on it held except the loop at tt, where the probe's operating point failed every search of the loop bench. The probe and closed decks of that run, cut to their operating points, failed with the twelve-high up stack whichever down stack they had, and converged in the usual search with the nine-high 600-fin one. With the sparse solver's pivot threshold at 1e-2, or with KLU, the tt probe deck converged but the closed deck did not, and neither did nodesets of the stack nodes, a 100 Mohm shunt, more gmin steps or a nudged hold. So the up stack stays at 2.25 times.
+The first form grew the up stack four times as well, to twelve-high at 800 fins, for 0.63% at ff and a worst seed of 2.08%. Every row of the fresh-clone CI run on it held except the loop at tt, where the probe's operating point failed every search of the loop bench. The probe and closed decks of that run, cut to their operating points, failed with the twelve-high up stack whichever down stack they had, and converged in the usual search with the nine-high 600-fin one. With the sparse solver's pivot threshold at 1e-2, or with KLU, the tt probe deck converged but the closed deck did not, and neither did nodesets of the stack nodes, a 100 Mohm shunt, more gmin steps or a nudged hold. So the up stack stays at 2.25 times. In the next fresh-clone CI run, on the nine-high form, the ff probe failed every search and both nudges, and its deck cut to the operating point converged with KLU. The loop bench now tries the pivot threshold and then KLU before it nudges the hold.
 
 The larger drains on `sp` and `sn` moved the net charge per overlap to 0.057 fC at ss and 0.25 V, over the 0.05 fC budget. Growing the up stack alone moved the charge positive at every corner, and growing the down stack alone moved it negative at 0.35 V at ss. We refitted the eight switch fin counts from one run per switch (4 fins more each) and a minimax fit of the nine charges and the nine mismatch figures of tt, ss and ff. Without the mismatch in the fit, the ss mismatch at 0.45 V rose to 0.85%, because the core's SLVT switches to `out` drop less than the reference branch's LVT switches.
 

@@ -3,10 +3,10 @@
 
 * up source
 * Nine-high, 600 fins each (5400 fins). Only the top drain moves when the switches steer.
-* Its gate area is set by matching against the reference branch's copy (0.41% sigma at ff).
-* A twelve-high 800-fin stack matched better but left the closed loop at tt without an
-* operating point. At ss and 0.45 V the stack has about 0.18 V left, so it is shorter and
-* wider than the down stack.
+* Its gate area is set by matching against the reference branch's copy (0.41% sigma at ff),
+* since gm/ID is already near 24 at ff. A twelve-high 800-fin stack matched better but left
+* the closed loop at tt without an operating point. At ss and 0.45 V the stack has about
+* 0.18 V left, so it is shorter and wider than the down stack.
 Mpu9 ps1 pgate vdd vdd pmos_lvt l=20n nfin=600
 Mpu8 ps2 pgate ps1 vdd pmos_lvt l=20n nfin=600
 Mpu7 ps3 pgate ps2 vdd pmos_lvt l=20n nfin=600
@@ -18,44 +18,39 @@ Mpu2 ps8 pgate ps7 vdd pmos_lvt l=20n nfin=600
 Mpu1 sp pgate ps8 vdd pmos_lvt l=20n nfin=600
 
 * down source
-* Sixteen-high, 400 fins each (6400 fins) on nbias, 0.32% sigma against its copy at ff.
-* The stacks' offsets against the reference branch set the up/down mismatch under mismatch,
-* and gm/ID is already near 20 at ff, so only gate area lowers it. Height and width grow
-* together to keep W/L, and so Icp.
-Mnd1 sn ngate ns1 vss nmos_lvt l=20n nfin=400
-Mnd2 ns1 ngate ns2 vss nmos_lvt l=20n nfin=400
-Mnd3 ns2 ngate ns3 vss nmos_lvt l=20n nfin=400
-Mnd4 ns3 ngate ns4 vss nmos_lvt l=20n nfin=400
-Mnd5 ns4 ngate ns5 vss nmos_lvt l=20n nfin=400
-Mnd6 ns5 ngate ns6 vss nmos_lvt l=20n nfin=400
-Mnd7 ns6 ngate ns7 vss nmos_lvt l=20n nfin=400
-Mnd8 ns7 ngate ns8 vss nmos_lvt l=20n nfin=400
-Mnd9 ns8 ngate ns9 vss nmos_lvt l=20n nfin=400
-Mnd10 ns9 ngate ns10 vss nmos_lvt l=20n nfin=400
-Mnd11 ns10 ngate ns11 vss nmos_lvt l=20n nfin=400
-Mnd12 ns11 ngate ns12 vss nmos_lvt l=20n nfin=400
-Mnd13 ns12 ngate ns13 vss nmos_lvt l=20n nfin=400
-Mnd14 ns13 ngate ns14 vss nmos_lvt l=20n nfin=400
-Mnd15 ns14 ngate ns15 vss nmos_lvt l=20n nfin=400
-Mnd16 ns15 ngate vss vss nmos_lvt l=20n nfin=400
+* Twelve-high, 300 fins each (3600 fins) on nbias, 0.43% sigma against its copy at ff.
+* Both stacks have 2.25 times their earlier gate area at the same W/L, so Icp holds and the
+* switch set below still meets the charge per overlap. A sixteen-high 400-fin stack, with
+* its switches refit, left the ss loop's jitter window over its charge gate.
+Mnd1 sn ngate ns1 vss nmos_lvt l=20n nfin=300
+Mnd2 ns1 ngate ns2 vss nmos_lvt l=20n nfin=300
+Mnd3 ns2 ngate ns3 vss nmos_lvt l=20n nfin=300
+Mnd4 ns3 ngate ns4 vss nmos_lvt l=20n nfin=300
+Mnd5 ns4 ngate ns5 vss nmos_lvt l=20n nfin=300
+Mnd6 ns5 ngate ns6 vss nmos_lvt l=20n nfin=300
+Mnd7 ns6 ngate ns7 vss nmos_lvt l=20n nfin=300
+Mnd8 ns7 ngate ns8 vss nmos_lvt l=20n nfin=300
+Mnd9 ns8 ngate ns9 vss nmos_lvt l=20n nfin=300
+Mnd10 ns9 ngate ns10 vss nmos_lvt l=20n nfin=300
+Mnd11 ns10 ngate ns11 vss nmos_lvt l=20n nfin=300
+Mnd12 ns11 ngate vss vss nmos_lvt l=20n nfin=300
 
 * steering switches
 * The NMOS switches to out are SLVT. With LVT on every gate, all four devices of a pair
 * are nearly off as the gates cross mid-rail, sp and sn swing by up to 0.18 V, and at ss
 * that swing starves the down source at 0.25 V and the up source at 0.45 V. The fins were
-* fitted on the pump bench's charge decks together with its mismatch at ss. One fin moves the
-* net charge per overlap by up to 0.035 fC, so keep them as a set and refit them whenever the
-* sources change. There are no charge-injection dummies on out or rep, because every MOS
-* form we tried gave singular matrices in the pump bench
-* (doc/attempts/pump-charge-injection-caps.md).
-Msun sp up out vss nmos_slvt l=20n nfin=25
-Msup sp upb out vdd pmos_lvt l=20n nfin=42
-Mrun sp upb rep vss nmos_lvt l=20n nfin=25
-Mrup sp up rep vdd pmos_lvt l=20n nfin=41
-Msdn out dn sn vss nmos_slvt l=20n nfin=28
-Msdp out dnb sn vdd pmos_lvt l=20n nfin=22
-Mrdn rep dnb sn vss nmos_lvt l=20n nfin=39
-Mrdp rep dn sn vdd pmos_lvt l=20n nfin=27
+* trimmed on the pump bench's charge decks, where one fin moves the net charge per overlap
+* by up to 0.035 fC, so keep them as a set and check the charge whenever the sources
+* change. There are no charge-injection dummies on out or rep, because every MOS form we
+* tried gave singular matrices in the pump bench (doc/attempts/pump-charge-injection-caps.md).
+Msun sp up out vss nmos_slvt l=20n nfin=27
+Msup sp upb out vdd pmos_lvt l=20n nfin=40
+Mrun sp upb rep vss nmos_lvt l=20n nfin=26
+Mrup sp up rep vdd pmos_lvt l=20n nfin=39
+Msdn out dn sn vss nmos_slvt l=20n nfin=27
+Msdp out dnb sn vdd pmos_lvt l=20n nfin=24
+Mrdn rep dnb sn vss nmos_lvt l=20n nfin=36
+Mrdp rep dn sn vdd pmos_lvt l=20n nfin=28
 
 * smoothing capacitor
 * The series resistor puts a zero in the source-gate loop when this core serves as the reference branch.
@@ -83,10 +78,6 @@ Cw_ns8 ns8 vss {cwire*cfac}
 Cw_ns9 ns9 vss {cwire*cfac}
 Cw_ns10 ns10 vss {cwire*cfac}
 Cw_ns11 ns11 vss {cwire*cfac}
-Cw_ns12 ns12 vss {cwire*cfac}
-Cw_ns13 ns13 vss {cwire*cfac}
-Cw_ns14 ns14 vss {cwire*cfac}
-Cw_ns15 ns15 vss {cwire*cfac}
 Cw_sn sn vss {cwire*cfac}
 Cw_sm sm vss {cwire*cfac}
 Cw_out out vss {cwire*cfac}

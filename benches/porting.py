@@ -12,7 +12,7 @@ GAIN_POINTS = ("250", "450")
 LABELS = {
     "present": "present cells",
     "sources": "up source as the down source",
-    "matching": "sources at a quarter of the area",
+    "matching": "sources at four ninths of the area",
     "inputs": "LVT input pairs",
     "amp_load": "amplifier first cut",
     "switches": "first switch set",

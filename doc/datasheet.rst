@@ -448,7 +448,8 @@ integrator should still know:
 - The pump carries no MOS charge-injection devices. The best form found meets the
   pump benches but leaves the closed loop at ss without an operating point.
 - At ss with the resistors and capacitors 20% low, outside the three corners, the
-  pump's up/down mismatch is 1.79% against its 1% limit.
+  pump's up/down mismatch is 1.81% against its 1% limit (pump bench of
+  2026-12-26, schematic).
 - The controller's crossing bits are held to a maximum delay each, but the skew
   between them has no separate bound.
 

@@ -715,6 +715,6 @@ the loop's whole frequency plan and its hold over drift, and stand in
      - high
      - The mismatch run's 30 seeds missed a tail: over 200 seeds the pump
        reached 4.03% at ff against 3%, about one pump in 60.
-     - Down stack at four times and up stack at 2.25 times the gate
-       area, switches refitted.
+     - Both source stacks at 2.25 times their gate area, at the same
+       W/L.
      - ``pump_mc`` over 200 seeds (row ``pump_mismatch_mc_wide``).

@@ -38,8 +38,9 @@ build/signoff/porting_FORM_C`` at tt, ss and ff. The present cells are run the
 same way as the form ``present``. The whole output, failures too, is kept in
 ``doc/porting_run.txt`` with its commit and date, and ``benches/porting.py``
 turns it into the tables below. Every figure in this note comes from that run
-(schematic, 0.15 fF of wire on each local net), which took about 15 minutes
-for the 24 bench runs.
+(schematic, 0.15 fF of wire on each local net), except where a section names
+another run. It took about 30 minutes for the 27 bench runs, with other runs
+sharing the machine.
 
 The tables show these pump bench figures:
 
@@ -75,25 +76,53 @@ At 0.7 V that room is not the same. At ss and 0.45 V the up switch drops 37
 to 52 mV and leaves the up stack under 0.18 V (the failure note "Pump: up
 source out of headroom at ss and 0.45 V"), so an eight-high stack runs close
 to triode. We made the up stack six-high with 400 fins (2400 fins), which
-has a lower saturation voltage and more fins. The down stack stayed
-eight-high.
+has a lower saturation voltage and more fins, and the down stack stayed
+eight-high. Both stacks later grew to 2.25 times that gate area at the same
+W/L for matching (next section): the up stack is now nine-high at 600 fins
+(5400 fins) and the down stack twelve-high at 300 fins (3600 fins). The
+earlier form below gives the up source the down source's twelve-high column.
 
 .. include:: porting_table.rst
    :start-after: .. begin sources
    :end-before: .. end sources
 
-At ss the eight-high up stack runs at a gm/ID of 8.46 /V against 12.99 /V
-for the present stack. Its mismatch is 0.90% against 0.38%, its net charge per
-overlap is 0.156 fC against 0.039 fC, three times the budget, and the
-amplifier's gain at 0.45 V drops to 39.4 dB. At tt and ff the two stacks are
-close (0.035 against 0.037 fC at tt, 0.017 against 0.014 fC at ff), and the
-eight-high stack even matches slightly better there, so the change was made
-for ss alone.
+At ss the twelve-high up stack runs at a gm/ID of 8.51 /V against 13.0 /V
+for the present stack. Its mismatch is 0.91% against 0.38%, its net charge per
+overlap is 0.172 fC against 0.043 fC, over three times the budget, and the
+amplifier's gain at 0.45 V drops to 39.4 dB. At tt and ff the equal stack
+gives less charge (0.018 against 0.035 fC at tt, 0.024 against 0.033 fC at ff)
+and at ff matches slightly better (0.038 against 0.048%), so the change was
+made for ss alone.
 
 We did not build a cascode on its own bias, which a 1 V design might use in
 place of a stack. The macro has no cascode bias, and even in weak inversion
 each device needs about 3 kT/q (0.1 V at 125 C) to saturate, so two of them
 need more than the 0.18 V left at ss.
+
+Source area
+-----------
+
+Under threshold mismatch the up/down mismatch is set by the source stacks
+against their copies in the reference branch, because the amplifier matches
+the reference branch's currents and the core only copies them. A 1 V design
+could buy matching with a lower gm/ID. Here the sources already run at a gm/ID
+of 24 (up) and 20 /V (down) at ff, and the up stack has about 0.18 V at ss, so
+only gate area lowers that offset. Both stacks grew to 2.25 times their gate
+area at the same W/L (the failure note "Pump: the mismatch run's 30 seeds hid
+a tail over 3%"). The earlier form has the up source six-high at 400 fins and
+the down source eight-high at 200 fins, with the same switches.
+
+.. include:: porting_table.rst
+   :start-after: .. begin matching
+   :end-before: .. end matching
+
+The pump bench adds no offsets, so the table shows only what the larger stacks
+cost: the net charge per overlap is 0.043 against 0.039 fC at ss and 0.033
+against 0.015 fC at ff, inside the budget, and Icp moves by 0.7% at most.
+What they buy shows in the mismatch run, which ``make porting`` does not run.
+The failure note's pump_mc runs over seeds 1 to 200 give 3.14, 2.41 and 4.03%
+at tt, ss and ff on the earlier form, against 2.03, 1.80 and 2.57% on the
+present cells.
 
 Amplifier and buffer inputs
 ---------------------------
@@ -114,17 +143,8 @@ buffer's pair. The buffer's
 40.8 to 31.0 dB at ss and from 47.8 to 34.3 dB at ff. The replica node then
 sits 0.76, 1.36 and 0.72 mV below vctrl at 0.25 V, where the present buffer
 holds it within 0.12 mV. Mismatch and net charge move little (0.40 against
-0.38% and 0.042 against 0.039 fC at ss). The SLVT pair is what keeps the
+0.38% and 0.045 against 0.043 fC at ss). The SLVT pair is what keeps the
 buffer above 40 dB at 0.25 V.
-
-The up source's gm/ID of 1.0 at ff in this form is not a property of the
-source. The bench's gm deck holds ``cp_core`` alone, which this form does not
-change, and its only difference from the present cells' deck is a source-gate
-voltage 0.6 uV lower. Its operating point landed on a solution in which the up
-stack carries 2.7 nA (``gm_up.txt`` of ``build/signoff/porting_inputs_ff``).
-A copy of the present cells' ff gm deck with only that voltage changed, run
-once outside ``make porting``, lands on the same 2.7 nA, so the
-figure shows a weakness of the deck and not of this form.
 
 Amplifier load and second stage
 -------------------------------
@@ -149,7 +169,7 @@ failure note "Pump: amplifier gain collapsed at ss with the inputs at 0.45 V"
 keep). In place its gain at ss is 49.2 dB at 0.25 V and 44.1 dB at 0.45 V,
 against 41.0 and 40.6 dB for the present amplifier, which leaves the present
 cell only 0.6 dB over the 40 dB at ss. The first cut does match worse at ss
-(0.59 against 0.38%). We have not run the standalone deck again, so the bench
+(0.58 against 0.38%). We have not run the standalone deck again, so the bench
 alone does not confirm that this change was forced by headroom.
 
 Steering switches
@@ -170,10 +190,10 @@ attempts note "Pump: net charge per reset overlap").
    :start-after: .. begin switches
    :end-before: .. end switches
 
-With the first switch set the net charge per overlap is 0.081, 0.106 and
-0.100 fC at tt, ss and ff, outside the 0.05 fC budget at every corner, against
-0.037, 0.039 and 0.014 fC for the present set. Its mismatch is slightly better
-(0.32 against 0.38% at ss). The attempts note puts that down to the SLVT
+With the first switch set the net charge per overlap is 0.075, 0.135 and
+0.105 fC at tt, ss and ff, outside the 0.05 fC budget at every corner, against
+0.035, 0.043 and 0.033 fC for the present set. Its mismatch is slightly better
+(0.30 against 0.38% at ss). The attempts note puts that down to the SLVT
 switches to ``out``, which drop less than the LVT switches that the reference
 branch steers through.
 
@@ -214,9 +234,9 @@ the reference design.
    :end-before: .. end no_smoothing
 
 The DC figures are the same in all three forms. The plain capacitor gives the
-largest net charge per overlap of the three, 0.060, 0.121 and 0.071 fC at tt,
-ss and ff, against 0.047, 0.036 and 0.042 fC with no capacitor and 0.037,
-0.039 and 0.014 fC with the resistor. Taken as it is, the 65 nm form would
+largest net charge per overlap of the three, 0.055, 0.144 and 0.075 fC at tt,
+ss and ff, against 0.045, 0.041 and 0.052 fC with no capacitor and 0.035,
+0.043 and 0.033 fC with the resistor. Taken as it is, the 65 nm form would
 break the charge budget at every corner. With the resistor the capacitor is
 inside the budget everywhere and better than none at tt and ff.
 
@@ -232,11 +252,11 @@ set and the plain smoothing capacitor.
    :end-before: .. end carried
 
 With every change undone the pump still gives every figure, and its
-mismatch stays inside 1% (0.14, 0.44 and 0.08% at tt, ss and ff). The net
+mismatch stays inside 1% (0.15, 0.44 and 0.08% at tt, ss and ff). The net
 charge per overlap is 0.066, 0.275 and 0.096 fC, five times the budget at ss,
 and the buffer's gain at 0.25 V is 35.6, 31.0 and 34.3 dB. At ss most of the
-charge comes from the up source and the switches, whose forms alone gave 0.156
-and 0.106 fC.
+charge comes from the up source and the switches, whose forms alone gave 0.172
+and 0.135 fC.
 
 What was not run
 ----------------
@@ -249,5 +269,6 @@ What was not run
   drivers were cut to 3 fins for the net charge per overlap, not for
   headroom, as the cell's own comment records.
 - The loop, pfd and osc benches on the earlier forms.
-- A search for how often the gm deck lands on the false solution described
-  under the amplifier and buffer inputs.
+- A search for how often the gm deck lands on the false solution of the
+  failure note "Pump bench: the gm deck reads a false solution at ff". In
+  this run no form's gm deck landed on it.

@@ -87,7 +87,10 @@ ngspice has no periodic noise analysis.
 
 `make -j4 crossings` ran osc, pump, pfd and lockdet on the cells at ss -40 C, at ff
 125 C and 0.665 V, and with the passives against the transistors (`doc/crossings/`).
-Every row held except the pump's mismatch at ss with R and C 20% low (1.79%).
+Every row held except the pump's mismatch at ss with R and C 20% low (1.79%). On
+the pump's present sources the pump bench at all four, and the pfd bench at ff hot
+and at ss with R and C low, were run again (`doc/crossings/pump_*.txt` and
+`pfd_*.txt`, 2026-12-26): the same row misses with 1.81%, and the rest hold.
 `doc/porting.rst` gives what the 0.7 V supply forced in the pump, from `make porting`.
 
 Rows still open are listed with their figures in `signoff/pending`, which CI

@@ -62,4 +62,4 @@ One fin on a single switch moves the net charge by up to about 0.035 fC, so the 
 
 ## Outcome
 
-The fitted set was in cp_core until the sources grew to 2.25 (up) and four times (down) their gate area, when the same kind of fit, with the ss mismatch in it, gave the set that cp_core carries now (failure note "Pump: the mismatch run's 30 seeds hid a tail over 3%"). On the set of this note the loop bench locked at tt, ss and ff with the jitter gate met (`signoff sim` of bench loop, 2026-12-22), and the pfd bench's charge gain through zero was 2.5, 5.3 and 6.4% over Icp. The first CI run with it stopped on singular-matrix warnings inside the operating-point search, in the osc bench at ss and ff and in the planted amplifier fault's pump run at ff. The log check now takes such warnings as recovered steps, and both then gave their figures (the failure note on the switch refit).
+The fitted set is in cp_core. With both sources at 2.25 times their gate area it still gives at most 0.035, 0.043 and 0.033 fC at tt, ss and ff (failure note "Pump: the mismatch run's 30 seeds hid a tail over 3%"). On it the loop bench locked at tt, ss and ff with the jitter gate met (`signoff sim` of bench loop, 2026-12-22), and the pfd bench's charge gain through zero was 2.5, 5.3 and 6.4% over Icp. The first CI run with it stopped on singular-matrix warnings inside the operating-point search, in the osc bench at ss and ff and in the planted amplifier fault's pump run at ff. The log check now takes such warnings as recovered steps, and both then gave their figures (the failure note on the switch refit).

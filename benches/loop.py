@@ -123,9 +123,10 @@ SOURCE_FIRST = ".options gminsteps=0"
 # at four times its earlier gate area, the ff probe failed all of them and both nudges
 # (fresh-clone CI run on d94e72d), and its deck, cut to the operating point, converged
 # with KLU in 44 s. On the present cells the ss closed run failed the usual searches and
-# found its point with a relative pivot threshold of 1e-2 (default 1e-3) (signoff sim of
-# the loop bench at ss, 2026-12-26). Both come after the usual searches and before the
-# nudges, because they leave the hold where it is.
+# found its point with a relative pivot threshold of 1e-2 (default 1e-3), or with KLU once
+# the up stack's devices were listed in the other order (signoff sim and fresh-clone CI
+# runs, 2026-12-26). Both come after the usual searches and before the nudges, because
+# they leave the hold where it is.
 SOLVER_RETRIES = (("a larger pivot threshold", ".options pivrel=1e-2"), ("the KLU solver", ".options klu"))
 
 # The macro's operating point fails at isolated held voltages: at ss, 325.7825 mV failed

@@ -201,18 +201,18 @@ column is the layout stand-in in every row.
      - met
    * - pump_mismatch
      - at most 1 %
-     - 0.08503 / 0.08503
-     - 0.3839 / 0.3839
-     - 0.06906 / 0.06906
-     - 61.61
+     - 0.06143 / 0.06143
+     - 0.384 / 0.384
+     - 0.048 / 0.048
+     - 61.6
      - schematic
      - met
    * - pump_mismatch_mc
      - at most 3 %
-     - 2.032 / 2.032
-     - 2.218 / 2.218
-     - 2.547 / 2.547
-     - 15.1
+     - 1.554 / 1.554
+     - 1.753 / 1.753
+     - 1.98 / 1.98
+     - 34
      - schematic
      - met
    * - phase_spacing
@@ -249,15 +249,15 @@ column is the layout stand-in in every row.
      - met
    * - det_jitter
      - at most 5 ps
-     - 1.408 / 3.735
-     - 0.5748 / 2.15
-     - 1.522 / 4.173
+     - 1.135 / 3.735
+     - 0.7491 / 2.15
+     - 1.327 / 4.173
      - 16.53
      - schematic
      - met
    * - power
      - at most 12 mW
-     - 3.267 / 2.772
+     - 3.266 / 2.772
      - 
      - 
      - 72.78
@@ -265,25 +265,25 @@ column is the layout stand-in in every row.
      - met
    * - model_agreement
      - at most 20 %
-     - 10.34 / 14.64
-     - 12 / 6.57
-     - 8.59 / 14.52
-     - 26.8
+     - 12.57 / 14.64
+     - 15.76 / 6.57
+     - 10.87 / 14.52
+     - 21.2
      - schematic
      - met
    * - random_jitter
      - at most 3.5 ps
-     - 0.6556 / 0.6943
-     - 0.9568 / 1.15
-     - 0.5457 / 0.5433
+     - 0.6559 / 0.6943
+     - 0.9571 / 1.15
+     - 0.546 / 0.5433
      - 67.15
      - schematic, .noise and ISF estimate
      - met
    * - random_jitter_stretch (stretch)
      - at most 2.5 ps
-     - 0.6556 / 0.6943
-     - 0.9568 / 1.15
-     - 0.5457 / 0.5433
+     - 0.6559 / 0.6943
+     - 0.9571 / 1.15
+     - 0.546 / 0.5433
      - 54
      - schematic, .noise and ISF estimate
      - met
@@ -291,16 +291,16 @@ column is the layout stand-in in every row.
      - at most 3 us
      - 2.212 / 2.208
      - 2.184 / 2.489
-     - 2.256 / 2.184
+     - 2.26 / 2.184
      - 17.05
      - model, fitted at the corner
      - met
    * - static_phase_error (stretch)
      - at most 5 ps
-     - 0.09015 / -
-     - 0.5407 / -
-     - 0.05043 / -
-     - 89.19
+     - 0.3604 / -
+     - 0.708 / -
+     - 0.228 / -
+     - 85.84
      - schematic
      - met
    * - logic_bench
@@ -361,27 +361,35 @@ column is the layout stand-in in every row.
      - met
    * - preset_hold
      - at least -1, at most 1 mV
-     - -0.0002346 / -0.0002346
+     - -0.0002344 / -0.0002345
      - -0.007535 / -0.007535
-     - -4.349e-05 / -4.349e-05
+     - -4.352e-05 / -4.348e-05
      - 99.25
      - schematic
      - met
    * - static_offset_mc
      - at most 3.5 ps
-     - 1.703 / 1.417
-     - 1.342 / 1.885
-     - 2.235 / 1.814
-     - 36.14
+     - 1.452 / 1.417
+     - 1.509 / 1.885
+     - 1.959 / 1.814
+     - 44.03
      - schematic
      - met
    * - nbias_wait
      - at least 0 ns
-     - 89.78 / 89.88
-     - 40.18 / 40.18
+     - 88.18 / 89.88
+     - 38.58 / 40.18
      - 130.3 / 130.3
      - 
      - schematic, start-up run
+     - met
+   * - pump_mismatch_mc_wide
+     - at most 3 %
+     - 2.025 / 2.025
+     - 1.801 / 1.801
+     - 2.571 / 2.571
+     - 14.3
+     - schematic
      - met
    * - logic_cases
      - at most 0
@@ -393,10 +401,10 @@ column is the layout stand-in in every row.
      - met
    * - lane_jitter
      - at most 2.5 ps
-     - 1.409 / -
-     - 0.6143 / -
-     - 1.522 / -
-     - 39.12
+     - 1.144 / -
+     - 0.7599 / -
+     - 1.327 / -
+     - 46.94
      - schematic
      - met
    * - window_margin
@@ -410,10 +418,11 @@ column is the layout stand-in in every row.
 
 .. end of results table
 
-The 0.15 fF figures come from the fresh-clone CI run of 2026-12-25 (commit 44d3c08,
+The 0.15 fF figures come from the fresh-clone CI run of 2026-12-26 (commit 3c29824,
 ``signoff run``). The 0.30 fF figures come from ``make wires`` of 2026-12-24, run
 with the benches and cells of commit 4159ac4 (``doc/wires_run.txt``), before the lane
-front ends were added; ``make wires`` has not been run on the present cells, and
+front ends were added, except the pump's rows, which the pump and pump_mc benches
+gave again at 0.30 fF on the present pump (``doc/wires_pump_run.txt``); ``make wires`` has not been run on the present cells, and
 ``lane_jitter`` has no 0.30 fF figure. The flow rows have no 0.30 fF figure,
 because the controller is timed on its own routed layout. ``doc/margins.rst``
 gives each margin at each corner and load.

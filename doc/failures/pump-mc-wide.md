@@ -17,7 +17,7 @@ Two larger forms came first, each with the eight switch fin counts refitted, bec
 - Up stack twelve-high at 800 fins and down stack sixteen-high at 400 fins (four times each): 0.63% at ff and a worst seed of 2.08%. Every row of the fresh-clone CI run on it held except the loop at tt, where the probe's operating point failed every search of the loop bench. The probe and closed decks of that run, cut to their operating points, failed with the twelve-high up stack whichever down stack they had, and converged in the usual search with the nine-high 600-fin one. With the sparse solver's pivot threshold at 1e-2, or with KLU, the tt probe deck converged but the closed deck did not, and neither did nodesets of the stack nodes, a 100 Mohm shunt, more gmin steps or a nudged hold.
 - Up stack nine-high at 600 fins and the same sixteen-high down stack: 0.74% at ff and a worst seed of 2.62%. In its first fresh-clone CI run the ff probe failed every search and both nudges, and its deck cut to the operating point converged with KLU, so the loop bench now tries the pivot threshold and then KLU before it nudges the hold. In the next fresh-clone CI run (commit b6971c8) the loop locked at every corner, but at ss the net charge in the jitter window was -0.0456 fC a cycle against the 0.0333 fC gate, so the run gave no deterministic jitter. Its probe read the charge's slope against vctrl as -0.081 fC/ps, against -0.167 from Icp and beta, and set the equilibrium 374 uV from the released cycle's. We did not find which device moved the slope.
 
-The kept form has the smaller down stack and no refit: the switch set of before holds the charge per overlap to 0.035, 0.043 and 0.033 fC. Its probe at ss read a slope of -0.114 fC/ps and left -0.0151 fC a cycle in the window. Its ss closed run failed the usual searches and found its point with the pivot threshold at 1e-2.
+The kept form has the smaller down stack and no refit: the switch set of before holds the charge per overlap to 0.035, 0.043 and 0.033 fC. Its probe at ss read a slope of -0.114 fC/ps and left -0.0151 fC a cycle in the window. Its ss closed run failed the usual searches and found its point with the pivot threshold at 1e-2. Those runs had the up stack's devices listed from the top, and the landed file lists them from the foot. With that order alone changed, the fresh-clone CI run on 7b0ae8e found the ss probe's point only with the pivot threshold, after four failed searches, and the closed run's with KLU after the pivot threshold failed; the loop's figures moved little (net charge -0.0156 against -0.0151 fC a cycle, deterministic jitter 0.749 against 0.746 ps).
 
 | Figure (schematic) | tt | ss | ff |
 |---|---|---|---|

@@ -102,22 +102,20 @@ prints, and summarised in the datasheet.
 
 CI is `bash .ci/run` in a fresh clone with an empty HOME. The fresh-clone run of
 2026-12-26 on commit 3c29824 (in ../clean-ci, beside the project, on this 8-core
-machine with nothing else of ours running) passed all 28 rows of its spec group
-(SIGNOFF verdict pending: its faults group was still running when this was written).
-Its spec group took 68.1 minutes of wall time and 471.3 CPU-minutes in its benches,
-against the aim of 30 minutes and about 200 CPU-minutes for the whole of CI. The
-faults group was still running when these figures were written; in the run on
-b6971c8 it passed 4 of 4 in 17.7 minutes. The loop sets the spec group's time, 53.6,
-61.6 and 51.8 minutes at tt, ss and ff, against 35 to 39 minutes in the run of
-2026-12-25 on commit 44d3c08. In CI every bench runs beside the others; the
-loop on the same devices, run three at a time by `signoff sim` beside the pfd bench,
-took 41 to 48 minutes. The pump's mismatch run went from 30 to 200 seeds for its
-tail (about 4 CPU-minutes a corner). The run before this one, on 7b0ae8e, stopped
-pfd_mc at ff at its 25-minute time-out on its last seed, so that time-out is now 40
-minutes. The earlier cuts of the bench times are in `doc/attempts/ci-budget.md`. CI
-is over budget: on a 2-core machine the benches alone would need about 240 minutes,
-beyond CI's 120-minute stop. `ci_budget` in `signoff/pending` keeps the figures and
-the attempts.
+machine with nothing else of ours running) ended SIGNOFF PASS in 81.7 minutes of
+wall time and 510.1 CPU-minutes (user 504.7 and system 5.4 minutes), against the aim
+of 30 minutes and about 200 CPU-minutes: 471.3 in the benches of the spec group
+(68.1 minutes of wall time), the faults group 12.8 minutes, and the rest in pytest
+and the builds. The loop sets the spec group's time, 53.6, 61.6 and 51.8 minutes at
+tt, ss and ff, against 35 to 39 minutes in the run of 2026-12-25 on commit 44d3c08.
+In CI every bench runs beside the others; the loop on the same devices, run three at
+a time by `signoff sim` beside the pfd bench, took 41 to 48 minutes. The pump's
+mismatch run went from 30 to 200 seeds for its tail (about 4 CPU-minutes a corner).
+The run before this one, on 7b0ae8e, stopped pfd_mc at ff at its 25-minute time-out
+on its last seed, so that time-out is now 40 minutes. The earlier cuts of the bench
+times are in `doc/attempts/ci-budget.md`. CI is over budget: on a 2-core machine it
+would need about 255 minutes, beyond CI's 120-minute stop. `ci_budget` in
+`signoff/pending` keeps the figures and the attempts.
 
 Every bench writes its wall and CPU time beside its run (`bench_time.txt`, from GNU
 time), and `make margins` collects them into the table below from that run. Every

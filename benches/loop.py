@@ -119,14 +119,11 @@ OP_RETRY = ".options itl1=1000 itl2=500"
 # against 85 s for the usual search with those limits), and the usual search last.
 SOURCE_FIRST = ".options gminsteps=0"
 
-# Each search above depends on the sparse solver's pivoting. With the pump's down source
-# at four times its earlier gate area, the ff probe failed all of them and both nudges
-# (fresh-clone CI run on d94e72d), and its deck, cut to the operating point, converged
-# with KLU in 44 s. On the present cells the ss closed run failed the usual searches and
-# found its point with a relative pivot threshold of 1e-2 (default 1e-3), or with KLU once
-# the up stack's devices were listed in the other order (signoff sim and fresh-clone CI
-# runs, 2026-12-26). Both come after the usual searches and before the nudges, because
-# they leave the hold where it is.
+# Each search above depends on the sparse solver's pivoting. On the pump's present sources
+# the ss probe and closed runs have found their points only with a relative pivot
+# threshold of 1e-2 (default 1e-3) or with KLU (failure note "Pump: the mismatch run's 30
+# seeds hid a tail over 3%"). Both come after the usual searches and before the nudges,
+# because they leave the hold where it is.
 SOLVER_RETRIES = (("a larger pivot threshold", ".options pivrel=1e-2"), ("the KLU solver", ".options klu"))
 
 # The macro's operating point fails at isolated held voltages: at ss, 325.7825 mV failed

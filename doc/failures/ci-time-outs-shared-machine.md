@@ -15,3 +15,14 @@ the time-outs were raised to 60 minutes for the loop bench and 30 for the pfd
 bench, so that a slower machine does not end a run that would pass. The figures
 of the second CI run, which shared the machine only with one window bench run at ff in its first ten minutes, are recorded in the README and in
 `signoff/pending` (`loop_time`, `ci_budget`).
+
+## pfd_mc at ff, 2026-12-26
+
+The fresh-clone CI run on 7b0ae8e, alone on the machine but with every bench of the
+spec group running at once (load 10 to 11 on 8 cores for most of the run), stopped
+pfd_mc at ff at its 25-minute time-out while it ran its last seed. Twenty-eight of
+its decks had collapsed at the 2 ps cap and run again at 1 ps. The run before, on
+b6971c8, took 21.5 minutes there. Cause: a time-out with under a fifth of room over
+the bench's time under CI's own load. Fix: 40 minutes; the next run, on 3c29824,
+took 18.7 minutes at ff and ended SIGNOFF PASS.
+
